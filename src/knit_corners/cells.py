@@ -1,0 +1,235 @@
+import itertools
+import re
+from dataclasses import dataclass, field
+
+# BOOLEAN FUNCTIONS
+
+_TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_][A-Za-z0-9_\[\]]*)|(?P<const>[01])\b|(?P<op>[!'&*|+^()]))")
+
+
+class FunctionError(ValueError):
+    pass
+
+
+def _tokenize(text):
+    tokens = []
+    position = 0
+    text = text.strip()
+    while position < len(text):
+        match = _TOKEN.match(text, position)
+        if not match or match.end() == position:
+            raise FunctionError(f"cannot read function {text!r} at {text[position:]!r}")
+        spaced = match.group(0)[:1].isspace()
+        position = match.end()
+        if match["name"]:
+            token = ("name", match["name"])
+        elif match["const"]:
+            token = ("const", match["const"] == "1")
+        else:
+            token = ("op", match["op"])
+        # A space between two operands is an AND
+        if spaced and tokens and _ends_operand(tokens[-1]) and _starts_operand(token):
+            tokens.append(("op", "&"))
+        tokens.append(token)
+    return tokens
+
+
+def _ends_operand(token):
+    return token[0] in ("name", "const") or token in (("op", ")"), ("op", "'"))
+
+
+def _starts_operand(token):
+    return token[0] in ("name", "const") or token in (("op", "("), ("op", "!"))
+
+
+class _Parser:
+    # Precedence: ' and ! bind tightest, then & and *, then ^, then | and +
+
+    def __init__(self, text):
+        self.text = text
+        self.tokens = _tokenize(text)
+        self.position = 0
+
+    def peek(self):
+        return self.tokens[self.position] if self.position < len(self.tokens) else (None, None)
+
+    def take(self):
+        token = self.peek()
+        self.position += 1
+        return token
+
+    def parse(self):
+        if not self.tokens:
+            raise FunctionError("empty function")
+        node = self.parse_or()
+        if self.peek() != (None, None):
+            raise FunctionError(f"cannot read function {self.text!r}: stray {self.peek()[1]!r}")
+        return node
+
+    def parse_or(self):
+        node = self.parse_xor()
+        while self.peek() in (("op", "|"), ("op", "+")):
+            self.take()
+            node = ("or", node, self.parse_xor())
+        return node
+
+    def parse_xor(self):
+        node = self.parse_and()
+        while self.peek() == ("op", "^"):
+            self.take()
+            node = ("xor", node, self.parse_and())
+        return node
+
+    def parse_and(self):
+        node = self.parse_unary()
+        while self.peek() in (("op", "&"), ("op", "*")):
+            self.take()
+            node = ("and", node, self.parse_unary())
+        return node
+
+    def parse_unary(self):
+        if self.peek() == ("op", "!"):
+            self.take()
+            return ("not", self.parse_unary())
+        node = self.parse_atom()
+        while self.peek() == ("op", "'"):
+            self.take()
+            node = ("not", node)
+        return node
+
+    def parse_atom(self):
+        kind, value = self.take()
+        if kind == "name":
+            return ("var", value)
+        if kind == "const":
+            return ("const", value)
+        if (kind, value) == ("op", "("):
+            node = self.parse_or()
+            if self.take() != ("op", ")"):
+                raise FunctionError(f"cannot read function {self.text!r}: missing ')'")
+            return node
+        raise FunctionError(f"cannot read function {self.text!r}: unexpected {value!r}")
+
+
+def parse_function(text):
+    return _Parser(text).parse()
+
+
+def evaluate(node, values):
+    kind = node[0]
+    if kind == "var":
+        if node[1] not in values:
+            raise FunctionError(f"function names pin {node[1]!r}, which has no value")
+        return bool(values[node[1]])
+    if kind == "const":
+        return node[1]
+    if kind == "not":
+        return not evaluate(node[1], values)
+    left, right = evaluate(node[1], values), evaluate(node[2], values)
+    if kind == "and":
+        return left and right
+    if kind == "or":
+        return left or right
+    return left != right
+
+
+def variables(node):
+    if node[0] == "var":
+        return {node[1]}
+    if node[0] == "const":
+        return set()
+    return set().union(*(variables(child) for child in node[1:]))
+
+
+# ARCS AND STATES
+
+@dataclass
+class SideState:
+    values: dict           # side input name -> 0 or 1
+    positive: bool         # output follows the related pin
+
+    def when(self, order):
+        return when_string({name: self.values[name] for name in order if name in self.values})
+
+
+@dataclass
+class Arc:
+    related_pin: str
+    pin: str
+    states: list = field(default_factory=list)
+
+    @property
+    def timing_sense(self):
+        senses = {state.positive for state in self.states}
+        if senses == {True}:
+            return "positive_unate"
+        if senses == {False}:
+            return "negative_unate"
+        return "non_unate"
+
+
+def sensitising_states(function, inputs, related_pin):
+    """Side-input assignments under which toggling related_pin toggles the output."""
+    node = parse_function(function) if isinstance(function, str) else function
+    side = [name for name in inputs if name != related_pin]
+    states = []
+    for bits in itertools.product((0, 1), repeat=len(side)):
+        values = dict(zip(side, bits))
+        low = evaluate(node, {**values, related_pin: 0})
+        high = evaluate(node, {**values, related_pin: 1})
+        if low != high:
+            states.append(SideState(values, positive=high))
+    return states
+
+
+def combinational_arcs(function, inputs, output):
+    node = parse_function(function)
+    used = variables(node)
+    unknown = used - set(inputs)
+    if unknown:
+        raise FunctionError(f"function of {output} names {', '.join(sorted(unknown))}, which are not inputs")
+    arcs = []
+    for pin in inputs:
+        states = sensitising_states(node, inputs, pin)
+        if states:
+            arcs.append(Arc(pin, output, states))
+    return arcs
+
+
+def input_states(inputs):
+    for bits in itertools.product((0, 1), repeat=len(inputs)):
+        yield dict(zip(inputs, bits))
+
+
+def when_string(values):
+    return "&".join(name if bit else f"!{name}" for name, bit in values.items())
+
+
+def parse_when(text, inputs):
+    """Input vector of a leakage `when` string that names every input once."""
+    values = {}
+    for term in text.split("&"):
+        term = term.strip()
+        match = re.fullmatch(r"(!?)([A-Za-z_][A-Za-z0-9_]*)", term)
+        if not match:
+            raise FunctionError(f"cannot read when string {text!r} at {term!r}")
+        name = match[2]
+        if name not in inputs or name in values:
+            raise FunctionError(f"when string {text!r} names {name!r} wrongly")
+        values[name] = 0 if match[1] else 1
+    if set(values) != set(inputs):
+        raise FunctionError(f"when string {text!r} does not give every input of {', '.join(inputs)}")
+    return {name: values[name] for name in inputs}
+
+
+# PICKING
+
+def slowest(values):
+    """Index of the largest value; the first wins a tie."""
+    if not values:
+        raise ValueError("no values to pick from")
+    best = 0
+    for index, value in enumerate(values):
+        if value > values[best]:
+            best = index
+    return best

@@ -1,0 +1,118 @@
+import argparse
+import json
+import sys
+import time
+from pathlib import Path
+
+from . import kit
+from .characterize import CharacterisationError, characterise, make_setup
+from .corner import CornerError, parse_corner
+from .liberty.header import HeaderError, rewrite_header
+from .liberty.merge import MergeError, merge
+from .liberty.writer import library_text
+from .spice import Runner, SimulationError
+
+
+def read_cell_list(path):
+    cells = []
+    for line in Path(path).read_text().splitlines():
+        line = line.split("#", 1)[0].strip()
+        if line:
+            cells.append(line)
+    if not cells:
+        raise CharacterisationError(f"{path} lists no cells")
+    return cells
+
+
+def command_char(args):
+    cells = read_cell_list(args.cells)
+    corners = [parse_corner(text) for text in args.corner]
+    if args.netlist != "kit":
+        raise CharacterisationError("extracted netlists are not built yet; use --netlist kit")
+    out = Path(args.out)
+    runner = Runner(out, workers=args.jobs)
+    for corner in corners:
+        start = time.monotonic()
+        before = dict(runner.stats)
+        setup = make_setup(corner)
+        models, proofs = characterise(setup, runner, cells, log=lambda text: print(text, flush=True))
+        folder = out / args.netlist / corner.name
+        folder.mkdir(parents=True, exist_ok=True)
+        slews = models[0].facts.slews
+        header = rewrite_header(setup.header, corner, slews, setup.ramp(1.0) / setup.units["time"])
+        for model in models:
+            (folder / f"{model.facts.name}.lib").write_text(library_text(header, [model]))
+        counts = {key: runner.stats[key] - before[key] for key in runner.stats}
+        summary = {
+            "corner": corner.name,
+            "grid_source": setup.grid_source.name,
+            "header_source": setup.header_source.name,
+            "step_divisor": setup.divisor,
+            "ngspice": runner.version,
+            "wall_seconds": round(time.monotonic() - start, 1),
+            "runs": counts,
+            "cells": {model.facts.name: {
+                "arcs": {f"{arc.arc.related_pin}->{arc.arc.pin}": {
+                    "grid": [len(arc.slews), len(arc.loads)], "refinement": arc.refinement}
+                    for arc in model.arcs},
+                "max_capacitance": model.max_capacitance,
+            } for model in models},
+            **proofs,
+        }
+        (folder / "char.json").write_text(json.dumps(summary, indent=1) + "\n")
+        print(f"{corner.name}: wrote {len(models)} cells to {folder} in {summary['wall_seconds']} s, "
+              f"{counts['processes']} ngspice runs ({counts['cached']} cached)")
+    return 0
+
+
+def command_merge(args):
+    text = merge(args.files)
+    Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.output).write_text(text)
+    print(f"merged {len(args.files)} files into {args.output}")
+    return 0
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="knit-corners", description=__doc__)
+    commands = top.add_subparsers(dest="command", required=True)
+
+    char = commands.add_parser("char", help="characterise cells at corners")
+    char.add_argument("--corner", action="append", required=True, help="PROCESS:VDDV:TEMPC, e.g. tt:1.40V:-40C")
+    char.add_argument("--cells", required=True, help="file with one cell name a line")
+    char.add_argument("--out", default="build", help="build folder")
+    char.add_argument("--netlist", choices=("kit", "extracted"), default="kit")
+    char.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs side by side (default: nproc)")
+    char.set_defaults(run=command_char)
+
+    merged = commands.add_parser("merge", help="merge per-cell Liberty files of one corner")
+    merged.add_argument("files", nargs="+")
+    merged.add_argument("-o", "--output", required=True)
+    merged.set_defaults(run=command_merge)
+    return top
+
+
+def _negative_values(argv):
+    # argparse takes "-40:125:5" and "tt:1.40V:-40C"-style values for options; join them to their flag
+    joined = []
+    for word in argv:
+        if joined and joined[-1].startswith("--") and "=" not in joined[-1] and word[:1] == "-" \
+                and len(word) > 1 and (word[1].isdigit() or word[1] == "."):
+            joined[-1] = f"{joined[-1]}={word}"
+        else:
+            joined.append(word)
+    return joined
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    args = parser().parse_args(_negative_values(argv))
+    try:
+        return args.run(args)
+    except (CornerError, CharacterisationError, SimulationError, HeaderError, MergeError, kit.KitError) as error:
+        print(f"knit-corners: error: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

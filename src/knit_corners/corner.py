@@ -1,0 +1,67 @@
+import re
+from dataclasses import dataclass
+
+TEMP_MIN = -40.0
+TEMP_MAX = 125.0
+VDD_MIN = 1.0
+VDD_MAX = 1.95
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+_ARGUMENT = re.compile(r"^(?P<process>[a-z]{2}):(?P<vdd>\d+(?:\.\d+)?)V:(?P<temp>-?\d+(?:\.\d+)?)C$")
+_NAME = re.compile(r"^(?P<process>[a-z]{2})_(?P<temp>n\d{2}|\d{3})C_(?P<volts>\d)v(?P<millivolts>\d{2})$")
+
+
+class CornerError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    process: str
+    vdd: float
+    temp: float
+
+    def __post_init__(self):
+        if self.process not in PROCESSES:
+            raise CornerError(f"process {self.process!r} is not one of {', '.join(PROCESSES)}")
+        check_temperature(self.temp)
+        if not VDD_MIN <= self.vdd <= VDD_MAX:
+            raise CornerError(f"supply {self.vdd:g} V is outside {VDD_MIN:g} V to {VDD_MAX:g} V")
+
+    @property
+    def name(self):
+        # Named as the kit names its own corners, e.g. tt_n40C_1v40
+        temp = round(self.temp)
+        if temp != self.temp:
+            raise CornerError(f"temperature {self.temp:g} C has no corner name; use whole degrees")
+        millivolts = round(self.vdd * 100)
+        if abs(millivolts - self.vdd * 100) > 1e-6:
+            raise CornerError(f"supply {self.vdd:g} V has no corner name; use steps of 10 mV")
+        temp_text = f"n{-temp:02d}" if temp < 0 else f"{temp:03d}"
+        return f"{self.process}_{temp_text}C_{millivolts // 100}v{millivolts % 100:02d}"
+
+    def __str__(self):
+        return f"{self.process}:{self.vdd:.2f}V:{self.temp:g}C"
+
+
+def check_temperature(temp):
+    if not TEMP_MIN <= temp <= TEMP_MAX:
+        raise CornerError(f"temperature {temp:g} C is outside {TEMP_MIN:g} C to {TEMP_MAX:g} C")
+    return temp
+
+
+def parse_corner(text):
+    match = _ARGUMENT.match(text.strip())
+    if not match:
+        raise CornerError(f"corner {text!r} is not of the form PROCESS:VDDV:TEMPC, e.g. tt:1.40V:-40C")
+    return Corner(match["process"], float(match["vdd"]), float(match["temp"]))
+
+
+def parse_corner_name(name):
+    match = _NAME.match(name)
+    if not match:
+        raise CornerError(f"corner name {name!r} is not of the form tt_n40C_1v40")
+    temp = match["temp"]
+    temp = -float(temp[1:]) if temp.startswith("n") else float(temp)
+    vdd = int(match["volts"]) + int(match["millivolts"]) / 100
+    return Corner(match["process"], vdd, temp)

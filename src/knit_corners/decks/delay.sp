@@ -1,0 +1,34 @@
+* {{ cell }} {{ related }} to {{ output }} delay and slew, {{ state }}, {{ corner }}
+{% include "_common.sp" %}
+{% set input_high = vdd %}
+
+* SIDE INPUTS
+{% for pin, level in side.items() %}
+vside_{{ pin | lower }} {{ pin }} 0 {{ level * input_high }}
+{% endfor %}
+
+* DRIVER AND LOAD
+vin {{ related }} 0 pulse(0 {{ input_high }} 10p 10p 10p 1n 1)
+xdut {{ ports | join(" ") }} {{ cell }}
+cload {{ output }} 0 1f
+
+.option reltol=1e-5 chgtol=1e-18 trtol=1
+.control
+{% for point in points %}
+* {{ point.key }}: slew {{ point.slew | si }} ns, load {{ point.load | si }} pF
+alter @vin[pulse] = [ 0 {{ input_high }} {{ point.start | si }} {{ point.ramp | si }} {{ point.ramp | si }} {{ point.width | si }} {{ (2 * point.stop) | si }} ]
+alter cload {{ point.load_farad | si }}
+tran {{ point.step | si }} {{ point.stop | si }} 0 {{ point.step | si }}
+meas tran {{ point.key }}_d1 trig v({{ related }}) val={{ in_rise }} rise=1 targ v({{ output }}) val={{ out_first }} {{ first }}=1
+meas tran {{ point.key }}_s1 trig v({{ output }}) val={{ slew_first[0] }} {{ first }}=1 targ v({{ output }}) val={{ slew_first[1] }} {{ first }}=1
+meas tran {{ point.key }}_e1 find v({{ output }}) at={{ point.second | si }}
+meas tran {{ point.key }}_d2 trig v({{ related }}) val={{ in_fall }} fall=1 targ v({{ output }}) val={{ out_second }} {{ second }}=1
+meas tran {{ point.key }}_s2 trig v({{ output }}) val={{ slew_second[0] }} {{ second }}=1 targ v({{ output }}) val={{ slew_second[1] }} {{ second }}=1
+meas tran {{ point.key }}_e2 find v({{ output }}) at={{ point.stop | si }}
+{% for suffix in ("d1", "s1", "e1", "d2", "s2", "e2") %}
+echo "{{ point.key }}_{{ suffix }} = ${{ '&' }}{{ point.key }}_{{ suffix }}"
+{% endfor %}
+destroy all
+{% endfor %}
+.endc
+.end

@@ -1,0 +1,24 @@
+* {{ cell }} leakage by input state, {{ corner }}
+{% include "_common.sp" %}
+{% set input_high = vdd %}
+
+{% for pin in inputs %}
+vin_{{ pin | lower }} {{ pin }} 0 0
+{% endfor %}
+xdut {{ ports | join(" ") }} {{ cell }}
+
+* At -40 C the default gmin and abstol are larger than the currents that the devices leak
+.option gmin={{ gmin | si }} abstol=1e-18 reltol=1e-6
+.control
+{% for state in states %}
+* {{ state.key }}: {{ state.when }}
+{% for pin, level in state.levels.items() %}
+alter vin_{{ pin | lower }} dc = {{ level * input_high }}
+{% endfor %}
+op
+let {{ state.key }}_power = -({{ vdd }} * i(vvpwr) + {{ vdd }} * i(vvpb){% for pin, level in state.levels.items() %} + {{ level * input_high }} * i(vin_{{ pin | lower }}){% endfor %})
+echo "{{ state.key }}_power = ${{ '&' }}{{ state.key }}_power"
+destroy all
+{% endfor %}
+.endc
+.end

@@ -1,0 +1,84 @@
+import bisect
+import numpy as np
+
+REFINE_PERCENT = 2.0      # half the specification's 5% bound
+REFINE_PS = 1.0           # half its 2 ps floor
+MAX_INDEX = 25
+
+
+def bilinear(index_1, index_2, values, x, y):
+    """Liberty table lookup: bilinear inside, linear extrapolation from the edge intervals outside."""
+    index_1 = np.asarray(index_1, float)
+    index_2 = np.asarray(index_2, float)
+    values = np.asarray(values, float)
+    if values.shape != (len(index_1), len(index_2)):
+        raise ValueError(f"table of shape {values.shape} does not fit index {len(index_1)} by {len(index_2)}")
+    i = min(max(bisect.bisect_right(index_1, x) - 1, 0), len(index_1) - 2)
+    j = min(max(bisect.bisect_right(index_2, y) - 1, 0), len(index_2) - 2)
+    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
+    v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
+    return float((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
+                 + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
+
+
+def miss_ratio(simulated, interpolated, percent=REFINE_PERCENT, picoseconds=REFINE_PS, time_unit=1e-9):
+    """Interpolation error over the larger of the percentage and the absolute floor; above 1 is a miss."""
+    allowed = max(abs(simulated) * percent / 100, picoseconds * 1e-12 / time_unit)
+    return abs(interpolated - simulated) / allowed
+
+
+def misses(simulated, interpolated, **bound):
+    return miss_ratio(simulated, interpolated, **bound) > 1
+
+
+def middles(index):
+    return [(index[k] + index[k + 1]) / 2 for k in range(len(index) - 1)]
+
+
+def intervals_to_split(index_1, index_2, tables, centres):
+    """Slew and load intervals whose centre misses bilinear interpolation in any table, worst first.
+
+    tables: name -> 2-D array on the grid; centres: (i, j) -> name -> simulated value at the
+    middle of slew interval i and load interval j.
+    """
+    split_1, split_2 = {}, {}
+    for (i, j), simulated in centres.items():
+        x = (index_1[i] + index_1[i + 1]) / 2
+        y = (index_2[j] + index_2[j + 1]) / 2
+        for name, table in tables.items():
+            ratio = miss_ratio(simulated[name], bilinear(index_1, index_2, table, x, y))
+            if ratio > 1:
+                split_1[i] = max(split_1.get(i, 0), ratio)
+                split_2[j] = max(split_2.get(j, 0), ratio)
+    return (sorted(split_1, key=lambda k: (-split_1[k], k)),
+            sorted(split_2, key=lambda k: (-split_2[k], k)))
+
+
+def insert_middles(index, intervals, limit=MAX_INDEX):
+    """Index with the middles of the given intervals added, at most up to limit points."""
+    added = []
+    for k in intervals:
+        if len(index) + len(added) >= limit:
+            break
+        added.append((index[k] + index[k + 1]) / 2)
+    return sorted(set(index) | set(added)), added
+
+
+def max_capacitance(loads, transitions, last_slew):
+    """Largest load at which no output transition exceeds the last slew index.
+
+    transitions: 2-D array (slew by load) of the worst output transition over arcs and edges.
+    Between loads the transition is taken as linear, as a table lookup would give it.
+    """
+    transitions = np.asarray(transitions, float)
+    worst = transitions.max(axis=0)
+    if len(worst) != len(loads):
+        raise ValueError("transition table does not fit the load index")
+    if worst[0] > last_slew:
+        raise ValueError(f"output transition {worst[0]:g} exceeds the last slew index {last_slew:g} "
+                         f"already at the smallest load {loads[0]:g}")
+    for k in range(1, len(loads)):
+        if worst[k] > last_slew:
+            share = (last_slew - worst[k - 1]) / (worst[k] - worst[k - 1])
+            return loads[k - 1] + share * (loads[k] - loads[k - 1])
+    return loads[-1]
