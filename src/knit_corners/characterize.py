@@ -160,11 +160,11 @@ def _point_timing(setup, job, slew, load, doublings):
     load_farad = load * setup.units["capacitance"]
     tau = job.drive_ohm * load_farad
     width = (ramp + 10 * tau + MARGIN) * 2 ** doublings
-    second = START + ramp + width
-    stop = second + ramp + width
+    stop = START + ramp + width
     step = (ramp + tau) / (job.divisor or setup.divisor)
+    # the run goes two steps past the last measurement, which ngspice refuses at the very end
     return {"slew": slew, "load": load, "load_farad": load_farad, "ramp": ramp, "start": START,
-            "width": width, "second": second, "stop": stop, "step": step}
+            "width": width, "stop": stop, "end": stop + 2 * step, "step": step}
 
 
 def delay_deck(setup, job, points, doublings):
@@ -193,7 +193,8 @@ def delay_deck(setup, job, points, doublings):
         slew_first=(lower, upper) if first == "rise" else (upper, lower),
         slew_second=(lower, upper) if second == "rise" else (upper, lower),
     )
-    return Deck(text, setup.models, job.label, expects, transients=len(rendered)), rendered
+    label = f"{job.label}, {len(points)} points from slew {points[0][0]:g}, load {points[0][1]:g}"
+    return Deck(text, setup.models, label, expects, transients=2 * len(rendered), points=len(rendered)), rendered
 
 
 def _settled(value, rail, vdd):
@@ -338,12 +339,18 @@ def characterise_arcs(setup, runner, cell, arc_jobs):
                              for i in range(len(slews) - 1) for j in range(len(loads) - 1)}
             simulated = combine_states(jobs, list(centre_points.values()))
             centres = {ij: {name: simulated[name][point] for name in tables} for ij, point in centre_points.items()}
+            found = grid.interval_misses(slews, loads, tables, centres)
             split_1, split_2 = grid.intervals_to_split(slews, loads, tables, centres)
             new_slews, added_1 = grid.insert_middles(slews, split_1)
             new_loads, added_2 = grid.insert_middles(loads, split_2)
-            if split_1 or split_2:
-                history[id(jobs)].append({"slew_middles": added_1, "load_middles": added_2,
-                                          "missed_intervals": len(split_1) + len(split_2)})
+            if found:
+                ratio, i, j, name, simulated_value, interpolated = found[0]
+                history[id(jobs)].append({
+                    "slew_middles": added_1, "load_middles": added_2,
+                    "missed_centres": len(found),
+                    "worst": {"table": name, "slew": centre_points[(i, j)][0], "load": centre_points[(i, j)][1],
+                              "simulated": simulated_value, "interpolated": interpolated,
+                              "bound_ratio": round(ratio, 3)}})
             if added_1 or added_2:
                 grids[id(jobs)] = (new_slews, new_loads)
                 todo = [(s, l) for s in new_slews for l in new_loads if (s, l) not in jobs[0].results]
@@ -372,6 +379,7 @@ def capacitance_deck(setup, cell, arcs):
     width = ramp + 10 * DRIVE_GUESS_OHM * load + MARGIN
     second = START + ramp + width
     stop = second + ramp + width
+    step = (ramp + DRIVE_GUESS_OHM * load) / setup.divisor
     probes = []
     expects = {}
     for number, pin in enumerate(cell.inputs):
@@ -385,7 +393,7 @@ def capacitance_deck(setup, cell, arcs):
         expects[f"{key}_qf"] = f"{pin} falling"
     text = render("capacitance.sp", **setup.common(cell), inputs=cell.inputs, outputs=list(cell.outputs),
                   load_farad=load, probes=probes, start=START, ramp=ramp, width=width, second=second, stop=stop,
-                  step=(ramp + DRIVE_GUESS_OHM * load) / setup.divisor)
+                  end=stop + 2 * step, step=step)
     return Deck(text, setup.models, f"{cell.name} pin capacitance", expects, transients=len(probes))
 
 

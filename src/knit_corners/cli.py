@@ -1,5 +1,6 @@
 import argparse
 import json
+import resource
 import sys
 import time
 from pathlib import Path
@@ -34,6 +35,7 @@ def command_char(args):
     for corner in corners:
         start = time.monotonic()
         before = dict(runner.stats)
+        cpu_before = _cpu_seconds()
         setup = make_setup(corner)
         models, proofs = characterise(setup, runner, cells, log=lambda text: print(text, flush=True))
         folder = out / args.netlist / corner.name
@@ -43,6 +45,7 @@ def command_char(args):
         for model in models:
             (folder / f"{model.facts.name}.lib").write_text(library_text(header, [model]))
         counts = {key: runner.stats[key] - before[key] for key in runner.stats}
+        cpu = {key: round(value - cpu_before[key], 1) for key, value in _cpu_seconds().items()}
         summary = {
             "corner": corner.name,
             "grid_source": setup.grid_source.name,
@@ -51,6 +54,7 @@ def command_char(args):
             "ngspice": runner.version,
             "wall_seconds": round(time.monotonic() - start, 1),
             "runs": counts,
+            "cpu_seconds": cpu,
             "cells": {model.facts.name: {
                 "arcs": {f"{arc.arc.related_pin}->{arc.arc.pin}": {
                     "grid": [len(arc.slews), len(arc.loads)], "refinement": arc.refinement}
@@ -60,9 +64,19 @@ def command_char(args):
             **proofs,
         }
         (folder / "char.json").write_text(json.dumps(summary, indent=1) + "\n")
+        total = cpu["ngspice"] + cpu["python"]
         print(f"{corner.name}: wrote {len(models)} cells to {folder} in {summary['wall_seconds']} s, "
               f"{counts['processes']} ngspice runs ({counts['cached']} cached)")
+        print(f"{corner.name}: {counts['transients']} transients for {counts['points']} table points, "
+              f"{total:.1f} core-seconds, {counts['points'] / total if total else 0:.1f} points a core-second, "
+              f"{100 * cpu['python'] / total if total else 0:.1f}% of it outside ngspice")
     return 0
+
+
+def _cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return {"ngspice": children.ru_utime + children.ru_stime, "python": own.ru_utime + own.ru_stime}
 
 
 def command_merge(args):

@@ -35,21 +35,31 @@ def middles(index):
     return [(index[k] + index[k + 1]) / 2 for k in range(len(index) - 1)]
 
 
-def intervals_to_split(index_1, index_2, tables, centres):
-    """Slew and load intervals whose centre misses bilinear interpolation in any table, worst first.
+def interval_misses(index_1, index_2, tables, centres):
+    """Every table value at an interval centre that misses bilinear interpolation, worst first.
 
     tables: name -> 2-D array on the grid; centres: (i, j) -> name -> simulated value at the
-    middle of slew interval i and load interval j.
+    middle of slew interval i and load interval j. Each miss is (ratio, i, j, name, simulated,
+    interpolated).
     """
-    split_1, split_2 = {}, {}
+    found = []
     for (i, j), simulated in centres.items():
         x = (index_1[i] + index_1[i + 1]) / 2
         y = (index_2[j] + index_2[j + 1]) / 2
         for name, table in tables.items():
-            ratio = miss_ratio(simulated[name], bilinear(index_1, index_2, table, x, y))
+            interpolated = bilinear(index_1, index_2, table, x, y)
+            ratio = miss_ratio(simulated[name], interpolated)
             if ratio > 1:
-                split_1[i] = max(split_1.get(i, 0), ratio)
-                split_2[j] = max(split_2.get(j, 0), ratio)
+                found.append((ratio, i, j, name, simulated[name], interpolated))
+    return sorted(found, key=lambda miss: (-miss[0], miss[1], miss[2], miss[3]))
+
+
+def intervals_to_split(index_1, index_2, tables, centres):
+    """Slew and load intervals whose centre misses bilinear interpolation in any table, worst first."""
+    split_1, split_2 = {}, {}
+    for ratio, i, j, _, _, _ in interval_misses(index_1, index_2, tables, centres):
+        split_1.setdefault(i, ratio)
+        split_2.setdefault(j, ratio)
     return (sorted(split_1, key=lambda k: (-split_1[k], k)),
             sorted(split_2, key=lambda k: (-split_2[k], k)))
 

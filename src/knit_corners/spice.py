@@ -48,6 +48,7 @@ class Deck:
     label: str                      # cell, arc and state, for messages
     expects: dict = field(default_factory=dict)   # value name -> description of its point
     transients: int = 0
+    points: int = 0                 # table points, each a rising and a falling input edge
 
 
 @dataclass
@@ -109,7 +110,7 @@ class Runner:
             (folder / ".spiceinit").write_text(SPICEINIT)
             self.folders.put(folder)
         self._file_hashes = {}
-        self.stats = {"processes": 0, "cached": 0, "transients": 0, "seconds": 0.0}
+        self.stats = {"processes": 0, "cached": 0, "transients": 0, "points": 0, "seconds": 0.0}
 
     def file_hash(self, path):
         path = Path(path)
@@ -148,6 +149,7 @@ class Runner:
             self.folders.put(folder)
         self.stats["processes"] += 1
         self.stats["transients"] += deck.transients
+        self.stats["points"] += deck.points
         self.stats["seconds"] += seconds
         output = done.stdout + done.stderr
         fatal = _FATAL.search(output)

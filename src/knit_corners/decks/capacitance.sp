@@ -18,7 +18,7 @@ cload_{{ pin | lower }} {{ pin }} 0 {{ load_farad | si }}
 alter @vin_{{ pin | lower }}[pulse] = [ {{ level * input_high }} {{ level * input_high }} 0 1n 1n 1n 1 ]
 {% endfor %}
 alter @vin_{{ probe.pin | lower }}[pulse] = [ 0 {{ input_high }} {{ start | si }} {{ ramp | si }} {{ ramp | si }} {{ width | si }} {{ (2 * stop) | si }} ]
-tran {{ step | si }} {{ stop | si }} 0 {{ step | si }}
+tran {{ step | si }} {{ end | si }} 0 {{ step | si }}
 meas tran {{ probe.key }}_qr integ i(vin_{{ probe.pin | lower }}) from={{ start | si }} to={{ second | si }}
 meas tran {{ probe.key }}_qf integ i(vin_{{ probe.pin | lower }}) from={{ second | si }} to={{ stop | si }}
 echo "{{ probe.key }}_qr = ${{ '&' }}{{ probe.key }}_qr"

@@ -16,16 +16,23 @@ cload {{ output }} 0 1f
 .control
 {% for point in points %}
 * {{ point.key }}: slew {{ point.slew | si }} ns, load {{ point.load | si }} pF
-alter @vin[pulse] = [ 0 {{ input_high }} {{ point.start | si }} {{ point.ramp | si }} {{ point.ramp | si }} {{ point.width | si }} {{ (2 * point.stop) | si }} ]
+* Each edge starts from the operating point, because stack nodes left by an earlier edge still drift
 alter cload {{ point.load_farad | si }}
-tran {{ point.step | si }} {{ point.stop | si }} 0 {{ point.step | si }}
+alter @vin[pulse] = [ 0 {{ input_high }} {{ point.start | si }} {{ point.ramp | si }} {{ point.ramp | si }} 1 2 ]
+tran {{ point.step | si }} {{ point.end | si }} 0 {{ point.step | si }}
 meas tran {{ point.key }}_d1 trig v({{ related }}) val={{ in_rise }} rise=1 targ v({{ output }}) val={{ out_first }} {{ first }}=1
 meas tran {{ point.key }}_s1 trig v({{ output }}) val={{ slew_first[0] }} {{ first }}=1 targ v({{ output }}) val={{ slew_first[1] }} {{ first }}=1
-meas tran {{ point.key }}_e1 find v({{ output }}) at={{ point.second | si }}
+meas tran {{ point.key }}_e1 find v({{ output }}) at={{ point.stop | si }}
+{% for suffix in ("d1", "s1", "e1") %}
+echo "{{ point.key }}_{{ suffix }} = ${{ '&' }}{{ point.key }}_{{ suffix }}"
+{% endfor %}
+destroy all
+alter @vin[pulse] = [ {{ input_high }} 0 {{ point.start | si }} {{ point.ramp | si }} {{ point.ramp | si }} 1 2 ]
+tran {{ point.step | si }} {{ point.end | si }} 0 {{ point.step | si }}
 meas tran {{ point.key }}_d2 trig v({{ related }}) val={{ in_fall }} fall=1 targ v({{ output }}) val={{ out_second }} {{ second }}=1
 meas tran {{ point.key }}_s2 trig v({{ output }}) val={{ slew_second[0] }} {{ second }}=1 targ v({{ output }}) val={{ slew_second[1] }} {{ second }}=1
 meas tran {{ point.key }}_e2 find v({{ output }}) at={{ point.stop | si }}
-{% for suffix in ("d1", "s1", "e1", "d2", "s2", "e2") %}
+{% for suffix in ("d2", "s2", "e2") %}
 echo "{{ point.key }}_{{ suffix }} = ${{ '&' }}{{ point.key }}_{{ suffix }}"
 {% endfor %}
 destroy all

@@ -1,0 +1,61 @@
+PYTHON ?= .venv/bin/python
+JOBS ?= $(shell nproc)
+CELLS ?= cells.txt
+BUILD ?= build
+
+# Run the package from this tree, so that a fault patched into a copy is the code that runs
+KNIT = PYTHONPATH=src $(PYTHON) -m knit_corners.cli
+
+CORNERS = tt_025C_1v80 tt_n40C_1v40 tt_125C_1v80
+corner_tt_025C_1v80 = tt:1.80V:25C
+corner_tt_n40C_1v40 = tt:1.40V:-40C
+corner_tt_125C_1v80 = tt:1.80V:125C
+
+SOURCES = $(wildcard src/knit_corners/*.py src/knit_corners/*/*.py src/knit_corners/decks/*.sp)
+LIBRARIES = $(foreach corner,$(CORNERS),$(BUILD)/kit/lib/sky130_fd_sc_hd__$(corner).lib)
+CELL_NAMES = $(shell sed -e 's/\#.*//' $(CELLS))
+
+.PHONY: all char libs signoff check test pending bench clean $(addprefix fault-nor4b_2-,$(CORNERS))
+
+all: libs
+
+# MAIN JOB
+char: $(BUILD)/kit/lib/sky130_fd_sc_hd__tt_n40C_1v40.lib
+
+libs: $(LIBRARIES)
+
+$(BUILD)/kit/%/char.json: $(CELLS) $(SOURCES)
+	$(KNIT) char --corner $(corner_$*) --cells $(CELLS) --out $(BUILD) -j $(JOBS)
+
+$(BUILD)/kit/lib/sky130_fd_sc_hd__%.lib: $(BUILD)/kit/%/char.json
+	$(KNIT) merge $(foreach cell,$(CELL_NAMES),$(BUILD)/kit/$*/$(cell).lib) -o $@
+
+# FAULT BUILDS
+# One cell again at one corner, then the corner's library merged again
+fault-nor4b_2-%:
+	echo sky130_fd_sc_hd__nor4b_2 > $(BUILD)/fault_cells.txt
+	$(KNIT) char --corner $(corner_$*) --cells $(BUILD)/fault_cells.txt --out $(BUILD) -j $(JOBS)
+	$(KNIT) merge $(foreach cell,$(CELL_NAMES),$(BUILD)/kit/$*/$(cell).lib) -o $(BUILD)/kit/lib/sky130_fd_sc_hd__$*.lib
+
+# CHECKS
+test:
+	$(PYTHON) -m pytest -q
+
+signoff: libs
+	signoff run signoff/sky130hd.toml
+
+pending:
+	$(PYTHON) -m knit_corners.pending signoff/pending
+
+check: test libs
+	$(PYTHON) -m knit_corners.pending signoff/pending
+	signoff run signoff/sky130hd.toml
+
+# BENCHMARK
+bench:
+	rm -rf $(BUILD)/bench
+	echo sky130_fd_sc_hd__inv_8 > $(BUILD)/bench_cells.txt
+	$(KNIT) char --corner tt:1.80V:25C --cells $(BUILD)/bench_cells.txt --out $(BUILD)/bench -j $(JOBS)
+
+clean:
+	rm -rf $(BUILD)
