@@ -15,7 +15,7 @@ SOURCES = $(wildcard src/knit_corners/*.py src/knit_corners/*/*.py src/knit_corn
 LIBRARIES = $(foreach corner,$(CORNERS),$(BUILD)/kit/lib/sky130_fd_sc_hd__$(corner).lib)
 CELL_NAMES = $(shell sed -e 's/\#.*//' $(CELLS))
 
-.PHONY: all char libs signoff check test pending bench clean $(addprefix fault-nor4b_2-,$(CORNERS))
+.PHONY: all char libs signoff check test pending bench clean
 
 all: libs
 
@@ -31,7 +31,8 @@ $(BUILD)/kit/lib/sky130_fd_sc_hd__%.lib: $(BUILD)/kit/%/char.json
 	$(KNIT) merge $(foreach cell,$(CELL_NAMES),$(BUILD)/kit/$*/$(cell).lib) -o $@
 
 # FAULT BUILDS
-# One cell again at one corner, then the corner's library merged again
+# One cell again at one corner, then the corner's library merged again. Not phony, because make
+# applies no pattern rule to a phony target
 fault-nor4b_2-%:
 	echo sky130_fd_sc_hd__nor4b_2 > $(BUILD)/fault_cells.txt
 	$(KNIT) char --corner $(corner_$*) --cells $(BUILD)/fault_cells.txt --out $(BUILD) -j $(JOBS)
