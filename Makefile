@@ -1,4 +1,5 @@
-PYTHON ?= .venv/bin/python
+VENV = .venv
+PYTHON = $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 CELLS ?= cells.txt
 BUILD ?= build
@@ -19,12 +20,18 @@ CELL_NAMES = $(shell sed -e 's/\#.*//' $(CELLS))
 
 all: libs
 
+# PACKAGE
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -e ".[test]"
+	touch $@
+
 # MAIN JOB
 char: $(BUILD)/kit/lib/sky130_fd_sc_hd__tt_n40C_1v40.lib
 
 libs: $(LIBRARIES)
 
-$(BUILD)/kit/%/char.json: $(CELLS) $(SOURCES)
+$(BUILD)/kit/%/char.json: $(CELLS) $(SOURCES) $(VENV)/installed
 	$(KNIT) char --corner $(corner_$*) --cells $(CELLS) --out $(BUILD) -j $(JOBS)
 
 $(BUILD)/kit/lib/sky130_fd_sc_hd__%.lib: $(BUILD)/kit/%/char.json
@@ -33,27 +40,25 @@ $(BUILD)/kit/lib/sky130_fd_sc_hd__%.lib: $(BUILD)/kit/%/char.json
 # FAULT BUILDS
 # One cell again at one corner, then the corner's library merged again. Not phony, because make
 # applies no pattern rule to a phony target
-fault-nor4b_2-%:
+fault-nor4b_2-%: $(VENV)/installed
 	echo sky130_fd_sc_hd__nor4b_2 > $(BUILD)/fault_cells.txt
 	$(KNIT) char --corner $(corner_$*) --cells $(BUILD)/fault_cells.txt --out $(BUILD) -j $(JOBS)
 	$(KNIT) merge $(foreach cell,$(CELL_NAMES),$(BUILD)/kit/$*/$(cell).lib) -o $(BUILD)/kit/lib/sky130_fd_sc_hd__$*.lib
 
 # CHECKS
-test:
+test: $(VENV)/installed
 	$(PYTHON) -m pytest -q
+
+pending: $(VENV)/installed
+	$(PYTHON) -m knit_corners.pending signoff/pending
 
 signoff: libs
 	signoff run signoff/sky130hd.toml
 
-pending:
-	$(PYTHON) -m knit_corners.pending signoff/pending
-
-check: test libs
-	$(PYTHON) -m knit_corners.pending signoff/pending
-	signoff run signoff/sky130hd.toml
+check: test pending signoff
 
 # BENCHMARK
-bench:
+bench: $(VENV)/installed
 	rm -rf $(BUILD)/bench
 	echo sky130_fd_sc_hd__inv_8 > $(BUILD)/bench_cells.txt
 	$(KNIT) char --corner tt:1.80V:25C --cells $(BUILD)/bench_cells.txt --out $(BUILD)/bench -j $(JOBS)

@@ -59,10 +59,10 @@ def test_split_worst_interval_first():
     index_1, index_2 = [0.0, 1.0, 2.0], [0.0, 1.0]
     table = np.array([[1.0, 2.0], [2.0, 3.0], [3.0, 4.0]])
     centres = {(0, 0): {"cell_rise": 2.0 * 1.05}, (1, 0): {"cell_rise": 3.0 * 1.10}}
-    split_1, split_2 = grid.intervals_to_split(index_1, index_2, {"cell_rise": table}, centres)
+    split_1, split_2 = grid.intervals_to_split(grid.interval_misses(index_1, index_2, {"cell_rise": table}, centres))
     assert split_1 == [1, 0] and split_2 == [0]
     centres = {(0, 0): {"cell_rise": 2.0 * 1.10}, (1, 0): {"cell_rise": 3.0 * 1.05}}
-    split_1, _ = grid.intervals_to_split(index_1, index_2, {"cell_rise": table}, centres)
+    split_1, _ = grid.intervals_to_split(grid.interval_misses(index_1, index_2, {"cell_rise": table}, centres))
     assert split_1 == [0, 1]
 
 

@@ -340,7 +340,7 @@ def characterise_arcs(setup, runner, cell, arc_jobs):
             simulated = combine_states(jobs, list(centre_points.values()))
             centres = {ij: {name: simulated[name][point] for name in tables} for ij, point in centre_points.items()}
             found = grid.interval_misses(slews, loads, tables, centres)
-            split_1, split_2 = grid.intervals_to_split(slews, loads, tables, centres)
+            split_1, split_2 = grid.intervals_to_split(found)
             new_slews, added_1 = grid.insert_middles(slews, split_1)
             new_loads, added_2 = grid.insert_middles(loads, split_2)
             if found:

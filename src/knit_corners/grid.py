@@ -54,14 +54,15 @@ def interval_misses(index_1, index_2, tables, centres):
     return sorted(found, key=lambda miss: (-miss[0], miss[1], miss[2], miss[3]))
 
 
-def intervals_to_split(index_1, index_2, tables, centres):
-    """Slew and load intervals whose centre misses bilinear interpolation in any table, worst first."""
-    split_1, split_2 = {}, {}
-    for ratio, i, j, _, _, _ in interval_misses(index_1, index_2, tables, centres):
-        split_1.setdefault(i, ratio)
-        split_2.setdefault(j, ratio)
-    return (sorted(split_1, key=lambda k: (-split_1[k], k)),
-            sorted(split_2, key=lambda k: (-split_2[k], k)))
+def intervals_to_split(found):
+    """Slew and load intervals of the misses from interval_misses, worst first."""
+    split_1, split_2 = [], []
+    for _, i, j, _, _, _ in found:
+        if i not in split_1:
+            split_1.append(i)
+        if j not in split_2:
+            split_2.append(j)
+    return split_1, split_2
 
 
 def insert_middles(index, intervals, limit=MAX_INDEX):

@@ -6,18 +6,16 @@ The cells built so far are inv_8 and nor4b_2 (`cells.txt`). Everything else the 
 
 ## Set-up and use
 
-The machine needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, and `signoff`. Set-up and the main job:
+The machine needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with venv, make and `signoff`. Two commands do all the rest, each making the virtual environment `.venv` first if it is missing:
 
-    python3 -m venv .venv && .venv/bin/pip install -e ".[test]"
     make char
+    make check
 
 `make char` characterises the cells of `cells.txt` at tt:1.40V:-40C and merges them into `build/kit/lib/sky130_fd_sc_hd__tt_n40C_1v40.lib`. The command behind it is
 
     knit-corners char --corner tt:1.40V:-40C --cells cells.txt --out build/
 
-The tests, the three corners of `signoff/sky130hd.toml` and sign-off run with
-
-    make check
+`make check` runs the unit tests, prints `signoff/pending`, builds the three corners of `signoff/sky130hd.toml` and runs sign-off on them.
 
 ## Sign-off
 
