@@ -17,6 +17,7 @@ LIBRARIES = $(foreach corner,$(CORNERS),$(BUILD)/kit/lib/sky130_fd_sc_hd__$(corn
 CELL_NAMES = $(shell sed -e 's/\#.*//' $(CELLS))
 
 .PHONY: all char libs signoff check test pending bench clean
+.SECONDARY: $(foreach corner,$(CORNERS),$(BUILD)/kit/$(corner)/char.json)
 
 all: libs
 

@@ -32,3 +32,5 @@ From `make libs JOBS=6` and `signoff run signoff/sky130hd.toml` on 2026-12-22 (8
 | tt_125C_1v80 | 2003 | 4006 | 112 | 195 |
 
 signoff passed all 156 arcs items, with a largest delay error of 1.5% (nor4b_2 B to Y fall between grid points at tt_n40C_1v40), and a kit median error of 12.1% at tt_025C_1v80. Less than 1% of the CPU time was spent outside ngspice.
+
+`.ci/run` on a clean clone, with an empty HOME and two cores (`taskset -c 0,1`, `-j 2`), ended with SIGNOFF PASS in 814 s, both faults caught.
