@@ -1,7 +1,11 @@
+from pathlib import Path
+
 import pytest
 
-from knit_corners.cli import _negative_values, parser, read_cell_list
-from knit_corners.characterize import CharacterisationError
+from knit_corners.cli import _negative_values, main, parser, read_cell_list
+from knit_corners.setup import CharacterisationError, read_facts
+
+CASES = Path(__file__).parent / "cases"
 
 
 def parse(words):
@@ -44,6 +48,34 @@ def test_empty_cell_list_fails(tmp_path):
         read_cell_list(path)
 
 
-def test_missing_cell_list_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        read_cell_list(tmp_path / "absent.txt")
+def test_missing_cell_list_fails(tmp_path, capsys):
+    assert main(["char", "--corner", "tt:1.40V:-40C", "--cells", str(tmp_path / "absent.txt"),
+                 "--out", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("knit-corners: error: cannot read the cell list")
+    assert error.count("\n") == 1
+
+
+@pytest.mark.parametrize("cell, group", [("nokit_dff_1", "ff"), ("nokit_latch_table_1", "statetable")])
+def test_sequential_cell_refused_by_name(cell, group):
+    with pytest.raises(CharacterisationError, match=rf"{cell} is not combinational \(it has a {group} group\)"):
+        read_facts(cell, CASES / "sequential.lib")
+
+
+def test_kit_flip_flop_refused_in_one_line(tmp_path, capsys):
+    cells = tmp_path / "cells.txt"
+    cells.write_text("sky130_fd_sc_hd__dfxtp_1\n")
+    assert main(["char", "--corner", "tt:1.80V:25C", "--cells", str(cells), "--out", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    assert error == "knit-corners: error: sky130_fd_sc_hd__dfxtp_1 is not combinational (it has a ff group)\n"
+
+
+def test_merge_of_a_missing_file_fails_in_one_line(tmp_path, capsys):
+    assert main(["merge", str(tmp_path / "absent.lib"), "-o", str(tmp_path / "out.lib")]) == 1
+    assert capsys.readouterr().err.startswith("knit-corners: error:")
+
+
+def test_help_describes_the_tool(capsys):
+    with pytest.raises(SystemExit):
+        main(["--help"])
+    assert "Re-characterise sky130_fd_sc_hd combinational cells" in capsys.readouterr().out

@@ -55,15 +55,76 @@ def test_miss_bound_percent_and_floor():
     assert grid.misses(0.010, 0.0111)
 
 
+def _split(index_1, index_2, table, centres, function):
+    tables = {"cell_rise": table}
+    found = grid.interval_misses(index_1, index_2, tables, centres)
+    simulated = {point: {"cell_rise": function(*point)}
+                 for _, i, j, *_ in found for points in grid.edge_middles(index_1, index_2, i, j).values()
+                 for point in points}
+    return grid.split_by_axis(index_1, index_2, tables, found, simulated)
+
+
+def _sampled(function, index_1, index_2):
+    table = np.array([[function(x, y) for y in index_2] for x in index_1])
+    centres = {(i, j): {"cell_rise": function((index_1[i] + index_1[i + 1]) / 2, (index_2[j] + index_2[j + 1]) / 2)}
+               for i in range(len(index_1) - 1) for j in range(len(index_2) - 1)}
+    return table, centres
+
+
+def test_slew_curvature_splits_the_slew_axis_only():
+    index_1, index_2 = [0.0, 1.0, 2.0], [0.0, 1.0, 2.0]
+
+    def function(x, y):
+        return 1.0 + 0.5 * x * x + 0.1 * y
+    assert _split(index_1, index_2, *_sampled(function, index_1, index_2), function) == ([0, 1], [])
+
+
+def test_load_curvature_splits_the_load_axis_only():
+    index_1, index_2 = [0.0, 1.0, 2.0], [0.0, 1.0, 2.0]
+
+    def function(x, y):
+        return 1.0 + 0.1 * x + 0.5 * y * y
+    assert _split(index_1, index_2, *_sampled(function, index_1, index_2), function) == ([], [0, 1])
+
+
+def test_curvature_on_both_axes_splits_both():
+    index_1, index_2 = [0.0, 2.0], [0.0, 2.0]
+
+    def function(x, y):
+        return 1.0 + x * x + y * y
+    assert _split(index_1, index_2, *_sampled(function, index_1, index_2), function) == ([0], [0])
+
+
 def test_split_worst_interval_first():
     index_1, index_2 = [0.0, 1.0, 2.0], [0.0, 1.0]
     table = np.array([[1.0, 2.0], [2.0, 3.0], [3.0, 4.0]])
-    centres = {(0, 0): {"cell_rise": 2.0 * 1.05}, (1, 0): {"cell_rise": 3.0 * 1.10}}
-    split_1, split_2 = grid.intervals_to_split(grid.interval_misses(index_1, index_2, {"cell_rise": table}, centres))
-    assert split_1 == [1, 0] and split_2 == [0]
-    centres = {(0, 0): {"cell_rise": 2.0 * 1.10}, (1, 0): {"cell_rise": 3.0 * 1.05}}
-    split_1, _ = grid.intervals_to_split(grid.interval_misses(index_1, index_2, {"cell_rise": table}, centres))
-    assert split_1 == [0, 1]
+    # edge middles on the grid's bilinear surface, so that neither axis misses there
+    def edges(i, j):
+        return {point: {"cell_rise": grid.bilinear(index_1, index_2, table, *point)}
+                for points in grid.edge_middles(index_1, index_2, i, j).values() for point in points}
+    for worse, better, order in (((1, 0), (0, 0), [1, 0]), ((0, 0), (1, 0), [0, 1])):
+        centres = {worse: {"cell_rise": (2.0 + worse[0]) * 1.10}, better: {"cell_rise": (2.0 + better[0]) * 1.05}}
+        found = grid.interval_misses(index_1, index_2, {"cell_rise": table}, centres)
+        simulated = {**edges(0, 0), **edges(1, 0)}
+        assert grid.split_by_axis(index_1, index_2, {"cell_rise": table}, found, simulated)[0] == order
+
+
+@pytest.mark.parametrize("ratios, axes", [({1: 1.2, 2: 0.4}, [1]), ({1: 0.4, 2: 1.2}, [2]),
+                                          ({1: 0.9, 2: 0.3}, [1]), ({1: 0.3, 2: 0.9}, [2]),
+                                          ({1: 1.01, 2: 1.5}, [1, 2]), ({1: 0.5, 2: 0.5}, [1])])
+def test_axes_to_split(ratios, axes):
+    assert grid.axes_to_split(ratios) == axes
+
+
+def test_axis_ratio_just_past_the_refinement_bound():
+    index_1, index_2 = [0.0, 2.0], [0.0, 1.0]
+    table = np.array([[1.0, 1.0], [3.0, 3.0]])
+    tables = {"cell_rise": table}
+    inside = {(1.0, 0.0): {"cell_rise": 2.0 / 1.0199}, (1.0, 1.0): {"cell_rise": 2.0},
+              (0.0, 0.5): {"cell_rise": 1.0}, (2.0, 0.5): {"cell_rise": 3.0}}
+    assert grid.axis_ratios(index_1, index_2, tables, 0, 0, inside)[1] < 1
+    past = {**inside, (1.0, 0.0): {"cell_rise": 2.0 / 1.0201}}
+    assert grid.axis_ratios(index_1, index_2, tables, 0, 0, past)[1] > 1
 
 
 def test_insert_middles_respects_limit():

@@ -2,8 +2,10 @@ from pathlib import Path
 
 import pytest
 
+from knit_corners import leakage
 from knit_corners.cells import combinational_arcs
-from knit_corners.characterize import CellFacts, Job, Setup, delay_deck, run_jobs
+from knit_corners.delay import Job, delay_deck, run_jobs
+from knit_corners.setup import CellFacts, Setup
 from knit_corners.corner import parse_corner
 from knit_corners.spice import Deck, Runner, SimulationError
 
@@ -113,3 +115,75 @@ def test_settled_run_cached(tmp_path, runner, models):
     deck, _ = delay_deck(setup, job, job.points, {})
     assert not runner.run(deck).cached
     assert runner.run(deck).cached
+
+
+# OPERATING POINTS
+
+STEPPINGS_FAILED = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                    "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n")
+FALLBACK = ("Note: Starting source stepping\nWarning: source stepping failed\n"
+            "Note: Transient op started\nNote: Transient op finished successfully\n")
+
+
+def test_fallback_operating_point_fails_naming_the_state(tmp_path, runner, models):
+    setup, job = inverter_job(models)
+    answer(tmp_path, "s0_power = 1.773e-12\n" + STEPPINGS_FAILED + FALLBACK + "s1_power = 1.0e-07\n")
+    with pytest.raises(SimulationError, match=r"inv_8 leakage: the operating point of A was reached only by "
+                                              r"ngspice's transient-op fallback"):
+        leakage.measure(setup, runner, job.cell)
+    answer(tmp_path, STEPPINGS_FAILED + FALLBACK + "s0_power = 1.773e-12\ns1_power = 2.18e-11\n")
+    with pytest.raises(SimulationError, match=r"operating point of !A was reached only"):
+        leakage.measure(setup, runner, job.cell)
+    assert not list(runner.cache.iterdir())
+
+
+def test_fallback_after_the_last_value_fails(tmp_path, runner, models):
+    setup, job = inverter_job(models)
+    answer(tmp_path, "s0_power = 1.773e-12\ns1_power = 2.18e-11\n" + FALLBACK)
+    with pytest.raises(SimulationError, match=r"operating point of the last analysis"):
+        leakage.measure(setup, runner, job.cell)
+
+
+def test_source_stepping_after_failed_gmin_steppings_passes(tmp_path, runner, models):
+    setup, job = inverter_job(models)
+    answer(tmp_path, STEPPINGS_FAILED + "Note: Starting source stepping\nNote: Source stepping completed\n"
+                     "s0_power = 1.773e-12\ns1_power = 2.18e-11\n")
+    assert leakage.measure(setup, runner, job.cell) == [("!A", pytest.approx(1.773e-3)),
+                                                        ("A", pytest.approx(2.18e-2))]
+
+
+# CACHE AND KEPT DECKS
+
+@pytest.mark.parametrize("broken", ['{"p0_d1": 2e-11, "p0_s1"', '{"p0_d1": 2e-11}', '[]'])
+def test_broken_cache_entry_is_run_again(tmp_path, runner, models, broken):
+    answer(tmp_path, SETTLED)
+    setup, job = inverter_job(models)
+    deck, _ = delay_deck(setup, job, job.points, {})
+    runner.run(deck)
+    (entry,) = runner.cache.iterdir()
+    assert entry.suffix == ".json"
+    entry.write_text(broken)
+    result = runner.run(deck)
+    assert not result.cached
+    assert result.values["p0_d1"] == 2e-11
+    assert runner.run(deck).cached
+    assert [path.name for path in runner.cache.iterdir()] == [entry.name]
+
+
+def test_failing_deck_is_kept(tmp_path, runner, models, monkeypatch):
+    answer(tmp_path, "doAnalyses: TRAN:  Timestep too small\n")
+    monkeypatch.setenv("FAKE_NGSPICE_EXIT", "1")
+    setup, job = inverter_job(models)
+    deck, _ = delay_deck(setup, job, job.points, {})
+    with pytest.raises(SimulationError, match=r"kept in \S*failed/[0-9a-f]{64}\.sp") as error:
+        runner.run(deck)
+    kept = Path(str(error.value).split("kept in ")[1].split()[0])
+    assert kept.read_text() == deck.text
+    assert "Timestep too small" in kept.with_suffix(".out").read_text()
+
+
+def test_deck_with_a_missing_value_is_kept_and_named(tmp_path, runner, models):
+    answer(tmp_path, "s0_power = 1.773e-12\n")
+    setup, job = inverter_job(models)
+    with pytest.raises(SimulationError, match=r"no value for s1_power \(A\); deck and output kept in .*failed"):
+        leakage.measure(setup, runner, job.cell)

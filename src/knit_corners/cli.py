@@ -1,3 +1,4 @@
+"""Re-characterise sky130_fd_sc_hd combinational cells with ngspice at corners that the kit does not ship."""
 import argparse
 import json
 import resource
@@ -6,17 +7,23 @@ import time
 from pathlib import Path
 
 from . import kit
-from .characterize import CharacterisationError, characterise, make_setup
+from .cells import FunctionError
+from .characterize import characterise
 from .corner import CornerError, parse_corner
 from .liberty.header import HeaderError, rewrite_header
 from .liberty.merge import MergeError, merge
 from .liberty.writer import library_text
+from .setup import CharacterisationError, make_setup
 from .spice import Runner, SimulationError
 
 
 def read_cell_list(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CharacterisationError(f"cannot read the cell list {path}: {error.strerror}") from None
     cells = []
-    for line in Path(path).read_text().splitlines():
+    for line in text.splitlines():
         line = line.split("#", 1)[0].strip()
         if line:
             cells.append(line)
@@ -42,8 +49,7 @@ def command_char(args):
         folder.mkdir(parents=True, exist_ok=True)
         slews = models[0].facts.slews
         header = rewrite_header(setup.header, corner, slews, setup.ramp(1.0) / setup.units["time"])
-        for model in models:
-            (folder / f"{model.facts.name}.lib").write_text(library_text(header, [model]))
+        written, left_out = write_libraries(folder, header, models)
         counts = {key: runner.stats[key] - before[key] for key in runner.stats}
         cpu = {key: round(value - cpu_before[key], 1) for key, value in _cpu_seconds().items()}
         summary = {
@@ -57,20 +63,42 @@ def command_char(args):
             "cpu_seconds": cpu,
             "cells": {model.facts.name: {
                 "arcs": {f"{arc.arc.related_pin}->{arc.arc.pin}": {
-                    "grid": [len(arc.slews), len(arc.loads)], "refinement": arc.refinement}
+                    "grid": [len(arc.slews), len(arc.loads)], "refinement": arc.refinement,
+                    "at_index_cap": arc.remaining}
                     for arc in model.arcs},
                 "max_capacitance": model.max_capacitance,
             } for model in models},
+            "written": written,
+            "left_out": left_out,
             **proofs,
         }
         (folder / "char.json").write_text(json.dumps(summary, indent=1) + "\n")
         total = cpu["ngspice"] + cpu["python"]
-        print(f"{corner.name}: wrote {len(models)} cells to {folder} in {summary['wall_seconds']} s, "
+        for cell, misses in left_out.items():
+            worst = max(misses, key=lambda miss: miss["bound_ratio"])
+            print(f"{corner.name}: {cell} left out of the library: {worst['arc']} {worst['table']} at slew "
+                  f"{worst['slew']:g}, load {worst['load']:g} misses by {worst['bound_ratio']:.2f} times the "
+                  f"specification's 5% or 2 ps; list it as sky130hd:liberty:{cell}/{corner.name}/present")
+        print(f"{corner.name}: wrote {len(written)} cells to {folder} in {summary['wall_seconds']} s, "
               f"{counts['processes']} ngspice runs ({counts['cached']} cached)")
         print(f"{corner.name}: {counts['transients']} transients for {counts['points']} table points, "
               f"{total:.1f} core-seconds, {counts['points'] / total if total else 0:.1f} points a core-second, "
               f"{100 * cpu['python'] / total if total else 0:.1f}% of it outside ngspice")
     return 0
+
+
+def write_libraries(folder, header, models):
+    """One library file a cell; a cell with a miss past the specification's bound is left out."""
+    written, left_out = [], {}
+    for model in models:
+        path = folder / f"{model.facts.name}.lib"
+        if model.past_bound:
+            left_out[model.facts.name] = model.past_bound
+            path.unlink(missing_ok=True)
+        else:
+            path.write_text(library_text(header, [model]))
+            written.append(model.facts.name)
+    return written, left_out
 
 
 def _cpu_seconds():
@@ -80,10 +108,17 @@ def _cpu_seconds():
 
 
 def command_merge(args):
-    text = merge(args.files)
+    files = args.files
+    if args.record:
+        try:
+            left_out = json.loads(Path(args.record).read_text())["left_out"]
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            raise MergeError(f"cannot read left-out cells from {args.record}: {error}") from None
+        files = [path for path in files if Path(path).name.removesuffix(".lib") not in left_out]
+    text = merge(files)
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     Path(args.output).write_text(text)
-    print(f"merged {len(args.files)} files into {args.output}")
+    print(f"merged {len(files)} files into {args.output}")
     return 0
 
 
@@ -102,6 +137,7 @@ def parser():
     merged = commands.add_parser("merge", help="merge per-cell Liberty files of one corner")
     merged.add_argument("files", nargs="+")
     merged.add_argument("-o", "--output", required=True)
+    merged.add_argument("--record", help="char.json of the corner; its left-out cells are not merged")
     merged.set_defaults(run=command_merge)
     return top
 
@@ -123,7 +159,8 @@ def main(argv=None):
     args = parser().parse_args(_negative_values(argv))
     try:
         return args.run(args)
-    except (CornerError, CharacterisationError, SimulationError, HeaderError, MergeError, kit.KitError) as error:
+    except (CornerError, CharacterisationError, SimulationError, HeaderError, MergeError, kit.KitError,
+            FunctionError, OSError) as error:
         print(f"knit-corners: error: {error}", file=sys.stderr)
         return 1
 

@@ -3,6 +3,8 @@ import numpy as np
 
 REFINE_PERCENT = 2.0      # half the specification's 5% bound
 REFINE_PS = 1.0           # half its 2 ps floor
+SPEC_PERCENT = 5.0
+SPEC_PS = 2.0
 MAX_INDEX = 25
 
 
@@ -31,10 +33,6 @@ def misses(simulated, interpolated, **bound):
     return miss_ratio(simulated, interpolated, **bound) > 1
 
 
-def middles(index):
-    return [(index[k] + index[k + 1]) / 2 for k in range(len(index) - 1)]
-
-
 def interval_misses(index_1, index_2, tables, centres):
     """Every table value at an interval centre that misses bilinear interpolation, worst first.
 
@@ -54,15 +52,43 @@ def interval_misses(index_1, index_2, tables, centres):
     return sorted(found, key=lambda miss: (-miss[0], miss[1], miss[2], miss[3]))
 
 
-def intervals_to_split(found):
-    """Slew and load intervals of the misses from interval_misses, worst first."""
-    split_1, split_2 = [], []
+def edge_middles(index_1, index_2, i, j):
+    """Middles of the edges of interval (i, j): axis 1 on its two load lines, axis 2 on its two slew lines."""
+    middle_1 = (index_1[i] + index_1[i + 1]) / 2
+    middle_2 = (index_2[j] + index_2[j + 1]) / 2
+    return {1: [(middle_1, index_2[j]), (middle_1, index_2[j + 1])],
+            2: [(index_1[i], middle_2), (index_1[i + 1], middle_2)]}
+
+
+def axis_ratios(index_1, index_2, tables, i, j, simulated):
+    """Worst miss ratio at the edge middles of interval (i, j), by axis.
+
+    simulated: point -> name -> value at each edge middle.
+    """
+    ratios = {}
+    for axis, points in edge_middles(index_1, index_2, i, j).items():
+        ratios[axis] = max(miss_ratio(simulated[point][name], bilinear(index_1, index_2, table, *point))
+                           for point in points for name, table in tables.items())
+    return ratios
+
+
+def axes_to_split(ratios):
+    """Each axis whose edge middles miss; if neither does, the one that comes nearer (axis 1 on a tie)."""
+    over = [axis for axis in (1, 2) if ratios[axis] > 1]
+    if over:
+        return over
+    return [1] if ratios[1] >= ratios[2] else [2]
+
+
+def split_by_axis(index_1, index_2, tables, found, simulated):
+    """Slew and load intervals to split for the misses of interval_misses, worst first."""
+    split = {1: [], 2: []}
     for _, i, j, _, _, _ in found:
-        if i not in split_1:
-            split_1.append(i)
-        if j not in split_2:
-            split_2.append(j)
-    return split_1, split_2
+        for axis in axes_to_split(axis_ratios(index_1, index_2, tables, i, j, simulated)):
+            interval = i if axis == 1 else j
+            if interval not in split[axis]:
+                split[axis].append(interval)
+    return split[1], split[2]
 
 
 def insert_middles(index, intervals, limit=MAX_INDEX):

@@ -6,6 +6,7 @@ import queue
 import re
 import shutil
 import subprocess
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -19,6 +20,8 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 _VALUE_LINE = re.compile(r"^(?P<name>[a-z][a-z0-9_]*) = ?(?P<value>.*)$")
 _FATAL = re.compile(r"(fatal error|timestep too small|singular matrix|no convergence|could not find|"
                     r"cannot open|can't find|unknown subckt|undefined parameter)", re.I)
+# ngspice's last resort after gmin and source stepping fail; its point is no DC solution
+_FALLBACK = re.compile(r"Transient op started", re.I)
 
 
 class SimulationError(RuntimeError):
@@ -57,6 +60,7 @@ class Result:
     missing: list
     cached: bool
     seconds: float = 0.0
+    kept: Path = None               # deck and output of a run with missing values
 
 
 # RUNNER
@@ -73,12 +77,24 @@ def ngspice_version(ngspice="ngspice"):
 
 
 def parse_output(text, deck):
-    """Values printed as 'name = number'; a garbled value of an expected name is an error."""
+    """Values printed as 'name = number', and the values whose operating point came from the fallback.
+
+    A garbled value of an expected name is an error. A fallback note is charged to the next
+    expected value printed after it, or to the deck as a whole (None) if none follows.
+    """
     values = {}
+    fallbacks = []
+    fallback_open = False
     for line in text.splitlines():
+        if _FALLBACK.search(line):
+            fallback_open = True
+            continue
         match = _VALUE_LINE.match(line.strip())
         if not match or match["name"] not in deck.expects:
             continue
+        if fallback_open:
+            fallbacks.append(match["name"])
+            fallback_open = False
         raw = match["value"].strip()
         if raw == "":
             continue            # failed measurement, reported as missing
@@ -90,8 +106,10 @@ def parse_output(text, deck):
         if not math.isfinite(value):
             raise SimulationError(f"{deck.label}: {match['name']} is {raw} ({deck.expects[match['name']]})")
         values[match["name"]] = value
+    if fallback_open:
+        fallbacks.append(None)
     missing = [name for name in deck.expects if name not in values]
-    return values, missing
+    return values, missing, fallbacks
 
 
 class Runner:
@@ -101,6 +119,9 @@ class Runner:
         self.cache.mkdir(parents=True, exist_ok=True)
         self.ngspice = ngspice
         self.version = ngspice_version(ngspice)
+        if shutil.which("stdbuf") is None:
+            raise SimulationError("stdbuf (coreutils) is not installed; the runner needs it to keep ngspice's "
+                                  "notes in order")
         self.workers = workers or os.cpu_count() or 1
         self.executor = executor or ThreadPoolExecutor(self.workers)
         self.folders = queue.Queue()
@@ -129,21 +150,43 @@ class Runner:
             digest.update(self.file_hash(path).encode())
         return digest.hexdigest()
 
+    def _cached_values(self, path, deck):
+        # A run killed while writing can leave a broken entry; it is run again
+        try:
+            values = json.loads(path.read_text())
+        except (OSError, ValueError):
+            return None
+        if not isinstance(values, dict) or set(values) != set(deck.expects) \
+                or not all(isinstance(value, (int, float)) for value in values.values()):
+            return None
+        return values
+
+    def keep(self, key, deck, output):
+        """Deck and ngspice output of a failed run under build/failed/, named by the cache key."""
+        folder = self.build / "failed"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{key}.sp").write_text(deck.text)
+        (folder / f"{key}.out").write_text(output)
+        return folder / f"{key}.sp"
+
     def run(self, deck):
         try:
             key = self.key(deck)
         except SimulationError as error:
             raise SimulationError(f"{deck.label}: {error}") from None
         cached = self.cache / f"{key}.json"
-        if cached.is_file():
+        values = self._cached_values(cached, deck) if cached.exists() else None
+        if values is not None:
             self.stats["cached"] += 1
-            return Result(json.loads(cached.read_text()), [], True)
+            return Result(values, [], True)
 
         folder = self.folders.get()
         try:
             (folder / "deck.sp").write_text(deck.text)
             start = time.monotonic()
-            done = subprocess.run([self.ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+            # stdout line-buffered into the same pipe as stderr, so that solver notes stay in order
+            done = subprocess.run(["stdbuf", "-oL", self.ngspice, "-b", "deck.sp"], cwd=folder,
+                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
             seconds = time.monotonic() - start
         finally:
             self.folders.put(folder)
@@ -151,15 +194,28 @@ class Runner:
         self.stats["transients"] += deck.transients
         self.stats["points"] += deck.points
         self.stats["seconds"] += seconds
-        output = done.stdout + done.stderr
+        output = done.stdout
+
         fatal = _FATAL.search(output)
         if done.returncode != 0 or fatal:
             reason = fatal.group(0) if fatal else f"exit code {done.returncode}"
             tail = "\n".join(output.strip().splitlines()[-5:])
-            raise SimulationError(f"{deck.label}: ngspice failed ({reason})\n{tail}")
-        values, missing = parse_output(output, deck)
-        if not missing:
-            cached.write_text(json.dumps(values))
+            kept = self.keep(key, deck, output)
+            raise SimulationError(f"{deck.label}: ngspice failed ({reason}); deck and output kept in {kept}\n{tail}")
+        try:
+            values, missing, fallbacks = parse_output(output, deck)
+        except SimulationError as error:
+            raise SimulationError(f"{error}; deck and output kept in {self.keep(key, deck, output)}") from None
+        if fallbacks:
+            where = deck.expects[fallbacks[0]] if fallbacks[0] else "the last analysis"
+            raise SimulationError(f"{deck.label}: the operating point of {where} was reached only by ngspice's "
+                                  f"transient-op fallback, not by Newton's method; deck and output kept in "
+                                  f"{self.keep(key, deck, output)}")
+        if missing:
+            return Result(values, missing, False, seconds, self.keep(key, deck, output))
+        partial = cached.with_name(f"{cached.name}.{os.getpid()}.{threading.get_ident()}.part")
+        partial.write_text(json.dumps(values))
+        os.replace(partial, cached)
         return Result(values, missing, False, seconds)
 
     def run_many(self, decks):
@@ -171,5 +227,6 @@ def require(deck, result):
     if result.missing:
         name = result.missing[0]
         more = f" and {len(result.missing) - 1} more" if len(result.missing) > 1 else ""
-        raise SimulationError(f"{deck.label}: no value for {name} ({deck.expects[name]}){more}")
+        where = f"; deck and output kept in {result.kept}" if result.kept else ""
+        raise SimulationError(f"{deck.label}: no value for {name} ({deck.expects[name]}){more}{where}")
     return result.values

@@ -8,7 +8,7 @@ vin_{{ pin | lower }} {{ pin }} 0 0
 xdut {{ ports | join(" ") }} {{ cell }}
 
 * At -40 C the default gmin and abstol are larger than the currents that the devices leak
-.option gmin={{ gmin | si }} abstol=1e-18 reltol=1e-6
+.option gmin={{ gmin | si }} abstol={{ abstol | si }} reltol=1e-6
 .control
 {% for state in states %}
 * {{ state.key }}: {{ state.when }}

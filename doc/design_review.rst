@@ -1,0 +1,241 @@
+Design review findings
+======================
+
+The findings below come from readings of the plan before design work and after the first
+landing, and from runs of the landed code. Each is a case that broke the plan, with the fix we
+adopted and the test or run that now covers it. Where the part it guards is not built yet, the row says so and the rule stands in the part's
+row of ``signoff/pending``.
+
+Severity is *serious* where a wrong model could ship or CI could not pass, and *minor* otherwise.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A header copied from tt_025C_1v80 keeps its library name, ``default_operating_conditions``,
+       ``default_wire_load`` and 1.8 V supplies at tt_n40C_1v40, so OpenSTA warns on every file.
+     - serious
+     - The header writer renames the library and conditions from the corner, sets every
+       ``voltage_map`` supply, and drops the wire-load groups and their defaults.
+     - ``tests/test_header.py``; signoff's liberty check at the three CI corners.
+   * - R2
+     - pfet_01v8_lvt has no model bin at L = 0.15 um, and three of the five devices have no
+       size in the six cells.
+     - serious
+     - Each device is simulated at an explicit size at its own minimum length, printed in the
+       report.
+     - Part not built yet (``vth``).
+   * - R3
+     - The card's ``kt1`` is binned, so the printed value is not the effective one (inv_8's
+       pfet_01v8_hvt: -0.119 V on the card, -0.631 V effective).
+     - serious
+     - The fitted slope is compared with the model's own threshold (``@m[vth]``) at two
+       temperatures.
+     - Part not built yet (``vth``).
+   * - R4
+     - Summing drain currents misses every device whose source is on the rail, so KCL fails on
+       both inv_8 states.
+     - serious
+     - Currents are split per supply node over every device terminal on it, with
+       is = -(id + ig + ib), and KCL is checked node by node within 1%.
+     - Part not built yet (``leak``).
+   * - R5
+     - ``gaps`` counted sky130_sram_macros corners as shipped for the hd library.
+     - serious
+     - Shipped corners are grouped by library, and missing points are computed for
+       sky130_fd_sc_hd unless ``--library`` names another.
+     - Part not built yet (``gaps``).
+   * - R6
+     - a221oi_1's mirror states tie at the screening points, so every state got a full grid and
+       CI was estimated at 58 to 73 minutes on 2 cores.
+     - serious
+     - Only states within 2% or 1 ps of the slowest at some screening point get a full grid,
+       and each fault rebuilds nor4b_2 alone.
+     - Faults: ``signoff/sky130hd.toml``. Screening is not built yet (the four further cells).
+   * - R7
+     - At tt_n40C_1v40 a slew index from tt_025C_1v80 stops at 1.5 ns while a221oi_1 drives
+       3.7 ns edges, so downstream lookups extrapolate.
+     - serious
+     - Index grids come from the shipped hd corner nearest in voltage, then temperature, and
+       ``max_capacitance`` is lowered to where the output transition fits the last slew index.
+     - ``tests/test_grid.py`` (``max_capacitance`` just past the limit, both row orders);
+       signoff's arcs check at tt_n40C_1v40.
+   * - R8
+     - At -40 C the default ``gmin`` adds more current than nor4b_2 leaks.
+     - serious
+     - Leakage decks run with ``gmin`` 1e-18 and ``reltol`` 1e-6 (``abstol`` in R25), and one
+       state is rerun at each corner with ``gmin`` ten times lower, which must move it by less
+       than 1%.
+     - The rerun in every ``char`` run (``gmin_rerun`` in ``char.json``).
+   * - R9
+     - Near-equal leakage states make crossovers out of solver noise, and a confirmation run
+       next to -40 C falls outside the allowed range.
+     - serious
+     - States are ordered only beyond a stated resolution, and confirmation runs are clamped
+       to -40 C and 125 C.
+     - Part not built yet (``leak``).
+   * - R10
+     - A disabled ebufn_2 output rests wherever leakage leaves it, near A's level or near
+       VDD/2, so an enable edge may never cross 50%.
+     - serious
+     - Z is held at the opposite rail until just before the TE_B edge, and its level is
+       checked before the measurement.
+     - Part not built yet (ebufn_2).
+   * - R11
+     - OpenSTA adds Z's own pin capacitance to the net, so tables simulated at the bare index
+       overstate A to Z rise by 27 ps at the smallest load.
+     - serious
+     - Z's tables are simulated at the index minus Z's capacitance, and the convention of
+       signoff's re-simulation is settled at the smallest load.
+     - Part not built yet (ebufn_2).
+   * - R12
+     - A run that never crosses could leave the cell out and end as a pending row, so CI
+       would pass.
+     - serious
+     - A simulation or measurement error fails ``char`` with a non-zero exit. Pending rows are
+       for measured misses only.
+     - ``tests/test_runner.py`` (failed, missing and garbled measurements, ngspice errors,
+       missing model files).
+   * - R13
+     - argparse reads ``--temps -40:125:5`` as an option.
+     - minor
+     - A value that starts with a minus sign and a digit is joined to its option.
+     - ``tests/test_cli.py``.
+   * - R14
+     - Kit and extracted builds wrote the same files.
+     - minor
+     - The netlist kind is part of every output path (``build/kit/``, ``build/extracted/``).
+     - The Makefile's paths. The extracted build is not built yet.
+   * - R15
+     - A disable delay taken to 50% through the pull resistor measures the resistor, 0.9 ns
+       at 0.128 pF.
+     - minor
+     - The pull resistor is stated, and the delay is taken to a 10% change of Z.
+     - Part not built yet (ebufn_2).
+   * - R16
+     - ``assign y = a & b;`` has no cover among the six cells.
+     - minor
+     - The mapping design uses functions that the library covers, and ABC's log is checked
+       for unmapped nodes.
+     - Part not built yet (mapping).
+   * - R17
+     - inv_8 leaks about 0.15 pA at -20 C, where the 20 pA floor passes any prediction.
+     - minor
+     - The fit's test temperatures are 95 C, 105 C and 115 C, where the 5% term binds.
+     - Part not built yet (``vth``).
+   * - R18
+     - The plan said that nor4b_2's 16 states all differ by more than the bound, but several
+       lie within 0.4% of each other.
+     - minor
+     - Wording. The rotated ``when`` fault is still caught, because a rotation by one state
+       flips D_N in half the groups.
+     - Part not built yet (the rotated_when fault).
+   * - R19
+     - inv_8 at tt_n40C_1v40 on a 7 by 7 grid: a print step of tstop / 2000 was 40 times
+       cheaper than slew / 50 and differed by up to 12%.
+     - serious
+     - The largest step is chosen so that halving it moves no delay or slew by more than
+       0.5%, shown at the four grid corners of one arc in every characterisation.
+     - The step proof in every ``char`` run (``step_proof`` in ``char.json``).
+   * - R20
+     - inv_8 A to Y at tt:1.60V:25C and tt:1.60V:85C grew to the 25 by 25 cap with 13 and 9
+       interval centres still missing, and the library was written with no word of it.
+     - serious
+     - A missed centre is split only along the axis whose edge middles miss. An arc that
+       reaches the cap with misses left reports each in ``char.json`` and on stdout, and a
+       cell with a remaining miss past the specification's 5% or 2 ps is left out of the
+       library.
+     - ``tests/test_refinement.py`` (one point short of the cap, at the cap, 5% and 2 ps just
+       past and just within); ``tests/test_grid.py`` (axis attribution); ``char`` at
+       tt:1.60V:25C and tt:1.60V:85C.
+   * - R21
+     - A C-only extraction of nor4b_2, state !A&B&C&!D_N at tt_025C_1v80: every stepping
+       failed, ngspice fell back to a transient operating point, and the sources carried
+       0.1 uA against 3 pA on the kit netlist.
+     - serious
+     - The runner fails a deck whose output shows the transient-op fallback and names the
+       state. ngspice's stdout is line-buffered into the same pipe as its notes, so each note
+       is charged to the value printed next. The deck and its output are kept under
+       ``build/failed/``.
+     - ``tests/test_runner.py`` (fallback with a positive power, fallback after the last
+       value, source stepping completed after failed gmin steppings).
+   * - R22
+     - A leakage ratio that crosses 1 at 55 C is tied at 55 C, so no two neighbouring
+       temperatures hold opposite resolved orders and the crossover is lost.
+     - serious
+     - Each resolved order is compared with the last resolved one, skipping ties, and the
+       bisection runs on the sign of the raw difference.
+     - Part not built yet (``leak``).
+   * - R23
+     - Thirteen of the 16 tt grid corners would ship with no delay check between points.
+     - serious
+     - ``make grid`` signs off every grid corner and releases a corner only after its own
+       items passed.
+     - Part not built yet (the full tt grid).
+   * - R24
+     - signoff does not simulate disable arcs, so a disable table 15% wrong between points at
+       tt_n40C_1v40 would ship.
+     - serious
+     - An own check simulates both disable edges at unseen points, last intervals included, at
+       every new corner, within 5% or 2 ps.
+     - Part not built yet (ebufn_2).
+   * - R25
+     - With ``abstol`` 1e-18, inv_8's state !A at tt_025C_1v80 failed gmin and source stepping
+       and reached its value by the transient-op fallback, so refusing it would fail ``char``
+       in CI.
+     - serious
+     - Leakage decks run with ``abstol`` 1e-16, and only the fallback is refused. Measured
+       reason below.
+     - ``doc/runs/abstol_probe.py``; ``char`` at the three CI corners.
+   * - R26
+     - The ``netlist`` key judges a netlist as plain, against 25%.
+     - serious
+     - The extracted configuration uses ``extracted``, which signoff judges against 10%.
+     - Part not built yet (extracted netlists).
+   * - R27
+     - The inversion reference point moves with each corner's grid source, enough to reverse
+       a sign on inv_8 at 1.4 V.
+     - serious
+     - One slew and load per arc for the whole study.
+     - Part not built yet (``inversion``).
+   * - R28
+     - One missing library stops signoff's liberty check for every corner of a configuration.
+     - serious
+     - ``make grid`` writes its configuration from the libraries that exist and lists each
+       dropped corner.
+     - Part not built yet (the full tt grid).
+   * - R29
+     - Rerunning the bracket ends confirms a bisection that kept the wrong half.
+     - minor
+     - Confirm by the raw sign 0.1 C either side of the found temperature.
+     - Part not built yet (``leak``).
+   * - R30
+     - The plan's gridded states at the measured cost per grid gave 49 to 75 minutes of CI on
+       2 cores.
+     - serious
+     - Refinement by axis (R20), and a CI sample that shrinks before any bound if CI passes
+       50 minutes.
+     - The CI time measured at every landing that adds runs.
+
+Leakage solver tolerance
+------------------------
+
+``doc/runs/abstol_probe.py`` ran the leakage deck for inv_8, nor4b_2, a221oi_1, mux2i_1 and
+fa_1, every input state, at the 16 tt corners of 1.2 V to 1.8 V and -40 C to 125 C, with
+``abstol`` at 1e-18 and at 1e-16 (2026-12-22, ngspice 45, kit netlists):
+
+- at 1e-18, 6 of the 80 cell-corners printed a failed stepping or the transient-op fallback;
+  at 1e-16, none did;
+- the largest change of any state between the two settings was 0.40% (nor4b_2 at
+  tt_025C_1v20);
+- the least state current is about 15 fA (a221oi_1 at tt_n40C_1v20), so 1e-16 A is 0.67% of
+  it.

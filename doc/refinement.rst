@@ -1,0 +1,100 @@
+Grid refinement by axis
+=======================
+
+Each arc starts from the index grid of the nearest shipped corner. After the full grid is
+simulated, the centre of every interval is simulated and compared with bilinear interpolation
+of its four neighbours. A centre that misses by more than 2% or 1 ps, half the specification's
+bound, is a miss.
+
+We split a missed interval along one axis only. The middles of its four edges are simulated,
+and each axis is judged by the worse of its two edge middles against linear interpolation
+along that axis. Every axis whose edge middles miss is split. If neither misses, the axis that
+comes nearer is split. The new row or column is simulated in full, and the new half intervals
+are tested in the next round.
+
+An index stops growing at 25 points. An arc that reaches this cap with centres still missing
+reports each of them on stdout and under ``at_index_cap`` in ``char.json``, with the simulated
+and interpolated values and the ratio of the miss to the specification's 5% or 2 ps. A cell
+with a remaining miss past that bound is not written. ``char.json`` lists it under
+``left_out``, ``merge --record`` leaves it out of the corner's library, and it must stand in
+``signoff/pending`` as ``sky130hd:liberty:CELL/CORNER/present`` with its error.
+
+Before and after
+----------------
+
+Both runs are ``make libs JOBS=4`` from an empty build folder on the 8-core development
+machine (2026-12-22), the first on the previous landing, the second on this change, each
+followed by ``signoff run signoff/sky130hd.toml``. Table points are the sum of the grid sizes
+of every arc of inv_8 and nor4b_2. Simulated points include interval centres, edge middles and
+the step proof. The second run shared the machine with other ngspice runs, so its core-seconds
+are high by an unknown share, and the counts compare better than the times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Table points, before
+     - Table points, after
+     - Simulated points, before
+     - Simulated points, after
+     - Core-seconds, before
+     - Core-seconds, after
+   * - tt_025C_1v80
+     - 1157
+     - 676
+     - 2536
+     - 1574
+     - 600
+     - 311
+   * - tt_n40C_1v40
+     - 1632
+     - 817
+     - 3562
+     - 1982
+     - 790
+     - 424
+   * - tt_125C_1v80
+     - 954
+     - 660
+     - 2003
+     - 1558
+     - 400
+     - 351
+
+signoff passed all 156 arcs items in both runs. The largest arc error was 1.54% before
+(nor4b_2 B to Y fall delay between points, tt_n40C_1v40) and 2.25% after (inv_8 A to Y fall
+slew between points, tt_n40C_1v40). The kit median error at tt_025C_1v80 was 12.1% before and
+9.9% after. The two faults took 714 s and 314 s of signoff's time.
+
+Grids at 1.6 V
+--------------
+
+``knit-corners char --corner tt:1.60V:25C`` and ``--corner tt:1.60V:85C`` on inv_8 and nor4b_2,
+``-j 4`` (2026-12-22). Both corners take their grids from ss corners (ss_n40C_1v60 and
+ss_100C_1v60) that reach 10 ns. No arc reached the cap, and nothing was reported under
+``at_index_cap``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - tt_025C_1v60
+     - tt_085C_1v60
+   * - inv_8 A to Y
+     - 22 by 23
+     - 19 by 24
+   * - nor4b_2 A to Y
+     - 16 by 10
+     - 17 by 10
+   * - nor4b_2 B to Y
+     - 16 by 10
+     - 17 by 10
+   * - nor4b_2 C to Y
+     - 16 by 13
+     - 16 by 13
+   * - nor4b_2 D_N to Y
+     - 11 by 7
+     - 12 by 7
+
+The issue that asked for this repair records that the previous landing grew inv_8 A to Y to
+25 by 25 at both corners, with 13 and 9 centres still missing. That run was not repeated here.

@@ -1,0 +1,129 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from . import kit
+from .liberty import header as liberty_header
+
+STEP_DIVISOR = 5           # largest time step = (input ramp + load time constant) / divisor
+SEQUENTIAL_GROUPS = ("ff", "latch", "ff_bank", "latch_bank", "statetable")
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+# CELL FACTS
+
+@dataclass
+class CellFacts:
+    name: str
+    inputs: list
+    outputs: dict            # output pin -> function
+    pg_pins: list            # (name, pg_type, voltage_name)
+    ports: list
+    subcircuit: str
+    area: float
+    slews: list              # library time unit
+    loads: dict              # output pin -> load index, library capacitance unit
+
+
+def _unquote(value):
+    return str(value).strip().strip('"')
+
+
+def read_facts(cell, grid_source, netlist=None):
+    """Pin directions, functions and index grids of one cell from a shipped library."""
+    library = parse_liberty("library (shipped) {\n" + kit.cell_text(grid_source, cell) + "\n}\n")
+    group = library.get_groups("cell")[0]
+    for kind in SEQUENTIAL_GROUPS:
+        if group.get_groups(kind):
+            raise CharacterisationError(f"{cell} is not combinational (it has a {kind} group)")
+    inputs, outputs, loads, slews = [], {}, {}, None
+    for pin in group.get_groups("pin"):
+        name = _unquote(pin.args[0])
+        direction = _unquote(pin["direction"])
+        if direction == "input":
+            inputs.append(name)
+        elif direction == "output":
+            if pin.get("three_state") is not None:
+                raise CharacterisationError(f"{cell} pin {name} is three-state, which char does not build yet")
+            function = pin.get("function")
+            if function is None:
+                raise CharacterisationError(f"{cell} output {name} has no function")
+            outputs[name] = _unquote(function)
+            timing = pin.get_groups("timing")
+            if not timing:
+                raise CharacterisationError(f"{cell} output {name} has no timing group in {grid_source}")
+            table = timing[0].get_groups("cell_rise")[0]
+            index_1 = [float(x) for x in table.get_array("index_1").flatten()]
+            loads[name] = [float(x) for x in table.get_array("index_2").flatten()]
+            if slews is None:
+                slews = index_1
+            elif index_1 != slews:
+                raise CharacterisationError(f"{cell} has tables on different slew indexes")
+        else:
+            raise CharacterisationError(f"{cell} pin {name} is {direction}, which char does not build yet")
+    if not outputs:
+        raise CharacterisationError(f"{cell} has no output pin")
+    pg_pins = [(_unquote(pg.args[0]), _unquote(pg["pg_type"]), _unquote(pg["voltage_name"]))
+               for pg in group.get_groups("pg_pin")]
+    subcircuit, ports = kit.cell_subcircuit(cell, netlist)
+    missing = set(inputs) | set(outputs) | {pg[0] for pg in pg_pins}
+    missing -= set(ports)
+    if missing:
+        raise CharacterisationError(f"{cell} netlist lacks ports {', '.join(sorted(missing))}")
+    return CellFacts(cell, inputs, outputs, pg_pins, ports, subcircuit, kit.cell_area(cell), slews, loads)
+
+
+# CORNER SET-UP
+
+@dataclass
+class Setup:
+    corner: object
+    header: str
+    thresholds: dict
+    units: dict
+    models: list
+    grid_source: Path
+    header_source: Path
+    divisor: float = STEP_DIVISOR
+    netlist: Path = None
+
+    @property
+    def vdd(self):
+        return self.corner.vdd
+
+    def ramp(self, slew):
+        """Full 0 to 100% ramp time in seconds of a table slew."""
+        share = (self.thresholds["slew_upper_threshold_pct_rise"]
+                 - self.thresholds["slew_lower_threshold_pct_rise"]) / 100
+        return slew * self.units["time"] * self.thresholds["slew_derate_from_library"] / share
+
+    def common(self, cell):
+        return {
+            "cell": cell.name,
+            "corner": self.corner.name,
+            "model_parameters": kit.MODEL_PARAMETERS,
+            "models": [str(path) for path in self.models],
+            "subcircuit": cell.subcircuit,
+            "ports": cell.ports,
+            "temp": self.corner.temp,
+            "vdd": self.corner.vdd,
+        }
+
+
+def make_setup(corner, netlist=None):
+    shipped = kit.shipped_libraries()
+    grid_source = kit.nearest_shipped(corner, shipped)
+    header_source = kit.nearest_shipped(corner, shipped, same_process=True)
+    text = kit.header_text(header_source.path)
+    library = liberty_header.parse_header(text)
+    thresholds = liberty_header.thresholds(library)
+    for kind in ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct",
+                 "slew_upper_threshold_pct"):
+        if thresholds[f"{kind}_rise"] != thresholds[f"{kind}_fall"]:
+            raise CharacterisationError(f"{kind} differs between rise and fall, which the decks do not model")
+    return Setup(corner, text, thresholds, liberty_header.units(library), kit.model_files(corner.process),
+                 grid_source.path, header_source.path, netlist=netlist)

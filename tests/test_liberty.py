@@ -1,0 +1,107 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from knit_corners.cells import combinational_arcs, input_states, when_string
+from knit_corners.characterize import ArcModel, CellModel
+from knit_corners.cli import write_libraries
+from knit_corners.corner import parse_corner
+from knit_corners.liberty.header import rewrite_header
+from knit_corners.liberty.merge import MergeError, merge
+from knit_corners.liberty.writer import library_text
+from knit_corners.setup import CellFacts
+
+SHIPPED = (Path(__file__).parent / "cases" / "header_tt.lib").read_text()
+SLEWS = [0.01, 0.3, 1.2]
+LOADS = [0.0005, 0.01, 0.05, 0.2]
+TABLES = ("cell_fall", "cell_rise", "fall_transition", "rise_transition")
+PG_PINS = [("VGND", "primary_ground", "VGND"), ("VNB", "nwell", "VNB"), ("VPB", "pwell", "VPB"),
+           ("VPWR", "primary_power", "VPWR")]
+
+
+def header():
+    return rewrite_header(SHIPPED, parse_corner("tt:1.40V:-40C"), SLEWS, 1 / 0.6)
+
+
+def nor2_model(name, offset=0.0, remaining=()):
+    cell = CellFacts(name, ["A", "B"], {"Y": "(!A&!B)"}, PG_PINS, [], "", 3.75 + offset, SLEWS, {"Y": LOADS})
+    arcs = []
+    for number, arc in enumerate(combinational_arcs("(!A&!B)", ["A", "B"], "Y")):
+        # every value differs, across tables, arcs and cells
+        tables = {name_: offset + 1 + number + 0.1 * index + np.arange(12.0).reshape(3, 4) / 100
+                  for index, name_ in enumerate(TABLES)}
+        arcs.append(ArcModel(arc, SLEWS, LOADS, tables, [], list(remaining)))
+    capacitance = {"A": {"rise_capacitance": 0.0021, "fall_capacitance": 0.0023, "capacitance": 0.0022},
+                   "B": {"rise_capacitance": 0.0024, "fall_capacitance": 0.0026, "capacitance": 0.0025}}
+    leakage = [(when_string(levels), 0.001 * (k + 1) + offset) for k, levels in enumerate(input_states(["A", "B"]))]
+    return CellModel(cell, arcs, capacitance, leakage, {"Y": 0.2})
+
+
+def read_back(text):
+    return {str(cell.args[0]).strip('"'): cell for cell in parse_liberty(text).get_groups("cell")}
+
+
+def check_cell(group, model):
+    assert float(group["area"]) == model.facts.area
+    leakage = {str(g["when"]).strip('"'): float(g["value"]) for g in group.get_groups("leakage_power")}
+    assert leakage == dict(model.leakage)
+    pins = {str(pin.args[0]).strip('"'): pin for pin in group.get_groups("pin")}
+    for name, values in model.capacitance.items():
+        for key, value in values.items():
+            assert float(pins[name][key]) == value
+    timings = {str(timing["related_pin"]).strip('"'): timing for timing in pins["Y"].get_groups("timing")}
+    assert sorted(timings) == ["A", "B"]
+    for arc in model.arcs:
+        timing = timings[arc.arc.related_pin]
+        assert str(timing["timing_sense"]).strip('"') == "negative_unate"
+        for name in TABLES:
+            (table,) = timing.get_groups(name)
+            assert list(table.get_array("index_1").flatten()) == SLEWS
+            assert list(table.get_array("index_2").flatten()) == LOADS
+            assert np.allclose(table.get_array("values"), arc.tables[name], rtol=1e-9, atol=0)
+
+
+def test_written_cell_reads_back():
+    model = nor2_model("sky130_fd_sc_hd__nor2_1")
+    cells = read_back(library_text(header(), [model]))
+    check_cell(cells["sky130_fd_sc_hd__nor2_1"], model)
+
+
+def test_merged_library_reads_back(tmp_path):
+    models = [nor2_model("sky130_fd_sc_hd__nor2_1"), nor2_model("sky130_fd_sc_hd__nor2_2", offset=10.0)]
+    paths = []
+    for model in models:
+        paths.append(tmp_path / f"{model.facts.name}.lib")
+        paths[-1].write_text(library_text(header(), [model]))
+    text = merge(paths)
+    assert text.count('lu_table_template ("del_1_3_4")') == 1
+    cells = read_back(text)
+    assert sorted(cells) == [model.facts.name for model in models]
+    for model in models:
+        check_cell(cells[model.facts.name], model)
+
+
+def test_merge_refuses_another_header(tmp_path):
+    model = nor2_model("sky130_fd_sc_hd__nor2_1")
+    first, second = tmp_path / "a.lib", tmp_path / "b.lib"
+    first.write_text(library_text(header(), [model]))
+    other = rewrite_header(SHIPPED, parse_corner("tt:1.80V:125C"), SLEWS, 1 / 0.6)
+    second.write_text(library_text(other, [nor2_model("sky130_fd_sc_hd__nor2_2")]))
+    with pytest.raises(MergeError, match="another header"):
+        merge([first, second])
+
+
+def test_cell_past_the_bound_is_left_out(tmp_path):
+    miss = {"arc": "A->Y", "table": "cell_rise", "slew": 0.5, "load": 0.1, "simulated": 1.0,
+            "interpolated": 1.0502, "bound_ratio": 1.004}
+    kept = nor2_model("sky130_fd_sc_hd__nor2_1", remaining=[{**miss, "bound_ratio": 0.9}])
+    dropped = nor2_model("sky130_fd_sc_hd__nor2_2", remaining=[miss])
+    stale = tmp_path / "sky130_fd_sc_hd__nor2_2.lib"
+    stale.write_text("from an earlier run\n")
+    written, left_out = write_libraries(tmp_path, header(), [kept, dropped])
+    assert written == ["sky130_fd_sc_hd__nor2_1"]
+    assert left_out == {"sky130_fd_sc_hd__nor2_2": [miss, miss]}
+    assert (tmp_path / "sky130_fd_sc_hd__nor2_1.lib").is_file()
+    assert not stale.exists()
