@@ -1,6 +1,6 @@
 # knit-corners
 
-knit-corners re-characterises sky130_fd_sc_hd combinational cells with ngspice at process, voltage and temperature corners that the kit does not ship, and writes Liberty that OpenSTA and Yosys read. Every table comes from our own ngspice runs on the kit's transistor netlists, with the device models from `libs.tech/combined`. Index grids, thresholds and units are taken from the nearest shipped corner, and grid points are added where bilinear interpolation misses a simulated interval middle by more than 2% and 1 ps.
+knit-corners re-characterises sky130_fd_sc_hd combinational cells with ngspice at process, voltage and temperature corners that the kit does not ship, and writes Liberty that OpenSTA and Yosys read. Every table comes from our own ngspice runs on the kit's transistor netlists, with the device models from `libs.tech/combined`. Index grids, thresholds and units are taken from the nearest shipped corner, and grid points are added where bilinear interpolation misses a simulated interval middle by more than 2% or 1 ps, whichever is larger. A miss splits only the axis that causes it.
 
 The cells built so far are inv_8 and nor4b_2 (`cells.txt`). Everything else the specification asks for is listed in `signoff/pending`.
 
@@ -21,16 +21,20 @@ The machine needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 wit
 
 The project needs the `signoff` command installed on the machine. `make check` runs `signoff run signoff/sky130hd.toml` on the libraries it has just built. Only a last line of SIGNOFF PASS means signed off.
 
-## First figures
+## Runs
 
-From `make libs JOBS=6` and `signoff run signoff/sky130hd.toml` on 2026-12-22 (8-core machine, empty cache):
+`char` writes `char.json` beside each corner's files: the grid source, run counts, core-seconds, the step and gmin proofs, the refinement rounds of every arc, and any interval centre still missing when an index reached its cap of 25 points (`at_index_cap`). A cell with such a miss past the specification's 5% or 2 ps is not written and is named under `left_out`. Refinement is described in `doc/refinement.rst`, and the design review's findings with their tests in `doc/design_review.rst`.
 
-| Corner | Table points | Transients | ngspice runs | Core-seconds |
-|---|---|---|---|---|
-| tt_025C_1v80 | 2536 | 5072 | 143 | 262 |
-| tt_n40C_1v40 | 3562 | 7124 | 190 | 333 |
-| tt_125C_1v80 | 2003 | 4006 | 112 | 195 |
+A simulation or measurement that fails stops `char` with one line naming the cell, arc, state and point. The deck and its ngspice output are kept under `build/failed/`, named by the deck's cache key, and the error gives the path. A leakage operating point that ngspice reached only by its transient-op fallback is such a failure.
 
-signoff passed all 156 arcs items, with a largest delay error of 1.5% (nor4b_2 B to Y fall between grid points at tt_n40C_1v40), and a kit median error of 12.1% at tt_025C_1v80. Less than 1% of the CPU time was spent outside ngspice.
+## Figures
 
-`.ci/run` on a clean clone, with an empty HOME and two cores (`taskset -c 0,1`, `-j 2`), ended with SIGNOFF PASS in 814 s, both faults caught.
+From `.ci/run` in a clean clone with an empty HOME on two cores (`taskset -c 0,1`, `-j 2`), 2026-12-22:
+
+| Corner | Table points | Simulated points | Transients | ngspice runs | Core-seconds |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 676 | 1574 | 3153 | 109 | 319 |
+| tt_n40C_1v40 | 817 | 1982 | 3969 | 131 | 402 |
+| tt_125C_1v80 | 660 | 1558 | 3121 | 104 | 311 |
+
+Table points are the grid sizes of every arc of inv_8 and nor4b_2 summed, and simulated points add the interval centres, edge middles and step proof. signoff passed all 156 arcs items, with a largest error of 2.25% (inv_8 A to Y fall slew between grid points at tt_n40C_1v40), and a kit median error of 9.9% at tt_025C_1v80. Both faults were caught. The whole run took 1020 s, of which the faults took 359 s.
