@@ -48,8 +48,9 @@ def test_at_the_cap_reports_a_miss_within_the_bound(monkeypatch):
     assert model.past_bound == []
 
 
-# value at the centre 10 + k/4, interpolated 10 + k/2: 5.01% and 4.99% of the simulated value
-@pytest.mark.parametrize("scale, left_out", [(0.501 / (0.25 * 0.9499), True), (0.499 / (0.25 * 0.9501), False)])
+# value at the centre 10 + k/4, interpolated 10 + k/2: 5.01%, 5.0001% and 4.99% of the simulated value
+@pytest.mark.parametrize("scale, left_out", [(0.501 / (0.25 * 0.9499), True), (0.50001 / (0.25 * 0.949999), True),
+                                             (0.499 / (0.25 * 0.9501), False)])
 def test_percent_bound_at_the_cap(monkeypatch, scale, left_out):
     cell, jobs = arc_jobs(monkeypatch, bend(10.0, scale))
     (model,) = characterize.characterise_arcs(None, None, cell, jobs, limit=3)

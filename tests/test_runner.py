@@ -73,7 +73,7 @@ def test_missing_measure_fails(tmp_path, runner, models):
 def test_unsettled_output_fails(tmp_path, runner, models):
     answer(tmp_path, SETTLED.replace("p0_e2 = 1.799", "p0_e2 = 1.7"))
     setup, job = inverter_job(models)
-    with pytest.raises(SimulationError, match="did not cross or settle at slew 0.01, load 0.2"):
+    with pytest.raises(SimulationError, match=r"did not cross or settle at slew 0.01, load 0.2 .* kept in .*failed"):
         run_jobs(setup, runner, [job])
 
 
@@ -180,6 +180,14 @@ def test_failing_deck_is_kept(tmp_path, runner, models, monkeypatch):
     kept = Path(str(error.value).split("kept in ")[1].split()[0])
     assert kept.read_text() == deck.text
     assert "Timestep too small" in kept.with_suffix(".out").read_text()
+
+
+def test_missing_value_keeps_nothing_until_it_fails(tmp_path, runner, models):
+    answer(tmp_path, "s0_power = 1.773e-12\n")
+    setup, job = inverter_job(models)
+    deck = leakage.leakage_deck(setup, job.cell, [{"A": 0}, {"A": 1}])
+    assert runner.run(deck).missing == ["s1_power"]
+    assert not (runner.build / "failed").exists()
 
 
 def test_deck_with_a_missing_value_is_kept_and_named(tmp_path, runner, models):

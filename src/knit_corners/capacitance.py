@@ -1,6 +1,6 @@
 from .delay import DRIVE_GUESS_OHM, MARGIN, START
 from .setup import CharacterisationError
-from .spice import Deck, SimulationError, render, require
+from .spice import Deck, SimulationError, render
 
 
 def capacitance_deck(setup, cell, arcs):
@@ -44,4 +44,4 @@ def pin_capacitances(setup, cell, values):
 
 def measure(setup, runner, cell, arcs):
     deck = capacitance_deck(setup, cell, arcs)
-    return pin_capacitances(setup, cell, require(deck, runner.run(deck)))
+    return pin_capacitances(setup, cell, runner.require(deck))

@@ -44,6 +44,10 @@ class ArcModel:
 
 # REFINEMENT
 
+def _grid_points(slews, loads):
+    return [(s, l) for s in slews for l in loads]
+
+
 def _centre_points(slews, loads):
     return {(i, j): ((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
             for i in range(len(slews) - 1) for j in range(len(loads) - 1)}
@@ -69,8 +73,7 @@ def characterise_arcs(setup, runner, cell, arc_jobs, limit=None):
     """
     limit = limit or grid.MAX_INDEX
     grids = {id(jobs): (list(cell.slews), list(cell.loads[jobs[0].arc.pin])) for jobs in arc_jobs}
-    _simulate(setup, runner, [(jobs, [(s, l) for s in grids[id(jobs)][0] for l in grids[id(jobs)][1]])
-                              for jobs in arc_jobs])
+    _simulate(setup, runner, [(jobs, _grid_points(*grids[id(jobs)])) for jobs in arc_jobs])
 
     history = {id(jobs): [] for jobs in arc_jobs}
     remaining = {id(jobs): [] for jobs in arc_jobs}
@@ -83,25 +86,23 @@ def characterise_arcs(setup, runner, cell, arc_jobs, limit=None):
         for jobs in active:
             slews, loads = grids[id(jobs)]
             centre_points = _centre_points(slews, loads)
-            tables = as_arrays(combine_states(jobs, [(s, l) for s in slews for l in loads]), slews, loads)
+            tables = as_arrays(combine_states(jobs, _grid_points(slews, loads)), slews, loads)
             simulated = combine_states(jobs, list(centre_points.values()))
             centres = {ij: {name: simulated[name][point] for name in tables} for ij, point in centre_points.items()}
-            found[id(jobs)] = (tables, centre_points, grid.interval_misses(slews, loads, tables, centres))
+            misses = grid.interval_misses(slews, loads, tables, centres)
+            edges = sorted({point for _, i, j, *_ in misses
+                            for points in grid.edge_middles(slews, loads, i, j).values() for point in points})
+            found[id(jobs)] = (tables, centre_points, misses, edges)
 
         # EDGE MIDDLES OF THE MISSED INTERVALS
-        _simulate(setup, runner, [(jobs, [point for _, i, j, *_ in found[id(jobs)][2]
-                                          for points in grid.edge_middles(*grids[id(jobs)], i, j).values()
-                                          for point in points])
-                                  for jobs in active])
+        _simulate(setup, runner, [(jobs, found[id(jobs)][3]) for jobs in active])
 
         still = []
         for jobs in active:
             slews, loads = grids[id(jobs)]
-            tables, centre_points, misses = found[id(jobs)]
+            tables, centre_points, misses, edges = found[id(jobs)]
             if not misses:
                 continue
-            edges = sorted({point for _, i, j, *_ in misses
-                            for points in grid.edge_middles(slews, loads, i, j).values() for point in points})
             edge_values = combine_states(jobs, edges)
             simulated = {point: {name: edge_values[name][point] for name in tables} for point in edges}
             split_1, split_2 = grid.split_by_axis(slews, loads, tables, misses, simulated)
@@ -119,14 +120,13 @@ def characterise_arcs(setup, runner, cell, arc_jobs, limit=None):
             else:
                 remaining[id(jobs)] = [_remaining(jobs[0].arc, centre_points[(i, j)], name, value, interpolated)
                                        for _, i, j, name, value, interpolated in misses]
-        _simulate(setup, runner, [(jobs, [(s, l) for s in grids[id(jobs)][0] for l in grids[id(jobs)][1]])
-                                  for jobs in still])
+        _simulate(setup, runner, [(jobs, _grid_points(*grids[id(jobs)])) for jobs in still])
         active = still
 
     models = []
     for jobs in arc_jobs:
         slews, loads = grids[id(jobs)]
-        tables = as_arrays(combine_states(jobs, [(s, l) for s in slews for l in loads]), slews, loads)
+        tables = as_arrays(combine_states(jobs, _grid_points(slews, loads)), slews, loads)
         models.append(ArcModel(jobs[0].arc, slews, loads, tables, history[id(jobs)], remaining[id(jobs)]))
     return models
 
@@ -134,7 +134,7 @@ def characterise_arcs(setup, runner, cell, arc_jobs, limit=None):
 def _remaining(arc, point, name, simulated, interpolated):
     return {"arc": f"{arc.related_pin}->{arc.pin}", "table": name, "slew": point[0], "load": point[1],
             "simulated": simulated, "interpolated": interpolated,
-            "bound_ratio": round(grid.miss_ratio(simulated, interpolated, grid.SPEC_PERCENT, grid.SPEC_PS), 4)}
+            "bound_ratio": grid.miss_ratio(simulated, interpolated, grid.SPEC_PERCENT, grid.SPEC_PS)}
 
 
 # CELL

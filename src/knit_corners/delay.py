@@ -102,16 +102,16 @@ def run_jobs(setup, runner, jobs):
                 if complete and _settled(values["e1"], first_rail, vdd) and _settled(values["e2"], vdd - first_rail, vdd):
                     job.results[(point["slew"], point["load"])] = _to_library(setup, values, job.state.positive)
                 else:
-                    again[index].append(((point["slew"], point["load"]), result.kept))
+                    again[index].append(((point["slew"], point["load"]), deck, result))
         for index, points in again.items():
             if points and attempt == WIDTH_DOUBLINGS:
-                (slew, load), kept = points[0]
-                where = f"; deck and output kept in {kept}" if kept else ""
+                (slew, load), deck, result = points[0]
                 raise SimulationError(f"{jobs[index].label}: output did not cross or settle at slew {slew:g}, "
-                                      f"load {load:g} after {WIDTH_DOUBLINGS} doublings of the pulse width{where}")
-            for point, _ in points:
+                                      f"load {load:g} after {WIDTH_DOUBLINGS} doublings of the pulse width; deck "
+                                      f"and output kept in {runner.keep(result.key, deck, result.output)}")
+            for point, _, _ in points:
                 doublings[index][point] = doublings[index].get(point, 0) + 1
-            pending[index] = [point for point, _ in points]
+            pending[index] = [point for point, _, _ in points]
 
 
 def _to_library(setup, values, positive):

@@ -1,6 +1,6 @@
 from .cells import input_states, when_string
 from .setup import CharacterisationError
-from .spice import Deck, SimulationError, render, require
+from .spice import Deck, SimulationError, render
 
 GMIN = 1e-18
 # abstol 1e-18 sent the kit's inv_8 into failed steppings; 1e-16 is still 0.7% of the least
@@ -24,7 +24,7 @@ def measure(setup, runner, cell):
     """(when, power in library units) of every input state."""
     states = list(input_states(cell.inputs))
     deck = leakage_deck(setup, cell, states)
-    values = require(deck, runner.run(deck))
+    values = runner.require(deck)
     unit = setup.units["power"]
     found = []
     for number, levels in enumerate(states):
@@ -40,7 +40,7 @@ def prove_gmin(setup, runner, cell, found):
     least = min(range(len(found)), key=lambda k: found[k][1])
     levels = list(input_states(cell.inputs))[least]
     deck = leakage_deck(setup, cell, [levels], gmin=GMIN / 10)
-    power = require(deck, runner.run(deck))["s0_power"] / setup.units["power"]
+    power = runner.require(deck)["s0_power"] / setup.units["power"]
     moved = abs(power - found[least][1]) / found[least][1] * 100
     if moved >= GMIN_RERUN_PERCENT:
         raise CharacterisationError(f"{cell.name} leakage {found[least][0]} moves {moved:.2f}% with gmin ten "

@@ -60,7 +60,8 @@ class Result:
     missing: list
     cached: bool
     seconds: float = 0.0
-    kept: Path = None               # deck and output of a run with missing values
+    key: str = None
+    output: str = None              # ngspice's output, for keeping the deck of a later failure
 
 
 # RUNNER
@@ -178,7 +179,7 @@ class Runner:
         values = self._cached_values(cached, deck) if cached.exists() else None
         if values is not None:
             self.stats["cached"] += 1
-            return Result(values, [], True)
+            return Result(values, [], True, key=key, output="values read from the cache\n")
 
         folder = self.folders.get()
         try:
@@ -212,21 +213,21 @@ class Runner:
                                   f"transient-op fallback, not by Newton's method; deck and output kept in "
                                   f"{self.keep(key, deck, output)}")
         if missing:
-            return Result(values, missing, False, seconds, self.keep(key, deck, output))
+            return Result(values, missing, False, seconds, key, output)
         partial = cached.with_name(f"{cached.name}.{os.getpid()}.{threading.get_ident()}.part")
         partial.write_text(json.dumps(values))
         os.replace(partial, cached)
-        return Result(values, missing, False, seconds)
+        return Result(values, missing, False, seconds, key, output)
+
+    def require(self, deck):
+        """Every expected value of a deck, or an error naming the first missing one's point."""
+        result = self.run(deck)
+        if result.missing:
+            name = result.missing[0]
+            more = f" and {len(result.missing) - 1} more" if len(result.missing) > 1 else ""
+            raise SimulationError(f"{deck.label}: no value for {name} ({deck.expects[name]}){more}; deck and "
+                                  f"output kept in {self.keep(result.key, deck, result.output)}")
+        return result.values
 
     def run_many(self, decks):
         return list(self.executor.map(self.run, decks))
-
-
-def require(deck, result):
-    """Every expected value, or an error naming the first missing one's point."""
-    if result.missing:
-        name = result.missing[0]
-        more = f" and {len(result.missing) - 1} more" if len(result.missing) > 1 else ""
-        where = f"; deck and output kept in {result.kept}" if result.kept else ""
-        raise SimulationError(f"{deck.label}: no value for {name} ({deck.expects[name]}){more}{where}")
-    return result.values
