@@ -35,8 +35,8 @@ libs: $(LIBRARIES)
 $(BUILD)/kit/%/char.json: $(CELLS) $(SOURCES) $(VENV)/installed
 	$(KNIT) char --corner $(corner_$*) --cells $(CELLS) --out $(BUILD) -j $(JOBS)
 
-$(BUILD)/kit/lib/sky130_fd_sc_hd__%.lib: $(BUILD)/kit/%/char.json
-	$(KNIT) merge $(foreach cell,$(CELL_NAMES),$(BUILD)/kit/$*/$(cell).lib) --record $< -o $@
+$(BUILD)/kit/lib/sky130_fd_sc_hd__%.lib: $(BUILD)/kit/%/char.json signoff/pending
+	$(KNIT) merge $(foreach cell,$(CELL_NAMES),$(BUILD)/kit/$*/$(cell).lib) --record $< --pending signoff/pending -o $@
 
 # FAULT BUILDS
 # One cell again at one corner, then the corner's library merged again. Not phony, because make
@@ -45,7 +45,7 @@ fault-nor4b_2-%: $(VENV)/installed
 	echo sky130_fd_sc_hd__nor4b_2 > $(BUILD)/fault_cells.txt
 	$(KNIT) char --corner $(corner_$*) --cells $(BUILD)/fault_cells.txt --out $(BUILD) -j $(JOBS)
 	$(KNIT) merge $(foreach cell,$(CELL_NAMES),$(BUILD)/kit/$*/$(cell).lib) --record $(BUILD)/kit/$*/char.json \
-		-o $(BUILD)/kit/lib/sky130_fd_sc_hd__$*.lib
+		--pending signoff/pending -o $(BUILD)/kit/lib/sky130_fd_sc_hd__$*.lib
 
 # CHECKS
 test: $(VENV)/installed

@@ -59,8 +59,11 @@ Findings
        CI was estimated at 58 to 73 minutes on 2 cores.
      - serious
      - Only states within 2% or 1 ps of the slowest at some screening point get a full grid,
-       and each fault rebuilds nor4b_2 alone.
-     - Faults: ``signoff/sky130hd.toml``. Screening is not built yet (the four further cells).
+       and each fault rebuilds nor4b_2 alone. Measured on the six cells, this rule still kept
+       nearly every state (R31).
+     - ``tests/test_screening.py`` (a state 1.9% below the slowest at one point kept, one
+       2.1% below everywhere dropped, both orders, mirror states, the 1 ps floor); faults in
+       ``signoff/sky130hd.toml``; the CI time in the README.
    * - R7
      - At tt_n40C_1v40 a slew index from tt_025C_1v80 stops at 1.5 ns while a221oi_1 drives
        3.7 ns edges, so downstream lookups extrapolate.
@@ -89,14 +92,16 @@ Findings
      - serious
      - Z is held at the opposite rail until just before the TE_B edge, and its level is
        checked before the measurement.
-     - Part not built yet (ebufn_2).
+     - ``tests/test_tristate.py`` (an output at mid-rail or 2% off the rail fails);
+       signoff's arcs check of ebufn_2's enable tables at the three CI corners.
    * - R11
      - OpenSTA adds Z's own pin capacitance to the net, so tables simulated at the bare index
        overstate A to Z rise by 27 ps at the smallest load.
      - serious
-     - Z's tables are simulated at the index minus Z's capacitance, and the convention of
-       signoff's re-simulation is settled at the smallest load.
-     - Part not built yet (ebufn_2).
+     - Z's tables are simulated at the index minus Z's capacitance, and the index is rebuilt
+       on the corner's own Z capacitance. signoff's re-simulation puts the bare index on Z
+       (below), so ebufn_2 is left out of the merged libraries under a 'tool:' row.
+     - ``doc/runs/z_convention.py``; the timed-path check, which stands in, is not built yet.
    * - R12
      - A run that never crosses could leave the cell out and end as a pending row, so CI
        would pass.
@@ -119,8 +124,10 @@ Findings
      - A disable delay taken to 50% through the pull resistor measures the resistor, 0.9 ns
        at 0.128 pF.
      - minor
-     - The pull resistor is stated, and the delay is taken to a 10% change of Z.
-     - Part not built yet (ebufn_2).
+     - The pull resistor is stated (10 kOhm), and the delay is taken to a 10% change of Z.
+       One point is compared with the kit's table at tt_025C_1v80 in every ``char`` run.
+     - ``tests/test_tristate.py`` (the 25% bound just inside and past, a missing edge); the
+       comparison in every ``char`` run, which the disable arcs miss (R32).
    * - R16
      - ``assign y = a & b;`` has no cover among the six cells.
      - minor
@@ -187,7 +194,7 @@ Findings
      - serious
      - An own check simulates both disable edges at unseen points, last intervals included, at
        every new corner, within 5% or 2 ps.
-     - Part not built yet (ebufn_2).
+     - Part not built yet. The disable arcs are left out of the library until R32 is fixed.
    * - R25
      - With ``abstol`` 1e-18, inv_8's state !A at tt_025C_1v80 failed gmin and source stepping
        and reached its value by the transient-op fallback, so refusing it would fail ``char``
@@ -225,6 +232,39 @@ Findings
      - Refinement by axis (R20), and a CI sample that shrinks before any bound if CI passes
        50 minutes.
      - The CI time measured at every landing that adds runs.
+   * - R31
+     - On the six cells, R6's rule kept 49 to 51 of 53 states, each for both edges, because
+       at the largest load every side state of an arc falls within 0.5% (a221oi_1's nine C1
+       states on the falling edge). One corner then ran past 2,700 core-seconds.
+     - serious
+     - States are screened per output edge and gridded only for the edges they were kept for.
+       Where every state lies within the bound of the slowest in delay and slew at a screening
+       point, one state stands for all: a state already kept whose delay is within a quarter
+       of the bound, else the slowest. A second review of this rule showed that running
+       interval centres for only some states hides a bend of a tied state, so centres and
+       edge middles run for every kept state.
+     - ``tests/test_screening.py`` (ties, slews apart, the quarter bound both sides);
+       ``tests/test_refinement.py`` (a tied state's bend found at its centre); signoff's arcs
+       check at the three CI corners.
+   * - R32
+     - The disable delay to a 10% change of Z through 10 kOhm is 45% (0 to Z) and 57% (1 to
+       Z) below the kit's at its first point of tt_025C_1v80. 100 kOhm gives 112% and 220%
+       above it, and both grow with load, while the kit's table is flat with load. At
+       tt_n40C_1v40, 10 kOhm holds a driven Z at only 0.32 V.
+     - serious
+     - The disable arcs are left out of every library while the comparison misses, and they
+       stand in ``signoff/pending`` with the measured errors. A definition that matches the
+       kit is not found yet.
+     - The comparison in every ``char`` run (``disable_against_kit`` in ``char.json``).
+   * - R33
+     - fa_1's transients took 0.37 core-seconds each, six times a221oi_1's. Under ``reltol``
+       1e-5 ngspice took about 1,000 time points for a 260 ps window, and the fixed 200 ps
+       margin left its carry path (221 ps at the smallest load) unsettled, so points ran again.
+     - serious
+     - Transient decks run with ``reltol`` 1e-4, which halved the time points on fa_1 and moved
+       no delay or slew by more than 0.08% at two grid corners. Each state's window adds twice
+       the delay that its first run shows beyond the output's own RC, on a 50 ps margin.
+     - The step proof in every ``char`` run; signoff's arcs check at the three CI corners.
 
 Leakage solver tolerance
 ------------------------
@@ -239,3 +279,65 @@ fa_1, every input state, at the 16 tt corners of 1.2 V to 1.8 V and -40 C to 125
   tt_025C_1v20);
 - the least state current is about 15 fA (a221oi_1 at tt_n40C_1v20), so 1e-16 A is 0.67% of
   it.
+
+Z's own capacitance
+-------------------
+
+Z's capacitance is the charge that a ramp on Z draws with TE_B high, divided by the swing.
+Every ``char`` run checks it against the mean of the small-signal capacitance from AC runs at
+nine biases across the swing, within 5%. A 50 ps wait after the ramp left part of the charge
+out (3.9% apart at tt_n40C_1v40), so the deck waits 500 ps. Run on 2026-12-22:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Charge (fF)
+     - AC mean (fF)
+     - Apart
+   * - tt_025C_1v80
+     - 2.543
+     - 2.539
+     - 0.16%
+   * - tt_n40C_1v40
+     - 2.301
+     - 2.276
+     - 1.08%
+   * - tt_125C_1v80
+     - 2.616
+     - 2.652
+     - 1.35%
+
+With zero external load, OpenSTA times ebufn_2's A to Z rise at a total output net
+capacitance of 0.002521 pF, Z's own ``rise_capacitance``, so it adds the driver pin's
+capacitance to the net as the kit's index does. signoff's arcs check puts the index value
+itself on Z. ``doc/runs/z_convention.py`` ran our A to Z deck both ways at the points where
+signoff's arcs check failed at tt_025C_1v80 (slew 122.5 ps and 466.5 ps, index 3.745 fF):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - signoff (ps)
+     - Index less Z (ps)
+     - Bare index (ps)
+   * - delay fall
+     - 280.56
+     - 265.78
+     - 280.66
+   * - slew fall
+     - 38.14
+     - 29.61
+     - 37.93
+   * - delay rise
+     - 125.38
+     - 103.69
+     - 125.40
+   * - slew rise
+     - 59.29
+     - 32.79
+     - 59.25
+
+signoff's figures follow the bare index to 0.6%. Our tables keep OpenSTA's convention, which
+signoff cannot judge, so ebufn_2 stays out of the merged libraries and stands in
+``signoff/pending`` with a 'tool:' reason until the timed-path check can stand in.

@@ -1,7 +1,7 @@
 import pytest
 
 from knit_corners.cells import (FunctionError, combinational_arcs, evaluate, parse_function, parse_when,
-                                sensitising_states, slowest, when_string)
+                                sensitising_states, slowest, three_state_arcs, when_string)
 
 NOR4B = "(!A&!B&!C&D_N)"
 NOR4B_INPUTS = ["A", "B", "C", "D_N"]
@@ -77,3 +77,73 @@ def test_slowest_both_orders():
 def test_slowest_of_nothing_fails():
     with pytest.raises(ValueError):
         slowest([])
+
+
+# THE SPECIFICATION'S OTHER CELLS
+
+A221OI = "(!A1&!B1&!C1) | (!A1&!B2&!C1) | (!A2&!B1&!C1) | (!A2&!B2&!C1)"
+A221OI_INPUTS = ["A1", "A2", "B1", "B2", "C1"]
+MUX2I = "(!A0&!S) | (!A1&S)"
+FA_SUM = "(A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN) | (A&B&CIN)"
+FA_COUT = "(A&B) | (A&CIN) | (B&CIN)"
+
+
+def test_a221oi_side_states():
+    arcs = {arc.related_pin: arc for arc in combinational_arcs(A221OI, A221OI_INPUTS, "Y")}
+    assert {pin: len(arc.states) for pin, arc in arcs.items()} == {"A1": 3, "A2": 3, "B1": 3, "B2": 3, "C1": 9}
+    assert all(arc.timing_sense == "negative_unate" for arc in arcs.values())
+    for state in arcs["A1"].states:
+        assert state.values["A2"] == 1 and state.values["C1"] == 0
+        assert not (state.values["B1"] and state.values["B2"])
+    # C1 sees every pair of (A1, A2) and (B1, B2) that leaves both ANDs low, the mirror pairs among them
+    pairs = {((s.values["A1"], s.values["A2"]), (s.values["B1"], s.values["B2"])) for s in arcs["C1"].states}
+    assert ((0, 1), (1, 0)) in pairs and ((1, 0), (0, 1)) in pairs and len(pairs) == 9
+
+
+def test_mux2i_select_is_non_unate():
+    arcs = {arc.related_pin: arc for arc in combinational_arcs(MUX2I, ["A0", "A1", "S"], "Y")}
+    assert {pin: len(arc.states) for pin, arc in arcs.items()} == {"A0": 2, "A1": 2, "S": 2}
+    assert arcs["A0"].timing_sense == arcs["A1"].timing_sense == "negative_unate"
+    assert arcs["S"].timing_sense == "non_unate"
+    senses = {(s.values["A0"], s.values["A1"]): s.positive for s in arcs["S"].states}
+    assert senses == {(0, 1): False, (1, 0): True}
+
+
+def test_full_adder_sum_non_unate_and_carry_positive():
+    inputs = ["A", "B", "CIN"]
+    total = combinational_arcs(FA_SUM, inputs, "SUM")
+    carry = combinational_arcs(FA_COUT, inputs, "COUT")
+    assert sum(len(arc.states) for arc in total + carry) == 18
+    assert all(arc.timing_sense == "non_unate" and len(arc.states) == 4 for arc in total)
+    assert all(arc.timing_sense == "positive_unate" and len(arc.states) == 2 for arc in carry)
+    (a_carry,) = [arc for arc in carry if arc.related_pin == "A"]
+    assert sorted((s.values["B"], s.values["CIN"]) for s in a_carry.states) == [(0, 1), (1, 0)]
+
+
+def test_three_state_buffer_arcs():
+    combinational = combinational_arcs("(A)", ["A", "TE_B"], "Z", three_state="(TE_B)")
+    (arc,) = combinational
+    assert arc.related_pin == "A" and [s.values for s in arc.states] == [{"TE_B": 0}]
+    assert arc.timing_sense == "positive_unate"
+    enable, disable = three_state_arcs("(A)", "(TE_B)", ["A", "TE_B"], "Z")
+    assert (enable.timing_type, enable.timing_sense) == ("three_state_enable", "negative_unate")
+    assert (disable.timing_type, disable.timing_sense) == ("three_state_disable", "positive_unate")
+    assert [(s.values, s.positive) for s in enable.states] == [({"A": 0}, False), ({"A": 1}, True)]
+    assert sum(len(a.states) for a in combinational + [enable, disable]) == 5
+
+
+def test_active_high_enable_senses():
+    enable, disable = three_state_arcs("(A)", "(!EN)", ["A", "EN"], "Z")
+    assert enable.timing_sense == "positive_unate" and disable.timing_sense == "negative_unate"
+
+
+def test_enable_that_sets_the_level_refused():
+    with pytest.raises(FunctionError, match="both enables"):
+        three_state_arcs("(A&TE_B)", "(TE_B)", ["A", "TE_B"], "Z")
+
+
+def test_garbled_three_state_refused():
+    with pytest.raises(FunctionError):
+        three_state_arcs("(A)", "(TE_B", ["A", "TE_B"], "Z")
+    with pytest.raises(FunctionError, match="not inputs"):
+        combinational_arcs("(A)", ["A", "TE_B"], "Z", three_state="(OE)")

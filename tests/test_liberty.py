@@ -105,3 +105,32 @@ def test_cell_past_the_bound_is_left_out(tmp_path):
     assert left_out == {"sky130_fd_sc_hd__nor2_2": [miss, miss]}
     assert (tmp_path / "sky130_fd_sc_hd__nor2_1.lib").is_file()
     assert not stale.exists()
+
+
+def test_pending_row_leaves_a_cell_out_of_its_corner_only(tmp_path):
+    from knit_corners.cli import main
+    paths = []
+    for name in ("sky130_fd_sc_hd__nor2_1", "sky130_fd_sc_hd__nor2_2"):
+        paths.append(tmp_path / f"{name}.lib")
+        paths[-1].write_text(library_text(header(), [nor2_model(name)]))
+    record = tmp_path / "char.json"
+    record.write_text('{"corner": "tt_025C_1v80", "left_out": {}}')
+    pending = tmp_path / "pending"
+    pending.write_text("sky130hd:liberty:sky130_fd_sc_hd__nor2_2/tt_025C_1v80/present  tool: a reason\n"
+                       "sky130hd:liberty:sky130_fd_sc_hd__nor2_1/tt_n40C_1v40/present  another corner\n")
+    out = tmp_path / "lib.lib"
+    assert main(["merge", *map(str, paths), "--record", str(record), "--pending", str(pending), "-o", str(out)]) == 0
+    assert sorted(read_back(out.read_text())) == ["sky130_fd_sc_hd__nor2_1"]
+
+
+def test_merge_with_a_garbled_pending_list_fails(tmp_path, capsys):
+    from knit_corners.cli import main
+    path = tmp_path / "sky130_fd_sc_hd__nor2_1.lib"
+    path.write_text(library_text(header(), [nor2_model("sky130_fd_sc_hd__nor2_1")]))
+    record = tmp_path / "char.json"
+    record.write_text('{"corner": "tt_025C_1v80", "left_out": {}}')
+    pending = tmp_path / "pending"
+    pending.write_text("no-key-here\n")
+    assert main(["merge", str(path), "--record", str(record), "--pending", str(pending), "-o",
+                 str(tmp_path / "lib.lib")]) == 1
+    assert "cannot read the row" in capsys.readouterr().err

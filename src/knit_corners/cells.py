@@ -146,7 +146,7 @@ def variables(node):
 @dataclass
 class SideState:
     values: dict           # side input name -> 0 or 1
-    positive: bool         # output follows the related pin
+    positive: bool         # output follows the related pin; for a three-state arc, the output ends high
 
     def when(self, order):
         return when_string({name: self.values[name] for name in order if name in self.values})
@@ -157,9 +157,18 @@ class Arc:
     related_pin: str
     pin: str
     states: list = field(default_factory=list)
+    timing_type: str = "combinational"
+    enable_sense: str = None         # three-state arcs: the sense of the related pin to the enable
+
+    @property
+    def label(self):
+        kind = "" if self.timing_type == "combinational" else f" {self.timing_type.removeprefix('three_state_')}"
+        return f"{self.related_pin}->{self.pin}{kind}"
 
     @property
     def timing_sense(self):
+        if self.enable_sense:
+            return self.enable_sense
         senses = {state.positive for state in self.states}
         if senses == {True}:
             return "positive_unate"
@@ -168,13 +177,18 @@ class Arc:
         return "non_unate"
 
 
-def sensitising_states(function, inputs, related_pin):
-    """Side-input assignments under which toggling related_pin toggles the output."""
+def sensitising_states(function, inputs, related_pin, allowed=None):
+    """Side-input assignments under which toggling related_pin toggles the output.
+
+    allowed, a function of the inputs, limits the states to those where it is true.
+    """
     node = parse_function(function) if isinstance(function, str) else function
     side = [name for name in inputs if name != related_pin]
     states = []
     for bits in itertools.product((0, 1), repeat=len(side)):
         values = dict(zip(side, bits))
+        if allowed is not None and not all(evaluate(allowed, {**values, related_pin: bit}) for bit in (0, 1)):
+            continue
         low = evaluate(node, {**values, related_pin: 0})
         high = evaluate(node, {**values, related_pin: 1})
         if low != high:
@@ -182,17 +196,50 @@ def sensitising_states(function, inputs, related_pin):
     return states
 
 
-def combinational_arcs(function, inputs, output):
-    node = parse_function(function)
-    used = variables(node)
-    unknown = used - set(inputs)
+def _checked(function, inputs, output):
+    node = parse_function(function) if isinstance(function, str) else function
+    unknown = variables(node) - set(inputs)
     if unknown:
         raise FunctionError(f"function of {output} names {', '.join(sorted(unknown))}, which are not inputs")
+    return node
+
+
+def combinational_arcs(function, inputs, output, three_state=None):
+    """Arcs of an output; a three-state output's arcs are taken where it is enabled."""
+    node = _checked(function, inputs, output)
+    enabled = ("not", _checked(three_state, inputs, output)) if three_state else None
     arcs = []
     for pin in inputs:
-        states = sensitising_states(node, inputs, pin)
+        states = sensitising_states(node, inputs, pin, enabled)
         if states:
             arcs.append(Arc(pin, output, states))
+    return arcs
+
+
+def three_state_arcs(function, three_state, inputs, output):
+    """three_state_enable and three_state_disable arcs of each pin that toggles the enable.
+
+    A state's output level is the function's value there; positive means the output ends, or
+    starts, high.
+    """
+    node = _checked(function, inputs, output)
+    disabled = _checked(three_state, inputs, output)
+    arcs = []
+    for pin in inputs:
+        if pin in variables(disabled) and pin in variables(node):
+            raise FunctionError(f"{output}: {pin} both enables the output and sets its level")
+        states = sensitising_states(disabled, inputs, pin)
+        if not states:
+            continue
+        if len({state.positive for state in states}) > 1:
+            raise FunctionError(f"{output}: {pin} enables the output on both edges")
+        # three_state is true when disabled: a positive pin disables on its rising edge
+        disables_on_rise = states[0].positive
+        levels = [SideState(state.values, evaluate(node, {**state.values, pin: 0})) for state in states]
+        arcs.append(Arc(pin, output, levels, "three_state_enable",
+                        "negative_unate" if disables_on_rise else "positive_unate"))
+        arcs.append(Arc(pin, output, [SideState(s.values, s.positive) for s in levels], "three_state_disable",
+                        "positive_unate" if disables_on_rise else "negative_unate"))
     return arcs
 
 

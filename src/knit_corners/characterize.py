@@ -2,8 +2,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import capacitance, grid, leakage
-from .cells import combinational_arcs, slowest
+from . import capacitance, grid, leakage, tristate
+from .cells import combinational_arcs, slowest, three_state_arcs
 from .delay import Job, drive_estimates, prove_step, run_jobs
 from .setup import read_facts
 
@@ -13,15 +13,75 @@ EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "
 # TABLES
 
 def combine_states(jobs, points):
-    """At each point, the delay of the slowest side state for each output edge and that state's slew."""
+    """At each point, the delay of the slowest side state for each output edge and that state's slew.
+
+    Only the states simulated for an edge are compared for it, as in a three-state arc whose
+    states each give one edge.
+    """
     tables = {}
     for point in points:
         for edge, (delay, transition) in EDGE_TABLES.items():
-            delays = [job.results[point][delay] for job in jobs]
-            pick = slowest(delays)
-            tables.setdefault(delay, {})[point] = delays[pick]
-            tables.setdefault(transition, {})[point] = jobs[pick].results[point][transition]
+            giving = [job.results[point] for job in jobs if delay in job.results.get(point, {})]
+            if not giving:
+                continue
+            pick = slowest([values[delay] for values in giving])
+            tables.setdefault(delay, {})[point] = giving[pick][delay]
+            if transition in giving[pick]:
+                tables.setdefault(transition, {})[point] = giving[pick][transition]
     return tables
+
+
+# SCREENING
+
+SCREEN_PERCENT = 2.0      # design review R6
+SCREEN_PS = 1.0
+TIE_SHARE = 0.25          # a kept state stands in for a tie only this close to the slowest
+
+
+def screening_points(slews, loads):
+    """The four corners and the centre of a grid, all of them grid points."""
+    return sorted({(slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]), (slews[-1], loads[-1]),
+                   (slews[len(slews) // 2], loads[len(loads) // 2])})
+
+
+def screen(jobs, points, time_unit=1e-9):
+    """Each state with the output edges for which it is gridded, in the order of jobs.
+
+    At each screening point and edge, the states within 2% or 1 ps of the slowest are kept. Where
+    every state lies within that bound of the slowest in both delay and slew, one state is enough
+    there: a state already kept, for that edge before the other, whose delay is within a quarter
+    of the bound of the slowest, else the slowest itself (design review R31).
+    """
+    def allowed(value, share=1.0):
+        return share * max(abs(value) * SCREEN_PERCENT / 100, SCREEN_PS * 1e-12 / time_unit)
+
+    kept = [set() for _ in jobs]
+    ties = []
+    for point in points:
+        for job in jobs:
+            if point not in job.results:
+                raise ValueError(f"{job.label} has no screening value at slew {point[0]:g}, load {point[1]:g}")
+        for edge, (delay, transition) in EDGE_TABLES.items():
+            giving = [k for k, job in enumerate(jobs) if delay in job.results[point]]
+            if not giving:
+                continue
+            values = [jobs[k].results[point] for k in giving]
+            pick = slowest([value[delay] for value in values])
+            worst = values[pick]
+            near = [k for k, value in zip(giving, values) if worst[delay] - value[delay] <= allowed(worst[delay])]
+            slews_close = transition not in worst or all(
+                abs(value[transition] - worst[transition]) <= allowed(worst[transition]) for value in values)
+            if len(near) == len(giving) and slews_close:
+                ties.append((edge, point, delay, giving, giving[pick]))
+            else:
+                for k in near:
+                    kept[k].add(edge)
+    for edge, point, delay, giving, pick in ties:
+        worst = jobs[pick].results[point][delay]
+        close = [k for k in giving if kept[k] and worst - jobs[k].results[point][delay] <= allowed(worst, TIE_SHARE)]
+        close.sort(key=lambda k: edge not in kept[k])
+        kept[(close or [pick])[0]].add(edge)
+    return [(job, tuple(edge for edge in EDGE_TABLES if edge in kept[k])) for k, job in enumerate(jobs) if kept[k]]
 
 
 def as_arrays(tables, slews, loads):
@@ -36,6 +96,7 @@ class ArcModel:
     tables: dict                     # name -> 2-D array
     refinement: list = field(default_factory=list)
     remaining: list = field(default_factory=list)    # centre misses left when an index reached its cap
+    state_changes: list = field(default_factory=list)  # centre misses where the slowest state changes
 
     @property
     def past_bound(self):
@@ -55,28 +116,31 @@ def _centre_points(slews, loads):
 
 def _simulate(setup, runner, wanted):
     """Run the given points of every job that lacks them; wanted is a list of (jobs, points)."""
-    batch = []
+    todo = {}
     for jobs, points in wanted:
-        todo = sorted({point for point in points if point not in jobs[0].results})
-        if todo:
-            for job in jobs:
-                job.points = todo
-            batch.extend(jobs)
+        for job in jobs:
+            todo.setdefault(id(job), (job, set()))[1].update(point for point in points if point not in job.results)
+    batch = []
+    for job, points in todo.values():
+        if points:
+            job.points = sorted(points)
+            batch.append(job)
     run_jobs(setup, runner, batch)
 
 
-def characterise_arcs(setup, runner, cell, arc_jobs, limit=None):
+def characterise_arcs(setup, runner, arc_jobs, limit=None):
     """Full grids, then middles of intervals inserted where bilinear interpolation misses.
 
     A missed interval centre is split only along the axis whose edge middles miss, because
     splitting both axes for every miss doubled the tables while adding little accuracy.
     """
     limit = limit or grid.MAX_INDEX
-    grids = {id(jobs): (list(cell.slews), list(cell.loads[jobs[0].arc.pin])) for jobs in arc_jobs}
+    grids = {id(jobs): (list(jobs[0].cell.slews), list(jobs[0].cell.loads[jobs[0].arc.pin])) for jobs in arc_jobs}
     _simulate(setup, runner, [(jobs, _grid_points(*grids[id(jobs)])) for jobs in arc_jobs])
 
     history = {id(jobs): [] for jobs in arc_jobs}
     remaining = {id(jobs): [] for jobs in arc_jobs}
+    state_changes = {id(jobs): [] for jobs in arc_jobs}
     active = list(arc_jobs)
     while active:
         _simulate(setup, runner, [(jobs, _centre_points(*grids[id(jobs)]).values()) for jobs in active])
@@ -90,6 +154,10 @@ def characterise_arcs(setup, runner, cell, arc_jobs, limit=None):
             simulated = combine_states(jobs, list(centre_points.values()))
             centres = {ij: {name: simulated[name][point] for name in tables} for ij, point in centre_points.items()}
             misses = grid.interval_misses(slews, loads, tables, centres)
+            changes = [miss for miss in misses if _state_change(jobs, slews, loads, miss)]
+            state_changes[id(jobs)] = [_remaining(jobs[0].arc, centre_points[(i, j)], name, value, interpolated)
+                                       for _, i, j, name, value, interpolated in changes]
+            misses = [miss for miss in misses if miss not in changes]
             edges = sorted({point for _, i, j, *_ in misses
                             for points in grid.edge_middles(slews, loads, i, j).values() for point in points})
             found[id(jobs)] = (tables, centre_points, misses, edges)
@@ -127,12 +195,29 @@ def characterise_arcs(setup, runner, cell, arc_jobs, limit=None):
     for jobs in arc_jobs:
         slews, loads = grids[id(jobs)]
         tables = as_arrays(combine_states(jobs, _grid_points(slews, loads)), slews, loads)
-        models.append(ArcModel(jobs[0].arc, slews, loads, tables, history[id(jobs)], remaining[id(jobs)]))
+        models.append(ArcModel(jobs[0].arc, slews, loads, tables, history[id(jobs)], remaining[id(jobs)],
+                               state_changes[id(jobs)]))
     return models
 
 
+def _state_change(jobs, slews, loads, miss):
+    """Whether a centre miss comes only from a change of the slowest state inside the interval.
+
+    Every state's own table interpolates there within the refinement bound, and two states of
+    equal delay can differ in slew, so no added grid point mends the table.
+    """
+    _, i, j, name, _, _ = miss
+    centre = ((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
+    corners = [(slews[a], loads[b]) for a in (i, i + 1) for b in (j, j + 1)]
+    own = [job for job in jobs if all(name in job.results.get(point, {}) for point in corners + [centre])]
+    if len(own) < 2:
+        return False
+    return all(not grid.misses(job.results[centre][name], sum(job.results[point][name] for point in corners) / 4)
+               for job in own)
+
+
 def _remaining(arc, point, name, simulated, interpolated):
-    return {"arc": f"{arc.related_pin}->{arc.pin}", "table": name, "slew": point[0], "load": point[1],
+    return {"arc": arc.label, "table": name, "slew": point[0], "load": point[1],
             "simulated": simulated, "interpolated": interpolated,
             "bound_ratio": grid.miss_ratio(simulated, interpolated, grid.SPEC_PERCENT, grid.SPEC_PS)}
 
@@ -146,6 +231,7 @@ class CellModel:
     capacitance: dict
     leakage: list
     max_capacitance: dict
+    left_out_arcs: dict = field(default_factory=dict)   # arc label -> why it is not written
 
     @property
     def remaining(self):
@@ -156,43 +242,124 @@ class CellModel:
         return [miss for arc in self.arcs for miss in arc.past_bound]
 
 
+def cell_arcs(cell):
+    arcs = []
+    for output, function in cell.outputs.items():
+        three_state = cell.three_state.get(output)
+        arcs += combinational_arcs(function, cell.inputs, output, three_state)
+        if three_state:
+            arcs += three_state_arcs(function, three_state, cell.inputs, output)
+    return arcs
+
+
+def own_capacitance_index(cell, pins):
+    """Load indexes of three-state outputs rebuilt on their own capacitance at this corner.
+
+    The source's index holds its own pin capacitance, which OpenSTA adds to the net (design review R11).
+    """
+    loads = dict(cell.loads)
+    for pin, found in pins.items():
+        loads[pin] = [load - cell.source_capacitance[pin] + found["capacitance"] for load in cell.loads[pin]]
+    cell.loads = loads
+
+
+def screen_states(setup, runner, arc_jobs):
+    """Each arc's states cut to those near the slowest at the screening points, each for its own edges."""
+    def points(jobs):
+        return screening_points(jobs[0].cell.slews, jobs[0].cell.loads[jobs[0].arc.pin])
+
+    _simulate(setup, runner, [(jobs, points(jobs)) for jobs in arc_jobs if len(jobs) > 1])
+    kept, report = [], {}
+    for jobs in arc_jobs:
+        chosen = screen(jobs, points(jobs), setup.units["time"]) if len(jobs) > 1 else [(jobs[0], jobs[0].edges)]
+        for job, edges in chosen:
+            job.edges = edges
+            wanted = {name for edge in edges for name in EDGE_TABLES[edge]}
+            for point, values in job.results.items():
+                job.results[point] = {name: value for name, value in values.items() if name in wanted}
+        cell = jobs[0].cell
+        report.setdefault(cell.name, {})[jobs[0].arc.label] = {
+            "states": len(jobs),
+            "kept": {job.state.when(cell.inputs) or "no side inputs": list(edges) for job, edges in chosen}}
+        kept.append([job for job, _ in chosen])
+    return kept, report
+
+
+def _check_disables(setup, runner, facts, arcs, log):
+    """The kit comparison of each cell's disable arcs; the arcs that miss it leave the cell's arc list."""
+    checks, left_out = {}, {}
+    for cell in facts:
+        disables = [arc for arc in arcs[cell.name] if arc.timing_type == "three_state_disable"]
+        if not disables:
+            continue
+        checks[cell.name] = tristate.check_disable(runner, cell.name, disables, setup.netlist)
+        missed = {label: check for label, check in checks[cell.name].items() if not check["passed"]}
+        if missed:
+            left_out[cell.name] = missed
+            arcs[cell.name] = [arc for arc in arcs[cell.name] if arc.label not in missed]
+        for label, check in missed.items():
+            log(f"{setup.corner.name}: {cell.name} {label} left out: against the kit at tt_025C_1v80 it is " +
+                ", ".join(f"{name} {error:+.1f}%" for name, error in check["error_percent"].items()) +
+                f", past {tristate.KIT_PERCENT:g}%")
+    return checks, left_out
+
+
 def characterise(setup, runner, cells, log=print):
     """Models of the listed cells at one corner."""
     facts = [read_facts(name, setup.grid_source, setup.netlist) for name in cells]
-    arcs = {cell.name: [arc for output, function in cell.outputs.items()
-                        for arc in combinational_arcs(function, cell.inputs, output)] for cell in facts}
-    arc_jobs = {cell.name: [[Job(cell, arc, state, []) for state in arc.states] for arc in arcs[cell.name]]
-                for cell in facts}
-    all_jobs = [job for cell in facts for jobs in arc_jobs[cell.name] for job in jobs]
+    arcs = {cell.name: cell_arcs(cell) for cell in facts}
+    disable_checks, left_out = _check_disables(setup, runner, facts, arcs, log)
+    outputs = {}
+    for cell in facts:
+        outputs[cell.name] = capacitance.measure_outputs(setup, runner, cell)
+        own_capacitance_index(cell, outputs[cell.name])
+    arc_jobs = []
+    for cell in facts:
+        for arc in arcs[cell.name]:
+            offset = outputs[cell.name].get(arc.pin, {}).get("capacitance", 0.0)
+            arc_jobs.append([Job(cell, arc, state, [], load_offset=offset) for state in arc.states])
+    all_jobs = [job for jobs in arc_jobs for job in jobs]
     drive_estimates(setup, runner, all_jobs)
     log(f"{setup.corner.name}: drive estimated for {len(all_jobs)} arc states")
 
-    first = arc_jobs[facts[0].name][0][0]
+    first = arc_jobs[0][0]
     proof = prove_step(setup, runner, first)
     log(f"{setup.corner.name}: step proof on {first.label}: " +
         ", ".join(f"divisor {row['divisor']:g} moves {row['worst_percent']:.3f}%" for row in proof))
 
+    kept, screening = screen_states(setup, runner, arc_jobs)
+    log(f"{setup.corner.name}: screening kept {sum(len(job.edges) for jobs in kept for job in jobs)} state edges "
+        f"of {len(all_jobs)} arc states")
+    arc_models = characterise_arcs(setup, runner, kept)
+
     models = []
     for cell in facts:
-        arc_models = characterise_arcs(setup, runner, cell, arc_jobs[cell.name])
+        own = [model for model in arc_models if any(model.arc is arc for arc in arcs[cell.name])]
         pins = capacitance.measure(setup, runner, cell, arcs[cell.name])
+        pins.update(outputs[cell.name])
         leak = leakage.measure(setup, runner, cell)
         limits = {}
         for output in cell.loads:
-            limits[output] = min(_output_limit(model, cell.slews[-1]) for model in arc_models if model.arc.pin == output)
-        model = CellModel(cell, arc_models, pins, leak, limits)
+            limits[output] = min(_output_limit(model, cell.slews[-1]) for model in own
+                                 if model.arc.pin == output and _transitions(model))
+        model = CellModel(cell, own, pins, leak, limits, left_out.get(cell.name, {}))
         models.append(model)
         log(f"{setup.corner.name}: {cell.name} done, " +
-            ", ".join(f"{m.arc.related_pin}->{m.arc.pin} {len(m.slews)}x{len(m.loads)}" for m in arc_models))
+            ", ".join(f"{m.arc.label} {len(m.slews)}x{len(m.loads)}" for m in own))
         for miss in model.remaining:
             log(f"{setup.corner.name}: {cell.name} {miss['arc']} {miss['table']} reached the index cap of "
                 f"{grid.MAX_INDEX} still missing at slew {miss['slew']:g}, load {miss['load']:g}: "
                 f"simulated {miss['simulated']:g}, interpolated {miss['interpolated']:g}, "
                 f"{miss['bound_ratio']:.2f} times the specification's bound")
     gmin = leakage.prove_gmin(setup, runner, facts[0], models[0].leakage)
-    return models, {"step_proof": proof, "gmin_rerun": gmin}
+    return models, {"step_proof": proof, "gmin_rerun": gmin, "screening": screening,
+                    "disable_against_kit": disable_checks}
+
+
+def _transitions(model):
+    return [model.tables[name] for name in ("rise_transition", "fall_transition") if name in model.tables]
 
 
 def _output_limit(model, last_slew):
-    worst = np.maximum(model.tables["rise_transition"], model.tables["fall_transition"])
+    worst = np.maximum.reduce(_transitions(model))
     return grid.max_capacitance(model.loads, worst, last_slew)

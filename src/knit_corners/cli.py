@@ -13,6 +13,7 @@ from .corner import CornerError, parse_corner
 from .liberty.header import HeaderError, rewrite_header
 from .liberty.merge import MergeError, merge
 from .liberty.writer import library_text
+from .pending import PendingError, read_rows
 from .setup import CharacterisationError, make_setup
 from .spice import Runner, SimulationError
 
@@ -42,6 +43,7 @@ def command_char(args):
     for corner in corners:
         start = time.monotonic()
         before = dict(runner.stats)
+        cells_before = dict(runner.transients_by_cell)
         cpu_before = _cpu_seconds()
         setup = make_setup(corner)
         models, proofs = characterise(setup, runner, cells, log=lambda text: print(text, flush=True))
@@ -51,6 +53,7 @@ def command_char(args):
         header = rewrite_header(setup.header, corner, slews, setup.ramp(1.0) / setup.units["time"])
         written, left_out = write_libraries(folder, header, models)
         counts = {key: runner.stats[key] - before[key] for key in runner.stats}
+        by_cell = {cell: runner.transients_by_cell.get(cell, 0) - cells_before.get(cell, 0) for cell in cells}
         cpu = {key: round(value - cpu_before[key], 1) for key, value in _cpu_seconds().items()}
         summary = {
             "corner": corner.name,
@@ -60,13 +63,16 @@ def command_char(args):
             "ngspice": runner.version,
             "wall_seconds": round(time.monotonic() - start, 1),
             "runs": counts,
+            "transients_by_cell": by_cell,
             "cpu_seconds": cpu,
             "cells": {model.facts.name: {
-                "arcs": {f"{arc.arc.related_pin}->{arc.arc.pin}": {
+                "arcs": {arc.arc.label: {
                     "grid": [len(arc.slews), len(arc.loads)], "refinement": arc.refinement,
-                    "at_index_cap": arc.remaining}
+                    "at_index_cap": arc.remaining, "state_changes": arc.state_changes}
                     for arc in model.arcs},
                 "max_capacitance": model.max_capacitance,
+                "three_state_capacitance": {pin: model.capacitance[pin] for pin in model.facts.three_state},
+                "left_out_arcs": model.left_out_arcs,
             } for model in models},
             "written": written,
             "left_out": left_out,
@@ -111,15 +117,36 @@ def command_merge(args):
     files = args.files
     if args.record:
         try:
-            left_out = json.loads(Path(args.record).read_text())["left_out"]
+            record = json.loads(Path(args.record).read_text())
+            left_out, corner = record["left_out"], record["corner"]
         except (OSError, ValueError, KeyError, TypeError) as error:
             raise MergeError(f"cannot read left-out cells from {args.record}: {error}") from None
+        if args.pending:
+            try:
+                rows = read_rows(args.pending)
+            except PendingError as error:
+                raise MergeError(str(error)) from None
+            left_out = list(left_out) + pending_cells(rows, corner)
         files = [path for path in files if Path(path).name.removesuffix(".lib") not in left_out]
+    elif args.pending:
+        raise MergeError("--pending needs --record, which names the corner")
     text = merge(files)
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     Path(args.output).write_text(text)
     print(f"merged {len(files)} files into {args.output}")
     return 0
+
+
+def pending_cells(rows, corner):
+    """Cells that a pending row leaves out of the corner's library (NAME:liberty:CELL/CORNER/present)."""
+    found = []
+    for key, _ in rows:
+        parts = key.split(":")
+        if len(parts) == 3 and parts[1] == "liberty" and parts[2].count("/") == 2:
+            cell, row_corner, item = parts[2].split("/")
+            if item == "present" and row_corner == corner:
+                found.append(cell)
+    return found
 
 
 def parser():
@@ -138,6 +165,7 @@ def parser():
     merged.add_argument("files", nargs="+")
     merged.add_argument("-o", "--output", required=True)
     merged.add_argument("--record", help="char.json of the corner; its left-out cells are not merged")
+    merged.add_argument("--pending", help="the pending list; cells that it leaves out of the corner are not merged")
     merged.set_defaults(run=command_merge)
     return top
 

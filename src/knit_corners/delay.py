@@ -6,12 +6,17 @@ from .spice import Deck, SimulationError, render
 
 SETTLE_SHARE = 0.02        # output within 2% of the swing from its rail before the next edge
 WIDTH_DOUBLINGS = 4
-POINTS_PER_DECK = 24
+POINTS_PER_DECK = 40
 DRIVE_GUESS_OHM = 30e3     # pessimistic drive for the first run of each arc
+PROBE_LAG = 200e-12        # and a pessimistic delay inside the cell
 START = 10e-12
-MARGIN = 200e-12
+MARGIN = 50e-12
+SETTLE_TAUS = 6            # a single pole is within 0.25% of its rail after six time constants
 STEP_PROOF_PERCENT = 0.5   # design review R19
 STEP_PROOF_ROUNDS = 3
+PULL_OHM = 10e3            # disable arcs: resistor from the output to the rail it was not driven to
+DISABLE_SHARE = 0.1        # disabled once the output has moved this share of the supply (design review R15)
+RELEASE = 1e-12            # the hold on a disabled output opens over this time, ending at the edge
 
 
 # POINTS
@@ -25,23 +30,47 @@ class Job:
     drive_ohm: float = DRIVE_GUESS_OHM
     divisor: float = None
     results: dict = field(default_factory=dict)
+    load_offset: float = 0.0           # the output pin's own capacitance, which the index includes
+    edges: tuple = ("rise", "fall")    # output edges to simulate
+    lag: float = 0.0                   # delay inside the cell before its output stage moves, seconds
 
     @property
     def label(self):
-        return (f"{self.cell.name} {self.arc.related_pin} to {self.arc.pin} "
+        kind = "" if self.arc.timing_type == "combinational" else f" {self.arc.timing_type}"
+        return (f"{self.cell.name} {self.arc.related_pin} to {self.arc.pin}{kind} "
                 f"with {self.state.when(self.cell.inputs) or 'no side inputs'}")
 
 
 def _point_timing(setup, job, slew, load, doublings):
     ramp = setup.ramp(slew)
-    load_farad = load * setup.units["capacitance"]
+    load_farad = (load - job.load_offset) * setup.units["capacitance"]
+    if load_farad <= 0:
+        raise CharacterisationError(f"{job.label}: load {load:g} is not above the pin's own capacitance "
+                                    f"{job.load_offset:g}")
     tau = job.drive_ohm * load_farad
-    width = (ramp + 10 * tau + MARGIN) * 2 ** doublings
+    width = (ramp + SETTLE_TAUS * tau + MARGIN + 2 * job.lag) * 2 ** doublings
     stop = START + ramp + width
     step = (ramp + tau) / (job.divisor or setup.divisor)
     # the run goes two steps past the last measurement, which ngspice refuses at the very end
     return {"slew": slew, "load": load, "load_farad": load_farad, "ramp": ramp, "start": START,
             "width": width, "stop": stop, "end": stop + 2 * step, "step": step}
+
+
+def _points(setup, job, points, doublings, suffixes):
+    rendered, expects = [], {}
+    for number, (slew, load) in enumerate(points):
+        point = _point_timing(setup, job, slew, load, doublings.get((slew, load), 0))
+        point["key"] = f"p{number}"
+        rendered.append(point)
+        for suffix in suffixes:
+            expects[f"p{number}_{suffix}"] = f"slew {slew:g}, load {load:g}"
+    return rendered, expects
+
+
+def deck_for(setup, job, points, doublings):
+    if job.arc.timing_type == "combinational":
+        return delay_deck(setup, job, points, doublings)
+    return tristate_deck(setup, job, points, doublings)
 
 
 def delay_deck(setup, job, points, doublings):
@@ -50,16 +79,11 @@ def delay_deck(setup, job, points, doublings):
     first, second = ("rise", "fall") if job.state.positive else ("fall", "rise")
     lower = thresholds["slew_lower_threshold_pct_rise"] / 100 * vdd
     upper = thresholds["slew_upper_threshold_pct_rise"] / 100 * vdd
-    rendered = []
-    expects = {}
-    for number, (slew, load) in enumerate(points):
-        point = _point_timing(setup, job, slew, load, doublings.get((slew, load), 0))
-        point["key"] = f"p{number}"
-        rendered.append(point)
-        for suffix in ("d1", "s1", "e1", "d2", "s2", "e2"):
-            expects[f"p{number}_{suffix}"] = f"slew {slew:g}, load {load:g}"
+    runs = combinational_runs(job)
+    rendered, expects = _points(setup, job, points, doublings,
+                                [f"{name}{run}" for run in runs for name in ("d", "s", "e")])
     text = render(
-        "delay.sp", **setup.common(job.cell),
+        "delay.sp", **setup.common(job.cell), runs=runs,
         related=job.arc.related_pin, output=job.arc.pin, state=job.state.when(job.cell.inputs) or "no side inputs",
         side=job.state.values, points=rendered,
         in_rise=thresholds["input_threshold_pct_rise"] / 100 * vdd,
@@ -71,11 +95,94 @@ def delay_deck(setup, job, points, doublings):
         slew_second=(lower, upper) if second == "rise" else (upper, lower),
     )
     label = f"{job.label}, {len(points)} points from slew {points[0][0]:g}, load {points[0][1]:g}"
-    return Deck(text, setup.models, label, expects, transients=2 * len(rendered), points=len(rendered)), rendered
+    return Deck(text, setup.models, label, expects, transients=len(runs) * len(rendered),
+                points=len(rendered), cell=job.cell.name), rendered
+
+
+def combinational_runs(job):
+    """Runs of a point, 1 for the rising input and 2 for the falling one, that give the wanted output edges."""
+    first = "rise" if job.state.positive else "fall"
+    runs = [run for run, edge in ((1, first), (2, "fall" if first == "rise" else "rise")) if edge in job.edges]
+    if not runs:
+        raise CharacterisationError(f"{job.label}: no output edge to simulate")
+    return runs
+
+
+ENABLE_VALUES = ("z0", "d", "s", "e")
+DISABLE_VALUES = ("z0", "d", "e")
+
+
+def edges(arc, state):
+    """Edge of the related pin and of the output in a three-state arc's run."""
+    related = "rise" if arc.enable_sense == "positive_unate" else "fall"
+    if arc.timing_type == "three_state_enable":
+        return related, "rise" if state.positive else "fall"
+    return related, "fall" if state.positive else "rise"
+
+
+def tristate_deck(setup, job, points, doublings):
+    thresholds = setup.thresholds
+    vdd = setup.vdd
+    kind = job.arc.timing_type.removeprefix("three_state_")
+    related_edge, output_edge = edges(job.arc, job.state)
+    suffixes = ENABLE_VALUES if kind == "enable" else DISABLE_VALUES
+    rendered, expects = _points(setup, job, points, doublings, suffixes)
+    lower = thresholds["slew_lower_threshold_pct_rise"] / 100 * vdd
+    upper = thresholds["slew_upper_threshold_pct_rise"] / 100 * vdd
+    text = render(
+        "tristate.sp", **setup.common(job.cell),
+        related=job.arc.related_pin, output=job.arc.pin, kind=kind,
+        state=job.state.when(job.cell.inputs) or "no side inputs", side=job.state.values, points=rendered,
+        rail_high=job.state.positive, start_level=1 if related_edge == "fall" else 0,
+        related_edge=related_edge, output_edge=output_edge,
+        in_threshold=thresholds[f"input_threshold_pct_{related_edge}"] / 100 * vdd,
+        out_threshold=thresholds[f"output_threshold_pct_{output_edge}"] / 100 * vdd,
+        slew_points=(lower, upper) if output_edge == "rise" else (upper, lower),
+        pull_ohm=PULL_OHM, release=RELEASE, suffixes=suffixes,
+    )
+    label = f"{job.label}, {len(points)} points from slew {points[0][0]:g}, load {points[0][1]:g}"
+    return Deck(text, setup.models, label, expects, transients=len(rendered), points=len(rendered),
+                cell=job.cell.name), rendered
 
 
 def _settled(value, rail, vdd):
     return value is not None and abs(value - rail) <= SETTLE_SHARE * vdd
+
+
+def read_point(setup, job, values):
+    """Library values of one point, or None when the output did not cross or settle in time."""
+    vdd = setup.vdd
+    kind = job.arc.timing_type
+    if kind == "combinational":
+        rails = {1: vdd if job.state.positive else 0.0, 2: 0.0 if job.state.positive else vdd}
+        runs = combinational_runs(job)
+        for run in runs:
+            if values.get(f"d{run}") is None or values.get(f"s{run}") is None \
+                    or not _settled(values.get(f"e{run}"), rails[run], vdd):
+                return None
+        return _to_library(setup, values, job.state.positive, runs)
+
+    driven = vdd if job.state.positive else 0.0
+    unit = setup.units["time"]
+    _, output_edge = edges(job.arc, job.state)
+    if kind == "three_state_enable":
+        if values.get("z0") is None or not _settled(values["z0"], vdd - driven, vdd):
+            raise SimulationError(f"{job.label}: the held output was at {values.get('z0')} V, not at the "
+                                  f"far rail, when the enable edge began")
+        if values.get("d") is None or values.get("s") is None or not _settled(values.get("e"), driven, vdd):
+            return None
+        derate = setup.thresholds["slew_derate_from_library"]
+        return {f"cell_{output_edge}": values["d"] / unit,
+                f"{output_edge}_transition": values["s"] / unit / derate}
+
+    # Disable: the output must start on its driven side and move by the share before the run ends
+    start = values.get("z0")
+    if start is None or abs(start - driven) >= vdd / 2:
+        raise SimulationError(f"{job.label}: the output was at {start} V, not driven, before the disable edge")
+    end = values.get("e")
+    if values.get("d") is None or end is None or abs(end - start) < DISABLE_SHARE * vdd:
+        return None
+    return {f"cell_{output_edge}": values["d"] / unit}
 
 
 def run_jobs(setup, runner, jobs):
@@ -83,8 +190,8 @@ def run_jobs(setup, runner, jobs):
     doublings = [dict() for _ in jobs]
     pending = [list(job.points) for job in jobs]
     for attempt in range(WIDTH_DOUBLINGS + 1):
-        batch = [(index, *delay_deck(setup, jobs[index], pending[index][start:start + POINTS_PER_DECK],
-                                     doublings[index]))
+        batch = [(index, *deck_for(setup, jobs[index], pending[index][start:start + POINTS_PER_DECK],
+                                   doublings[index]))
                  for index in range(len(jobs)) if pending[index]
                  for start in range(0, len(pending[index]), POINTS_PER_DECK)]
         if not batch:
@@ -93,14 +200,17 @@ def run_jobs(setup, runner, jobs):
         again = {index: [] for index in range(len(jobs))}
         for (index, deck, rendered), result in zip(batch, results):
             job = jobs[index]
-            vdd = setup.vdd
-            first_rail = vdd if job.state.positive else 0.0
             for point in rendered:
                 key = point["key"]
-                values = {suffix: result.values.get(f"{key}_{suffix}") for suffix in ("d1", "s1", "e1", "d2", "s2", "e2")}
-                complete = all(values[suffix] is not None for suffix in ("d1", "s1", "d2", "s2"))
-                if complete and _settled(values["e1"], first_rail, vdd) and _settled(values["e2"], vdd - first_rail, vdd):
-                    job.results[(point["slew"], point["load"])] = _to_library(setup, values, job.state.positive)
+                values = {name.removeprefix(f"{key}_"): value for name, value in result.values.items()
+                          if name.startswith(f"{key}_")}
+                try:
+                    found = read_point(setup, job, values)
+                except SimulationError as error:
+                    raise SimulationError(f"{error} at slew {point['slew']:g}, load {point['load']:g}; deck and "
+                                          f"output kept in {runner.keep(result.key, deck, result.output)}") from None
+                if found is not None:
+                    job.results[(point["slew"], point["load"])] = found
                 else:
                     again[index].append(((point["slew"], point["load"]), deck, result))
         for index, points in again.items():
@@ -114,35 +224,47 @@ def run_jobs(setup, runner, jobs):
             pending[index] = [point for point, _, _ in points]
 
 
-def _to_library(setup, values, positive):
+def _to_library(setup, values, positive, runs=(1, 2)):
     """Delays and transitions in the library's time unit, keyed by output edge."""
     unit = setup.units["time"]
     derate = setup.thresholds["slew_derate_from_library"]
     first, second = ("rise", "fall") if positive else ("fall", "rise")
-    return {
-        f"cell_{first}": values["d1"] / unit,
-        f"{first}_transition": values["s1"] / unit / derate,
-        f"cell_{second}": values["d2"] / unit,
-        f"{second}_transition": values["s2"] / unit / derate,
-    }
+    found = {}
+    for run, edge in ((1, first), (2, second)):
+        if run in runs:
+            found[f"cell_{edge}"] = values[f"d{run}"] / unit
+            found[f"{edge}_transition"] = values[f"s{run}"] / unit / derate
+    return found
 
 
 # DRIVE ESTIMATE
 
 def drive_estimates(setup, runner, jobs):
-    """Output time constant at the largest load and smallest slew, from a first run."""
-    probes = []
+    """Output time constant at the largest load and smallest slew, from a first run.
+
+    After a disable the pull resistor alone moves the output, so it is that arc's drive.
+    """
+    probes, probed = [], []
     for job in jobs:
+        if job.arc.timing_type == "three_state_disable":
+            job.drive_ohm = PULL_OHM
+            continue
         loads = job.cell.loads[job.arc.pin]
-        probes.append(Job(job.cell, job.arc, job.state, [(job.cell.slews[0], loads[-1])]))
+        probes.append(Job(job.cell, job.arc, job.state, [(job.cell.slews[0], loads[-1])],
+                          load_offset=job.load_offset, lag=PROBE_LAG))
+        probed.append(job)
     run_jobs(setup, runner, probes)
     lower = setup.thresholds["slew_lower_threshold_pct_rise"] / 100
     upper = setup.thresholds["slew_upper_threshold_pct_rise"] / 100
     spread = math.log((1 - lower) / (1 - upper))
-    for job, probe in zip(jobs, probes):
+    for job, probe in zip(probed, probes):
         (point, values), = probe.results.items()
-        slowest_edge = max(values["rise_transition"], values["fall_transition"]) * setup.units["time"]
-        job.drive_ohm = slowest_edge / spread / (point[1] * setup.units["capacitance"])
+        edges = [edge for edge in ("rise", "fall") if f"{edge}_transition" in values]
+        slowest_edge = max(values[f"{edge}_transition"] for edge in edges) * setup.units["time"]
+        job.drive_ohm = slowest_edge / spread / ((point[1] - job.load_offset) * setup.units["capacitance"])
+        # what the delay holds beyond the output stage's own RC, as in fa_1's carry path
+        job.lag = max(0.0, max((values[f"cell_{edge}"] - math.log(2) / spread * values[f"{edge}_transition"])
+                               * setup.units["time"] for edge in edges))
 
 
 # STEP PROOF
@@ -153,8 +275,8 @@ def prove_step(setup, runner, job):
     corners = [(slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]), (slews[-1], loads[-1])]
     report = []
     for round_number in range(STEP_PROOF_ROUNDS + 1):
-        coarse = Job(job.cell, job.arc, job.state, corners, job.drive_ohm, setup.divisor)
-        fine = Job(job.cell, job.arc, job.state, corners, job.drive_ohm, 2 * setup.divisor)
+        coarse, fine = (Job(job.cell, job.arc, job.state, corners, job.drive_ohm, divisor,
+                            load_offset=job.load_offset, lag=job.lag) for divisor in (setup.divisor, 2 * setup.divisor))
         run_jobs(setup, runner, [coarse, fine])
         worst = 0.0
         for point in corners:

@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -27,6 +27,8 @@ class CellFacts:
     area: float
     slews: list              # library time unit
     loads: dict              # output pin -> load index, library capacitance unit
+    three_state: dict = field(default_factory=dict)         # output -> expression true when disabled
+    source_capacitance: dict = field(default_factory=dict)  # three-state output -> its grid source's value
 
 
 def _unquote(value):
@@ -41,6 +43,7 @@ def read_facts(cell, grid_source, netlist=None):
         if group.get_groups(kind):
             raise CharacterisationError(f"{cell} is not combinational (it has a {kind} group)")
     inputs, outputs, loads, slews = [], {}, {}, None
+    three_state, source_capacitance = {}, {}
     for pin in group.get_groups("pin"):
         name = _unquote(pin.args[0])
         direction = _unquote(pin["direction"])
@@ -48,7 +51,10 @@ def read_facts(cell, grid_source, netlist=None):
             inputs.append(name)
         elif direction == "output":
             if pin.get("three_state") is not None:
-                raise CharacterisationError(f"{cell} pin {name} is three-state, which char does not build yet")
+                three_state[name] = _unquote(pin["three_state"])
+                if pin.get("capacitance") is None:
+                    raise CharacterisationError(f"{cell} three-state pin {name} has no capacitance in {grid_source}")
+                source_capacitance[name] = float(pin["capacitance"])
             function = pin.get("function")
             if function is None:
                 raise CharacterisationError(f"{cell} output {name} has no function")
@@ -74,7 +80,8 @@ def read_facts(cell, grid_source, netlist=None):
     missing -= set(ports)
     if missing:
         raise CharacterisationError(f"{cell} netlist lacks ports {', '.join(sorted(missing))}")
-    return CellFacts(cell, inputs, outputs, pg_pins, ports, subcircuit, kit.cell_area(cell), slews, loads)
+    return CellFacts(cell, inputs, outputs, pg_pins, ports, subcircuit, kit.cell_area(cell), slews, loads,
+                     three_state, source_capacitance)
 
 
 # CORNER SET-UP

@@ -51,7 +51,8 @@ class Deck:
     label: str                      # cell, arc and state, for messages
     expects: dict = field(default_factory=dict)   # value name -> description of its point
     transients: int = 0
-    points: int = 0                 # table points, each a rising and a falling input edge
+    points: int = 0                 # table points simulated
+    cell: str = None                # for the transient count of each cell
 
 
 @dataclass
@@ -127,12 +128,14 @@ class Runner:
         self.executor = executor or ThreadPoolExecutor(self.workers)
         self.folders = queue.Queue()
         for index in range(self.workers):
-            folder = self.build / "run" / f"w{index}"
+            # a folder of its own for each process too, so that corners can run side by side
+            folder = self.build / "run" / f"{os.getpid()}-w{index}"
             folder.mkdir(parents=True, exist_ok=True)
             (folder / ".spiceinit").write_text(SPICEINIT)
             self.folders.put(folder)
         self._file_hashes = {}
         self.stats = {"processes": 0, "cached": 0, "transients": 0, "points": 0, "seconds": 0.0}
+        self.transients_by_cell = {}
 
     def file_hash(self, path):
         path = Path(path)
@@ -193,6 +196,7 @@ class Runner:
             self.folders.put(folder)
         self.stats["processes"] += 1
         self.stats["transients"] += deck.transients
+        self.transients_by_cell[deck.cell] = self.transients_by_cell.get(deck.cell, 0) + deck.transients
         self.stats["points"] += deck.points
         self.stats["seconds"] += seconds
         output = done.stdout

@@ -67,22 +67,33 @@ def cell_group(model):
                   f"            rise_capacitance : {_number(capacitance['rise_capacitance'])};",
                   "        }"]
     for pin, function in facts.outputs.items():
-        lines += [f'        pin ("{pin}") {{',
-                  '            direction : "output";',
-                  f'            function : "{function}";',
+        lines += [f'        pin ("{pin}") {{']
+        if pin in model.capacitance:
+            # a three-state output's own capacitance, with its driver off
+            capacitance = model.capacitance[pin]
+            lines += [f"            capacitance : {_number(capacitance['capacitance'])};"]
+        lines += ['            direction : "output";']
+        if pin in model.capacitance:
+            lines += [f"            fall_capacitance : {_number(capacitance['fall_capacitance'])};"]
+        lines += [f'            function : "{function}";',
                   f"            max_capacitance : {_number(model.max_capacitance[pin])};",
                   f'            related_ground_pin : "{ground_pin}";',
                   f'            related_power_pin : "{power_pin}";']
+        if pin in model.capacitance:
+            lines += [f"            rise_capacitance : {_number(capacitance['rise_capacitance'])};"]
+        if pin in facts.three_state:
+            lines += [f'            three_state : "{facts.three_state[pin]}";']
         for arc_model in model.arcs:
             if arc_model.arc.pin != pin:
                 continue
             template = table_template(arc_model.slews, arc_model.loads)
             lines += ["            timing () {"]
             for name in ("cell_fall", "cell_rise", "fall_transition", "rise_transition"):
-                lines += _table(name, template, arc_model.slews, arc_model.loads, arc_model.tables[name], 16)
+                if name in arc_model.tables:
+                    lines += _table(name, template, arc_model.slews, arc_model.loads, arc_model.tables[name], 16)
             lines += [f'                related_pin : "{arc_model.arc.related_pin}";',
                       f'                timing_sense : "{arc_model.arc.timing_sense}";',
-                      '                timing_type : "combinational";',
+                      f'                timing_type : "{arc_model.arc.timing_type}";',
                       "            }"]
         lines += ["        }"]
     lines += ["    }"]

@@ -2,7 +2,19 @@
 
 knit-corners re-characterises sky130_fd_sc_hd combinational cells with ngspice at process, voltage and temperature corners that the kit does not ship, and writes Liberty that OpenSTA and Yosys read. Every table comes from our own ngspice runs on the kit's transistor netlists, with the device models from `libs.tech/combined`. Index grids, thresholds and units are taken from the nearest shipped corner, and grid points are added where bilinear interpolation misses a simulated interval middle by more than 2% or 1 ps, whichever is larger. A miss splits only the axis that causes it.
 
-The cells built so far are inv_8 and nor4b_2 (`cells.txt`). Everything else the specification asks for is listed in `signoff/pending`.
+`cells.txt` lists the specification's six cells: a221oi_1, mux2i_1, fa_1, nor4b_2, ebufn_2 and inv_8. Everything the specification asks for that is not built or not met yet is listed in `signoff/pending`.
+
+## Arcs and side states
+
+Each arc's sensitising side states come from the Boolean difference of the output function. Every state is simulated at the four corners and the centre of the grid, and a state is gridded for an output edge where it comes within 2% or 1 ps of the slowest state. Where every state lies within that bound in delay and slew, one state stands for all of them: a state already kept whose delay is within a quarter of the bound, else the slowest. A table holds, at each point, the delay of the slowest gridded state and that state's slew, so it needs no `when`. mux2i_1's S arc and fa_1's SUM arcs are `non_unate`, and each output edge comes from the states that give it.
+
+Where two states of nearly equal delay differ in slew, the slew table steps where the slowest state changes, and no added grid point can follow the step. An interval whose centre misses only for that reason (each state's own table interpolates there within the refinement bound) is not split, and it is listed under `state_changes` in `char.json` with its ratio to the specification's bound.
+
+ebufn_2's Z is a `three_state` pin. A to Z is taken with TE_B low. The `three_state_enable` arcs from TE_B start from Z held at the other rail by a switch that opens as TE_B begins to move, and Z's level is checked then. Z's capacitance is the charge that a ramp on Z draws with TE_B high, and every `char` run checks it against the mean of an AC admittance across the swing (within 5%). Z's index includes that capacitance, because OpenSTA adds it to the net, so Z's tables are simulated with an external load of the index less Z's capacitance. signoff's re-simulation puts the index itself on Z, so it cannot judge these tables, and ebufn_2 is written per cell but left out of the merged libraries until another check stands in (`doc/design_review.rst`, `signoff/pending`). `knit-corners merge --pending signoff/pending` leaves out every cell that a `NAME:liberty:CELL/CORNER/present` row names for that corner.
+
+The `three_state_disable` arcs are simulated with 10 kOhm from Z to the other rail, to a change of Z by a tenth of the supply. Every `char` run compares that delay at the kit's first grid point with the kit's table at tt_025C_1v80, and the disable arcs are written only if both edges are within 25%. At present they are not (see `signoff/pending`).
+
+Leakage is simulated for every input state, with Z left floating when it is disabled.
 
 ## Set-up and use
 
