@@ -265,6 +265,18 @@ Findings
        no delay or slew by more than 0.08% at two grid corners. Each state's window adds twice
        the delay that its first run shows beyond the output's own RC, on a 50 ps margin.
      - The step proof in every ``char`` run; signoff's arcs check at the three CI corners.
+   * - R34
+     - Two states of nearly equal delay can differ in slew by a quarter (a221oi_1 A1 to Y
+       fall at the smallest load, 27.3 ps against 34.2 ps), so the slew table steps where the
+       slowest state changes. Refinement split there until a221oi_1, mux2i_1 and fa_1 reached
+       the 25-point cap and were left out at all three corners.
+     - serious
+     - An interval whose centre misses only because the slowest state changes (each state's
+       own table interpolates there within the refinement bound) is not split, and it is
+       listed under ``state_changes`` in ``char.json`` with its ratio to the specification's
+       bound.
+     - ``tests/test_refinement.py`` (a change of state reported, not split); signoff's arcs
+       check at the three CI corners.
 
 Leakage solver tolerance
 ------------------------
