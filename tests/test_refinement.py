@@ -95,17 +95,13 @@ def two_state_jobs(monkeypatch, functions, simulated):
     return [[Job(cell, arc, state, []) for state in arc.states]]
 
 
-class _Units:
-    units = {"time": 1e-9}
-
-
 def test_refinement_sees_the_bend_of_a_state_tied_at_the_grid_points(monkeypatch):
     # the two states agree at every grid point, and state 1 bows 2 ns above its neighbours at
     # each slew interval's middle, which only its own centre runs can show
     simulated = []
     bowed = lambda slew, load: 10.0 + slew + 2.0 * math.sin(math.pi * slew) ** 2
     jobs = two_state_jobs(monkeypatch, [lambda slew, load: 10.0 + slew, bowed], simulated)
-    (model,) = characterize.characterise_arcs(_Units(), None, jobs, limit=4)
+    (model,) = characterize.characterise_arcs(None, None, jobs, limit=4)
     assert len(model.slews) == 4
     centres = {(k, slew) for k, (slew, load) in simulated if load == (0.1 + 0.2) / 2}
     assert {(0, 0.5), (1, 0.5), (0, 1.5), (1, 1.5)} <= centres
@@ -125,7 +121,7 @@ def test_a_change_of_slowest_state_is_reported_not_split(monkeypatch):
                 job.results[(slew, load)] = {"cell_rise": delay, "rise_transition": 4.0 + 2.0 * k,
                                              "cell_fall": 1.0, "fall_transition": 1.0}
     monkeypatch.setattr(characterize, "run_jobs", fake_run_jobs)
-    (model,) = characterize.characterise_arcs(_Units(), None, jobs, limit=25)
+    (model,) = characterize.characterise_arcs(None, None, jobs, limit=25)
     assert model.slews == [0.0, 1.0, 2.0]
     assert {miss["table"] for miss in model.state_changes} == {"rise_transition"}
     assert model.remaining == []

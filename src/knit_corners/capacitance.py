@@ -38,12 +38,17 @@ def pin_capacitances(setup, cell, values):
     scale = setup.vdd * setup.units["capacitance"]
     found = {}
     for number, pin in enumerate(cell.inputs):
-        rise = -values[f"c{number}_qr"] / scale
-        fall = values[f"c{number}_qf"] / scale
-        if rise <= 0 or fall <= 0:
-            raise SimulationError(f"{cell.name} pin {pin}: charge of the wrong sign (rise {rise:g}, fall {fall:g})")
-        found[pin] = {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": (rise + fall) / 2}
+        found[pin] = _swing(cell, pin, values[f"c{number}_qr"], values[f"c{number}_qf"], scale)
     return found
+
+
+def _swing(cell, pin, charge_rise, charge_fall, scale):
+    """Rise, fall and mean capacitance from the charge a source delivers on each ramp."""
+    rise = -charge_rise / scale
+    fall = charge_fall / scale
+    if rise <= 0 or fall <= 0:
+        raise SimulationError(f"{cell.name} pin {pin}: charge of the wrong sign (rise {rise:g}, fall {fall:g})")
+    return {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": (rise + fall) / 2}
 
 
 def measure(setup, runner, cell, arcs):
@@ -90,20 +95,15 @@ def output_capacitance_deck(setup, cell, pin):
 
 def output_capacitance(setup, cell, pin, values, biases):
     """Charge and AC figures of a disabled output in library units; the two must agree."""
-    scale = setup.units["capacitance"]
-    rise = -values["q_rise"] / setup.vdd / scale
-    fall = values["q_fall"] / setup.vdd / scale
-    if rise <= 0 or fall <= 0:
-        raise SimulationError(f"{cell.name} pin {pin}: charge of the wrong sign (rise {rise:g}, fall {fall:g})")
-    curve = [values[f"c_{k}"] / scale for k in range(len(biases))]
+    found = _swing(cell, pin, values["q_rise"], values["q_fall"], setup.vdd * setup.units["capacitance"])
+    curve = [values[f"c_{k}"] / setup.units["capacitance"] for k in range(len(biases))]
     admittance = float(np.trapezoid(curve, biases)) / (biases[-1] - biases[0])
-    charge = (rise + fall) / 2
+    charge = found["capacitance"]
     apart = abs(charge - admittance) / admittance * 100
     if apart > AC_AGREEMENT_PERCENT:
         raise CharacterisationError(f"{cell.name} pin {pin}: charge gives {charge:g} and the AC admittance "
                                     f"{admittance:g}, {apart:.1f}% apart (at most {AC_AGREEMENT_PERCENT:g}%)")
-    return {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": charge,
-            "ac_capacitance": admittance, "apart_percent": apart}
+    return {**found, "ac_capacitance": admittance, "apart_percent": apart}
 
 
 def measure_outputs(setup, runner, cell):

@@ -238,7 +238,7 @@ def three_state_arcs(function, three_state, inputs, output):
         levels = [SideState(state.values, evaluate(node, {**state.values, pin: 0})) for state in states]
         arcs.append(Arc(pin, output, levels, "three_state_enable",
                         "negative_unate" if disables_on_rise else "positive_unate"))
-        arcs.append(Arc(pin, output, [SideState(s.values, s.positive) for s in levels], "three_state_disable",
+        arcs.append(Arc(pin, output, levels, "three_state_disable",
                         "positive_unate" if disables_on_rise else "negative_unate"))
     return arcs
 

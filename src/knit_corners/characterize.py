@@ -116,12 +116,12 @@ def _centre_points(slews, loads):
 
 def _simulate(setup, runner, wanted):
     """Run the given points of every job that lacks them; wanted is a list of (jobs, points)."""
-    todo = {}
+    missing = {}
     for jobs, points in wanted:
         for job in jobs:
-            todo.setdefault(id(job), (job, set()))[1].update(point for point in points if point not in job.results)
+            missing.setdefault(id(job), (job, set()))[1].update(point for point in points if point not in job.results)
     batch = []
-    for job, points in todo.values():
+    for job, points in missing.values():
         if points:
             job.points = sorted(points)
             batch.append(job)

@@ -6,8 +6,9 @@ from .delay import Job, drive_estimates, run_jobs
 from .setup import CharacterisationError, make_setup, read_facts
 
 REFERENCE_CORNER = "tt:1.80V:25C"
-# The specification holds the kit comparison of plain netlists to 25%; the one disable point is
-# held to the same figure, which a factor of 2 or a swapped edge (the kit's two edges are 25% apart) passes
+# The specification holds the kit comparison of plain netlists to 25%, and the one disable point is
+# held to the same figure. It catches a factor of 2, but not a swap of the kit's two edges, which
+# are only 25% apart at that point
 KIT_PERCENT = 25.0
 KIT_EDGES = {"cell_rise": "0 to Z", "cell_fall": "1 to Z"}
 
@@ -49,9 +50,10 @@ def check_disable(runner, cell_name, arcs, netlist=None):
     setup = make_setup(parse_corner(REFERENCE_CORNER), netlist)
     shipped = next(entry.path for entry in kit.shipped_libraries() if entry.corner == setup.corner)
     cell = read_facts(cell_name, shipped, netlist)
+    outputs = capacitance.measure_outputs(setup, runner, cell)
     report = {}
     for arc in arcs:
-        own = capacitance.measure_outputs(setup, runner, cell)[arc.pin]["capacitance"]
+        own = outputs[arc.pin]["capacitance"]
         point = kit_disable_point(cell_name, arc.pin, shipped)
         load = point["external_load"] + own
         jobs = [Job(cell, arc, state, [(point["slew"], load)], load_offset=own) for state in arc.states]
