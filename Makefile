@@ -16,7 +16,7 @@ SOURCES = $(wildcard src/knit_corners/*.py src/knit_corners/*/*.py src/knit_corn
 LIBRARIES = $(foreach corner,$(CORNERS),$(BUILD)/kit/lib/sky130_fd_sc_hd__$(corner).lib)
 CELL_NAMES = $(shell sed -e 's/\#.*//' $(CELLS))
 
-.PHONY: all char libs signoff check test pending bench clean
+.PHONY: all char libs signoff check test pending leak leakage-check bench clean
 .SECONDARY: $(foreach corner,$(CORNERS),$(BUILD)/kit/$(corner)/char.json)
 
 all: libs
@@ -57,7 +57,19 @@ pending: $(VENV)/installed
 signoff: libs
 	signoff run signoff/sky130hd.toml
 
-check: test pending signoff
+# Every leakage_power group of the per-cell and merged libraries against the leak deck
+leakage-check: libs
+	$(KNIT) leakage-check $(foreach corner,$(CORNERS),$(BUILD)/kit/$(corner)/char.json) $(LIBRARIES) -j $(JOBS)
+
+# One corner as it stands, so that a fault's copy rebuilds nothing else
+leakage-check-%: $(VENV)/installed
+	$(KNIT) leakage-check $(BUILD)/kit/$*/char.json -j $(JOBS)
+
+# STUDIES
+leak: $(VENV)/installed
+	$(KNIT) leak --cell sky130_fd_sc_hd__nor4b_2 --temps -40:125:5 --out $(BUILD)/leak -j $(JOBS)
+
+check: test pending signoff leakage-check leak
 
 # BENCHMARK
 bench: $(VENV)/installed

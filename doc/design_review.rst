@@ -46,8 +46,11 @@ Findings
        both inv_8 states.
      - serious
      - Currents are split per supply node over every device terminal on it, with
-       is = -(id + ig + ib), and KCL is checked node by node within 1%.
-     - Part not built yet (``leak``).
+       is = -(id + ig + ib), and KCL is checked node by node within 1% (with the floor of
+       R35) in every state and temperature of a ``leak`` run.
+     - ``tests/test_leak.py`` (KCL on both inv_8 states and on nor4b_2 with a partly open
+       pull-up stack, recorded by ``tests/cases/leak_values.py``; a dropped device found;
+       terminal currents by hand in both channel senses); ``make leak`` in CI.
    * - R5
      - ``gaps`` counted sky130_sram_macros corners as shipped for the hd library.
      - serious
@@ -78,14 +81,17 @@ Findings
      - Leakage decks run with ``gmin`` 1e-18 and ``reltol`` 1e-6 (``abstol`` in R25), and one
        state is rerun at each corner with ``gmin`` ten times lower, which must move it by less
        than 1%.
-     - The rerun in every ``char`` run (``gmin_rerun`` in ``char.json``).
+     - The rerun in every ``char`` run (``gmin_rerun`` in ``char.json``); the leak deck's
+       solver options in ``tests/test_leak.py``.
    * - R9
      - Near-equal leakage states make crossovers out of solver noise, and a confirmation run
        next to -40 C falls outside the allowed range.
      - serious
-     - States are ordered only beyond a stated resolution, and confirmation runs are clamped
-       to -40 C and 125 C.
-     - Part not built yet (``leak``).
+     - States are ordered only beyond a stated resolution (1%), and confirmation runs are
+       clamped to -40 C and 125 C.
+     - ``tests/test_leak.py`` (a pair just inside and just outside 1%, both orders; crossings
+       next to each end with a clamped confirmation); ``make leak`` in CI, which fails on an
+       unconfirmed crossover.
    * - R10
      - A disabled ebufn_2 output rests wherever leakage leaves it, near A's level or near
        VDD/2, so an enable edge may never cross 50%.
@@ -114,7 +120,8 @@ Findings
      - argparse reads ``--temps -40:125:5`` as an option.
      - minor
      - A value that starts with a minus sign and a digit is joined to its option.
-     - ``tests/test_cli.py``.
+     - ``tests/test_cli.py``; ``tests/test_leak.py`` (the specification's ``leak`` command
+       line).
    * - R14
      - Kit and extracted builds wrote the same files.
      - minor
@@ -144,8 +151,10 @@ Findings
        lie within 0.4% of each other.
      - minor
      - Wording. The rotated ``when`` fault is still caught, because a rotation by one state
-       flips D_N in half the groups.
-     - Part not built yet (the rotated_when fault).
+       flips D_N in half the groups. At tt_125C_1v80, 9 of the 16 rotated groups are past 5%
+       or 20 pA, the worst by 9.3 times the bound.
+     - The rotated_when fault in ``signoff/sky130hd.toml``, caught by ``make
+       leakage-check-tt_125C_1v80``.
    * - R19
      - inv_8 at tt_n40C_1v40 on a 7 by 7 grid: a print step of tstop / 2000 was 40 times
        cheaper than slew / 50 and differed by up to 12%.
@@ -181,7 +190,7 @@ Findings
      - serious
      - Each resolved order is compared with the last resolved one, skipping ties, and the
        bisection runs on the sign of the raw difference.
-     - Part not built yet (``leak``).
+     - ``tests/test_leak.py`` (R22's own case, found in the 50 to 60 C bracket).
    * - R23
      - Thirteen of the 16 tt grid corners would ship with no delay check between points.
      - serious
@@ -224,7 +233,8 @@ Findings
      - Rerunning the bracket ends confirms a bisection that kept the wrong half.
      - minor
      - Confirm by the raw sign 0.1 C either side of the found temperature.
-     - Part not built yet (``leak``).
+     - ``tests/test_leak.py`` (a bisection that lands on a sliver of the other order is not
+       confirmed).
    * - R30
      - The plan's gridded states at the measured cost per grid gave 49 to 75 minutes of CI on
        2 cores.
@@ -277,6 +287,29 @@ Findings
        bound.
      - ``tests/test_refinement.py`` (a change of state reported, not split); signoff's arcs
        check at the three CI corners.
+   * - R35
+     - KCL within 1% alone fails on supply nodes that no device current reaches: inv_8's VPB
+       with A low carries 0.81 fA at the source and zero at the terminals.
+       ``doc/runs/kcl_probe.py`` ran every state of the six cells at 1.2 V, 1.4 V and 1.8 V
+       and -40 C, 25 C and 125 C (2026-12-23): where 1% of the source current is below
+       2 fA, source and terminals differed by at most 1.0 fA, which is rounding in the
+       supply rows.
+     - minor
+     - KCL holds node by node within 1% or 2 fA, whichever is larger. The figures that use
+       the split are picowatts, so the floor is a thousandth of them.
+     - ``tests/test_leak.py`` (1% and 2 fA just inside and just past).
+   * - R36
+     - The confirmation 0.1 C either side of a crossover cannot decide a slow one: nor4b_2's
+       !A&!B&C&D_N and !A&B&!C&D_N differ by 1.6 fW per degree near 38.5 C, while 21 runs
+       0.02 C apart scatter about a straight line by up to 0.54 fW, and by up to 0.92 fW for
+       other pairs (``doc/runs/difference_noise.py``, 2026-12-23).
+     - serious
+     - A raw difference shows an order only beyond 2 fW or 1e-5 of the larger state. A
+       confirming point within that moves twice as far out, up to the bracket's end, and the
+       distance reached is reported with the crossover. A crossover confirmed only at the
+       bracket ends, or contradicted either side, fails ``leak``.
+     - ``tests/test_leak.py`` (the floor just inside and past, both orders; a slow crossing
+       confirmed at 1.6 C; a flat difference undecided at the bracket ends).
 
 Leakage solver tolerance
 ------------------------

@@ -9,12 +9,13 @@ from pathlib import Path
 from . import kit
 from .cells import FunctionError
 from .characterize import characterise
-from .corner import CornerError, parse_corner
+from .corner import Corner, CornerError, parse_corner, parse_temperatures
+from .leakage import LeakageError
 from .liberty.header import HeaderError, rewrite_header
 from .liberty.merge import MergeError, merge
 from .liberty.writer import library_text
 from .pending import PendingError, read_rows
-from .setup import CharacterisationError, make_setup
+from .setup import CharacterisationError, make_setup, read_facts
 from .spice import Runner, SimulationError
 
 
@@ -149,6 +150,38 @@ def pending_cells(rows, corner):
     return found
 
 
+def command_leak(args):
+    from .studies import leak
+
+    temps = parse_temperatures(args.temps)
+    setup = make_setup(Corner(args.process, args.vdd, temps[0]))
+    cell = read_facts(args.cell, setup.grid_source)
+    runner = Runner(Path(args.build), workers=args.jobs)
+    start = time.monotonic()
+    report = leak.leak_study(setup, runner, cell, temps)
+    out = Path(args.out)
+    files = [*leak.write_csv(report, out), leak.plot(report, out)]
+    print(leak.table(report))
+    print(f"\nwrote {', '.join(str(path) for path in files)} in {time.monotonic() - start:.1f} s, "
+          f"{runner.stats['processes']} ngspice runs ({runner.stats['cached']} cached)")
+    failed = [f"{len(report.kcl_misses)} KCL misses"] if report.kcl_misses else []
+    unconfirmed = [crossing for crossing in report.crossings if not crossing.confirmed]
+    if unconfirmed:
+        failed.append(f"{len(unconfirmed)} crossovers not confirmed")
+    if failed:
+        print(f"knit-corners: error: leak study of {args.cell}: {', '.join(failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def command_leakage_check(args):
+    from .checks import leakage as leakage_check
+
+    runner = Runner(Path(args.build), workers=args.jobs)
+    misses = leakage_check.check(runner, args.files)
+    return 1 if misses else 0
+
+
 def parser():
     top = argparse.ArgumentParser(prog="knit-corners", description=__doc__)
     commands = top.add_subparsers(dest="command", required=True)
@@ -167,6 +200,21 @@ def parser():
     merged.add_argument("--record", help="char.json of the corner; its left-out cells are not merged")
     merged.add_argument("--pending", help="the pending list; cells that it leaves out of the corner are not merged")
     merged.set_defaults(run=command_merge)
+    leak = commands.add_parser("leak", help="leakage of every input state over temperature, and crossovers")
+    leak.add_argument("--cell", required=True)
+    leak.add_argument("--temps", required=True, help="FIRST:LAST:STEP or T1,T2,... in C, e.g. -40:125:5")
+    leak.add_argument("--vdd", type=float, default=1.8, help="supply in V (default 1.8)")
+    leak.add_argument("--process", default="tt", help="process corner (default tt)")
+    leak.add_argument("--out", default="build/leak", help="folder for the CSV files and the plot")
+    leak.add_argument("--build", default="build", help="build folder that holds the ngspice cache")
+    leak.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs side by side (default: nproc)")
+    leak.set_defaults(run=command_leak)
+
+    checked = commands.add_parser("leakage-check", help="every leakage_power group against the leak deck")
+    checked.add_argument("files", nargs="+", help="Liberty files, or char.json files that name those char wrote")
+    checked.add_argument("--build", default="build", help="build folder that holds the ngspice cache")
+    checked.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs side by side (default: nproc)")
+    checked.set_defaults(run=command_leakage_check)
     return top
 
 
@@ -188,7 +236,7 @@ def main(argv=None):
     try:
         return args.run(args)
     except (CornerError, CharacterisationError, SimulationError, HeaderError, MergeError, kit.KitError,
-            FunctionError, OSError) as error:
+            FunctionError, LeakageError, OSError) as error:
         print(f"knit-corners: error: {error}", file=sys.stderr)
         return 1
 

@@ -1,3 +1,4 @@
+import math
 import re
 from dataclasses import dataclass
 
@@ -8,6 +9,9 @@ VDD_MAX = 1.95
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 _ARGUMENT = re.compile(r"^(?P<process>[a-z]{2}):(?P<vdd>\d+(?:\.\d+)?)V:(?P<temp>-?\d+(?:\.\d+)?)C$")
+_NUMBER = r"-?\d+(?:\.\d+)?"
+_RANGE = re.compile(rf"^(?P<first>{_NUMBER}):(?P<last>{_NUMBER}):(?P<step>\d+(?:\.\d+)?)$")
+_LIST = re.compile(rf"^{_NUMBER}(?:,{_NUMBER})*$")
 _NAME = re.compile(r"^(?P<process>[a-z]{2})_(?P<temp>n\d{2}|\d{3})C_(?P<volts>\d)v(?P<millivolts>\d{2})$")
 
 
@@ -48,6 +52,27 @@ def check_temperature(temp):
     if not TEMP_MIN <= temp <= TEMP_MAX:
         raise CornerError(f"temperature {temp:g} C is outside {TEMP_MIN:g} C to {TEMP_MAX:g} C")
     return temp
+
+
+def parse_temperatures(text):
+    """Temperatures of FIRST:LAST:STEP (LAST included where a step lands on it) or of a list T1,T2,..."""
+    text = text.strip()
+    match = _RANGE.match(text)
+    if match:
+        first, last, step = float(match["first"]), float(match["last"]), float(match["step"])
+        check_temperature(first)
+        check_temperature(last)
+        if step <= 0 or last < first:
+            raise CornerError(f"temperatures {text!r} need a positive step from the lower to the higher end")
+        count = math.floor((last - first) / step + 1e-9) + 1
+        return [round(first + k * step, 9) for k in range(count)]
+    if not _LIST.match(text):
+        raise CornerError(f"temperatures {text!r} are neither FIRST:LAST:STEP (e.g. -40:125:5) nor a list "
+                          f"(e.g. -40,25,125)")
+    temps = [check_temperature(float(word)) for word in text.split(",")]
+    if any(later <= earlier for earlier, later in zip(temps, temps[1:])):
+        raise CornerError(f"temperatures {text!r} must rise from one to the next")
+    return temps
 
 
 def parse_corner(text):

@@ -1,0 +1,150 @@
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from .. import leakage
+from ..cells import FunctionError, input_states, parse_when, when_string
+from ..corner import parse_corner_name
+from ..leakage import LeakageError, LeakRun
+from ..liberty.header import units
+from ..setup import make_setup, read_facts
+
+PERCENT = 5.0
+FLOOR = 20e-12          # A, so the power floor is this times the supply
+
+
+@dataclass
+class Group:
+    cell: str
+    when: str
+    levels: dict
+    value: float            # W, from the library
+    simulated: float = None
+
+    def bound(self, vdd):
+        return max(abs(self.simulated) * PERCENT / 100, FLOOR * vdd)
+
+    def error_percent(self):
+        return (self.value - self.simulated) / self.simulated * 100
+
+    def share(self, vdd):
+        """Difference over the bound; above 1 is a miss."""
+        return abs(self.value - self.simulated) / self.bound(vdd)
+
+
+def _text(value):
+    return str(value).strip().strip('"')
+
+
+def read_library(path):
+    """Corner, supply and leakage groups of every cell of one written Liberty file."""
+    path = Path(path)
+    try:
+        library = parse_liberty(path.read_text())
+    except OSError as error:
+        raise LeakageError(f"cannot read {path}: {error.strerror}") from None
+    except Exception as error:      # the parser raises its own kinds for every syntax fault
+        raise LeakageError(f"cannot parse {path}: {error}") from None
+    conditions = library.get_groups("operating_conditions")
+    if len(conditions) != 1:
+        raise LeakageError(f"{path} has {len(conditions)} operating_conditions groups, not one")
+    corner = parse_corner_name(_text(conditions[0].args[0]))
+    for name, value in (("nom_voltage", corner.vdd), ("nom_temperature", corner.temp)):
+        if library.get(name) is None or abs(float(library[name]) - value) > 1e-9:
+            raise LeakageError(f"{path}: {name} is {library.get(name)}, but the corner is {corner.name}")
+    scale = units(library)["power"]
+    cells = {}
+    for cell in library.get_groups("cell"):
+        name = _text(cell.args[0])
+        inputs = [_text(pin.args[0]) for pin in cell.get_groups("pin") if _text(pin["direction"]) == "input"]
+        groups = []
+        for group in cell.get_groups("leakage_power"):
+            if group.get("when") is None or group.get("value") is None:
+                raise LeakageError(f"{path}: {name} has a leakage_power group without when or value")
+            when = _text(group["when"])
+            try:
+                levels = parse_when(when, inputs)
+            except FunctionError as error:
+                raise LeakageError(f"{path}: {name}: {error}") from None
+            groups.append(Group(name, when, levels, float(group["value"]) * scale))
+        _check_states(path, name, inputs, groups)
+        cells[name] = groups
+    if not cells:
+        raise LeakageError(f"{path} holds no cell")
+    return corner, cells
+
+
+def _check_states(path, cell, inputs, groups):
+    found = [when_string(group.levels) for group in groups]
+    wanted = [when_string(levels) for levels in input_states(inputs)]
+    duplicated = sorted({when for when in found if found.count(when) > 1})
+    missing = [when for when in wanted if when not in found]
+    if duplicated or missing:
+        raise LeakageError(f"{path}: {cell} leakage_power groups must give every input state once; "
+                           f"missing {', '.join(missing) or 'none'}, repeated {', '.join(duplicated) or 'none'}")
+
+
+def libraries(paths):
+    """Liberty files of the arguments: a char.json names the files that char wrote beside it."""
+    found = []
+    for path in map(Path, paths):
+        if path.suffix == ".json":
+            try:
+                written = json.loads(path.read_text())["written"]
+            except (OSError, ValueError, KeyError, TypeError) as error:
+                raise LeakageError(f"cannot read the written cells from {path}: {error}") from None
+            if not written:
+                raise LeakageError(f"{path} names no written cell")
+            found += [path.parent / f"{cell}.lib" for cell in written]
+        else:
+            found.append(path)
+    missing = [str(path) for path in found if not path.is_file()]
+    if missing:
+        raise LeakageError(f"missing Liberty files: {', '.join(missing)}")
+    return found
+
+
+def simulate(runner, corner, cells, netlist=None):
+    """The leak deck's power for every group, one deck a cell."""
+    setup = make_setup(corner, netlist)
+    decks, order = [], []
+    for name, groups in cells.items():
+        facts = read_facts(name, setup.grid_source, netlist)
+        if set(facts.inputs) != set(groups[0].levels):
+            raise LeakageError(f"{name}: the library's inputs differ from the netlist's ({', '.join(facts.inputs)})")
+        runs = [LeakRun(corner.temp, group.levels) for group in groups]
+        decks.append(leakage.leak_deck(setup, facts, runs, split=False))
+        order.append((facts, runs, groups))
+    for deck, (facts, runs, groups) in zip(decks, order):
+        values = runner.require(deck)
+        for group, point in zip(groups, leakage.read_leak(setup, facts, runs, values, split=False)):
+            group.simulated = point.power
+    return setup
+
+
+def check(runner, paths, netlist=None, log=print):
+    """Every leakage_power group of the files against the leak deck; returns the misses."""
+    misses, checked = [], 0
+    for path in libraries(paths):
+        corner, cells = read_library(path)
+        simulate(runner, corner, cells, netlist)
+        for name, groups in cells.items():
+            worst = max(groups, key=lambda group: group.share(corner.vdd))
+            log(f"{corner.name} {name}: {len(groups)} states, nearest the bound {worst.when} at "
+                f"{worst.error_percent():+.3f}% ({worst.share(corner.vdd):.3f} of {PERCENT:g}% or "
+                f"{FLOOR * 1e12:g} pA)")
+            for group in groups:
+                checked += 1
+                if group.share(corner.vdd) > 1:
+                    misses.append((corner, path, group))
+    for corner, path, group in misses:
+        log(f"MISS {corner.name} {group.cell} {group.when}: library {group.value:.4e} W, leak deck "
+            f"{group.simulated:.4e} W, {group.error_percent():+.1f}% ({path})")
+    if misses:
+        log(f"leakage check: FAIL, {len(misses)} of {checked} leakage_power groups past {PERCENT:g}% or "
+            f"{FLOOR * 1e12:g} pA")
+    else:
+        log(f"leakage check: pass, {checked} leakage_power groups within {PERCENT:g}% or {FLOOR * 1e12:g} pA")
+    return misses

@@ -1,0 +1,32 @@
+* {{ cell }} leakage by input state and temperature, {{ process }} {{ vdd }} V
+{% include "_common.sp" %}
+
+{% for pin in inputs %}
+vin_{{ pin | lower }} {{ pin }} 0 0
+{% endfor %}
+xdut {{ ports | join(" ") }} {{ cell }}
+
+* At -40 C the default gmin and abstol are larger than the currents that the devices leak
+.option gmin={{ gmin | si }} abstol={{ abstol | si }} reltol=1e-6
+.control
+{% for run in runs %}
+* {{ run.key }}: {{ run.when }} at {{ run.temp }} C
+option temp={{ run.temp }}
+{% for pin, level in run.levels.items() %}
+alter vin_{{ pin | lower }} dc = {{ level * vdd }}
+{% endfor %}
+op
+{% for name, source in sources.items() %}
+let {{ run.key }}_{{ name }}_current = i({{ source }})
+echo "{{ run.key }}_{{ name }}_current = ${{ '&' }}{{ run.key }}_{{ name }}_current"
+{% endfor %}
+{% for device in devices if split %}
+{% for quantity in device_quantities %}
+let {{ run.key }}_{{ device.key }}_{{ quantity }} = @{{ device.path }}[{{ quantity }}]
+echo "{{ run.key }}_{{ device.key }}_{{ quantity }} = ${{ '&' }}{{ run.key }}_{{ device.key }}_{{ quantity }}"
+{% endfor %}
+{% endfor %}
+destroy all
+{% endfor %}
+.endc
+.end

@@ -14,7 +14,15 @@ ebufn_2's Z is a `three_state` pin. A to Z is taken with TE_B low. The `three_st
 
 The `three_state_disable` arcs are simulated with 10 kOhm from Z to the other rail, to a change of Z by a tenth of the supply. Every `char` run compares that delay at the kit's first grid point with the kit's table at tt_025C_1v80, and the disable arcs are written only if both edges are within 25%. At present they are not (see `signoff/pending`).
 
-Leakage is simulated for every input state, with Z left floating when it is disabled.
+## Leakage
+
+Each input state gets a `leakage_power` group with its `when` string, from a DC operating point with `gmin` 1e-18, `abstol` 1e-16 and `reltol` 1e-6, because at -40 C the defaults carry more current than the cells leak. Z is left floating where it is disabled. One state is run again at each corner with `gmin` ten times lower and must move by less than 1%.
+
+`make leakage-check` parses every group of the per-cell and merged libraries back into an input vector, simulates that state with the leak deck (its own operating point, apart from `char`'s), and fails on any group off by more than 5% or 20 pA, whichever is larger. Both runs use the same models and solver settings, so the check finds a value written under the wrong state, unit or cell, not a solver error.
+
+    knit-corners leak --cell sky130_fd_sc_hd__nor4b_2 --temps -40:125:5
+
+simulates every input state at each temperature (`--vdd` 1.8 and `--process` tt by default) and splits the current of VPWR, VPB, VGND and VNB into channel (drain and source), gate and bulk parts by summing every device terminal on that node. KCL must hold node by node within 1% or 2 fA. It prints the least-leakage state at each temperature, with the states within 1% of it as ties, and each crossover of two states' order, bisected to 0.05 C and confirmed by the order either side, 0.1 C out or as far as the two states' difference takes to pass 2 fW. It writes two CSV files and a plot under `--out` (default `build/leak`), and fails on a KCL miss or an unconfirmed crossover. The nor4b_2 results are in `doc/leak.md`.
 
 ## Set-up and use
 
@@ -27,7 +35,7 @@ The machine needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 wit
 
     knit-corners char --corner tt:1.40V:-40C --cells cells.txt --out build/
 
-`make check` runs the unit tests, prints `signoff/pending`, builds the three corners of `signoff/sky130hd.toml` and runs sign-off on them.
+`make check` runs the unit tests, prints `signoff/pending`, builds the three corners of `signoff/sky130hd.toml`, runs sign-off on them, runs the leakage check on their libraries and runs the `leak` study on nor4b_2.
 
 ## Sign-off
 
