@@ -164,6 +164,8 @@ def command_leak(args):
     print(leak.table(report))
     print(f"\nwrote {', '.join(str(path) for path in files)} in {time.monotonic() - start:.1f} s, "
           f"{runner.stats['processes']} ngspice runs ({runner.stats['cached']} cached)")
+    for (temp, when), node, (terminals, delivered) in report.kcl_misses:
+        print(f"KCL miss: {node} of {when} at {temp:g} C, terminals {terminals:.4e} A, source {delivered:.4e} A")
     failed = [f"{len(report.kcl_misses)} KCL misses"] if report.kcl_misses else []
     unconfirmed = [crossing for crossing in report.crossings if not crossing.confirmed]
     if unconfirmed:
@@ -200,6 +202,7 @@ def parser():
     merged.add_argument("--record", help="char.json of the corner; its left-out cells are not merged")
     merged.add_argument("--pending", help="the pending list; cells that it leaves out of the corner are not merged")
     merged.set_defaults(run=command_merge)
+
     leak = commands.add_parser("leak", help="leakage of every input state over temperature, and crossovers")
     leak.add_argument("--cell", required=True)
     leak.add_argument("--temps", required=True, help="FIRST:LAST:STEP or T1,T2,... in C, e.g. -40:125:5")

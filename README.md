@@ -49,14 +49,14 @@ A simulation or measurement that fails stops `char` with one line naming the cel
 
 ## Figures
 
-From `.ci/run` on a clean clone of the landing that added the four cells, with an empty HOME on two cores (`taskset -c 0,1`, `-j 2`), 2026-12-22:
+From `.ci/run` on a clean clone of the landing that added the leakage check and the `leak` study, with an empty HOME on two cores (`taskset -c 0,1`, `-j 2`), 2026-12-23:
 
 | Corner | Table points | Simulated points | Transients | ngspice runs | Core-seconds | Wall seconds |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | 2095 | 11139 | 16352 | 576 | 955 | 492 |
-| tt_n40C_1v40 | 2699 | 15273 | 23059 | 702 | 1631 | 844 |
-| tt_125C_1v80 | 2102 | 11318 | 16012 | 567 | 1152 | 594 |
+| tt_025C_1v80 | 2095 | 11139 | 16352 | 576 | 1205 | 620 |
+| tt_n40C_1v40 | 2699 | 15273 | 23059 | 702 | 1379 | 704 |
+| tt_125C_1v80 | 2102 | 11318 | 16012 | 567 | 1070 | 554 |
 
 Table points are the grid sizes of every written arc summed. Simulated points add the screening points, interval centres, edge middles, the step proof and the disable comparison, each for every gridded state. a221oi_1 took 55% to 57% of the transients at each corner.
 
-signoff passed 595 of 595 arcs items for the five cells in the libraries. The largest errors against the slowest side state that signoff simulated were 4.90% for a221oi_1 (C1 to Y rise delay between grid points, tt_125C_1v80), 3.41% for fa_1, 1.63% for inv_8, 1.59% for nor4b_2 and 1.40% for mux2i_1. The kit median error at tt_025C_1v80 was 10.2%. Both faults were caught in 215 s. The verdict was SIGNOFF OPEN, with ebufn_2's three `present` items open under their 'tool:' rows. The whole run took 2263 s.
+signoff passed 595 of 595 arcs items for the five cells in the libraries. The largest delay errors against the slowest side state that signoff simulated were 4.90% for a221oi_1 (C1 to Y rise between grid points, tt_125C_1v80), 3.41% for fa_1, 1.40% for inv_8 and mux2i_1, and 1.13% for nor4b_2. The kit median error at tt_025C_1v80 was 10.2%. The three faults were caught in 190 s. The verdict was SIGNOFF OPEN, with ebufn_2's three `present` items open under their 'tool:' rows. The leakage check passed 408 groups, and the `leak` study on nor4b_2 took 52 s. The whole run took 2267 s.

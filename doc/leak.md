@@ -10,7 +10,7 @@ Two states are ordered only where they differ by more than 1%. Along the sweep e
 
 ## Results at tt, 1.8 V
 
-These figures come from `knit-corners leak --cell sky130_fd_sc_hd__nor4b_2 --temps -40:125:5` (2026-12-23, ngspice-45, 16 states at 34 temperatures, 364 ngspice runs, 28 s on 6 workers). `make leak` runs the same command in CI.
+These figures come from `knit-corners leak --cell sky130_fd_sc_hd__nor4b_2 --temps -40:125:5` (2026-12-23, ngspice-45, 16 states at 34 temperatures, 364 ngspice runs, 52 s on two cores in the clean-clone CI run). `make leak` runs the same command in CI.
 
 | Temperature | Least-leakage state | Leakage | Tied within 1% |
 |---|---|---|---|
