@@ -50,7 +50,8 @@ Findings
        R35) in every state and temperature of a ``leak`` run.
      - ``tests/test_leak.py`` (KCL on both inv_8 states and on nor4b_2 with a partly open
        pull-up stack, recorded by ``tests/cases/leak_values.py``; a dropped device found;
-       terminal currents by hand in both channel senses); ``make leak`` in CI.
+       terminal currents by hand in both channel senses); the KCL check of every state and
+       temperature in the ``leak`` run of ``make check``.
    * - R5
      - ``gaps`` counted sky130_sram_macros corners as shipped for the hd library.
      - serious
@@ -90,8 +91,8 @@ Findings
      - States are ordered only beyond a stated resolution (1%), and confirmation runs are
        clamped to -40 C and 125 C.
      - ``tests/test_leak.py`` (a pair just inside and just outside 1%, both orders; crossings
-       next to each end with a clamped confirmation); ``make leak`` in CI, which fails on an
-       unconfirmed crossover.
+       next to each end with a clamped confirmation); the ``leak`` run of ``make check``, which
+       fails on a crossover that is not confirmed.
    * - R10
      - A disabled ebufn_2 output rests wherever leakage leaves it, near A's level or near
        VDD/2, so an enable edge may never cross 50%.

@@ -93,10 +93,11 @@ def test_record_names_missing_file(tmp_path):
 def test_group_past_the_bound_is_a_miss(tmp_path, monkeypatch):
     simulated = {"!A&!B": 0.11e-9, "!A&B": 0.22e-9, "A&!B": 0.33e-9 / 1.2, "A&B": 0.44e-9 * 1.04}
 
-    def fake(runner, corner, cells, netlist=None):
-        for groups in cells.values():
-            for item in groups:
-                item.simulated = simulated[item.when]
+    def fake(runner, libraries, netlist=None):
+        for _, cells in libraries:
+            for groups in cells.values():
+                for item in groups:
+                    item.simulated = simulated[item.when]
     monkeypatch.setattr(check, "simulate", fake)
     lines = []
     misses = check.check(None, [library(tmp_path)], log=lines.append)

@@ -4,32 +4,8 @@ import numpy as np
 
 from . import capacitance, grid, leakage, tristate
 from .cells import combinational_arcs, slowest, three_state_arcs
-from .delay import Job, drive_estimates, prove_step, run_jobs
+from .delay import EDGE_TABLES, Job, combine_states, drive_estimates, prove_step, run_jobs
 from .setup import read_facts
-
-EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
-
-
-# TABLES
-
-def combine_states(jobs, points):
-    """At each point, the delay of the slowest side state for each output edge and that state's slew.
-
-    Only the states simulated for an edge are compared for it, as in a three-state arc whose
-    states each give one edge.
-    """
-    tables = {}
-    for point in points:
-        for edge, (delay, transition) in EDGE_TABLES.items():
-            giving = [job.results[point] for job in jobs if delay in job.results.get(point, {})]
-            if not giving:
-                continue
-            pick = slowest([values[delay] for values in giving])
-            tables.setdefault(delay, {})[point] = giving[pick][delay]
-            if transition in giving[pick]:
-                tables.setdefault(transition, {})[point] = giving[pick][transition]
-    return tables
-
 
 # SCREENING
 

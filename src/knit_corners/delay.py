@@ -1,6 +1,7 @@
 import math
 from dataclasses import dataclass, field
 
+from .cells import slowest
 from .setup import CharacterisationError
 from .spice import Deck, SimulationError, render
 
@@ -17,6 +18,7 @@ STEP_PROOF_ROUNDS = 3
 PULL_OHM = 10e3            # disable arcs: resistor from the output to the rail it was not driven to
 DISABLE_SHARE = 0.1        # disabled once the output has moved this share of the supply (design review R15)
 RELEASE = 1e-12            # the hold on a disabled output opens over this time, ending at the edge
+EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 
 
 # POINTS
@@ -171,9 +173,7 @@ def read_point(setup, job, values):
                                   f"far rail, when the enable edge began")
         if values.get("d") is None or values.get("s") is None or not _settled(values.get("e"), driven, vdd):
             return None
-        derate = setup.thresholds["slew_derate_from_library"]
-        return {f"cell_{output_edge}": values["d"] / unit,
-                f"{output_edge}_transition": values["s"] / unit / derate}
+        return _edge_values(setup, output_edge, values["d"], values["s"])
 
     # Disable: the output must start on its driven side and move by the share before the run ends
     start = values.get("z0")
@@ -224,17 +224,42 @@ def run_jobs(setup, runner, jobs):
             pending[index] = [point for point, _, _ in points]
 
 
-def _to_library(setup, values, positive, runs=(1, 2)):
-    """Delays and transitions in the library's time unit, keyed by output edge."""
+def _edge_values(setup, edge, delay, transition):
+    """Delay and transition of one output edge in the library's time unit, the slew derated back."""
     unit = setup.units["time"]
-    derate = setup.thresholds["slew_derate_from_library"]
+    return {f"cell_{edge}": delay / unit,
+            f"{edge}_transition": transition / unit / setup.thresholds["slew_derate_from_library"]}
+
+
+def _to_library(setup, values, positive, runs=(1, 2)):
+    """Delays and transitions of the simulated runs, keyed by output edge."""
     first, second = ("rise", "fall") if positive else ("fall", "rise")
     found = {}
     for run, edge in ((1, first), (2, second)):
         if run in runs:
-            found[f"cell_{edge}"] = values[f"d{run}"] / unit
-            found[f"{edge}_transition"] = values[f"s{run}"] / unit / derate
+            found.update(_edge_values(setup, edge, values[f"d{run}"], values[f"s{run}"]))
     return found
+
+
+# TABLES
+
+def combine_states(jobs, points):
+    """At each point, the delay of the slowest side state for each output edge and that state's slew.
+
+    Only the states simulated for an edge are compared for it, as in a three-state arc whose
+    states each give one edge.
+    """
+    tables = {}
+    for point in points:
+        for edge, (delay, transition) in EDGE_TABLES.items():
+            giving = [job.results[point] for job in jobs if delay in job.results.get(point, {})]
+            if not giving:
+                continue
+            pick = slowest([values[delay] for values in giving])
+            tables.setdefault(delay, {})[point] = giving[pick][delay]
+            if transition in giving[pick]:
+                tables.setdefault(transition, {})[point] = giving[pick][transition]
+    return tables
 
 
 # DRIVE ESTIMATE

@@ -2,7 +2,7 @@ from liberty.parser import parse_liberty
 
 from . import capacitance, kit
 from .corner import parse_corner
-from .delay import Job, drive_estimates, run_jobs
+from .delay import Job, combine_states, drive_estimates, run_jobs
 from .setup import CharacterisationError, make_setup, read_facts
 
 REFERENCE_CORNER = "tt:1.80V:25C"
@@ -59,7 +59,9 @@ def check_disable(runner, cell_name, arcs, netlist=None):
         jobs = [Job(cell, arc, state, [(point["slew"], load)], load_offset=own) for state in arc.states]
         drive_estimates(setup, runner, jobs)
         run_jobs(setup, runner, jobs)
-        ours = {name: value for job in jobs for name, value in job.results[(point["slew"], load)].items()}
+        # each state gives one edge; where two give the same edge the table takes the slowest
+        ours = {name: values[(point["slew"], load)]
+                for name, values in combine_states(jobs, [(point["slew"], load)]).items()}
         errors = compare_disable(ours, point["kit"])
         report[arc.label] = {
             "slew": point["slew"], "external_load": point["external_load"], "ours": ours, "kit": point["kit"],

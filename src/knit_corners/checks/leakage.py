@@ -106,30 +106,32 @@ def libraries(paths):
     return found
 
 
-def simulate(runner, corner, cells, netlist=None):
-    """The leak deck's power for every group, one deck a cell."""
-    setup = make_setup(corner, netlist)
-    decks, order = [], []
-    for name, groups in cells.items():
-        facts = read_facts(name, setup.grid_source, netlist)
-        if set(facts.inputs) != set(groups[0].levels):
-            raise LeakageError(f"{name}: the library's inputs differ from the netlist's ({', '.join(facts.inputs)})")
-        runs = [LeakRun(corner.temp, group.levels) for group in groups]
-        decks.append(leakage.leak_deck(setup, facts, runs, split=False))
-        order.append((facts, runs, groups))
-    for deck, (facts, runs, groups) in zip(decks, order):
-        values = runner.require(deck)
+def simulate(runner, libraries, netlist=None):
+    """The leak deck's power for every group of (corner, cells) pairs, one deck a cell, run side by side."""
+    setups, decks, order = {}, [], []
+    for corner, cells in libraries:
+        if corner not in setups:
+            setups[corner] = make_setup(corner, netlist)
+        setup = setups[corner]
+        for name, groups in cells.items():
+            facts = read_facts(name, setup.grid_source, netlist)
+            if set(facts.inputs) != set(groups[0].levels):
+                raise LeakageError(f"{name}: the library's inputs differ from the netlist's "
+                                   f"({', '.join(facts.inputs)})")
+            runs = [LeakRun(corner.temp, group.levels) for group in groups]
+            decks.append(leakage.leak_deck(setup, facts, runs, split=False))
+            order.append((setup, facts, runs, groups))
+    for values, (setup, facts, runs, groups) in zip(runner.executor.map(runner.require, decks), order):
         for group, point in zip(groups, leakage.read_leak(setup, facts, runs, values, split=False)):
             group.simulated = point.power
-    return setup
 
 
 def check(runner, paths, netlist=None, log=print):
     """Every leakage_power group of the files against the leak deck; returns the misses."""
+    read = [(path, *read_library(path)) for path in libraries(paths)]
+    simulate(runner, [(corner, cells) for _, corner, cells in read], netlist)
     misses, checked = [], 0
-    for path in libraries(paths):
-        corner, cells = read_library(path)
-        simulate(runner, corner, cells, netlist)
+    for path, corner, cells in read:
         for name, groups in cells.items():
             worst = max(groups, key=lambda group: group.share(corner.vdd))
             log(f"{corner.name} {name}: {len(groups)} states, nearest the bound {worst.when} at "
