@@ -16,7 +16,7 @@ SOURCES = $(wildcard src/knit_corners/*.py src/knit_corners/*/*.py src/knit_corn
 LIBRARIES = $(foreach corner,$(CORNERS),$(BUILD)/kit/lib/sky130_fd_sc_hd__$(corner).lib)
 CELL_NAMES = $(shell sed -e 's/\#.*//' $(CELLS))
 
-.PHONY: all char libs signoff check test pending leak leakage-check bench clean
+.PHONY: all char libs signoff check test pending standin-check leak leakage-check bench clean
 .SECONDARY: $(foreach corner,$(CORNERS),$(BUILD)/kit/$(corner)/char.json)
 
 all: libs
@@ -36,7 +36,7 @@ $(BUILD)/kit/%/char.json: $(CELLS) $(SOURCES) $(VENV)/installed
 	$(KNIT) char --corner $(corner_$*) --cells $(CELLS) --out $(BUILD) -j $(JOBS)
 
 $(BUILD)/kit/lib/sky130_fd_sc_hd__%.lib: $(BUILD)/kit/%/char.json signoff/pending
-	$(KNIT) merge $(foreach cell,$(CELL_NAMES),$(BUILD)/kit/$*/$(cell).lib) --record $< --pending signoff/pending -o $@
+	$(KNIT) merge $(foreach cell,$(CELL_NAMES),$(BUILD)/kit/$*/$(cell).lib) --record $< --pending signoff/pending --configuration sky130hd -o $@
 
 # FAULT BUILDS
 # One cell again at one corner, then the corner's library merged again. Not phony, because make
@@ -45,17 +45,24 @@ fault-nor4b_2-%: $(VENV)/installed
 	echo sky130_fd_sc_hd__nor4b_2 > $(BUILD)/fault_cells.txt
 	$(KNIT) char --corner $(corner_$*) --cells $(BUILD)/fault_cells.txt --out $(BUILD) -j $(JOBS)
 	$(KNIT) merge $(foreach cell,$(CELL_NAMES),$(BUILD)/kit/$*/$(cell).lib) --record $(BUILD)/kit/$*/char.json \
-		--pending signoff/pending -o $(BUILD)/kit/lib/sky130_fd_sc_hd__$*.lib
+		--pending signoff/pending --configuration sky130hd -o $(BUILD)/kit/lib/sky130_fd_sc_hd__$*.lib
 
 # CHECKS
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q
 
+# A 'tool:' row on arcs items stands only where this run's stand-in table check judged it and passed
 pending: $(VENV)/installed
-	$(PYTHON) -m knit_corners.pending signoff/pending
+	$(PYTHON) -m knit_corners.pending signoff/pending --standin $(BUILD)/standin/sky130hd.json \
+		--report $(BUILD)/signoff/sky130hd/report.json
 
 signoff: libs
 	signoff run signoff/sky130hd.toml
+
+# The tables under 'tool:' rows on arcs items, against direct runs at signoff's points and our own
+standin-check: $(VENV)/installed
+	$(KNIT) standin-check signoff/sky130hd.toml --pending signoff/pending \
+		--report $(BUILD)/signoff/sky130hd/report.json --record $(BUILD)/standin/sky130hd.json -j $(JOBS)
 
 # Every leakage_power group of the per-cell and merged libraries against the leak deck
 leakage-check: libs
@@ -69,7 +76,7 @@ leakage-check-%: $(VENV)/installed
 leak: $(VENV)/installed
 	$(KNIT) leak --cell sky130_fd_sc_hd__nor4b_2 --temps -40:125:5 --out $(BUILD)/leak -j $(JOBS)
 
-check: test pending signoff leakage-check leak
+check: test signoff standin-check leakage-check leak pending
 
 # BENCHMARK
 bench: $(VENV)/installed

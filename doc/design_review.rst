@@ -99,16 +99,20 @@ Findings
      - serious
      - Z is held at the opposite rail until just before the TE_B edge, and its level is
        checked before the measurement.
-     - ``tests/test_tristate.py`` (an output at mid-rail or 2% off the rail fails);
-       signoff's arcs check of ebufn_2's enable tables at the three CI corners.
+     - ``tests/test_tristate.py`` (an output at mid-rail or 2% off the rail fails); the
+       stand-in table check of ebufn_2's enable tables at the three CI corners (R39). signoff
+       runs them too, at the bare index, under 'tool:' rows.
    * - R11
      - OpenSTA adds Z's own pin capacitance to the net, so tables simulated at the bare index
        overstate A to Z rise by 27 ps at the smallest load.
      - serious
      - Z's tables are simulated at the index minus Z's capacitance, and the index is rebuilt
        on the corner's own Z capacitance. signoff's re-simulation puts the bare index on Z
-       (below), so ebufn_2 is left out of the merged libraries under a 'tool:' row.
-     - ``doc/runs/z_convention.py``; the timed-path check, which stands in, is not built yet.
+       (below), so the delay and slew items of ebufn_2's Z groups stand under 'tool:' rows
+       and the stand-in table check judges those tables (R39, R40).
+     - ``doc/runs/z_convention.py``; the stand-in table check in ``make check``, whose second
+       simulation reproduces signoff's figure with the bare index at signoff's item of least
+       load.
    * - R12
      - A run that never crosses could leave the cell out and end as a pending row, so CI
        would pass.
@@ -282,12 +286,11 @@ Findings
        slowest state changes. Refinement split there until a221oi_1, mux2i_1 and fa_1 reached
        the 25-point cap and were left out at all three corners.
      - serious
-     - An interval whose centre misses only because the slowest state changes (each state's
-       own table interpolates there within the refinement bound) is not split, and it is
-       listed under ``state_changes`` in ``char.json`` with its ratio to the specification's
-       bound.
-     - ``tests/test_refinement.py`` (a change of state reported, not split); signoff's arcs
-       check at the three CI corners.
+     - First fixed by exempting such intervals from refinement. That eased the bound (R38),
+       so the exemption is gone: each table now holds the largest value of the gridded states,
+       which is continuous where the slowest state changes.
+     - ``tests/test_refinement.py`` (recorded a221oi_1 values across a change of the slowest
+       state refine with nothing exempt).
    * - R35
      - KCL within 1% alone fails on supply nodes that no device current reaches: inv_8's VPB
        with A low carries 0.81 fA at the source and zero at the terminals.
@@ -311,6 +314,74 @@ Findings
        bracket ends, or contradicted either side, fails ``leak``.
      - ``tests/test_leak.py`` (the floor just inside and past, both orders; a slow crossing
        confirmed at 1.6 C; a flat difference undecided at the bracket ends).
+   * - R37
+     - fa_1 A to SUM rise at tt_n40C_1v20, slew 79.4 ps, load 6.99 fF: the single
+       ``non_unate`` group gave 2110 ps, the delay of a falling A with B=0 and CIN=1, while a
+       rising A takes 571 ps to 631 ps. A timed path with A rising would be 3.3 times too slow.
+     - serious
+     - A pin whose states differ in sense gets a ``positive_unate`` group from its states of
+       that sense and a ``negative_unate`` group from the others, each screened and refined on
+       its own and named apart (``S->Y~pos``, ``S->Y~neg``) in ``char.json`` and the logs.
+     - ``tests/test_cells.py`` (mux2i_1 and fa_1 functions, a unate arc, a group of both
+       senses refused); ``tests/test_liberty.py`` (two groups of a pin read back);
+       ``doc/runs/sense_groups.py``; signoff's arcs check, which judges the groups apart.
+   * - R38
+     - The exemption of R34 let tables ship up to 3.74 times the specification's bound between
+       grid points (mux2i_1 S to Y fall_transition at tt_125C_1v80), and a random probe found
+       transition tables 1.5 to 2.7 times past it where the slowest state changes.
+     - serious
+     - ``cell_rise`` and ``cell_fall`` hold the largest delay of the gridded states at each
+       point, and the transition tables the largest slew, table by table. Screening keeps a
+       state near the largest delay or near the largest slew. No interval is exempt, and an arc
+       that reaches the cap past the bound leaves its cell out.
+     - ``tests/test_screening.py`` (the largest delay and the largest slew from different
+       states, both orders; 1.9% and 2.1% from either, both orders);
+       ``tests/test_refinement.py``; signoff's arcs check at the three CI corners.
+   * - R39
+     - With ebufn_2 left out of the merged libraries, signoff judged none of its logic,
+       capacitances or reading by OpenSTA and Yosys, and a timed path ending in it met a black
+       box. At a corner that the ``present`` rows did not name, the merge kept it.
+     - serious
+     - ebufn_2 is in the merged library at every corner. Only the delay and slew items of its
+       Z groups stand, under two 'tool:' rows with wildcards in the configuration and the
+       corner, and ``merge --pending`` honours wildcards in ``present`` keys.
+     - signoff's logic, liberty and capacitance items of ebufn_2 in ``make check``;
+       ``tests/test_liberty.py`` (wildcards in NAME and in the item, another cell left alone).
+   * - R40
+     - A stand-in check over the corners whose files exist skips a missing one, three points a
+       table need not land on a missed interval, and a Z capacitance read from the file under
+       test lets a writer that drops it pass.
+     - serious
+     - The stand-in table check runs over the configured corners, reads each item's point from
+       signoff's report.json, adds the middle of the last interval and points off the grid in
+       the first and a middle interval, runs every side state there with Z's capacitance from
+       its own run, and fails on a missing or garbled library, report, item or table and on a
+       'tool:' row that matches nothing. The pending gate lets a 'tool:' row on arcs items
+       stand only where this check judged it and passed on the same signoff report.
+     - ``tests/test_standin.py`` (5% and 2 ps just within and just past, both conventions at
+       one point, each missing or garbled input, the gate's refusals); ``make standin-check``
+       and ``make pending`` in ``make check``.
+   * - R41
+     - signoff samples side states on wide arcs: a221oi_1 C1 rising at tt_n40C_1v40, slew
+       31.6 ps, 2.89 fF, has slews of 22.37 ps, 24.82 ps and 28.96 ps, the last from one state
+       only, so a sample without it lies 16.7% below a correct table.
+     - serious for CI, not for the model
+     - None in the method. An item that fails only because its sample left out the state
+       that sets the table stands under a 'tool:' row naming that state and its direct-run
+       value, and the stand-in table check covers it.
+     - The stand-in table check, which runs every side state.
+   * - R42
+     - Counts and names after the split: the inversion study has 52 arc edges, not 44; the Z
+       offset is each grid source's own Z capacitance (2.52 fF in ss_n40C_1v40); a 'tool:' row
+       blocks a release while it stands.
+     - minor
+     - Wording in the plan.
+     - None needed.
+   * - R43
+     - A cell list naming inv_8 twice wrote it twice ("wrote 2 cells").
+     - minor
+     - A cell named twice fails ``char`` in one line that names it.
+     - ``tests/test_cli.py``.
 
 Leakage solver tolerance
 ------------------------
@@ -385,5 +456,6 @@ signoff's arcs check failed at tt_025C_1v80 (slew 122.5 ps and 466.5 ps, index 3
      - 59.25
 
 signoff's figures follow the bare index to 0.6%. Our tables keep OpenSTA's convention, which
-signoff cannot judge, so ebufn_2 stays out of the merged libraries and stands in
-``signoff/pending`` with a 'tool:' reason until the timed-path check can stand in.
+signoff cannot judge. ebufn_2 is in the merged libraries, the delay and slew items of its Z
+groups stand in ``signoff/pending`` under 'tool:' rows, and the stand-in table check judges
+those tables.

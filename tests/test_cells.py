@@ -1,6 +1,6 @@
 import pytest
 
-from knit_corners.cells import (FunctionError, combinational_arcs, evaluate, parse_function, parse_when,
+from knit_corners.cells import (Arc, FunctionError, combinational_arcs, evaluate, parse_function, parse_when,
                                 sensitising_states, slowest, three_state_arcs, when_string)
 
 NOR4B = "(!A&!B&!C&D_N)"
@@ -26,11 +26,19 @@ def test_inverter():
     assert arc.states[0].values == {}
 
 
-def test_non_unate_xor():
+def test_xor_pin_gets_a_group_for_each_sense():
     states = sensitising_states("A^B", ["A", "B"], "A")
     assert [(s.values, s.positive) for s in states] == [({"B": 0}, True), ({"B": 1}, False)]
-    (arc, _) = combinational_arcs("A^B", ["A", "B"], "Y")
-    assert arc.timing_sense == "non_unate"
+    positive, negative, _, _ = combinational_arcs("A^B", ["A", "B"], "Y")
+    assert (positive.related_pin, positive.timing_sense, positive.label) == ("A", "positive_unate", "A->Y~pos")
+    assert (negative.related_pin, negative.timing_sense, negative.label) == ("A", "negative_unate", "A->Y~neg")
+    assert [s.values for s in positive.states] == [{"B": 0}] and [s.values for s in negative.states] == [{"B": 1}]
+
+
+def test_a_group_of_both_senses_is_refused():
+    arc = Arc("A", "Y", sensitising_states("A^B", ["A", "B"], "A"))
+    with pytest.raises(FunctionError, match="both senses"):
+        arc.timing_sense
 
 
 @pytest.mark.parametrize("text, values, expected", [
@@ -100,21 +108,25 @@ def test_a221oi_side_states():
     assert ((0, 1), (1, 0)) in pairs and ((1, 0), (0, 1)) in pairs and len(pairs) == 9
 
 
-def test_mux2i_select_is_non_unate():
-    arcs = {arc.related_pin: arc for arc in combinational_arcs(MUX2I, ["A0", "A1", "S"], "Y")}
-    assert {pin: len(arc.states) for pin, arc in arcs.items()} == {"A0": 2, "A1": 2, "S": 2}
-    assert arcs["A0"].timing_sense == arcs["A1"].timing_sense == "negative_unate"
-    assert arcs["S"].timing_sense == "non_unate"
-    senses = {(s.values["A0"], s.values["A1"]): s.positive for s in arcs["S"].states}
-    assert senses == {(0, 1): False, (1, 0): True}
+def test_mux2i_select_gets_two_sense_groups():
+    arcs = {arc.label: arc for arc in combinational_arcs(MUX2I, ["A0", "A1", "S"], "Y")}
+    assert {label: len(arc.states) for label, arc in arcs.items()} == {
+        "A0->Y": 2, "A1->Y": 2, "S->Y~pos": 1, "S->Y~neg": 1}
+    assert arcs["A0->Y"].timing_sense == arcs["A1->Y"].timing_sense == "negative_unate"
+    assert [s.values for s in arcs["S->Y~pos"].states] == [{"A0": 1, "A1": 0}]
+    assert [s.values for s in arcs["S->Y~neg"].states] == [{"A0": 0, "A1": 1}]
 
 
-def test_full_adder_sum_non_unate_and_carry_positive():
+def test_full_adder_sum_sense_groups_and_carry_positive():
     inputs = ["A", "B", "CIN"]
     total = combinational_arcs(FA_SUM, inputs, "SUM")
     carry = combinational_arcs(FA_COUT, inputs, "COUT")
     assert sum(len(arc.states) for arc in total + carry) == 18
-    assert all(arc.timing_sense == "non_unate" and len(arc.states) == 4 for arc in total)
+    assert [arc.label for arc in total] == [f"{pin}->SUM~{sense}" for pin in inputs for sense in ("pos", "neg")]
+    assert all(len(arc.states) == 2 for arc in total)
+    (a_rising, a_falling) = total[:2]
+    assert sorted((s.values["B"], s.values["CIN"]) for s in a_rising.states) == [(0, 0), (1, 1)]
+    assert sorted((s.values["B"], s.values["CIN"]) for s in a_falling.states) == [(0, 1), (1, 0)]
     assert all(arc.timing_sense == "positive_unate" and len(arc.states) == 2 for arc in carry)
     (a_carry,) = [arc for arc in carry if arc.related_pin == "A"]
     assert sorted((s.values["B"], s.values["CIN"]) for s in a_carry.states) == [(0, 1), (1, 0)]

@@ -41,6 +41,15 @@ def test_cell_list_with_comments(tmp_path):
     assert read_cell_list(path) == ["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__nor4b_2"]
 
 
+def test_cell_named_twice_fails_in_one_line(tmp_path, capsys):
+    path = tmp_path / "cells.txt"
+    path.write_text("sky130_fd_sc_hd__inv_8\nsky130_fd_sc_hd__nor4b_2\nsky130_fd_sc_hd__inv_8  # again\n")
+    with pytest.raises(CharacterisationError, match="names sky130_fd_sc_hd__inv_8 twice"):
+        read_cell_list(path)
+    assert main(["char", "--corner", "tt:1.40V:-40C", "--cells", str(path), "--out", str(tmp_path)]) == 1
+    assert capsys.readouterr().err == f"knit-corners: error: {path} names sky130_fd_sc_hd__inv_8 twice\n"
+
+
 def test_empty_cell_list_fails(tmp_path):
     path = tmp_path / "cells.txt"
     path.write_text("# nothing\n")

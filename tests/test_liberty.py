@@ -119,8 +119,65 @@ def test_pending_row_leaves_a_cell_out_of_its_corner_only(tmp_path):
     pending.write_text("sky130hd:liberty:sky130_fd_sc_hd__nor2_2/tt_025C_1v80/present  tool: a reason\n"
                        "sky130hd:liberty:sky130_fd_sc_hd__nor2_1/tt_n40C_1v40/present  another corner\n")
     out = tmp_path / "lib.lib"
-    assert main(["merge", *map(str, paths), "--record", str(record), "--pending", str(pending), "-o", str(out)]) == 0
+    assert main(["merge", *map(str, paths), "--record", str(record), "--pending", str(pending),
+                 "--configuration", "sky130hd", "-o", str(out)]) == 0
     assert sorted(read_back(out.read_text())) == ["sky130_fd_sc_hd__nor2_1"]
+
+
+@pytest.mark.parametrize("key, left_out", [
+    ("sky130hd*:liberty:sky130_fd_sc_hd__nor2_2/tt_025C_1v80/present", ["sky130_fd_sc_hd__nor2_2"]),
+    ("sky130hd:liberty:*nor2_2/*/present", ["sky130_fd_sc_hd__nor2_2"]),
+    ("*:liberty:sky130_fd_sc_hd__nor2_*/*/present", ["sky130_fd_sc_hd__nor2_1", "sky130_fd_sc_hd__nor2_2"]),
+    ("sky130hd:liberty:*nor2_2/tt_n40C_1v40/present", []),
+    ("sky130hd_extracted:liberty:*/*/present", []),
+    ("sky130hd:arcs:sky130_fd_sc_hd__nor2_2/*", []),
+])
+def test_pending_wildcards(key, left_out):
+    from knit_corners.cli import pending_cells
+    cells = ["sky130_fd_sc_hd__nor2_1", "sky130_fd_sc_hd__nor2_2"]
+    assert pending_cells([(key, "tool: a reason")], ["sky130hd"], "tt_025C_1v80", cells) == left_out
+
+
+def test_merge_with_pending_needs_a_configuration(tmp_path, capsys):
+    from knit_corners.cli import main
+    path = tmp_path / "sky130_fd_sc_hd__nor2_1.lib"
+    path.write_text(library_text(header(), [nor2_model("sky130_fd_sc_hd__nor2_1")]))
+    record = tmp_path / "char.json"
+    record.write_text('{"corner": "tt_025C_1v80", "left_out": {}}')
+    pending = tmp_path / "pending"
+    pending.write_text("knit:unbuilt:vth  not built yet\n")
+    assert main(["merge", str(path), "--record", str(record), "--pending", str(pending), "-o",
+                 str(tmp_path / "lib.lib")]) == 1
+    assert "--configuration" in capsys.readouterr().err
+
+
+def xor2_model():
+    cell = CellFacts("sky130_fd_sc_hd__xor2_1", ["A", "B"], {"X": "(A^B)"}, PG_PINS, [], "", 8.75, SLEWS,
+                     {"X": LOADS})
+    arcs = []
+    for number, arc in enumerate(combinational_arcs("(A^B)", ["A", "B"], "X")):
+        tables = {name: 1 + number + 0.1 * index + np.arange(12.0).reshape(3, 4) / 100
+                  for index, name in enumerate(TABLES)}
+        arcs.append(ArcModel(arc, SLEWS, LOADS, tables, []))
+    capacitance = {pin: {"rise_capacitance": 0.004, "fall_capacitance": 0.0042, "capacitance": 0.0041}
+                   for pin in ("A", "B")}
+    leakage = [(when_string(levels), 0.001 * (k + 1)) for k, levels in enumerate(input_states(["A", "B"]))]
+    return CellModel(cell, arcs, capacitance, leakage, {"X": 0.2})
+
+
+def test_two_sense_groups_of_a_pin_read_back():
+    model = xor2_model()
+    (group,) = read_back(library_text(header(), [model])).values()
+    (pin,) = [pin for pin in group.get_groups("pin") if str(pin.args[0]).strip('"') == "X"]
+    timings = {(str(t["related_pin"]).strip('"'), str(t["timing_sense"]).strip('"')): t
+               for t in pin.get_groups("timing")}
+    assert sorted(timings) == [("A", "negative_unate"), ("A", "positive_unate"),
+                               ("B", "negative_unate"), ("B", "positive_unate")]
+    for arc in model.arcs:
+        timing = timings[(arc.arc.related_pin, arc.arc.timing_sense)]
+        for name in TABLES:
+            (table,) = timing.get_groups(name)
+            assert np.allclose(table.get_array("values"), arc.tables[name], rtol=1e-9, atol=0)
 
 
 def test_merge_with_a_garbled_pending_list_fails(tmp_path, capsys):
@@ -131,6 +188,7 @@ def test_merge_with_a_garbled_pending_list_fails(tmp_path, capsys):
     record.write_text('{"corner": "tt_025C_1v80", "left_out": {}}')
     pending = tmp_path / "pending"
     pending.write_text("no-key-here\n")
-    assert main(["merge", str(path), "--record", str(record), "--pending", str(pending), "-o",
+    assert main(["merge", str(path), "--record", str(record), "--pending", str(pending), "--configuration",
+                 "sky130hd", "-o",
                  str(tmp_path / "lib.lib")]) == 1
     assert "cannot read the row" in capsys.readouterr().err

@@ -1,12 +1,16 @@
+import json
 import math
+from pathlib import Path
 
 import pytest
 
-from knit_corners import characterize
+from knit_corners import characterize, grid
 from knit_corners.cells import combinational_arcs
 from knit_corners.delay import Job
 from knit_corners.setup import CellFacts
 
+CASES = Path(__file__).parent / "cases"
+A221OI = "(!A1&!B1&!C1) | (!A1&!B2&!C1) | (!A2&!B1&!C1) | (!A2&!B2&!C1)"
 SLEWS = [0.0, 1.0, 2.0]
 LOADS = [0.1, 0.2]
 
@@ -107,21 +111,60 @@ def test_refinement_sees_the_bend_of_a_state_tied_at_the_grid_points(monkeypatch
     assert {(0, 0.5), (1, 0.5), (0, 1.5), (1, 1.5)} <= centres
 
 
-def test_a_change_of_slowest_state_is_reported_not_split(monkeypatch):
-    # two flat states whose delays cross at slew 1.5 and whose slews differ by half: each state's
-    # own table interpolates exactly, and only the table's choice of state changes
-    simulated = []
-    jobs = two_state_jobs(monkeypatch, [lambda slew, load: 10.0, lambda slew, load: 10.0], simulated)
+def recorded_case(monkeypatch):
+    """a221oi_1 A1 to Y at tt_n40C_1v40 on one interval of its grid source, replayed from ngspice values."""
+    record = json.loads((CASES / "state_change_values.json").read_text())
 
-    def fake_run_jobs(setup, runner, batch):
-        for job in batch:
-            k = job.state.values["B"]
-            for slew, load in job.points:
-                delay = 10.0 + (0.01 if (slew > 1.5) == bool(k) else 0.0) + 0.001 * slew
-                job.results[(slew, load)] = {"cell_rise": delay, "rise_transition": 4.0 + 2.0 * k,
-                                             "cell_fall": 1.0, "fall_transition": 1.0}
-    monkeypatch.setattr(characterize, "run_jobs", fake_run_jobs)
-    (model,) = characterize.characterise_arcs(None, None, jobs, limit=25)
-    assert model.slews == [0.0, 1.0, 2.0]
-    assert {miss["table"] for miss in model.state_changes} == {"rise_transition"}
+    def point_of(key):
+        slew, load = key.split(",")
+        return float(slew), float(load)
+
+    refined = {when: {point_of(key): values for key, values in points.items()}
+               for when, points in record["refined"].items()}
+    probes = {when: {point_of(key): values for key, values in points.items()}
+              for when, points in record["probes"].items()}
+
+    def replay(setup, runner, jobs):
+        for job in jobs:
+            for point in job.points:
+                job.results[point] = dict(refined[job.state.when(job.cell.inputs)][point])
+
+    monkeypatch.setattr(characterize, "run_jobs", replay)
+    inputs = ["A1", "A2", "B1", "B2", "C1"]
+    cell = CellFacts(record["cell"], inputs, {"Y": A221OI}, [], [], "", 1.0, record["slews"], {"Y": record["loads"]})
+    (arc,) = [arc for arc in combinational_arcs(A221OI, inputs, "Y") if arc.label == record["arc"]]
+    jobs = [Job(cell, arc, state, []) for state in arc.states]
+    return record, jobs, probes
+
+
+def test_a_real_change_of_slowest_state_refines_to_the_bound(monkeypatch):
+    record, jobs, probes = recorded_case(monkeypatch)
+    (model,) = characterize.characterise_arcs(None, None, [jobs])
+    assert [model.slews, model.loads] == record["grid"]
     assert model.remaining == []
+    assert model.worst_centre["bound_ratio"] <= 0.5
+
+    # the slowest state for the falling edge changes inside the interval
+    points = list(probes[next(iter(probes))])
+    assert len({max(probes, key=lambda when: probes[when][point]["cell_fall"]) for point in points}) == 2
+
+    # off the refinement points, every table is within the specification's 5% or 2 ps of the largest state
+    for point in points:
+        for name, table in model.tables.items():
+            largest = max(values[point][name] for values in probes.values())
+            interpolated = grid.bilinear(model.slews, model.loads, table, *point)
+            assert not grid.misses(largest, interpolated, percent=grid.SPEC_PERCENT, picoseconds=grid.SPEC_PS)
+
+
+def test_the_slowest_state_s_own_slew_misses_there(monkeypatch):
+    # the table that this project wrote before, the slowest state's delay with that state's slew,
+    # is past the specification's bound at a probe of the same interval
+    record, jobs, probes = recorded_case(monkeypatch)
+    characterize.characterise_arcs(None, None, [jobs])
+    ratios = []
+    for point in probes[next(iter(probes))]:
+        slowest_state = max(probes, key=lambda when: probes[when][point]["cell_fall"])
+        largest = max(values[point]["fall_transition"] for values in probes.values())
+        ratios.append(grid.miss_ratio(largest, probes[slowest_state][point]["fall_transition"],
+                                      grid.SPEC_PERCENT, grid.SPEC_PS))
+    assert max(ratios) > 1

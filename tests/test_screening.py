@@ -11,8 +11,11 @@ POINTS = screening_points(CELL.slews, CELL.loads["Y"])
 
 
 def jobs_with(*delays):
-    """One job a state; delays[k] maps a point to (cell_rise, cell_fall), every other point to 0.1 ns."""
-    (arc,) = [arc for arc in combinational_arcs(CELL.outputs["Y"], CELL.inputs, "Y") if arc.related_pin == "S"]
+    """One job a state; delays[k] maps a point to (cell_rise, cell_fall), every other point to 0.1 ns.
+
+    Each slew is twice its delay unless set apart.
+    """
+    (arc,) = [arc for arc in combinational_arcs(CELL.outputs["Y"], CELL.inputs, "Y") if arc.related_pin == "A0"]
     states = [arc.states[k % len(arc.states)] for k in range(len(delays))]
     jobs = []
     for state, table in zip(states, delays):
@@ -23,6 +26,12 @@ def jobs_with(*delays):
                                   "rise_transition": 2 * rise, "fall_transition": 2 * fall}
         jobs.append(job)
     return jobs
+
+
+def set_slews(job, rise, fall):
+    for point in POINTS:
+        job.results[point]["rise_transition"] = rise
+        job.results[point]["fall_transition"] = fall
 
 
 def test_screening_points_are_corners_and_centre():
@@ -96,14 +105,41 @@ def test_missing_screening_point_fails():
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_table_takes_each_edge_from_its_slowest_state(order):
+def test_table_takes_the_largest_delay_and_the_largest_slew_apart(order):
+    # the slower state has the faster edge, so the two tables come from different states
     point = POINTS[0]
-    first = {point: (1.0, 0.5)}
-    second = {point: (0.5, 1.0)}
-    jobs = jobs_with(first, second) if order == 0 else jobs_with(second, first)
+    jobs = jobs_with({point: (1.0, 0.5)}, {point: (0.9, 1.0)})
+    jobs[0].results[point].update({"rise_transition": 0.3, "fall_transition": 0.7})
+    jobs[1].results[point].update({"rise_transition": 0.4, "fall_transition": 0.6})
+    if order:
+        jobs.reverse()
     tables = combine_states(jobs, [point])
-    assert tables["cell_rise"][point] == 1.0 and tables["rise_transition"][point] == 2.0
-    assert tables["cell_fall"][point] == 1.0 and tables["fall_transition"][point] == 2.0
+    assert tables["cell_rise"][point] == 1.0 and tables["rise_transition"][point] == 0.4
+    assert tables["cell_fall"][point] == 1.0 and tables["fall_transition"][point] == 0.7
+
+
+@pytest.mark.parametrize("order", [0, 1])
+@pytest.mark.parametrize("delay, slew, kept", [
+    (0.979, 1.0, True),       # 2.1% below the largest delay, with the largest slew
+    (0.981, 0.5, True),       # 1.9% below the largest delay, with a far smaller slew
+    (0.979, 0.979, False),    # 2.1% below in both
+    (0.5, 0.981, True),       # a far smaller delay, 1.9% below the largest slew
+])
+def test_kept_near_the_largest_delay_or_the_largest_slew(order, delay, slew, kept):
+    slow = {p: (1.0, 1.0) for p in POINTS}
+    other = {p: (delay, delay) for p in POINTS}
+    jobs = jobs_with(slow, other, FAR)
+    set_slews(jobs[0], 1.0, 1.0)
+    set_slews(jobs[1], slew, slew)
+    set_slews(jobs[2], 0.5, 0.5)
+    for point in POINTS:
+        jobs[2].results[point].update({"cell_rise": 0.5, "cell_fall": 0.5})
+    other_job = jobs[1]
+    if order:
+        jobs[0], jobs[1] = jobs[1], jobs[0]
+    found = kept_edges(jobs)
+    assert (id(other_job) in found) is kept
+    assert id(jobs[2]) not in found
 
 
 def test_three_state_edges_come_from_the_states_that_give_them():

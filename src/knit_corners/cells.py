@@ -159,11 +159,13 @@ class Arc:
     states: list = field(default_factory=list)
     timing_type: str = "combinational"
     enable_sense: str = None         # three-state arcs: the sense of the related pin to the enable
+    sense_group: bool = False        # one of the two groups of a pin whose states differ in sense
 
     @property
     def label(self):
         kind = "" if self.timing_type == "combinational" else f" {self.timing_type.removeprefix('three_state_')}"
-        return f"{self.related_pin}->{self.pin}{kind}"
+        group = f"~{self.timing_sense[:3]}" if self.sense_group else ""
+        return f"{self.related_pin}->{self.pin}{group}{kind}"
 
     @property
     def timing_sense(self):
@@ -174,7 +176,7 @@ class Arc:
             return "positive_unate"
         if senses == {False}:
             return "negative_unate"
-        return "non_unate"
+        raise FunctionError(f"{self.related_pin} to {self.pin} holds states of both senses in one group")
 
 
 def sensitising_states(function, inputs, related_pin, allowed=None):
@@ -205,13 +207,22 @@ def _checked(function, inputs, output):
 
 
 def combinational_arcs(function, inputs, output, three_state=None):
-    """Arcs of an output; a three-state output's arcs are taken where it is enabled."""
+    """Arcs of an output; a three-state output's arcs are taken where it is enabled.
+
+    A pin whose states differ in sense gets two groups, positive_unate from its states of that
+    sense and negative_unate from the others, as the kit writes them. One non_unate group would
+    give each input edge the delay of the slower sense (design review R37).
+    """
     node = _checked(function, inputs, output)
     enabled = ("not", _checked(three_state, inputs, output)) if three_state else None
     arcs = []
     for pin in inputs:
         states = sensitising_states(node, inputs, pin, enabled)
-        if states:
+        positive = [state for state in states if state.positive]
+        negative = [state for state in states if not state.positive]
+        if positive and negative:
+            arcs += [Arc(pin, output, positive, sense_group=True), Arc(pin, output, negative, sense_group=True)]
+        elif states:
             arcs.append(Arc(pin, output, states))
     return arcs
 

@@ -23,13 +23,17 @@ def screening_points(slews, loads):
 def screen(jobs, points, time_unit=1e-9):
     """Each state with the output edges for which it is gridded, in the order of jobs.
 
-    At each screening point and edge, the states within 2% or 1 ps of the slowest are kept. Where
-    every state lies within that bound of the slowest in both delay and slew, one state is enough
-    there: a state already kept, for that edge before the other, whose delay is within a quarter
-    of the bound of the slowest, else the slowest itself (design review R31).
+    At each screening point and edge, a state is kept where its delay comes within 2% or 1 ps of
+    the largest delay, or its slew within that of the largest slew, since the tables hold both
+    largest values. Where every state lies within that bound of both, one state is enough there:
+    a state already kept, for that edge before the other, whose delay and slew are within a
+    quarter of the bound of the largest, else the slowest (design review R31).
     """
-    def allowed(value, share=1.0):
-        return share * max(abs(value) * SCREEN_PERCENT / 100, SCREEN_PS * 1e-12 / time_unit)
+    def near(value, largest, share=1.0):
+        return largest - value <= share * max(abs(largest) * SCREEN_PERCENT / 100, SCREEN_PS * 1e-12 / time_unit)
+
+    def figures(point, k, name):
+        return jobs[k].results[point].get(name)
 
     kept = [set() for _ in jobs]
     ties = []
@@ -37,25 +41,28 @@ def screen(jobs, points, time_unit=1e-9):
         for job in jobs:
             if point not in job.results:
                 raise ValueError(f"{job.label} has no screening value at slew {point[0]:g}, load {point[1]:g}")
-        for edge, (delay, transition) in EDGE_TABLES.items():
-            giving = [k for k, job in enumerate(jobs) if delay in job.results[point]]
+        for edge, names in EDGE_TABLES.items():
+            giving = [k for k, job in enumerate(jobs) if names[0] in job.results[point]]
             if not giving:
                 continue
-            values = [jobs[k].results[point] for k in giving]
-            pick = slowest([value[delay] for value in values])
-            worst = values[pick]
-            near = [k for k, value in zip(giving, values) if worst[delay] - value[delay] <= allowed(worst[delay])]
-            slews_close = transition not in worst or all(
-                abs(value[transition] - worst[transition]) <= allowed(worst[transition]) for value in values)
-            if len(near) == len(giving) and slews_close:
-                ties.append((edge, point, delay, giving, giving[pick]))
+            close = []
+            for name in names:
+                values = {k: figures(point, k, name) for k in giving if figures(point, k, name) is not None}
+                if values:
+                    largest = max(values.values())
+                    close.append({k for k, value in values.items() if near(value, largest)})
+            if all(len(found) == len(giving) for found in close):
+                ties.append((edge, point, names, giving))
             else:
-                for k in near:
+                for k in set().union(*close):
                     kept[k].add(edge)
-    for edge, point, delay, giving, pick in ties:
-        worst = jobs[pick].results[point][delay]
-        close = [k for k in giving if kept[k] and worst - jobs[k].results[point][delay] <= allowed(worst, TIE_SHARE)]
+    for edge, point, names, giving in ties:
+        largest = {name: max(figures(point, k, name) for k in giving if figures(point, k, name) is not None)
+                   for name in names if any(figures(point, k, name) is not None for k in giving)}
+        close = [k for k in giving if kept[k] and all(near(figures(point, k, name), value, TIE_SHARE)
+                                                      for name, value in largest.items())]
         close.sort(key=lambda k: edge not in kept[k])
+        pick = giving[slowest([figures(point, k, names[0]) for k in giving])]
         kept[(close or [pick])[0]].add(edge)
     return [(job, tuple(edge for edge in EDGE_TABLES if edge in kept[k])) for k, job in enumerate(jobs) if kept[k]]
 
@@ -72,7 +79,7 @@ class ArcModel:
     tables: dict                     # name -> 2-D array
     refinement: list = field(default_factory=list)
     remaining: list = field(default_factory=list)    # centre misses left when an index reached its cap
-    state_changes: list = field(default_factory=list)  # centre misses where the slowest state changes
+    worst_centre: dict = None        # the final grid's centre farthest from interpolation
 
     @property
     def past_bound(self):
@@ -116,7 +123,7 @@ def characterise_arcs(setup, runner, arc_jobs, limit=None):
 
     history = {id(jobs): [] for jobs in arc_jobs}
     remaining = {id(jobs): [] for jobs in arc_jobs}
-    state_changes = {id(jobs): [] for jobs in arc_jobs}
+    worst = {id(jobs): None for jobs in arc_jobs}
     active = list(arc_jobs)
     while active:
         _simulate(setup, runner, [(jobs, _centre_points(*grids[id(jobs)]).values()) for jobs in active])
@@ -130,10 +137,11 @@ def characterise_arcs(setup, runner, arc_jobs, limit=None):
             simulated = combine_states(jobs, list(centre_points.values()))
             centres = {ij: {name: simulated[name][point] for name in tables} for ij, point in centre_points.items()}
             misses = grid.interval_misses(slews, loads, tables, centres)
-            changes = [miss for miss in misses if _state_change(jobs, slews, loads, miss)]
-            state_changes[id(jobs)] = [_remaining(jobs[0].arc, centre_points[(i, j)], name, value, interpolated)
-                                       for _, i, j, name, value, interpolated in changes]
-            misses = [miss for miss in misses if miss not in changes]
+            farthest = grid.worst_centre(slews, loads, tables, centres)
+            if farthest:
+                ratio, i, j, name, value, interpolated = farthest
+                worst[id(jobs)] = {"table": name, "slew": centre_points[(i, j)][0], "load": centre_points[(i, j)][1],
+                                   "simulated": value, "interpolated": interpolated, "bound_ratio": round(ratio, 3)}
             edges = sorted({point for _, i, j, *_ in misses
                             for points in grid.edge_middles(slews, loads, i, j).values() for point in points})
             found[id(jobs)] = (tables, centre_points, misses, edges)
@@ -172,24 +180,8 @@ def characterise_arcs(setup, runner, arc_jobs, limit=None):
         slews, loads = grids[id(jobs)]
         tables = as_arrays(combine_states(jobs, _grid_points(slews, loads)), slews, loads)
         models.append(ArcModel(jobs[0].arc, slews, loads, tables, history[id(jobs)], remaining[id(jobs)],
-                               state_changes[id(jobs)]))
+                               worst[id(jobs)]))
     return models
-
-
-def _state_change(jobs, slews, loads, miss):
-    """Whether a centre miss comes only from a change of the slowest state inside the interval.
-
-    Every state's own table interpolates there within the refinement bound, and two states of
-    equal delay can differ in slew, so no added grid point mends the table.
-    """
-    _, i, j, name, _, _ = miss
-    centre = ((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
-    corners = [(slews[a], loads[b]) for a in (i, i + 1) for b in (j, j + 1)]
-    own = [job for job in jobs if all(name in job.results.get(point, {}) for point in corners + [centre])]
-    if len(own) < 2:
-        return False
-    return all(not grid.misses(job.results[centre][name], sum(job.results[point][name] for point in corners) / 4)
-               for job in own)
 
 
 def _remaining(arc, point, name, simulated, interpolated):

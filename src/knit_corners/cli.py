@@ -1,5 +1,6 @@
 """Re-characterise sky130_fd_sc_hd combinational cells with ngspice at corners that the kit does not ship."""
 import argparse
+import fnmatch
 import json
 import resource
 import sys
@@ -9,6 +10,7 @@ from pathlib import Path
 from . import kit
 from .cells import FunctionError
 from .characterize import characterise
+from .checks.standin import StandInError
 from .corner import Corner, CornerError, parse_corner, parse_temperatures
 from .leakage import LeakageError
 from .liberty.header import HeaderError, rewrite_header
@@ -27,6 +29,8 @@ def read_cell_list(path):
     cells = []
     for line in text.splitlines():
         line = line.split("#", 1)[0].strip()
+        if line in cells:
+            raise CharacterisationError(f"{path} names {line} twice")
         if line:
             cells.append(line)
     if not cells:
@@ -69,7 +73,7 @@ def command_char(args):
             "cells": {model.facts.name: {
                 "arcs": {arc.arc.label: {
                     "grid": [len(arc.slews), len(arc.loads)], "refinement": arc.refinement,
-                    "at_index_cap": arc.remaining, "state_changes": arc.state_changes}
+                    "at_index_cap": arc.remaining, "worst_centre": arc.worst_centre}
                     for arc in model.arcs},
                 "max_capacitance": model.max_capacitance,
                 "three_state_capacitance": {pin: model.capacitance[pin] for pin in model.facts.three_state},
@@ -123,11 +127,14 @@ def command_merge(args):
         except (OSError, ValueError, KeyError, TypeError) as error:
             raise MergeError(f"cannot read left-out cells from {args.record}: {error}") from None
         if args.pending:
+            if not args.configuration:
+                raise MergeError("--pending needs --configuration, the sign-off configurations that read the library")
             try:
                 rows = read_rows(args.pending)
             except PendingError as error:
                 raise MergeError(str(error)) from None
-            left_out = list(left_out) + pending_cells(rows, corner)
+            cells = [Path(path).name.removesuffix(".lib") for path in files]
+            left_out = list(left_out) + pending_cells(rows, args.configuration, corner, cells)
         files = [path for path in files if Path(path).name.removesuffix(".lib") not in left_out]
     elif args.pending:
         raise MergeError("--pending needs --record, which names the corner")
@@ -138,15 +145,20 @@ def command_merge(args):
     return 0
 
 
-def pending_cells(rows, corner):
-    """Cells that a pending row leaves out of the corner's library (NAME:liberty:CELL/CORNER/present)."""
+def pending_cells(rows, configurations, corner, cells):
+    """Cells that a pending row NAME:liberty:CELL/CORNER/present leaves out of the corner's library.
+
+    NAME and the item may hold signoff's wildcard *, as in sky130hd*:liberty:*ebufn_2/*/present.
+    """
     found = []
     for key, _ in rows:
         parts = key.split(":")
-        if len(parts) == 3 and parts[1] == "liberty" and parts[2].count("/") == 2:
-            cell, row_corner, item = parts[2].split("/")
-            if item == "present" and row_corner == corner:
-                found.append(cell)
+        if len(parts) != 3 or parts[1] != "liberty" or parts[2].count("/") != 2:
+            continue
+        if not any(fnmatch.fnmatchcase(name, parts[0]) for name in configurations):
+            continue
+        found += [cell for cell in cells if cell not in found
+                  and fnmatch.fnmatchcase(f"{cell}/{corner}/present", parts[2])]
     return found
 
 
@@ -184,6 +196,16 @@ def command_leakage_check(args):
     return 1 if misses else 0
 
 
+def command_standin_check(args):
+    from .checks import standin
+
+    name, _ = standin.read_configuration(args.configuration)
+    report = args.report or f"build/signoff/{name}/report.json"
+    record = args.record or str(Path(args.build) / "standin" / f"{name}.json")
+    runner = Runner(Path(args.build), workers=args.jobs)
+    return 0 if standin.run(runner, args.configuration, args.pending, report, record) else 1
+
+
 def parser():
     top = argparse.ArgumentParser(prog="knit-corners", description=__doc__)
     commands = top.add_subparsers(dest="command", required=True)
@@ -201,6 +223,8 @@ def parser():
     merged.add_argument("-o", "--output", required=True)
     merged.add_argument("--record", help="char.json of the corner; its left-out cells are not merged")
     merged.add_argument("--pending", help="the pending list; cells that it leaves out of the corner are not merged")
+    merged.add_argument("--configuration", action="append", default=[],
+                        help="a sign-off configuration that reads the library, whose pending rows count")
     merged.set_defaults(run=command_merge)
 
     leak = commands.add_parser("leak", help="leakage of every input state over temperature, and crossovers")
@@ -218,6 +242,15 @@ def parser():
     checked.add_argument("--build", default="build", help="build folder that holds the ngspice cache")
     checked.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs side by side (default: nproc)")
     checked.set_defaults(run=command_leakage_check)
+
+    standing = commands.add_parser("standin-check", help="the tables under 'tool:' arcs rows against direct runs")
+    standing.add_argument("configuration", help="signoff configuration, e.g. signoff/sky130hd.toml")
+    standing.add_argument("--pending", default="signoff/pending", help="the pending list")
+    standing.add_argument("--report", help="signoff's report.json (default: build/signoff/NAME/report.json)")
+    standing.add_argument("--record", help="where the result goes (default: BUILD/standin/NAME.json)")
+    standing.add_argument("--build", default="build", help="build folder that holds the ngspice cache")
+    standing.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs side by side (default: nproc)")
+    standing.set_defaults(run=command_standin_check)
     return top
 
 
@@ -239,7 +272,7 @@ def main(argv=None):
     try:
         return args.run(args)
     except (CornerError, CharacterisationError, SimulationError, HeaderError, MergeError, kit.KitError,
-            FunctionError, LeakageError, OSError) as error:
+            FunctionError, LeakageError, StandInError, OSError) as error:
         print(f"knit-corners: error: {error}", file=sys.stderr)
         return 1
 

@@ -244,21 +244,20 @@ def _to_library(setup, values, positive, runs=(1, 2)):
 # TABLES
 
 def combine_states(jobs, points):
-    """At each point, the delay of the slowest side state for each output edge and that state's slew.
+    """At each point and output edge, the largest delay and, table by table, the largest slew of the states.
 
-    Only the states simulated for an edge are compared for it, as in a three-state arc whose
-    states each give one edge.
+    A default arc is built from its conditional ones in this way, and each table stays continuous
+    where the slowest state changes, so interpolation can meet the bound there (design review
+    R38). Only the states simulated for an edge are compared for it, as in a three-state arc
+    whose states each give one edge.
     """
     tables = {}
     for point in points:
-        for edge, (delay, transition) in EDGE_TABLES.items():
-            giving = [job.results[point] for job in jobs if delay in job.results.get(point, {})]
-            if not giving:
-                continue
-            pick = slowest([values[delay] for values in giving])
-            tables.setdefault(delay, {})[point] = giving[pick][delay]
-            if transition in giving[pick]:
-                tables.setdefault(transition, {})[point] = giving[pick][transition]
+        for names in EDGE_TABLES.values():
+            for name in names:
+                giving = [job.results[point][name] for job in jobs if name in job.results.get(point, {})]
+                if giving:
+                    tables.setdefault(name, {})[point] = giving[slowest(giving)]
     return tables
 
 

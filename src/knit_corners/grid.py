@@ -52,6 +52,23 @@ def interval_misses(index_1, index_2, tables, centres):
     return sorted(found, key=lambda miss: (-miss[0], miss[1], miss[2], miss[3]))
 
 
+def worst_centre(index_1, index_2, tables, centres):
+    """The interval centre farthest from bilinear interpolation, as a share of the specification's bound.
+
+    Returns (ratio, i, j, name, simulated, interpolated), or None for a table with no interval.
+    """
+    worst = None
+    for (i, j), simulated in centres.items():
+        x = (index_1[i] + index_1[i + 1]) / 2
+        y = (index_2[j] + index_2[j + 1]) / 2
+        for name, table in tables.items():
+            interpolated = bilinear(index_1, index_2, table, x, y)
+            ratio = miss_ratio(simulated[name], interpolated, SPEC_PERCENT, SPEC_PS)
+            if worst is None or ratio > worst[0]:
+                worst = (ratio, i, j, name, simulated[name], interpolated)
+    return worst
+
+
 def edge_middles(index_1, index_2, i, j):
     """Middles of the edges of interval (i, j): axis 1 on its two load lines, axis 2 on its two slew lines."""
     middle_1 = (index_1[i] + index_1[i + 1]) / 2

@@ -1,3 +1,6 @@
+import argparse
+import hashlib
+import json
 import re
 import sys
 from pathlib import Path
@@ -29,22 +32,62 @@ def accuracy_rows(rows):
     return [(key, reason) for key, reason in rows if ACCURACY.search(key)]
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    path = argv[0] if argv else "signoff/pending"
+def stand_in(record, report):
+    """The stand-in check's record if it passed on this very report, else the reason it does not count."""
+    if record is None or report is None:
+        return None, "no stand-in check record and signoff report were given"
     try:
-        rows = read_rows(path)
+        found = json.loads(Path(record).read_text())
+        digest = hashlib.sha256(Path(report).read_bytes()).hexdigest()
+        passed, judged, rows = found["passed"], found["report_sha256"], found["rows"]
+    except OSError as error:
+        return None, f"cannot read {error.filename}: {error.strerror}"
+    except (ValueError, KeyError, TypeError) as error:
+        return None, f"the stand-in record {record} is garbled ({error})"
+    if judged != digest:
+        return None, f"the stand-in record {record} judged another signoff report than {report}"
+    if passed is not True:
+        return None, f"the stand-in check of {record} did not pass"
+    return rows, None
+
+
+def gate(rows, record=None, report=None):
+    """Errors for accuracy rows that may not stand.
+
+    The only one allowed is a 'tool:' row on arcs items that the stand-in table check judged and
+    passed on this run's signoff report.
+    """
+    covered, why = stand_in(record, report)
+    errors = []
+    for key, reason in accuracy_rows(rows):
+        parts = key.split(":", 2)
+        if len(parts) != 3 or parts[1] != "arcs" or not reason.startswith("tool:"):
+            errors.append(f"{key} names an accuracy check, which must pass and never be pending")
+        elif covered is None:
+            errors.append(f"{key} is a 'tool:' row on arcs items, but {why}")
+        elif key not in covered:
+            errors.append(f"{key} is a 'tool:' row on arcs items that the stand-in check did not judge")
+    return errors
+
+
+def main(argv=None):
+    arguments = argparse.ArgumentParser(prog="pending", description="print the pending list and gate its rows")
+    arguments.add_argument("path", nargs="?", default="signoff/pending")
+    arguments.add_argument("--standin", help="the stand-in table check's record of this run")
+    arguments.add_argument("--report", help="the signoff report.json that the stand-in check judged")
+    args = arguments.parse_args(sys.argv[1:] if argv is None else argv)
+    try:
+        rows = read_rows(args.path)
     except PendingError as error:
         print(f"pending: error: {error}", file=sys.stderr)
         return 1
-    print(f"{path}: {len(rows)} open rows")
+    print(f"{args.path}: {len(rows)} open rows")
     for key, reason in rows:
         print(f"  {key}  {reason}")
-    gates = accuracy_rows(rows)
-    for key, _ in gates:
-        print(f"pending: error: {key} names an accuracy check, which must pass and never be pending",
-              file=sys.stderr)
-    return 1 if gates else 0
+    errors = gate(rows, args.standin, args.report)
+    for error in errors:
+        print(f"pending: error: {error}", file=sys.stderr)
+    return 1 if errors else 0
 
 
 if __name__ == "__main__":

@@ -1,0 +1,388 @@
+import fnmatch
+import glob
+import hashlib
+import json
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from .. import capacitance, grid
+from ..characterize import cell_arcs, own_capacitance_index
+from ..corner import CornerError, parse_corner_name
+from ..delay import Job, combine_states, drive_estimates, run_jobs
+from ..liberty.header import HeaderError, units
+from ..pending import PendingError, read_rows
+from ..setup import make_setup, read_facts
+
+PERCENT = 5.0
+PICOSECONDS = 2.0
+# signoff's figure is ngspice too, so the same deck with the same load agrees to its solver noise
+SIGNOFF_AGREEMENT_PERCENT = 1.0
+OFF_GRID_SHARE = 1 / 3          # how far into an interval the off-grid points lie, in both axes
+
+_ITEM = re.compile(r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<kind>delay|slew)/(?P<related>[^/-]+)-(?P<pin>[^/~]+)"
+                   r"(?:~(?P<sense>pos|neg))?/(?P<edge>rise|fall)(?P<between>/between)?$")
+_POINT = re.compile(r"the table gives (?P<table>[-\d.e+]+) ps at slew (?P<slew>[\d.e+]+) ps \(.*?\), "
+                    r"load (?P<load>[\d.e+]+) fF")
+TABLE_NAMES = {("delay", "rise"): "cell_rise", ("delay", "fall"): "cell_fall",
+               ("slew", "rise"): "rise_transition", ("slew", "fall"): "fall_transition"}
+SENSES = {"pos": "positive_unate", "neg": "negative_unate"}
+
+
+class StandInError(RuntimeError):
+    pass
+
+
+# INPUTS
+
+@dataclass
+class Item:
+    key: str                 # NAME:arcs:ITEM, as a pending row names it
+    name: str
+    cell: str
+    corner: str
+    table: str               # Liberty table name
+    related: str
+    pin: str
+    sense: str               # positive_unate, negative_unate or None
+    slew: float              # library units
+    load: float
+    signoff: float           # signoff's slowest ngspice figure, library time unit
+
+
+@dataclass
+class Table:
+    cell: str
+    corner: str
+    related: str
+    pin: str
+    sense: str
+    timing_type: str
+    name: str
+    slews: list
+    loads: list
+    values: list
+    items: list = field(default_factory=list)
+    points: list = field(default_factory=list)     # (slew, load, origin)
+
+
+def read_configuration(path):
+    """Name, corners and library files of a signoff configuration and the file it includes."""
+    path = Path(path)
+    try:
+        own = tomllib.loads(path.read_text())
+        included = tomllib.loads(Path(own["include"]).read_text()) if "include" in own else {}
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise StandInError(f"cannot read the configuration {path}: {error}") from None
+    name = own.get("name", path.stem)
+    limits = {corner["name"]: corner for corner in included.get("corner", [])}
+    corners = {}
+    for corner in own.get("corner", []):
+        libraries = [found for pattern in corner.get("lib", []) for found in sorted(glob.glob(pattern))]
+        if not libraries:
+            raise StandInError(f"{path}: corner {corner['name']} has no Liberty file ({corner.get('lib')})")
+        try:
+            parsed = parse_corner_name(corner["name"])
+        except CornerError as error:
+            raise StandInError(f"{path}: {error}") from None
+        stated = limits.get(corner["name"], corner)
+        for key, value in (("vdd", parsed.vdd), ("temp", parsed.temp), ("process", parsed.process)):
+            if key in stated and stated[key] != value:
+                raise StandInError(f"{path}: corner {corner['name']} states {key} {stated[key]}, not {value}")
+        corners[corner["name"]] = libraries
+    if not corners:
+        raise StandInError(f"{path} names no corner")
+    return name, corners
+
+
+def tool_rows(pending, name):
+    """The 'tool:' rows of the pending list on arcs items of this configuration."""
+    try:
+        rows = read_rows(pending)
+    except PendingError as error:
+        raise StandInError(str(error)) from None
+    found = []
+    for key, reason in rows:
+        parts = key.split(":", 2)
+        if len(parts) == 3 and parts[1] == "arcs" and fnmatch.fnmatchcase(name, parts[0]):
+            if not reason.startswith("tool:"):
+                raise StandInError(f"{key} covers an arcs item without a 'tool:' reason")
+            found.append(key)
+    return found
+
+
+def read_items(report, name, rows, time_scale, load_scale):
+    """Every arcs item of the report under one of the rows, and the rows that match none."""
+    try:
+        data = json.loads(Path(report).read_text())
+        items = data["checks"]["arcs"]["items"]
+    except OSError as error:
+        raise StandInError(f"cannot read signoff's report {report}: {error.strerror}") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise StandInError(f"signoff's report {report} has no arcs items ({error})") from None
+    found, unmatched = [], []
+    for row in rows:
+        row_items = [item for item in items if fnmatch.fnmatchcase(f"{name}:arcs:{item.get('name', '')}", row)]
+        if not row_items:
+            unmatched.append(row)
+        found += [item for item in row_items if item not in found]
+    return [_item(item, name, time_scale, load_scale) for item in found], unmatched
+
+
+def _item(item, name, time_scale, load_scale):
+    match = _ITEM.match(item["name"])
+    point = _POINT.search(item.get("text", ""))
+    figures = item.get("ngspice_ps")
+    if not match or not point or not isinstance(figures, list) or not figures \
+            or not all(isinstance(value, (int, float)) for value in figures):
+        raise StandInError(f"cannot read the arcs item {item.get('name')!r} of signoff's report")
+    return Item(f"{name}:arcs:{item['name']}", item["name"], match["cell"], match["corner"],
+                TABLE_NAMES[(match["kind"], match["edge"])], match["related"], match["pin"],
+                SENSES.get(match["sense"]), float(point["slew"]) * 1e-12 / time_scale,
+                float(point["load"]) * 1e-15 / load_scale, max(figures) * 1e-12 / time_scale)
+
+
+def _text(value):
+    return str(value).strip().strip('"')
+
+
+def read_library(path):
+    try:
+        return parse_liberty(Path(path).read_text())
+    except OSError as error:
+        raise StandInError(f"cannot read {path}: {error.strerror}") from None
+    except Exception as error:      # the parser raises its own kinds for every syntax fault
+        raise StandInError(f"cannot parse {path}: {error}") from None
+
+
+def find_table(libraries, item):
+    """The table of an item in the corner's libraries, with its timing group's facts."""
+    for path, library in libraries:
+        for cell in library.get_groups("cell"):
+            if _text(cell.args[0]) != item.cell:
+                continue
+            pins = [pin for pin in cell.get_groups("pin") if _text(pin.args[0]) == item.pin]
+            timings = [timing for pin in pins for timing in pin.get_groups("timing")
+                       if _text(timing["related_pin"]) == item.related
+                       and _text(timing["timing_type"]) != "three_state_disable"
+                       and (item.sense is None or _text(timing["timing_sense"]) == item.sense)]
+            if len(timings) != 1:
+                raise StandInError(f"{path}: {item.cell} has {len(timings)} timing groups for {item.name}, not one")
+            tables = timings[0].get_groups(item.table)
+            if len(tables) != 1:
+                raise StandInError(f"{path}: {item.cell} has no {item.table} table for {item.name}")
+            try:
+                slews = [float(x) for x in tables[0].get_array("index_1").flatten()]
+                loads = [float(x) for x in tables[0].get_array("index_2").flatten()]
+                values = tables[0].get_array("values").tolist()
+                grid.bilinear(slews, loads, values, slews[0], loads[0])
+            except (ValueError, TypeError, KeyError) as error:
+                raise StandInError(f"{path}: {item.cell} {item.table} of {item.name} is garbled: {error}") from None
+            sense = _text(timings[0]["timing_sense"]) if item.sense else None
+            return Table(item.cell, item.corner, item.related, item.pin, sense, _text(timings[0]["timing_type"]),
+                         item.table, slews, loads, values)
+    raise StandInError(f"{item.cell} is not in the library of {item.corner}")
+
+
+# POINTS
+
+def own_points(slews, loads):
+    """Points that no table used: the last interval's middle, and off the grid in the first and a middle interval."""
+    if len(slews) < 2 or len(loads) < 2:
+        raise StandInError("a table needs two points in each index")
+    last = ((slews[-2] + slews[-1]) / 2, (loads[-2] + loads[-1]) / 2, "middle of the last interval")
+    found = [last]
+    for i, j, origin in ((0, 0, "inside the first interval"),
+                         ((len(slews) - 1) // 2, (len(loads) - 1) // 2, "inside a middle interval")):
+        found.append((slews[i] + OFF_GRID_SHARE * (slews[i + 1] - slews[i]),
+                      loads[j] + OFF_GRID_SHARE * (loads[j + 1] - loads[j]), origin))
+    return found
+
+
+def ratio(simulated, table_value, time_unit):
+    """Difference over 5% or 2 ps, whichever is larger; above 1 is a miss."""
+    return grid.miss_ratio(simulated, table_value, PERCENT, PICOSECONDS, time_unit)
+
+
+# SIMULATION
+
+def _arc(facts, table):
+    sense = table.sense
+    found = [arc for arc in cell_arcs(facts) if arc.related_pin == table.related and arc.pin == table.pin
+             and arc.timing_type == table.timing_type and (sense is None or arc.timing_sense == sense)]
+    if len(found) != 1:
+        raise StandInError(f"{table.cell}: {len(found)} arcs of the netlist fit {table.related} to {table.pin} "
+                           f"{table.timing_type} {sense or ''}")
+    return found[0]
+
+
+def simulate(runner, corner, tables, log):
+    """Every side state of each table's arc at its points, with the project's load convention.
+
+    Returns the pin capacitances used and, for each timing group, the largest value of each
+    table at each point. The item of least load on a pin with its own capacitance is also run
+    with the bare index as the load, as signoff's re-simulation takes it.
+    """
+    setup = make_setup(parse_corner_name(corner))
+    facts, own = {}, {}
+    for table in tables:
+        if table.cell not in facts:
+            facts[table.cell] = read_facts(table.cell, setup.grid_source)
+            # the pin's own capacitance from this corner's own run, never from the file under test
+            own[table.cell] = capacitance.measure_outputs(setup, runner, facts[table.cell])
+            own_capacitance_index(facts[table.cell], own[table.cell])
+            for pin, found in own[table.cell].items():
+                log(f"{corner} {table.cell} {pin}: own capacitance {found['capacitance']:g} from its run here")
+    offsets = {id(table): own[table.cell].get(table.pin, {}).get("capacitance", 0.0) for table in tables}
+    loaded = [(item.load, item.name, table, item) for table in tables if offsets[id(table)] for item in table.items]
+    second = min(loaded, key=lambda entry: entry[:2])[2:] if loaded else None
+
+    groups = {}
+    for table in tables:
+        key = (table.cell, table.related, table.pin, table.sense, table.timing_type)
+        group = groups.setdefault(key, {"tables": [], "ours": set(), "bare": set()})
+        group["tables"].append(table)
+        group["ours"].update((slew, load) for slew, load, _ in table.points)
+        if second and second[0] is table:
+            group["bare"].add((second[1].slew, second[1].load))
+    runs = []
+    for key, group in groups.items():
+        table = group["tables"][0]
+        cell = facts[table.cell]
+        arc = _arc(cell, table)
+        for convention, offset in (("ours", offsets[id(table)]), ("bare", 0.0)):
+            if group[convention]:
+                jobs = [Job(cell, arc, state, sorted(group[convention]), load_offset=offset) for state in arc.states]
+                runs.append((key, convention, jobs))
+    every = [job for _, _, jobs in runs for job in jobs]
+    wanted = {id(job): job.points for job in every}
+    drive_estimates(setup, runner, every)
+    for job in every:
+        job.points = wanted[id(job)]
+    run_jobs(setup, runner, every)
+
+    found = {}
+    for key, convention, jobs in runs:
+        points = jobs[0].points
+        combined = combine_states(jobs, points)
+        for table in groups[key]["tables"]:
+            values = combined.get(table.name, {})
+            missing = [point for point in points if point not in values]
+            if missing:
+                raise StandInError(f"{corner} {table.cell} {table.name}: no state gives a value at slew "
+                                   f"{missing[0][0]:g}, load {missing[0][1]:g}")
+            found[(id(table), convention)] = values
+    return found, second
+
+
+def second_simulation(second, simulated, corner, log):
+    """At signoff's item of least load, the bare index must give signoff's figure and ours must not."""
+    if second is None:
+        log(f"{corner}: no table under a 'tool:' row has a pin capacitance in its index, so the bare-index "
+            f"comparison with signoff's figure was not run")
+        return {"passed": None, "reason": "no table under a 'tool:' row has a pin capacitance in its index"}
+    table, item = second
+    bare = simulated[(id(table), "bare")][(item.slew, item.load)]
+    ours = simulated[(id(table), "ours")][(item.slew, item.load)]
+    bare_apart = abs(bare - item.signoff) / abs(item.signoff) * 100
+    ours_apart = abs(ours - item.signoff) / abs(item.signoff) * 100
+    passed = bare_apart <= SIGNOFF_AGREEMENT_PERCENT < ours_apart
+    log(f"{corner} {item.name}: signoff {item.signoff:g}, the bare index {bare:g} ({bare_apart:.2f}% apart), "
+        f"the index less the pin's capacitance {ours:g} ({ours_apart:.2f}% apart)"
+        + ("" if passed else f"; MISS, the bare index must agree within {SIGNOFF_AGREEMENT_PERCENT:g}% "
+                             f"and ours must not"))
+    return {"item": item.name, "signoff": item.signoff, "bare_index": bare, "ours": ours,
+            "bare_apart_percent": round(bare_apart, 3), "ours_apart_percent": round(ours_apart, 3),
+            "passed": passed}
+
+
+# CHECK
+
+def check(runner, configuration, pending, report, log=print):
+    """Each table under a 'tool:' arcs row, at signoff's points and at points no table used."""
+    name, corners = read_configuration(configuration)
+    rows = tool_rows(pending, name)
+    if not rows:
+        raise StandInError(f"{pending} holds no 'tool:' row on arcs items of {name}; nothing stands in")
+    libraries = {corner: [(path, read_library(path)) for path in paths] for corner, paths in corners.items()}
+    scales = set()
+    for corner, read in libraries.items():
+        for path, library in read:
+            try:
+                found = units(library)
+            except HeaderError as error:
+                raise StandInError(f"{path}: {error}") from None
+            scales.add((found["time"], found["capacitance"]))
+    if len(scales) != 1:
+        raise StandInError("the libraries of the configuration use different units")
+    ((time_unit, load_unit),) = scales
+    items, unmatched = read_items(report, name, rows, time_unit, load_unit)
+    for row in unmatched:
+        raise StandInError(f"the 'tool:' row {row} matches no arcs item of {report}")
+
+    tables = {}
+    for item in items:
+        if item.corner not in libraries:
+            raise StandInError(f"{item.name} is at a corner that {configuration} does not list")
+        table = find_table(libraries[item.corner], item)
+        key = (table.cell, table.corner, table.related, table.pin, table.sense, table.timing_type, table.name)
+        table = tables.setdefault(key, table)
+        table.items.append(item)
+    for corner in corners:
+        for row in rows:
+            if not any(fnmatch.fnmatchcase(item.key, row) for item in items if item.corner == corner):
+                raise StandInError(f"the 'tool:' row {row} covers no item of corner {corner} in {report}")
+    for table in tables.values():
+        table.points = [(item.slew, item.load, f"signoff's {item.name}") for item in table.items]
+        table.points += own_points(table.slews, table.loads)
+
+    results = {"configuration": name, "report": str(report), "report_sha256": sha256(report), "rows": rows,
+               "corners": {}, "tables": []}
+    misses = 0
+    for corner in corners:
+        own = [table for table in tables.values() if table.corner == corner]
+        simulated, chosen = simulate(runner, corner, own, log)
+        worst = None
+        for table in own:
+            ours = simulated[(id(table), "ours")]
+            rows_out = []
+            for slew, load, origin in table.points:
+                value = grid.bilinear(table.slews, table.loads, table.values, slew, load)
+                share = ratio(ours[(slew, load)], value, time_unit)
+                rows_out.append({"slew": slew, "load": load, "origin": origin, "table": value,
+                                 "simulated": ours[(slew, load)], "ratio": round(share, 4)})
+                worst = share if worst is None else max(worst, share)
+                if share > 1:
+                    misses += 1
+                    log(f"MISS {corner} {table.cell} {table.related}-{table.pin} {table.name} at slew {slew:g}, "
+                        f"load {load:g} ({origin}): table {value:g}, ngspice {ours[(slew, load)]:g}, "
+                        f"{share:.2f} times {PERCENT:g}% or {PICOSECONDS:g} ps")
+            results["tables"].append({"cell": table.cell, "corner": corner, "arc": f"{table.related}-{table.pin}",
+                                      "sense": table.sense, "timing_type": table.timing_type, "table": table.name,
+                                      "points": rows_out})
+        second = second_simulation(chosen, simulated, corner, log)
+        results["corners"][corner] = {"worst_ratio": round(worst, 4), "second_simulation": second}
+        log(f"{corner}: {len(own)} tables, {sum(len(table.points) for table in own)} points, worst "
+            f"{worst:.3f} of {PERCENT:g}% or {PICOSECONDS:g} ps")
+        if second["passed"] is False:
+            misses += 1
+    results["passed"] = misses == 0
+    return results
+
+
+def sha256(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def run(runner, configuration, pending, report, record, log=print):
+    """The check and its record, which the pending list's gate reads; returns whether it passed."""
+    results = check(runner, configuration, pending, report, log)
+    Path(record).parent.mkdir(parents=True, exist_ok=True)
+    Path(record).write_text(json.dumps(results, indent=1) + "\n")
+    log(f"stand-in table check: {'pass' if results['passed'] else 'FAIL'}, "
+        f"{sum(len(table['points']) for table in results['tables'])} points in {len(results['tables'])} tables "
+        f"under {len(results['rows'])} 'tool:' rows; record in {record}")
+    return results["passed"]

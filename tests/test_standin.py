@@ -1,0 +1,263 @@
+import hashlib
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from knit_corners import grid
+from knit_corners.cells import combinational_arcs, input_states, when_string
+from knit_corners.characterize import ArcModel, CellModel
+from knit_corners.checks import standin
+from knit_corners.checks.standin import StandInError
+from knit_corners.corner import parse_corner
+from knit_corners.liberty.header import rewrite_header
+from knit_corners.liberty.writer import library_text
+from knit_corners.pending import gate
+from knit_corners.setup import CellFacts
+
+SHIPPED = (Path(__file__).parent / "cases" / "header_tt.lib").read_text()
+CELL = "sky130_fd_sc_hd__ebufn_2"
+CORNER = "tt_025C_1v80"
+SLEWS = [0.01, 0.1, 0.5, 1.5]
+LOADS = [0.003, 0.01, 0.05, 0.2]
+TABLES = ("cell_fall", "cell_rise", "fall_transition", "rise_transition")
+PG_PINS = [("VGND", "primary_ground", "VGND"), ("VPWR", "primary_power", "VPWR")]
+ROW = "sky130hd*:arcs:sky130_fd_sc_hd__ebufn_2/*/delay/*-Z/*"
+Z_CAPACITANCE = 0.0025
+
+
+def table_values(offset):
+    # every corner of every table differs
+    return offset + np.outer(np.arange(1.0, 5.0), np.arange(1.0, 5.0) ** 1.5) / 10
+
+
+def write_library(path):
+    facts = CellFacts(CELL, ["A", "TE_B"], {"Z": "(A)"}, PG_PINS, [], "", 10.0, SLEWS, {"Z": LOADS},
+                      three_state={"Z": "(TE_B)"})
+    (arc,) = combinational_arcs("(A)", ["A", "TE_B"], "Z", three_state="(TE_B)")
+    tables = {name: table_values(0.1 * k) for k, name in enumerate(TABLES)}
+    pins = {pin: {"rise_capacitance": 0.0017, "fall_capacitance": 0.0018, "capacitance": 0.00175}
+            for pin in ("A", "TE_B")}
+    pins["Z"] = {"rise_capacitance": 0.0024, "fall_capacitance": 0.0026, "capacitance": Z_CAPACITANCE}
+    leakage = [(when_string(levels), 0.001 * (k + 1)) for k, levels in enumerate(input_states(["A", "TE_B"]))]
+    model = CellModel(facts, [ArcModel(arc, SLEWS, LOADS, tables, [])], pins, leakage, {"Z": 0.2})
+    header = rewrite_header(SHIPPED, parse_corner("tt:1.80V:25C"), SLEWS, 1 / 0.6)
+    path.write_text(library_text(header, [model]))
+    return tables
+
+
+def item(name, slew_ps, load_ff, table_ps, ngspice_ps):
+    return {"name": name, "status": "fail",
+            "text": f"the table gives {table_ps} ps at slew {slew_ps} ps (a straight ramp), load {load_ff} fF; "
+                    f"ngspice {ngspice_ps} ps (-17.6%, allowed 6.29 ps) from A=0 TE_B=0",
+            "table_ps": table_ps, "ngspice_ps": [ngspice_ps, ngspice_ps]}
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "lib").mkdir()
+    tables = write_library(tmp_path / "lib" / "corner.lib")
+    (tmp_path / "signoff" / "limits.toml").write_text(
+        'kind = "models"\nkit = "sky130hd"\n[[corner]]\nname = "tt_025C_1v80"\nprocess = "tt"\nvdd = 1.8\n'
+        'temp = 25\n')
+    (tmp_path / "signoff" / "sky130hd.toml").write_text(
+        'include = "signoff/limits.toml"\n[[corner]]\nname = "tt_025C_1v80"\nlib = ["lib/corner.lib"]\n')
+    (tmp_path / "pending").write_text(f"{ROW}  tool: the bare index\nknit:unbuilt:vth  not built yet\n")
+    report = {"checks": {"arcs": {"items": [
+        item(f"{CELL}/{CORNER}/delay/A-Z/rise", 122.5, 3.799, 103.7, 125.8),
+        item(f"{CELL}/{CORNER}/delay/A-Z/rise/between", 863.1, 80.79, 216.8, 239.4),
+        item(f"{CELL}/{CORNER}/capacitance/A", 1, 1, 1, 1)]}}}
+    (tmp_path / "report.json").write_text(json.dumps(report))
+    return tmp_path, tables
+
+
+def fake_simulate(scale=1.0, bare_agrees=True):
+    """Direct runs that give the table times scale, and at the bare index signoff's own figure."""
+    def simulate(runner, corner, tables, log):
+        found, second = {}, None
+        for table in tables:
+            found[(id(table), "ours")] = {(slew, load): scale * grid.bilinear(table.slews, table.loads,
+                                                                               table.values, slew, load)
+                                          for slew, load, _ in table.points}
+            item = min(table.items, key=lambda entry: entry.load)
+            second = (table, item)
+            bare = item.signoff if bare_agrees else found[(id(table), "ours")][(item.slew, item.load)]
+            found[(id(table), "bare")] = {(item.slew, item.load): bare}
+        return found, second
+    return simulate
+
+
+def run_check(monkeypatch, **fake):
+    monkeypatch.setattr(standin, "simulate", fake_simulate(**fake))
+    return standin.check(None, "signoff/sky130hd.toml", "pending", "report.json", log=lambda text: None)
+
+
+# BOUNDS
+
+@pytest.mark.parametrize("simulated, table, passes", [
+    (1.0, 1.0499, True), (1.0, 1.0501, False),        # 5% binds at 1 ns
+    (1.0, 0.9501, True), (1.0, 0.9499, False),
+    (0.02, 0.0219, True), (0.02, 0.0221, False),      # 2 ps binds at 20 ps
+    (0.02, 0.0181, True), (0.02, 0.0179, False),
+])
+def test_bound_just_within_and_just_past(simulated, table, passes):
+    assert (standin.ratio(simulated, table, 1e-9) <= 1) is passes
+
+
+def test_own_points_lie_off_the_grid_in_both_axes():
+    points = standin.own_points(SLEWS, LOADS)
+    assert [origin for *_, origin in points] == ["middle of the last interval", "inside the first interval",
+                                                 "inside a middle interval"]
+    assert points[0][:2] == ((0.5 + 1.5) / 2, (0.05 + 0.2) / 2)
+    for slew, load, _ in points:
+        assert slew not in SLEWS and load not in LOADS
+    assert SLEWS[0] < points[1][0] < SLEWS[1] and LOADS[0] < points[1][1] < LOADS[1]
+    assert SLEWS[1] < points[2][0] < SLEWS[2] and LOADS[1] < points[2][1] < LOADS[2]
+
+
+# THE CHECK
+
+def test_tables_that_agree_pass(project, monkeypatch):
+    results = run_check(monkeypatch)
+    assert results["passed"]
+    (table,) = results["tables"]
+    assert (table["arc"], table["table"]) == ("A-Z", "cell_rise")
+    assert len(table["points"]) == 5
+    assert results["corners"][CORNER]["second_simulation"]["passed"]
+
+
+@pytest.mark.parametrize("scale, passes", [(1 / 1.0499, True), (1 / 1.0501, False), (1 / 0.9501, True),
+                                           (1 / 0.9499, False)])
+def test_a_point_just_past_five_percent_fails(project, monkeypatch, scale, passes):
+    assert run_check(monkeypatch, scale=scale)["passed"] is passes
+
+
+def test_table_values_are_read_off_the_grid(project, monkeypatch):
+    _, tables = project
+    results = run_check(monkeypatch)
+    (table,) = results["tables"]
+    last = table["points"][2]
+    assert last["table"] == pytest.approx(grid.bilinear(SLEWS, LOADS, tables["cell_rise"], last["slew"], last["load"]))
+    corners = tables["cell_rise"][2:, 2:]
+    assert corners.min() < last["table"] < corners.max()
+
+
+def test_bare_index_off_signoff_fails(project, monkeypatch):
+    # the two conventions give the same figure, as a writer at the bare index would
+    results = run_check(monkeypatch, bare_agrees=False)
+    assert results["corners"][CORNER]["second_simulation"]["passed"] is False
+    assert not results["passed"]
+
+
+def test_second_simulation_both_conventions():
+    table = standin.Table(CELL, CORNER, "A", "Z", None, "combinational", "cell_rise", SLEWS, LOADS, [])
+    point = standin.Item("k", "n", CELL, CORNER, "cell_rise", "A", "Z", None, 0.1225, 0.0038, 0.1258)
+    simulated = {(id(table), "bare"): {(0.1225, 0.0038): 0.1258 * 1.009},
+                 (id(table), "ours"): {(0.1225, 0.0038): 0.1037}}
+    assert standin.second_simulation((table, point), simulated, CORNER, lambda text: None)["passed"]
+    simulated[(id(table), "bare")][(0.1225, 0.0038)] = 0.1258 * 1.011
+    assert not standin.second_simulation((table, point), simulated, CORNER, lambda text: None)["passed"]
+    simulated[(id(table), "bare")][(0.1225, 0.0038)] = 0.1258
+    simulated[(id(table), "ours")][(0.1225, 0.0038)] = 0.1258 * 0.995
+    assert not standin.second_simulation((table, point), simulated, CORNER, lambda text: None)["passed"]
+
+
+def test_missing_report_fails(project, monkeypatch):
+    (project[0] / "report.json").unlink()
+    with pytest.raises(StandInError, match="cannot read signoff's report"):
+        run_check(monkeypatch)
+
+
+def test_report_without_arcs_fails(project, monkeypatch):
+    (project[0] / "report.json").write_text('{"checks": {"liberty": {}}}')
+    with pytest.raises(StandInError, match="no arcs items"):
+        run_check(monkeypatch)
+
+
+def test_row_that_matches_no_item_fails(project, monkeypatch):
+    (project[0] / "pending").write_text(f"{ROW}  tool: the bare index\n"
+                                        f"sky130hd:arcs:{CELL}/*/slew/*-Z/*  tool: the bare index\n")
+    with pytest.raises(StandInError, match="matches no arcs item"):
+        run_check(monkeypatch)
+
+
+def test_missing_item_of_a_corner_fails(project, monkeypatch):
+    report = json.loads((project[0] / "report.json").read_text())
+    for entry in report["checks"]["arcs"]["items"]:
+        entry["name"] = entry["name"].replace(CORNER, "tt_100C_1v80")
+    (project[0] / "report.json").write_text(json.dumps(report))
+    with pytest.raises(StandInError, match="does not list"):
+        run_check(monkeypatch)
+
+
+def test_a_configured_corner_with_no_item_fails(project, monkeypatch):
+    configuration = project[0] / "signoff" / "sky130hd.toml"
+    configuration.write_text(configuration.read_text() + '[[corner]]\nname = "tt_125C_1v80"\nlib = ["lib/corner.lib"]\n')
+    with pytest.raises(StandInError, match="covers no item of corner tt_125C_1v80"):
+        run_check(monkeypatch)
+
+
+def test_garbled_item_fails(project, monkeypatch):
+    report = json.loads((project[0] / "report.json").read_text())
+    report["checks"]["arcs"]["items"][0]["text"] = "the table gives some ps"
+    (project[0] / "report.json").write_text(json.dumps(report))
+    with pytest.raises(StandInError, match="cannot read the arcs item"):
+        run_check(monkeypatch)
+
+
+def test_garbled_library_fails(project, monkeypatch):
+    path = project[0] / "lib" / "corner.lib"
+    path.write_text(path.read_text().replace("values(", "values((", 1))
+    with pytest.raises(StandInError, match="cannot parse"):
+        run_check(monkeypatch)
+
+
+def test_missing_table_fails(project, monkeypatch):
+    path = project[0] / "lib" / "corner.lib"
+    text = path.read_text()
+    path.write_text(text.replace('cell_rise ("', 'cell_rose ("'))
+    with pytest.raises(StandInError, match="no cell_rise table"):
+        run_check(monkeypatch)
+
+
+def test_missing_library_fails(project, monkeypatch):
+    (project[0] / "lib" / "corner.lib").unlink()
+    with pytest.raises(StandInError, match="has no Liberty file"):
+        run_check(monkeypatch)
+
+
+def test_plain_reason_on_arcs_fails(project, monkeypatch):
+    (project[0] / "pending").write_text(f"{ROW}  a plain reason\n")
+    with pytest.raises(StandInError, match="without a 'tool:' reason"):
+        run_check(monkeypatch)
+
+
+# THE PENDING GATE
+
+def record(tmp_path, passed=True, rows=(ROW,), report="report.json"):
+    path = tmp_path / "standin.json"
+    digest = hashlib.sha256((tmp_path / report).read_bytes()).hexdigest()
+    path.write_text(json.dumps({"passed": passed, "report_sha256": digest, "rows": list(rows)}))
+    return path
+
+
+def test_gate_lets_a_judged_tool_row_stand(tmp_path):
+    (tmp_path / "report.json").write_text("{}")
+    assert gate([(ROW, "tool: the bare index")], record(tmp_path), tmp_path / "report.json") == []
+
+
+@pytest.mark.parametrize("case", ["failed", "other report", "not judged", "plain reason", "no record", "garbled"])
+def test_gate_refuses(tmp_path, case):
+    (tmp_path / "report.json").write_text("{}")
+    (tmp_path / "other.json").write_text("{ }")
+    reason = "a plain reason" if case == "plain reason" else "tool: the bare index"
+    path = record(tmp_path, passed=case != "failed", rows=() if case == "not judged" else (ROW,),
+                  report="other.json" if case == "other report" else "report.json")
+    if case == "garbled":
+        path.write_text("{passed")
+    given = None if case == "no record" else path
+    (error,) = gate([(ROW, reason)], given, tmp_path / "report.json")
+    assert ROW in error

@@ -6,11 +6,11 @@ knit-corners re-characterises sky130_fd_sc_hd combinational cells with ngspice a
 
 ## Arcs and side states
 
-Each arc's sensitising side states come from the Boolean difference of the output function. Every state is simulated at the four corners and the centre of the grid, and a state is gridded for an output edge where it comes within 2% or 1 ps of the slowest state. Where every state lies within that bound in delay and slew, one state stands for all of them: a state already kept whose delay is within a quarter of the bound, else the slowest. A table holds, at each point, the delay of the slowest gridded state and that state's slew, so it needs no `when`. mux2i_1's S arc and fa_1's SUM arcs are `non_unate`, and each output edge comes from the states that give it.
+Each arc's sensitising side states come from the Boolean difference of the output function. A pin whose states differ in sense, such as mux2i_1's S and fa_1's A, B and CIN to SUM, gets two timing groups, as the kit writes them: `positive_unate` from its states of that sense and `negative_unate` from the others. Each group is screened and refined on its own and is named apart in `char.json` and the logs (`S->Y~pos`, `S->Y~neg`).
 
-Where two states of nearly equal delay differ in slew, the slew table steps where the slowest state changes, and no added grid point can follow the step. An interval whose centre misses only for that reason (each state's own table interpolates there within the refinement bound) is not split, and it is listed under `state_changes` in `char.json` with its ratio to the specification's bound.
+Every state of a group is simulated at the four corners and the centre of the grid. A state is gridded for an output edge where its delay comes within 2% or 1 ps of the largest delay there, or its slew within that of the largest slew. Where every state lies within that bound in both, one state stands for all of them: a state already kept whose delay and slew are within a quarter of the bound of the largest, else the slowest. At each point, `cell_rise` and `cell_fall` hold the largest delay of the gridded states, and each transition table the largest slew, as a default arc is built from its conditional ones. Each table is thus continuous where the slowest state changes, and every interval is refined to the same bound.
 
-ebufn_2's Z is a `three_state` pin. A to Z is taken with TE_B low. The `three_state_enable` arcs from TE_B start from Z held at the other rail by a switch that opens as TE_B begins to move, and Z's level is checked then. Z's capacitance is the charge that a ramp on Z draws with TE_B high, and every `char` run checks it against the mean of an AC admittance across the swing (within 5%). Z's index includes that capacitance, because OpenSTA adds it to the net, so Z's tables are simulated with an external load of the index less Z's capacitance. signoff's re-simulation puts the index itself on Z, so it cannot judge these tables, and ebufn_2 is written per cell but left out of the merged libraries until another check stands in (`doc/design_review.rst`, `signoff/pending`). `knit-corners merge --pending signoff/pending` leaves out every cell that a `NAME:liberty:CELL/CORNER/present` row names for that corner.
+ebufn_2's Z is a `three_state` pin. A to Z is taken with TE_B low. The `three_state_enable` arcs from TE_B start from Z held at the other rail by a switch that opens as TE_B begins to move, and Z's level is checked then. Z's capacitance is the charge that a ramp on Z draws with TE_B high, and every `char` run checks it against the mean of an AC admittance across the swing (within 5%). Z's index includes that capacitance, because OpenSTA adds it to the net and the kit's index does the same, so Z's tables are simulated with an external load of the index less Z's capacitance. signoff's re-simulation puts the index itself on Z, so it cannot judge these tables. ebufn_2 is in the merged libraries, the delay and slew items of its Z groups stand in `signoff/pending` under 'tool:' rows, and the stand-in table check (below) judges those tables. `knit-corners merge --pending signoff/pending --configuration sky130hd` leaves out every cell that a `NAME:liberty:CELL/CORNER/present` row names for that corner, with signoff's wildcard `*` honoured in NAME and in the item.
 
 The `three_state_disable` arcs are simulated with 10 kOhm from Z to the other rail, to a change of Z by a tenth of the supply. Every `char` run compares that delay at the kit's first grid point with the kit's table at tt_025C_1v80, and the disable arcs are written only if both edges are within 25%. At present they are not (see `signoff/pending`).
 
@@ -35,15 +35,19 @@ The machine needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 wit
 
     knit-corners char --corner tt:1.40V:-40C --cells cells.txt --out build/
 
-`make check` runs the unit tests, prints `signoff/pending`, builds the three corners of `signoff/sky130hd.toml`, runs sign-off on them, runs the leakage check on their libraries and runs the `leak` study on nor4b_2.
+`make check` runs the unit tests, builds the three corners of `signoff/sky130hd.toml`, runs sign-off on them, runs the stand-in table check and the leakage check on their libraries, runs the `leak` study on nor4b_2, and prints and gates `signoff/pending`.
 
 ## Sign-off
 
 The project needs the `signoff` command installed on the machine. `make check` runs `signoff run signoff/sky130hd.toml` on the libraries it has just built. Only a last line of SIGNOFF PASS means signed off.
 
+`make standin-check` judges every table under a 'tool:' row on signoff's arcs items, at each corner of the configuration. For each such item it reads the point from signoff's `report.json`, and it adds three points that no table used: the middle of the last interval in both axes, and a point a third of the way into the first and into a middle interval in both axes. There it runs every side state of the arc with our load convention, Z's capacitance coming from its own capacitance run at that corner, and compares the table's bilinear value with the largest state within 5% or 2 ps, whichever is larger. At signoff's item of least load it also runs the bare index as the load, which must give signoff's figure within 1%, while our run must not. It fails on a point past the bound, on a missing or garbled library, report, item or table, and on a 'tool:' row that matches no item. Its record goes to `build/standin/sky130hd.json`.
+
+`make pending` prints `signoff/pending` and fails on any row that names an accuracy check (`:arcs`, `:reference`, `knit:accuracy:`). The one exception is a 'tool:' row on arcs items that the stand-in check judged and passed on the same signoff report in the same run. `make check` runs it last.
+
 ## Runs
 
-`char` writes `char.json` beside each corner's files: the grid source, run counts, core-seconds, the step and gmin proofs, the refinement rounds of every arc, and any interval centre still missing when an index reached its cap of 25 points (`at_index_cap`). A cell with such a miss past the specification's 5% or 2 ps is not written and is named under `left_out`. Refinement is described in `doc/refinement.rst`, and the design review's findings with their tests in `doc/design_review.rst`.
+`char` writes `char.json` beside each corner's files: the grid source, run counts, core-seconds, the step and gmin proofs, the refinement rounds of every arc, the final grid's interval centre farthest from interpolation (`worst_centre`, as a share of the specification's 5% or 2 ps), and any interval centre still missing when an index reached its cap of 25 points (`at_index_cap`). A cell with such a miss past the specification's 5% or 2 ps is not written and is named under `left_out`. Refinement is described in `doc/refinement.rst`, and the design review's findings with their tests in `doc/design_review.rst`.
 
 A simulation or measurement that fails stops `char` with one line naming the cell, arc, state and point. The deck and its ngspice output are kept under `build/failed/`, named by the deck's cache key, and the error gives the path. A leakage operating point that ngspice reached only by its transient-op fallback is such a failure.
 
