@@ -98,3 +98,61 @@ ss_100C_1v60) that reach 10 ns. No arc reached the cap, and nothing was reported
 
 The issue that asked for this repair records that the previous landing grew inv_8 A to Y to
 25 by 25 at both corners, with 13 and 9 centres still missing. That run was not repeated here.
+
+Largest values and sense groups
+-------------------------------
+
+Each table holds, point by point, the largest delay or the largest slew of the gridded states,
+and a pin whose states differ in sense has one group for each sense. Before this change a table
+held the slowest state's delay with that state's own slew, and intervals where the slowest state
+changed were exempt from refinement. The runs below are ``make libs JOBS=4`` from an empty build
+folder on the 8-core development machine (2026-12-23), the first on the previous landing and the
+second on this change. Table points are the sum of the grid sizes of every written arc of the six
+cells. The largest centre miss is the final grid's interval centre farthest from bilinear
+interpolation, over every arc, as a share of the specification's 5% or 2 ps. Before, it is an
+exempt interval in each case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Table points, before
+     - Table points, after
+     - Transients, before
+     - Transients, after
+     - Core-seconds, before
+     - Core-seconds, after
+     - Largest centre miss, before
+     - Largest centre miss, after
+   * - tt_025C_1v80
+     - 2095
+     - 2422
+     - 16352
+     - 20506
+     - 505
+     - 715
+     - 3.06 (mux2i_1 S to Y fall_transition)
+     - 0.49 (a221oi_1 C1 to Y cell_fall)
+   * - tt_n40C_1v40
+     - 2699
+     - 3033
+     - 23059
+     - 27769
+     - 726
+     - 895
+     - 1.88 (a221oi_1 A2 to Y fall_transition)
+     - 0.42 (a221oi_1 A2 to Y fall_transition)
+   * - tt_125C_1v80
+     - 2102
+     - 2385
+     - 16012
+     - 19949
+     - 492
+     - 681
+     - 3.74 (mux2i_1 S to Y fall_transition)
+     - 0.48 (inv_8 A to Y cell_fall)
+
+No arc reached the index cap in either run. Most of the added cost is fa_1, whose six SUM groups
+now keep both of their states for both edges (4437 transients at tt_125C_1v80 against 1926), and
+mux2i_1, whose A0 and A1 arcs keep both states for the sake of the largest slew (2923 against
+1731).

@@ -55,6 +55,27 @@ def test_miss_bound_percent_and_floor():
     assert grid.misses(0.010, 0.0111)
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_centre_picks_the_farther_of_two_misses(order):
+    # the centres of the first and last intervals miss interpolation by 3% and 7% of the simulated value
+    first = hand_bilinear(0.1, 0.5, 0.01, 0.05, 10.0, 14.0, 20.0, 27.0, 0.3, 0.03)
+    last = hand_bilinear(0.5, 1.5, 0.05, 0.2, 27.0, 45.0, 61.0, 90.0, 1.0, 0.125)
+    misses = [(first / 1.03, last / 1.07), (first / 1.07, last / 1.03)][order]
+    centres = {(i, j): {"cell_rise": hand_bilinear(SLEWS[i], SLEWS[i + 1], LOADS[j], LOADS[j + 1], TABLE[i, j],
+                                                   TABLE[i + 1, j], TABLE[i, j + 1], TABLE[i + 1, j + 1],
+                                                   (SLEWS[i] + SLEWS[i + 1]) / 2, (LOADS[j] + LOADS[j + 1]) / 2)}
+               for i in range(2) for j in range(2)}
+    centres[(0, 0)]["cell_rise"], centres[(1, 1)]["cell_rise"] = misses
+    ratio, i, j, name, simulated, interpolated = grid.worst_centre(SLEWS, LOADS, {"cell_rise": TABLE}, centres)
+    assert (i, j) == [(1, 1), (0, 0)][order]
+    assert ratio == pytest.approx(0.07 / 0.05, rel=1e-9)
+    assert interpolated == pytest.approx([last, first][order])
+
+
+def test_worst_centre_of_no_interval_is_none():
+    assert grid.worst_centre([0.1], [0.01], {"cell_rise": np.array([[1.0]])}, {}) is None
+
+
 def _split(index_1, index_2, table, centres, function):
     tables = {"cell_rise": table}
     found = grid.interval_misses(index_1, index_2, tables, centres)

@@ -138,19 +138,6 @@ def test_pending_wildcards(key, left_out):
     assert pending_cells([(key, "tool: a reason")], ["sky130hd"], "tt_025C_1v80", cells) == left_out
 
 
-def test_merge_with_pending_needs_a_configuration(tmp_path, capsys):
-    from knit_corners.cli import main
-    path = tmp_path / "sky130_fd_sc_hd__nor2_1.lib"
-    path.write_text(library_text(header(), [nor2_model("sky130_fd_sc_hd__nor2_1")]))
-    record = tmp_path / "char.json"
-    record.write_text('{"corner": "tt_025C_1v80", "left_out": {}}')
-    pending = tmp_path / "pending"
-    pending.write_text("knit:unbuilt:vth  not built yet\n")
-    assert main(["merge", str(path), "--record", str(record), "--pending", str(pending), "-o",
-                 str(tmp_path / "lib.lib")]) == 1
-    assert "--configuration" in capsys.readouterr().err
-
-
 def xor2_model():
     cell = CellFacts("sky130_fd_sc_hd__xor2_1", ["A", "B"], {"X": "(A^B)"}, PG_PINS, [], "", 8.75, SLEWS,
                      {"X": LOADS})
@@ -180,15 +167,18 @@ def test_two_sense_groups_of_a_pin_read_back():
             assert np.allclose(table.get_array("values"), arc.tables[name], rtol=1e-9, atol=0)
 
 
-def test_merge_with_a_garbled_pending_list_fails(tmp_path, capsys):
+@pytest.mark.parametrize("rows, configuration, error", [
+    ("no-key-here\n", ["--configuration", "sky130hd"], "cannot read the row"),
+    ("knit:unbuilt:vth  not built yet\n", [], "--pending needs --configuration"),
+])
+def test_merge_with_a_garbled_pending_list_or_no_configuration_fails(tmp_path, capsys, rows, configuration, error):
     from knit_corners.cli import main
     path = tmp_path / "sky130_fd_sc_hd__nor2_1.lib"
     path.write_text(library_text(header(), [nor2_model("sky130_fd_sc_hd__nor2_1")]))
     record = tmp_path / "char.json"
     record.write_text('{"corner": "tt_025C_1v80", "left_out": {}}')
     pending = tmp_path / "pending"
-    pending.write_text("no-key-here\n")
-    assert main(["merge", str(path), "--record", str(record), "--pending", str(pending), "--configuration",
-                 "sky130hd", "-o",
-                 str(tmp_path / "lib.lib")]) == 1
-    assert "cannot read the row" in capsys.readouterr().err
+    pending.write_text(rows)
+    assert main(["merge", str(path), "--record", str(record), "--pending", str(pending), *configuration,
+                 "-o", str(tmp_path / "lib.lib")]) == 1
+    assert error in capsys.readouterr().err

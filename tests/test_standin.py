@@ -200,6 +200,13 @@ def test_a_configured_corner_with_no_item_fails(project, monkeypatch):
         run_check(monkeypatch)
 
 
+def test_a_row_of_one_corner_needs_items_of_that_corner_only(project, monkeypatch):
+    configuration = project[0] / "signoff" / "sky130hd.toml"
+    configuration.write_text(configuration.read_text() + '[[corner]]\nname = "tt_125C_1v80"\nlib = ["lib/corner.lib"]\n')
+    (project[0] / "pending").write_text(f"sky130hd:arcs:{CELL}/{CORNER}/delay/A-Z/rise  tool: a sampled state\n")
+    assert run_check(monkeypatch)["passed"]
+
+
 def test_garbled_item_fails(project, monkeypatch):
     report = json.loads((project[0] / "report.json").read_text())
     report["checks"]["arcs"]["items"][0]["text"] = "the table gives some ps"

@@ -33,6 +33,16 @@ def misses(simulated, interpolated, **bound):
     return miss_ratio(simulated, interpolated, **bound) > 1
 
 
+def _centre_ratios(index_1, index_2, tables, centres, percent, picoseconds):
+    for (i, j), simulated in centres.items():
+        x = (index_1[i] + index_1[i + 1]) / 2
+        y = (index_2[j] + index_2[j + 1]) / 2
+        for name, table in tables.items():
+            interpolated = bilinear(index_1, index_2, table, x, y)
+            yield (miss_ratio(simulated[name], interpolated, percent, picoseconds), i, j, name, simulated[name],
+                   interpolated)
+
+
 def interval_misses(index_1, index_2, tables, centres):
     """Every table value at an interval centre that misses bilinear interpolation, worst first.
 
@@ -40,15 +50,8 @@ def interval_misses(index_1, index_2, tables, centres):
     middle of slew interval i and load interval j. Each miss is (ratio, i, j, name, simulated,
     interpolated).
     """
-    found = []
-    for (i, j), simulated in centres.items():
-        x = (index_1[i] + index_1[i + 1]) / 2
-        y = (index_2[j] + index_2[j + 1]) / 2
-        for name, table in tables.items():
-            interpolated = bilinear(index_1, index_2, table, x, y)
-            ratio = miss_ratio(simulated[name], interpolated)
-            if ratio > 1:
-                found.append((ratio, i, j, name, simulated[name], interpolated))
+    found = [miss for miss in _centre_ratios(index_1, index_2, tables, centres, REFINE_PERCENT, REFINE_PS)
+             if miss[0] > 1]
     return sorted(found, key=lambda miss: (-miss[0], miss[1], miss[2], miss[3]))
 
 
@@ -57,16 +60,8 @@ def worst_centre(index_1, index_2, tables, centres):
 
     Returns (ratio, i, j, name, simulated, interpolated), or None for a table with no interval.
     """
-    worst = None
-    for (i, j), simulated in centres.items():
-        x = (index_1[i] + index_1[i + 1]) / 2
-        y = (index_2[j] + index_2[j + 1]) / 2
-        for name, table in tables.items():
-            interpolated = bilinear(index_1, index_2, table, x, y)
-            ratio = miss_ratio(simulated[name], interpolated, SPEC_PERCENT, SPEC_PS)
-            if worst is None or ratio > worst[0]:
-                worst = (ratio, i, j, name, simulated[name], interpolated)
-    return worst
+    return max(_centre_ratios(index_1, index_2, tables, centres, SPEC_PERCENT, SPEC_PS),
+               key=lambda miss: miss[0], default=None)
 
 
 def edge_middles(index_1, index_2, i, j):

@@ -17,14 +17,14 @@ from ..liberty.header import HeaderError, units
 from ..pending import PendingError, read_rows
 from ..setup import make_setup, read_facts
 
-PERCENT = 5.0
-PICOSECONDS = 2.0
+PERCENT = grid.SPEC_PERCENT
+PICOSECONDS = grid.SPEC_PS
 # signoff's figure is ngspice too, so the same deck with the same load agrees to its solver noise
 SIGNOFF_AGREEMENT_PERCENT = 1.0
 OFF_GRID_SHARE = 1 / 3          # how far into an interval the off-grid points lie, in both axes
 
 _ITEM = re.compile(r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<kind>delay|slew)/(?P<related>[^/-]+)-(?P<pin>[^/~]+)"
-                   r"(?:~(?P<sense>pos|neg))?/(?P<edge>rise|fall)(?P<between>/between)?$")
+                   r"(?:~(?P<sense>pos|neg))?/(?P<edge>rise|fall)(?:/between)?$")
 _POINT = re.compile(r"the table gives (?P<table>[-\d.e+]+) ps at slew (?P<slew>[\d.e+]+) ps \(.*?\), "
                     r"load (?P<load>[\d.e+]+) fF")
 TABLE_NAMES = {("delay", "rise"): "cell_rise", ("delay", "fall"): "cell_fall",
@@ -222,9 +222,10 @@ def _arc(facts, table):
 def simulate(runner, corner, tables, log):
     """Every side state of each table's arc at its points, with the project's load convention.
 
-    Returns the pin capacitances used and, for each timing group, the largest value of each
-    table at each point. The item of least load on a pin with its own capacitance is also run
-    with the bare index as the load, as signoff's re-simulation takes it.
+    Returns the largest value of each table at each of its points, keyed by (id(table),
+    convention), and the (table, item) chosen for the second simulation. That item, signoff's
+    of least load on a pin with its own capacitance, is also run with the bare index as the
+    load, as signoff's re-simulation takes it.
     """
     setup = make_setup(parse_corner_name(corner))
     facts, own = {}, {}
@@ -320,8 +321,8 @@ def check(runner, configuration, pending, report, log=print):
         raise StandInError("the libraries of the configuration use different units")
     ((time_unit, load_unit),) = scales
     items, unmatched = read_items(report, name, rows, time_unit, load_unit)
-    for row in unmatched:
-        raise StandInError(f"the 'tool:' row {row} matches no arcs item of {report}")
+    if unmatched:
+        raise StandInError(f"the 'tool:' row {unmatched[0]} matches no arcs item of {report}")
 
     tables = {}
     for item in items:
@@ -331,9 +332,12 @@ def check(runner, configuration, pending, report, log=print):
         key = (table.cell, table.corner, table.related, table.pin, table.sense, table.timing_type, table.name)
         table = tables.setdefault(key, table)
         table.items.append(item)
-    for corner in corners:
-        for row in rows:
-            if not any(fnmatch.fnmatchcase(item.key, row) for item in items if item.corner == corner):
+    # a row must find items at every configured corner that it names, so that an unread corner fails
+    for row in rows:
+        named = row.split(":", 2)[2].split("/")
+        for corner in corners:
+            if len(named) > 1 and fnmatch.fnmatchcase(corner, named[1]) \
+                    and not any(fnmatch.fnmatchcase(item.key, row) for item in items if item.corner == corner):
                 raise StandInError(f"the 'tool:' row {row} covers no item of corner {corner} in {report}")
     for table in tables.values():
         table.points = [(item.slew, item.load, f"signoff's {item.name}") for item in table.items]
@@ -344,6 +348,10 @@ def check(runner, configuration, pending, report, log=print):
     misses = 0
     for corner in corners:
         own = [table for table in tables.values() if table.corner == corner]
+        if not own:
+            log(f"{corner}: no 'tool:' row names a table here, so nothing was run")
+            results["corners"][corner] = {"tables": 0}
+            continue
         simulated, chosen = simulate(runner, corner, own, log)
         worst = None
         for table in own:
@@ -364,7 +372,8 @@ def check(runner, configuration, pending, report, log=print):
                                       "sense": table.sense, "timing_type": table.timing_type, "table": table.name,
                                       "points": rows_out})
         second = second_simulation(chosen, simulated, corner, log)
-        results["corners"][corner] = {"worst_ratio": round(worst, 4), "second_simulation": second}
+        results["corners"][corner] = {"tables": len(own), "worst_ratio": round(worst, 4),
+                                      "second_simulation": second}
         log(f"{corner}: {len(own)} tables, {sum(len(table.points) for table in own)} points, worst "
             f"{worst:.3f} of {PERCENT:g}% or {PICOSECONDS:g} ps")
         if second["passed"] is False:
