@@ -53,14 +53,14 @@ A simulation or measurement that fails stops `char` with one line naming the cel
 
 ## Figures
 
-From `.ci/run` on a clean clone of the landing that added the leakage check and the `leak` study, with an empty HOME on two cores (`taskset -c 0,1`, `-j 2`), 2026-12-23:
+From `.ci/run` on a clean clone of the landing that added sense groups, largest-value tables and the stand-in table check, with an empty HOME on two cores (`taskset -c 0,1`, `-j 2`), 2026-12-23:
 
 | Corner | Table points | Simulated points | Transients | ngspice runs | Core-seconds | Wall seconds |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | 2095 | 11139 | 16352 | 576 | 1205 | 620 |
-| tt_n40C_1v40 | 2699 | 15273 | 23059 | 702 | 1379 | 704 |
-| tt_125C_1v80 | 2102 | 11318 | 16012 | 567 | 1070 | 554 |
+| tt_025C_1v80 | 2422 | 11922 | 20506 | 604 | 751 | 383 |
+| tt_n40C_1v40 | 3033 | 16021 | 27769 | 742 | 971 | 495 |
+| tt_125C_1v80 | 2385 | 11899 | 19949 | 599 | 752 | 385 |
 
-Table points are the grid sizes of every written arc summed. Simulated points add the screening points, interval centres, edge middles, the step proof and the disable comparison, each for every gridded state. a221oi_1 took 55% to 57% of the transients at each corner.
+Table points are the grid sizes of every written arc summed. Simulated points add the screening points, interval centres, edge middles, the step proof and the disable comparison, each for every gridded state. No arc reached the index cap, and the final grids' interval centres were at most 0.49 of the specification's 5% or 2 ps from interpolation.
 
-signoff passed 595 of 595 arcs items for the five cells in the libraries. The largest delay errors against the slowest side state that signoff simulated were 4.90% for a221oi_1 (C1 to Y rise between grid points, tt_125C_1v80), 3.41% for fa_1, 1.40% for inv_8 and mux2i_1, and 1.13% for nor4b_2. The kit median error at tt_025C_1v80 was 10.2%. The three faults were caught in 190 s. The verdict was SIGNOFF OPEN, with ebufn_2's three `present` items open under their 'tool:' rows. The leakage check passed 408 groups, and the `leak` study on nor4b_2 took 52 s. The whole run took 2267 s.
+signoff passed 685 of 718 arcs items. The 33 that failed are ebufn_2's Z delay and slew items at the bare index, open under their 'tool:' rows. The largest delay errors of the other cells against the slowest side state that signoff simulated were 4.90% for a221oi_1 (C1 to Y rise between grid points, tt_125C_1v80, where signoff samples four of nine states), 3.07% for fa_1, 1.63% for inv_8, 1.62% for mux2i_1 and 1.59% for nor4b_2. The kit median error at tt_025C_1v80 was 10.1%. The three faults were caught in 120 s. The verdict was SIGNOFF OPEN. The stand-in table check judged 24 tables at 120 points, the worst at 0.40 of the bound (tt_n40C_1v40), and at signoff's item of least load the bare index gave signoff's figure within 0.03% at each corner. The leakage check passed 420 groups, and the `leak` study on nor4b_2 took 30 s. The whole run took 1491 s.
