@@ -50,8 +50,8 @@ Findings
        R35) in every state and temperature of a ``leak`` run.
      - ``tests/test_leak.py`` (KCL on both inv_8 states and on nor4b_2 with a partly open
        pull-up stack, recorded by ``tests/cases/leak_values.py``; a dropped device found;
-       terminal currents by hand in both channel senses); the KCL check of every state and
-       temperature in the ``leak`` run of ``make check``.
+       terminal currents against a hand calculation in both channel senses); the KCL check of every
+       state and temperature in the ``leak`` run of ``make check``.
    * - R5
      - ``gaps`` counted sky130_sram_macros corners as shipped for the hd library.
      - serious
