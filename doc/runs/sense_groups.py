@@ -57,8 +57,6 @@ def main(old=None):
                 continue
             jobs = [Job(cell, arc, state, [POINT]) for state in arc.states]
             drive_estimates(setup, runner, jobs)
-            for job in jobs:
-                job.points = [POINT]
             run_jobs(setup, runner, jobs)
             for edge in ("rise", "fall"):
                 name = EDGES[(arc.timing_sense, edge)]

@@ -32,13 +32,17 @@ def accuracy_rows(rows):
     return [(key, reason) for key, reason in rows if ACCURACY.search(key)]
 
 
+def report_digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
 def stand_in(record, report):
     """The stand-in check's record if it passed on this very report, else the reason it does not count."""
     if record is None or report is None:
         return None, "no stand-in check record and signoff report were given"
     try:
         found = json.loads(Path(record).read_text())
-        digest = hashlib.sha256(Path(report).read_bytes()).hexdigest()
+        digest = report_digest(report)
         passed, judged, rows = found["passed"], found["report_sha256"], found["rows"]
     except OSError as error:
         return None, f"cannot read {error.filename}: {error.strerror}"

@@ -2,8 +2,7 @@ import json
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
+from . import read_liberty, text
 from .. import leakage
 from ..cells import FunctionError, input_states, parse_when, when_string
 from ..corner import parse_corner_name
@@ -34,36 +33,27 @@ class Group:
         return abs(self.value - self.simulated) / self.bound(vdd)
 
 
-def _text(value):
-    return str(value).strip().strip('"')
-
-
 def read_library(path):
     """Corner, supply and leakage groups of every cell of one written Liberty file."""
     path = Path(path)
-    try:
-        library = parse_liberty(path.read_text())
-    except OSError as error:
-        raise LeakageError(f"cannot read {path}: {error.strerror}") from None
-    except Exception as error:      # the parser raises its own kinds for every syntax fault
-        raise LeakageError(f"cannot parse {path}: {error}") from None
+    library = read_liberty(path, LeakageError)
     conditions = library.get_groups("operating_conditions")
     if len(conditions) != 1:
         raise LeakageError(f"{path} has {len(conditions)} operating_conditions groups, not one")
-    corner = parse_corner_name(_text(conditions[0].args[0]))
+    corner = parse_corner_name(text(conditions[0].args[0]))
     for name, value in (("nom_voltage", corner.vdd), ("nom_temperature", corner.temp)):
         if library.get(name) is None or abs(float(library[name]) - value) > 1e-9:
             raise LeakageError(f"{path}: {name} is {library.get(name)}, but the corner is {corner.name}")
     scale = units(library)["power"]
     cells = {}
     for cell in library.get_groups("cell"):
-        name = _text(cell.args[0])
-        inputs = [_text(pin.args[0]) for pin in cell.get_groups("pin") if _text(pin["direction"]) == "input"]
+        name = text(cell.args[0])
+        inputs = [text(pin.args[0]) for pin in cell.get_groups("pin") if text(pin["direction"]) == "input"]
         groups = []
         for group in cell.get_groups("leakage_power"):
             if group.get("when") is None or group.get("value") is None:
                 raise LeakageError(f"{path}: {name} has a leakage_power group without when or value")
-            when = _text(group["when"])
+            when = text(group["when"])
             try:
                 levels = parse_when(when, inputs)
             except FunctionError as error:

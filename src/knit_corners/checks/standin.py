@@ -1,20 +1,18 @@
 import fnmatch
 import glob
-import hashlib
 import json
 import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
+from . import read_liberty, text
 from .. import capacitance, grid
 from ..characterize import cell_arcs, own_capacitance_index
 from ..corner import CornerError, parse_corner_name
 from ..delay import Job, combine_states, drive_estimates, run_jobs
 from ..liberty.header import HeaderError, units
-from ..pending import PendingError, read_rows
+from ..pending import PendingError, read_rows, report_digest
 from ..setup import make_setup, read_facts
 
 PERCENT = grid.SPEC_PERCENT
@@ -145,30 +143,17 @@ def _item(item, name, time_scale, load_scale):
                 float(point["load"]) * 1e-15 / load_scale, max(figures) * 1e-12 / time_scale)
 
 
-def _text(value):
-    return str(value).strip().strip('"')
-
-
-def read_library(path):
-    try:
-        return parse_liberty(Path(path).read_text())
-    except OSError as error:
-        raise StandInError(f"cannot read {path}: {error.strerror}") from None
-    except Exception as error:      # the parser raises its own kinds for every syntax fault
-        raise StandInError(f"cannot parse {path}: {error}") from None
-
-
 def find_table(libraries, item):
     """The table of an item in the corner's libraries, with its timing group's facts."""
     for path, library in libraries:
         for cell in library.get_groups("cell"):
-            if _text(cell.args[0]) != item.cell:
+            if text(cell.args[0]) != item.cell:
                 continue
-            pins = [pin for pin in cell.get_groups("pin") if _text(pin.args[0]) == item.pin]
+            pins = [pin for pin in cell.get_groups("pin") if text(pin.args[0]) == item.pin]
             timings = [timing for pin in pins for timing in pin.get_groups("timing")
-                       if _text(timing["related_pin"]) == item.related
-                       and _text(timing["timing_type"]) != "three_state_disable"
-                       and (item.sense is None or _text(timing["timing_sense"]) == item.sense)]
+                       if text(timing["related_pin"]) == item.related
+                       and text(timing["timing_type"]) != "three_state_disable"
+                       and (item.sense is None or text(timing["timing_sense"]) == item.sense)]
             if len(timings) != 1:
                 raise StandInError(f"{path}: {item.cell} has {len(timings)} timing groups for {item.name}, not one")
             tables = timings[0].get_groups(item.table)
@@ -181,8 +166,8 @@ def find_table(libraries, item):
                 grid.bilinear(slews, loads, values, slews[0], loads[0])
             except (ValueError, TypeError, KeyError) as error:
                 raise StandInError(f"{path}: {item.cell} {item.table} of {item.name} is garbled: {error}") from None
-            sense = _text(timings[0]["timing_sense"]) if item.sense else None
-            return Table(item.cell, item.corner, item.related, item.pin, sense, _text(timings[0]["timing_type"]),
+            sense = text(timings[0]["timing_sense"]) if item.sense else None
+            return Table(item.cell, item.corner, item.related, item.pin, sense, text(timings[0]["timing_type"]),
                          item.table, slews, loads, values)
     raise StandInError(f"{item.cell} is not in the library of {item.corner}")
 
@@ -259,10 +244,7 @@ def simulate(runner, corner, tables, log):
                 jobs = [Job(cell, arc, state, sorted(group[convention]), load_offset=offset) for state in arc.states]
                 runs.append((key, convention, jobs))
     every = [job for _, _, jobs in runs for job in jobs]
-    wanted = {id(job): job.points for job in every}
     drive_estimates(setup, runner, every)
-    for job in every:
-        job.points = wanted[id(job)]
     run_jobs(setup, runner, every)
 
     found = {}
@@ -308,7 +290,7 @@ def check(runner, configuration, pending, report, log=print):
     rows = tool_rows(pending, name)
     if not rows:
         raise StandInError(f"{pending} holds no 'tool:' row on arcs items of {name}; nothing stands in")
-    libraries = {corner: [(path, read_library(path)) for path in paths] for corner, paths in corners.items()}
+    libraries = {corner: [(path, read_liberty(path, StandInError)) for path in paths] for corner, paths in corners.items()}
     scales = set()
     for corner, read in libraries.items():
         for path, library in read:
@@ -343,7 +325,7 @@ def check(runner, configuration, pending, report, log=print):
         table.points = [(item.slew, item.load, f"signoff's {item.name}") for item in table.items]
         table.points += own_points(table.slews, table.loads)
 
-    results = {"configuration": name, "report": str(report), "report_sha256": sha256(report), "rows": rows,
+    results = {"configuration": name, "report": str(report), "report_sha256": report_digest(report), "rows": rows,
                "corners": {}, "tables": []}
     misses = 0
     for corner in corners:
@@ -380,10 +362,6 @@ def check(runner, configuration, pending, report, log=print):
             misses += 1
     results["passed"] = misses == 0
     return results
-
-
-def sha256(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
 def run(runner, configuration, pending, report, record, log=print):
