@@ -39,13 +39,16 @@ $(BUILD)/kit/lib/sky130_fd_sc_hd__%.lib: $(BUILD)/kit/%/char.json signoff/pendin
 	$(KNIT) merge $(foreach cell,$(CELL_NAMES),$(BUILD)/kit/$*/$(cell).lib) --record $< --pending signoff/pending --configuration sky130hd -o $@
 
 # FAULT BUILDS
-# One cell again at one corner, then the corner's library merged again. Not phony, because make
-# applies no pattern rule to a phony target
-fault-nor4b_2-%: $(VENV)/installed
-	echo sky130_fd_sc_hd__nor4b_2 > $(BUILD)/fault_cells.txt
-	$(KNIT) char --corner $(corner_$*) --cells $(BUILD)/fault_cells.txt --out $(BUILD) -j $(JOBS)
-	$(KNIT) merge $(foreach cell,$(CELL_NAMES),$(BUILD)/kit/$*/$(cell).lib) --record $(BUILD)/kit/$*/char.json \
-		--pending signoff/pending --configuration sky130hd -o $(BUILD)/kit/lib/sky130_fd_sc_hd__$*.lib
+# fault-CELL-CORNER, CELL without its sky130_fd_sc_hd__ prefix: one cell again at one corner, then
+# the corner's library merged again. Not phony, because make applies no pattern rule to a phony target
+fault_cell = $(firstword $(subst -, ,$*))
+fault_corner = $(lastword $(subst -, ,$*))
+fault-%: $(VENV)/installed
+	echo sky130_fd_sc_hd__$(fault_cell) > $(BUILD)/fault_cells.txt
+	$(KNIT) char --corner $(corner_$(fault_corner)) --cells $(BUILD)/fault_cells.txt --out $(BUILD) -j $(JOBS)
+	$(KNIT) merge $(foreach cell,$(CELL_NAMES),$(BUILD)/kit/$(fault_corner)/$(cell).lib) \
+		--record $(BUILD)/kit/$(fault_corner)/char.json --pending signoff/pending --configuration sky130hd \
+		-o $(BUILD)/kit/lib/sky130_fd_sc_hd__$(fault_corner).lib
 
 # CHECKS
 test: $(VENV)/installed
@@ -63,6 +66,11 @@ signoff: libs
 standin-check: $(VENV)/installed
 	$(KNIT) standin-check signoff/sky130hd.toml --pending signoff/pending \
 		--report $(BUILD)/signoff/sky130hd/report.json --record $(BUILD)/standin/sky130hd.json -j $(JOBS)
+
+# One corner's tables under 'tool:' rows at their own points, which needs no signoff report, as in
+# a fault's copy; it writes no record, so the pending gate never reads it
+standin-check-%: $(VENV)/installed
+	$(KNIT) standin-check signoff/sky130hd.toml --pending signoff/pending --own-points $* -j $(JOBS)
 
 # Every leakage_power group of the per-cell and merged libraries against the leak deck
 leakage-check: libs

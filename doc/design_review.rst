@@ -382,6 +382,62 @@ Findings
      - minor
      - A cell named twice fails ``char`` in one line that names it.
      - ``tests/test_cli.py``.
+   * - R44
+     - With the charge-to-capacitance scale of input pins times 1.25, inv_8's A was written as
+       11.79 fF where signoff's own charge over the swing is 14.71 fF. signoff compares pin
+       capacitance within a factor of 1.35 only, and no own check looked at input capacitance,
+       so the unit tests, signoff and the leakage check all passed. A 20% error in every input
+       capacitance moves every upstream delay.
+     - serious
+     - Every ``char`` run also measures each input as the mean of its small-signal capacitance
+       across the swing, at 10 kHz, where the output follows as at DC. On nor4b_2 at
+       tt_n40C_1v40, 1 kHz and 10 kHz agreed within 0.05%, while 1 MHz fell 3.2% to 4.1% and
+       100 MHz 11.5% to 14.4% short of the charge figure, since the Miller charge is lost
+       (``doc/runs/input_capacitance.py``, 2026-12-23). The curve starts at 10 mV steps and halves its
+       intervals while their estimated error passes 0.2% of the integral, at most 12 halvings
+       and 2000 points: fa_1's CIN dips to -120 fF within 1 mV where its inner nodes switch. The
+       two figures more than 5% apart fail ``char`` with the pin, the corner and both values;
+       ``char.json`` records both. A dip that lies wholly between two first biases is not seen;
+       the comparison is what catches it.
+     - ``tests/test_capacitance.py`` (5% just within and just past with the charge above and
+       below, fa_1's recorded CIN curve, a missing and a garbled AC value, halving and point
+       caps just within and just past, a listed miss for the unseen dip); the ``pin_cap_low``
+       fault.
+   * - R45
+     - The second method found the charge window short at tt_n40C_1v20, a corner of the tt
+       grid: in the first window nor4b_2's C fall capacitance was 2.998 fF against 3.357 fF
+       once settled, and mux2i_1's A0 1.605 fF against 1.728 fF, so ``char`` failed there with
+       C 6.2% below its admittance figure.
+     - serious
+     - The charge deck also measures the charge in the last quarter of each window; past 0.2%
+       of the window's charge, the cell's settling time doubles and the deck runs again, at
+       most 6 times, and then ``char`` fails. At tt_n40C_1v20, nor4b_2, a221oi_1 and mux2i_1
+       took four times the first settling time and fa_1 twice; all inputs then agreed within
+       1.6%. At tt_n40C_1v40, a221oi_1 and nor4b_2 took twice, which moved no input by more
+       than 0.3% (``doc/runs/input_capacitance.py``, 2026-12-23).
+     - ``tests/test_capacitance.py`` (a tail just within and just past 0.2%, the worse edge in
+       both orders, a window that never settles).
+   * - R46
+     - With VPB's current dropped from the leakage sum, the leakage check passed all 30 groups
+       at tt_n40C_1v40, because the specification's 20 pA floor is 28 pW at 1.4 V and every
+       state there leaks 0.2 to 1 pW. Only signoff's rough comparison caught it.
+     - minor: the bound is the specification's and stays
+     - The leakage check prints, per corner, how many groups leak less than the floor (where
+       any value from none to twice the group's own passes), for how many the floor is wider
+       than 5%, and the largest relative difference among all groups.
+     - ``tests/test_leakage_check.py`` (below the floor and the 5% crossing just within and just
+       past, the largest difference in both orders, no group).
+   * - R47
+     - With ebufn_2's Z tables at the bare index, signoff passed every ebufn_2 item (SIGNOFF
+       PASS), though such tables break the kit's and OpenSTA's convention by 20% to 48% at the
+       small loads. The stand-in table check needs signoff's report, which a fault's copy does
+       not hold while signoff runs.
+     - serious
+     - ``standin-check --own-points CORNER`` judges one corner's tables under the 'tool:' rows
+       at their own three points, found from the library. It reads no report and writes no
+       record, so the pending gate never takes it for the whole check.
+     - The ``z_bare_index`` fault (13 of 24 points missed at tt_n40C_1v40, up to 22 times the
+       bound); ``tests/test_standin.py``.
 
 Leakage solver tolerance
 ------------------------

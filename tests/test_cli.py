@@ -88,3 +88,10 @@ def test_help_describes_the_tool(capsys):
     with pytest.raises(SystemExit):
         main(["--help"])
     assert "Re-characterise sky130_fd_sc_hd combinational cells" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("option", ["--report", "--record"])
+def test_own_points_take_no_report_and_no_record(tmp_path, capsys, option):
+    assert main(["standin-check", "signoff/sky130hd.toml", "--own-points", "tt_n40C_1v40", option,
+                 str(tmp_path / "file.json")]) == 1
+    assert capsys.readouterr().err == "knit-corners: error: --own-points reads no report and writes no record\n"

@@ -219,7 +219,7 @@ def test_terminal_currents_by_hand():
     assert reverse == pytest.approx({"drain": -1e-12, "gate": 0.0, "source": 1e-12 + 1e-15, "bulk": -1e-15},
                                     abs=1e-24)
     # a p-channel device's currents flow the other way
-    assert leakage.terminal_currents(pfet, quantities(id=1e-12, vds=0.5))["drain"] == pytest.approx(-1e-12)
+    assert leakage.terminal_currents(pfet, quantities(id=1e-12, vds=0.5))["drain"] == pytest.approx(-1e-12, rel=1e-6, abs=0)
 
 
 def test_gate_current_refused():
@@ -275,8 +275,8 @@ def test_leak_deck_solver_options_and_temperatures(tmp_path):
     values = dict.fromkeys(deck.expects, 0.0)
     values.update({"r0_vpwr_current": -2e-12, "r0_vpb_current": -1e-12, "r0_in_a_current": -0.5e-12})
     first = leakage.read_leak(setup, cell, runs, values, split=False)[0]
-    assert first.power == pytest.approx(1.4 * 3e-12 + 1.4 * 0.5e-12)
-    assert first.supplies["VPWR"] == pytest.approx(2e-12)
+    assert first.power == pytest.approx(1.4 * 3e-12 + 1.4 * 0.5e-12, rel=1e-6, abs=0)
+    assert first.supplies["VPWR"] == pytest.approx(2e-12, rel=1e-6, abs=0)
 
 
 def test_recorded_crossover_confirmed_either_side():

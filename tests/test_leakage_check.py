@@ -45,7 +45,7 @@ def test_groups_read_in_watts(tmp_path):
     assert corner.name == "tt_125C_1v80"
     groups = cells["nokit_nand2"]
     assert [(g.when, g.levels) for g in groups][1] == ("!A&B", {"A": 0, "B": 1})
-    assert groups[3].value == pytest.approx(0.44e-9)
+    assert groups[3].value == pytest.approx(0.44e-9, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -103,3 +103,50 @@ def test_group_past_the_bound_is_a_miss(tmp_path, monkeypatch):
     misses = check.check(None, [library(tmp_path)], log=lines.append)
     assert [item.when for _, _, item in misses] == ["A&!B"]
     assert lines[-1] == "leakage check: FAIL, 1 of 4 leakage_power groups past 5% or 20 pA"
+
+
+# WHAT THE FLOOR HIDES
+
+@pytest.mark.parametrize("simulated, below", [(35.9e-12, True), (36.1e-12, False)])
+def test_below_the_floor_just_within_and_past(simulated, below):
+    # the floor is 36 pW at 1.8 V
+    found = check.floor_summary([group(simulated, simulated)], VDD)
+    assert found["below_floor"] == int(below)
+    assert found["floor_binds"] == 1
+
+
+@pytest.mark.parametrize("simulated, binds", [(719e-12, True), (721e-12, False)])
+def test_floor_wider_than_five_percent_just_within_and_past(simulated, binds):
+    # 5% of 720 pW is the 36 pW floor
+    assert check.floor_summary([group(simulated, simulated)], VDD)["floor_binds"] == int(binds)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_relative_difference_in_both_orders(order):
+    # 3% high on a large group, 40% low on one below the floor: the 40% is the largest
+    groups = [group(1.03e-9, 1e-9), group(6e-13, 1e-12)][::order]
+    largest = check.floor_summary(groups, VDD)["largest"]
+    assert largest.simulated == 1e-12
+    assert largest.error_percent() == pytest.approx(-40.0)
+
+
+def test_summary_of_no_group_fails():
+    with pytest.raises(LeakageError, match="no leakage_power group"):
+        check.floor_summary([], VDD)
+
+
+def test_check_prints_the_floor_summary(tmp_path, monkeypatch):
+    # at 125 C and 1.8 V the floor is 36 pW: 0.11 nW and 0.22 nW are above it, and below 720 pW
+    simulated = {"!A&!B": 0.11e-9, "!A&B": 0.22e-9, "A&!B": 0.33e-9, "A&B": 0.44e-9 * 1.04}
+
+    def fake(runner, libraries, netlist=None):
+        for _, cells in libraries:
+            for groups in cells.values():
+                for item in groups:
+                    item.simulated = simulated[item.when]
+    monkeypatch.setattr(check, "simulate", fake)
+    lines = []
+    check.check(None, [library(tmp_path)], log=lines.append)
+    assert ("tt_125C_1v80: 0 of 4 groups leak less than the floor of 36 pW (20 pA times 1.8 V), which passes "
+            "them at any value from none to twice their own; the floor is wider than 5% for 4; the largest relative "
+            "difference is -3.846% (nokit_nand2 A&B)") in lines

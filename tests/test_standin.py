@@ -242,6 +242,77 @@ def test_plain_reason_on_arcs_fails(project, monkeypatch):
         run_check(monkeypatch)
 
 
+# ONE CORNER AT ITS OWN POINTS
+
+def fake_own_simulate(scale=1.0):
+    """Direct runs that give the table times scale at the own points; no item, so no bare run."""
+    def simulate(runner, corner, tables, log):
+        found = {(id(table), "ours"): {(slew, load): scale * grid.bilinear(table.slews, table.loads, table.values,
+                                                                            slew, load)
+                                       for slew, load, _ in table.points} for table in tables}
+        assert all(not table.items for table in tables)
+        return found, None
+    return simulate
+
+
+def run_own(monkeypatch, scale=1.0, corner=CORNER):
+    monkeypatch.setattr(standin, "simulate", fake_own_simulate(scale))
+    lines = []
+    passed = standin.own_points_check(None, "signoff/sky130hd.toml", "pending", corner, log=lines.append)
+    return passed, lines
+
+
+def test_own_points_find_the_tables_under_the_rows_without_a_report(project, monkeypatch):
+    (project[0] / "report.json").unlink()
+    passed, lines = run_own(monkeypatch)
+    assert passed
+    # the row names delay items, so of the four tables only cell_rise and cell_fall
+    assert f"{CORNER}: 2 tables, 6 points, worst 0.000 of 5% or 2 ps" in lines
+    assert lines[-1] == (f"stand-in table check at own points: pass, 0 misses in 2 tables of {CORNER} under 1 "
+                         f"'tool:' rows")
+    assert any("need signoff's report and were not run" in line for line in lines)
+
+
+@pytest.mark.parametrize("scale, passes", [(1 / 1.0499, True), (1 / 1.0501, False)])
+def test_own_points_just_within_and_just_past(project, monkeypatch, scale, passes):
+    passed, lines = run_own(monkeypatch, scale)
+    assert passed is passes
+    assert lines[-1].startswith("stand-in table check at own points: " + ("pass" if passes else "FAIL, 6 misses"))
+
+
+def test_own_points_of_an_unlisted_corner_fail(project, monkeypatch):
+    with pytest.raises(StandInError, match="does not list corner tt_125C_1v80"):
+        run_own(monkeypatch, corner="tt_125C_1v80")
+
+
+def test_own_points_with_no_table_under_the_rows_fail(project, monkeypatch):
+    (project[0] / "pending").write_text(f"sky130hd:arcs:{CELL}/*/delay/*-X/*  tool: the bare index\n")
+    with pytest.raises(StandInError, match="no table of corner tt_025C_1v80 lies under the rows"):
+        run_own(monkeypatch)
+
+
+def test_sense_groups_are_named_as_signoff_names_them(tmp_path):
+    # S drives Y in both senses, so its two groups are S-Y~pos and S-Y~neg; A has one group
+    facts = CellFacts("nokit_mux2", ["A0", "A1", "S"], {"Y": "(A0&!S) | (A1&S)"}, PG_PINS, [], "", 10.0, SLEWS,
+                      {"Y": LOADS})
+    arcs = combinational_arcs("(A0&!S) | (A1&S)", ["A0", "A1", "S"], "Y")
+    tables = {name: table_values(0.1 * k) for k, name in enumerate(TABLES)}
+    pins = {pin: {"rise_capacitance": 0.0017, "fall_capacitance": 0.0018, "capacitance": 0.00175}
+            for pin in ("A0", "A1", "S")}
+    leakage = [(when_string(levels), 0.001 * (k + 1)) for k, levels in enumerate(input_states(["A0", "A1", "S"]))]
+    model = CellModel(facts, [ArcModel(arc, SLEWS, LOADS, tables, []) for arc in arcs], pins, leakage, {"Y": 0.2})
+    header = rewrite_header(SHIPPED, parse_corner("tt:1.80V:25C"), SLEWS, 1 / 0.6)
+    path = tmp_path / "mux.lib"
+    path.write_text(library_text(header, [model]))
+    libraries = [(path, standin.read_liberty(path, StandInError))]
+    found = standin.tables_under_rows(libraries, "sky130hd", ["sky130hd:arcs:nokit_mux2/*/slew/*/rise"], CORNER)
+    assert sorted((table.related, table.sense) for table in found) == [
+        ("A0", None), ("A1", None), ("S", "negative_unate"), ("S", "positive_unate")]
+    (positive,) = standin.tables_under_rows(libraries, "sky130hd", ["sky130hd:arcs:nokit_mux2/*/delay/S-Y~pos/fall"],
+                                            CORNER)
+    assert (positive.name, positive.sense) == ("cell_fall", "positive_unate")
+
+
 # THE PENDING GATE
 
 def record(tmp_path, passed=True, rows=(ROW,), report="report.json"):

@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 
 from .cells import evaluate, input_states, parse_function, when_string
@@ -6,31 +8,64 @@ from .setup import CharacterisationError
 from .spice import Deck, SimulationError, render
 
 
-def capacitance_deck(setup, cell, arcs):
-    slew = cell.slews[0]
-    output_loads = {pin: loads[len(loads) // 2] for pin, loads in cell.loads.items()}
-    load = max(output_loads.values()) * setup.units["capacitance"]
-    ramp = setup.ramp(slew)
-    width = ramp + 10 * DRIVE_GUESS_OHM * load + MARGIN
-    second = START + ramp + width
-    stop = second + ramp + width
-    step = (ramp + DRIVE_GUESS_OHM * load) / setup.divisor
+# Two methods must give the same mean capacitance over the swing: charge over the ramps and the
+# small-signal admittance at DC points. A factor of 2 or a lost device is far outside this
+AGREEMENT_PERCENT = 5.0
+
+
+def _input_probes(cell, arcs):
+    """Each input with the side levels of the first state of an arc it drives."""
     probes = []
-    expects = {}
     for number, pin in enumerate(cell.inputs):
         arc = next((arc for arc in arcs if arc.related_pin == pin), None)
         if arc is None:
             raise CharacterisationError(f"{cell.name} input {pin} has no arc to any output")
-        levels = dict(arc.states[0].values)
-        key = f"c{number}"
-        probes.append({"key": key, "pin": pin, "levels": levels, "state": arc.states[0].when(cell.inputs)})
-        expects[f"{key}_qr"] = f"{pin} rising"
-        expects[f"{key}_qf"] = f"{pin} falling"
+        probes.append({"key": f"c{number}", "pin": pin, "levels": dict(arc.states[0].values),
+                       "state": arc.states[0].when(cell.inputs)})
+    return probes
+
+
+def _output_load(setup, cell):
+    """The middle load of the largest output index, on every output, in farad."""
+    return max(loads[len(loads) // 2] for loads in cell.loads.values()) * setup.units["capacitance"]
+
+
+# Charge still flowing in the last quarter of a window, as a share of the window's charge. At
+# tt_n40C_1v20 the first window of nor4b_2 ended with C's fall capacitance 11% short (design review R45)
+SETTLE_SHARE = 0.002
+MAX_STRETCHES = 6          # doublings of the settling time at most
+
+
+def capacitance_deck(setup, cell, arcs, stretch=1):
+    """Each input ramped up and down with the side levels of its first arc state; stretch scales the settling."""
+    slew = cell.slews[0]
+    load = _output_load(setup, cell)
+    ramp = setup.ramp(slew)
+    width = ramp + stretch * (10 * DRIVE_GUESS_OHM * load + MARGIN)
+    second = START + ramp + width
+    stop = second + ramp + width
+    step = (ramp + DRIVE_GUESS_OHM * load) / setup.divisor
+    probes = _input_probes(cell, arcs)
+    expects = {}
+    for probe in probes:
+        expects[f"{probe['key']}_qr"] = f"{probe['pin']} rising"
+        expects[f"{probe['key']}_qf"] = f"{probe['pin']} falling"
+        expects[f"{probe['key']}_tr"] = f"{probe['pin']} rising, the last quarter of its window"
+        expects[f"{probe['key']}_tf"] = f"{probe['pin']} falling, the last quarter of its window"
     text = render("capacitance.sp", **setup.common(cell), inputs=cell.inputs, outputs=list(cell.outputs),
                   load_farad=load, probes=probes, start=START, ramp=ramp, width=width, second=second, stop=stop,
-                  end=stop + 2 * step, step=step)
+                  tail=width / 4, end=stop + 2 * step, step=step)
     return Deck(text, setup.models, f"{cell.name} pin capacitance", expects, transients=len(probes),
                 cell=cell.name)
+
+
+def tail_shares(cell, values):
+    """Each input's largest share of its charge drawn in the last quarter of the rise or fall window."""
+    shares = {}
+    for number, pin in enumerate(cell.inputs):
+        shares[pin] = max(abs(values[f"c{number}_t{edge}"]) / abs(values[f"c{number}_q{edge}"])
+                          if values[f"c{number}_q{edge}"] else math.inf for edge in "rf")
+    return shares
 
 
 def pin_capacitances(setup, cell, values):
@@ -42,6 +77,33 @@ def pin_capacitances(setup, cell, values):
     return found
 
 
+def measure_charges(setup, runner, cells, arcs):
+    """Charge figures of every input, each cell's settling doubled until its windows end settled."""
+    stretch = {cell.name: 1 for cell in cells}
+    found, waiting = {}, list(cells)
+    for _ in range(MAX_STRETCHES + 1):
+        decks = [capacitance_deck(setup, cell, arcs[cell.name], stretch[cell.name]) for cell in waiting]
+        still = []
+        for cell, values in zip(waiting, runner.executor.map(runner.require, decks)):
+            shares = tail_shares(cell, values)
+            if max(shares.values()) > SETTLE_SHARE:
+                still.append(cell)
+                continue
+            found[cell.name] = pin_capacitances(setup, cell, values)
+            for pin, share in shares.items():
+                found[cell.name][pin].update({"settling_stretch": stretch[cell.name],
+                                              "tail_percent": round(100 * share, 4)})
+        waiting = still
+        if not waiting:
+            return found
+        for cell in waiting:
+            stretch[cell.name] *= 2
+    cell = waiting[0]
+    raise CharacterisationError(f"{setup.corner.name}: {cell.name} input charge still flowing at the end of a "
+                                f"window {stretch[cell.name] // 2} times the first settling time "
+                                f"({MAX_STRETCHES} doublings), past {100 * SETTLE_SHARE:g}% in its last quarter")
+
+
 def _swing(cell, pin, charge_rise, charge_fall, scale):
     """Rise, fall and mean capacitance from the charge a source delivers on each ramp."""
     rise = -charge_rise / scale
@@ -51,18 +113,194 @@ def _swing(cell, pin, charge_rise, charge_fall, scale):
     return {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": (rise + fall) / 2}
 
 
-def measure(setup, runner, cell, arcs):
-    deck = capacitance_deck(setup, cell, arcs)
-    return pin_capacitances(setup, cell, runner.require(deck))
+def compare_methods(where, charge, admittance, unit):
+    """Percent apart of the charge and admittance figures, relative to the admittance; past 5% fails."""
+    if not (math.isfinite(charge) and math.isfinite(admittance)) or admittance <= 0:
+        raise CharacterisationError(f"{where}: no usable AC admittance ({admittance!r}) against the charge "
+                                    f"{charge!r}")
+    apart = abs(charge - admittance) / admittance * 100
+    if apart > AGREEMENT_PERCENT:
+        raise CharacterisationError(f"{where}: the charge over the swing gives {charge * unit * 1e15:.4g} fF and "
+                                    f"the mean AC admittance {admittance * unit * 1e15:.4g} fF, {apart:.1f}% apart "
+                                    f"(at most {AGREEMENT_PERCENT:g}%)")
+    return apart
+
+
+# INPUT PINS BY SMALL-SIGNAL ADMITTANCE
+
+# At 10 kHz the output follows the input as at DC, so that the Miller charge counts as in the
+# transient: on nor4b_2 at tt_n40C_1v40, 1 kHz and 10 kHz agreed within 0.05%, while 1 MHz fell
+# 3% to 4% and 100 MHz 11% to 14% short of the charge over the swing (design review R44)
+INPUT_AC_FREQUENCY = 1e4
+FIRST_INTERVAL = 0.02      # V; the first biases are 10 mV apart, both ends included
+# Quadrature error allowed, a share of the integral; a twenty-fifth of the agreement bound
+ERROR_SHARE = 0.002
+MAX_HALVINGS = 12          # 20 mV halved 12 times is 5 uV
+MAX_POINTS = 2000          # AC points of one pin at most; fa_1's CIN took 309 at tt_025C_1v80
+
+
+def first_biases(vdd):
+    pairs = math.ceil(vdd / FIRST_INTERVAL - 1e-9)
+    return [vdd * k / (2 * pairs) for k in range(2 * pairs + 1)]
+
+
+class AdmittanceCurve:
+    """Small-signal capacitance of one pin across the swing, integrated where it moves most.
+
+    Each interval holds its two ends and its middle. The difference between the trapezoid over
+    the ends and the two trapezoids over the halves estimates the error of the coarser of the
+    two; the integral takes the finer, so the estimate overstates its error. While the sum of these differences is past ERROR_SHARE of the
+    integral, every interval with more than its equal share of that allowance is halved, which
+    puts points where the curve turns sharply (the switching of fa_1's inner nodes).
+    """
+
+    def __init__(self, biases):
+        if len(biases) < 3 or len(biases) % 2 == 0:
+            raise ValueError("an admittance curve needs an odd number of biases, at least 3")
+        self.low, self.high = biases[0], biases[-1]
+        self.values = {}
+        self.intervals = [tuple(biases[k:k + 3]) for k in range(0, len(biases) - 2, 2)]
+        self.wanted = list(biases)
+        self.halvings = 0
+
+    def add(self, found):
+        """Values at the wanted biases, in farad; a missing one fails."""
+        missing = [bias for bias in self.wanted if bias not in found]
+        if missing:
+            raise SimulationError(f"no AC admittance at {missing[0]:.6g} V")
+        for bias in self.wanted:
+            value = found[bias]
+            if not math.isfinite(value):
+                raise SimulationError(f"AC admittance {value!r} at {bias:.6g} V")
+            self.values[bias] = value
+        self.wanted = []
+
+    def _terms(self, interval):
+        a, m, b = interval
+        ca, cm, cb = self.values[a], self.values[m], self.values[b]
+        coarse = (b - a) * (ca + cb) / 2
+        fine = (b - a) * (ca + 2 * cm + cb) / 4
+        return fine, abs(fine - coarse)
+
+    def estimate(self):
+        """Integral over the swing and its error bound, in farad times volt."""
+        terms = [self._terms(interval) for interval in self.intervals]
+        return sum(fine for fine, _ in terms), sum(error for _, error in terms)
+
+    @property
+    def mean(self):
+        return self.estimate()[0] / (self.high - self.low)
+
+    @property
+    def error_share(self):
+        integral, error = self.estimate()
+        return error / abs(integral) if integral else math.inf
+
+    def halve(self):
+        """The biases to run next: the middles of both halves of every interval past its equal share."""
+        share = ERROR_SHARE * abs(self.estimate()[0]) / len(self.intervals)
+        split = []
+        for interval in self.intervals:
+            a, m, b = interval
+            if self._terms(interval)[1] > share:
+                split += [(a, (a + m) / 2, m), (m, (m + b) / 2, b)]
+                self.wanted += [(a + m) / 2, (m + b) / 2]
+            else:
+                split.append(interval)
+        self.intervals = sorted(split)
+        self.halvings += 1
+        return self.wanted
+
+    def advance(self, where):
+        """The next biases after a round; a halving past the last one or past the point cap fails."""
+        if self.error_share <= ERROR_SHARE:
+            return []
+        error, done, points = self.error_share, self.halvings, len(self.values)
+        if self.halvings < MAX_HALVINGS:
+            wanted = self.halve()
+            if len(self.values) + len(wanted) <= MAX_POINTS:
+                return wanted
+        raise CharacterisationError(f"{where}: the AC admittance curve still has an estimated error of "
+                                    f"{100 * error:.2f}% after {done} halvings and {points} points "
+                                    f"(at most {MAX_HALVINGS} halvings, {MAX_POINTS} points, "
+                                    f"{100 * ERROR_SHARE:g}%)")
+
+
+def input_admittance_deck(setup, cell, probes, wanted, frequency=INPUT_AC_FREQUENCY):
+    """One AC point at each wanted bias of each probed pin, the side inputs held at the probe's levels."""
+    expects, keys = {}, {}
+    probes = [{**probe, "biases": wanted[probe["pin"]]} for probe in probes]
+    for probe in probes:
+        for k, bias in enumerate(probe["biases"]):
+            expects[f"{probe['key']}_{k}"] = f"{probe['pin']} at {bias:.6g} V"
+            keys[f"{probe['key']}_{k}"] = (probe["pin"], bias)
+    text = render("input_admittance.sp", **setup.common(cell), inputs=cell.inputs, outputs=list(cell.outputs),
+                  load_farad=_output_load(setup, cell), probes=probes, frequency=frequency)
+    return Deck(text, setup.models, f"{cell.name} input admittance", expects, cell=cell.name), keys
+
+
+def measure_inputs(setup, runner, cells, arcs):
+    """Input capacitance of every cell by charge over the swing, each pin also by its mean AC admittance.
+
+    The two must agree within 5% (AGREEMENT_PERCENT); the cells run side by side, one deck a cell
+    each round of halving.
+    """
+    found = measure_charges(setup, runner, cells, arcs)
+    probes = {cell.name: _input_probes(cell, arcs[cell.name]) for cell in cells}
+    curves = {(cell.name, pin): AdmittanceCurve(first_biases(setup.vdd)) for cell in cells for pin in cell.inputs}
+    for _ in range(MAX_HALVINGS + 1):
+        decks = []
+        for cell in cells:
+            wanted = {pin: curves[(cell.name, pin)].wanted for pin in cell.inputs if curves[(cell.name, pin)].wanted}
+            if wanted:
+                decks.append(input_admittance_deck(setup, cell, [probe for probe in probes[cell.name]
+                                                                 if probe["pin"] in wanted], wanted) + (cell,))
+        if not decks:
+            break
+        results = runner.executor.map(runner.require, [deck for deck, _, _ in decks])
+        for (deck, keys, cell), values in zip(decks, results):
+            by_pin = {}
+            for key, (pin, bias) in keys.items():
+                by_pin.setdefault(pin, {})[bias] = values[key]
+            for pin, points in by_pin.items():
+                curve = curves[(cell.name, pin)]
+                where = f"{cell.name} input {pin} at {setup.corner.name}"
+                try:
+                    curve.add(points)
+                except SimulationError as error:
+                    raise SimulationError(f"{where}: {error}") from None
+                curve.advance(where)
+    return compare_inputs(setup, cells, found, curves)
+
+
+def compare_inputs(setup, cells, found, curves):
+    """Both figures of every input recorded, and every pin whose two methods differ past 5% named."""
+    unit = setup.units["capacitance"]
+    failures = []
+    for cell in cells:
+        for pin in cell.inputs:
+            curve = curves.get((cell.name, pin))
+            if curve is None or curve.wanted or not curve.values:
+                raise CharacterisationError(f"{setup.corner.name}: {cell.name} input {pin} has no AC admittance")
+            admittance = curve.mean / unit
+            entry = found[cell.name][pin]
+            where = f"{cell.name} input {pin} at {setup.corner.name}"
+            try:
+                apart = compare_methods(where, entry["capacitance"], admittance, unit)
+            except CharacterisationError as error:
+                failures.append(str(error))
+                continue
+            entry.update({"ac_capacitance": admittance, "apart_percent": round(apart, 3),
+                          "ac_points": len(curve.values), "ac_error_percent": round(100 * curve.error_share, 4)})
+    if failures:
+        raise CharacterisationError("; ".join(failures))
+    return found
 
 
 # THREE-STATE OUTPUTS
 
 AC_FREQUENCY = 1e8
 AC_BIASES = 9
-# The mean of the small-signal capacitance over the swing is the charge over the swing, so the
-# two methods agree to the ramp's own dynamics; a factor of 2 or a lost device is far outside this
-AC_AGREEMENT_PERCENT = 5.0
 # A 50 ps wait left 2% of the charge on the rise and 7% on the fall at tt_n40C_1v40
 OUTPUT_SETTLE = 500e-12
 
@@ -98,11 +336,8 @@ def output_capacitance(setup, cell, pin, values, biases):
     found = _swing(cell, pin, values["q_rise"], values["q_fall"], setup.vdd * setup.units["capacitance"])
     curve = [values[f"c_{k}"] / setup.units["capacitance"] for k in range(len(biases))]
     admittance = float(np.trapezoid(curve, biases)) / (biases[-1] - biases[0])
-    charge = found["capacitance"]
-    apart = abs(charge - admittance) / admittance * 100
-    if apart > AC_AGREEMENT_PERCENT:
-        raise CharacterisationError(f"{cell.name} pin {pin}: charge gives {charge:g} and the AC admittance "
-                                    f"{admittance:g}, {apart:.1f}% apart (at most {AC_AGREEMENT_PERCENT:g}%)")
+    apart = compare_methods(f"{cell.name} output {pin} with its driver off at {setup.corner.name}",
+                            found["capacitance"], admittance, setup.units["capacitance"])
     return {**found, "ac_capacitance": admittance, "apart_percent": apart}
 
 

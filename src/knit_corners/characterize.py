@@ -277,6 +277,12 @@ def characterise(setup, runner, cells, log=print):
     facts = [read_facts(name, setup.grid_source, setup.netlist) for name in cells]
     arcs = {cell.name: cell_arcs(cell) for cell in facts}
     disable_checks, left_out = _check_disables(setup, runner, facts, arcs, log)
+    inputs = capacitance.measure_inputs(setup, runner, facts, arcs)
+    worst = max(((cell, pin, found) for cell, pins in inputs.items() for pin, found in pins.items()),
+                key=lambda entry: entry[2]["apart_percent"])
+    log(f"{setup.corner.name}: input capacitance of {sum(len(pins) for pins in inputs.values())} pins by charge "
+        f"and by AC admittance, farthest apart {worst[0]} {worst[1]} at {worst[2]['apart_percent']:.2f}% "
+        f"(at most {capacitance.AGREEMENT_PERCENT:g}%)")
     outputs = {}
     for cell in facts:
         outputs[cell.name] = capacitance.measure_outputs(setup, runner, cell)
@@ -303,8 +309,7 @@ def characterise(setup, runner, cells, log=print):
     models = []
     for cell in facts:
         own = [model for model in arc_models if any(model.arc is arc for arc in arcs[cell.name])]
-        pins = capacitance.measure(setup, runner, cell, arcs[cell.name])
-        pins.update(outputs[cell.name])
+        pins = {**inputs[cell.name], **outputs[cell.name]}
         leak = leakage.measure(setup, runner, cell)
         limits = {}
         for output in cell.loads:

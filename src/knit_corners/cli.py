@@ -76,6 +76,7 @@ def command_char(args):
                     "at_index_cap": arc.remaining, "worst_centre": arc.worst_centre}
                     for arc in model.arcs},
                 "max_capacitance": model.max_capacitance,
+                "input_capacitance": {pin: model.capacitance[pin] for pin in model.facts.inputs},
                 "three_state_capacitance": {pin: model.capacitance[pin] for pin in model.facts.three_state},
                 "left_out_arcs": model.left_out_arcs,
             } for model in models},
@@ -199,10 +200,14 @@ def command_leakage_check(args):
 def command_standin_check(args):
     from .checks import standin
 
+    if args.own_points and (args.report or args.record):
+        raise StandInError("--own-points reads no report and writes no record")
     name, _ = standin.read_configuration(args.configuration)
+    runner = Runner(Path(args.build), workers=args.jobs)
+    if args.own_points:
+        return 0 if standin.own_points_check(runner, args.configuration, args.pending, args.own_points) else 1
     report = args.report or f"build/signoff/{name}/report.json"
     record = args.record or str(Path(args.build) / "standin" / f"{name}.json")
-    runner = Runner(Path(args.build), workers=args.jobs)
     return 0 if standin.run(runner, args.configuration, args.pending, report, record) else 1
 
 
@@ -248,6 +253,8 @@ def parser():
     standing.add_argument("--pending", default="signoff/pending", help="the pending list")
     standing.add_argument("--report", help="signoff's report.json (default: build/signoff/NAME/report.json)")
     standing.add_argument("--record", help="where the result goes (default: BUILD/standin/NAME.json)")
+    standing.add_argument("--own-points", metavar="CORNER",
+                          help="one corner's tables at their own points only, with no report and no record")
     standing.add_argument("--build", default="build", help="build folder that holds the ngspice cache")
     standing.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs side by side (default: nproc)")
     standing.set_defaults(run=command_standin_check)

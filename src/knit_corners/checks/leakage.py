@@ -32,6 +32,25 @@ class Group:
         """Difference over the bound; above 1 is a miss."""
         return abs(self.value - self.simulated) / self.bound(vdd)
 
+    def relative(self):
+        """Difference over the leak deck's figure, whatever the bound."""
+        return abs(self.value - self.simulated) / abs(self.simulated)
+
+
+def floor_summary(groups, vdd):
+    """What the floor leaves unjudged among one corner's groups (design review R46).
+
+    A group whose leak deck figure is below the floor (20 pA times the supply) passes at any value
+    from none to twice its own; below 20 times the floor, the floor is wider than 5%.
+    """
+    floor = FLOOR * vdd
+    if not groups:
+        raise LeakageError("no leakage_power group to summarise")
+    return {"groups": len(groups), "floor_watt": floor,
+            "below_floor": sum(abs(group.simulated) < floor for group in groups),
+            "floor_binds": sum(abs(group.simulated) * PERCENT / 100 < floor for group in groups),
+            "largest": max(groups, key=lambda group: group.relative())}
+
 
 def read_library(path):
     """Corner, supply and leakage groups of every cell of one written Liberty file."""
@@ -131,6 +150,17 @@ def check(runner, paths, netlist=None, log=print):
                 checked += 1
                 if group.share(corner.vdd) > 1:
                     misses.append((corner, path, group))
+    by_corner = {}
+    for _, corner, cells in read:
+        by_corner.setdefault(corner.name, (corner, []))[1].extend(group for groups in cells.values() for group in groups)
+    for corner, groups in by_corner.values():
+        found = floor_summary(groups, corner.vdd)
+        largest = found["largest"]
+        log(f"{corner.name}: {found['below_floor']} of {found['groups']} groups leak less than the floor of "
+            f"{found['floor_watt'] * 1e12:.3g} pW ({FLOOR * 1e12:g} pA times {corner.vdd:g} V), which passes them "
+            f"at any value from none to twice their own; the floor is wider than {PERCENT:g}% for "
+            f"{found['floor_binds']}; the largest relative difference is {largest.error_percent():+.3f}% "
+            f"({largest.cell} {largest.when})")
     for corner, path, group in misses:
         log(f"MISS {corner.name} {group.cell} {group.when}: library {group.value:.4e} W, leak deck "
             f"{group.simulated:.4e} W, {group.error_percent():+.1f}% ({path})")

@@ -172,6 +172,37 @@ def find_table(libraries, item):
     raise StandInError(f"{item.cell} is not in the library of {item.corner}")
 
 
+def tables_under_rows(libraries, name, rows, corner):
+    """Every delay and slew table of one corner's libraries whose item name a row matches.
+
+    An item is named CELL/CORNER/KIND/RELATED-PIN/EDGE, with ~pos or ~neg after the pin where
+    the pin has a timing group of each sense for one related pin, as in signoff's report.
+    """
+    suffixes = {sense: suffix for suffix, sense in SENSES.items()}
+    wanted = []
+    for _, library in libraries:
+        for cell in library.get_groups("cell"):
+            cell_name = text(cell.args[0])
+            for pin in cell.get_groups("pin"):
+                pin_name = text(pin.args[0])
+                timings = [timing for timing in pin.get_groups("timing")
+                           if text(timing["timing_type"]) != "three_state_disable"]
+                for timing in timings:
+                    related = text(timing["related_pin"])
+                    sense = text(timing["timing_sense"])
+                    both = sum(text(other["related_pin"]) == related for other in timings) > 1
+                    arc = f"{related}-{pin_name}" + (f"~{suffixes[sense]}" if both else "")
+                    for (kind, edge), table_name in TABLE_NAMES.items():
+                        item = f"{cell_name}/{corner}/{kind}/{arc}/{edge}"
+                        if timing.get_groups(table_name) and \
+                                any(fnmatch.fnmatchcase(f"{name}:arcs:{item}", row) for row in rows):
+                            wanted.append(Item(f"{name}:arcs:{item}", item, cell_name, corner, table_name, related,
+                                               pin_name, sense if both else None, None, None, None))
+    if not wanted:
+        raise StandInError(f"no table of corner {corner} lies under the rows {', '.join(rows)}")
+    return [find_table(libraries, item) for item in wanted]
+
+
 # POINTS
 
 def own_points(slews, loads):
@@ -284,6 +315,20 @@ def second_simulation(second, simulated, corner, log):
 
 # CHECK
 
+def library_units(libraries):
+    """The time and capacitance units that every (path, library) pair shares."""
+    scales = set()
+    for path, library in libraries:
+        try:
+            found = units(library)
+        except HeaderError as error:
+            raise StandInError(f"{path}: {error}") from None
+        scales.add((found["time"], found["capacitance"]))
+    if len(scales) != 1:
+        raise StandInError("the libraries of the configuration use different units")
+    return next(iter(scales))
+
+
 def check(runner, configuration, pending, report, log=print):
     """Each table under a 'tool:' arcs row, at signoff's points and at points no table used."""
     name, corners = read_configuration(configuration)
@@ -291,17 +336,7 @@ def check(runner, configuration, pending, report, log=print):
     if not rows:
         raise StandInError(f"{pending} holds no 'tool:' row on arcs items of {name}; nothing stands in")
     libraries = {corner: [(path, read_liberty(path, StandInError)) for path in paths] for corner, paths in corners.items()}
-    scales = set()
-    for corner, read in libraries.items():
-        for path, library in read:
-            try:
-                found = units(library)
-            except HeaderError as error:
-                raise StandInError(f"{path}: {error}") from None
-            scales.add((found["time"], found["capacitance"]))
-    if len(scales) != 1:
-        raise StandInError("the libraries of the configuration use different units")
-    ((time_unit, load_unit),) = scales
+    time_unit, load_unit = library_units([pair for read in libraries.values() for pair in read])
     items, unmatched = read_items(report, name, rows, time_unit, load_unit)
     if unmatched:
         raise StandInError(f"the 'tool:' row {unmatched[0]} matches no arcs item of {report}")
@@ -334,34 +369,68 @@ def check(runner, configuration, pending, report, log=print):
             log(f"{corner}: no 'tool:' row names a table here, so nothing was run")
             results["corners"][corner] = {"tables": 0}
             continue
-        simulated, chosen = simulate(runner, corner, own, log)
-        worst = None
-        for table in own:
-            ours = simulated[(id(table), "ours")]
-            rows_out = []
-            for slew, load, origin in table.points:
-                value = grid.bilinear(table.slews, table.loads, table.values, slew, load)
-                share = ratio(ours[(slew, load)], value, time_unit)
-                rows_out.append({"slew": slew, "load": load, "origin": origin, "table": value,
-                                 "simulated": ours[(slew, load)], "ratio": round(share, 4)})
-                worst = share if worst is None else max(worst, share)
-                if share > 1:
-                    misses += 1
-                    log(f"MISS {corner} {table.cell} {table.related}-{table.pin} {table.name} at slew {slew:g}, "
-                        f"load {load:g} ({origin}): table {value:g}, ngspice {ours[(slew, load)]:g}, "
-                        f"{share:.2f} times {PERCENT:g}% or {PICOSECONDS:g} ps")
-            results["tables"].append({"cell": table.cell, "corner": corner, "arc": f"{table.related}-{table.pin}",
-                                      "sense": table.sense, "timing_type": table.timing_type, "table": table.name,
-                                      "points": rows_out})
-        second = second_simulation(chosen, simulated, corner, log)
-        results["corners"][corner] = {"tables": len(own), "worst_ratio": round(worst, 4),
-                                      "second_simulation": second}
-        log(f"{corner}: {len(own)} tables, {sum(len(table.points) for table in own)} points, worst "
-            f"{worst:.3f} of {PERCENT:g}% or {PICOSECONDS:g} ps")
-        if second["passed"] is False:
-            misses += 1
+        found, tables_out, corner_misses = judge_corner(runner, corner, own, time_unit, log)
+        results["corners"][corner] = found
+        results["tables"] += tables_out
+        misses += corner_misses
     results["passed"] = misses == 0
     return results
+
+
+def judge_corner(runner, corner, own, time_unit, log, second=True):
+    """One corner's tables at their points; returns its figures, its tables' rows and its misses."""
+    simulated, chosen = simulate(runner, corner, own, log)
+    worst, misses, tables_out = None, 0, []
+    for table in own:
+        ours = simulated[(id(table), "ours")]
+        rows_out = []
+        for slew, load, origin in table.points:
+            value = grid.bilinear(table.slews, table.loads, table.values, slew, load)
+            share = ratio(ours[(slew, load)], value, time_unit)
+            rows_out.append({"slew": slew, "load": load, "origin": origin, "table": value,
+                             "simulated": ours[(slew, load)], "ratio": round(share, 4)})
+            worst = share if worst is None else max(worst, share)
+            if share > 1:
+                misses += 1
+                log(f"MISS {corner} {table.cell} {table.related}-{table.pin} {table.name} at slew {slew:g}, "
+                    f"load {load:g} ({origin}): table {value:g}, ngspice {ours[(slew, load)]:g}, "
+                    f"{share:.2f} times {PERCENT:g}% or {PICOSECONDS:g} ps")
+        tables_out.append({"cell": table.cell, "corner": corner, "arc": f"{table.related}-{table.pin}",
+                           "sense": table.sense, "timing_type": table.timing_type, "table": table.name,
+                           "points": rows_out})
+    log(f"{corner}: {len(own)} tables, {sum(len(table.points) for table in own)} points, worst "
+        f"{worst:.3f} of {PERCENT:g}% or {PICOSECONDS:g} ps")
+    found = {"tables": len(own), "worst_ratio": round(worst, 4)}
+    if second:
+        found["second_simulation"] = second_simulation(chosen, simulated, corner, log)
+        if found["second_simulation"]["passed"] is False:
+            misses += 1
+    return found, tables_out, misses
+
+
+def own_points_check(runner, configuration, pending, corner, log=print):
+    """One corner's tables under the 'tool:' rows at their own points only, found from the library.
+
+    This reads no signoff report, so it runs where none exists yet, as in a fault's copy. It
+    judges no point of signoff's and runs no bare-index comparison, and writes no record, so
+    the pending list's gate never takes it for the whole check. Returns whether it passed.
+    """
+    name, corners = read_configuration(configuration)
+    if corner not in corners:
+        raise StandInError(f"{configuration} does not list corner {corner}")
+    rows = tool_rows(pending, name)
+    if not rows:
+        raise StandInError(f"{pending} holds no 'tool:' row on arcs items of {name}; nothing stands in")
+    libraries = [(path, read_liberty(path, StandInError)) for path in corners[corner]]
+    time_unit, _ = library_units(libraries)
+    tables = tables_under_rows(libraries, name, rows, corner)
+    for table in tables:
+        table.points = own_points(table.slews, table.loads)
+    log(f"{corner}: signoff's points and the bare-index comparison need signoff's report and were not run")
+    _, _, misses = judge_corner(runner, corner, tables, time_unit, log, second=False)
+    log(f"stand-in table check at own points: {'pass' if not misses else 'FAIL'}, {misses} misses in "
+        f"{len(tables)} tables of {corner} under {len(rows)} 'tool:' rows")
+    return not misses
 
 
 def run(runner, configuration, pending, report, record, log=print):

@@ -21,7 +21,11 @@ alter @vin_{{ probe.pin | lower }}[pulse] = [ 0 {{ input_high }} {{ start | si }
 tran {{ step | si }} {{ end | si }} 0 {{ step | si }}
 meas tran {{ probe.key }}_qr integ i(vin_{{ probe.pin | lower }}) from={{ start | si }} to={{ second | si }}
 meas tran {{ probe.key }}_qf integ i(vin_{{ probe.pin | lower }}) from={{ second | si }} to={{ stop | si }}
+meas tran {{ probe.key }}_tr integ i(vin_{{ probe.pin | lower }}) from={{ (second - tail) | si }} to={{ second | si }}
+meas tran {{ probe.key }}_tf integ i(vin_{{ probe.pin | lower }}) from={{ (stop - tail) | si }} to={{ stop | si }}
 echo "{{ probe.key }}_qr = ${{ '&' }}{{ probe.key }}_qr"
+echo "{{ probe.key }}_tr = ${{ '&' }}{{ probe.key }}_tr"
+echo "{{ probe.key }}_tf = ${{ '&' }}{{ probe.key }}_tf"
 echo "{{ probe.key }}_qf = ${{ '&' }}{{ probe.key }}_qf"
 destroy all
 {% endfor %}

@@ -14,11 +14,15 @@ ebufn_2's Z is a `three_state` pin. A to Z is taken with TE_B low. The `three_st
 
 The `three_state_disable` arcs are simulated with 10 kOhm from Z to the other rail, to a change of Z by a tenth of the supply. Every `char` run compares that delay at the kit's first grid point with the kit's table at tt_025C_1v80, and the disable arcs are written only if both edges are within 25%. At present they are not (see `signoff/pending`).
 
+## Pin capacitance
+
+Each input's rise and fall capacitance is the charge that its source delivers over a ramp up and a ramp down, with the side inputs at the levels of the first state of an arc it drives and every output at its index's middle load. Where more than 0.2% of a window's charge still flows in its last quarter, the cell's settling time doubles and the deck runs again, at most six times. Every `char` run also measures each input as the mean of its small-signal capacitance across the swing, from AC points at 10 kHz, where the output follows as at DC. The curve starts at 10 mV steps and halves the intervals where it turns sharply, until its estimated error is within 0.2% of the integral. The two figures more than 5% apart fail `char` with the pin, the corner and both values. `char.json` gives both figures of every input under `input_capacitance`, with the settling stretch and the count of AC points. On the six cells at five tt corners from 1.2 V to 1.8 V and -40 C to 125 C, the two methods were at most 3.73% apart (fa_1's CIN at tt_125C_1v20, `doc/runs/input_capacitance.py`, 2026-12-23).
+
 ## Leakage
 
 Each input state gets a `leakage_power` group with its `when` string, from a DC operating point with `gmin` 1e-18, `abstol` 1e-16 and `reltol` 1e-6, because at -40 C the defaults carry more current than the cells leak. Z is left floating where it is disabled. One state is run again at each corner with `gmin` ten times lower and must move by less than 1%.
 
-`make leakage-check` parses every group of the per-cell and merged libraries back into an input vector, simulates that state with the leak deck (its own operating point, apart from `char`'s), and fails on any group off by more than 5% or 20 pA, whichever is larger. Both runs use the same models and solver settings, so the check finds a value written under the wrong state, unit or cell, not a solver error.
+`make leakage-check` parses every group of the per-cell and merged libraries back into an input vector, simulates that state with the leak deck (its own operating point, apart from `char`'s), and fails on any group off by more than 5% or 20 pA, whichever is larger. Both runs use the same models and solver settings, so the check finds a value written under the wrong state, unit or cell, not a solver error. The floor of 20 pA times the supply is the specification's. It is 28 pW at 1.4 V, while every state of the six cells leaks 0.2 to 1 pW at tt_n40C_1v40, so the floor alone passes such groups at any value from none to twice their own. For each corner, the check prints how many groups lie below the floor, for how many the floor is wider than 5%, and the largest relative difference among all groups.
 
     knit-corners leak --cell sky130_fd_sc_hd__nor4b_2 --temps -40:125:5
 
@@ -42,6 +46,10 @@ The machine needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 wit
 The project needs the `signoff` command installed on the machine. `make check` runs `signoff run signoff/sky130hd.toml` on the libraries it has just built. Only a last line of SIGNOFF PASS means signed off.
 
 `make standin-check` judges every table under a 'tool:' row on signoff's arcs items, at each corner of the configuration. For each such item it reads the point from signoff's `report.json`, and it adds three points that no table used: the middle of the last interval in both axes, and a point a third of the way into the first and into a middle interval in both axes. There it runs every side state of the arc with our load convention, Z's capacitance coming from its own capacitance run at that corner, and compares the table's bilinear value with the largest state within 5% or 2 ps, whichever is larger. At signoff's item of least load it also runs the bare index as the load, which must give signoff's figure within 1%, while our run must not. It fails on a point past the bound, on a missing or garbled library, report, item or table, and on a 'tool:' row that matches no item. Its record goes to `build/standin/sky130hd.json`.
+
+`make standin-check-CORNER` judges one corner's tables under the 'tool:' rows at their three own points only, finding the tables in the corner's library. It reads no signoff report, so it can run in a fault's copy while signoff runs. It writes no record, so the pending gate never takes it for the whole check.
+
+signoff's faults check plants five faults from `tests/faults/` in copies of the project: the decks at the corner temperature plus 273 and inputs ramped over the full swing (both caught by signoff's arcs check on nor4b_2), leakage values under the next state's `when` (the leakage check), input capacitance 20% low (`pin_cap_low`, the comparison of the two capacitance methods in `char`), and ebufn_2's Z tables at the bare index (`z_bare_index`, `make standin-check-tt_n40C_1v40`).
 
 `make pending` prints `signoff/pending` and fails on any row that names an accuracy check (`:arcs`, `:reference`, `knit:accuracy:`). The one exception is a 'tool:' row on arcs items that the stand-in check judged and passed on the same signoff report in the same run. `make check` runs it last.
 
