@@ -7,20 +7,11 @@ import pytest
 
 from knit_corners import capacitance
 from knit_corners.cells import combinational_arcs
-from knit_corners.corner import parse_corner
-from knit_corners.setup import CellFacts, CharacterisationError, Setup
+from knit_corners.setup import CellFacts, CharacterisationError
 from knit_corners.spice import SimulationError
+from test_tristate import SETUP
 
 RECORDED = json.loads((Path(__file__).parent / "cases" / "input_admittance_values.json").read_text())
-THRESHOLDS = {
-    "input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0,
-    "output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0,
-    "slew_lower_threshold_pct_rise": 10.0, "slew_lower_threshold_pct_fall": 10.0,
-    "slew_upper_threshold_pct_rise": 90.0, "slew_upper_threshold_pct_fall": 90.0,
-    "slew_derate_from_library": 1.0,
-}
-SETUP = Setup(parse_corner("tt:1.80V:25C"), "", THRESHOLDS, {"time": 1e-9, "capacitance": 1e-12, "power": 1e-9},
-              [], Path("grid.lib"), Path("header.lib"))
 CELL = CellFacts("sky130_fd_sc_hd__nand2_1", ["A", "B"], {"Y": "!(A&B)"}, [], [], ".subckt nand2 A B Y\n.ends",
                  4.0, [0.01, 1.5], {"Y": [0.0005, 0.01, 0.1]})
 ARCS = {CELL.name: combinational_arcs("!(A&B)", ["A", "B"], "Y")}

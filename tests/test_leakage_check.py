@@ -90,15 +90,19 @@ def test_record_names_missing_file(tmp_path):
 
 # THE CHECK
 
-def test_group_past_the_bound_is_a_miss(tmp_path, monkeypatch):
-    simulated = {"!A&!B": 0.11e-9, "!A&B": 0.22e-9, "A&!B": 0.33e-9 / 1.2, "A&B": 0.44e-9 * 1.04}
-
+def fake_simulate(simulated):
+    """Leak deck figures by when string."""
     def fake(runner, libraries, netlist=None):
         for _, cells in libraries:
             for groups in cells.values():
                 for item in groups:
                     item.simulated = simulated[item.when]
-    monkeypatch.setattr(check, "simulate", fake)
+    return fake
+
+
+def test_group_past_the_bound_is_a_miss(tmp_path, monkeypatch):
+    simulated = {"!A&!B": 0.11e-9, "!A&B": 0.22e-9, "A&!B": 0.33e-9 / 1.2, "A&B": 0.44e-9 * 1.04}
+    monkeypatch.setattr(check, "simulate", fake_simulate(simulated))
     lines = []
     misses = check.check(None, [library(tmp_path)], log=lines.append)
     assert [item.when for _, _, item in misses] == ["A&!B"]
@@ -138,13 +142,7 @@ def test_summary_of_no_group_fails():
 def test_check_prints_the_floor_summary(tmp_path, monkeypatch):
     # at 125 C and 1.8 V the floor is 36 pW: 0.11 nW and 0.22 nW are above it, and below 720 pW
     simulated = {"!A&!B": 0.11e-9, "!A&B": 0.22e-9, "A&!B": 0.33e-9, "A&B": 0.44e-9 * 1.04}
-
-    def fake(runner, libraries, netlist=None):
-        for _, cells in libraries:
-            for groups in cells.values():
-                for item in groups:
-                    item.simulated = simulated[item.when]
-    monkeypatch.setattr(check, "simulate", fake)
+    monkeypatch.setattr(check, "simulate", fake_simulate(simulated))
     lines = []
     check.check(None, [library(tmp_path)], log=lines.append)
     assert ("tt_125C_1v80: 0 of 4 groups leak less than the floor of 36 pW (20 pA times 1.8 V), which passes "

@@ -292,7 +292,7 @@ def test_own_points_with_no_table_under_the_rows_fail(project, monkeypatch):
 
 
 def test_sense_groups_are_named_as_signoff_names_them(tmp_path):
-    # S drives Y in both senses, so its two groups are S-Y~pos and S-Y~neg; A has one group
+    # S drives Y in both senses, so its two groups are S-Y~pos and S-Y~neg; A0 and A1 have one each
     facts = CellFacts("nokit_mux2", ["A0", "A1", "S"], {"Y": "(A0&!S) | (A1&S)"}, PG_PINS, [], "", 10.0, SLEWS,
                       {"Y": LOADS})
     arcs = combinational_arcs("(A0&!S) | (A1&S)", ["A0", "A1", "S"], "Y")
