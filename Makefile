@@ -8,16 +8,33 @@ BUILD ?= build
 KNIT = PYTHONPATH=src $(PYTHON) -m knit_corners.cli
 
 CORNERS = tt_025C_1v80 tt_n40C_1v40 tt_125C_1v80
-corner_tt_025C_1v80 = tt:1.80V:25C
+# the release run's tt grid: 1.2 V to 1.8 V by -40 C to 125 C, as knit-corners gaps lists it
+GRID = tt_n40C_1v20 tt_025C_1v20 tt_085C_1v20 tt_125C_1v20 tt_n40C_1v40 tt_025C_1v40 tt_085C_1v40 tt_125C_1v40 \
+       tt_n40C_1v60 tt_025C_1v60 tt_085C_1v60 tt_125C_1v60 tt_n40C_1v80 tt_025C_1v80 tt_085C_1v80 tt_125C_1v80
+GRID_ROUNDS = 3
+corner_tt_n40C_1v20 = tt:1.20V:-40C
+corner_tt_025C_1v20 = tt:1.20V:25C
+corner_tt_085C_1v20 = tt:1.20V:85C
+corner_tt_125C_1v20 = tt:1.20V:125C
 corner_tt_n40C_1v40 = tt:1.40V:-40C
+corner_tt_025C_1v40 = tt:1.40V:25C
+corner_tt_085C_1v40 = tt:1.40V:85C
+corner_tt_125C_1v40 = tt:1.40V:125C
+corner_tt_n40C_1v60 = tt:1.60V:-40C
+corner_tt_025C_1v60 = tt:1.60V:25C
+corner_tt_085C_1v60 = tt:1.60V:85C
+corner_tt_125C_1v60 = tt:1.60V:125C
+corner_tt_n40C_1v80 = tt:1.80V:-40C
+corner_tt_025C_1v80 = tt:1.80V:25C
+corner_tt_085C_1v80 = tt:1.80V:85C
 corner_tt_125C_1v80 = tt:1.80V:125C
 
 SOURCES = $(wildcard src/knit_corners/*.py src/knit_corners/*/*.py src/knit_corners/decks/*.sp)
 LIBRARIES = $(foreach corner,$(CORNERS),$(BUILD)/kit/lib/sky130_fd_sc_hd__$(corner).lib)
 CELL_NAMES = $(shell sed -e 's/\#.*//' $(CELLS))
 
-.PHONY: all char libs signoff check test pending standin-check leak leakage-check bench clean
-.SECONDARY: $(foreach corner,$(CORNERS),$(BUILD)/kit/$(corner)/char.json)
+.PHONY: all char libs signoff check test pending standin-check leak leakage-check grid samples bench clean
+.SECONDARY: $(foreach corner,$(GRID),$(BUILD)/kit/$(corner)/char.json)
 
 all: libs
 
@@ -85,6 +102,42 @@ leak: $(VENV)/installed
 	$(KNIT) leak --cell sky130_fd_sc_hd__nor4b_2 --temps -40:125:5 --out $(BUILD)/leak -j $(JOBS)
 
 check: test signoff standin-check leakage-check leak pending
+
+# RELEASE RUN
+# Every grid corner characterised and merged, each with its log; a corner whose char or merge
+# failed has no library. The configuration is written from the libraries that exist, signoff runs
+# on it, and a corner with an item that failed under no pending row is dropped and signoff runs
+# again, at most GRID_ROUNDS times. The stand-in table check judges the 'tool:' rows' tables at
+# every corner, and a corner's library is released only where its own items all passed
+grid: $(VENV)/installed
+	mkdir -p $(BUILD)/grid
+	rm -f $(BUILD)/grid/dropped.json
+	for corner in $(GRID); do \
+		$(MAKE) --no-print-directory $(BUILD)/kit/lib/sky130_fd_sc_hd__$$corner.lib > $(BUILD)/grid/$$corner.log 2>&1 \
+			|| echo "$$corner: char or merge failed, see $(BUILD)/grid/$$corner.log"; \
+	done
+	round=0; while :; do \
+		round=$$((round + 1)); \
+		$(KNIT) grid-config $(GRID) --libraries $(BUILD)/kit/lib --logs $(BUILD)/grid \
+			--dropped $(BUILD)/grid/dropped.json --cells $(CELLS) -o signoff/sky130hd_grid.toml || exit 1; \
+		signoff run signoff/sky130hd_grid.toml; status=$$?; [ $$status -le 1 ] || exit $$status; \
+		$(KNIT) grid-release --dropped $(BUILD)/grid/dropped.json --libraries $(BUILD)/kit/lib \
+			--out $(BUILD)/kit/release; status=$$?; \
+		[ $$status -eq 0 ] && break; [ $$status -eq 3 ] || exit $$status; \
+		[ $$round -lt $(GRID_ROUNDS) ] || { echo "grid: corners still dropped after $(GRID_ROUNDS) rounds"; exit 1; }; \
+	done
+	$(KNIT) standin-check signoff/sky130hd_grid.toml --pending signoff/pending \
+		--report $(BUILD)/signoff/sky130hd_grid/report.json --record $(BUILD)/standin/sky130hd_grid.json -j $(JOBS)
+
+# Small Liberty samples: inv_8 as char wrote it, with a first comment line giving the command and date
+SAMPLES = $(foreach corner,tt_n40C_1v20 tt_125C_1v80,doc/samples/sky130_fd_sc_hd__inv_8__$(corner).lib)
+samples: $(SAMPLES)
+
+doc/samples/sky130_fd_sc_hd__inv_8__%.lib: $(BUILD)/kit/%/char.json
+	mkdir -p doc/samples
+	{ echo "/* Written by \`knit-corners char --corner $(corner_$*) --cells $(CELLS) --out $(BUILD)\` on" \
+		"$$(date -u -r $(BUILD)/kit/$*/sky130_fd_sc_hd__inv_8.lib +%Y-%m-%d); copied here by \`make samples\` */"; \
+		cat $(BUILD)/kit/$*/sky130_fd_sc_hd__inv_8.lib; } > $@
 
 # BENCHMARK
 bench: $(VENV)/installed

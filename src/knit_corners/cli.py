@@ -11,12 +11,14 @@ from . import kit
 from .cells import FunctionError
 from .characterize import characterise
 from .checks.standin import StandInError
-from .corner import Corner, CornerError, parse_corner, parse_temperatures
+from .corner import Corner, CornerError, parse_corner, parse_supplies, parse_temperatures
+from .gaps import GapsError
 from .leakage import LeakageError
 from .liberty.header import HeaderError, rewrite_header
 from .liberty.merge import MergeError, merge
 from .liberty.writer import library_text
 from .pending import PendingError, read_rows
+from .release import ReleaseError
 from .setup import CharacterisationError, make_setup, read_facts
 from .spice import Runner, SimulationError
 
@@ -36,6 +38,17 @@ def read_cell_list(path):
     if not cells:
         raise CharacterisationError(f"{path} lists no cells")
     return cells
+
+
+def command_gaps(args):
+    from . import gaps
+
+    supplies, temperatures = parse_supplies(args.vdd), parse_temperatures(args.temps)
+    if args.process not in gaps.PROCESS_CODES:
+        raise CornerError(f"process {args.process!r} is not one of {', '.join(gaps.PROCESS_CODES)}")
+    found = gaps.shipped_headers(args.root or kit.pdk_root())
+    gaps.report(found, args.library, args.process, supplies, temperatures)
+    return 0
 
 
 def command_char(args):
@@ -202,7 +215,7 @@ def command_standin_check(args):
 
     if args.own_points and (args.report or args.record):
         raise StandInError("--own-points reads no report and writes no record")
-    name, _ = standin.read_configuration(args.configuration)
+    name, _, _ = standin.read_configuration(args.configuration)
     runner = Runner(Path(args.build), workers=args.jobs)
     if args.own_points:
         return 0 if standin.own_points_check(runner, args.configuration, args.pending, args.own_points) else 1
@@ -211,9 +224,77 @@ def command_standin_check(args):
     return 0 if standin.run(runner, args.configuration, args.pending, report, record) else 1
 
 
+def command_grid_config(args):
+    from . import release
+
+    dropped = {}
+    for corner in args.corners:
+        if not release.library_path(args.libraries, corner).is_file():
+            dropped[corner] = release.char_failure(Path(args.logs) / f"{corner}.log")
+    dropped.update(release.read_dropped(args.dropped))
+    cells = read_cell_list(args.cells)
+    Path(args.output).write_text(release.configuration_text(args.corners, args.libraries, args.include, cells, dropped))
+    name = Path(args.output).stem
+    release.update_pending(args.pending, name, dropped)
+    print(f"{args.output}: {len(args.corners) - len(dropped)} of {len(args.corners)} corners with a library")
+    for row in release.pending_rows(name, dropped):
+        print(f"  {row}")
+    return 0
+
+
+def command_grid_release(args):
+    from . import release
+
+    name = Path(args.configuration).stem
+    configured = release.configured_corners(args.configuration)
+    report = release.read_report(args.report)
+    missed = release.uncovered_failures(report, configured, args.pending, name)
+    if missed:
+        dropped = {**release.read_dropped(args.dropped), **missed}
+        Path(args.dropped).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.dropped).write_text(json.dumps(dropped, indent=1) + "\n")
+        for corner, why in missed.items():
+            print(f"{corner}: dropped for the next round: {why}")
+        return 3
+    release.release(args.report, configured, args.libraries, args.out)
+    return 0
+
+
 def parser():
     top = argparse.ArgumentParser(prog="knit-corners", description=__doc__)
     commands = top.add_subparsers(dest="command", required=True)
+
+    gap = commands.add_parser("gaps", help="the kit's shipped corners, and the grid points one library lacks")
+    gap.add_argument("--process", default="tt", help="process of the grid (default tt)")
+    gap.add_argument("--vdd", default="1.2,1.4,1.6,1.8", help="supplies of the grid in V (default 1.2,1.4,1.6,1.8)")
+    gap.add_argument("--temps", default="-40,25,85,125", help="temperatures of the grid in C (default -40,25,85,125)")
+    gap.add_argument("--library", default=kit.LIBRARY, help=f"library whose missing points are listed "
+                                                             f"(default {kit.LIBRARY})")
+    gap.add_argument("--root", help="the kit's sky130A folder (default $PDK_ROOT/sky130A)")
+    gap.set_defaults(run=command_gaps)
+
+    grid_config = commands.add_parser("grid-config", help="the grid's sign-off configuration from the libraries "
+                                                          "that exist")
+    grid_config.add_argument("corners", nargs="+", help="corner names, e.g. tt_n40C_1v20")
+    grid_config.add_argument("--libraries", default="build/kit/lib", help="folder of the merged libraries")
+    grid_config.add_argument("--logs", default="build/grid", help="folder of each corner's char and merge log")
+    grid_config.add_argument("--dropped", default="build/grid/dropped.json",
+                             help="corners dropped for a failed item in an earlier round")
+    grid_config.add_argument("--cells", default="cells.txt")
+    grid_config.add_argument("--include", default="signoff/sky130hd.limits.toml", help="the locked limits")
+    grid_config.add_argument("--pending", default="signoff/pending")
+    grid_config.add_argument("-o", "--output", default="signoff/sky130hd_grid.toml")
+    grid_config.set_defaults(run=command_grid_config)
+
+    grid_release = commands.add_parser("grid-release", help="each corner's library released where its own items "
+                                                            "passed")
+    grid_release.add_argument("--configuration", default="signoff/sky130hd_grid.toml")
+    grid_release.add_argument("--report", default="build/signoff/sky130hd_grid/report.json")
+    grid_release.add_argument("--pending", default="signoff/pending")
+    grid_release.add_argument("--dropped", default="build/grid/dropped.json")
+    grid_release.add_argument("--libraries", default="build/kit/lib", help="folder of the merged libraries")
+    grid_release.add_argument("--out", default="build/kit/release")
+    grid_release.set_defaults(run=command_grid_release)
 
     char = commands.add_parser("char", help="characterise cells at corners")
     char.add_argument("--corner", action="append", required=True, help="PROCESS:VDDV:TEMPC, e.g. tt:1.40V:-40C")
@@ -279,7 +360,7 @@ def main(argv=None):
     try:
         return args.run(args)
     except (CornerError, CharacterisationError, SimulationError, HeaderError, MergeError, kit.KitError,
-            FunctionError, LeakageError, StandInError, OSError) as error:
+            FunctionError, LeakageError, StandInError, GapsError, ReleaseError, OSError) as error:
         print(f"knit-corners: error: {error}", file=sys.stderr)
         return 1
 

@@ -29,8 +29,7 @@ class Corner:
         if self.process not in PROCESSES:
             raise CornerError(f"process {self.process!r} is not one of {', '.join(PROCESSES)}")
         check_temperature(self.temp)
-        if not VDD_MIN <= self.vdd <= VDD_MAX:
-            raise CornerError(f"supply {self.vdd:g} V is outside {VDD_MIN:g} V to {VDD_MAX:g} V")
+        check_supply(self.vdd)
 
     @property
     def name(self):
@@ -73,6 +72,23 @@ def parse_temperatures(text):
     if any(later <= earlier for earlier, later in zip(temps, temps[1:])):
         raise CornerError(f"temperatures {text!r} must rise from one to the next")
     return temps
+
+
+def check_supply(vdd):
+    if not VDD_MIN <= vdd <= VDD_MAX:
+        raise CornerError(f"supply {vdd:g} V is outside {VDD_MIN:g} V to {VDD_MAX:g} V")
+    return vdd
+
+
+def parse_supplies(text):
+    """Supplies of a list V1,V2,... in volts, rising from one to the next."""
+    text = text.strip()
+    if not _LIST.match(text):
+        raise CornerError(f"supplies {text!r} are not a list of volts (e.g. 1.2,1.4,1.6,1.8)")
+    supplies = [check_supply(float(word)) for word in text.split(",")]
+    if any(later <= earlier for earlier, later in zip(supplies, supplies[1:])):
+        raise CornerError(f"supplies {text!r} must rise from one to the next")
+    return supplies
 
 
 def parse_corner(text):

@@ -68,7 +68,11 @@ class Table:
 
 
 def read_configuration(path):
-    """Name, corners and library files of a signoff configuration and the file it includes."""
+    """Name, corners with their library files, and corners with no lib, of a configuration and its include.
+
+    A corner with no lib key is one that the configuration drops, as the grid's does for a corner
+    with no library (it stands in the pending list as present); a lib that matches no file fails.
+    """
     path = Path(path)
     try:
         own = tomllib.loads(path.read_text())
@@ -77,8 +81,11 @@ def read_configuration(path):
         raise StandInError(f"cannot read the configuration {path}: {error}") from None
     name = own.get("name", path.stem)
     limits = {corner["name"]: corner for corner in included.get("corner", [])}
-    corners = {}
+    corners, dropped = {}, []
     for corner in own.get("corner", []):
+        if "lib" not in corner:
+            dropped.append(corner["name"])
+            continue
         libraries = [found for pattern in corner.get("lib", []) for found in sorted(glob.glob(pattern))]
         if not libraries:
             raise StandInError(f"{path}: corner {corner['name']} has no Liberty file ({corner.get('lib')})")
@@ -92,8 +99,8 @@ def read_configuration(path):
                 raise StandInError(f"{path}: corner {corner['name']} states {key} {stated[key]}, not {value}")
         corners[corner["name"]] = libraries
     if not corners:
-        raise StandInError(f"{path} names no corner")
-    return name, corners
+        raise StandInError(f"{path} names no corner with a library")
+    return name, corners, dropped
 
 
 def tool_rows(pending, name):
@@ -331,7 +338,9 @@ def library_units(libraries):
 
 def check(runner, configuration, pending, report, log=print):
     """Each table under a 'tool:' arcs row, at signoff's points and at points no table used."""
-    name, corners = read_configuration(configuration)
+    name, corners, dropped = read_configuration(configuration)
+    for corner in dropped:
+        log(f"{corner}: the configuration names no library here, so nothing was run")
     rows = tool_rows(pending, name)
     if not rows:
         raise StandInError(f"{pending} holds no 'tool:' row on arcs items of {name}; nothing stands in")
@@ -361,7 +370,7 @@ def check(runner, configuration, pending, report, log=print):
         table.points += own_points(table.slews, table.loads)
 
     results = {"configuration": name, "report": str(report), "report_sha256": report_digest(report), "rows": rows,
-               "corners": {}, "tables": []}
+               "corners": {}, "dropped_corners": dropped, "tables": []}
     misses = 0
     for corner in corners:
         own = [table for table in tables.values() if table.corner == corner]
@@ -415,7 +424,7 @@ def own_points_check(runner, configuration, pending, corner, log=print):
     judges no point of signoff's and runs no bare-index comparison, and writes no record, so
     the pending list's gate never takes it for the whole check. Returns whether it passed.
     """
-    name, corners = read_configuration(configuration)
+    name, corners, _ = read_configuration(configuration)
     if corner not in corners:
         raise StandInError(f"{configuration} does not list corner {corner}")
     rows = tool_rows(pending, name)

@@ -41,6 +41,14 @@ The machine needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 wit
 
 `make check` runs the unit tests, builds the three corners of `signoff/sky130hd.toml`, runs sign-off on them, runs the stand-in table check and the leakage check on their libraries, runs the `leak` study on nor4b_2, and prints and gates `signoff/pending`.
 
+## Shipped corners and the tt grid
+
+    knit-corners gaps
+
+reads the header of every Liberty file under `$PDK_ROOT/sky130A/libs.ref/*/lib/`, from its library group to its first cell group, and prints the shipped corners grouped by library: the process as the file name gives it, and the supply and temperature of the operating_conditions in use, with the `nom_*` attributes named where they give other values (350 of the kit's 655 files, all of them IO cells or SRAM macros). It then prints the points of the asked grid (`--process tt`, `--vdd 1.2,1.4,1.6,1.8` and `--temps -40,25,85,125` by default) that `--library` (default sky130_fd_sc_hd) does not ship: 15 of the 16 here. A header that can't be parsed fails with its file and line named, as does a library folder with no Liberty file.
+
+`make grid` is the release run, and not part of `make check`. It characterises and merges `cells.txt` at the 16 corners of the default grid, each with its log under `build/grid/`. `knit-corners grid-config` writes `signoff/sky130hd_grid.toml` from the libraries that exist: it includes the locked limits, adds the 13 corners that they do not name, and gives no `lib` for a corner without a library, which stands in `signoff/pending` as `sky130hd_grid:liberty:CORNER/present` with the error line of its char log. signoff then runs on it. `knit-corners grid-release` drops a corner with an item of its own that failed under no pending row, with that item's text, and signoff runs again, at most three times. A corner's merged library is copied to `build/kit/release/` only where its own liberty, logic and arcs items exist in the report and all passed. The stand-in table check then judges the 'tool:' rows' tables at every corner. `make samples` copies inv_8 at tt_n40C_1v20 and tt_125C_1v80 to `doc/samples/`, and `doc/runs/grid_report.py` writes `doc/grid.md` from the run.
+
 ## Sign-off
 
 The project needs the `signoff` command installed on the machine. `make check` runs `signoff run signoff/sky130hd.toml` on the libraries it has just built. Only a last line of SIGNOFF PASS means signed off.
