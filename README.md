@@ -69,14 +69,14 @@ A simulation or measurement that fails stops `char` with one line naming the cel
 
 ## Figures
 
-From `.ci/run` on a clean clone of the landing that added sense groups, largest-value tables and the stand-in table check, with an empty HOME on two cores (`taskset -c 0,1`, `-j 2`), 2026-12-23:
+From `.ci/run` on a clean clone of the landing that added input capacitance by a second method (6253c02), with an empty HOME on two cores (`taskset -c 0,1`, `-j 2`), 2026-12-23:
 
 | Corner | Table points | Simulated points | Transients | ngspice runs | Core-seconds | Wall seconds |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | 2422 | 11922 | 20506 | 604 | 751 | 383 |
-| tt_n40C_1v40 | 3033 | 16021 | 27769 | 742 | 971 | 495 |
-| tt_125C_1v80 | 2385 | 11899 | 19949 | 599 | 752 | 385 |
+| tt_025C_1v80 | 2422 | 11922 | 20506 | 621 | 671 | 344 |
+| tt_n40C_1v40 | 3033 | 16021 | 27778 | 768 | 881 | 449 |
+| tt_125C_1v80 | 2385 | 11899 | 19949 | 615 | 650 | 332 |
 
-Table points are the grid sizes of every written arc summed. Simulated points add the screening points, interval centres, edge middles, the step proof and the disable comparison, each for every gridded state. No arc reached the index cap, and the final grids' interval centres were at most 0.49 of the specification's 5% or 2 ps from interpolation.
+Table points are the grid sizes of every written arc summed. Simulated points add the screening points, interval centres, edge middles, the step proof and the disable comparison, each for every gridded state. No arc reached the index cap, and the final grids' interval centres were at most 0.49 of the specification's 5% or 2 ps from interpolation. The two input capacitance methods were at most 2.32% apart at tt_025C_1v80, 1.88% at tt_n40C_1v40 and 2.97% at tt_125C_1v80, each time on fa_1's CIN.
 
-signoff passed 685 of 718 arcs items. The 33 that failed are ebufn_2's Z delay and slew items at the bare index, open under their 'tool:' rows. The largest delay errors of the other cells against the slowest side state that signoff simulated were 4.90% for a221oi_1 (C1 to Y rise between grid points, tt_125C_1v80, where signoff samples four of nine states), 3.07% for fa_1, 1.63% for inv_8, 1.62% for mux2i_1 and 1.59% for nor4b_2. The kit median error at tt_025C_1v80 was 10.1%. The three faults were caught in 120 s. The verdict was SIGNOFF OPEN. The stand-in table check judged 24 tables at 120 points, the worst at 0.40 of the bound (tt_n40C_1v40), and at signoff's item of least load the bare index gave signoff's figure within 0.03% at each corner. The leakage check passed 420 groups, and the `leak` study on nor4b_2 took 30 s. The whole run took 1491 s.
+signoff passed 685 of 718 arcs items. The 33 that failed are ebufn_2's Z delay and slew items at the bare index, open under their 'tool:' rows. Of the items that passed, the largest delay errors against the slowest side state that signoff simulated were 4.90% for a221oi_1 (C1 to Y rise between grid points, tt_125C_1v80, where signoff samples four of nine states), 4.61% for ebufn_2 (TE_B to Z rise between grid points, tt_025C_1v80), 3.07% for fa_1, 1.62% for mux2i_1, 1.40% for inv_8 and 1.13% for nor4b_2. The kit median error at tt_025C_1v80 was 10.1%. The five faults were caught in 138 s. The verdict was SIGNOFF OPEN. The stand-in table check judged 24 tables at 120 points, the worst at 0.40 of the bound (tt_n40C_1v40), and at signoff's item of least load the bare index gave signoff's figure within 0.03% at each corner. The leakage check passed 420 groups; every group lay below the floor at tt_025C_1v80 and tt_n40C_1v40, and 26 of 140 at tt_125C_1v80. The `leak` study on nor4b_2 took 31 s. The whole run took 1365 s.
