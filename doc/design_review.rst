@@ -439,6 +439,35 @@ Findings
      - The ``z_bare_index`` fault (13 of 24 points missed at tt_n40C_1v40, up to 22 times the
        bound); ``tests/test_standin.py``.
 
+   * - R48
+     - The kit's headers are not all Liberty that a parser reads: 40 IO files leave lines of their
+       licence comment outside it, 16 name type groups with brackets and no quotes, some end a
+       simple attribute without its semicolon, and in 350 of the 655 files a ``nom_voltage`` or
+       ``nom_temperature`` gives another value than the operating_conditions in use (an IO pad at
+       ff_100C_1v95 states ``nom_voltage : 1.8``).
+     - minor
+     - ``gaps`` reads from the library group to the first cell group, takes simple attributes to
+       a semicolon or the end of their line, skips groups by their braces, and fails on any other
+       text with its file and line. The corner is the operating_conditions in use, with the
+       ``nom_*`` attributes named where they differ.
+     - ``tests/test_gaps.py`` (headers written for the test with each of these, a broken one, and
+       all 655 headers of the kit on this machine).
+
+   * - R49
+     - The first ``make grid`` run failed its stand-in table check at six of the 16 corners. There
+       signoff's item of least load was a TE_B to Z enable item, and our enable run at the bare
+       index lay 1.8% to 17% from signoff's figure (tt_125C_1v40: signoff 298 ps, the bare index
+       348 ps, our convention -106 ps, since an enable with 0.2 fF on Z moves before TE_B's middle).
+       Our enable run holds Z at the far rail by a switch that opens as TE_B moves; signoff's
+       start of an enabled Z is its own, so an enable item cannot show the load convention alone.
+     - serious for the 'tool:' rows' reason
+     - The bare-index comparison takes signoff's item of least load on a combinational arc. Run
+       again on the same report, it agreed within 0.15% at all 16 corners. Which start of Z is
+       right for the enable tables is not settled; the kit's enable tables at tt_025C_1v80 would
+       decide it, and were not compared.
+     - ``tests/test_standin.py`` (the combinational item of least load chosen in both orders); the
+       rerun of the check on the grid's report.
+
 Leakage solver tolerance
 ------------------------
 

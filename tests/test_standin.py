@@ -165,6 +165,21 @@ def test_second_simulation_both_conventions():
     assert not standin.second_simulation((table, point), simulated, CORNER, lambda text: None)["passed"]
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_second_item_is_the_combinational_one_of_least_load(order):
+    # the enable table holds the least load, but its run starts Z otherwise than signoff's
+    def table(timing_type, loads):
+        found = standin.Table(CELL, CORNER, "A" if timing_type == "combinational" else "TE_B", "Z", None,
+                              timing_type, "cell_rise", SLEWS, LOADS, [])
+        found.items = [standin.Item(f"k{load}", f"{timing_type}/{load}", CELL, CORNER, "cell_rise", found.related,
+                                    "Z", None, 0.1, load, 0.1) for load in loads]
+        return found
+    tables = [table("three_state_enable", [0.003, 0.01]), table("combinational", [0.05, 0.004])][::order]
+    chosen, item = standin.second_item(tables, {id(found): Z_CAPACITANCE for found in tables})
+    assert chosen.timing_type == "combinational" and item.load == 0.004
+    assert standin.second_item(tables, {id(found): 0.0 for found in tables}) is None
+
+
 def test_missing_report_fails(project, monkeypatch):
     (project[0] / "report.json").unlink()
     with pytest.raises(StandInError, match="cannot read signoff's report"):

@@ -242,13 +242,24 @@ def _arc(facts, table):
     return found[0]
 
 
+def second_item(tables, offsets):
+    """(table, item) of signoff's item of least load on a combinational arc into a pin with its own capacitance.
+
+    Our enable run holds Z at the far rail until TE_B moves, and signoff's starts it in its own
+    way, so an enable item cannot show the load convention alone: at six tt grid corners
+    signoff's enable figure lay 1.8% to 17% from our enable run at the bare index (design review R49).
+    """
+    loaded = [(item.load, item.name, table, item) for table in tables
+              if offsets[id(table)] and table.timing_type == "combinational" for item in table.items]
+    return min(loaded, key=lambda entry: entry[:2])[2:] if loaded else None
+
+
 def simulate(runner, corner, tables, log):
     """Every side state of each table's arc at its points, with the project's load convention.
 
     Returns the largest value of each table at each of its points, keyed by (id(table),
-    convention), and the (table, item) chosen for the second simulation. That item, signoff's
-    of least load on a pin with its own capacitance, is also run with the bare index as the
-    load, as signoff's re-simulation takes it.
+    convention), and the (table, item) of second_item(), which is also run with the bare index as
+    the load, as signoff's re-simulation takes it.
     """
     setup = make_setup(parse_corner_name(corner))
     facts, own = {}, {}
@@ -261,8 +272,7 @@ def simulate(runner, corner, tables, log):
             for pin, found in own[table.cell].items():
                 log(f"{corner} {table.cell} {pin}: own capacitance {found['capacitance']:g} from its run here")
     offsets = {id(table): own[table.cell].get(table.pin, {}).get("capacitance", 0.0) for table in tables}
-    loaded = [(item.load, item.name, table, item) for table in tables if offsets[id(table)] for item in table.items]
-    second = min(loaded, key=lambda entry: entry[:2])[2:] if loaded else None
+    second = second_item(tables, offsets)
 
     groups = {}
     for table in tables:
@@ -302,9 +312,10 @@ def simulate(runner, corner, tables, log):
 def second_simulation(second, simulated, corner, log):
     """At signoff's item of least load, the bare index must give signoff's figure and ours must not."""
     if second is None:
-        log(f"{corner}: no table under a 'tool:' row has a pin capacitance in its index, so the bare-index "
-            f"comparison with signoff's figure was not run")
-        return {"passed": None, "reason": "no table under a 'tool:' row has a pin capacitance in its index"}
+        log(f"{corner}: no combinational table under a 'tool:' row has a pin capacitance in its index, so the "
+            f"bare-index comparison with signoff's figure was not run")
+        return {"passed": None, "reason": "no combinational table under a 'tool:' row has a pin capacitance in its "
+                                          "index"}
     table, item = second
     bare = simulated[(id(table), "bare")][(item.slew, item.load)]
     ours = simulated[(id(table), "ours")][(item.slew, item.load)]

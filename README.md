@@ -49,6 +49,8 @@ reads the header of every Liberty file under `$PDK_ROOT/sky130A/libs.ref/*/lib/`
 
 `make grid` is the release run, and not part of `make check`. It characterises and merges `cells.txt` at the 16 corners of the default grid, each with its log under `build/grid/`. `knit-corners grid-config` writes `signoff/sky130hd_grid.toml` from the libraries that exist: it includes the locked limits, adds the 13 corners that they do not name, and gives no `lib` for a corner without a library, which stands in `signoff/pending` as `sky130hd_grid:liberty:CORNER/present` with the error line of its char log. signoff then runs on it. `knit-corners grid-release` drops a corner with an item of its own that failed under no pending row, with that item's text, and signoff runs again, at most three times. A corner's merged library is copied to `build/kit/release/` only where its own liberty, logic and arcs items exist in the report and all passed. The stand-in table check then judges the 'tool:' rows' tables at every corner. `make samples` copies inv_8 at tt_n40C_1v20 and tt_125C_1v80 to `doc/samples/`, and `doc/runs/grid_report.py` writes `doc/grid.md` from the run.
 
+`make grid` ran on a clean clone of main on 2026-12-23 on six cores (`taskset -c 2-7`, `JOBS=6`) and took 44 minutes, of which the 16 corners' `char` took 13762 core-seconds. Every corner was characterised and merged, and signoff's verdict on the 16 corners was SIGNOFF OPEN: it passed 352 liberty, 112 logic and 3684 of 3841 arcs items, and the 157 that failed are ebufn_2's Z items under the 'tool:' rows. No corner was released, since those items stand at every corner. The stand-in table check first failed at six corners, where signoff's item of least load was an enable item (design review R49); with the bare-index comparison taken on a combinational item, it passed on the same report, its worst point at 0.40 of the bound. `doc/grid.md` gives the figures of each corner.
+
 ## Sign-off
 
 The project needs the `signoff` command installed on the machine. `make check` runs `signoff run signoff/sky130hd.toml` on the libraries it has just built. Only a last line of SIGNOFF PASS means signed off.
