@@ -33,7 +33,8 @@ SOURCES = $(wildcard src/knit_corners/*.py src/knit_corners/*/*.py src/knit_corn
 LIBRARIES = $(foreach corner,$(CORNERS),$(BUILD)/kit/lib/sky130_fd_sc_hd__$(corner).lib)
 CELL_NAMES = $(shell sed -e 's/\#.*//' $(CELLS))
 
-.PHONY: all char libs signoff check test pending standin-check leak leakage-check grid samples bench clean
+.PHONY: all char libs signoff check test pending standin-check leak leakage-check inversion inversion-check grid \
+	samples bench clean
 .SECONDARY: $(foreach corner,$(GRID),$(BUILD)/kit/$(corner)/char.json)
 
 all: libs
@@ -101,7 +102,18 @@ leakage-check-%: $(VENV)/installed
 leak: $(VENV)/installed
 	$(KNIT) leak --cell sky130_fd_sc_hd__nor4b_2 --temps -40:125:5 --out $(BUILD)/leak -j $(JOBS)
 
-check: test signoff standin-check leakage-check leak pending
+# The inversion study on two cells at the grid's ends; it fails without a flip confirmed by the
+# runs either side of it, or with one unconfirmed
+inversion-check: $(VENV)/installed
+	printf 'sky130_fd_sc_hd__inv_8\nsky130_fd_sc_hd__nor4b_2\n' > $(BUILD)/inversion_cells.txt
+	$(KNIT) inversion --vdd 1.2,1.8 --temps -40,125 --cells $(BUILD)/inversion_cells.txt --least-flips 1 \
+		--out $(BUILD)/inversion_check -j $(JOBS)
+
+# The whole study on the six cells, which doc/inversion.md reports
+inversion: $(VENV)/installed
+	$(KNIT) inversion --vdd 1.2,1.4,1.6,1.8 --temps -40,25,85,125 --cells $(CELLS) --out $(BUILD)/inversion -j $(JOBS)
+
+check: test signoff standin-check leakage-check leak inversion-check pending
 
 # RELEASE RUN
 # Every grid corner characterised and merged, each with its log; a corner whose char or merge

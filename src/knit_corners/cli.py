@@ -19,6 +19,7 @@ from .liberty.merge import MergeError, merge
 from .liberty.writer import library_text
 from .pending import PendingError, read_rows
 from .release import ReleaseError
+from .studies.inversion import InversionError
 from .setup import CharacterisationError, make_setup, read_facts
 from .spice import Runner, SimulationError
 
@@ -196,10 +197,44 @@ def command_leak(args):
     unconfirmed = [crossing for crossing in report.crossings if not crossing.confirmed]
     if unconfirmed:
         failed.append(f"{len(unconfirmed)} crossovers not confirmed")
+    return _verdict(f"leak study of {args.cell}", failed)
+
+
+def _verdict(study, failed):
+    """1 with one error line where a study found a failure, else 0."""
     if failed:
-        print(f"knit-corners: error: leak study of {args.cell}: {', '.join(failed)}", file=sys.stderr)
+        print(f"knit-corners: error: {study}: {'; '.join(failed)}", file=sys.stderr)
         return 1
     return 0
+
+
+def command_inversion(args):
+    from .studies import inversion
+
+    supplies, temperatures = parse_supplies(args.vdd), parse_temperatures(args.temps)
+    cells = read_cell_list(args.cells)
+    runner = Runner(Path(args.build), workers=args.jobs)
+    start = time.monotonic()
+    edges, flips = inversion.study(runner, cells, supplies, temperatures)
+    unit = make_setup(Corner("tt", supplies[0], temperatures[0])).units["time"]
+    for line in inversion.table_lines(edges, flips, supplies, temperatures, unit):
+        print(line)
+    out = Path(args.out)
+    inversion.write_csv(out, edges, flips, supplies, temperatures, unit)
+    inversion.plot(out / "inversion.png", edges, supplies, temperatures, unit)
+    confirmed = [flip for flip in flips if flip.confirmed]
+    unconfirmed = [flip for flip in flips if flip.supply is not None and not flip.confirmed]
+    for vdd in supplies:
+        faster = sum(inversion.sign(edge.delays[(vdd, temperatures[0])], edge.delays[(vdd, temperatures[-1])]) < 0
+                     for edge in edges)
+        print(f"{vdd:g} V: {faster} of {len(edges)} arc edges faster when hot")
+    print(f"{len(confirmed)} flips confirmed, {len(unconfirmed)} unconfirmed, of {len(edges)} arc edges; wrote "
+          f"{out / 'delays.csv'}, {out / 'flips.csv'} and {out / 'inversion.png'} in {time.monotonic() - start:.1f} s, "
+          f"{runner.stats['processes']} ngspice runs ({runner.stats['cached']} cached)")
+    failed = [f"{len(unconfirmed)} flips not confirmed"] if unconfirmed else []
+    if len(confirmed) < args.least_flips:
+        failed.append(f"{len(confirmed)} confirmed flips, fewer than the {args.least_flips} asked")
+    return _verdict("inversion study", failed)
 
 
 def command_leakage_check(args):
@@ -323,6 +358,17 @@ def parser():
     leak.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs side by side (default: nproc)")
     leak.set_defaults(run=command_leak)
 
+    inverting = commands.add_parser("inversion", help="the sign of each arc's delay change with temperature, "
+                                                      "and the supply where it flips")
+    inverting.add_argument("--vdd", default="1.2,1.4,1.6,1.8", help="supplies in V (default 1.2,1.4,1.6,1.8)")
+    inverting.add_argument("--temps", default="-40,25,85,125", help="temperatures in C (default -40,25,85,125)")
+    inverting.add_argument("--cells", default="cells.txt", help="file with one cell name a line")
+    inverting.add_argument("--out", default="build/inversion", help="folder for the CSV files and the plot")
+    inverting.add_argument("--least-flips", type=int, default=0, help="fail with fewer confirmed flips than this")
+    inverting.add_argument("--build", default="build", help="build folder that holds the ngspice cache")
+    inverting.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs side by side (default: nproc)")
+    inverting.set_defaults(run=command_inversion)
+
     checked = commands.add_parser("leakage-check", help="every leakage_power group against the leak deck")
     checked.add_argument("files", nargs="+", help="Liberty files, or char.json files that name those char wrote")
     checked.add_argument("--build", default="build", help="build folder that holds the ngspice cache")
@@ -360,7 +406,7 @@ def main(argv=None):
     try:
         return args.run(args)
     except (CornerError, CharacterisationError, SimulationError, HeaderError, MergeError, kit.KitError,
-            FunctionError, LeakageError, StandInError, GapsError, ReleaseError, OSError) as error:
+            FunctionError, LeakageError, StandInError, GapsError, ReleaseError, InversionError, OSError) as error:
         print(f"knit-corners: error: {error}", file=sys.stderr)
         return 1
 

@@ -12,7 +12,7 @@ _ARGUMENT = re.compile(r"^(?P<process>[a-z]{2}):(?P<vdd>\d+(?:\.\d+)?)V:(?P<temp
 _NUMBER = r"-?\d+(?:\.\d+)?"
 _RANGE = re.compile(rf"^(?P<first>{_NUMBER}):(?P<last>{_NUMBER}):(?P<step>\d+(?:\.\d+)?)$")
 _LIST = re.compile(rf"^{_NUMBER}(?:,{_NUMBER})*$")
-_NAME = re.compile(r"^(?P<process>[a-z]{2})_(?P<temp>n\d{2}|\d{3})C_(?P<volts>\d)v(?P<millivolts>\d{2})$")
+_NAME = re.compile(r"^(?P<process>[a-z]{2})_(?P<temp>n\d{2}|\d{3})C_(?P<volts>\d)v(?P<fraction>\d{2,6})$")
 
 
 class CornerError(ValueError):
@@ -37,11 +37,13 @@ class Corner:
         temp = round(self.temp)
         if temp != self.temp:
             raise CornerError(f"temperature {self.temp:g} C has no corner name; use whole degrees")
-        millivolts = round(self.vdd * 100)
-        if abs(millivolts - self.vdd * 100) > 1e-6:
-            raise CornerError(f"supply {self.vdd:g} V has no corner name; use steps of 10 mV")
+        # supplies off the kit's 10 mV steps, as a bisection takes them, carry more digits: 1v325
+        if abs(round(self.vdd, 6) - self.vdd) > 1e-9:
+            raise CornerError(f"supply {self.vdd!r} V has no corner name; use steps of 1 uV")
+        volts, fraction = f"{self.vdd:.6f}".split(".")
+        fraction = fraction.rstrip("0").ljust(2, "0")
         temp_text = f"n{-temp:02d}" if temp < 0 else f"{temp:03d}"
-        return f"{self.process}_{temp_text}C_{millivolts // 100}v{millivolts % 100:02d}"
+        return f"{self.process}_{temp_text}C_{volts}v{fraction}"
 
     def __str__(self):
         return f"{self.process}:{self.vdd:.2f}V:{self.temp:g}C"
@@ -104,5 +106,5 @@ def parse_corner_name(name):
         raise CornerError(f"corner name {name!r} is not of the form tt_n40C_1v40")
     temp = match["temp"]
     temp = -float(temp[1:]) if temp.startswith("n") else float(temp)
-    vdd = int(match["volts"]) + int(match["millivolts"]) / 100
+    vdd = round(int(match["volts"]) + int(match["fraction"]) / 10 ** len(match["fraction"]), 6)
     return Corner(match["process"], vdd, temp)

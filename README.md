@@ -28,6 +28,12 @@ Each input state gets a `leakage_power` group with its `when` string, from a DC 
 
 simulates every input state at each temperature (`--vdd` 1.8 and `--process` tt by default) and splits the current of VPWR, VPB, VGND and VNB into channel (drain and source), gate and bulk parts by summing every device terminal on that node. KCL must hold node by node within 1% or 2 fA. It prints the least-leakage state at each temperature, with the states within 1% of it as ties, and each crossover of two states' order, bisected to 0.05 C and confirmed by the order either side, 0.1 C out or as far as the two states' difference takes to pass 2 fW. It writes two CSV files and a plot under `--out` (default `build/leak`), and fails on a KCL miss or an unconfirmed crossover. The nor4b_2 results are in `doc/leak.md`.
 
+## Temperature inversion
+
+    knit-corners inversion --vdd 1.2,1.4,1.6,1.8 --temps -40,25,85,125
+
+measures every arc and output edge of `--cells` (default `cells.txt`; a pin with two sense groups gives two arcs, and the disable arcs, which no library holds, are left out) at one slew and load for the whole study: the middle index values of its cell's table in the shipped tt_025C_1v80 file, printed with the table. At each supply and temperature the delay is that of the slowest side state, with Z's load less its own capacitance at that corner. At each supply it prints the sign of delay(hottest) less delay(coldest), `+` slower when hot, `-` faster when hot and `0` within 0.5% (the step proof's bound), and whether the delay is monotonic over the temperatures, naming the temperature of an inner peak or dip; steps within 0.5% count as flat. Where the sign differs between neighbouring supplies, the supply is bisected on the raw sign of that difference down to 5 mV, at most 10 steps, and the flip is confirmed by runs 10 mV either side, which must give opposite raw signs. An unconfirmed flip is reported as such and fails the command. Where the raw difference keeps its sign across a bracket whose resolved signs differ, the study reports that it found no flip there. It writes `delays.csv`, `flips.csv` and `inversion.png` under `--out` (default `build/inversion`). `make inversion-check`, part of `make check`, runs it on inv_8 and nor4b_2 at 1.2 V and 1.8 V by -40 C and 125 C and fails without a confirmed flip. The results of the six cells are in `doc/inversion.md`.
+
 ## Set-up and use
 
 The machine needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with venv, make and `signoff`. Two commands do all the rest, each making the virtual environment `.venv` first if it is missing:
@@ -39,7 +45,7 @@ The machine needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 wit
 
     knit-corners char --corner tt:1.40V:-40C --cells cells.txt --out build/
 
-`make check` runs the unit tests, builds the three corners of `signoff/sky130hd.toml`, runs sign-off on them, runs the stand-in table check and the leakage check on their libraries, runs the `leak` study on nor4b_2, and prints and gates `signoff/pending`.
+`make check` runs the unit tests, builds the three corners of `signoff/sky130hd.toml`, runs sign-off on them, runs the stand-in table check and the leakage check on their libraries, runs the `leak` study on nor4b_2, and the inversion check, and prints and gates `signoff/pending`.
 
 ## Shipped corners and the tt grid
 
