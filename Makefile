@@ -33,8 +33,8 @@ SOURCES = $(wildcard src/knit_corners/*.py src/knit_corners/*/*.py src/knit_corn
 LIBRARIES = $(foreach corner,$(CORNERS),$(BUILD)/kit/lib/sky130_fd_sc_hd__$(corner).lib)
 CELL_NAMES = $(shell sed -e 's/\#.*//' $(CELLS))
 
-.PHONY: all char libs signoff check test pending standin-check leak leakage-check inversion inversion-check grid \
-	samples bench clean
+.PHONY: all char libs signoff check test pending standin-check leak leakage-check inversion inversion-check vth \
+	grid samples bench clean
 .SECONDARY: $(foreach corner,$(GRID),$(BUILD)/kit/$(corner)/char.json)
 
 all: libs
@@ -113,7 +113,12 @@ inversion-check: $(VENV)/installed
 inversion: $(VENV)/installed
 	$(KNIT) inversion --vdd 1.2,1.4,1.6,1.8 --temps -40,25,85,125 --cells $(CELLS) --out $(BUILD)/inversion -j $(JOBS)
 
-check: test signoff standin-check leakage-check leak inversion-check pending
+# Thresholds over temperature, the linear law's fit against the model's own thresholds, and the
+# fit playback gate on inv_8 at the held-out temperatures
+vth: $(VENV)/installed
+	$(KNIT) vth --out $(BUILD)/vth -j $(JOBS)
+
+check: test signoff standin-check leakage-check leak inversion-check vth pending
 
 # RELEASE RUN
 # Every grid corner characterised and merged, each with its log; a corner whose char or merge

@@ -468,6 +468,17 @@ Findings
      - ``tests/test_standin.py`` (the combinational item of least load chosen in both orders); the
        rerun of the check on the grid's report.
 
+   * - R50
+     - Fitted to inv_8's supply totals, the leakage law failed in state A (1/n = -0.843): the drain
+       junctions draw about 12 pA at every temperature up to 50 C, which the law of subthreshold
+       current has no term for.
+     - serious for the fit playback
+     - The law is fitted to, and played back against, the current through the channels of the
+       off devices, from the leak deck's terminal split; the totals are printed beside it. The
+       worst playback error was -0.21% (state A at 95 C).
+     - ``tests/test_vth.py`` (the law recovered from its own data, the bound just within and just
+       past 5% and 20 pA, the off devices of inv_8); ``make vth`` in ``make check``.
+
 Leakage solver tolerance
 ------------------------
 

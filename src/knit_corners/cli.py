@@ -20,6 +20,7 @@ from .liberty.writer import library_text
 from .pending import PendingError, read_rows
 from .release import ReleaseError
 from .studies.inversion import InversionError
+from .studies.vth import VthError
 from .setup import CharacterisationError, make_setup, read_facts
 from .spice import Runner, SimulationError
 
@@ -237,6 +238,36 @@ def command_inversion(args):
     return _verdict("inversion study", failed)
 
 
+def command_vth(args):
+    from .studies import vth
+
+    devices = [word.strip() for word in args.devices.split(",") if word.strip()]
+    unknown = [device for device in devices if device not in vth.DEVICES]
+    if unknown:
+        reasons = [vth.ABSENT.get(device, "not a device of this study") for device in unknown]
+        raise vth.VthError(f"{unknown[0]}: {reasons[0]} (devices: {', '.join(vth.DEVICES)})")
+    training, held_out = parse_temperatures(args.training), parse_temperatures(args.held_out)
+    runner = Runner(Path(args.build), workers=args.jobs)
+    start = time.monotonic()
+    results = vth.measure_devices(runner, devices, training, held_out)
+    fits = {result.device: result.fit for result in results}
+    states = vth.measure_leakage(runner, fits, training, held_out)
+    for line in vth.table_lines(results, states):
+        print(line)
+    out = Path(args.out)
+    vth.write_csv(out, results, states)
+    vth.plot(out / "vth.png", results, states, fits)
+    print(f"wrote {out / 'thresholds.csv'}, {out / 'inv_8_leakage.csv'} and {out / 'vth.png'} in "
+          f"{time.monotonic() - start:.1f} s, {runner.stats['processes']} ngspice runs ({runner.stats['cached']} cached)")
+    failed = [f"{result.device} slope ratio {result.ratio:.2f}" for result in results if not result.slope_agrees]
+    misses = [(state, temp) for state in states for temp, share in state.misses.items() if share > 1]
+    failed += [f"inv_8 {state.when} at {temp:g} C, {state.misses[temp]:.2f} times the bound" for state, temp in misses]
+    worst = max(((state, temp) for state in states for temp in state.misses), key=lambda entry: entry[0].misses[entry[1]])
+    print(f"fit playback: {'FAIL' if misses else 'pass'}, worst inv_8 {worst[0].when} at {worst[1]:g} C, "
+          f"{worst[0].misses[worst[1]]:.3f} of {vth.PLAYBACK_PERCENT:g}% or {vth.PLAYBACK_FLOOR * 1e12:g} pA")
+    return _verdict("vth study", failed)
+
+
 def command_leakage_check(args):
     from .checks import leakage as leakage_check
 
@@ -369,6 +400,16 @@ def parser():
     inverting.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs side by side (default: nproc)")
     inverting.set_defaults(run=command_inversion)
 
+    threshold = commands.add_parser("vth", help="threshold against temperature, the linear law's fit, and inv_8 "
+                                                "leakage played back at held-out temperatures")
+    threshold.add_argument("--devices", default="nfet_01v8,nfet_01v8_lvt,pfet_01v8,pfet_01v8_lvt,pfet_01v8_hvt")
+    threshold.add_argument("--training", default="-40,0,25,50,75,85,125", help="temperatures the fits read, in C")
+    threshold.add_argument("--held-out", default="95,105,115", help="temperatures no fit reads, in C")
+    threshold.add_argument("--out", default="build/vth", help="folder for the CSV files and the plot")
+    threshold.add_argument("--build", default="build", help="build folder that holds the ngspice cache")
+    threshold.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs side by side (default: nproc)")
+    threshold.set_defaults(run=command_vth)
+
     checked = commands.add_parser("leakage-check", help="every leakage_power group against the leak deck")
     checked.add_argument("files", nargs="+", help="Liberty files, or char.json files that name those char wrote")
     checked.add_argument("--build", default="build", help="build folder that holds the ngspice cache")
@@ -406,7 +447,8 @@ def main(argv=None):
     try:
         return args.run(args)
     except (CornerError, CharacterisationError, SimulationError, HeaderError, MergeError, kit.KitError,
-            FunctionError, LeakageError, StandInError, GapsError, ReleaseError, InversionError, OSError) as error:
+            FunctionError, LeakageError, StandInError, GapsError, ReleaseError, InversionError, VthError,
+            OSError) as error:
         print(f"knit-corners: error: {error}", file=sys.stderr)
         return 1
 

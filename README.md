@@ -34,6 +34,12 @@ simulates every input state at each temperature (`--vdd` 1.8 and `--process` tt 
 
 measures every arc and output edge of `--cells` (default `cells.txt`; a pin with two sense groups gives two arcs, and the disable arcs, which no library holds, are left out) at one slew and load for the whole study: the middle index values of its cell's table in the shipped tt_025C_1v80 file, printed with the table. At each supply and temperature the delay is that of the slowest side state, with Z's load less its own capacitance at that corner. At each supply it prints the sign of delay(hottest) less delay(coldest), `+` slower when hot, `-` faster when hot and `0` within 0.5% (the step proof's bound), and whether the delay is monotonic over the temperatures, naming the temperature of an inner peak or dip; steps within 0.5% count as flat. Where the sign differs between neighbouring supplies, the supply is bisected on the raw sign of that difference down to 5 mV, at most 10 steps, and the flip is confirmed by runs 10 mV either side, which must give opposite raw signs. An unconfirmed flip is reported as such and fails the command. Where the raw difference keeps its sign across a bracket whose resolved signs differ, the study reports that it found no flip there. It writes `delays.csv`, `flips.csv` and `inversion.png` under `--out` (default `build/inversion`). `make inversion-check`, part of `make check`, runs it on inv_8 and nor4b_2 at 1.2 V and 1.8 V by -40 C and 125 C and fails without a confirmed flip. The results of the six cells are in `doc/inversion.md`.
 
+## Threshold voltage and the fit playback
+
+    knit-corners vth
+
+finds the constant-current threshold (|Id| of 100 nA times W/L at |Vds| = 50 mV) of nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt and pfet_01v8_hvt, each 1 um wide at its own minimum length (0.35 um for pfet_01v8_lvt), from a DC sweep of the gate at each temperature. The kit has no nfet_01v8_hvt, and the report says so. It fits Vt(T) = Vt(T0) + K (T/T0 - 1) (equation 3 of the footed-domino leakage paper, section 2.1) on the training temperatures, -40, 0, 25, 50, 75, 85 and 125 C, and compares each fitted slope with that of the model's own threshold (`@m[vth]`) between -40 C and 125 C, whose ratio must lie within 0.6 to 1.6. It then fits I(T) = A (T/T0)^m exp(-q Vt(T) / (n k T)) to the current through the channels of inv_8's off devices at 1.8 V in each input state, from the leak deck, on the training temperatures only, and plays it back at 95, 105 and 115 C, which no fit reads, within 5% or 20 pA, whichever is larger. This fit playback is an accuracy gate: `make vth`, part of `make check`, fails when it misses. It writes `thresholds.csv`, `inv_8_leakage.csv` and `vth.png` under `--out` (default `build/vth`). The results are in `doc/vth.md`.
+
 ## Set-up and use
 
 The machine needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with venv, make and `signoff`. Two commands do all the rest, each making the virtual environment `.venv` first if it is missing:
@@ -45,7 +51,7 @@ The machine needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 wit
 
     knit-corners char --corner tt:1.40V:-40C --cells cells.txt --out build/
 
-`make check` runs the unit tests, builds the three corners of `signoff/sky130hd.toml`, runs sign-off on them, runs the stand-in table check and the leakage check on their libraries, runs the `leak` study on nor4b_2, and the inversion check, and prints and gates `signoff/pending`.
+`make check` runs the unit tests, builds the three corners of `signoff/sky130hd.toml`, runs sign-off on them, runs the stand-in table check and the leakage check on their libraries, runs the `leak` study on nor4b_2, the inversion check and the `vth` study with its fit playback gate, and prints and gates `signoff/pending`.
 
 ## Shipped corners and the tt grid
 
