@@ -33,9 +33,9 @@ SOURCES = $(wildcard src/knit_corners/*.py src/knit_corners/*/*.py src/knit_corn
 LIBRARIES = $(foreach corner,$(CORNERS),$(BUILD)/kit/lib/sky130_fd_sc_hd__$(corner).lib)
 CELL_NAMES = $(shell sed -e 's/\#.*//' $(CELLS))
 
-.PHONY: all char libs signoff check test pending standin-check leak leakage-check inversion inversion-check vth \
-	grid samples bench clean
-.SECONDARY: $(foreach corner,$(GRID),$(BUILD)/kit/$(corner)/char.json)
+.PHONY: all char libs signoff signoff-extracted standin-extracted leakage-extracted histograms extract check test \
+	pending standin-check leak leakage-check inversion inversion-check vth grid samples bench clean
+.SECONDARY: $(foreach corner,$(GRID),$(BUILD)/kit/$(corner)/char.json) $(BUILD)/extracted/tt_025C_1v80/char.json
 
 all: libs
 
@@ -56,6 +56,43 @@ $(BUILD)/kit/%/char.json: $(CELLS) $(SOURCES) $(VENV)/installed
 $(BUILD)/kit/lib/sky130_fd_sc_hd__%.lib: $(BUILD)/kit/%/char.json signoff/pending
 	$(KNIT) merge $(foreach cell,$(CELL_NAMES),$(BUILD)/kit/$*/$(cell).lib) --record $< --pending signoff/pending --configuration sky130hd -o $@
 
+# EXTRACTED NETLISTS
+# Magic's C-only extraction of each cell's layout, in the kit netlist's port order
+EXTRACTED = $(foreach cell,$(CELL_NAMES),$(BUILD)/extracted/$(cell).spice)
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+extract: $(EXTRACTED)
+
+$(BUILD)/extracted/%.spice: extract/extract_cell.tcl $(VENV)/installed
+	mkdir -p $(BUILD)/extracted
+	CELL=$* OUT=$@ $(MAGIC) extract/extract_cell.tcl < /dev/null > $(BUILD)/extracted/$*.log 2>&1 \
+		|| { tail -5 $(BUILD)/extracted/$*.log; exit 1; }
+	$(KNIT) extract-ports $@
+
+$(BUILD)/extracted/%/char.json: $(EXTRACTED) $(CELLS) $(SOURCES) $(VENV)/installed
+	$(KNIT) char --netlist extracted --corner $(corner_$*) --cells $(CELLS) --out $(BUILD) -j $(JOBS)
+
+$(BUILD)/extracted/lib/sky130_fd_sc_hd__%.lib: $(BUILD)/extracted/%/char.json signoff/pending
+	$(KNIT) merge $(foreach cell,$(CELL_NAMES),$(BUILD)/extracted/$*/$(cell).lib) --record $< --pending signoff/pending \
+		--configuration sky130hd_extracted -o $@
+
+signoff-extracted: $(BUILD)/extracted/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+	signoff run signoff/sky130hd_extracted.toml
+
+# The stand-in table check and the leakage check on the extracted netlists
+standin-extracted: $(VENV)/installed
+	$(KNIT) standin-check signoff/sky130hd_extracted.toml --pending signoff/pending \
+		--report $(BUILD)/signoff/sky130hd_extracted/report.json --record $(BUILD)/standin/sky130hd_extracted.json \
+		-j $(JOBS)
+
+leakage-extracted: $(BUILD)/extracted/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+	$(KNIT) leakage-check --netlist extracted $(BUILD)/extracted/tt_025C_1v80/char.json $< --build $(BUILD) -j $(JOBS)
+
+# Per-cell error histograms against the kit's tables, from both configurations' signoff runs
+histograms: $(VENV)/installed
+	$(KNIT) histograms $(BUILD)/signoff/sky130hd/models/reference.tt_025C_1v80.csv \
+		$(BUILD)/signoff/sky130hd_extracted/models/reference.tt_025C_1v80.csv --out $(BUILD)/histograms
+
 # FAULT BUILDS
 # fault-CELL-CORNER, CELL without its sky130_fd_sc_hd__ prefix: one cell again at one corner, then
 # the corner's library merged again. Not phony, because make applies no pattern rule to a phony target
@@ -75,7 +112,8 @@ test: $(VENV)/installed
 # A 'tool:' row on arcs items stands only where this run's stand-in table check judged it and passed
 pending: $(VENV)/installed
 	$(PYTHON) -m knit_corners.pending signoff/pending --standin $(BUILD)/standin/sky130hd.json \
-		--report $(BUILD)/signoff/sky130hd/report.json
+		--report $(BUILD)/signoff/sky130hd/report.json --standin $(BUILD)/standin/sky130hd_extracted.json \
+		--report $(BUILD)/signoff/sky130hd_extracted/report.json
 
 signoff: libs
 	signoff run signoff/sky130hd.toml
@@ -118,7 +156,8 @@ inversion: $(VENV)/installed
 vth: $(VENV)/installed
 	$(KNIT) vth --out $(BUILD)/vth -j $(JOBS)
 
-check: test signoff standin-check leakage-check leak inversion-check vth pending
+check: test signoff standin-check leakage-check signoff-extracted standin-extracted leakage-extracted histograms leak \
+	inversion-check vth pending
 
 # RELEASE RUN
 # Every grid corner characterised and merged, each with its log; a corner whose char or merge

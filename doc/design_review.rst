@@ -479,6 +479,17 @@ Findings
      - ``tests/test_vth.py`` (the law recovered from its own data, the bound just within and just
        past 5% and 20 pA, the off devices of inv_8); ``make vth`` in ``make check``.
 
+   * - R51
+     - On the extracted netlists, the operating points of a221oi_1 A1&A2&B1&B2&C1 and nor4b_2
+       A&B&C&!D_N at tt_025C_1v80 ran past ngspice's 100 DC iterations; gmin and source stepping
+       then failed, and the transient-op fallback gave -265 nW and -528 nW, which ``char`` refused.
+     - serious
+     - The leakage and leak decks allow 5000 DC iterations (1000 still fell back on nor4b_2).
+       Every state of the six extracted cells then converged by Newton's method, and ``char``
+       reruns each cell's least-leaking state with gmin ten times lower, which moved none by more
+       than 0.05%.
+     - ``gmin_rerun`` in ``char.json``, one entry a cell; ``make leakage-extracted``.
+
 Leakage solver tolerance
 ------------------------
 

@@ -76,7 +76,7 @@ def project(tmp_path, monkeypatch):
 
 def fake_simulate(scale=1.0, bare_agrees=True):
     """Direct runs that give the table times scale, and at the bare index signoff's own figure."""
-    def simulate(runner, corner, tables, log):
+    def simulate(runner, corner, tables, log, netlist=None):
         found, second = {}, None
         for table in tables:
             found[(id(table), "ours")] = {(slew, load): scale * grid.bilinear(table.slews, table.loads,
@@ -180,6 +180,20 @@ def test_second_item_is_the_combinational_one_of_least_load(order):
     assert standin.second_item(tables, {id(found): 0.0 for found in tables}) is None
 
 
+def test_extracted_netlists_of_the_configuration_are_the_ones_simulated(project, monkeypatch):
+    configuration = project[0] / "signoff" / "sky130hd.toml"
+    configuration.write_text(configuration.read_text() + '[library]\nextracted = "build/extracted/{cell}.spice"\n')
+    seen = []
+    fake = fake_simulate()
+
+    def simulate(runner, corner, tables, log, netlist=None):
+        seen.append(netlist)
+        return fake(runner, corner, tables, log)
+    monkeypatch.setattr(standin, "simulate", simulate)
+    assert standin.check(None, "signoff/sky130hd.toml", "pending", "report.json", log=lambda text: None)["passed"]
+    assert seen == ["build/extracted/{cell}.spice"]
+
+
 def test_missing_report_fails(project, monkeypatch):
     (project[0] / "report.json").unlink()
     with pytest.raises(StandInError, match="cannot read signoff's report"):
@@ -261,7 +275,7 @@ def test_plain_reason_on_arcs_fails(project, monkeypatch):
 
 def fake_own_simulate(scale=1.0):
     """Direct runs that give the table times scale at the own points; no item, so no bare run."""
-    def simulate(runner, corner, tables, log):
+    def simulate(runner, corner, tables, log, netlist=None):
         found = {(id(table), "ours"): {(slew, load): scale * grid.bilinear(table.slews, table.loads, table.values,
                                                                             slew, load)
                                        for slew, load, _ in table.points} for table in tables}
@@ -354,3 +368,17 @@ def test_gate_refuses(tmp_path, case):
     given = None if case == "no record" else path
     (error,) = gate([(ROW, reason)], given, tmp_path / "report.json")
     assert ROW in error
+
+
+def test_gate_of_two_configurations_needs_both_records(tmp_path):
+    (tmp_path / "report.json").write_text("{}")
+    kit = record(tmp_path)
+    other = tmp_path / "other"
+    other.mkdir()
+    (other / "report.json").write_text('{"other": 1}')
+    extracted = record(other, rows=())
+    rows = [(ROW, "tool: the bare index")]
+    assert gate(rows, [kit, kit], [tmp_path / "report.json"] * 2) == []
+    (error,) = gate(rows, [kit, extracted], [tmp_path / "report.json", other / "report.json"])
+    assert error.endswith(f"that the stand-in check of {extracted} did not judge")
+    assert gate(rows, [kit], [tmp_path / "report.json"] * 2) == ["1 stand-in records for 2 signoff reports"]

@@ -324,7 +324,7 @@ def characterise(setup, runner, cells, log=print):
                 f"{grid.MAX_INDEX} still missing at slew {miss['slew']:g}, load {miss['load']:g}: "
                 f"simulated {miss['simulated']:g}, interpolated {miss['interpolated']:g}, "
                 f"{miss['bound_ratio']:.2f} times the specification's bound")
-    gmin = leakage.prove_gmin(setup, runner, facts[0], models[0].leakage)
+    gmin = [leakage.prove_gmin(setup, runner, model.facts, model.leakage) for model in models]
     return models, {"step_proof": proof, "gmin_rerun": gmin, "screening": screening,
                     "disable_against_kit": disable_checks}
 

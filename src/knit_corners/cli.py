@@ -12,6 +12,7 @@ from .cells import FunctionError
 from .characterize import characterise
 from .checks.standin import StandInError
 from .corner import Corner, CornerError, parse_corner, parse_supplies, parse_temperatures
+from .extraction import ExtractionError
 from .gaps import GapsError
 from .leakage import LeakageError
 from .liberty.header import HeaderError, rewrite_header
@@ -19,6 +20,7 @@ from .liberty.merge import MergeError, merge
 from .liberty.writer import library_text
 from .pending import PendingError, read_rows
 from .release import ReleaseError
+from .studies.histograms import HistogramError
 from .studies.inversion import InversionError
 from .studies.vth import VthError
 from .setup import CharacterisationError, make_setup, read_facts
@@ -42,6 +44,32 @@ def read_cell_list(path):
     return cells
 
 
+def command_extract_ports(args):
+    from . import extraction
+
+    for path in args.files:
+        order = extraction.fix_ports(path)
+        devices, capacitors, total = extraction.summary(Path(path).read_text())
+        print(f"{path}: ports {' '.join(order)}, {devices} devices, {capacitors} capacitors, "
+              f"{total * 1e15:.3f} fF in all")
+    return 0
+
+
+def command_histograms(args):
+    from .studies import histograms
+
+    for path in args.files:
+        found = histograms.read_errors(path)
+        name = Path(path).parent.parent.name + " " + Path(path).stem.removeprefix("reference.")
+        for line in histograms.report_lines(name, found):
+            print(line)
+        picture = Path(args.out) / f"{name.replace(' ', '_')}.png"
+        picture.parent.mkdir(parents=True, exist_ok=True)
+        histograms.plot(picture, name, found)
+        print(f"  wrote {picture}")
+    return 0
+
+
 def command_gaps(args):
     from . import gaps
 
@@ -56,16 +84,16 @@ def command_gaps(args):
 def command_char(args):
     cells = read_cell_list(args.cells)
     corners = [parse_corner(text) for text in args.corner]
-    if args.netlist != "kit":
-        raise CharacterisationError("extracted netlists are not built yet; use --netlist kit")
     out = Path(args.out)
+    # extracted netlists come from make extract, one CELL.spice each
+    netlist = str(out / "extracted" / "{cell}.spice") if args.netlist == "extracted" else None
     runner = Runner(out, workers=args.jobs)
     for corner in corners:
         start = time.monotonic()
         before = dict(runner.stats)
         cells_before = dict(runner.transients_by_cell)
         cpu_before = _cpu_seconds()
-        setup = make_setup(corner)
+        setup = make_setup(corner, netlist)
         models, proofs = characterise(setup, runner, cells, log=lambda text: print(text, flush=True))
         folder = out / args.netlist / corner.name
         folder.mkdir(parents=True, exist_ok=True)
@@ -272,7 +300,8 @@ def command_leakage_check(args):
     from .checks import leakage as leakage_check
 
     runner = Runner(Path(args.build), workers=args.jobs)
-    misses = leakage_check.check(runner, args.files)
+    netlist = str(Path(args.build) / "extracted" / "{cell}.spice") if args.netlist == "extracted" else None
+    misses = leakage_check.check(runner, args.files, netlist)
     return 1 if misses else 0
 
 
@@ -329,6 +358,15 @@ def command_grid_release(args):
 def parser():
     top = argparse.ArgumentParser(prog="knit-corners", description=__doc__)
     commands = top.add_subparsers(dest="command", required=True)
+
+    ports = commands.add_parser("extract-ports", help="extracted CELL.spice files put in the kit's port order")
+    ports.add_argument("files", nargs="+")
+    ports.set_defaults(run=command_extract_ports)
+
+    histogram = commands.add_parser("histograms", help="per-cell error histograms against the kit's tables")
+    histogram.add_argument("files", nargs="+", help="signoff's models/reference.CORNER.csv files")
+    histogram.add_argument("--out", default="build/histograms", help="folder for the plots")
+    histogram.set_defaults(run=command_histograms)
 
     gap = commands.add_parser("gaps", help="the kit's shipped corners, and the grid points one library lacks")
     gap.add_argument("--process", default="tt", help="process of the grid (default tt)")
@@ -412,6 +450,8 @@ def parser():
 
     checked = commands.add_parser("leakage-check", help="every leakage_power group against the leak deck")
     checked.add_argument("files", nargs="+", help="Liberty files, or char.json files that name those char wrote")
+    checked.add_argument("--netlist", choices=("kit", "extracted"), default="kit",
+                         help="the netlists that char read: the kit's, or BUILD/extracted/CELL.spice")
     checked.add_argument("--build", default="build", help="build folder that holds the ngspice cache")
     checked.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs side by side (default: nproc)")
     checked.set_defaults(run=command_leakage_check)
@@ -448,7 +488,7 @@ def main(argv=None):
         return args.run(args)
     except (CornerError, CharacterisationError, SimulationError, HeaderError, MergeError, kit.KitError,
             FunctionError, LeakageError, StandInError, GapsError, ReleaseError, InversionError, VthError,
-            OSError) as error:
+            ExtractionError, HistogramError, OSError) as error:
         print(f"knit-corners: error: {error}", file=sys.stderr)
         return 1
 

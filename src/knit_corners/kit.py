@@ -59,8 +59,10 @@ def cell_netlist_file(root=None):
 
 
 def cell_subcircuit(cell, netlist=None):
-    """Text of one .subckt and its port order."""
-    netlist = Path(netlist) if netlist else cell_netlist_file()
+    """Text of one .subckt and its port order; a netlist path may name the cell as {cell}."""
+    netlist = Path(str(netlist).format(cell=cell)) if netlist else cell_netlist_file()
+    if not netlist.is_file():
+        raise KitError(f"the netlist {netlist} of {cell} is missing")
     lines = []
     ports = None
     inside = False

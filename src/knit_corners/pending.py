@@ -59,26 +59,35 @@ def gate(rows, record=None, report=None):
     """Errors for accuracy rows that may not stand.
 
     The only one allowed is a 'tool:' row on arcs items that the stand-in table check judged and
-    passed on this run's signoff report.
+    passed on this run's signoff report. record and report may be lists, one pair a configuration,
+    and then every pair must cover the row.
     """
-    covered, why = stand_in(record, report)
+    records = record if isinstance(record, list) else [record]
+    reports = report if isinstance(report, list) else [report]
+    if len(records) != len(reports):
+        return [f"{len(records)} stand-in records for {len(reports)} signoff reports"]
+    judged = [stand_in(one, other) for one, other in zip(records, reports)]
     errors = []
     for key, reason in accuracy_rows(rows):
         parts = key.split(":", 2)
         if len(parts) != 3 or parts[1] != "arcs" or not reason.startswith("tool:"):
             errors.append(f"{key} names an accuracy check, which must pass and never be pending")
-        elif covered is None:
-            errors.append(f"{key} is a 'tool:' row on arcs items, but {why}")
-        elif key not in covered:
-            errors.append(f"{key} is a 'tool:' row on arcs items that the stand-in check did not judge")
+            continue
+        for (covered, why), one in zip(judged, records):
+            if covered is None:
+                errors.append(f"{key} is a 'tool:' row on arcs items, but {why}")
+            elif key not in covered:
+                errors.append(f"{key} is a 'tool:' row on arcs items that the stand-in check of {one} did not judge")
     return errors
 
 
 def main(argv=None):
     arguments = argparse.ArgumentParser(prog="pending", description="print the pending list and gate its rows")
     arguments.add_argument("path", nargs="?", default="signoff/pending")
-    arguments.add_argument("--standin", help="the stand-in table check's record of this run")
-    arguments.add_argument("--report", help="the signoff report.json that the stand-in check judged")
+    arguments.add_argument("--standin", action="append", default=[],
+                           help="a stand-in table check's record of this run, one a configuration")
+    arguments.add_argument("--report", action="append", default=[],
+                           help="the signoff report.json that that stand-in check judged, in the same order")
     args = arguments.parse_args(sys.argv[1:] if argv is None else argv)
     try:
         rows = read_rows(args.path)
@@ -88,7 +97,7 @@ def main(argv=None):
     print(f"{args.path}: {len(rows)} open rows")
     for key, reason in rows:
         print(f"  {key}  {reason}")
-    errors = gate(rows, args.standin, args.report)
+    errors = gate(rows, args.standin or None, args.report or None)
     for error in errors:
         print(f"pending: error: {error}", file=sys.stderr)
     return 1 if errors else 0

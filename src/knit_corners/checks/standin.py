@@ -103,6 +103,15 @@ def read_configuration(path):
     return name, corners, dropped
 
 
+def configured_netlist(path):
+    """The configuration's extracted netlists, as a path naming the cell as {cell}, or None for the kit's."""
+    try:
+        own = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise StandInError(f"cannot read the configuration {path}: {error}") from None
+    return own.get("library", {}).get("extracted")
+
+
 def tool_rows(pending, name):
     """The 'tool:' rows of the pending list on arcs items of this configuration."""
     try:
@@ -254,18 +263,18 @@ def second_item(tables, offsets):
     return min(loaded, key=lambda entry: entry[:2])[2:] if loaded else None
 
 
-def simulate(runner, corner, tables, log):
+def simulate(runner, corner, tables, log, netlist=None):
     """Every side state of each table's arc at its points, with the project's load convention.
 
     Returns the largest value of each table at each of its points, keyed by (id(table),
     convention), and the (table, item) of second_item(), which is also run with the bare index as
     the load, as signoff's re-simulation takes it.
     """
-    setup = make_setup(parse_corner_name(corner))
+    setup = make_setup(parse_corner_name(corner), netlist)
     facts, own = {}, {}
     for table in tables:
         if table.cell not in facts:
-            facts[table.cell] = read_facts(table.cell, setup.grid_source)
+            facts[table.cell] = read_facts(table.cell, setup.grid_source, netlist)
             # the pin's own capacitance from this corner's own run, never from the file under test
             own[table.cell] = capacitance.measure_outputs(setup, runner, facts[table.cell])
             own_capacitance_index(facts[table.cell], own[table.cell])
@@ -389,7 +398,8 @@ def check(runner, configuration, pending, report, log=print):
             log(f"{corner}: no 'tool:' row names a table here, so nothing was run")
             results["corners"][corner] = {"tables": 0}
             continue
-        found, tables_out, corner_misses = judge_corner(runner, corner, own, time_unit, log)
+        found, tables_out, corner_misses = judge_corner(runner, corner, own, time_unit, log,
+                                                        netlist=configured_netlist(configuration))
         results["corners"][corner] = found
         results["tables"] += tables_out
         misses += corner_misses
@@ -397,9 +407,9 @@ def check(runner, configuration, pending, report, log=print):
     return results
 
 
-def judge_corner(runner, corner, own, time_unit, log, second=True):
+def judge_corner(runner, corner, own, time_unit, log, second=True, netlist=None):
     """One corner's tables at their points; returns its figures, its tables' rows and its misses."""
-    simulated, chosen = simulate(runner, corner, own, log)
+    simulated, chosen = simulate(runner, corner, own, log, netlist)
     worst, misses, tables_out = None, 0, []
     for table in own:
         ours = simulated[(id(table), "ours")]
@@ -447,7 +457,8 @@ def own_points_check(runner, configuration, pending, corner, log=print):
     for table in tables:
         table.points = own_points(table.slews, table.loads)
     log(f"{corner}: signoff's points and the bare-index comparison need signoff's report and were not run")
-    _, _, misses = judge_corner(runner, corner, tables, time_unit, log, second=False)
+    _, _, misses = judge_corner(runner, corner, tables, time_unit, log, second=False,
+                                netlist=configured_netlist(configuration))
     log(f"stand-in table check at own points: {'pass' if not misses else 'FAIL'}, {misses} misses in "
         f"{len(tables)} tables of {corner} under {len(rows)} 'tool:' rows")
     return not misses

@@ -7,7 +7,9 @@ vin_{{ pin | lower }} {{ pin }} 0 0
 xdut {{ ports | join(" ") }} {{ cell }}
 
 * At -40 C the default gmin and abstol are larger than the currents that the devices leak
-.option gmin={{ gmin | si }} abstol={{ abstol | si }} reltol=1e-6
+* On extracted netlists Newton needs up to some thousand iterations from the first guess (nor4b_2,
+* A&B&C&!D_N), where the gmin and source steppings fail and the transient-op fallback gives nonsense
+.option gmin={{ gmin | si }} abstol={{ abstol | si }} reltol=1e-6 itl1=5000
 .control
 {% for run in runs %}
 * {{ run.key }}: {{ run.when }} at {{ run.temp }} C

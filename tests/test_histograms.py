@@ -1,0 +1,61 @@
+import pytest
+
+from knit_corners.studies import histograms
+from knit_corners.studies.histograms import HistogramError
+
+HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+
+
+def write(tmp_path, rows):
+    path = tmp_path / "reference.tt_025C_1v80.csv"
+    path.write_text(HEADER + "".join(f"{cell},A-Y,combinational,cell_rise,0 0,{own},{kit}\n" for cell, own, kit in rows))
+    return path
+
+
+def test_signed_error_in_both_orders(tmp_path):
+    found = histograms.read_errors(write(tmp_path, [("inv", 90, 100), ("inv", 110, 100)]))
+    assert found["inv"] == pytest.approx([-10.0, 10.0])
+
+
+@pytest.mark.parametrize("error, where", [(-50.01, "below"), (-50.0, 0), (-45.01, 0), (-45.0, 1), (-0.01, 9),
+                                          (0.0, 10), (49.99, 19), (50.0, "above")])
+def test_bins_hold_their_lower_edge_and_the_tails_lie_outside(error, where):
+    below, counts, above = histograms.histogram([error])
+    assert len(counts) == 20
+    if where == "below":
+        assert (below, sum(counts), above) == (1, 0, 0)
+    elif where == "above":
+        assert (below, sum(counts), above) == (0, 0, 1)
+    else:
+        assert counts[where] == 1 and below == above == 0
+
+
+def test_percentiles_of_a_known_set():
+    median, low, high = histograms.percentiles(list(range(11)))
+    assert (median, low, high) == (5.0, 1.0, 9.0)
+
+
+@pytest.mark.parametrize("text, message", [
+    (HEADER + "inv,A-Y,combinational,cell_rise,0 0,x,100\n", "line 2: garbled figures"),
+    (HEADER + "inv,A-Y,combinational,cell_rise,0 0,10,0\n", "line 2: no error against a kit figure"),
+    ("cell,arc,own_ps\ninv,A-Y,10\n", "has no column table, kit_ps"),
+    (HEADER, "holds no table entry"),
+])
+def test_garbled_input_fails(tmp_path, text, message):
+    path = tmp_path / "reference.csv"
+    path.write_text(text)
+    with pytest.raises(HistogramError, match=message):
+        histograms.read_errors(path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(HistogramError, match="cannot read"):
+        histograms.read_errors(tmp_path / "absent.csv")
+
+
+def test_report_line_of_one_cell(tmp_path):
+    found = histograms.read_errors(write(tmp_path, [("sky130_fd_sc_hd__inv_8", 90, 100)] * 3 +
+                                        [("sky130_fd_sc_hd__inv_8", 200, 100)]))
+    (title, line) = histograms.report_lines("sky130hd tt_025C_1v80", found)
+    assert line == ("  inv_8: 4 entries, median -10.0%, 10th -10.0%, 90th +67.0%; below -50%: 0; -10:3; "
+                    "above +50%: 1")

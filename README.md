@@ -40,6 +40,10 @@ measures every arc and output edge of `--cells` (default `cells.txt`; a pin with
 
 finds the constant-current threshold (|Id| of 100 nA times W/L at |Vds| = 50 mV) of nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt and pfet_01v8_hvt, each 1 um wide at its own minimum length (0.35 um for pfet_01v8_lvt), from a DC sweep of the gate at each temperature. The kit has no nfet_01v8_hvt, and the report says so. It fits Vt(T) = Vt(T0) + K (T/T0 - 1) (equation 3 of the footed-domino leakage paper, section 2.1) on the training temperatures, -40, 0, 25, 50, 75, 85 and 125 C, and compares each fitted slope with that of the model's own threshold (`@m[vth]`) between -40 C and 125 C, whose ratio must lie within 0.6 to 1.6. It then fits I(T) = A (T/T0)^m exp(-q Vt(T) / (n k T)) to the current through the channels of inv_8's off devices at 1.8 V in each input state, from the leak deck, on the training temperatures only, and plays it back at 95, 105 and 115 C, which no fit reads, within 5% or 20 pA, whichever is larger. This fit playback is an accuracy gate: `make vth`, part of `make check`, fails when it misses. It writes `thresholds.csv`, `inv_8_leakage.csv` and `vth.png` under `--out` (default `build/vth`). The results are in `doc/vth.md`.
 
+## Extracted netlists
+
+`make extract` runs `extract/extract_cell.tcl` in Magic on each cell's layout from the kit, with capacitance to the substrate and between nets and no resistance, and puts each `build/extracted/CELL.spice` in the kit netlist's port order (`knit-corners extract-ports`, which fails on another set of ports). `knit-corners char --netlist extracted` characterises those netlists into `build/extracted/CORNER/` and `build/extracted/lib/`. `signoff/sky130hd_extracted.toml` names them as `extracted`, so that signoff simulates the very netlists that we characterised and holds the kit median to 10%. `make check` runs it at tt_025C_1v80, with the stand-in table check and the leakage check on the extracted netlists, and `make histograms` prints each cell's signed error against the kit's tables for both netlist kinds. The results are in `doc/extraction.md`.
+
 ## Set-up and use
 
 The machine needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with venv, make and `signoff`. Two commands do all the rest, each making the virtual environment `.venv` first if it is missing:
@@ -51,7 +55,7 @@ The machine needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 wit
 
     knit-corners char --corner tt:1.40V:-40C --cells cells.txt --out build/
 
-`make check` runs the unit tests, builds the three corners of `signoff/sky130hd.toml`, runs sign-off on them, runs the stand-in table check and the leakage check on their libraries, runs the `leak` study on nor4b_2, the inversion check and the `vth` study with its fit playback gate, and prints and gates `signoff/pending`.
+`make check` runs the unit tests, builds the three corners of `signoff/sky130hd.toml`, runs sign-off on them, runs the stand-in table check and the leakage check on their libraries, does the same for the extracted netlists at tt_025C_1v80 under `signoff/sky130hd_extracted.toml`, prints the error histograms of both, runs the `leak` study on nor4b_2, the inversion check and the `vth` study with its fit playback gate, and prints and gates `signoff/pending`.
 
 ## Shipped corners and the tt grid
 
