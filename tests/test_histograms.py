@@ -57,5 +57,14 @@ def test_report_line_of_one_cell(tmp_path):
     found = histograms.read_errors(write(tmp_path, [("sky130_fd_sc_hd__inv_8", 90, 100)] * 3 +
                                         [("sky130_fd_sc_hd__inv_8", 200, 100)]))
     (title, line) = histograms.report_lines("sky130hd tt_025C_1v80", found)
-    assert line == ("  inv_8: 4 entries, median -10.0%, 10th -10.0%, 90th +67.0%; below -50%: 0; -10:3; "
-                    "above +50%: 1")
+    # the median size is of the errors' magnitudes, as signoff's kit median is
+    assert line == ("  inv_8: 4 entries, median -10.0%, 10th -10.0%, 90th +67.0%, median size 10.0%; below -50%: 0; "
+                    "-10:3; above +50%: 1")
+
+
+def test_median_size_takes_magnitudes_in_both_orders(tmp_path):
+    rows = [("inv", 80, 100), ("inv", 130, 100), ("inv", 95, 100)]
+    for order in (1, -1):
+        found = histograms.read_errors(write(tmp_path, rows[::order]))
+        assert "median -5.0%" in histograms.report_lines("x", found)[1]
+        assert "median size 20.0%" in histograms.report_lines("x", found)[1]

@@ -71,9 +71,10 @@ def report_lines(name, found):
         below, counts, above = histogram(errors)
         median, low, high = percentiles(errors)
         bins = " ".join(f"{edge:+.0f}:{count}" for edge, count in zip(edges, counts) if count)
+        size = float(np.median(np.abs(errors)))
         lines.append(f"  {cell.removeprefix('sky130_fd_sc_hd__')}: {len(errors)} entries, median {median:+.1f}%, "
-                     f"10th {low:+.1f}%, 90th {high:+.1f}%; below -{SPAN_PERCENT:g}%: {below}; {bins}; above "
-                     f"+{SPAN_PERCENT:g}%: {above}")
+                     f"10th {low:+.1f}%, 90th {high:+.1f}%, median size {size:.1f}%; below -{SPAN_PERCENT:g}%: "
+                     f"{below}; {bins}; above +{SPAN_PERCENT:g}%: {above}")
     return lines
 
 

@@ -87,14 +87,15 @@ A simulation or measurement that fails stops `char` with one line naming the cel
 
 ## Figures
 
-From `.ci/run` on a clean clone of the landing that added input capacitance by a second method (6253c02), with an empty HOME on two cores (`taskset -c 0,1`, `-j 2`), 2026-12-23:
+From `.ci/run` on a clean clone of ff63cd3, the landing that added extracted netlists, with an empty HOME on two cores (`taskset -c 2,3`, `-j 2`), 2026-12-23:
 
-| Corner | Table points | Simulated points | Transients | ngspice runs | Core-seconds | Wall seconds |
-|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 2422 | 11922 | 20506 | 621 | 671 | 344 |
-| tt_n40C_1v40 | 3033 | 16021 | 27778 | 768 | 881 | 449 |
-| tt_125C_1v80 | 2385 | 11899 | 19949 | 615 | 650 | 332 |
+| Corner | Netlists | Table points | Simulated points | Transients | ngspice runs | Core-seconds | Wall seconds |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | kit | 2422 | 11922 | 20506 | 626 | 646 | 329 |
+| tt_n40C_1v40 | kit | 3033 | 16021 | 27778 | 773 | 841 | 428 |
+| tt_125C_1v80 | kit | 2385 | 11899 | 19949 | 620 | 642 | 328 |
+| tt_025C_1v80 | extracted | 2109 | 10370 | 17382 | 594 | 669 | 340 |
 
-Table points are the grid sizes of every written arc summed. Simulated points add the screening points, interval centres, edge middles, the step proof and the disable comparison, each for every gridded state. No arc reached the index cap, and the final grids' interval centres were at most 0.49 of the specification's 5% or 2 ps from interpolation. The two input capacitance methods were at most 2.32% apart at tt_025C_1v80, 1.88% at tt_n40C_1v40 and 2.97% at tt_125C_1v80, each time on fa_1's CIN.
+Table points are the grid sizes of every written arc summed. Simulated points add the screening points, interval centres, edge middles, the step proof and the disable comparison, each for every gridded state. The two input capacitance methods were at most 2.32% apart at tt_025C_1v80, 1.88% at tt_n40C_1v40 and 2.97% at tt_125C_1v80, each time on fa_1's CIN, and 1.23% on the extracted netlists (nor4b_2's A).
 
-signoff passed 685 of 718 arcs items. The 33 that failed are ebufn_2's Z delay and slew items at the bare index, open under their 'tool:' rows. Of the items that passed, the largest delay errors against the slowest side state that signoff simulated were 4.90% for a221oi_1 (C1 to Y rise between grid points, tt_125C_1v80, where signoff samples four of nine states), 4.61% for ebufn_2 (TE_B to Z rise between grid points, tt_025C_1v80), 3.07% for fa_1, 1.62% for mux2i_1, 1.40% for inv_8 and 1.13% for nor4b_2. The kit median error at tt_025C_1v80 was 10.1%. The five faults were caught in 138 s. The verdict was SIGNOFF OPEN. The stand-in table check judged 24 tables at 120 points, the worst at 0.40 of the bound (tt_n40C_1v40), and at signoff's item of least load the bare index gave signoff's figure within 0.03% at each corner. The leakage check passed 420 groups; every group lay below the floor at tt_025C_1v80 and tt_n40C_1v40, and 26 of 140 at tt_125C_1v80. The `leak` study on nor4b_2 took 31 s. The whole run took 1365 s.
+signoff passed 685 of 718 arcs items on the kit netlists and 225 of 240 on the extracted ones. Those that failed are ebufn_2's Z delay and slew items at the bare index, open under their 'tool:' rows, and every other check passed or had nothing to judge; the verdict was SIGNOFF OPEN on both. The kit median error at tt_025C_1v80 was 10.1% on the kit netlists and 6.13% on the extracted ones. The five faults were caught in 132 s. The stand-in table check judged 24 tables at 120 points on the kit netlists, the worst at 0.40 of the bound (tt_n40C_1v40), and 8 tables at 40 points on the extracted ones. The leakage check passed 420 groups on the kit netlists and 140 on the extracted ones. The `leak` study on nor4b_2, the inversion check (one flip, inv_8's falling output at 1.6805 V, confirmed) and the `vth` study with its fit playback (worst 0.004 of the bound) passed. The whole run took 1699 s.

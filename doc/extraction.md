@@ -32,19 +32,20 @@ models add junction capacitance. Capacitance to the substrate goes to VNB.
 ## Against the kit's tables
 
 signoff's reference check at tt_025C_1v80 gave a kit median error of 10.1% on the kit netlists
-(the clean-clone CI run of 6253c02, 9616 table entries) and 6.13% on the extracted netlists
-(`make signoff-extracted` in the working tree on 2026-12-23, 8364 entries). The extracted tables
-have fewer entries because their grids needed fewer refinement points. The signed error per cell,
-(ours - kit) / kit, from `knit-corners histograms` on those two runs' reference CSV files:
+(9616 table entries) and 6.13% on the extracted netlists (8364 entries), in the clean-clone CI run
+of ff63cd3 on 2026-12-23. The extracted tables have fewer entries because refinement added fewer
+points to their grids. Per cell, from `knit-corners histograms` on that run's reference CSV files,
+the signed error is (ours - kit) / kit, and the median size is the median of its magnitude, the
+figure that signoff's kit median takes over all cells:
 
-| Cell | Kit netlist median | 10th, 90th | Extracted median | 10th, 90th |
+| Cell | Kit netlist: median size | median, 10th, 90th | Extracted: median size | median, 10th, 90th |
 |---|---|---|---|---|
-| a221oi_1 | -7.9% | -26.5%, +1.5% | +6.8% | +0.6%, +11.8% |
-| mux2i_1 | -5.1% | -19.1%, +5.4% | +4.2% | -5.6%, +17.3% |
-| fa_1 | -17.3% | -29.7%, +6.1% | +9.0% | +2.1%, +13.5% |
-| nor4b_2 | -10.4% | -24.4%, -2.8% | +1.2% | -4.4%, +6.0% |
-| ebufn_2 | -11.9% | -23.1%, -6.5% | -10.5% | -24.6%, +6.4% |
-| inv_8 | -8.9% | -21.4%, -1.7% | -2.0% | -9.5%, +5.5% |
+| a221oi_1 | 7.9% | -7.9%, -26.5%, +1.5% | 6.8% | +6.8%, +0.6%, +11.8% |
+| mux2i_1 | 6.6% | -5.1%, -19.1%, +5.4% | 6.1% | +4.2%, -5.6%, +17.3% |
+| fa_1 | 17.3% | -17.3%, -29.7%, +6.1% | 9.0% | +9.0%, +2.1%, +13.5% |
+| nor4b_2 | 10.4% | -10.4%, -24.4%, -2.8% | 2.1% | +1.2%, -4.4%, +6.0% |
+| ebufn_2 | 11.9% | -11.9%, -23.1%, -6.5% | 10.9% | -10.5%, -24.6%, +6.4% |
+| inv_8 | 9.0% | -8.9%, -21.4%, -1.7% | 4.3% | -2.0%, -9.5%, +5.5% |
 
 The plain netlists are faster than the kit's tables in every cell. With the extracted wiring and
 junctions, five cells move to within about 10% of the kit at the median and some become slower,
