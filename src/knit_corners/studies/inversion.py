@@ -14,7 +14,7 @@ from ..characterize import cell_arcs, own_capacitance_index
 from ..corner import Corner
 from ..delay import Job, drive_estimates, run_jobs
 from ..liberty.header import parse_header
-from ..setup import CharacterisationError, make_setup, read_facts
+from ..setup import make_setup, read_facts
 
 REFERENCE_CORNER = "tt_025C_1v80"
 # The step proof lets a delay move by 0.5% between step sizes, so a smaller change is not resolved
