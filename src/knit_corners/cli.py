@@ -74,8 +74,7 @@ def command_gaps(args):
     from . import gaps
 
     supplies, temperatures = parse_supplies(args.vdd), parse_temperatures(args.temps)
-    if args.process not in gaps.PROCESS_CODES:
-        raise CornerError(f"process {args.process!r} is not one of {', '.join(gaps.PROCESS_CODES)}")
+    Corner(args.process, supplies[0], temperatures[0])
     found = gaps.shipped_headers(args.root or kit.pdk_root())
     gaps.report(found, args.library, args.process, supplies, temperatures)
     return 0

@@ -3,9 +3,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .corner import Corner, CornerError
+from .corner import PROCESSES, Corner, CornerError
 
-PROCESS_CODES = ("tt", "ss", "ff", "sf", "fs")
 _CELL = re.compile(r"^\s*cell\s*\(")
 _LIBRARY = re.compile(r'\blibrary\s*\(\s*"?(?P<name>[^")]*?)"?\s*\)\s*\{')
 _QUOTED = r'"(?:[^"\\]|\\.)*"'
@@ -130,14 +129,14 @@ def file_process(path):
     """Process codes as the file name gives them: the first run of tt, ss, ff, sf or fs words."""
     words = Path(path).stem.lower().replace("__", "_").split("_")
     for start, word in enumerate(words):
-        if word in PROCESS_CODES:
+        if word in PROCESSES:
             run = [word]
             for later in words[start + 1:]:
-                if later not in PROCESS_CODES:
+                if later not in PROCESSES:
                     break
                 run.append(later)
             return "_".join(run)
-    raise GapsError(f"{path}: the file name names no process ({', '.join(PROCESS_CODES)})")
+    raise GapsError(f"{path}: the file name names no process ({', '.join(PROCESSES)})")
 
 
 def read_header(path, library):

@@ -129,14 +129,14 @@ def verdicts(report, corners):
         items = corner_items(report, corner)
         empty = [check for check in CHECKS if not items[check]]
         failed = [item for check in CHECKS for item in items[check] if item["status"] != "pass"]
+        count = sum(len(own) for own in items.values())
         if empty:
             found[corner] = (False, f"no {', '.join(empty)} item of its own in the report")
         elif failed:
-            found[corner] = (False, f"{len(failed)} of {sum(len(found) for found in items.values())} items did not "
-                                    f"pass, the first {failed[0]['name']}: {failed[0].get('text', '')}")
+            found[corner] = (False, f"{len(failed)} of {count} items did not pass, the first {failed[0]['name']}: "
+                                    f"{failed[0].get('text', '')}")
         else:
-            found[corner] = (True, f"all {sum(len(found) for found in items.values())} liberty, logic and arcs "
-                                   f"items passed")
+            found[corner] = (True, f"all {count} liberty, logic and arcs items passed")
     return found
 
 
