@@ -34,7 +34,7 @@ LIBRARIES = $(foreach corner,$(CORNERS),$(BUILD)/kit/lib/sky130_fd_sc_hd__$(corn
 CELL_NAMES = $(shell sed -e 's/\#.*//' $(CELLS))
 
 .PHONY: all char libs signoff signoff-extracted standin-extracted leakage-extracted histograms extract check test \
-	pending standin-check leak leakage-check inversion inversion-check vth grid samples bench clean
+	pending standin-check disable-check leak leakage-check inversion inversion-check vth grid samples bench clean
 .SECONDARY: $(foreach corner,$(GRID),$(BUILD)/kit/$(corner)/char.json) $(BUILD)/extracted/tt_025C_1v80/char.json
 
 all: libs
@@ -128,6 +128,12 @@ standin-check: $(VENV)/installed
 standin-check-%: $(VENV)/installed
 	$(KNIT) standin-check signoff/sky130hd.toml --pending signoff/pending --own-points $* -j $(JOBS)
 
+# Both disable edges at slews that no table used, on both netlist kinds, and one point by an
+# independent deck
+disable-check: libs $(BUILD)/extracted/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+	$(KNIT) disable-check signoff/sky130hd.toml signoff/sky130hd_extracted.toml --pending signoff/pending \
+		--record $(BUILD)/disable/check.json -j $(JOBS)
+
 # Every leakage_power group of the per-cell and merged libraries against the leak deck
 leakage-check: libs
 	$(KNIT) leakage-check $(foreach corner,$(CORNERS),$(BUILD)/kit/$(corner)/char.json) $(LIBRARIES) -j $(JOBS)
@@ -156,8 +162,8 @@ inversion: $(VENV)/installed
 vth: $(VENV)/installed
 	$(KNIT) vth --out $(BUILD)/vth -j $(JOBS)
 
-check: test signoff standin-check leakage-check signoff-extracted standin-extracted leakage-extracted histograms leak \
-	inversion-check vth pending
+check: test signoff standin-check leakage-check signoff-extracted standin-extracted leakage-extracted disable-check \
+	histograms leak inversion-check vth pending
 
 # RELEASE RUN
 # Every grid corner characterised and merged, each with its log; a corner whose char or merge

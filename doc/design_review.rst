@@ -136,10 +136,10 @@ Findings
      - A disable delay taken to 50% through the pull resistor measures the resistor, 0.9 ns
        at 0.128 pF.
      - minor
-     - The pull resistor is stated (10 kOhm), and the delay is taken to a 10% change of Z.
-       One point is compared with the kit's table at tt_025C_1v80 in every ``char`` run.
-     - ``tests/test_tristate.py`` (the 25% bound just inside and past, a missing edge); the
-       comparison in every ``char`` run, which the disable arcs miss (R32).
+     - First fixed by a stated 10 kOhm pull and a 10% change of Z, which missed the kit (R32).
+       No pull resistor is used now: Z is held by an ideal source and the delay is taken from
+       its current (R58, R60).
+     - Superseded by R58 and R60.
    * - R16
      - ``assign y = a & b;`` has no cover among the six cells.
      - minor
@@ -208,7 +208,8 @@ Findings
      - serious
      - An own check simulates both disable edges at unseen points, last intervals included, at
        every new corner, within 5% or 2 ps.
-     - Part not built yet. The disable arcs are left out of the library until R32 is fixed.
+     - ``make disable-check`` in ``make check`` at the three CI corners and on the extracted
+       netlists at tt_025C_1v80 (R58); ``tests/test_disable_check.py``.
    * - R25
      - With ``abstol`` 1e-18, inv_8's state !A at tt_025C_1v80 failed gmin and source stepping
        and reached its value by the transient-op fallback, so refusing it would fail ``char``
@@ -267,10 +268,10 @@ Findings
        above it, and both grow with load, while the kit's table is flat with load. At
        tt_n40C_1v40, 10 kOhm holds a driven Z at only 0.32 V.
      - serious
-     - The disable arcs are left out of every library while the comparison misses, and they
-       stand in ``signoff/pending`` with the measured errors. A definition that matches the
-       kit is not found yet.
-     - The comparison in every ``char`` run (``disable_against_kit`` in ``char.json``).
+     - The disable arcs were left out of every library while the comparison missed. They are
+       now written by a stated definition of our own, and the kit's tables are reported beside
+       them (R58, R60).
+     - Superseded by R58 and R60; ``doc/disable.md``.
    * - R33
      - fa_1's transients took 0.37 core-seconds each, six times a221oi_1's. Under ``reltol``
        1e-5 ngspice took about 1,000 time points for a 260 ps window, and the fixed 200 ps
@@ -398,7 +399,7 @@ Findings
        and 2000 points: fa_1's CIN dips to -120 fF within 1 mV where its inner nodes switch. The
        two figures more than 5% apart fail ``char`` with the pin, the corner and both values;
        ``char.json`` records both. A dip that lies wholly between two first biases is not seen;
-       the comparison is what catches it.
+       the comparison is what catches it. The AC points moved to 1 kHz after R59.
      - ``tests/test_capacitance.py`` (5% just within and just past with the charge above and
        below, fa_1's recorded CIN curve, a missing and a garbled AC value, halving and point
        caps just within and just past, a listed miss for the unseen dip); the ``pin_cap_low``
@@ -489,6 +490,95 @@ Findings
        reruns each cell's least-leaking state with gmin ten times lower, which moved none by more
        than 0.05%.
      - ``gmin_rerun`` in ``char.json``, one entry a cell; ``make leakage-extracted``.
+
+   * - R52
+     - A disable group with ``cell_rise`` and ``cell_fall`` only makes OpenSTA print Warning 1210
+       (no ``rise_transition`` and ``fall_transition``), so signoff's liberty check fails at every
+       corner.
+     - serious
+     - The writer adds scalar zero ``rise_transition`` and ``fall_transition`` tables to a
+       disable group, the form the kit writes.
+     - ``tests/test_liberty.py`` (the scalar tables of a disable group); signoff's liberty check
+       at the three CI corners and on the extracted netlists.
+
+   * - R53
+     - With the disable group, TE_B has two timing groups to Z, and signoff names the enable
+       items ``TE_B-Z~neg/...``, which the 'tool:' rows' keys ``*-Z/*`` do not match, so the
+       verdict turns from OPEN to FAIL. The stand-in check dropped disable groups before it
+       chose a sense suffix, so it named the same table ``TE_B-Z``.
+     - serious
+     - The rows' keys take ``*-Z*/*``. The stand-in check counts every timing group of a related
+       pin, the disable group too, when it names an item, and judges the enable group only.
+     - ``tests/test_standin.py`` (on a library with the disable group: the enable items named
+       ``TE_B-Z~neg``, the old key missing them, an item finding its enable group).
+
+   * - R58
+     - No stated definition reproduces the kit's disable tables. With Z held by an ideal source
+       at a level from the driven rail and the delay taken when that source's current falls to a
+       share of its value before the edge, the best member at tt_025C_1v80 (half the supply, a
+       tenth) fits 1 to Z within 10 ps and reads 17 to 101 ps short on 0 to Z, and at
+       ss_100C_1v60 35% to 63% short. A 10 kOhm pull grows with load, where the kit is flat.
+     - serious
+     - Our own definition (R60 gives its share), judged against direct runs: ``make
+       disable-check`` simulates both edges at three slews that no table used, at the first and
+       last load, within 5% or 2 ps, with the loads of each slew within 0.5 ps, and at the
+       largest of them an independent deck (the whole ``sky130.lib.spice``, the hold current
+       from its own operating point, trig and targ measurement) must agree within 2%. The
+       kit's tables at three corners are reported edge by edge in ``doc/disable.md``, with no
+       bound.
+     - ``tests/test_disable_check.py`` (5% and 2 ps just within and just past, swapped edges
+       in the library, the independent deck swapped, doubled and just past 2%, a missing or
+       garbled library, cell, group and table); ``make disable-check`` in ``make check``.
+
+   * - R59
+     - The quasi-static proof that the fault draw asked for found the AC points at 10 kHz not
+       quasi-static: fa_1's CIN at tt_n40C_1v40 gave 2.1959 fF at 10 kHz and 2.1797 fF at
+       1 kHz, 0.74% apart, and 1.40% at tt_n40C_1v20, while 100 Hz and 1 kHz agreed within
+       0.05% there.
+     - serious
+     - The AC points run at 1 kHz. Each ``char`` run takes one pin's final curve again at
+       100 Hz in one deck, the pin of most AC points (fa_1's CIN at every corner run), and fails
+       naming the cell, pin, corner and both means past 0.5%. At 1 MHz, the fault the draw
+       planted, CIN lay 2.90% from its low-frequency mean at tt_125C_1v80. The charge and AC
+       figures of CIN now lie up to 3.94% apart (tt_125C_1v20), inside the 5% comparison.
+     - ``tests/test_capacitance.py`` (0.5% just within and just past with either mean higher, a
+       missing, garbled or non-positive mean, the pin choice in both orders, the decade guard);
+       ``quasi_static`` in ``char.json``.
+
+   * - R60
+     - The disable definition of R58 at a tenth is ambiguous at CI corners: the hold current's
+       first fall through a tenth and its last one lie more than 5% or 2 ps apart, so ``char``
+       failed at tt_025C_1v80 (slew 32.9 ps, 31.2 and 35.1 ps), and at tt_n40C_1v40 a sweep
+       found 18.5 times the bound. Feed-through is not the cause. On the 1 to Z edge
+       the header turns off first, the node between header and pull-up
+       (``a_320_309#``) then discharges into Z through the pull-up pair, and where TE_B's
+       inverter falls it pushes the foot node (``a_392_47#``) below ground (-0.33 V at
+       tt_n40C_1v20), so the pull-down pair conducts weakly. The current dwells between 5% and
+       40% of its first value, with bumps there.
+     - serious
+     - The share is a fifth. ``doc/runs/disable_levels.py`` swept 100 slews a corner
+       (2026-12-23): at a tenth, 10 of the 16 grid corners were ambiguous somewhere; at a fifth,
+       no point was at the three CI corners, on the extracted netlists at tt_025C_1v80, and at
+       15 of the 16 grid corners, and ``char`` passed at the CI corners on both netlists. At
+       200 slews tt_n40C_1v20 is ambiguous at every share from 0.05 to 0.6 (23.3 times the
+       bound at a fifth), and tt_025C_1v20 at a fifth (1.07 times), so ``char`` fails there
+       where its grid or refinement meets such a slew. Both stand in ``signoff/pending``. At a
+       fifth our delays lie 8 to 552 ps below the kit's (``doc/disable.md``).
+     - ``tests/test_tristate.py`` (a synthetic hold current run through the deck's own
+       measurement lines with feed-through, a reversal and a dip before the ramp; first and last
+       crossing just within and just past); every ``char`` run.
+
+   * - R61
+     - With the sign of K flipped in the linear law's evaluation, the leakage fit's A and n
+       absorbed it and the playback still passed (0.004 of its bound), while n (0.895 against
+       1.617), A and the fitted thresholds in ``thresholds.csv`` were wrong.
+     - serious
+     - ``make vth`` compares each device's law at 105 C, which no fit reads, with the
+       constant-current threshold extracted there, within 10 mV (at most 1.16 mV on
+       nfet_01v8); the flipped K misses by 106 to 368 mV.
+     - ``tests/test_vth.py`` (the law against a hand calculation at 25 C and 125 C, 10 mV just
+       within and just past both ways, a missing and a non-finite threshold, a training
+       temperature refused); ``make vth`` in ``make check``.
 
 Leakage solver tolerance
 ------------------------

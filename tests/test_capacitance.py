@@ -61,8 +61,8 @@ def test_recorded_curve_agrees_with_its_charge():
     admittance = curve.mean / RECORDED["capacitance_unit_farad"]
     assert len(curve.values) == len(RECORDED["admittance_farad"])
     assert curve.error_share <= capacitance.ERROR_SHARE
-    assert admittance == pytest.approx(2.350e-3, rel=1e-3)
-    assert capacitance.compare_methods("CIN", recorded_charge(), admittance, UNIT) == pytest.approx(2.32, abs=0.01)
+    assert admittance == pytest.approx(2.339e-3, rel=1e-3)
+    assert capacitance.compare_methods("CIN", recorded_charge(), admittance, UNIT) == pytest.approx(2.81, abs=0.01)
 
 
 @pytest.mark.parametrize("scale, passes", [(1.0499, True), (1.0501, False), (0.9501, True), (0.9499, False),
@@ -201,10 +201,12 @@ def test_tail_share_takes_the_worse_edge_in_both_orders(rise, fall):
 class FakeRunner:
     """Values of charge and admittance decks: the tail share from the count of charge decks run so far."""
 
-    def __init__(self, tail_shares, admittance):
+    def __init__(self, tail_shares, admittance, lower=None):
         self.tail_shares = tail_shares    # share of the charge left in the last quarter, one a run
         self.admittance = admittance      # farad, from pin and bias
+        self.lower = lower or admittance  # the same below INPUT_AC_FREQUENCY
         self.charge_decks = 0
+        self.lower_points = []            # pin and bias of each point run below INPUT_AC_FREQUENCY
 
         class Executor:
             map = staticmethod(lambda function, items: [function(item) for item in items])
@@ -216,10 +218,16 @@ class FakeRunner:
             self.charge_decks += 1
             q = 2e-15 * 1.8
             return {name: {"qr": -q, "qf": q}.get(name[-2:], share * q) for name in deck.expects}
+        frequency = float(re.search(r"^ac lin 1 (\S+)", deck.text, re.M).group(1))
+        admittance = self.admittance if frequency == capacitance.INPUT_AC_FREQUENCY else self.lower
         found = {}
         for name, where in deck.expects.items():
             pin, bias = re.match(r"(\S+) at (\S+) V", where).groups()
-            found[name] = self.admittance(pin, float(bias))
+            if frequency != capacitance.INPUT_AC_FREQUENCY:
+                self.lower_points.append((pin, float(bias)))
+            value = admittance(pin, float(bias))
+            if value is not None:
+                found[name] = value
         return found
 
 
@@ -267,3 +275,149 @@ def test_inputs_within_the_bound_record_both_figures():
     assert found["B"]["ac_capacitance"] == pytest.approx(2.08e-3)
     assert found["B"]["apart_percent"] == pytest.approx(3.846, abs=1e-3)
     assert found["B"]["ac_points"] == 181
+
+
+# QUASI-STATIC PROOF
+
+WHERE = "sky130_fd_sc_hd__nand2_1 input B at tt_025C_1v80"
+
+
+@pytest.mark.parametrize("ratio, passes", [(1.00499, True), (1.00501, False), (0.99501, True), (0.99499, False)])
+def test_quasi_static_bound_in_both_orders(ratio, passes):
+    # the mean at 1 kHz above the mean at 100 Hz, then below it
+    if passes:
+        apart = capacitance.compare_frequencies(WHERE, ratio * 2e-3, 2e-3, UNIT)
+        assert apart == pytest.approx(abs(ratio - 1) * 100, rel=1e-6, abs=0)
+    else:
+        with pytest.raises(CharacterisationError, match=rf"^{WHERE}: the mean AC admittance is .* fF at 1 kHz "
+                                                        r"and 2 fF at 100 Hz, 0.50% apart \(at most 0.5%\)"):
+            capacitance.compare_frequencies(WHERE, ratio * 2e-3, 2e-3, UNIT)
+
+
+@pytest.mark.parametrize("lower", [None, math.nan, math.inf, 0.0, -2e-3])
+def test_unusable_low_frequency_mean_fails(lower):
+    with pytest.raises(CharacterisationError, match=rf"^{WHERE}: no usable mean AC admittance"):
+        capacitance.compare_frequencies(WHERE, 2e-3, lower, UNIT)
+
+
+@pytest.mark.parametrize("admittance", [None, math.nan, 0.0])
+def test_unusable_mean_at_the_working_frequency_fails(admittance):
+    with pytest.raises(CharacterisationError, match="no usable mean AC admittance"):
+        capacitance.compare_frequencies(WHERE, admittance, 2e-3, UNIT)
+
+
+OTHER = CellFacts("sky130_fd_sc_hd__inv_1", ["A"], {"Y": "!A"}, [], [], ".subckt inv A Y\n.ends", 2.0,
+                  [0.01, 1.5], {"Y": [0.0005, 0.01, 0.1]})
+
+
+def entries(points, apart):
+    """Found entries of CELL's A and B and OTHER's A, from their AC point counts and percents apart."""
+    pins = [(CELL.name, "A"), (CELL.name, "B"), (OTHER.name, "A")]
+    found = {}
+    for (cell, pin), count, percent in zip(pins, points, apart):
+        found.setdefault(cell, {})[pin] = {"ac_points": count, "apart_percent": percent}
+    return found
+
+
+@pytest.mark.parametrize("points, chosen", [((181, 309, 181), (CELL.name, "B")), ((309, 181, 181), (CELL.name, "A")),
+                                            ((181, 181, 309), (OTHER.name, "A"))])
+def test_quasi_static_pin_has_the_most_points_even_when_nearer(points, chosen):
+    # the pin of most points is the nearest of the three
+    apart = [0.1 if count == 309 else 2.5 for count in points]
+    assert capacitance.quasi_static_pin([CELL, OTHER], entries(points, apart)) == chosen
+
+
+@pytest.mark.parametrize("apart, chosen", [((0.2, 1.7, 0.9), (CELL.name, "B")), ((1.7, 0.2, 0.9), (CELL.name, "A")),
+                                           ((0.2, 0.9, 1.7), (OTHER.name, "A"))])
+def test_quasi_static_pin_of_equal_points_is_the_farthest_apart(apart, chosen):
+    assert capacitance.quasi_static_pin([CELL, OTHER], entries((181, 181, 181), apart)) == chosen
+
+
+def test_quasi_static_tie_goes_to_the_first_listed():
+    assert capacitance.quasi_static_pin([CELL, OTHER], entries((181, 181, 181), (1.2, 1.2, 1.2))) == (CELL.name, "A")
+
+
+def test_curve_of_more_points_is_run_at_low_frequency():
+    # A is 1.045 times a curve with a dip that takes 4.4% off 2 fF, within 0.1% of its charge figure
+    # but on more than the 181 first points; B is 3.8% from its charge figure on those 181
+    function = lorentzian()
+    runner = FakeRunner([0.0], lambda pin, bias: function(bias) * 1.045 if pin == "A" else 2.08e-15)
+    found = capacitance.measure_inputs(SETUP, runner, [CELL], ARCS)[CELL.name]
+    assert found["A"]["ac_points"] > found["B"]["ac_points"] == 181
+    assert found["A"]["apart_percent"] < found["B"]["apart_percent"]
+    assert "quasi_static" in found["A"] and "quasi_static" not in found["B"]
+    assert {pin for pin, _ in runner.lower_points} == {"A"}
+
+
+@pytest.mark.parametrize("farther", ["A", "B"])
+def test_one_low_frequency_deck_at_the_final_biases_of_the_farthest_pin(farther):
+    # both curves take the same points; the dip takes 4.4% off the mean, so the farther pin's AC
+    # figure is 3.2% above its charge figure and the other's 0.6% below it
+    scales = {"A": 1.04, "B": 1.08} if farther == "B" else {"A": 1.08, "B": 1.04}
+    function = lorentzian()
+    runner = FakeRunner([0.0], lambda pin, bias: function(bias) * scales[pin])
+    found = capacitance.measure_inputs(SETUP, runner, [CELL], ARCS)[CELL.name]
+    entry = found[farther]
+    assert found["A"]["ac_points"] == found["B"]["ac_points"]
+    assert "quasi_static" not in found["A" if farther == "B" else "B"]
+    assert {pin for pin, _ in runner.lower_points} == {farther}
+    assert entry["ac_points"] > 181
+    assert len(runner.lower_points) == entry["ac_points"] == entry["quasi_static"]["ac_points"]
+    assert entry["quasi_static"]["frequency_hz"] == 1e2
+    assert entry["quasi_static"]["ac_capacitance"] == pytest.approx(entry["ac_capacitance"], rel=1e-12, abs=0)
+    assert entry["quasi_static"]["apart_percent"] == 0
+
+
+@pytest.mark.parametrize("ratio, passes", [(1.00499, True), (1.00501, False), (0.99501, True), (0.99499, False)])
+def test_low_frequency_mean_just_within_and_just_past_fails_char(ratio, passes):
+    # both curves take the 181 first points and B's AC figure is 4% above its charge figure, A's on
+    # it, so B is the pin run at 100 Hz; ratio is B's mean at 1 kHz over its mean at 100 Hz
+    def admittance(pin, bias):
+        return 2e-15 * (1.04 if pin == "B" else 1.0)
+
+    runner = FakeRunner([0.0], admittance, lambda pin, bias: admittance(pin, bias) / ratio)
+    if passes:
+        found = capacitance.measure_inputs(SETUP, runner, [CELL], ARCS)[CELL.name]
+        record = found["B"]["quasi_static"]
+        assert record["ac_capacitance"] == pytest.approx(2.08e-3 / ratio, rel=1e-9, abs=0)
+        assert record["apart_percent"] == pytest.approx(abs(ratio - 1) * 100, rel=1e-3, abs=0)
+    else:
+        with pytest.raises(CharacterisationError) as caught:
+            capacitance.measure_inputs(SETUP, runner, [CELL], ARCS)
+        assert str(caught.value) == (f"{WHERE}: the mean AC admittance is 2.08 fF at 1 kHz and "
+                                     f"{2.08 / ratio:.5g} fF at 100 Hz, 0.50% apart (at most 0.5%), so it is not "
+                                     f"quasi-static")
+
+
+def test_missing_low_frequency_value_fails():
+    def lower(pin, bias):
+        return None if bias == capacitance.first_biases(1.8)[90] else 2e-15
+
+    runner = FakeRunner([0.0], lambda pin, bias: 2e-15 * (1.04 if pin == "B" else 1.0), lower)
+    with pytest.raises(SimulationError, match=rf"^{WHERE} at 100 Hz: no AC admittance at 0.9 V"):
+        capacitance.measure_inputs(SETUP, runner, [CELL], ARCS)
+
+
+@pytest.mark.parametrize("value, error, message", [(math.nan, SimulationError, "AC admittance nan at 0.9 V"),
+                                                   (-2e-15, CharacterisationError, "no usable mean AC admittance")])
+def test_garbled_low_frequency_value_fails(value, error, message):
+    # a NaN at one bias, or a curve below zero throughout
+    def lower(pin, bias):
+        return value if value < 0 or bias == capacitance.first_biases(1.8)[90] else 2e-15
+
+    runner = FakeRunner([0.0], lambda pin, bias: 2e-15 * (1.04 if pin == "B" else 1.0), lower)
+    with pytest.raises(error, match=rf"^{WHERE}.*{message}"):
+        capacitance.measure_inputs(SETUP, runner, [CELL], ARCS)
+
+
+@pytest.mark.parametrize("frequency, passes", [(1e2, True), (1.001e2, False)])
+def test_low_frequency_a_decade_below_or_it_fails(monkeypatch, frequency, passes):
+    monkeypatch.setattr(capacitance, "QUASI_STATIC_FREQUENCY", frequency)
+    runner = FakeRunner([0.0], lambda pin, bias: 2e-15)
+    if passes:
+        capacitance.measure_inputs(SETUP, runner, [CELL], ARCS)
+    else:
+        with pytest.raises(CharacterisationError, match=r"proof at 100.1 Hz is not a decade below the AC points "
+                                                        r"at 1 kHz"):
+            capacitance.measure_inputs(SETUP, runner, [CELL], ARCS)
+        assert runner.lower_points == []

@@ -1,5 +1,6 @@
 import pytest
 
+from knit_corners.characterize import cell_arcs
 from knit_corners.cli import main
 from knit_corners.corner import Corner, CornerError, parse_corner_name
 from knit_corners.delay import Job, delay_deck, read_point
@@ -115,7 +116,7 @@ def direct_fall_delay(runner, vdd, temp, slew, load):
     """inv_8's falling output from its own delay deck, built here and run alone."""
     setup = make_setup(Corner("tt", vdd, temp))
     facts = read_facts("sky130_fd_sc_hd__inv_8", setup.grid_source)
-    (arc,) = inversion._arcs(facts)
+    (arc,) = cell_arcs(facts)
     (state,) = arc.states
     job = Job(facts, arc, state, [(slew, load)], drive_ohm=5e3, edges=("fall",))
     deck, rendered = delay_deck(setup, job, [(slew, load)], {})
@@ -137,3 +138,10 @@ def test_study_sign_against_direct_runs(tmp_path):
     assert inversion.sign(cold, hot) == inversion.sign(*direct) == -1
     assert cold == pytest.approx(direct[0], rel=0.01)
     assert hot == pytest.approx(direct[1], rel=0.01)
+
+
+def test_disable_arcs_are_studied_with_their_own_edges():
+    edges = inversion.arc_edges(["sky130_fd_sc_hd__ebufn_2"], {"sky130_fd_sc_hd__ebufn_2": (0.1, 0.01)})
+    assert sorted(edge.label for edge in edges) == [
+        "ebufn_2 A->Z fall", "ebufn_2 A->Z rise", "ebufn_2 TE_B->Z disable fall", "ebufn_2 TE_B->Z disable rise",
+        "ebufn_2 TE_B->Z enable fall", "ebufn_2 TE_B->Z enable rise"]

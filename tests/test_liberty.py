@@ -133,7 +133,7 @@ def test_pending_row_leaves_a_cell_out_of_its_corner_only(tmp_path):
     ("sky130hd:arcs:sky130_fd_sc_hd__nor2_2/*", []),
 ])
 def test_pending_wildcards(key, left_out):
-    from knit_corners.cli import pending_cells
+    from knit_corners.pending import pending_cells
     cells = ["sky130_fd_sc_hd__nor2_1", "sky130_fd_sc_hd__nor2_2"]
     assert pending_cells([(key, "tool: a reason")], ["sky130hd"], "tt_025C_1v80", cells) == left_out
 
@@ -182,3 +182,25 @@ def test_merge_with_a_garbled_pending_list_or_no_configuration_fails(tmp_path, c
     assert main(["merge", str(path), "--record", str(record), "--pending", str(pending), *configuration,
                  "-o", str(tmp_path / "lib.lib")]) == 1
     assert error in capsys.readouterr().err
+
+
+def test_disable_group_carries_scalar_zero_transitions():
+    from knit_corners.cells import three_state_arcs
+
+    cell = CellFacts("nokit_ebufn_1", ["A", "TE_B"], {"Z": "(A)"}, PG_PINS, [], "", 10.0, SLEWS, {"Z": LOADS},
+                     three_state={"Z": "(TE_B)"})
+    (disable,) = [arc for arc in three_state_arcs("(A)", "(TE_B)", ["A", "TE_B"], "Z")
+                  if arc.timing_type == "three_state_disable"]
+    tables = {"cell_rise": np.full((3, 4), 0.05), "cell_fall": np.full((3, 4), -0.02)}
+    capacitance = {pin: {"rise_capacitance": 0.0017, "fall_capacitance": 0.0018, "capacitance": 0.00175}
+                   for pin in ("A", "TE_B", "Z")}
+    leakage = [(when_string(levels), 0.001) for levels in input_states(["A", "TE_B"])]
+    model = CellModel(cell, [ArcModel(disable, SLEWS, LOADS, tables, [])], capacitance, leakage, {"Z": 0.2})
+    library = parse_liberty(library_text(header(), [model]))
+    (timing,) = library.get_groups("cell")[0].get_groups("pin")[-1].get_groups("timing")
+    assert str(timing["timing_type"]).strip('"') == "three_state_disable"
+    for name in ("rise_transition", "fall_transition"):
+        (table,) = timing.get_groups(name)
+        assert str(table.args[0]).strip('"') == "scalar"
+        assert table.get_array("values").tolist() == [[0.0]]
+    assert timing.get_groups("cell_fall")[0].get_array("values").tolist() == [[-0.02] * 4] * 3

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from knit_corners import grid
-from knit_corners.cells import combinational_arcs, input_states, when_string
+from knit_corners.cells import combinational_arcs, input_states, three_state_arcs, when_string
 from knit_corners.characterize import ArcModel, CellModel
 from knit_corners.checks import standin
 from knit_corners.checks.standin import StandInError
@@ -23,7 +23,7 @@ SLEWS = [0.01, 0.1, 0.5, 1.5]
 LOADS = [0.003, 0.01, 0.05, 0.2]
 TABLES = ("cell_fall", "cell_rise", "fall_transition", "rise_transition")
 PG_PINS = [("VGND", "primary_ground", "VGND"), ("VPWR", "primary_power", "VPWR")]
-ROW = "sky130hd*:arcs:sky130_fd_sc_hd__ebufn_2/*/delay/*-Z/*"
+ROW = "sky130hd*:arcs:sky130_fd_sc_hd__ebufn_2/*/delay/*-Z*/*"
 Z_CAPACITANCE = 0.0025
 
 
@@ -340,6 +340,56 @@ def test_sense_groups_are_named_as_signoff_names_them(tmp_path):
     (positive,) = standin.tables_under_rows(libraries, "sky130hd", ["sky130hd:arcs:nokit_mux2/*/delay/S-Y~pos/fall"],
                                             CORNER)
     assert (positive.name, positive.sense) == ("cell_fall", "positive_unate")
+
+
+def ebufn_library(path, disable=None):
+    """ebufn_2 with its A to Z group, TE_B's enable group and TE_B's disable group, whose tables disable gives."""
+    facts = CellFacts(CELL, ["A", "TE_B"], {"Z": "(A)"}, PG_PINS, [], "", 10.0, SLEWS, {"Z": LOADS},
+                      three_state={"Z": "(TE_B)"})
+    arcs = combinational_arcs("(A)", ["A", "TE_B"], "Z", three_state="(TE_B)")
+    arcs += three_state_arcs("(A)", "(TE_B)", ["A", "TE_B"], "Z")
+    models = []
+    for number, arc in enumerate(arcs):
+        names = ("cell_fall", "cell_rise") if arc.timing_type == "three_state_disable" else TABLES
+        tables = {name: table_values(number + 0.1 * k) for k, name in enumerate(names)}
+        if arc.timing_type == "three_state_disable" and disable is not None:
+            tables = disable
+        models.append(ArcModel(arc, SLEWS, LOADS, tables, []))
+    pins = {pin: {"rise_capacitance": 0.0017, "fall_capacitance": 0.0018, "capacitance": 0.00175}
+            for pin in ("A", "TE_B")}
+    pins["Z"] = {"rise_capacitance": 0.0024, "fall_capacitance": 0.0026, "capacitance": Z_CAPACITANCE}
+    leakage = [(when_string(levels), 0.001 * (k + 1)) for k, levels in enumerate(input_states(["A", "TE_B"]))]
+    header = rewrite_header(SHIPPED, parse_corner("tt:1.80V:25C"), SLEWS, 1 / 0.6)
+    path.write_text(library_text(header, [CellModel(facts, models, pins, leakage, {"Z": 0.2})]))
+    return [(path, standin.read_liberty(path, StandInError))]
+
+
+def test_enable_items_beside_a_disable_group_are_named_as_signoff_names_them(tmp_path):
+    # TE_B has an enable and a disable group to Z, so signoff names the enable items TE_B-Z~neg
+    libraries = ebufn_library(tmp_path / "ebufn.lib")
+    rows = [f"sky130hd*:arcs:{CELL}/*/delay/*-Z*/*", f"sky130hd*:arcs:{CELL}/*/slew/*-Z*/*"]
+    found = standin.tables_under_rows(libraries, "sky130hd", rows, CORNER)
+    named = sorted(f"{table.related}-{table.pin}" + ({"negative_unate": "~neg", "positive_unate": "~pos"}[table.sense]
+                                                     if table.sense else "") + f" {table.timing_type} {table.name}"
+                   for table in found)
+    assert named == [f"A-Z combinational {name}" for name in sorted(TABLES)] + \
+        [f"TE_B-Z~neg three_state_enable {name}" for name in sorted(TABLES)]
+    (enable,) = standin.tables_under_rows(libraries, "sky130hd", [f"sky130hd:arcs:{CELL}/*/delay/TE_B-Z~neg/rise"],
+                                          CORNER)
+    assert (enable.timing_type, enable.name, enable.sense) == ("three_state_enable", "cell_rise", "negative_unate")
+
+
+def test_the_old_keys_miss_the_renamed_enable_items(tmp_path):
+    libraries = ebufn_library(tmp_path / "ebufn.lib")
+    found = standin.tables_under_rows(libraries, "sky130hd", [f"sky130hd*:arcs:{CELL}/*/delay/*-Z/*"], CORNER)
+    assert {table.related for table in found} == {"A"}
+
+
+def test_an_enable_item_finds_its_group_and_not_the_disable_one(tmp_path):
+    libraries = ebufn_library(tmp_path / "ebufn.lib")
+    found = standin.find_table(libraries, standin._item(
+        item(f"{CELL}/{CORNER}/delay/TE_B-Z~neg/fall", 31.6, 2.9, 40.0, 41.0), "sky130hd", 1e-9, 1e-12))
+    assert (found.timing_type, found.name, found.sense) == ("three_state_enable", "cell_fall", "negative_unate")
 
 
 # THE PENDING GATE

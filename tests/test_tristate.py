@@ -1,9 +1,11 @@
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from knit_corners import capacitance, tristate
 from knit_corners.cells import combinational_arcs, three_state_arcs
+from knit_corners.characterize import ArcModel
 from knit_corners.corner import parse_corner
 from knit_corners.delay import Job, read_point
 from knit_corners.setup import CellFacts, CharacterisationError, Setup
@@ -96,66 +98,165 @@ def test_enable_not_settled_runs_again():
                       {"z0": 0.0, "d": 4e-11, "s": 3e-11, "e": 1.7}) is None
 
 
+# DISABLE BY THE HOLD CURRENT
+
+def disable_values(first=2.6e-11, last=None, current=1e-4, end=0.01, threshold=1e-11):
+    return {"i0": current, "ti": threshold, "tf": first, "tl": first if last is None else last, "se": end}
+
+
 def test_disable_from_high_is_one_to_z_fall():
-    found = read_point(SETUP, job_of("three_state_disable", True), {"z0": 1.64, "d": 2e-11, "e": 0.2})
-    assert found == pytest.approx({"cell_fall": 0.02})
+    found = read_point(SETUP, job_of("three_state_disable", True), disable_values())
+    assert found == pytest.approx({"cell_fall": 0.016}, rel=1e-9, abs=0)
 
 
 def test_disable_from_low_is_zero_to_z_rise():
-    found = read_point(SETUP, job_of("three_state_disable", False), {"z0": 0.16, "d": 2e-11, "e": 1.6})
-    assert found == pytest.approx({"cell_rise": 0.02})
+    found = read_point(SETUP, job_of("three_state_disable", False), disable_values(current=-3e-4))
+    assert found == pytest.approx({"cell_rise": 0.016}, rel=1e-9, abs=0)
 
 
-def test_disable_that_moved_less_than_a_tenth_runs_again():
-    assert read_point(SETUP, job_of("three_state_disable", True), {"z0": 1.64, "d": 2e-11, "e": 1.4601}) is None
+@pytest.mark.parametrize("high, current", [(True, -1e-4), (False, 3e-4)])
+def test_disable_from_an_output_driven_the_other_way_fails(high, current):
+    with pytest.raises(SimulationError, match="driven " + ("low" if high else "high")):
+        read_point(SETUP, job_of("three_state_disable", high), disable_values(current=current))
 
 
-def test_disable_from_an_undriven_output_fails():
-    with pytest.raises(SimulationError, match="not driven"):
-        read_point(SETUP, job_of("three_state_disable", True), {"z0": 0.32, "d": 2e-11, "e": 0.1})
+@pytest.mark.parametrize("current", [None, 0.0, float("nan")])
+def test_disable_without_a_hold_current_fails(current):
+    with pytest.raises(SimulationError, match="no hold current"):
+        tristate.disable_delay(disable_values(current=current), True)
 
 
-# DISABLE AGAINST THE KIT
-
-KIT = {"cell_rise": 0.0467, "cell_fall": 0.0374}
-
-
-@pytest.mark.parametrize("scale, within", [(1.2499, True), (1.2501, False), (0.7501, True), (0.7499, False),
-                                           (0.5, False), (2.0, False)])
-def test_disable_kit_bound(scale, within):
-    errors = tristate.compare_disable({name: value * scale for name, value in KIT.items()}, KIT)
-    assert all(abs(error) <= tristate.KIT_PERCENT for error in errors.values()) is within
+def test_disable_without_a_threshold_crossing_fails():
+    values = disable_values()
+    del values["ti"]
+    with pytest.raises(SimulationError, match="threshold"):
+        tristate.disable_delay(values, True)
 
 
-def test_disable_without_an_edge_fails():
-    with pytest.raises(CharacterisationError, match="cell_fall"):
-        tristate.compare_disable({"cell_rise": 0.0467}, KIT)
+@pytest.mark.parametrize("end, settled", [(0.0499, True), (-0.0499, True), (0.0501, False), (-0.0501, False)])
+def test_window_must_end_with_the_current_inside_half_the_cut_off(end, settled):
+    found = tristate.disable_delay(disable_values(end=end), True)
+    assert (found is not None) is settled
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the kit's two disable edges at its first point are only "
-                                       "25% apart, so a swap stays within the 25% bound there")
-def test_swapped_disable_edges_caught():
-    errors = tristate.compare_disable({"cell_rise": KIT["cell_fall"], "cell_fall": KIT["cell_rise"]}, KIT)
-    assert any(abs(error) > tristate.KIT_PERCENT for error in errors.values())
+def test_no_crossing_in_the_window_runs_again():
+    values = disable_values()
+    del values["tf"]
+    assert tristate.disable_delay(values, True) is None
+
+
+def test_a_first_crossing_without_a_last_one_fails():
+    values = disable_values()
+    del values["tl"]
+    with pytest.raises(SimulationError, match="no last one"):
+        tristate.disable_delay(values, True)
+
+
+# 5% binds at 100 ps and 2 ps at 20 ps; the last crossing may come before the first only if the
+# measurement is broken, and it is judged the same way
+@pytest.mark.parametrize("delay, gap, passes", [
+    (100e-12, 4.99e-12, True), (100e-12, 5.01e-12, False),
+    (20e-12, 1.99e-12, True), (20e-12, 2.01e-12, False),
+    (20e-12, -1.99e-12, True), (20e-12, -2.01e-12, False),
+])
+def test_first_and_last_crossing_just_within_and_just_past(delay, gap, passes):
+    values = disable_values(first=1e-11 + delay, last=1e-11 + delay + gap)
+    if passes:
+        assert tristate.disable_delay(values, True) == pytest.approx(delay, rel=1e-9, abs=0)
+    else:
+        with pytest.raises(SimulationError, match="ambiguous"):
+            tristate.disable_delay(values, True)
+
+
+def disable_model(rows):
+    arc = next(arc for arc in three_state_arcs("(A)", "(TE_B)", CELL.inputs, "Z")
+               if arc.timing_type == "three_state_disable")
+    return ArcModel(arc, [0.01, 1.5][:len(rows)], [0.003, 0.128], {"cell_rise": np.array(rows)})
+
+
+@pytest.mark.parametrize("rows, passes", [
+    ([[0.0500, 0.05049], [0.1, 0.1]], True), ([[0.05049, 0.0500], [0.1, 0.1]], True),
+    ([[0.0500, 0.05051], [0.1, 0.1]], False), ([[0.1, 0.1], [0.05051, 0.0500]], False),
+])
+def test_loads_of_one_slew_agree_within_half_a_picosecond(rows, passes):
+    if passes:
+        tristate.check_load_spread(CELL.name, disable_model(rows), 1e-9)
+    else:
+        with pytest.raises(CharacterisationError, match="ps apart"):
+            tristate.check_load_spread(CELL.name, disable_model(rows), 1e-9)
+
+
+def test_disable_deck_holds_z_at_half_the_supply_and_measures_its_current():
+    from knit_corners.delay import tristate_deck
+    job = job_of("three_state_disable", True)
+    deck, _ = tristate_deck(SETUP, job, [(0.01, 0.003)], {})
+    assert "vzhold Z 0 0.9" in deck.text
+    assert "let p0_share = i(vzhold) / p0_i0" in deck.text
+    assert "meas tran p0_tf when p0_share=0.2 fall=1 td=1e-11" in deck.text
+    assert set(deck.expects) == {f"p0_{name}" for name in ("i0", "ti", "tf", "tl", "se")}
+
+
+# THE MEASUREMENT ON A SYNTHETIC HOLD CURRENT
+
+SYNTHETIC = """* synthetic hold current with feed-through
+{% from "_disable_measure.sp" import disable_measure %}
+ven en 0 pwl(0 0 10p 0 110p 1)
+ren en 0 1k
+vzhold z 0 0.9
+iz 0 z pwl({{ current }})
+.control
+tran 0.1p 600p 0 0.1p
+{{ disable_measure("p0", "vzhold", "en", 0.5, "rise", 10e-12, 590e-12, 0.2) }}
+{% for suffix in ("i0", "ti", "tf", "tl", "se") %}
+echo "p0_{{ suffix }} = ${{ '&' }}p0_{{ suffix }}"
+{% endfor %}
+.endc
+.end
+"""
+
+
+def measure_synthetic(tmp_path, points):
+    import jinja2
+
+    from knit_corners.spice import DECKS, Deck, Runner
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(DECKS), trim_blocks=True, lstrip_blocks=True)
+    environment.filters["si"] = lambda value: f"{value:.6g}"
+    current = " ".join(f"{time_ps}p {amps:g}" for time_ps, amps in points)
+    text = environment.from_string(SYNTHETIC).render(current=current)
+    runner = Runner(tmp_path, workers=1)
+    expects = {f"p0_{name}": name for name in ("i0", "ti", "tf", "tl", "se")}
+    values = runner.require(Deck(text, [], "synthetic hold current", expects))
+    return {name.removeprefix("p0_"): value for name, value in values.items()}
+
+
+def test_measurement_takes_the_first_fall_after_feed_through(tmp_path):
+    # 1 mA before the ramp, lifted to 1.3 mA by feed-through, then down to 0.2 mA at 130 ps and to
+    # nothing at 150 ps; a current source into Z flows through the hold source from its + node
+    found = measure_synthetic(tmp_path, [(0, 1e-3), (10, 1e-3), (40, 1.3e-3), (110, 1e-3), (150, 0.0), (600, 0.0)])
+    assert found["i0"] == pytest.approx(1e-3, rel=1e-6, abs=0)
+    assert found["ti"] == pytest.approx(60e-12, rel=1e-4, abs=0)
+    assert found["tf"] == pytest.approx(142e-12, rel=1e-4, abs=0)
+    assert found["tl"] == pytest.approx(142e-12, rel=1e-4, abs=0)
+    assert tristate.disable_delay(found, True) == pytest.approx(82e-12, rel=1e-4, abs=0)
+
+
+def test_measurement_of_a_current_that_turns_over_is_ambiguous(tmp_path):
+    # the current reverses briefly at 30 ps, so its first fall through a fifth comes early and the
+    # last one at 142 ps confirms nothing
+    found = measure_synthetic(tmp_path, [(0, 1e-3), (10, 1e-3), (20, 1e-3), (30, -0.2e-3), (40, 1e-3), (110, 1e-3),
+                                         (150, 0.0), (600, 0.0)])
+    assert found["tf"] == pytest.approx(26.667e-12, rel=1e-3, abs=0)
+    assert found["tl"] == pytest.approx(142e-12, rel=1e-4, abs=0)
+    with pytest.raises(SimulationError, match="ambiguous"):
+        tristate.disable_delay(found, True)
+
+
+def test_measurement_ignores_a_dip_before_the_ramp(tmp_path):
+    # td holds the first crossing to the ramp's start at 10 ps
+    found = measure_synthetic(tmp_path, [(0, 1e-3), (4, 0.0), (8, 1e-3), (110, 1e-3), (150, 0.0), (600, 0.0)])
+    assert found["tf"] == pytest.approx(142e-12, rel=1e-4, abs=0)
 
 
 def test_combinational_arc_of_a_three_state_output_is_enabled_only():
     (arc,) = combinational_arcs("(A)", CELL.inputs, "Z", CELL.three_state["Z"])
     assert [state.values for state in arc.states] == [{"TE_B": 0}]
-
-
-CASES = Path(__file__).parent / "cases"
-
-
-def test_kit_disable_point_takes_the_first_entry_less_the_pin_capacitance():
-    point = tristate.kit_disable_point("nokit_ebufn_1", "Z", CASES / "three_state.lib")
-    assert point["slew"] == 0.01
-    assert point["external_load"] == pytest.approx(0.0005)
-    assert point["kit"] == {"cell_rise": 0.05, "cell_fall": 0.04}
-
-
-@pytest.mark.parametrize("cell, message", [("nokit_ebufn_no_rise", "no cell_rise"),
-                                           ("nokit_buf_1", "no three_state_disable")])
-def test_kit_disable_point_without_its_tables_fails(cell, message):
-    with pytest.raises(CharacterisationError, match=message):
-        tristate.kit_disable_point(cell, "Z", CASES / "three_state.lib")

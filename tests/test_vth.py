@@ -40,6 +40,16 @@ def test_sweep_of_one_point_fails():
 
 # THE LINEAR LAW
 
+def test_law_against_a_hand_calculation():
+    # vt0 = 0.7 V and K = -0.2 V. At 25 C, T/T0 - 1 = 0, so Vt = vt0 exactly. At 125 C,
+    # T/T0 - 1 = 398.15 / 298.15 - 1 = 100 / 298.15 = 0.3354016, so Vt = 0.7 - 0.2 * 0.3354016
+    # = 0.6329197 V. A flipped K gives 0.7670803 V and a doubled K 0.5658393 V.
+    fit = vth.LinearFit(0.7, -0.2, 0.0)
+    assert fit.at(25.0) == 0.7
+    assert fit.at(125.0) == pytest.approx(0.6329197, abs=1e-7)
+    assert fit.at(125.0) == pytest.approx(0.7 - 0.2 * 100 / 298.15, rel=1e-12)
+
+
 def test_fit_of_linear_data_with_a_known_slope():
     # Vt(T) = 0.5 V - 0.3 V (T/T0 - 1): -1.006 mV/K at T0 = 298.15 K
     temps = vth.TRAINING
@@ -114,6 +124,45 @@ def test_slope_against_the_model_catches_a_factor_of_2_and_a_wrong_sign(fitted, 
 def test_model_threshold_that_does_not_move_fails():
     with pytest.raises(VthError, match="does not move"):
         vth.slope_ratio(-1.0, 0.0)
+
+
+# THE LAW AGAINST THE 105 C THRESHOLD
+
+LAW = vth.LinearFit(0.7, -0.2, 0.0)
+
+
+@pytest.mark.parametrize("offset, agrees", [(0.0099, True), (0.0101, False), (-0.0099, True), (-0.0101, False)])
+def test_law_within_10_mv_of_the_direct_threshold_either_side(offset, agrees):
+    # offset is the law less the direct threshold, in V
+    law, direct = vth.law_check(LAW, {105.0: LAW.at(105.0) - offset}, vth.TRAINING)
+    assert law == pytest.approx(0.7 - 0.2 * 80 / 298.15, rel=1e-12)
+    assert law - direct == pytest.approx(offset, rel=1e-9)
+    assert vth.law_agrees(law, direct) is agrees
+
+
+def test_flipped_k_is_outside_the_bound():
+    flipped = vth.LinearFit(0.7, 0.2, 0.0)
+    law, direct = vth.law_check(flipped, {105.0: LAW.at(105.0)}, vth.TRAINING)
+    assert law - direct == pytest.approx(2 * 0.2 * 80 / 298.15, rel=1e-12)
+    assert not vth.law_agrees(law, direct)
+
+
+@pytest.mark.parametrize("thresholds", [{}, {95.0: 0.65, 115.0: 0.64}, {105.0: math.nan}, {105.0: None},
+                                        {105.0: math.inf}])
+def test_missing_or_not_finite_105_c_threshold_fails(thresholds):
+    with pytest.raises(VthError, match="no finite constant-current threshold at 105 C"):
+        vth.law_check(LAW, thresholds, vth.TRAINING)
+
+
+@pytest.mark.parametrize("celsius", vth.TRAINING)
+def test_training_temperature_refused_as_the_comparison(celsius):
+    with pytest.raises(VthError, match=f"{celsius:g} C is a training temperature"):
+        vth.law_check(LAW, {celsius: LAW.at(celsius)}, vth.TRAINING, celsius)
+
+
+def test_device_result_past_the_bound_does_not_agree():
+    result = vth.DeviceResult("nfet_01v8", 1.0, 0.15, {}, {}, law=0.6463, direct=0.6463 - 0.0101)
+    assert not result.law_agrees
 
 
 # DEVICES

@@ -128,15 +128,21 @@ def compare_methods(where, charge, admittance, unit):
 
 # INPUT PINS BY SMALL-SIGNAL ADMITTANCE
 
-# At 10 kHz the output follows the input as at DC, so that the Miller charge counts as in the
-# transient: on nor4b_2 at tt_n40C_1v40, 1 kHz and 10 kHz agreed within 0.05%, while 1 MHz fell
-# 3% to 4% and 100 MHz 11% to 14% short of the charge over the swing (design review R44)
-INPUT_AC_FREQUENCY = 1e4
+# The output must follow the input as at DC, so that the Miller charge counts as in the
+# transient. 10 kHz did so on nor4b_2 at tt_n40C_1v40 (within 0.05% of 1 kHz), but fa_1's CIN
+# there lay 0.74% from its mean at 1 kHz, and at 1 kHz every corner run lay within 0.05% of
+# 100 Hz (design review R44, R59)
+INPUT_AC_FREQUENCY = 1e3
 FIRST_INTERVAL = 0.02      # V; the first biases are 10 mV apart, both ends included
 # Quadrature error allowed, a share of the integral; a twenty-fifth of the agreement bound
 ERROR_SHARE = 0.002
 MAX_HALVINGS = 12          # 20 mV halved 12 times is 5 uV
 MAX_POINTS = 2000          # AC points of one pin at most; fa_1's CIN took 309 at tt_025C_1v80
+# Fixed, not a tenth of INPUT_AC_FREQUENCY, so that a working frequency moved up meets the same
+# reference: at 1 MHz, fa_1's CIN at tt_025C_1v80 lay 0.40% from its mean at 100 kHz but 2.88%
+# from its mean at 1 kHz
+QUASI_STATIC_FREQUENCY = 1e2   # Hz; a decade or more below INPUT_AC_FREQUENCY
+QUASI_STATIC_PERCENT = 0.5      # a pin's means at the two frequencies at most this far apart
 
 
 def first_biases(vdd):
@@ -149,9 +155,10 @@ class AdmittanceCurve:
 
     Each interval holds its two ends and its middle. The difference between the trapezoid over
     the ends and the two trapezoids over the halves estimates the error of the coarser of the
-    two; the integral takes the finer, so the estimate overstates its error. While the sum of these differences is past ERROR_SHARE of the
-    integral, every interval with more than its equal share of that allowance is halved, which
-    puts points where the curve turns sharply (the switching of fa_1's inner nodes).
+    two; the integral takes the finer, so the estimate overstates its error. While the sum of
+    these differences is past ERROR_SHARE of the integral, every interval with more than its
+    equal share of that allowance is halved, which puts points where the curve turns sharply
+    (the switching of fa_1's inner nodes).
     """
 
     def __init__(self, biases):
@@ -162,6 +169,13 @@ class AdmittanceCurve:
         self.intervals = [tuple(biases[k:k + 3]) for k in range(0, len(biases) - 2, 2)]
         self.wanted = list(biases)
         self.halvings = 0
+
+    def same_biases(self):
+        """An empty curve over this one's intervals, wanting every bias that this one holds."""
+        other = AdmittanceCurve([self.low, (self.low + self.high) / 2, self.high])
+        other.intervals = list(self.intervals)
+        other.wanted = sorted(self.values)
+        return other
 
     def add(self, found):
         """Values at the wanted biases, in farad; a missing one fails."""
@@ -236,14 +250,15 @@ def input_admittance_deck(setup, cell, probes, wanted, frequency=INPUT_AC_FREQUE
             keys[f"{probe['key']}_{k}"] = (probe["pin"], bias)
     text = render("input_admittance.sp", **setup.common(cell), inputs=cell.inputs, outputs=list(cell.outputs),
                   load_farad=_output_load(setup, cell), probes=probes, frequency=frequency)
-    return Deck(text, setup.models, f"{cell.name} input admittance", expects, cell=cell.name), keys
+    return Deck(text, setup.models, f"{cell.name} input admittance at {_hertz(frequency)}", expects,
+                cell=cell.name), keys
 
 
 def measure_inputs(setup, runner, cells, arcs):
     """Input capacitance of every cell by charge over the swing, each pin also by its mean AC admittance.
 
     The two must agree within 5% (AGREEMENT_PERCENT); the cells run side by side, one deck a cell
-    each round of halving.
+    each round of halving. One pin's curve is then run again at QUASI_STATIC_FREQUENCY.
     """
     found = measure_charges(setup, runner, cells, arcs)
     probes = {cell.name: _input_probes(cell, arcs[cell.name]) for cell in cells}
@@ -270,7 +285,9 @@ def measure_inputs(setup, runner, cells, arcs):
                 except SimulationError as error:
                     raise SimulationError(f"{where}: {error}") from None
                 curve.advance(where)
-    return compare_inputs(setup, cells, found, curves)
+    found = compare_inputs(setup, cells, found, curves)
+    prove_quasi_static(setup, runner, cells, arcs, found, curves)
+    return found
 
 
 def compare_inputs(setup, cells, found, curves):
@@ -295,6 +312,75 @@ def compare_inputs(setup, cells, found, curves):
     if failures:
         raise CharacterisationError("; ".join(failures))
     return found
+
+
+# QUASI-STATIC PROOF
+
+def _hertz(frequency):
+    for scale, unit in ((1e9, "GHz"), (1e6, "MHz"), (1e3, "kHz")):
+        if frequency >= scale:
+            return f"{frequency / scale:g} {unit}"
+    return f"{frequency:g} Hz"
+
+
+def _usable(value):
+    return isinstance(value, (int, float)) and math.isfinite(value) and value > 0
+
+
+def compare_frequencies(where, admittance, lower, unit):
+    """Percent apart of a pin's mean AC admittance and its mean at QUASI_STATIC_FREQUENCY, relative to the latter."""
+    high_hertz, low_hertz = _hertz(INPUT_AC_FREQUENCY), _hertz(QUASI_STATIC_FREQUENCY)
+    if not (_usable(admittance) and _usable(lower)):
+        raise CharacterisationError(f"{where}: no usable mean AC admittance to compare, {admittance!r} at "
+                                    f"{high_hertz} and {lower!r} at {low_hertz}")
+    apart = abs(admittance - lower) / lower * 100
+    if apart > QUASI_STATIC_PERCENT:
+        raise CharacterisationError(f"{where}: the mean AC admittance is {admittance * unit * 1e15:.5g} fF at "
+                                    f"{high_hertz} and {lower * unit * 1e15:.5g} fF at {low_hertz}, "
+                                    f"{apart:.2f}% apart (at most {QUASI_STATIC_PERCENT:g}%), so it is not "
+                                    f"quasi-static")
+    return apart
+
+
+def quasi_static_pin(cells, found):
+    """Cell name and pin of the input with the most AC points, then the farthest apart, then the first listed.
+
+    Farthest apart does not come first: with the AC points moved to 1 MHz, fa_1's CIN moved toward
+    its charge figure, and mux2i_1's S, then the farthest apart at tt_125C_1v80, was 0.17% from its
+    1 kHz mean where CIN was 2.90%.
+    """
+    def rank(item):
+        entry = found[item[0]][item[1]]
+        return entry["ac_points"], entry["apart_percent"]
+
+    return max(((cell.name, pin) for cell in cells for pin in cell.inputs), key=rank)
+
+
+def prove_quasi_static(setup, runner, cells, arcs, found, curves):
+    """One pin's final curve run again at QUASI_STATIC_FREQUENCY in one deck; its figures go in its entry."""
+    if not QUASI_STATIC_FREQUENCY * 10 <= INPUT_AC_FREQUENCY:
+        raise CharacterisationError(f"the quasi-static proof at {_hertz(QUASI_STATIC_FREQUENCY)} is not a decade "
+                                    f"below the AC points at {_hertz(INPUT_AC_FREQUENCY)}")
+
+    # the curve of most AC points turns most sharply, where inner nodes switch with the most gain
+    name, pin = quasi_static_pin(cells, found)
+    cell = next(cell for cell in cells if cell.name == name)
+    where = f"{name} input {pin} at {setup.corner.name}"
+    curve = curves[(name, pin)]
+    lower = curve.same_biases()
+    probes = [probe for probe in _input_probes(cell, arcs[name]) if probe["pin"] == pin]
+    deck, keys = input_admittance_deck(setup, cell, probes, {pin: lower.wanted}, QUASI_STATIC_FREQUENCY)
+    values = runner.require(deck)
+    try:
+        lower.add({bias: values[key] for key, (_, bias) in keys.items() if key in values})
+    except SimulationError as error:
+        raise SimulationError(f"{where} at {_hertz(QUASI_STATIC_FREQUENCY)}: {error}") from None
+
+    unit = setup.units["capacitance"]
+    lower_mean = lower.mean / unit
+    apart = compare_frequencies(where, curve.mean / unit, lower_mean, unit)
+    found[name][pin]["quasi_static"] = {"frequency_hz": QUASI_STATIC_FREQUENCY, "ac_capacitance": lower_mean,
+                                        "apart_percent": round(apart, 3), "ac_points": len(lower.values)}
 
 
 # THREE-STATE OUTPUTS

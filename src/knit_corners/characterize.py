@@ -199,7 +199,6 @@ class CellModel:
     capacitance: dict
     leakage: list
     max_capacitance: dict
-    left_out_arcs: dict = field(default_factory=dict)   # arc label -> why it is not written
 
     @property
     def remaining(self):
@@ -253,30 +252,10 @@ def screen_states(setup, runner, arc_jobs):
     return kept, report
 
 
-def _check_disables(setup, runner, facts, arcs, log):
-    """The kit comparison of each cell's disable arcs; the arcs that miss it leave the cell's arc list."""
-    checks, left_out = {}, {}
-    for cell in facts:
-        disables = [arc for arc in arcs[cell.name] if arc.timing_type == "three_state_disable"]
-        if not disables:
-            continue
-        checks[cell.name] = tristate.check_disable(runner, cell.name, disables, setup.netlist)
-        missed = {label: check for label, check in checks[cell.name].items() if not check["passed"]}
-        if missed:
-            left_out[cell.name] = missed
-            arcs[cell.name] = [arc for arc in arcs[cell.name] if arc.label not in missed]
-        for label, check in missed.items():
-            log(f"{setup.corner.name}: {cell.name} {label} left out: against the kit at tt_025C_1v80 it is " +
-                ", ".join(f"{name} {error:+.1f}%" for name, error in check["error_percent"].items()) +
-                f", past {tristate.KIT_PERCENT:g}%")
-    return checks, left_out
-
-
 def characterise(setup, runner, cells, log=print):
     """Models of the listed cells at one corner."""
     facts = [read_facts(name, setup.grid_source, setup.netlist) for name in cells]
     arcs = {cell.name: cell_arcs(cell) for cell in facts}
-    disable_checks, left_out = _check_disables(setup, runner, facts, arcs, log)
     inputs = capacitance.measure_inputs(setup, runner, facts, arcs)
     worst = max(((cell, pin, found) for cell, pins in inputs.items() for pin, found in pins.items()),
                 key=lambda entry: entry[2]["apart_percent"])
@@ -309,13 +288,16 @@ def characterise(setup, runner, cells, log=print):
     models = []
     for cell in facts:
         own = [model for model in arc_models if any(model.arc is arc for arc in arcs[cell.name])]
+        for arc_model in own:
+            if arc_model.arc.timing_type == "three_state_disable":
+                tristate.check_load_spread(cell.name, arc_model, setup.units["time"])
         pins = {**inputs[cell.name], **outputs[cell.name]}
         leak = leakage.measure(setup, runner, cell)
         limits = {}
         for output in cell.loads:
             limits[output] = min(_output_limit(model, cell.slews[-1]) for model in own
                                  if model.arc.pin == output and _transitions(model))
-        model = CellModel(cell, own, pins, leak, limits, left_out.get(cell.name, {}))
+        model = CellModel(cell, own, pins, leak, limits)
         models.append(model)
         log(f"{setup.corner.name}: {cell.name} done, " +
             ", ".join(f"{m.arc.label} {len(m.slews)}x{len(m.loads)}" for m in own))
@@ -325,8 +307,7 @@ def characterise(setup, runner, cells, log=print):
                 f"simulated {miss['simulated']:g}, interpolated {miss['interpolated']:g}, "
                 f"{miss['bound_ratio']:.2f} times the specification's bound")
     gmin = [leakage.prove_gmin(setup, runner, model.facts, model.leakage) for model in models]
-    return models, {"step_proof": proof, "gmin_rerun": gmin, "screening": screening,
-                    "disable_against_kit": disable_checks}
+    return models, {"step_proof": proof, "gmin_rerun": gmin, "screening": screening}
 
 
 def _transitions(model):

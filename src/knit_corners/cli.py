@@ -1,6 +1,5 @@
 """Re-characterise sky130_fd_sc_hd combinational cells with ngspice at corners that the kit does not ship."""
 import argparse
-import fnmatch
 import json
 import resource
 import sys
@@ -10,6 +9,7 @@ from pathlib import Path
 from . import kit
 from .cells import FunctionError
 from .characterize import characterise
+from .checks.disable import DisableCheckError
 from .checks.standin import StandInError
 from .corner import Corner, CornerError, parse_corner, parse_supplies, parse_temperatures
 from .extraction import ExtractionError
@@ -18,7 +18,7 @@ from .leakage import LeakageError
 from .liberty.header import HeaderError, rewrite_header
 from .liberty.merge import MergeError, merge
 from .liberty.writer import library_text
-from .pending import PendingError, read_rows
+from .pending import PendingError, pending_cells, read_rows
 from .release import ReleaseError
 from .studies.histograms import HistogramError
 from .studies.inversion import InversionError
@@ -120,7 +120,6 @@ def command_char(args):
                 "max_capacitance": model.max_capacitance,
                 "input_capacitance": {pin: model.capacitance[pin] for pin in model.facts.inputs},
                 "three_state_capacitance": {pin: model.capacitance[pin] for pin in model.facts.three_state},
-                "left_out_arcs": model.left_out_arcs,
             } for model in models},
             "written": written,
             "left_out": left_out,
@@ -186,23 +185,6 @@ def command_merge(args):
     Path(args.output).write_text(text)
     print(f"merged {len(files)} files into {args.output}")
     return 0
-
-
-def pending_cells(rows, configurations, corner, cells):
-    """Cells that a pending row NAME:liberty:CELL/CORNER/present leaves out of the corner's library.
-
-    NAME and the item may hold signoff's wildcard *, as in sky130hd*:liberty:*ebufn_2/*/present.
-    """
-    found = []
-    for key, _ in rows:
-        parts = key.split(":")
-        if len(parts) != 3 or parts[1] != "liberty" or parts[2].count("/") != 2:
-            continue
-        if not any(fnmatch.fnmatchcase(name, parts[0]) for name in configurations):
-            continue
-        found += [cell for cell in cells if cell not in found
-                  and fnmatch.fnmatchcase(f"{cell}/{corner}/present", parts[2])]
-    return found
 
 
 def command_leak(args):
@@ -287,6 +269,10 @@ def command_vth(args):
     print(f"wrote {out / 'thresholds.csv'}, {out / 'inv_8_leakage.csv'} and {out / 'vth.png'} in "
           f"{time.monotonic() - start:.1f} s, {runner.stats['processes']} ngspice runs ({runner.stats['cached']} cached)")
     failed = [f"{result.device} slope ratio {result.ratio:.2f}" for result in results if not result.slope_agrees]
+    failed += [f"{result.device} at {vth.LAW_CHECK_C:g} C, law {result.law * 1000:.2f} mV against the "
+               f"constant-current threshold {result.direct * 1000:.2f} mV, "
+               f"{(result.law - result.direct) * 1000:+.2f} mV, past {vth.LAW_CHECK_BOUND * 1000:g} mV"
+               for result in results if not result.law_agrees]
     misses = [(state, temp) for state in states for temp, share in state.misses.items() if share > 1]
     failed += [f"inv_8 {state.when} at {temp:g} C, {state.misses[temp]:.2f} times the bound" for state, temp in misses]
     worst = max(((state, temp) for state in states for temp in state.misses), key=lambda entry: entry[0].misses[entry[1]])
@@ -316,6 +302,14 @@ def command_standin_check(args):
     report = args.report or f"build/signoff/{name}/report.json"
     record = args.record or str(Path(args.build) / "standin" / f"{name}.json")
     return 0 if standin.run(runner, args.configuration, args.pending, report, record) else 1
+
+
+def command_disable_check(args):
+    from .checks import disable
+
+    runner = Runner(Path(args.build), workers=args.jobs)
+    record = args.record or str(Path(args.build) / "disable" / "check.json")
+    return 0 if disable.run(runner, args.configurations, args.pending, record) else 1
 
 
 def command_grid_config(args):
@@ -465,6 +459,14 @@ def parser():
     standing.add_argument("--build", default="build", help="build folder that holds the ngspice cache")
     standing.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs side by side (default: nproc)")
     standing.set_defaults(run=command_standin_check)
+
+    disabling = commands.add_parser("disable-check", help="the disable tables against direct runs at unseen slews")
+    disabling.add_argument("configurations", nargs="+", help="signoff configurations, e.g. signoff/sky130hd.toml")
+    disabling.add_argument("--pending", default="signoff/pending", help="the pending list")
+    disabling.add_argument("--record", help="where the result goes (default: BUILD/disable/check.json)")
+    disabling.add_argument("--build", default="build", help="build folder that holds the ngspice cache")
+    disabling.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs side by side (default: nproc)")
+    disabling.set_defaults(run=command_disable_check)
     return top
 
 
@@ -486,8 +488,8 @@ def main(argv=None):
     try:
         return args.run(args)
     except (CornerError, CharacterisationError, SimulationError, HeaderError, MergeError, kit.KitError,
-            FunctionError, LeakageError, StandInError, GapsError, ReleaseError, InversionError, VthError,
-            ExtractionError, HistogramError, OSError) as error:
+            FunctionError, LeakageError, StandInError, DisableCheckError, GapsError, ReleaseError, InversionError,
+            VthError, ExtractionError, HistogramError, OSError) as error:
         print(f"knit-corners: error: {error}", file=sys.stderr)
         return 1
 

@@ -1,6 +1,7 @@
 import math
 from dataclasses import dataclass, field
 
+from . import tristate
 from .cells import slowest
 from .setup import CharacterisationError
 from .spice import Deck, SimulationError, render
@@ -15,8 +16,6 @@ MARGIN = 50e-12
 SETTLE_TAUS = 6            # a single pole is within 0.25% of its rail after six time constants
 STEP_PROOF_PERCENT = 0.5   # design review R19
 STEP_PROOF_ROUNDS = 3
-PULL_OHM = 10e3            # disable arcs: resistor from the output to the rail it was not driven to
-DISABLE_SHARE = 0.1        # disabled once the output has moved this share of the supply (design review R15)
 RELEASE = 1e-12            # the hold on a disabled output opens over this time, ending at the edge
 EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 
@@ -111,7 +110,7 @@ def combinational_runs(job):
 
 
 ENABLE_VALUES = ("z0", "d", "s", "e")
-DISABLE_VALUES = ("z0", "d", "e")
+DISABLE_VALUES = ("i0", "ti", "tf", "tl", "se")
 
 
 def edges(arc, state):
@@ -140,7 +139,7 @@ def tristate_deck(setup, job, points, doublings):
         in_threshold=thresholds[f"input_threshold_pct_{related_edge}"] / 100 * vdd,
         out_threshold=thresholds[f"output_threshold_pct_{output_edge}"] / 100 * vdd,
         slew_points=(lower, upper) if output_edge == "rise" else (upper, lower),
-        pull_ohm=PULL_OHM, release=RELEASE, suffixes=suffixes,
+        hold_level=tristate.HOLD_SHARE * vdd, cut_off=tristate.CUT_OFF_SHARE, release=RELEASE, suffixes=suffixes,
     )
     label = f"{job.label}, {len(points)} points from slew {points[0][0]:g}, load {points[0][1]:g}"
     return Deck(text, setup.models, label, expects, transients=len(rendered), points=len(rendered),
@@ -175,14 +174,11 @@ def read_point(setup, job, values):
             return None
         return _edge_values(setup, output_edge, values["d"], values["s"])
 
-    # Disable: the output must start on its driven side and move by the share before the run ends
-    start = values.get("z0")
-    if start is None or abs(start - driven) >= vdd / 2:
-        raise SimulationError(f"{job.label}: the output was at {start} V, not driven, before the disable edge")
-    end = values.get("e")
-    if values.get("d") is None or end is None or abs(end - start) < DISABLE_SHARE * vdd:
-        return None
-    return {f"cell_{output_edge}": values["d"] / unit}
+    try:
+        delay = tristate.disable_delay(values, job.state.positive)
+    except SimulationError as error:
+        raise SimulationError(f"{job.label}: {error}") from None
+    return None if delay is None else {f"cell_{output_edge}": delay / unit}
 
 
 def run_jobs(setup, runner, jobs):
@@ -266,12 +262,13 @@ def combine_states(jobs, points):
 def drive_estimates(setup, runner, jobs):
     """Output time constant at the largest load and smallest slew, from a first run.
 
-    After a disable the pull resistor alone moves the output, so it is that arc's drive.
+    A disable run holds the output with an ideal source, so no load sets a time constant there,
+    and its window covers the ramp and a pessimistic delay inside the cell.
     """
     probes, probed = [], []
     for job in jobs:
         if job.arc.timing_type == "three_state_disable":
-            job.drive_ohm = PULL_OHM
+            job.drive_ohm, job.lag = 0.0, PROBE_LAG
             continue
         loads = job.cell.loads[job.arc.pin]
         probes.append(Job(job.cell, job.arc, job.state, [(job.cell.slews[0], loads[-1])],

@@ -1,4 +1,5 @@
 import argparse
+import fnmatch
 import hashlib
 import json
 import re
@@ -26,6 +27,23 @@ def read_rows(path):
             raise PendingError(f"{path}:{number}: cannot read the row {line.strip()!r}")
         rows.append((match["key"], match["reason"]))
     return rows
+
+
+def pending_cells(rows, configurations, corner, cells):
+    """Cells that a pending row NAME:liberty:CELL/CORNER/present leaves out of the corner's library.
+
+    NAME and the item may hold signoff's wildcard *, as in sky130hd*:liberty:*ebufn_2/*/present.
+    """
+    found = []
+    for key, _ in rows:
+        parts = key.split(":")
+        if len(parts) != 3 or parts[1] != "liberty" or parts[2].count("/") != 2:
+            continue
+        if not any(fnmatch.fnmatchcase(name, parts[0]) for name in configurations):
+            continue
+        found += [cell for cell in cells if cell not in found
+                  and fnmatch.fnmatchcase(f"{cell}/{corner}/present", parts[2])]
+    return found
 
 
 def accuracy_rows(rows):

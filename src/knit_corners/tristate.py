@@ -1,70 +1,62 @@
-from liberty.parser import parse_liberty
+import math
 
-from . import capacitance, kit
-from .corner import parse_corner
-from .delay import Job, combine_states, drive_estimates, run_jobs
-from .setup import CharacterisationError, make_setup, read_facts
+from . import grid
+from .setup import CharacterisationError
+from .spice import SimulationError
 
-REFERENCE_CORNER = "tt:1.80V:25C"
-# The specification holds the kit comparison of plain netlists to 25%, and the one disable point is
-# held to the same figure. It catches a factor of 2, but not a swap of the kit's two edges, which
-# are only 25% apart at that point
-KIT_PERCENT = 25.0
-KIT_EDGES = {"cell_rise": "0 to Z", "cell_fall": "1 to Z"}
+# DISABLE DEFINITION
 
-
-def kit_disable_point(cell, pin, path):
-    """The kit's disable delays at its smallest slew and load, with that load less the pin's own capacitance."""
-    library = parse_liberty("library (shipped) {\n" + kit.cell_text(path, cell) + "\n}\n")
-    group = library.get_groups("cell")[0]
-    for pin_group in group.get_groups("pin"):
-        if str(pin_group.args[0]).strip('"') != pin:
-            continue
-        for timing in pin_group.get_groups("timing"):
-            if str(timing["timing_type"]).strip('"') != "three_state_disable":
-                continue
-            found = {}
-            for name in KIT_EDGES:
-                table = timing.get_groups(name)
-                if not table:
-                    raise CharacterisationError(f"{cell} {pin} has no {name} disable table in {path}")
-                found[name] = float(table[0].get_array("values")[0][0])
-                slew = float(table[0].get_array("index_1")[0][0])
-                load = float(table[0].get_array("index_2")[0][0])
-            return {"slew": slew, "external_load": load - float(pin_group["capacitance"]), "kit": found}
-    raise CharacterisationError(f"{cell} {pin} has no three_state_disable group in {path}")
+HOLD_SHARE = 0.5           # Z held at half the supply by an ideal source through the edge
+CUT_OFF_SHARE = 0.2        # disabled once the hold current falls to this share of its value before the edge
+# The window must end with the hold current well inside the cut-off, so that the last crossing in
+# it is the last one there is
+SETTLED_SHARE = 0.05
+AMBIGUOUS_PERCENT = 5.0    # first and last crossing at most 5% or 2 ps apart
+AMBIGUOUS_PS = 2.0
+LOAD_SPREAD_PS = 0.5       # the loads of one slew agree within this
 
 
-def compare_disable(ours, kit_values):
-    """Percent error of each disable edge against the kit; a missing edge is an error."""
-    errors = {}
-    for name in KIT_EDGES:
-        if name not in ours:
-            raise CharacterisationError(f"no {name} disable delay to compare with the kit")
-        errors[name] = (ours[name] - kit_values[name]) / abs(kit_values[name]) * 100
-    return errors
+def disable_delay(values, driven_high):
+    """Disable delay in seconds from one point's measurements, or None where the window ended too early.
+
+    values: i0, the hold current at the start of the related pin's ramp; ti, its threshold
+    crossing; tf and tl, the first falling crossing of the cut-off share after the ramp starts
+    and the last one in the window; se, the share at the end of the window. Feed-through from
+    the related pin can lift the current above i0 at fast slews or turn it over briefly, and a
+    first crossing that the last one does not confirm leaves the delay ambiguous, which fails.
+    """
+    current = values.get("i0")
+    if current is None or not math.isfinite(current) or current == 0:
+        raise SimulationError(f"no hold current before the disable edge ({current!r})")
+    # ngspice counts a source's current from its + node through it, so a driver holding Z high
+    # pushes a positive current into the hold source
+    if (current > 0) != driven_high:
+        raise SimulationError(f"the hold current before the disable edge is {current:g} A, so the output is driven "
+                              f"{'high' if current > 0 else 'low'}, not {'high' if driven_high else 'low'}")
+    if values.get("ti") is None:
+        raise SimulationError("the enable pin never crossed its threshold")
+    first, end = values.get("tf"), values.get("se")
+    if first is None or end is None or abs(end) > SETTLED_SHARE:
+        return None
+    last = values.get("tl")
+    if last is None:
+        raise SimulationError("the hold current has a first crossing of the cut-off but no last one")
+    delay, later = first - values["ti"], last - values["ti"]
+    if grid.miss_ratio(delay, later, AMBIGUOUS_PERCENT, AMBIGUOUS_PS, time_unit=1.0) > 1:
+        raise SimulationError(f"the hold current first falls to {CUT_OFF_SHARE:g} of its value {delay * 1e12:.2f} ps "
+                              f"after the threshold and last at {later * 1e12:.2f} ps, more than "
+                              f"{AMBIGUOUS_PERCENT:g}% or {AMBIGUOUS_PS:g} ps apart, so the disable delay is ambiguous")
+    return delay
 
 
-def check_disable(runner, cell_name, arcs, netlist=None):
-    """Disable delays at the kit's first point of tt_025C_1v80, simulated afresh and compared."""
-    setup = make_setup(parse_corner(REFERENCE_CORNER), netlist)
-    shipped = next(entry.path for entry in kit.shipped_libraries() if entry.corner == setup.corner)
-    cell = read_facts(cell_name, shipped, netlist)
-    outputs = capacitance.measure_outputs(setup, runner, cell)
-    report = {}
-    for arc in arcs:
-        own = outputs[arc.pin]["capacitance"]
-        point = kit_disable_point(cell_name, arc.pin, shipped)
-        load = point["external_load"] + own
-        jobs = [Job(cell, arc, state, [(point["slew"], load)], load_offset=own) for state in arc.states]
-        drive_estimates(setup, runner, jobs)
-        run_jobs(setup, runner, jobs)
-        # each state gives one edge; where two give the same edge the table takes the slowest
-        ours = {name: values[(point["slew"], load)]
-                for name, values in combine_states(jobs, [(point["slew"], load)]).items()}
-        errors = compare_disable(ours, point["kit"])
-        report[arc.label] = {
-            "slew": point["slew"], "external_load": point["external_load"], "ours": ours, "kit": point["kit"],
-            "error_percent": errors, "bound_percent": KIT_PERCENT,
-            "passed": all(abs(error) <= KIT_PERCENT for error in errors.values())}
-    return report
+def check_load_spread(cell, model, time_unit):
+    """Every disable table flat with load: the loads of each slew within 0.5 ps, or char fails."""
+    allowed = LOAD_SPREAD_PS * 1e-12 / time_unit
+    for name, table in model.tables.items():
+        for slew, row in zip(model.slews, table):
+            spread = max(row) - min(row)
+            if spread > allowed:
+                raise CharacterisationError(
+                    f"{cell} {model.arc.label} {name} at slew {slew:g}: the loads give {min(row):g} to {max(row):g}, "
+                    f"{spread * time_unit * 1e12:.3f} ps apart (at most {LOAD_SPREAD_PS:g} ps), though the hold "
+                    f"source fixes the output")

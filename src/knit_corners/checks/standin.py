@@ -6,7 +6,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import read_liberty, text
+from . import read_liberty, table_arrays, text
 from .. import capacitance, grid
 from ..characterize import cell_arcs, own_capacitance_index
 from ..corner import CornerError, parse_corner_name
@@ -175,13 +175,8 @@ def find_table(libraries, item):
             tables = timings[0].get_groups(item.table)
             if len(tables) != 1:
                 raise StandInError(f"{path}: {item.cell} has no {item.table} table for {item.name}")
-            try:
-                slews = [float(x) for x in tables[0].get_array("index_1").flatten()]
-                loads = [float(x) for x in tables[0].get_array("index_2").flatten()]
-                values = tables[0].get_array("values").tolist()
-                grid.bilinear(slews, loads, values, slews[0], loads[0])
-            except (ValueError, TypeError, KeyError) as error:
-                raise StandInError(f"{path}: {item.cell} {item.table} of {item.name} is garbled: {error}") from None
+            slews, loads, values = table_arrays(tables[0], StandInError,
+                                                f"{path}: {item.cell} {item.table} of {item.name}")
             sense = text(timings[0]["timing_sense"]) if item.sense else None
             return Table(item.cell, item.corner, item.related, item.pin, sense, text(timings[0]["timing_type"]),
                          item.table, slews, loads, values)
@@ -192,7 +187,8 @@ def tables_under_rows(libraries, name, rows, corner):
     """Every delay and slew table of one corner's libraries whose item name a row matches.
 
     An item is named CELL/CORNER/KIND/RELATED-PIN/EDGE, with ~pos or ~neg after the pin where
-    the pin has a timing group of each sense for one related pin, as in signoff's report.
+    the pin has two timing groups for one related pin, as in signoff's report. The disable
+    group has no delay or slew item of its own (the disable check judges it), but it counts.
     """
     suffixes = {sense: suffix for suffix, sense in SENSES.items()}
     wanted = []
@@ -201,11 +197,13 @@ def tables_under_rows(libraries, name, rows, corner):
             cell_name = text(cell.args[0])
             for pin in cell.get_groups("pin"):
                 pin_name = text(pin.args[0])
-                timings = [timing for timing in pin.get_groups("timing")
-                           if text(timing["timing_type"]) != "three_state_disable"]
+                timings = pin.get_groups("timing")
                 for timing in timings:
+                    if text(timing["timing_type"]) == "three_state_disable":
+                        continue
                     related = text(timing["related_pin"])
                     sense = text(timing["timing_sense"])
+                    # signoff counts the disable group too, so TE_B's enable items read TE_B-Z~neg
                     both = sum(text(other["related_pin"]) == related for other in timings) > 1
                     arc = f"{related}-{pin_name}" + (f"~{suffixes[sense]}" if both else "")
                     for (kind, edge), table_name in TABLE_NAMES.items():

@@ -1,5 +1,6 @@
 * {{ cell }} {{ related }} to {{ output }} {{ kind }}, {{ state }}, {{ corner }}
 {% include "_common.sp" %}
+{% from "_disable_measure.sp" import disable_measure %}
 {% set input_high = vdd %}
 {% set far = 0 if rail_high else vdd %}
 
@@ -12,14 +13,15 @@ vside_{{ pin | lower }} {{ pin }} 0 {{ level * input_high }}
 vin {{ related }} 0 pwl(0 {{ start_level * input_high }} 1 {{ start_level * input_high }})
 xdut {{ ports | join(" ") }} {{ cell }}
 cload {{ output }} 0 1f
-vfar far 0 {{ far }}
 {% if kind == "enable" %}
 * A disabled output rests wherever leakage leaves it, so it is held at the far rail until the edge
+vfar far 0 {{ far }}
 vhold hold 0 pwl(0 1 1 1)
 shold {{ output }} far hold 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0.2 ron=10 roff=1e15
 {% else %}
-rpull {{ output }} far {{ pull_ohm }}
+* The output is held by an ideal source, whose current is what the driver still delivers
+vzhold {{ output }} 0 {{ hold_level }}
 {% endif %}
 
 * reltol 1e-5 took twice the time points of 1e-4 and moved no delay or slew by more than 0.1%
@@ -33,16 +35,14 @@ alter @vin[pwl] = [ 0 {{ start_level * input_high }} {{ point.start | si }} {{ s
 alter @vhold[pwl] = [ 0 1 {{ (point.start - release) | si }} 1 {{ point.start | si }} 0 {{ (2 * point.stop) | si }} 0 ]
 {% endif %}
 tran {{ point.step | si }} {{ point.end | si }} 0 {{ point.step | si }}
-meas tran {{ point.key }}_z0 find v({{ output }}) at={{ point.start | si }}
 {% if kind == "enable" %}
+meas tran {{ point.key }}_z0 find v({{ output }}) at={{ point.start | si }}
 meas tran {{ point.key }}_d trig v({{ related }}) val={{ in_threshold }} {{ related_edge }}=1 targ v({{ output }}) val={{ out_threshold }} {{ output_edge }}=1
 meas tran {{ point.key }}_s trig v({{ output }}) val={{ slew_points[0] }} {{ output_edge }}=1 targ v({{ output }}) val={{ slew_points[1] }} {{ output_edge }}=1
-{% else %}
-* Disabled when the output has moved a tenth of the supply from its driven level
-let target = {{ point.key }}_z0 {{ "-" if rail_high else "+" }} {{ 0.1 * vdd }}
-meas tran {{ point.key }}_d trig v({{ related }}) val={{ in_threshold }} {{ related_edge }}=1 targ v({{ output }}) val=$&target {{ output_edge }}=1
-{% endif %}
 meas tran {{ point.key }}_e find v({{ output }}) at={{ point.stop | si }}
+{% else %}
+{{ disable_measure(point.key, "vzhold", related, in_threshold, related_edge, point.start, point.stop, cut_off) }}
+{% endif %}
 {% for suffix in suffixes %}
 echo "{{ point.key }}_{{ suffix }} = ${{ '&' }}{{ point.key }}_{{ suffix }}"
 {% endfor %}

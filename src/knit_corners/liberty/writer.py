@@ -91,6 +91,10 @@ def cell_group(model):
             for name in ("cell_fall", "cell_rise", "fall_transition", "rise_transition"):
                 if name in arc_model.tables:
                     lines += _table(name, template, arc_model.slews, arc_model.loads, arc_model.tables[name], 16)
+                elif arc_model.arc.timing_type == "three_state_disable" and name.endswith("_transition"):
+                    # the kit's form: OpenSTA warns on a disable group without transitions (Warning 1210)
+                    lines += [f'                {name} ("scalar") {{', '                    values("0");',
+                              "                }"]
             lines += [f'                related_pin : "{arc_model.arc.related_pin}";',
                       f'                timing_sense : "{arc_model.arc.timing_sense}";',
                       f'                timing_type : "{arc_model.arc.timing_type}";',

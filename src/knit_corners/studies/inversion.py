@@ -12,7 +12,7 @@ from .. import capacitance, kit
 from ..cells import slowest
 from ..characterize import cell_arcs, own_capacitance_index
 from ..corner import Corner
-from ..delay import Job, drive_estimates, run_jobs
+from ..delay import Job, drive_estimates, edges as arc_edge, run_jobs
 from ..liberty.header import parse_header
 from ..setup import make_setup, read_facts
 
@@ -111,20 +111,15 @@ def reference_point(cell, root=None):
 
 # MEASUREMENT
 
-def _arcs(facts):
-    # the disable arcs are left out of every library (see signoff/pending), so not studied here
-    return [arc for arc in cell_arcs(facts) if arc.timing_type != "three_state_disable"]
-
-
 def arc_edges(cells, points):
     """Every arc and output edge of the cells, each at its cell's reference point."""
     setup = make_setup(Corner("tt", 1.8, 25))
     found = []
     for cell in cells:
         facts = read_facts(cell, setup.grid_source)
-        for arc in _arcs(facts):
+        for arc in cell_arcs(facts):
             edges = {"rise", "fall"} if arc.timing_type == "combinational" else \
-                {"rise" if state.positive else "fall" for state in arc.states}
+                {arc_edge(arc, state)[1] for state in arc.states}
             for edge in ("rise", "fall"):
                 if edge in edges:
                     found.append(ArcEdge(cell, arc.label, edge, *points[cell]))
@@ -144,7 +139,7 @@ def measure(runner, wanted):
             outputs = capacitance.measure_outputs(setup, runner, facts)
             own_capacitance_index(facts, outputs)
             labels = {edge.arc for edge in edges if edge.cell == cell}
-            for arc in _arcs(facts):
+            for arc in cell_arcs(facts):
                 if arc.label in labels:
                     point = next(edge for edge in edges if edge.cell == cell and edge.arc == arc.label)
                     offset = outputs.get(arc.pin, {}).get("capacitance", 0.0)
@@ -271,7 +266,9 @@ def plot(path, edges, supplies, temperatures, unit):
         axis.set_title(edge.label, fontsize=8)
         axis.set_xlabel("temperature (C)", fontsize=7)
         axis.set_ylabel("delay (ps)", fontsize=7)
-        axis.set_yscale("log")
+        # a disable delay can be negative, where the driver lets go before its enable's threshold
+        if all(delay > 0 for delay in edge.delays.values()):
+            axis.set_yscale("log")
         axis.tick_params(labelsize=6)
     for axis in list(axes.flat)[len(edges):]:
         axis.set_visible(False)

@@ -40,6 +40,8 @@ SECOND_TEMPS = (-40.0, 125.0)   # the model's own threshold, for the slope's sec
 # The constant-current threshold also moves with the mobility and the subthreshold swing, so its
 # slope differs from the model's own by a share; a factor of 2 or a wrong sign lies outside this
 SLOPE_RATIO = (0.6, 1.6)
+LAW_CHECK_C = 105.0             # simulated, read by no fit
+LAW_CHECK_BOUND = 10e-3         # V, law against the direct threshold
 PLAYBACK_PERCENT = 5.0
 PLAYBACK_FLOOR = 20e-12         # A
 CELL = "sky130_fd_sc_hd__inv_8"
@@ -184,10 +186,16 @@ class DeviceResult:
     fit: LinearFit = None
     model_slope: float = None             # mV/K between SECOND_TEMPS
     ratio: float = None
+    law: float = None                     # the fit's value at LAW_CHECK_C, V
+    direct: float = None                  # the constant-current threshold at LAW_CHECK_C, V
 
     @property
     def slope_agrees(self):
         return SLOPE_RATIO[0] <= self.ratio <= SLOPE_RATIO[1]
+
+    @property
+    def law_agrees(self):
+        return law_agrees(self.law, self.direct)
 
 
 def slope_ratio(fitted, model):
@@ -197,9 +205,26 @@ def slope_ratio(fitted, model):
     return fitted / model
 
 
+def law_check(fit, thresholds, training, celsius=LAW_CHECK_C):
+    """The law's value and the constant-current threshold at a temperature the fit does not read, V."""
+    if celsius in training:
+        raise VthError(f"{celsius:g} C is a training temperature, so the fit reads it")
+    direct = thresholds.get(celsius)
+    if direct is None or not math.isfinite(direct):
+        raise VthError(f"no finite constant-current threshold at {celsius:g} C (found {direct})")
+    law = fit.at(celsius)
+    if not math.isfinite(law):
+        raise VthError(f"the law's value at {celsius:g} C is {law}")
+    return law, direct
+
+
+def law_agrees(law, direct):
+    return abs(law - direct) <= LAW_CHECK_BOUND
+
+
 def measure_devices(runner, devices, training=TRAINING, held_out=HELD_OUT):
     check_temperatures(training, held_out)
-    temps = sorted({*training, *held_out, *SECOND_TEMPS})
+    temps = sorted({*training, *held_out, *SECOND_TEMPS, LAW_CHECK_C})
     models = kit.model_files("tt")
     decks = [device_deck(device, temps, models) for device in devices]
     results = []
@@ -212,6 +237,10 @@ def measure_devices(runner, devices, training=TRAINING, held_out=HELD_OUT):
         cold, hot = SECOND_TEMPS
         result.model_slope = (result.model_thresholds[hot] - result.model_thresholds[cold]) / (hot - cold) * 1000
         result.ratio = slope_ratio(result.fit.slope_mv_per_k, result.model_slope)
+        try:
+            result.law, result.direct = law_check(result.fit, result.thresholds, training)
+        except VthError as error:
+            raise VthError(f"{device}: {error}") from None
         results.append(result)
     return results
 
@@ -291,6 +320,9 @@ def table_lines(devices, states):
                      f"the model's own threshold {result.model_slope:+.3f} mV/K from {SECOND_TEMPS[0]:g} C to "
                      f"{SECOND_TEMPS[1]:g} C, ratio {result.ratio:.2f} "
                      f"({'within' if result.slope_agrees else 'OUTSIDE'} {SLOPE_RATIO[0]:g} to {SLOPE_RATIO[1]:g})")
+        lines.append(f"{result.device} at {LAW_CHECK_C:g} C: law {result.law * 1000:.2f} mV, constant-current "
+                     f"threshold {result.direct * 1000:.2f} mV, {(result.law - result.direct) * 1000:+.2f} mV "
+                     f"({'within' if result.law_agrees else 'OUTSIDE'} {LAW_CHECK_BOUND * 1000:g} mV)")
     for name, reason in ABSENT.items():
         lines.append(f"{name}: not run, {reason}")
     for state in states:

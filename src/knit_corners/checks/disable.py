@@ -1,0 +1,280 @@
+import json
+import math
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import read_liberty, table_arrays, text
+from .. import capacitance, grid, kit, tristate
+from ..characterize import cell_arcs
+from ..corner import parse_corner_name
+from ..delay import Job, combine_states, drive_estimates, edges, run_jobs
+from ..liberty.header import HeaderError, units
+from ..pending import PendingError, pending_cells, read_rows
+from ..setup import make_setup, read_facts
+from ..spice import Deck, render
+from .standin import OFF_GRID_SHARE, StandInError, configured_netlist, read_configuration
+
+PERCENT = grid.SPEC_PERCENT
+PICOSECONDS = grid.SPEC_PS
+# Both decks run one definition on the same models, so they differ by solver noise only; a swap of
+# the two edges or a factor of 2 lies far outside this
+INDEPENDENT_PERCENT = 2.0
+EDGE_NAMES = {"cell_rise": "0 to Z", "cell_fall": "1 to Z"}
+
+
+class DisableCheckError(RuntimeError):
+    pass
+
+
+@dataclass
+class DisableTable:
+    cell: str
+    corner: str
+    related: str
+    pin: str
+    name: str                # cell_rise or cell_fall
+    slews: list
+    loads: list
+    values: list
+    points: list = field(default_factory=list)     # (slew, load, origin)
+
+
+# INPUTS
+
+def configured_cells(configuration):
+    try:
+        own = tomllib.loads(Path(configuration).read_text())
+        return list(own["library"]["cells"])
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise DisableCheckError(f"cannot read the cells of {configuration}: {error}") from None
+
+
+def disable_tables(path, library, cell, corner, arcs):
+    """Both tables of every disable arc of one cell in one library; a missing or garbled one fails."""
+    found = [group for group in library.get_groups("cell") if text(group.args[0]) == cell]
+    if len(found) != 1:
+        raise DisableCheckError(f"{path}: {cell} is {'missing' if not found else 'there more than once'}")
+    tables = []
+    for arc in arcs:
+        pins = [pin for pin in found[0].get_groups("pin") if text(pin.args[0]) == arc.pin]
+        groups = [timing for pin in pins for timing in pin.get_groups("timing")
+                  if text(timing["related_pin"]) == arc.related_pin
+                  and text(timing["timing_type"]) == "three_state_disable"]
+        if len(groups) != 1:
+            raise DisableCheckError(f"{path}: {cell} has {len(groups)} three_state_disable groups from "
+                                    f"{arc.related_pin} to {arc.pin}, not one")
+        for name in EDGE_NAMES:
+            table = groups[0].get_groups(name)
+            if len(table) != 1:
+                raise DisableCheckError(f"{path}: {cell} {arc.label} has no {name} table")
+            slews, loads, values = table_arrays(table[0], DisableCheckError, f"{path}: {cell} {arc.label} {name}")
+            tables.append(DisableTable(cell, corner, arc.related_pin, arc.pin, name, slews, loads, values))
+    return tables
+
+
+def own_points(slews, loads):
+    """Three slews that no table used, each at the first and the last load."""
+    chosen = [((slews[-2] + slews[-1]) / 2, "middle of the last interval"),
+              (slews[0] + OFF_GRID_SHARE * (slews[1] - slews[0]), "inside the first interval")]
+    middle = (len(slews) - 1) // 2
+    chosen.append((slews[middle] + OFF_GRID_SHARE * (slews[middle + 1] - slews[middle]), "inside a middle interval"))
+    return [(slew, load, f"{origin}, {place} load") for slew, origin in chosen
+            for load, place in ((loads[0], "first"), (loads[-1], "last"))]
+
+
+def load_spread(table, time_unit):
+    """The table's largest spread over the loads of one slew, in ps."""
+    return max(max(row) - min(row) for row in table.values) * time_unit * 1e12
+
+
+# SIMULATION
+
+def simulate(runner, setup, facts, arcs, tables, offset):
+    """Every point of the tables by the char deck, each edge from its own state."""
+    points = sorted({(slew, load) for table in tables for slew, load, _ in table.points})
+    jobs = [Job(facts, arc, state, points, load_offset=offset[arc.pin]) for arc in arcs for state in arc.states]
+    drive_estimates(setup, runner, jobs)
+    run_jobs(setup, runner, jobs)
+    found = {}
+    for arc in arcs:
+        combined = combine_states([job for job in jobs if job.arc is arc], points)
+        for name in EDGE_NAMES:
+            found[(arc.related_pin, arc.pin, name)] = combined.get(name, {})
+    return found
+
+
+def independent_deck(setup, facts, arc, state, slew, load_farad):
+    """The disable delay of one state by a deck of its own: the whole model library, its own measurement."""
+    related_edge, output_edge = edges(arc, state)
+    vdd = setup.vdd
+    ramp = setup.ramp(slew)
+    start = 20e-12
+    low, high = (0.0, vdd) if related_edge == "rise" else (vdd, 0.0)
+    # a driver holding Z high sends a positive current into the hold source, which then falls
+    current_edge = "fall" if state.positive else "rise"
+    library = kit.pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
+    text_ = render("disable_independent.sp", cell=facts.name, related=arc.related_pin, output=arc.pin,
+                   corner=setup.corner.name, library=str(library), process=setup.corner.process,
+                   subcircuit=facts.subcircuit, temp=setup.corner.temp, vdd=vdd, levels=state.values,
+                   low=low, high=high, start=start, ramp=ramp, ports=facts.ports, load_farad=load_farad,
+                   hold=tristate.HOLD_SHARE * vdd, cut_off=tristate.CUT_OFF_SHARE,
+                   threshold=setup.thresholds[f"input_threshold_pct_{related_edge}"] / 100 * vdd,
+                   related_edge=related_edge, current_edge=current_edge,
+                   step=ramp / 50, stop=start + 2 * ramp + 4e-9)
+    expects = {"before": f"hold current before the edge, {EDGE_NAMES['cell_' + output_edge]}",
+               "delay": f"disable delay, {EDGE_NAMES['cell_' + output_edge]} at slew {slew:g}"}
+    return Deck(text_, [library, *setup.models], f"{facts.name} {arc.label} independent deck with "
+                f"{state.when(facts.inputs)}", expects, transients=1, cell=facts.name), f"cell_{output_edge}"
+
+
+def independent_point(runner, setup, facts, arc, slew, load, offset, time_unit):
+    """Both edges of an arc at one point by the independent deck, in the library's time unit."""
+    found = {}
+    for state in arc.states:
+        deck, name = independent_deck(setup, facts, arc, state, slew, (load - offset) * setup.units["capacitance"])
+        found[name] = runner.require(deck)["delay"] / time_unit
+    return found
+
+
+# JUDGING
+
+def judge_table(table, values, time_unit, log):
+    """One table's interpolated values against the direct runs at its points, and its spread over loads."""
+    rows, misses = [], 0
+    for slew, load, origin in table.points:
+        if (slew, load) not in values:
+            raise DisableCheckError(f"{table.corner} {table.cell} {table.name}: no state gives a value at slew "
+                                    f"{slew:g}, load {load:g}")
+        interpolated = grid.bilinear(table.slews, table.loads, table.values, slew, load)
+        share = grid.miss_ratio(values[(slew, load)], interpolated, PERCENT, PICOSECONDS, time_unit)
+        rows.append({"slew": slew, "load": load, "origin": origin, "table": interpolated,
+                     "simulated": values[(slew, load)], "ratio": round(share, 4)})
+        if share > 1:
+            misses += 1
+            log(f"MISS {table.corner} {table.cell} {table.related}-{table.pin} {EDGE_NAMES[table.name]} at slew "
+                f"{slew:g}, load {load:g} ({origin}): table {interpolated:g}, ngspice {values[(slew, load)]:g}, "
+                f"{share:.2f} times {PERCENT:g}% or {PICOSECONDS:g} ps")
+    spread = load_spread(table, time_unit)
+    if spread > tristate.LOAD_SPREAD_PS:
+        misses += 1
+        log(f"MISS {table.corner} {table.cell} {EDGE_NAMES[table.name]}: the table's loads of one slew lie "
+            f"{spread:.3f} ps apart, past {tristate.LOAD_SPREAD_PS:g} ps")
+    record = {"cell": table.cell, "arc": f"{table.related}-{table.pin}", "table": table.name,
+              "edge": EDGE_NAMES[table.name], "load_spread_ps": round(spread, 4), "points": rows}
+    return record, misses
+
+
+def judge_independent(corner, cell, slew, load, direct, independent, log):
+    """The char deck against the independent deck at one point, edge by edge, within 2%."""
+    rows, misses = [], 0
+    for name in EDGE_NAMES:
+        if name not in direct or name not in independent:
+            raise DisableCheckError(f"{corner} {cell}: no {EDGE_NAMES[name]} figure from "
+                                    f"{'the char deck' if name not in direct else 'the independent deck'}")
+        ours, other = direct[name], independent[name]
+        apart = abs(other - ours) / abs(ours) * 100 if ours else math.inf
+        passed = apart <= INDEPENDENT_PERCENT
+        rows.append({"table": name, "edge": EDGE_NAMES[name], "slew": slew, "load": load, "char_deck": ours,
+                     "independent": other, "apart_percent": round(apart, 3), "passed": passed})
+        log(f"{corner} {cell} {EDGE_NAMES[name]} at slew {slew:g}, load {load:g}: char deck {ours:g}, independent "
+            f"deck {other:g}, {apart:.2f}% apart" + ("" if passed else f"; MISS, past {INDEPENDENT_PERCENT:g}%"))
+        misses += not passed
+    return rows, misses
+
+
+# CHECK
+
+def library_time_unit(corner, libraries):
+    try:
+        found = {units(library)["time"] for _, library in libraries}
+    except HeaderError as error:
+        raise DisableCheckError(f"{corner}: {error}") from None
+    if len(found) != 1:
+        raise DisableCheckError(f"{corner}: the libraries use different time units")
+    return found.pop()
+
+
+def judge_corner(runner, corner, cells, libraries, netlist, log):
+    """One corner's disable tables against direct runs; returns its record and its misses."""
+    setup = make_setup(parse_corner_name(corner), netlist)
+    time_unit = library_time_unit(corner, libraries)
+    record, misses = {"tables": [], "independent": []}, 0
+    for cell in cells:
+        facts = read_facts(cell, setup.grid_source, netlist)
+        arcs = [arc for arc in cell_arcs(facts) if arc.timing_type == "three_state_disable"]
+        if not arcs:
+            continue
+        holding = [(path, library) for path, library in libraries
+                   if any(text(group.args[0]) == cell for group in library.get_groups("cell"))]
+        if len(holding) != 1:
+            raise DisableCheckError(f"{corner}: {cell} is in {len(holding)} of the corner's libraries, not one")
+        tables = disable_tables(*holding[0], cell, corner, arcs)
+        for table in tables:
+            table.points = own_points(table.slews, table.loads)
+        # Z's own capacitance from this corner's own run, never from the file under test
+        outputs = capacitance.measure_outputs(setup, runner, facts)
+        offset = {arc.pin: outputs[arc.pin]["capacitance"] for arc in arcs}
+        direct = simulate(runner, setup, facts, arcs, tables, offset)
+        for table in tables:
+            found, table_misses = judge_table(table, direct[(table.related, table.pin, table.name)], time_unit, log)
+            record["tables"].append(found)
+            misses += table_misses
+        # the largest slew, where the two edges lie farthest apart, at the first load
+        slew, load, _ = tables[0].points[0]
+        for arc in arcs:
+            independent = independent_point(runner, setup, facts, arc, slew, load, offset[arc.pin], time_unit)
+            ours = {name: direct[(arc.related_pin, arc.pin, name)][(slew, load)] for name in EDGE_NAMES
+                    if (slew, load) in direct[(arc.related_pin, arc.pin, name)]}
+            rows, independent_misses = judge_independent(corner, cell, slew, load, ours, independent, log)
+            record["independent"] += rows
+            misses += independent_misses
+    if not record["tables"]:
+        raise DisableCheckError(f"{corner}: no configured cell has a disable arc, so nothing was judged")
+    worst = max(row["ratio"] for table in record["tables"] for row in table["points"])
+    record["worst_ratio"] = worst
+    log(f"{corner}: {len(record['tables'])} disable tables at "
+        f"{sum(len(table['points']) for table in record['tables'])} points, worst {worst:.3f} of {PERCENT:g}% or "
+        f"{PICOSECONDS:g} ps")
+    return record, misses
+
+
+def check(runner, configuration, pending, log=print):
+    """Every configured corner's disable tables; a corner without a library is logged as not run."""
+    name, corners, dropped = read_configuration(configuration)
+    for corner in dropped:
+        log(f"{corner}: the configuration names no library here, so nothing was run")
+    try:
+        rows = read_rows(pending)
+    except PendingError as error:
+        raise DisableCheckError(str(error)) from None
+    netlist = configured_netlist(configuration)
+    results = {"configuration": name, "corners": {}, "dropped_corners": dropped}
+    misses = 0
+    for corner, paths in corners.items():
+        libraries = [(path, read_liberty(path, DisableCheckError)) for path in paths]
+        cells = configured_cells(configuration)
+        left_out = pending_cells(rows, [name], corner, cells)
+        for cell in left_out:
+            log(f"{corner}: {cell} is left out of the library under a pending row, so it was not judged")
+        record, corner_misses = judge_corner(runner, corner, [cell for cell in cells if cell not in left_out],
+                                             libraries, netlist, log)
+        results["corners"][corner] = record
+        misses += corner_misses
+    results["passed"] = misses == 0
+    return results
+
+
+def run(runner, configurations, pending, record, log=print):
+    """The check over each configuration, and its record; returns whether every one passed."""
+    found = {}
+    for configuration in configurations:
+        try:
+            found[str(configuration)] = check(runner, configuration, pending, log)
+        except StandInError as error:
+            raise DisableCheckError(str(error)) from None
+    passed = all(result["passed"] for result in found.values())
+    Path(record).parent.mkdir(parents=True, exist_ok=True)
+    Path(record).write_text(json.dumps({"passed": passed, "configurations": found}, indent=1) + "\n")
+    log(f"disable check: {'pass' if passed else 'FAIL'}, {len(found)} configurations; record in {record}")
+    return passed

@@ -1,0 +1,221 @@
+import numpy as np
+import pytest
+
+from knit_corners import grid
+from knit_corners.checks import disable
+from knit_corners.checks.disable import DisableCheckError
+from test_standin import CELL, CORNER, LOADS, SLEWS, ebufn_library
+
+# flat with load, every slew its own value, and the two edges far apart at slow slews
+DISABLE = {"cell_rise": [0.025, 0.05, 0.066, 0.041], "cell_fall": [0.021, 0.0, -0.09, -0.25]}
+
+
+def disable_rows(name, spread=0.0):
+    return np.array([[value + spread * k / (len(LOADS) - 1) for k in range(len(LOADS))] for value in DISABLE[name]])
+
+
+def write_library(path, disable_tables=("cell_rise", "cell_fall"), spread=0.0, swapped=False):
+    names = {"cell_rise": "cell_fall", "cell_fall": "cell_rise"} if swapped else {name: name for name in DISABLE}
+    ebufn_library(path, {name: disable_rows(names[name], spread) for name in disable_tables})
+
+
+def true_delay(name, slew):
+    """The definition's value that the direct runs give: linear in slew through DISABLE's points."""
+    return float(np.interp(slew, SLEWS, DISABLE[name]))
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "lib").mkdir()
+    write_library(tmp_path / "lib" / "corner.lib")
+    (tmp_path / "signoff" / "limits.toml").write_text(
+        'kind = "models"\nkit = "sky130hd"\n[[corner]]\nname = "tt_025C_1v80"\nprocess = "tt"\nvdd = 1.8\n'
+        'temp = 25\n')
+    (tmp_path / "signoff" / "sky130hd.toml").write_text(
+        'include = "signoff/limits.toml"\n[[corner]]\nname = "tt_025C_1v80"\nlib = ["lib/corner.lib"]\n'
+        f'[library]\ncells = ["{CELL}", "sky130_fd_sc_hd__inv_8"]\n')
+    (tmp_path / "pending").write_text("knit:unbuilt:vth  not built yet\n")
+    monkeypatch.setattr(disable.capacitance, "measure_outputs",
+                        lambda setup, runner, facts: {"Z": {"capacitance": 0.0025}})
+    return tmp_path
+
+
+def fake_runs(monkeypatch, scale=1.0, independent=None):
+    """Direct runs of the definition times scale; the independent deck as given, else equal to them."""
+    def simulate(runner, setup, facts, arcs, tables, offset):
+        points = {(slew, load) for table in tables for slew, load, _ in table.points}
+        return {("TE_B", "Z", name): {point: scale * true_delay(name, point[0]) for point in points}
+                for name in DISABLE}
+
+    def independent_point(runner, setup, facts, arc, slew, load, offset, time_unit):
+        found = {name: scale * true_delay(name, slew) for name in DISABLE}
+        return independent(found) if independent else found
+
+    monkeypatch.setattr(disable, "simulate", simulate)
+    monkeypatch.setattr(disable, "independent_point", independent_point)
+
+
+def run_check():
+    return disable.check(None, "signoff/sky130hd.toml", "pending", log=lambda text: None)
+
+
+# POINTS
+
+def test_own_points_are_three_slews_off_the_grid_at_the_first_and_last_load():
+    points = disable.own_points(SLEWS, LOADS)
+    slews = sorted({slew for slew, _, _ in points})
+    assert slews == pytest.approx([0.01 + 0.09 / 3, 0.1 + 0.4 / 3, (0.5 + 1.5) / 2], rel=1e-12, abs=0)
+    assert {load for _, load, _ in points} == {LOADS[0], LOADS[-1]}
+    assert not set(slews) & set(SLEWS)
+    assert points[0][:2] == ((0.5 + 1.5) / 2, LOADS[0])
+
+
+# THE CHECK
+
+def test_tables_of_the_definition_pass_in_the_last_interval_too(project, monkeypatch):
+    # the direct runs are linear in slew, so the table's bilinear value is exact at every point
+    fake_runs(monkeypatch)
+    results = run_check()
+    assert results["passed"]
+    record = results["corners"][CORNER]
+    assert len(record["tables"]) == 2 and all(len(table["points"]) == 6 for table in record["tables"])
+    assert record["worst_ratio"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("scale, passes", [(1.0526, True), (1.0527, False), (0.9524, True), (0.9523, False)])
+def test_direct_runs_just_within_and_just_past_five_percent(project, monkeypatch, scale, passes):
+    # in the last interval the tables give 53.5 ps and -170 ps, where 5% binds
+    fake_runs(monkeypatch, scale)
+    results = run_check()
+    assert results["passed"] is passes
+    assert results["corners"][CORNER]["worst_ratio"] == pytest.approx(abs(scale - 1) / scale / 0.05, rel=1e-3)
+
+
+def test_two_picoseconds_bind_near_zero():
+    table = disable.DisableTable(CELL, CORNER, "TE_B", "Z", "cell_rise", SLEWS, LOADS,
+                                 [[0.0] * len(LOADS)] * len(SLEWS), [(0.3, LOADS[0], "a point")])
+    for simulated, misses in ((0.00199, 0), (0.00201, 1), (-0.00199, 0), (-0.00201, 1)):
+        _, found = disable.judge_table(table, {(0.3, LOADS[0]): simulated}, 1e-9, lambda text: None)
+        assert found == misses
+
+
+@pytest.mark.parametrize("spread, passes", [(0.00049, True), (0.00051, False)])
+def test_a_table_that_moves_with_load_past_half_a_picosecond_fails(tmp_path, project, monkeypatch, spread, passes):
+    write_library(tmp_path / "lib" / "corner.lib", spread=spread)
+    fake_runs(monkeypatch)
+    assert run_check()["passed"] is passes
+
+
+def test_swapped_edges_in_the_library_fail(project, monkeypatch, tmp_path):
+    write_library(tmp_path / "lib" / "corner.lib", swapped=True)
+    fake_runs(monkeypatch)
+    assert not run_check()["passed"]
+
+
+@pytest.mark.parametrize("independent", [
+    lambda found: {"cell_rise": found["cell_fall"], "cell_fall": found["cell_rise"]},     # edges swapped
+    lambda found: {name: 2 * value for name, value in found.items()},                     # a factor of 2
+    lambda found: {**found, "cell_rise": found["cell_rise"] * 1.021},                     # just past 2%
+])
+def test_independent_deck_past_two_percent_fails(project, monkeypatch, independent):
+    fake_runs(monkeypatch, independent=independent)
+    assert not run_check()["passed"]
+
+
+@pytest.mark.parametrize("share", [1.019, 0.981])
+def test_independent_deck_just_within_two_percent_passes(project, monkeypatch, share):
+    fake_runs(monkeypatch, independent=lambda found: {**found, "cell_fall": found["cell_fall"] * share})
+    results = run_check()
+    assert results["passed"]
+    (row,) = [row for row in results["corners"][CORNER]["independent"] if row["table"] == "cell_fall"]
+    assert row["apart_percent"] == pytest.approx(abs(share - 1) * 100, rel=1e-3)
+
+
+def test_independent_deck_without_an_edge_fails(project, monkeypatch):
+    fake_runs(monkeypatch, independent=lambda found: {"cell_rise": found["cell_rise"]})
+    with pytest.raises(DisableCheckError, match="1 to Z figure from the independent deck"):
+        run_check()
+
+
+# MISSING AND GARBLED INPUTS
+
+def test_missing_library_fails(project, monkeypatch):
+    (project / "lib" / "corner.lib").unlink()
+    fake_runs(monkeypatch)
+    with pytest.raises(Exception, match="no Liberty file"):
+        run_check()
+
+
+def test_garbled_library_fails(project, monkeypatch):
+    path = project / "lib" / "corner.lib"
+    path.write_text(path.read_text()[:-200])
+    fake_runs(monkeypatch)
+    with pytest.raises(DisableCheckError, match="cannot parse"):
+        run_check()
+
+
+def test_missing_cell_fails(project, monkeypatch):
+    path = project / "lib" / "corner.lib"
+    path.write_text(path.read_text().replace(CELL, "sky130_fd_sc_hd__ebufn_1"))
+    fake_runs(monkeypatch)
+    with pytest.raises(DisableCheckError, match="in 0 of the corner's libraries"):
+        run_check()
+
+
+def test_a_cell_left_out_under_a_pending_row_is_not_judged(project, monkeypatch):
+    path = project / "lib" / "corner.lib"
+    path.write_text(path.read_text().replace(CELL, "sky130_fd_sc_hd__ebufn_1"))
+    (project / "pending").write_text(f"sky130hd:liberty:{CELL}/*/present  misses by 6%\n")
+    fake_runs(monkeypatch)
+    with pytest.raises(DisableCheckError, match="nothing was judged"):
+        run_check()
+
+
+def test_missing_disable_group_fails(project, monkeypatch):
+    path = project / "lib" / "corner.lib"
+    path.write_text(path.read_text().replace('timing_type : "three_state_disable"',
+                                             'timing_type : "three_state_enable"'))
+    fake_runs(monkeypatch)
+    with pytest.raises(DisableCheckError, match="0 three_state_disable groups"):
+        run_check()
+
+
+def test_missing_edge_table_fails(project, monkeypatch):
+    write_library(project / "lib" / "corner.lib", disable_tables=("cell_rise",))
+    fake_runs(monkeypatch)
+    with pytest.raises(DisableCheckError, match="no cell_fall table"):
+        run_check()
+
+
+def test_garbled_table_fails(project, monkeypatch):
+    path = project / "lib" / "corner.lib"
+    text = path.read_text()
+    end = text.index('timing_type : "three_state_disable"')
+    start = text.rindex("timing ()", 0, end)
+    path.write_text(text[:start] + text[start:end].replace("-0.25", "nan", 1) + text[end:])
+    fake_runs(monkeypatch)
+    with pytest.raises(DisableCheckError, match="garbled"):
+        run_check()
+
+
+def test_configuration_without_cells_fails(project, monkeypatch):
+    (project / "signoff" / "sky130hd.toml").write_text(
+        'include = "signoff/limits.toml"\n[[corner]]\nname = "tt_025C_1v80"\nlib = ["lib/corner.lib"]\n')
+    fake_runs(monkeypatch)
+    with pytest.raises(DisableCheckError, match="cells"):
+        run_check()
+
+
+def test_interpolation_of_the_check_is_the_library_lookup():
+    # off the grid in slew, on the first and last load, and in the last interval
+    values = [[0.01 * (i + 1) + 0.001 * j for j in range(len(LOADS))] for i in range(len(SLEWS))]
+    table = disable.DisableTable(CELL, CORNER, "TE_B", "Z", "cell_rise", SLEWS, LOADS, values)
+    table.points = disable.own_points(SLEWS, LOADS)
+    direct = {(slew, load): grid.bilinear(SLEWS, LOADS, values, slew, load) for slew, load, _ in table.points}
+    record, misses = disable.judge_table(table, direct, 1e-9, lambda text: None)
+    assert misses == 1          # its loads lie 3 ps apart
+    assert all(row["ratio"] == pytest.approx(0.0, abs=1e-12) for row in record["points"])
+    last = next(row for row in record["points"] if row["origin"].startswith("middle of the last interval, last"))
+    assert last["table"] == pytest.approx((0.03 + 0.04) / 2 + 0.003, rel=1e-12)

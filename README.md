@@ -12,11 +12,13 @@ Every state of a group is simulated at the four corners and the centre of the gr
 
 ebufn_2's Z is a `three_state` pin. A to Z is taken with TE_B low. The `three_state_enable` arcs from TE_B start from Z held at the other rail by a switch that opens as TE_B begins to move, and Z's level is checked then. Z's capacitance is the charge that a ramp on Z draws with TE_B high, and every `char` run checks it against the mean of an AC admittance across the swing (within 5%). Z's index includes that capacitance, because OpenSTA adds it to the net and the kit's index does the same, so Z's tables are simulated with an external load of the index less Z's capacitance. signoff's re-simulation puts the index itself on Z, so it cannot judge these tables. ebufn_2 is in the merged libraries, the delay and slew items of its Z groups stand in `signoff/pending` under 'tool:' rows, and the stand-in table check (below) judges those tables. `knit-corners merge --pending signoff/pending --configuration sky130hd` leaves out every cell that a `NAME:liberty:CELL/CORNER/present` row names for that corner, with signoff's wildcard `*` honoured in NAME and in the item.
 
-The `three_state_disable` arcs are simulated with 10 kOhm from Z to the other rail, to a change of Z by a tenth of the supply. Every `char` run compares that delay at the kit's first grid point with the kit's table at tt_025C_1v80, and the disable arcs are written only if both edges are within 25%. At present they are not (see `signoff/pending`).
+The `three_state_disable` arcs follow our own definition, because the kit does not state its own and none that we tried reproduces both of its edges. Z is held at half the supply by an ideal source, and the disable delay runs from TE_B's threshold crossing to the first moment after TE_B's ramp starts at which that source's current has fallen to a fifth of its value before the ramp. `cell_rise` is 0 to Z (A low) and `cell_fall` is 1 to Z (A high). The measurement also takes the last such crossing in the window, and `char` fails naming the point where the two lie more than 5% or 2 ps apart, since the delay is then ambiguous. A tenth, the share first planned, is ambiguous in that way at tt_025C_1v80 and tt_n40C_1v40 (design review R60). The hold source fixes Z, so every load is simulated and the loads of one slew must agree within 0.5 ps. The group carries scalar zero `rise_transition` and `fall_transition` tables, the form the kit writes, since OpenSTA warns on a disable group without them.
+
+`make disable-check`, part of `make check`, simulates both disable edges of every corner that `signoff/sky130hd.toml` and `signoff/sky130hd_extracted.toml` name, at three slews that no table used (the middle of the last interval, and a third of the way into the first and into a middle interval), each at the first and the last load, and compares them with the library's bilinear value within 5% or 2 ps, whichever is larger. Each table's loads of one slew must lie within 0.5 ps. At the largest of those slews an independent deck (the whole `sky130.lib.spice`, the hold current from its own operating point, its own measurement) must give both edges within 2% of the char deck. It fails on a missing or garbled library, cell, group or table, and writes its record to `build/disable/check.json`. The kit's disable tables follow another, unstated definition: at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 ours lie 8 to 552 ps below them, with a median of 21 to 76 ps by edge and corner (`doc/disable.md`, from `doc/runs/disable_against_kit.py`, 2026-12-23). At tt_n40C_1v20 the definition is ambiguous at every share from 0.05 to 0.6, and at tt_025C_1v20 at a fifth, so `char` fails there where its grid or refinement meets such a slew (see `signoff/pending`).
 
 ## Pin capacitance
 
-Each input's rise and fall capacitance is the charge that its source delivers over a ramp up and a ramp down, with the side inputs at the levels of the first state of an arc it drives and every output at its index's middle load. Where more than 0.2% of a window's charge still flows in its last quarter, the cell's settling time doubles and the deck runs again, at most six times. Every `char` run also measures each input as the mean of its small-signal capacitance across the swing, from AC points at 10 kHz, where the output follows as at DC. The curve starts at 10 mV steps and halves the intervals where it turns sharply, until its estimated error is within 0.2% of the integral. The two figures more than 5% apart fail `char` with the pin, the corner and both values. `char.json` gives both figures of every input under `input_capacitance`, with the settling stretch and the count of AC points. On the six cells at five tt corners from 1.2 V to 1.8 V and -40 C to 125 C, the two methods were at most 3.73% apart (fa_1's CIN at tt_125C_1v20, `doc/runs/input_capacitance.py`, 2026-12-23).
+Each input's rise and fall capacitance is the charge that its source delivers over a ramp up and a ramp down, with the side inputs at the levels of the first state of an arc it drives and every output at its index's middle load. Where more than 0.2% of a window's charge still flows in its last quarter, the cell's settling time doubles and the deck runs again, at most six times. Every `char` run also measures each input as the mean of its small-signal capacitance across the swing, from AC points at 1 kHz, where the output follows as at DC. The curve starts at 10 mV steps and halves the intervals where it turns sharply, until its estimated error is within 0.2% of the integral. The two figures more than 5% apart fail `char` with the pin, the corner and both values. `char.json` gives both figures of every input under `input_capacitance`, with the settling stretch and the count of AC points. To show that 1 kHz is quasi-static, each `char` run takes one input's final curve again at 100 Hz, the input whose curve took the most AC points, and fails naming the cell, pin, corner and both means where they lie more than 0.5% apart. 10 kHz, the frequency first used, failed this at tt_n40C_1v40 (fa_1's CIN, 0.74% apart). The result goes into `char.json` under that input's `quasi_static`.
 
 ## Leakage
 
@@ -32,13 +34,13 @@ simulates every input state at each temperature (`--vdd` 1.8 and `--process` tt 
 
     knit-corners inversion --vdd 1.2,1.4,1.6,1.8 --temps -40,25,85,125
 
-measures every arc and output edge of `--cells` (default `cells.txt`; a pin with two sense groups gives two arcs, and the disable arcs, which no library holds, are left out) at one slew and load for the whole study: the middle index values of its cell's table in the shipped tt_025C_1v80 file, printed with the table. At each supply and temperature the delay is that of the slowest side state, with Z's load less its own capacitance at that corner. At each supply it prints the sign of delay(hottest) less delay(coldest), `+` slower when hot, `-` faster when hot and `0` within 0.5% (the step proof's bound), and whether the delay is monotonic over the temperatures, naming the temperature of an inner peak or dip; steps within 0.5% count as flat. Where the sign differs between neighbouring supplies, the supply is bisected on the raw sign of that difference down to 5 mV, at most 10 steps, and the flip is confirmed by runs 10 mV either side, which must give opposite raw signs. An unconfirmed flip is reported as such and fails the command. Where the raw difference keeps its sign across a bracket whose resolved signs differ, the study reports that it found no flip there. It writes `delays.csv`, `flips.csv` and `inversion.png` under `--out` (default `build/inversion`). `make inversion-check`, part of `make check`, runs it on inv_8 and nor4b_2 at 1.2 V and 1.8 V by -40 C and 125 C and fails without a confirmed flip. The results of the six cells are in `doc/inversion.md`.
+measures every arc and output edge of `--cells` (default `cells.txt`; a pin with two sense groups gives two arcs, and the disable arcs are taken with their own two edges) at one slew and load for the whole study: the middle index values of its cell's table in the shipped tt_025C_1v80 file, printed with the table. At each supply and temperature the delay is that of the slowest side state, with Z's load less its own capacitance at that corner. At each supply it prints the sign of delay(hottest) less delay(coldest), `+` slower when hot, `-` faster when hot and `0` within 0.5% (the step proof's bound), and whether the delay is monotonic over the temperatures, naming the temperature of an inner peak or dip; steps within 0.5% count as flat. Where the sign differs between neighbouring supplies, the supply is bisected on the raw sign of that difference down to 5 mV, at most 10 steps, and the flip is confirmed by runs 10 mV either side, which must give opposite raw signs. An unconfirmed flip is reported as such and fails the command. Where the raw difference keeps its sign across a bracket whose resolved signs differ, the study reports that it found no flip there. It writes `delays.csv`, `flips.csv` and `inversion.png` under `--out` (default `build/inversion`). `make inversion-check`, part of `make check`, runs it on inv_8 and nor4b_2 at 1.2 V and 1.8 V by -40 C and 125 C and fails without a confirmed flip. The results of the six cells are in `doc/inversion.md`.
 
 ## Threshold voltage and the fit playback
 
     knit-corners vth
 
-finds the constant-current threshold (|Id| of 100 nA times W/L at |Vds| = 50 mV) of nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt and pfet_01v8_hvt, each 1 um wide at its own minimum length (0.35 um for pfet_01v8_lvt), from a DC sweep of the gate at each temperature. The kit has no nfet_01v8_hvt, and the report says so. It fits Vt(T) = Vt(T0) + K (T/T0 - 1) (equation 3 of the footed-domino leakage paper, section 2.1) on the training temperatures, -40, 0, 25, 50, 75, 85 and 125 C, and compares each fitted slope with that of the model's own threshold (`@m[vth]`) between -40 C and 125 C, whose ratio must lie within 0.6 to 1.6. It then fits I(T) = A (T/T0)^m exp(-q Vt(T) / (n k T)) to the current through the channels of inv_8's off devices at 1.8 V in each input state, from the leak deck, on the training temperatures only, and plays it back at 95, 105 and 115 C, which no fit reads, within 5% or 20 pA, whichever is larger. This fit playback is an accuracy gate: `make vth`, part of `make check`, fails when it misses. It writes `thresholds.csv`, `inv_8_leakage.csv` and `vth.png` under `--out` (default `build/vth`). The results are in `doc/vth.md`.
+finds the constant-current threshold (|Id| of 100 nA times W/L at |Vds| = 50 mV) of nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt and pfet_01v8_hvt, each 1 um wide at its own minimum length (0.35 um for pfet_01v8_lvt), from a DC sweep of the gate at each temperature. The kit has no nfet_01v8_hvt, and the report says so. It fits Vt(T) = Vt(T0) + K (T/T0 - 1) (equation 3 of the footed-domino leakage paper, section 2.1) on the training temperatures, -40, 0, 25, 50, 75, 85 and 125 C, and compares each fitted slope with that of the model's own threshold (`@m[vth]`) between -40 C and 125 C, whose ratio must lie within 0.6 to 1.6. It then fits I(T) = A (T/T0)^m exp(-q Vt(T) / (n k T)) to the current through the channels of inv_8's off devices at 1.8 V in each input state, from the leak deck, on the training temperatures only, and plays it back at 95, 105 and 115 C, which no fit reads, within 5% or 20 pA, whichever is larger. This fit playback is an accuracy gate: `make vth`, part of `make check`, fails when it misses. The fitted law is also compared with a second simulation: each device's law at 105 C, which the fit does not read, must lie within 10 mV of the constant-current threshold from the 105 C sweep, and a missing or non-finite threshold there, or 105 C among the training temperatures, fails `make vth`. It writes `thresholds.csv`, `inv_8_leakage.csv` and `vth.png` under `--out` (default `build/vth`). The results are in `doc/vth.md`.
 
 ## Extracted netlists
 
@@ -55,7 +57,7 @@ The machine needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 wit
 
     knit-corners char --corner tt:1.40V:-40C --cells cells.txt --out build/
 
-`make check` runs the unit tests, builds the three corners of `signoff/sky130hd.toml`, runs sign-off on them, runs the stand-in table check and the leakage check on their libraries, does the same for the extracted netlists at tt_025C_1v80 under `signoff/sky130hd_extracted.toml`, prints the error histograms of both, runs the `leak` study on nor4b_2, the inversion check and the `vth` study with its fit playback gate, and prints and gates `signoff/pending`.
+`make check` runs the unit tests, builds the three corners of `signoff/sky130hd.toml`, runs sign-off on them, runs the stand-in table check and the leakage check on their libraries, does the same for the extracted netlists at tt_025C_1v80 under `signoff/sky130hd_extracted.toml`, runs the disable check on both, prints the error histograms of both, runs the `leak` study on nor4b_2, the inversion check and the `vth` study with its fit playback gate, and prints and gates `signoff/pending`.
 
 ## Shipped corners and the tt grid
 

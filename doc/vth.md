@@ -30,6 +30,29 @@ For comparison only, the paper's Table 1 gives KT1 = -0.11 V for both devices at
 -0.34 V (PMOS) and -0.37 V (NMOS) at 45 nm, with KT1L = 0; equation 3's K is
 KT1 + KT1L/Leff + Vbseff KT2, for the model's own threshold rather than a constant-current one.
 
+## The law at 105 C against the direct threshold
+
+The slope ratio does not see an error in the law's evaluation, because the slope comes from the
+fitted K. The study therefore evaluates each device's law at 105 C, which the fit does not read,
+and compares it with the constant-current threshold extracted from the 105 C sweep. The two must
+agree within 10 mV. A missing or non-finite 105 C threshold fails the study, and so does 105 C
+among the training temperatures. The figures below are from `knit-corners vth --out /tmp/vth_out
+--build /tmp/vth_build -j 2`, run on 2026-12-23 with 2 jobs in 5.0 s (6 ngspice runs, none
+cached). Its fits and slopes are the same as in the table above.
+
+| Device | Law at 105 C (mV) | Constant-current threshold at 105 C (mV) | Law less direct (mV) |
+|---|---|---|---|
+| nfet_01v8 | 642.51 | 643.67 | -1.16 |
+| nfet_01v8_lvt | 556.47 | 557.13 | -0.66 |
+| pfet_01v8 | 582.94 | 583.51 | -0.57 |
+| pfet_01v8_lvt | 226.51 | 227.46 | -0.95 |
+| pfet_01v8_hvt | 737.13 | 737.70 | -0.57 |
+
+We also ran the study the same day on a copy of the source with the sign of K flipped in the
+law's evaluation. The playback still passed at 0.004 of its bound, with n fitted at 0.895 in
+state !A, but the comparison failed all five devices, by +106.20 mV (nfet_01v8) to +368.18 mV
+(pfet_01v8).
+
 ## inv_8 at 1.8 V
 
 I(T) = A (T/T0)^m exp(-q Vt(T) / (n k T)), with Vt(T) from the fit of the device that is off in
