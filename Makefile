@@ -134,6 +134,11 @@ disable-check: libs $(BUILD)/extracted/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 	$(KNIT) disable-check signoff/sky130hd.toml signoff/sky130hd_extracted.toml --pending signoff/pending \
 		--record $(BUILD)/disable/check.json -j $(JOBS)
 
+# One corner of the kit netlists' libraries as they stand, so that a fault's copy rebuilds nothing else
+disable-check-%: $(VENV)/installed
+	$(KNIT) disable-check signoff/sky130hd.toml --pending signoff/pending --corner $* \
+		--record $(BUILD)/disable/$*.json -j $(JOBS)
+
 # Every leakage_power group of the per-cell and merged libraries against the leak deck
 leakage-check: libs
 	$(KNIT) leakage-check $(foreach corner,$(CORNERS),$(BUILD)/kit/$(corner)/char.json) $(LIBRARIES) -j $(JOBS)

@@ -528,7 +528,9 @@ Findings
        bound.
      - ``tests/test_disable_check.py`` (5% and 2 ps just within and just past, swapped edges
        in the library, the independent deck swapped, doubled and just past 2%, a missing or
-       garbled library, cell, group and table); ``make disable-check`` in ``make check``.
+       garbled library, cell, group and table); ``make disable-check`` in ``make check``; the
+       ``swapped_disable_edges`` fault (the independent deck 124% and 519% from the char deck at
+       tt_025C_1v80).
 
    * - R59
      - The quasi-static proof that the fault draw asked for found the AC points at 10 kHz not

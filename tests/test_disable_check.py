@@ -219,3 +219,54 @@ def test_interpolation_of_the_check_is_the_library_lookup():
     assert all(row["ratio"] == pytest.approx(0.0, abs=1e-12) for row in record["points"])
     last = next(row for row in record["points"] if row["origin"].startswith("middle of the last interval, last"))
     assert last["table"] == pytest.approx((0.03 + 0.04) / 2 + 0.003, rel=1e-12)
+
+
+# THE INDEPENDENT DECK
+
+def ebufn_disable(corner="tt:1.80V:25C"):
+    from knit_corners.characterize import cell_arcs
+    from knit_corners.corner import parse_corner
+    from knit_corners.setup import make_setup, read_facts
+
+    setup = make_setup(parse_corner(corner))
+    facts = read_facts(CELL, setup.grid_source)
+    (arc,) = [arc for arc in cell_arcs(facts) if arc.timing_type == "three_state_disable"]
+    return setup, facts, arc
+
+
+def test_independent_deck_names_its_edges_by_liberty_and_loads_the_whole_library():
+    setup, facts, arc = ebufn_disable()
+    for state in arc.states:
+        deck, name = disable.independent_deck(setup, facts, arc, state, 1.0, 0.5e-15)
+        assert name == ("cell_fall" if state.values["A"] else "cell_rise")
+        assert 'libs.tech/combined/sky130.lib.spice" tt' in deck.text
+        assert f"vlevel_a A 0 {1.8 if state.values['A'] else 0.0}" in deck.text
+        assert "venable TE_B 0 pulse(0.0 1.8 " in deck.text
+        assert f"targ i(vz) val=$cutoff {'fall' if state.values['A'] else 'rise'}=1" in deck.text
+
+
+class FakeRunner:
+    def __init__(self, before):
+        self.before = before
+
+    def require(self, deck):
+        return {"before": self.before * (1 if "vlevel_a A 0 1.8" in deck.text else -1), "delay": 5e-11}
+
+
+@pytest.mark.parametrize("sign, passes", [(1, True), (-1, False)])
+def test_independent_hold_current_of_the_wrong_sign_fails(sign, passes):
+    setup, facts, arc = ebufn_disable()
+    runner = FakeRunner(sign * 1e-4)
+    if passes:
+        found = disable.independent_point(runner, setup, facts, arc, 1.0, 0.003, 0.0025, 1e-9)
+        assert found == {"cell_rise": pytest.approx(0.05, rel=1e-12), "cell_fall": pytest.approx(0.05, rel=1e-12)}
+    else:
+        with pytest.raises(DisableCheckError, match="not driven"):
+            disable.independent_point(runner, setup, facts, arc, 1.0, 0.003, 0.0025, 1e-9)
+
+
+def test_one_corner_that_the_configuration_does_not_name_fails(project, monkeypatch):
+    fake_runs(monkeypatch)
+    assert disable.check(None, "signoff/sky130hd.toml", "pending", log=lambda text: None, only=CORNER)["passed"]
+    with pytest.raises(DisableCheckError, match="no library at corner tt_n40C_1v40"):
+        disable.check(None, "signoff/sky130hd.toml", "pending", log=lambda text: None, only="tt_n40C_1v40")

@@ -309,7 +309,7 @@ def command_disable_check(args):
 
     runner = Runner(Path(args.build), workers=args.jobs)
     record = args.record or str(Path(args.build) / "disable" / "check.json")
-    return 0 if disable.run(runner, args.configurations, args.pending, record) else 1
+    return 0 if disable.run(runner, args.configurations, args.pending, record, only=args.corner) else 1
 
 
 def command_grid_config(args):
@@ -464,6 +464,7 @@ def parser():
     disabling.add_argument("configurations", nargs="+", help="signoff configurations, e.g. signoff/sky130hd.toml")
     disabling.add_argument("--pending", default="signoff/pending", help="the pending list")
     disabling.add_argument("--record", help="where the result goes (default: BUILD/disable/check.json)")
+    disabling.add_argument("--corner", help="one corner of the configurations only, e.g. tt_025C_1v80")
     disabling.add_argument("--build", default="build", help="build folder that holds the ngspice cache")
     disabling.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs side by side (default: nproc)")
     disabling.set_defaults(run=command_disable_check)

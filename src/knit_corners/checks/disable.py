@@ -8,7 +8,7 @@ from . import read_liberty, table_arrays, text
 from .. import capacitance, grid, kit, tristate
 from ..characterize import cell_arcs
 from ..corner import parse_corner_name
-from ..delay import Job, combine_states, drive_estimates, edges, run_jobs
+from ..delay import Job, combine_states, drive_estimates, run_jobs
 from ..liberty.header import HeaderError, units
 from ..pending import PendingError, pending_cells, read_rows
 from ..setup import make_setup, read_facts
@@ -106,7 +106,10 @@ def simulate(runner, setup, facts, arcs, tables, offset):
 
 def independent_deck(setup, facts, arc, state, slew, load_farad):
     """The disable delay of one state by a deck of its own: the whole model library, its own measurement."""
-    related_edge, output_edge = edges(arc, state)
+    # Liberty's own reading, apart from the char deck's: a positive_unate disable acts on the
+    # related pin's rise, and cell_rise is 0 to Z
+    related_edge = "rise" if arc.timing_sense == "positive_unate" else "fall"
+    name = "cell_fall" if state.positive else "cell_rise"
     vdd = setup.vdd
     ramp = setup.ramp(slew)
     start = 20e-12
@@ -114,7 +117,7 @@ def independent_deck(setup, facts, arc, state, slew, load_farad):
     # a driver holding Z high sends a positive current into the hold source, which then falls
     current_edge = "fall" if state.positive else "rise"
     library = kit.pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
-    text_ = render("disable_independent.sp", cell=facts.name, related=arc.related_pin, output=arc.pin,
+    deck_text = render("disable_independent.sp", cell=facts.name, related=arc.related_pin, output=arc.pin,
                    corner=setup.corner.name, library=str(library), process=setup.corner.process,
                    subcircuit=facts.subcircuit, temp=setup.corner.temp, vdd=vdd, levels=state.values,
                    low=low, high=high, start=start, ramp=ramp, ports=facts.ports, load_farad=load_farad,
@@ -122,10 +125,10 @@ def independent_deck(setup, facts, arc, state, slew, load_farad):
                    threshold=setup.thresholds[f"input_threshold_pct_{related_edge}"] / 100 * vdd,
                    related_edge=related_edge, current_edge=current_edge,
                    step=ramp / 50, stop=start + 2 * ramp + 4e-9)
-    expects = {"before": f"hold current before the edge, {EDGE_NAMES['cell_' + output_edge]}",
-               "delay": f"disable delay, {EDGE_NAMES['cell_' + output_edge]} at slew {slew:g}"}
-    return Deck(text_, [library, *setup.models], f"{facts.name} {arc.label} independent deck with "
-                f"{state.when(facts.inputs)}", expects, transients=1, cell=facts.name), f"cell_{output_edge}"
+    expects = {"before": f"hold current before the edge, {EDGE_NAMES[name]}",
+               "delay": f"disable delay, {EDGE_NAMES[name]} at slew {slew:g}"}
+    return Deck(deck_text, [library, *setup.models], f"{facts.name} {arc.label} independent deck with "
+                f"{state.when(facts.inputs)}", expects, transients=1, cell=facts.name), name
 
 
 def independent_point(runner, setup, facts, arc, slew, load, offset, time_unit):
@@ -133,7 +136,11 @@ def independent_point(runner, setup, facts, arc, slew, load, offset, time_unit):
     found = {}
     for state in arc.states:
         deck, name = independent_deck(setup, facts, arc, state, slew, (load - offset) * setup.units["capacitance"])
-        found[name] = runner.require(deck)["delay"] / time_unit
+        values = runner.require(deck)
+        if (values["before"] > 0) != state.positive:
+            raise DisableCheckError(f"{deck.label}: the hold current before the edge is {values['before']:g} A, "
+                                    f"so Z is not driven to {'1' if state.positive else '0'}")
+        found[name] = values["delay"] / time_unit
     return found
 
 
@@ -239,9 +246,13 @@ def judge_corner(runner, corner, cells, libraries, netlist, log):
     return record, misses
 
 
-def check(runner, configuration, pending, log=print):
-    """Every configured corner's disable tables; a corner without a library is logged as not run."""
+def check(runner, configuration, pending, log=print, only=None):
+    """Every configured corner's disable tables, or the one named by only; a corner without a library is logged."""
     name, corners, dropped = read_configuration(configuration)
+    if only is not None:
+        if only not in corners:
+            raise DisableCheckError(f"{configuration} names no library at corner {only}")
+        corners = {only: corners[only]}
     for corner in dropped:
         log(f"{corner}: the configuration names no library here, so nothing was run")
     try:
@@ -265,12 +276,12 @@ def check(runner, configuration, pending, log=print):
     return results
 
 
-def run(runner, configurations, pending, record, log=print):
+def run(runner, configurations, pending, record, log=print, only=None):
     """The check over each configuration, and its record; returns whether every one passed."""
     found = {}
     for configuration in configurations:
         try:
-            found[str(configuration)] = check(runner, configuration, pending, log)
+            found[str(configuration)] = check(runner, configuration, pending, log, only)
         except StandInError as error:
             raise DisableCheckError(str(error)) from None
     passed = all(result["passed"] for result in found.values())

@@ -14,7 +14,7 @@ ebufn_2's Z is a `three_state` pin. A to Z is taken with TE_B low. The `three_st
 
 The `three_state_disable` arcs follow our own definition, because the kit does not state its own and none that we tried reproduces both of its edges. Z is held at half the supply by an ideal source, and the disable delay runs from TE_B's threshold crossing to the first moment after TE_B's ramp starts at which that source's current has fallen to a fifth of its value before the ramp. `cell_rise` is 0 to Z (A low) and `cell_fall` is 1 to Z (A high). The measurement also takes the last such crossing in the window, and `char` fails naming the point where the two lie more than 5% or 2 ps apart, since the delay is then ambiguous. A tenth, the share first planned, is ambiguous in that way at tt_025C_1v80 and tt_n40C_1v40 (design review R60). The hold source fixes Z, so every load is simulated and the loads of one slew must agree within 0.5 ps. The group carries scalar zero `rise_transition` and `fall_transition` tables, the form the kit writes, since OpenSTA warns on a disable group without them.
 
-`make disable-check`, part of `make check`, simulates both disable edges of every corner that `signoff/sky130hd.toml` and `signoff/sky130hd_extracted.toml` name, at three slews that no table used (the middle of the last interval, and a third of the way into the first and into a middle interval), each at the first and the last load, and compares them with the library's bilinear value within 5% or 2 ps, whichever is larger. Each table's loads of one slew must lie within 0.5 ps. At the largest of those slews an independent deck (the whole `sky130.lib.spice`, the hold current from its own operating point, its own measurement) must give both edges within 2% of the char deck. It fails on a missing or garbled library, cell, group or table, and writes its record to `build/disable/check.json`. The kit's disable tables follow another, unstated definition: at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 ours lie 8 to 552 ps below them, with a median of 21 to 76 ps by edge and corner (`doc/disable.md`, from `doc/runs/disable_against_kit.py`, 2026-12-23). At tt_n40C_1v20 the definition is ambiguous at every share from 0.05 to 0.6, and at tt_025C_1v20 at a fifth, so `char` fails there where its grid or refinement meets such a slew (see `signoff/pending`).
+`make disable-check`, part of `make check`, simulates both disable edges of every corner that `signoff/sky130hd.toml` and `signoff/sky130hd_extracted.toml` name, at three slews that no table used (the middle of the last interval, and a third of the way into the first and into a middle interval), each at the first and the last load, and compares them with the library's bilinear value within 5% or 2 ps, whichever is larger. Each table's loads of one slew must lie within 0.5 ps. At the largest of those slews an independent deck (the whole `sky130.lib.spice`, the hold current from its own operating point, its own measurement) must give both edges within 2% of the char deck. It fails on a missing or garbled library, cell, group or table, and writes its record to `build/disable/check.json`. `make disable-check-CORNER` runs it on one corner of `signoff/sky130hd.toml` as its library stands, so that a fault's copy rebuilds nothing else. The kit's disable tables follow another, unstated definition: at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 ours lie 8 to 552 ps below them, with a median of 21 to 76 ps by edge and corner (`doc/disable.md`, from `doc/runs/disable_against_kit.py`, 2026-12-23). At tt_n40C_1v20 the definition is ambiguous at every share from 0.05 to 0.6, and at tt_025C_1v20 at a fifth, so `char` fails there where its grid or refinement meets such a slew (see `signoff/pending`).
 
 ## Pin capacitance
 
@@ -77,7 +77,7 @@ The project needs the `signoff` command installed on the machine. `make check` r
 
 `make standin-check-CORNER` judges one corner's tables under the 'tool:' rows at their three own points only, finding the tables in the corner's library. It reads no signoff report, so it can run in a fault's copy while signoff runs. It writes no record, so the pending gate never takes it for the whole check.
 
-signoff's faults check plants five faults from `tests/faults/` in copies of the project: the decks at the corner temperature plus 273 and inputs ramped over the full swing (both caught by signoff's arcs check on nor4b_2), leakage values under the next state's `when` (the leakage check), input capacitance 20% low (`pin_cap_low`, the comparison of the two capacitance methods in `char`), and ebufn_2's Z tables at the bare index (`z_bare_index`, `make standin-check-tt_n40C_1v40`).
+signoff's faults check plants six faults from `tests/faults/` in copies of the project: the decks at the corner temperature plus 273 and inputs ramped over the full swing (both caught by signoff's arcs check on nor4b_2), leakage values under the next state's `when` (the leakage check), input capacitance 20% low (`pin_cap_low`, the comparison of the two capacitance methods in `char`), ebufn_2's Z tables at the bare index (`z_bare_index`, `make standin-check-tt_n40C_1v40`), and ebufn_2's two disable edges swapped (`swapped_disable_edges`, `make disable-check-tt_025C_1v80`, whose independent deck names the edges by A's level).
 
 `make pending` prints `signoff/pending` and fails on any row that names an accuracy check (`:arcs`, `:reference`, `knit:accuracy:`). The one exception is a 'tool:' row on arcs items that the stand-in check judged and passed on the same signoff report in the same run. `make check` runs it last.
 
