@@ -36,9 +36,8 @@ The slope ratio does not see an error in the law's evaluation, because the slope
 fitted K. The study therefore evaluates each device's law at 105 C, which the fit does not read,
 and compares it with the constant-current threshold extracted from the 105 C sweep. The two must
 agree within 10 mV. A missing or non-finite 105 C threshold fails the study, and so does 105 C
-among the training temperatures. The figures below are from `knit-corners vth --out /tmp/vth_out
---build /tmp/vth_build -j 2`, run on 2026-12-23 with 2 jobs in 5.0 s (6 ngspice runs, none
-cached). Its fits and slopes are the same as in the table above.
+among the training temperatures. The figures below are from `knit-corners vth -j 2`, with its output and
+ngspice cache in a scratch folder, run on 2026-12-23 in 5.0 s (6 ngspice runs, none cached). Its fits and slopes are the same as in the table above.
 
 | Device | Law at 105 C (mV) | Constant-current threshold at 105 C (mV) | Law less direct (mV) |
 |---|---|---|---|
