@@ -89,15 +89,15 @@ A simulation or measurement that fails stops `char` with one line naming the cel
 
 ## Figures
 
-From `.ci/run` on a clean clone of ff63cd3, the landing that added extracted netlists, with an empty HOME on two cores (`taskset -c 2,3`, `-j 2`), 2026-12-23:
+From `.ci/run` on a clean clone of e519441, the landing that wrote the disable arcs, with an empty HOME on two cores (`taskset -c 0,1`, `-j 2`), 2026-12-23:
 
 | Corner | Netlists | Table points | Simulated points | Transients | ngspice runs | Core-seconds | Wall seconds |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | kit | 2422 | 11922 | 20506 | 626 | 646 | 329 |
-| tt_n40C_1v40 | kit | 3033 | 16021 | 27778 | 773 | 841 | 428 |
-| tt_125C_1v80 | kit | 2385 | 11899 | 19949 | 620 | 642 | 328 |
-| tt_025C_1v80 | extracted | 2109 | 10370 | 17382 | 594 | 669 | 340 |
+| tt_025C_1v80 | kit | 2499 | 12290 | 20874 | 643 | 692 | 354 |
+| tt_n40C_1v40 | kit | 3138 | 16579 | 28336 | 796 | 964 | 492 |
+| tt_125C_1v80 | kit | 2455 | 12231 | 20281 | 635 | 728 | 372 |
+| tt_025C_1v80 | extracted | 2179 | 10700 | 17712 | 607 | 732 | 373 |
 
-Table points are the grid sizes of every written arc summed. Simulated points add the screening points, interval centres, edge middles, the step proof and the disable comparison, each for every gridded state. The two input capacitance methods were at most 2.32% apart at tt_025C_1v80, 1.88% at tt_n40C_1v40 and 2.97% at tt_125C_1v80, each time on fa_1's CIN, and 1.23% on the extracted netlists (nor4b_2's A).
+Table points are the grid sizes of every written arc summed, the disable tables included. Simulated points add the screening points, interval centres, edge middles and the step proof, each for every gridded state. The two input capacitance methods were at most 2.81% apart at tt_025C_1v80, 2.64% at tt_n40C_1v40 and 3.12% at tt_125C_1v80, each time on fa_1's CIN, and 1.46% on the extracted netlists. The quasi-static proof ran on fa_1's CIN at every corner, 0.016%, 0.047%, 0.002% and 0.006% from its 100 Hz mean.
 
-signoff passed 685 of 718 arcs items on the kit netlists and 225 of 240 on the extracted ones. Those that failed are ebufn_2's Z delay and slew items at the bare index, open under their 'tool:' rows, and every other check passed or had nothing to judge; the verdict was SIGNOFF OPEN on both. The kit median error at tt_025C_1v80 was 10.1% on the kit netlists and 6.13% on the extracted ones. The five faults were caught in 132 s. The stand-in table check judged 24 tables at 120 points on the kit netlists, the worst at 0.40 of the bound (tt_n40C_1v40), and 8 tables at 40 points on the extracted ones. The leakage check passed 420 groups on the kit netlists and 140 on the extracted ones. The `leak` study on nor4b_2, the inversion check (one flip, inv_8's falling output at 1.6805 V, confirmed) and the `vth` study with its fit playback (worst 0.004 of the bound) passed. The whole run took 1699 s.
+signoff passed 683 of 718 arcs items on the kit netlists and 226 of 240 on the extracted ones. Those that failed are ebufn_2's Z delay and slew items at the bare index, open under their 'tool:' rows, and every other check passed or had nothing to judge; the verdict was SIGNOFF OPEN on both. The kit median error at tt_025C_1v80 was 10.1% on the kit netlists and 6.13% on the extracted ones. The six faults were caught in 156 s. The stand-in table check judged 24 tables at 120 points on the kit netlists, the worst at 0.40 of the bound (tt_n40C_1v40), and 8 tables at 40 points on the extracted ones (worst 0.26). The leakage check passed 420 groups on the kit netlists and 140 on the extracted ones. The disable check judged 2 tables at 12 points a corner, the worst at 0.27, 0.28 and 0.17 of the bound at tt_025C_1v80, tt_n40C_1v40 and tt_125C_1v80 and 0.16 on the extracted netlists, and the independent deck lay at most 0.17% from the char deck (1 to Z at tt_n40C_1v40). The `leak` study on nor4b_2, the inversion check (one flip, inv_8's falling output, confirmed), and the `vth` study with its fit playback (worst 0.004 of the bound) and its 105 C comparison (at most 1.16 mV) passed. The whole run took 1958 s.
