@@ -49,14 +49,18 @@ def disable_delay(values, driven_high):
     return delay
 
 
+def load_spread(table, time_unit):
+    """The largest spread over the loads of one slew of a table (slew by load), in ps, and that slew's index."""
+    return max(((max(row) - min(row)) * time_unit * 1e12, k) for k, row in enumerate(table))
+
+
 def check_load_spread(cell, model, time_unit):
     """Every disable table flat with load: the loads of each slew within 0.5 ps, or char fails."""
-    allowed = LOAD_SPREAD_PS * 1e-12 / time_unit
     for name, table in model.tables.items():
-        for slew, row in zip(model.slews, table):
-            spread = max(row) - min(row)
-            if spread > allowed:
-                raise CharacterisationError(
-                    f"{cell} {model.arc.label} {name} at slew {slew:g}: the loads give {min(row):g} to {max(row):g}, "
-                    f"{spread * time_unit * 1e12:.3f} ps apart (at most {LOAD_SPREAD_PS:g} ps), though the hold "
-                    f"source fixes the output")
+        spread, k = load_spread(table, time_unit)
+        if spread > LOAD_SPREAD_PS:
+            row = table[k]
+            raise CharacterisationError(
+                f"{cell} {model.arc.label} {name} at slew {model.slews[k]:g}: the loads give {min(row):g} to "
+                f"{max(row):g}, {spread:.3f} ps apart (at most {LOAD_SPREAD_PS:g} ps), though the hold source "
+                f"fixes the output")

@@ -9,11 +9,10 @@ from .. import capacitance, grid, kit, tristate
 from ..characterize import cell_arcs
 from ..corner import parse_corner_name
 from ..delay import Job, combine_states, drive_estimates, run_jobs
-from ..liberty.header import HeaderError, units
 from ..pending import PendingError, pending_cells, read_rows
 from ..setup import make_setup, read_facts
 from ..spice import Deck, render
-from .standin import OFF_GRID_SHARE, StandInError, configured_netlist, read_configuration
+from .standin import OFF_GRID_SHARE, StandInError, configured_netlist, library_units, read_configuration
 
 PERCENT = grid.SPEC_PERCENT
 PICOSECONDS = grid.SPEC_PS
@@ -81,11 +80,6 @@ def own_points(slews, loads):
     chosen.append((slews[middle] + OFF_GRID_SHARE * (slews[middle + 1] - slews[middle]), "inside a middle interval"))
     return [(slew, load, f"{origin}, {place} load") for slew, origin in chosen
             for load, place in ((loads[0], "first"), (loads[-1], "last"))]
-
-
-def load_spread(table, time_unit):
-    """The table's largest spread over the loads of one slew, in ps."""
-    return max(max(row) - min(row) for row in table.values) * time_unit * 1e12
 
 
 # SIMULATION
@@ -162,7 +156,7 @@ def judge_table(table, values, time_unit, log):
             log(f"MISS {table.corner} {table.cell} {table.related}-{table.pin} {EDGE_NAMES[table.name]} at slew "
                 f"{slew:g}, load {load:g} ({origin}): table {interpolated:g}, ngspice {values[(slew, load)]:g}, "
                 f"{share:.2f} times {PERCENT:g}% or {PICOSECONDS:g} ps")
-    spread = load_spread(table, time_unit)
+    spread, _ = tristate.load_spread(table.values, time_unit)
     if spread > tristate.LOAD_SPREAD_PS:
         misses += 1
         log(f"MISS {table.corner} {table.cell} {EDGE_NAMES[table.name]}: the table's loads of one slew lie "
@@ -192,20 +186,13 @@ def judge_independent(corner, cell, slew, load, direct, independent, log):
 
 # CHECK
 
-def library_time_unit(corner, libraries):
-    try:
-        found = {units(library)["time"] for _, library in libraries}
-    except HeaderError as error:
-        raise DisableCheckError(f"{corner}: {error}") from None
-    if len(found) != 1:
-        raise DisableCheckError(f"{corner}: the libraries use different time units")
-    return found.pop()
-
-
 def judge_corner(runner, corner, cells, libraries, netlist, log):
     """One corner's disable tables against direct runs; returns its record and its misses."""
     setup = make_setup(parse_corner_name(corner), netlist)
-    time_unit = library_time_unit(corner, libraries)
+    try:
+        time_unit, _ = library_units(libraries)
+    except StandInError as error:
+        raise DisableCheckError(f"{corner}: {error}") from None
     record, misses = {"tables": [], "independent": []}, 0
     for cell in cells:
         facts = read_facts(cell, setup.grid_source, netlist)
@@ -260,11 +247,11 @@ def check(runner, configuration, pending, log=print, only=None):
     except PendingError as error:
         raise DisableCheckError(str(error)) from None
     netlist = configured_netlist(configuration)
+    cells = configured_cells(configuration)
     results = {"configuration": name, "corners": {}, "dropped_corners": dropped}
     misses = 0
     for corner, paths in corners.items():
         libraries = [(path, read_liberty(path, DisableCheckError)) for path in paths]
-        cells = configured_cells(configuration)
         left_out = pending_cells(rows, [name], corner, cells)
         for cell in left_out:
             log(f"{corner}: {cell} is left out of the library under a pending row, so it was not judged")
