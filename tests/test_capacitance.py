@@ -201,12 +201,11 @@ def test_tail_share_takes_the_worse_edge_in_both_orders(rise, fall):
 class FakeRunner:
     """Values of charge and admittance decks: the tail share from the count of charge decks run so far."""
 
-    def __init__(self, tail_shares, admittance, lower=None):
+    def __init__(self, tail_shares, admittance):
         self.tail_shares = tail_shares    # share of the charge left in the last quarter, one a run
-        self.admittance = admittance      # farad, from pin and bias
-        self.lower = lower or admittance  # the same below INPUT_AC_FREQUENCY
+        self.admittance = admittance      # farad, from pin, bias, frequency and gmin; None leaves it out
         self.charge_decks = 0
-        self.lower_points = []            # pin and bias of each point run below INPUT_AC_FREQUENCY
+        self.points = []                  # pin, bias, frequency and gmin of each AC point run
 
         class Executor:
             map = staticmethod(lambda function, items: [function(item) for item in items])
@@ -219,16 +218,23 @@ class FakeRunner:
             q = 2e-15 * 1.8
             return {name: {"qr": -q, "qf": q}.get(name[-2:], share * q) for name in deck.expects}
         frequency = float(re.search(r"^ac lin 1 (\S+)", deck.text, re.M).group(1))
-        admittance = self.admittance if frequency == capacitance.INPUT_AC_FREQUENCY else self.lower
+        gmin = float(re.search(r"^\.option gmin=(\S+)", deck.text, re.M).group(1))
         found = {}
         for name, where in deck.expects.items():
             pin, bias = re.match(r"(\S+) at (\S+) V", where).groups()
-            if frequency != capacitance.INPUT_AC_FREQUENCY:
-                self.lower_points.append((pin, float(bias)))
-            value = admittance(pin, float(bias))
+            self.points.append((pin, float(bias), frequency, gmin))
+            value = self.admittance(pin, float(bias), frequency, gmin)
             if value is not None:
                 found[name] = value
         return found
+
+    def biases(self, pin, frequency, gmin):
+        return sorted(bias for name, bias, f, g in self.points if (name, f, g) == (pin, frequency, gmin))
+
+
+def steady(scales=None):
+    """2 fF times each pin's scale, at every bias, frequency and gmin."""
+    return lambda pin, bias, frequency, gmin: 2e-15 * (scales or {}).get(pin, 1.0)
 
 
 def settle_time(deck):
@@ -238,7 +244,7 @@ def settle_time(deck):
 
 @pytest.mark.parametrize("shares, stretch", [([0.0019], 1), ([0.00201, 0.0019], 2), ([0.008, 0.004, 0.002], 4)])
 def test_window_doubles_while_the_tail_is_past_its_share(shares, stretch):
-    runner = FakeRunner(shares, lambda pin, bias: 2e-15)
+    runner = FakeRunner(shares, steady())
     found = capacitance.measure_charges(SETUP, runner, [CELL], ARCS)
     assert found[CELL.name]["A"]["settling_stretch"] == stretch
     assert runner.charge_decks == len(shares)
@@ -252,7 +258,7 @@ def test_stretch_doubles_the_settling_after_the_ramp():
 
 
 def test_window_that_never_settles_fails_by_count():
-    runner = FakeRunner([0.01], lambda pin, bias: 2e-15)
+    runner = FakeRunner([0.01], steady())
     with pytest.raises(CharacterisationError, match=r"still flowing .* \(6 doublings\)"):
         capacitance.measure_charges(SETUP, runner, [CELL], ARCS)
     assert runner.charge_decks == capacitance.MAX_STRETCHES + 1
@@ -260,7 +266,7 @@ def test_window_that_never_settles_fails_by_count():
 
 def test_inputs_past_the_bound_fail_char_with_pin_corner_and_both_values():
     # B's admittance is 6% above its charge figure, A's the same
-    runner = FakeRunner([0.0], lambda pin, bias: 2e-15 * (1.06 if pin == "B" else 1.0))
+    runner = FakeRunner([0.0], steady({"B": 1.06}))
     with pytest.raises(CharacterisationError) as caught:
         capacitance.measure_inputs(SETUP, runner, [CELL], ARCS)
     assert str(caught.value) == ("sky130_fd_sc_hd__nand2_1 input B at tt_025C_1v80: the charge over the swing "
@@ -268,7 +274,7 @@ def test_inputs_past_the_bound_fail_char_with_pin_corner_and_both_values():
 
 
 def test_inputs_within_the_bound_record_both_figures():
-    runner = FakeRunner([0.0], lambda pin, bias: 2e-15 * (1.04 if pin == "B" else 1.0))
+    runner = FakeRunner([0.0], steady({"B": 1.04}))
     found = capacitance.measure_inputs(SETUP, runner, [CELL], ARCS)[CELL.name]
     assert found["A"]["capacitance"] == pytest.approx(2e-3)
     assert found["A"]["ac_capacitance"] == pytest.approx(2e-3)
@@ -282,142 +288,140 @@ def test_inputs_within_the_bound_record_both_figures():
 WHERE = "sky130_fd_sc_hd__nand2_1 input B at tt_025C_1v80"
 
 
-@pytest.mark.parametrize("ratio, passes", [(1.00499, True), (1.00501, False), (0.99501, True), (0.99499, False)])
-def test_quasi_static_bound_in_both_orders(ratio, passes):
-    # the mean at 1 kHz above the mean at 100 Hz, then below it
-    if passes:
-        apart = capacitance.compare_frequencies(WHERE, ratio * 2e-3, 2e-3, UNIT)
-        assert apart == pytest.approx(abs(ratio - 1) * 100, rel=1e-6, abs=0)
-    else:
-        with pytest.raises(CharacterisationError, match=rf"^{WHERE}: the mean AC admittance is .* fF at 1 kHz "
-                                                        r"and 2 fF at 100 Hz, 0.50% apart \(at most 0.5%\)"):
-            capacitance.compare_frequencies(WHERE, ratio * 2e-3, 2e-3, UNIT)
+def measure_failing(runner):
+    with pytest.raises(CharacterisationError) as caught:
+        capacitance.measure_inputs(SETUP, runner, [CELL], ARCS)
+    return str(caught.value)
 
 
-@pytest.mark.parametrize("lower", [None, math.nan, math.inf, 0.0, -2e-3])
-def test_unusable_low_frequency_mean_fails(lower):
+@pytest.mark.parametrize("working, proof", [(None, 2e-3), (math.nan, 2e-3), (0.0, 2e-3), (2e-3, None),
+                                            (2e-3, math.inf), (2e-3, 0.0), (2e-3, -2e-3)])
+def test_unusable_mean_fails(working, proof):
     with pytest.raises(CharacterisationError, match=rf"^{WHERE}: no usable mean AC admittance"):
-        capacitance.compare_frequencies(WHERE, 2e-3, lower, UNIT)
+        capacitance.proof_apart(WHERE, working, proof, "10 Hz", "1 Hz")
 
 
-@pytest.mark.parametrize("admittance", [None, math.nan, 0.0])
-def test_unusable_mean_at_the_working_frequency_fails(admittance):
-    with pytest.raises(CharacterisationError, match="no usable mean AC admittance"):
-        capacitance.compare_frequencies(WHERE, admittance, 2e-3, UNIT)
-
-
-OTHER = CellFacts("sky130_fd_sc_hd__inv_1", ["A"], {"Y": "!A"}, [], [], ".subckt inv A Y\n.ends", 2.0,
-                  [0.01, 1.5], {"Y": [0.0005, 0.01, 0.1]})
-
-
-def entries(points, apart):
-    """Found entries of CELL's A and B and OTHER's A, from their AC point counts and percents apart."""
-    pins = [(CELL.name, "A"), (CELL.name, "B"), (OTHER.name, "A")]
-    found = {}
-    for (cell, pin), count, percent in zip(pins, points, apart):
-        found.setdefault(cell, {})[pin] = {"ac_points": count, "apart_percent": percent}
-    return found
-
-
-@pytest.mark.parametrize("points, chosen", [((181, 309, 181), (CELL.name, "B")), ((309, 181, 181), (CELL.name, "A")),
-                                            ((181, 181, 309), (OTHER.name, "A"))])
-def test_quasi_static_pin_has_the_most_points_even_when_nearer(points, chosen):
-    # the pin of most points is the nearest of the three
-    apart = [0.1 if count == 309 else 2.5 for count in points]
-    assert capacitance.quasi_static_pin([CELL, OTHER], entries(points, apart)) == chosen
-
-
-@pytest.mark.parametrize("apart, chosen", [((0.2, 1.7, 0.9), (CELL.name, "B")), ((1.7, 0.2, 0.9), (CELL.name, "A")),
-                                           ((0.2, 0.9, 1.7), (OTHER.name, "A"))])
-def test_quasi_static_pin_of_equal_points_is_the_farthest_apart(apart, chosen):
-    assert capacitance.quasi_static_pin([CELL, OTHER], entries((181, 181, 181), apart)) == chosen
-
-
-def test_quasi_static_tie_goes_to_the_first_listed():
-    assert capacitance.quasi_static_pin([CELL, OTHER], entries((181, 181, 181), (1.2, 1.2, 1.2))) == (CELL.name, "A")
-
-
-def test_curve_of_more_points_is_run_at_low_frequency():
-    # A is 1.045 times a curve with a dip that takes 4.4% off 2 fF, within 0.1% of its charge figure
-    # but on more than the 181 first points; B is 3.8% from its charge figure on those 181
+def test_every_input_is_proved_at_its_final_biases():
+    # A's dip takes its curve past the 181 first points, B stays on them
     function = lorentzian()
-    runner = FakeRunner([0.0], lambda pin, bias: function(bias) * 1.045 if pin == "A" else 2.08e-15)
+    runner = FakeRunner([0.0], lambda pin, bias, frequency, gmin: function(bias) * 1.045 if pin == "A" else 2.08e-15)
     found = capacitance.measure_inputs(SETUP, runner, [CELL], ARCS)[CELL.name]
     assert found["A"]["ac_points"] > found["B"]["ac_points"] == 181
-    assert found["A"]["apart_percent"] < found["B"]["apart_percent"]
-    assert "quasi_static" in found["A"] and "quasi_static" not in found["B"]
-    assert {pin for pin, _ in runner.lower_points} == {"A"}
-
-
-@pytest.mark.parametrize("farther", ["A", "B"])
-def test_one_low_frequency_deck_at_the_final_biases_of_the_farthest_pin(farther):
-    # both curves take the same points; the dip takes 4.4% off the mean, so the farther pin's AC
-    # figure is 3.2% above its charge figure and the other's 0.6% below it
-    scales = {"A": 1.04, "B": 1.08} if farther == "B" else {"A": 1.08, "B": 1.04}
-    function = lorentzian()
-    runner = FakeRunner([0.0], lambda pin, bias: function(bias) * scales[pin])
-    found = capacitance.measure_inputs(SETUP, runner, [CELL], ARCS)[CELL.name]
-    entry = found[farther]
-    assert found["A"]["ac_points"] == found["B"]["ac_points"]
-    assert "quasi_static" not in found["A" if farther == "B" else "B"]
-    assert {pin for pin, _ in runner.lower_points} == {farther}
-    assert entry["ac_points"] > 181
-    assert len(runner.lower_points) == entry["ac_points"] == entry["quasi_static"]["ac_points"]
-    assert entry["quasi_static"]["frequency_hz"] == 1e2
-    assert entry["quasi_static"]["ac_capacitance"] == pytest.approx(entry["ac_capacitance"], rel=1e-12, abs=0)
-    assert entry["quasi_static"]["apart_percent"] == 0
+    for pin, entry in found.items():
+        assert (entry["ac_frequency_hz"], entry["ac_gmin"]) == (10, 1e-18)
+        for kind, frequency, gmin in (("frequency", 1, 1e-18), ("gmin", 10, 1e-19)):
+            assert entry["quasi_static"][kind] == {"frequency_hz": frequency, "gmin": gmin, "apart_percent": 0,
+                                                   "ac_capacitance": pytest.approx(entry["ac_capacitance"]),
+                                                   "ac_points": entry["ac_points"]}
+            assert runner.biases(pin, frequency, gmin) == runner.biases(pin, 10, 1e-18)
+        assert "first_working" not in entry
 
 
 @pytest.mark.parametrize("ratio, passes", [(1.00499, True), (1.00501, False), (0.99501, True), (0.99499, False)])
-def test_low_frequency_mean_just_within_and_just_past_fails_char(ratio, passes):
-    # both curves take the 181 first points and B's AC figure is 4% above its charge figure, A's on
-    # it, so B is the pin run at 100 Hz; ratio is B's mean at 1 kHz over its mean at 100 Hz
-    def admittance(pin, bias):
-        return 2e-15 * (1.04 if pin == "B" else 1.0)
+def test_frequency_proof_of_the_second_pin_just_within_and_just_past(ratio, passes):
+    # A is steady; B's mean is ratio times higher each decade up, so a decade lower fails the same way
+    def admittance(pin, bias, frequency, gmin):
+        return 2e-15 * (ratio ** math.log10(frequency) if pin == "B" else 1.0)
 
-    runner = FakeRunner([0.0], admittance, lambda pin, bias: admittance(pin, bias) / ratio)
+    runner = FakeRunner([0.0], admittance)
     if passes:
-        found = capacitance.measure_inputs(SETUP, runner, [CELL], ARCS)[CELL.name]
-        record = found["B"]["quasi_static"]
-        assert record["ac_capacitance"] == pytest.approx(2.08e-3 / ratio, rel=1e-9, abs=0)
-        assert record["apart_percent"] == pytest.approx(abs(ratio - 1) * 100, rel=1e-3, abs=0)
-    else:
-        with pytest.raises(CharacterisationError) as caught:
-            capacitance.measure_inputs(SETUP, runner, [CELL], ARCS)
-        assert str(caught.value) == (f"{WHERE}: the mean AC admittance is 2.08 fF at 1 kHz and "
-                                     f"{2.08 / ratio:.5g} fF at 100 Hz, 0.50% apart (at most 0.5%), so it is not "
-                                     f"quasi-static")
+        entry = capacitance.measure_inputs(SETUP, runner, [CELL], ARCS)[CELL.name]["B"]
+        assert entry["quasi_static"]["frequency"]["apart_percent"] == pytest.approx(0.499, abs=1e-9)
+        assert entry["ac_frequency_hz"] == 10 and "first_working" not in entry
+        return
+    message = measure_failing(runner)
+    assert message.startswith(f"{WHERE}: the mean AC admittance is not quasi-static at 10 Hz nor at 1 Hz: charge ")
+    assert (f"{2 * ratio:.5g} fF (10 Hz, gmin 1e-18 S) against 2 fF (1 Hz, gmin 1e-18 S), 0.501% apart (at most "
+            f"0.5%)") in message
+    assert f"2 fF (1 Hz, gmin 1e-18 S) against {2 / ratio:.5g} fF (0.1 Hz, gmin 1e-18 S), 0.501% apart" in message
+    assert "input A" not in message
 
 
-def test_missing_low_frequency_value_fails():
-    def lower(pin, bias):
-        return None if bias == capacitance.first_biases(1.8)[90] else 2e-15
+@pytest.mark.parametrize("ratio, passes", [(1.00499, True), (1.00501, False), (0.99501, True), (0.99499, False)])
+def test_gmin_proof_just_within_and_just_past(ratio, passes):
+    # B's mean is ratio times its mean at a tenth of the gmin, at every frequency
+    runner = FakeRunner([0.0], lambda pin, bias, frequency, gmin: 2e-15 * (ratio if pin == "B" and gmin > 5e-19
+                                                                           else 1.0))
+    if passes:
+        entry = capacitance.measure_inputs(SETUP, runner, [CELL], ARCS)[CELL.name]["B"]
+        assert entry["quasi_static"]["gmin"]["apart_percent"] == pytest.approx(0.499, abs=1e-9)
+        assert entry["quasi_static"]["frequency"]["apart_percent"] == 0
+        return
+    message = measure_failing(runner)
+    assert f"{2 * ratio:.5g} fF (10 Hz, gmin 1e-18 S) against 2 fF (10 Hz, gmin 1e-19 S), 0.501% apart" in message
+    assert f"{2 * ratio:.5g} fF (1 Hz, gmin 1e-18 S) against 2 fF (1 Hz, gmin 1e-19 S), 0.501% apart" in message
 
-    runner = FakeRunner([0.0], lambda pin, bias: 2e-15 * (1.04 if pin == "B" else 1.0), lower)
-    with pytest.raises(SimulationError, match=rf"^{WHERE} at 100 Hz: no AC admittance at 0.9 V"):
-        capacitance.measure_inputs(SETUP, runner, [CELL], ARCS)
+
+def test_pin_that_holds_only_a_decade_lower_keeps_both_frequencies():
+    # B is 0.6% high at 10 Hz and steady from 1 Hz down; A is steady throughout
+    runner = FakeRunner([0.0], lambda pin, bias, frequency, gmin: 2e-15 * (1.006 if pin == "B" and frequency > 1
+                                                                           else 1.0))
+    found = capacitance.measure_inputs(SETUP, runner, [CELL], ARCS)[CELL.name]
+    entry, first = found["B"], found["B"]["first_working"]
+    assert (entry["ac_frequency_hz"], first["ac_frequency_hz"]) == (1, 10)
+    assert entry["ac_capacitance"] == pytest.approx(2e-3) and entry["apart_percent"] == 0
+    assert first["ac_capacitance"] == pytest.approx(2.012e-3)
+    assert first["quasi_static"]["frequency"]["apart_percent"] == pytest.approx(0.6)
+    assert entry["quasi_static"]["frequency"]["frequency_hz"] == 0.1
+    assert (entry["quasi_static"]["gmin"]["frequency_hz"], entry["quasi_static"]["gmin"]["gmin"]) == (1, 1e-19)
+    assert "first_working" not in found["A"]
+    assert runner.biases("A", 1, 1e-19) == []
 
 
-@pytest.mark.parametrize("value, error, message", [(math.nan, SimulationError, "AC admittance nan at 0.9 V"),
+def test_fallback_curve_off_its_proof_fails_where_the_two_lowest_frequencies_agree(monkeypatch):
+    # The 1 MHz fault: B is 4% high at 1 MHz, 2.5% high at 100 kHz, a decade lower, and steady at
+    # 1 Hz and 0.1 Hz, so only the new working curve set against its proof catches it (design review R75)
+    monkeypatch.setattr(capacitance, "INPUT_AC_FREQUENCY", 1e6)
+    scales = {1e6: 1.04, 1e5: 1.025}
+    runner = FakeRunner([0.0], lambda pin, bias, frequency, gmin: 2e-15 * (scales.get(frequency, 1.0) if pin == "B"
+                                                                           else 1.0))
+    message = measure_failing(runner)
+    assert message.startswith(f"{WHERE}: the mean AC admittance is not quasi-static at 1 MHz nor at 100 kHz: ")
+    assert "charge 2 fF against 2.05 fF (100 kHz, gmin 1e-18 S), 2.44% apart (at most 5%)" in message
+    assert "2.05 fF (100 kHz, gmin 1e-18 S) against 2 fF (0.1 Hz, gmin 1e-18 S), 2.500% apart" in message
+
+
+@pytest.mark.parametrize("scale, passes", [(0.9501, True), (0.9499, False)])
+def test_fallback_curve_against_its_charge_just_within_and_just_past(scale, passes):
+    # B is 4% high at 10 Hz and its charge figure over scale from 1 Hz down
+    runner = FakeRunner([0.0], lambda pin, bias, frequency, gmin: 2e-15 * ((1.04 if frequency > 1 else 1 / scale)
+                                                                           if pin == "B" else 1.0))
+    if passes:
+        entry = capacitance.measure_inputs(SETUP, runner, [CELL], ARCS)[CELL.name]["B"]
+        assert entry["ac_frequency_hz"] == 1 and entry["apart_percent"] == pytest.approx(4.99)
+        return
+    assert f"charge 2 fF against {2 / scale:.5g} fF (1 Hz, gmin 1e-18 S), 5.01% apart" in measure_failing(runner)
+
+
+@pytest.mark.parametrize("kind", [(1, 1e-18), (10, 1e-19)])
+@pytest.mark.parametrize("value, error, message", [(None, SimulationError, "no AC admittance at 0.9 V"),
+                                                   (math.nan, SimulationError, "AC admittance nan at 0.9 V"),
+                                                   (math.inf, SimulationError, "AC admittance inf at 0.9 V"),
                                                    (-2e-15, CharacterisationError, "no usable mean AC admittance")])
-def test_garbled_low_frequency_value_fails(value, error, message):
-    # a NaN at one bias, or a curve below zero throughout
-    def lower(pin, bias):
-        return value if value < 0 or bias == capacitance.first_biases(1.8)[90] else 2e-15
+def test_missing_or_garbled_proof_value_fails(kind, value, error, message):
+    # one bias of B's proof run, or the whole of that run below zero
+    def admittance(pin, bias, frequency, gmin):
+        hit = pin == "B" and (frequency, gmin) == kind and (bias == 0.9 or value is not None and value < 0)
+        return value if hit else 2e-15
 
-    runner = FakeRunner([0.0], lambda pin, bias: 2e-15 * (1.04 if pin == "B" else 1.0), lower)
+    runner = FakeRunner([0.0], admittance)
     with pytest.raises(error, match=rf"^{WHERE}.*{message}"):
         capacitance.measure_inputs(SETUP, runner, [CELL], ARCS)
+    assert runner.biases("B", 1, 1e-19) == []
 
 
-@pytest.mark.parametrize("frequency, passes", [(1e2, True), (1.001e2, False)])
-def test_low_frequency_a_decade_below_or_it_fails(monkeypatch, frequency, passes):
-    monkeypatch.setattr(capacitance, "QUASI_STATIC_FREQUENCY", frequency)
-    runner = FakeRunner([0.0], lambda pin, bias: 2e-15)
-    if passes:
+@pytest.mark.parametrize("name, value, message", [("QUASI_STATIC_FREQUENCY", 1.0, None),
+                                                   ("QUASI_STATIC_FREQUENCY", 1.001, "1.001 Hz is not a decade "
+                                                                                     "below the AC points at 10 Hz"),
+                                                   ("QUASI_STATIC_GMIN", 1e-19, None),
+                                                   ("QUASI_STATIC_GMIN", 1.001e-19, "gmin 1.001e-19 S is not ten "
+                                                                                    "times below")])
+def test_proof_a_decade_below_or_it_fails(monkeypatch, name, value, message):
+    monkeypatch.setattr(capacitance, name, value)
+    runner = FakeRunner([0.0], steady())
+    if message is None:
         capacitance.measure_inputs(SETUP, runner, [CELL], ARCS)
     else:
-        with pytest.raises(CharacterisationError, match=r"proof at 100.1 Hz is not a decade below the AC points "
-                                                        r"at 1 kHz"):
+        with pytest.raises(CharacterisationError, match=rf"^the quasi-static proof at {message}"):
             capacitance.measure_inputs(SETUP, runner, [CELL], ARCS)
-        assert runner.lower_points == []
+        assert runner.points == [] and runner.charge_decks == 0

@@ -129,20 +129,23 @@ def compare_methods(where, charge, admittance, unit):
 # INPUT PINS BY SMALL-SIGNAL ADMITTANCE
 
 # The output must follow the input as at DC, so that the Miller charge counts as in the
-# transient. 10 kHz did so on nor4b_2 at tt_n40C_1v40 (within 0.05% of 1 kHz), but fa_1's CIN
-# there lay 0.74% from its mean at 1 kHz, and at 1 kHz every corner run lay within 0.05% of
-# 100 Hz (design review R44, R59)
-INPUT_AC_FREQUENCY = 1e3
+# transient. 10 kHz did not at tt_n40C_1v40, nor 1 kHz at ss_n40C_1v20, where fa_1's CIN lay
+# 0.54% from its 100 Hz mean (design review R44, R59, R73)
+INPUT_AC_FREQUENCY = 10.0
+# ngspice's default of 1e-12 S set the low-frequency plateau: fa_1's CIN at ss_n40C_1v20 lay 0.5%
+# above its mean at 1e-15 and 1e-18 S, which agree from 10 Hz to 0.1 Hz (design review R78)
+INPUT_AC_GMIN = 1e-18
 FIRST_INTERVAL = 0.02      # V; the first biases are 10 mV apart, both ends included
 # Quadrature error allowed, a share of the integral; a twenty-fifth of the agreement bound
 ERROR_SHARE = 0.002
 MAX_HALVINGS = 12          # 20 mV halved 12 times is 5 uV
 MAX_POINTS = 2000          # AC points of one pin at most; fa_1's CIN took 309 at tt_025C_1v80
-# Fixed, not a tenth of INPUT_AC_FREQUENCY, so that a working frequency moved up meets the same
+# Both fixed, not a tenth of the working value, so that a working value moved up meets the same
 # reference: at 1 MHz, fa_1's CIN at tt_025C_1v80 lay 0.40% from its mean at 100 kHz but 2.88%
 # from its mean at 1 kHz
-QUASI_STATIC_FREQUENCY = 1e2   # Hz; a decade or more below INPUT_AC_FREQUENCY
-QUASI_STATIC_PERCENT = 0.5      # a pin's means at the two frequencies at most this far apart
+QUASI_STATIC_FREQUENCY = 1.0   # Hz; a decade or more below INPUT_AC_FREQUENCY
+QUASI_STATIC_GMIN = 1e-19      # S; ten times or more below INPUT_AC_GMIN
+QUASI_STATIC_PERCENT = 0.5      # a pin's working mean and each proof's mean at most this far apart
 
 
 def first_biases(vdd):
@@ -240,7 +243,7 @@ class AdmittanceCurve:
                                     f"{100 * ERROR_SHARE:g}%)")
 
 
-def input_admittance_deck(setup, cell, probes, wanted, frequency=INPUT_AC_FREQUENCY):
+def input_admittance_deck(setup, cell, probes, wanted, frequency=INPUT_AC_FREQUENCY, gmin=INPUT_AC_GMIN):
     """One AC point at each wanted bias of each probed pin, the side inputs held at the probe's levels."""
     expects, keys = {}, {}
     probes = [{**probe, "biases": wanted[probe["pin"]]} for probe in probes]
@@ -249,49 +252,88 @@ def input_admittance_deck(setup, cell, probes, wanted, frequency=INPUT_AC_FREQUE
             expects[f"{probe['key']}_{k}"] = f"{probe['pin']} at {bias:.6g} V"
             keys[f"{probe['key']}_{k}"] = (probe["pin"], bias)
     text = render("input_admittance.sp", **setup.common(cell), inputs=cell.inputs, outputs=list(cell.outputs),
-                  load_farad=_output_load(setup, cell), probes=probes, frequency=frequency)
-    return Deck(text, setup.models, f"{cell.name} input admittance at {_hertz(frequency)}", expects,
+                  load_farad=_output_load(setup, cell), probes=probes, frequency=frequency, gmin=gmin)
+    return Deck(text, setup.models, f"{cell.name} input admittance at {_condition(frequency, gmin)}", expects,
                 cell=cell.name), keys
+
+
+def run_curves(setup, runner, cells, probes, runs, halving=True):
+    """Every curve of the runs to its end, one deck a cell and run each round, all side by side.
+
+    Each run is (frequency, gmin, curves by cell name and pin); without halving, one round.
+    """
+    for _ in range(MAX_HALVINGS + 1):
+        decks = []
+        for frequency, gmin, curves in runs:
+            for cell in cells:
+                wanted = {pin: curves[(cell.name, pin)].wanted for pin in cell.inputs
+                          if (cell.name, pin) in curves and curves[(cell.name, pin)].wanted}
+                if wanted:
+                    chosen = [probe for probe in probes[cell.name] if probe["pin"] in wanted]
+                    deck, keys = input_admittance_deck(setup, cell, chosen, wanted, frequency, gmin)
+                    decks.append((deck, keys, cell, frequency, gmin, curves))
+        if not decks:
+            return
+        results = runner.executor.map(runner.require, [deck for deck, *_ in decks])
+        for (deck, keys, cell, frequency, gmin, curves), values in zip(decks, results):
+            by_pin = {pin: {} for pin, _ in keys.values()}
+            for key, (pin, bias) in keys.items():
+                if key in values:
+                    by_pin[pin][bias] = values[key]
+            for pin, points in by_pin.items():
+                curve = curves[(cell.name, pin)]
+                where = f"{cell.name} input {pin} at {setup.corner.name} ({_condition(frequency, gmin)})"
+                try:
+                    curve.add(points)
+                except SimulationError as error:
+                    raise SimulationError(f"{where}: {error}") from None
+                if halving:
+                    curve.advance(where)
 
 
 def measure_inputs(setup, runner, cells, arcs):
     """Input capacitance of every cell by charge over the swing, each pin also by its mean AC admittance.
 
-    The two must agree within 5% (AGREEMENT_PERCENT); the cells run side by side, one deck a cell
-    each round of halving. One pin's curve is then run again at QUASI_STATIC_FREQUENCY.
+    The two must agree within 5% (AGREEMENT_PERCENT), and each pin's final curve must hold a
+    decade lower in frequency and at ten times lower gmin. A pin whose proof fails is measured
+    again a decade lower, where all three must hold. The cells run side by side, one deck a
+    cell each round of halving.
     """
+    check_decades()
     found = measure_charges(setup, runner, cells, arcs)
     probes = {cell.name: _input_probes(cell, arcs[cell.name]) for cell in cells}
+    (first, first_proof), (fallback, fallback_proof) = frequency_pairs()
+
     curves = {(cell.name, pin): AdmittanceCurve(first_biases(setup.vdd)) for cell in cells for pin in cell.inputs}
-    for _ in range(MAX_HALVINGS + 1):
-        decks = []
-        for cell in cells:
-            wanted = {pin: curves[(cell.name, pin)].wanted for pin in cell.inputs if curves[(cell.name, pin)].wanted}
-            if wanted:
-                decks.append(input_admittance_deck(setup, cell, [probe for probe in probes[cell.name]
-                                                                 if probe["pin"] in wanted], wanted) + (cell,))
-        if not decks:
-            break
-        results = runner.executor.map(runner.require, [deck for deck, _, _ in decks])
-        for (deck, keys, cell), values in zip(decks, results):
-            by_pin = {}
-            for key, (pin, bias) in keys.items():
-                by_pin.setdefault(pin, {})[bias] = values[key]
-            for pin, points in by_pin.items():
-                curve = curves[(cell.name, pin)]
-                where = f"{cell.name} input {pin} at {setup.corner.name}"
-                try:
-                    curve.add(points)
-                except SimulationError as error:
-                    raise SimulationError(f"{where}: {error}") from None
-                curve.advance(where)
-    found = compare_inputs(setup, cells, found, curves)
-    prove_quasi_static(setup, runner, cells, arcs, found, curves)
+    run_curves(setup, runner, cells, probes, [(first, INPUT_AC_GMIN, curves)])
+    compare_inputs(setup, cells, found, curves)
+    tries = prove_quasi_static(setup, runner, cells, probes, found, curves, first, first_proof)
+
+    # A new working curve a decade lower, halved and proved on its own. Setting the two proofs'
+    # frequencies against each other passed the 1 MHz fault, as 1 Hz and 0.1 Hz agree (design review R75)
+    failed = {key: AdmittanceCurve(first_biases(setup.vdd)) for key, (_, _, held) in tries.items() if not held}
+    run_curves(setup, runner, cells, probes, [(fallback, INPUT_AC_GMIN, failed)])
+    retries = prove_quasi_static(setup, runner, cells, probes, found, failed, fallback, fallback_proof)
+
+    failures = []
+    for (name, pin), (record, pairs, held) in tries.items():
+        entry = found[name][pin]
+        if held:
+            entry.update(record)
+            continue
+        retry, retry_pairs, retry_held = retries[(name, pin)]
+        if retry_held:
+            entry.update(retry, first_working=record)
+            continue
+        failures.append(f"{name} input {pin} at {setup.corner.name}: the mean AC admittance is not quasi-static "
+                        f"at {_hertz(first)} nor at {_hertz(fallback)}: " + "; ".join(pairs + retry_pairs))
+    if failures:
+        raise CharacterisationError("; ".join(failures))
     return found
 
 
 def compare_inputs(setup, cells, found, curves):
-    """Both figures of every input recorded, and every pin whose two methods differ past 5% named."""
+    """Every input's curve finished, and every pin whose two methods differ past 5% named."""
     unit = setup.units["capacitance"]
     failures = []
     for cell in cells:
@@ -299,19 +341,13 @@ def compare_inputs(setup, cells, found, curves):
             curve = curves.get((cell.name, pin))
             if curve is None or curve.wanted or not curve.values:
                 raise CharacterisationError(f"{setup.corner.name}: {cell.name} input {pin} has no AC admittance")
-            admittance = curve.mean / unit
-            entry = found[cell.name][pin]
             where = f"{cell.name} input {pin} at {setup.corner.name}"
             try:
-                apart = compare_methods(where, entry["capacitance"], admittance, unit)
+                compare_methods(where, found[cell.name][pin]["capacitance"], curve.mean / unit, unit)
             except CharacterisationError as error:
                 failures.append(str(error))
-                continue
-            entry.update({"ac_capacitance": admittance, "apart_percent": round(apart, 3),
-                          "ac_points": len(curve.values), "ac_error_percent": round(100 * curve.error_share, 4)})
     if failures:
         raise CharacterisationError("; ".join(failures))
-    return found
 
 
 # QUASI-STATIC PROOF
@@ -323,64 +359,87 @@ def _hertz(frequency):
     return f"{frequency:g} Hz"
 
 
+def _condition(frequency, gmin):
+    return f"{_hertz(frequency)}, gmin {gmin:g} S"
+
+
 def _usable(value):
     return isinstance(value, (int, float)) and math.isfinite(value) and value > 0
 
 
-def compare_frequencies(where, admittance, lower, unit):
-    """Percent apart of a pin's mean AC admittance and its mean at QUASI_STATIC_FREQUENCY, relative to the latter."""
-    high_hertz, low_hertz = _hertz(INPUT_AC_FREQUENCY), _hertz(QUASI_STATIC_FREQUENCY)
-    if not (_usable(admittance) and _usable(lower)):
+def frequency_pairs():
+    """Working and proof frequency of the first try and of the fallback a decade lower."""
+    return [(INPUT_AC_FREQUENCY, QUASI_STATIC_FREQUENCY), (INPUT_AC_FREQUENCY / 10, QUASI_STATIC_FREQUENCY / 10)]
+
+
+def check_decades():
+    for working, proof in frequency_pairs():
+        if not proof * 10 <= working:
+            raise CharacterisationError(f"the quasi-static proof at {_hertz(proof)} is not a decade below the AC "
+                                        f"points at {_hertz(working)}")
+    if not QUASI_STATIC_GMIN <= INPUT_AC_GMIN / 10:
+        raise CharacterisationError(f"the quasi-static proof at gmin {QUASI_STATIC_GMIN:g} S is not ten times below "
+                                    f"the AC points' {INPUT_AC_GMIN:g} S")
+
+
+def proof_apart(where, admittance, proof, working_condition, proof_condition):
+    """Percent apart of a pin's working mean and a proof's mean, relative to the proof's; an unusable mean fails."""
+    if not (_usable(admittance) and _usable(proof)):
         raise CharacterisationError(f"{where}: no usable mean AC admittance to compare, {admittance!r} at "
-                                    f"{high_hertz} and {lower!r} at {low_hertz}")
-    apart = abs(admittance - lower) / lower * 100
-    if apart > QUASI_STATIC_PERCENT:
-        raise CharacterisationError(f"{where}: the mean AC admittance is {admittance * unit * 1e15:.5g} fF at "
-                                    f"{high_hertz} and {lower * unit * 1e15:.5g} fF at {low_hertz}, "
-                                    f"{apart:.2f}% apart (at most {QUASI_STATIC_PERCENT:g}%), so it is not "
-                                    f"quasi-static")
-    return apart
+                                    f"{working_condition} and {proof!r} at {proof_condition}")
+    return abs(admittance - proof) / proof * 100
 
 
-def quasi_static_pin(cells, found):
-    """Cell name and pin of the input with the most AC points, then the farthest apart, then the first listed.
+def judge_try(where, charge, unit, working, proofs):
+    """One pin's figures at one working frequency, each pair compared as text, and whether every pair held.
 
-    Farthest apart does not come first: with the AC points moved to 1 MHz, fa_1's CIN moved toward
-    its charge figure, and mux2i_1's S, then the farthest apart at tt_125C_1v80, was 0.17% from its
-    1 kHz mean where CIN was 2.90%.
+    working and each of proofs (by kind) are (frequency, gmin, curve); charge is in library units.
     """
-    def rank(item):
-        entry = found[item[0]][item[1]]
-        return entry["ac_points"], entry["apart_percent"]
+    frequency, gmin, curve = working
+    admittance = curve.mean / unit
+    if not (math.isfinite(charge) and _usable(admittance)):
+        raise CharacterisationError(f"{where}: no usable AC admittance ({admittance!r}) against the charge "
+                                    f"{charge!r}")
+    apart = abs(charge - admittance) / admittance * 100
+    held = apart <= AGREEMENT_PERCENT
+    femto = unit * 1e15
+    record = {"ac_frequency_hz": frequency, "ac_gmin": gmin, "ac_capacitance": admittance,
+              "apart_percent": round(apart, 3), "ac_points": len(curve.values),
+              "ac_error_percent": round(100 * curve.error_share, 4), "quasi_static": {}}
+    pairs = [f"charge {charge * femto:.5g} fF against {admittance * femto:.5g} fF "
+             f"({_condition(frequency, gmin)}), {apart:.2f}% apart (at most {AGREEMENT_PERCENT:g}%)"]
 
-    return max(((cell.name, pin) for cell in cells for pin in cell.inputs), key=rank)
+    for kind, (proof_frequency, proof_gmin, proof_curve) in proofs.items():
+        mean = proof_curve.mean / unit
+        condition = _condition(proof_frequency, proof_gmin)
+        moved = proof_apart(where, admittance, mean, _condition(frequency, gmin), condition)
+        held = held and moved <= QUASI_STATIC_PERCENT
+        record["quasi_static"][kind] = {"frequency_hz": proof_frequency, "gmin": proof_gmin, "ac_capacitance": mean,
+                                        "apart_percent": round(moved, 3), "ac_points": len(proof_curve.values)}
+        pairs.append(f"{admittance * femto:.5g} fF ({_condition(frequency, gmin)}) against {mean * femto:.5g} fF "
+                     f"({condition}), {moved:.3f}% apart (at most {QUASI_STATIC_PERCENT:g}%)")
+    return record, pairs, held
 
 
-def prove_quasi_static(setup, runner, cells, arcs, found, curves):
-    """One pin's final curve run again at QUASI_STATIC_FREQUENCY in one deck; its figures go in its entry."""
-    if not QUASI_STATIC_FREQUENCY * 10 <= INPUT_AC_FREQUENCY:
-        raise CharacterisationError(f"the quasi-static proof at {_hertz(QUASI_STATIC_FREQUENCY)} is not a decade "
-                                    f"below the AC points at {_hertz(INPUT_AC_FREQUENCY)}")
+def prove_quasi_static(setup, runner, cells, probes, found, curves, frequency, proof_frequency):
+    """Each pin's final curve again at proof_frequency and again at QUASI_STATIC_GMIN, every pin judged.
 
-    # the curve of most AC points turns most sharply, where inner nodes switch with the most gain
-    name, pin = quasi_static_pin(cells, found)
-    cell = next(cell for cell in cells if cell.name == name)
-    where = f"{name} input {pin} at {setup.corner.name}"
-    curve = curves[(name, pin)]
-    lower = curve.same_biases()
-    probes = [probe for probe in _input_probes(cell, arcs[name]) if probe["pin"] == pin]
-    deck, keys = input_admittance_deck(setup, cell, probes, {pin: lower.wanted}, QUASI_STATIC_FREQUENCY)
-    values = runner.require(deck)
-    try:
-        lower.add({bias: values[key] for key, (_, bias) in keys.items() if key in values})
-    except SimulationError as error:
-        raise SimulationError(f"{where} at {_hertz(QUASI_STATIC_FREQUENCY)}: {error}") from None
-
+    Every pin, not one: with the AC points moved to 1 MHz, the one pin proved, fa_1's B, lay
+    0.36% from its 100 Hz mean while CIN moved from 2.64% to 4.31% from its charge figure
+    (design review R63).
+    """
+    lower = {key: curve.same_biases() for key, curve in curves.items()}
+    finer = {key: curve.same_biases() for key, curve in curves.items()}
+    run_curves(setup, runner, cells, probes, [(proof_frequency, INPUT_AC_GMIN, lower),
+                                               (frequency, QUASI_STATIC_GMIN, finer)], halving=False)
     unit = setup.units["capacitance"]
-    lower_mean = lower.mean / unit
-    apart = compare_frequencies(where, curve.mean / unit, lower_mean, unit)
-    found[name][pin]["quasi_static"] = {"frequency_hz": QUASI_STATIC_FREQUENCY, "ac_capacitance": lower_mean,
-                                        "apart_percent": round(apart, 3), "ac_points": len(lower.values)}
+    judged = {}
+    for (name, pin), curve in curves.items():
+        proofs = {"frequency": (proof_frequency, INPUT_AC_GMIN, lower[(name, pin)]),
+                  "gmin": (frequency, QUASI_STATIC_GMIN, finer[(name, pin)])}
+        judged[(name, pin)] = judge_try(f"{name} input {pin} at {setup.corner.name}", found[name][pin]["capacitance"],
+                                        unit, (frequency, INPUT_AC_GMIN, curve), proofs)
+    return judged
 
 
 # THREE-STATE OUTPUTS

@@ -10,6 +10,10 @@ xdut {{ ports | join(" ") }} {{ cell }}
 cload_{{ pin | lower }} {{ pin }} 0 {{ load_farad | si }}
 {% endfor %}
 
+* ngspice's default gmin of 1e-12 S sets the low-frequency plateau at -40 C (design review R78).
+* abstol and reltol stay at their defaults: the leakage decks' values moved fa_1's means at
+* ss_n40C_1v20 by less than 0.0001%
+.option gmin={{ gmin | si }}
 .control
 {% for probe in probes %}
 * {{ probe.key }}: {{ probe.pin }} with {{ probe.state }}
