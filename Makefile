@@ -174,8 +174,9 @@ check: test signoff standin-check leakage-check signoff-extracted standin-extrac
 # Every grid corner characterised and merged, each with its log; a corner whose char or merge
 # failed has no library. The configuration is written from the libraries that exist, signoff runs
 # on it, and a corner with an item that failed under no pending row is dropped and signoff runs
-# again, at most GRID_ROUNDS times. The stand-in table check judges the 'tool:' rows' tables at
-# every corner, and a corner's library is released only where its own items all passed
+# again, at most GRID_ROUNDS times. A timing group that char left out of a corner gets its own
+# row. The stand-in table check judges the 'tool:' rows' tables and the disable check the disable
+# groups at every corner, and a corner's library is released only where its own items all passed
 grid: $(VENV)/installed
 	mkdir -p $(BUILD)/grid
 	rm -f $(BUILD)/grid/dropped.json
@@ -185,7 +186,7 @@ grid: $(VENV)/installed
 	done
 	round=0; while :; do \
 		round=$$((round + 1)); \
-		$(KNIT) grid-config $(GRID) --libraries $(BUILD)/kit/lib --logs $(BUILD)/grid \
+		$(KNIT) grid-config $(GRID) --libraries $(BUILD)/kit/lib --logs $(BUILD)/grid --records $(BUILD)/kit \
 			--dropped $(BUILD)/grid/dropped.json --cells $(CELLS) -o signoff/sky130hd_grid.toml || exit 1; \
 		signoff run signoff/sky130hd_grid.toml; status=$$?; [ $$status -le 1 ] || exit $$status; \
 		$(KNIT) grid-release --dropped $(BUILD)/grid/dropped.json --libraries $(BUILD)/kit/lib \
@@ -195,6 +196,8 @@ grid: $(VENV)/installed
 	done
 	$(KNIT) standin-check signoff/sky130hd_grid.toml --pending signoff/pending \
 		--report $(BUILD)/signoff/sky130hd_grid/report.json --record $(BUILD)/standin/sky130hd_grid.json -j $(JOBS)
+	$(KNIT) disable-check signoff/sky130hd_grid.toml --pending signoff/pending --record $(BUILD)/disable/grid.json \
+		-j $(JOBS)
 
 # Small Liberty samples: inv_8 as char wrote it, with a first comment line giving the command and date
 SAMPLES = $(foreach corner,tt_n40C_1v20 tt_125C_1v80,doc/samples/sky130_fd_sc_hd__inv_8__$(corner).lib)

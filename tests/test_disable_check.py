@@ -49,7 +49,7 @@ def fake_runs(monkeypatch, scale=1.0, independent=None):
         return {("TE_B", "Z", name): {point: scale * true_delay(name, point[0]) for point in points}
                 for name in DISABLE}
 
-    def independent_point(runner, setup, facts, arc, slew, load, offset, time_unit):
+    def independent_point(runner, setup, facts, arc, slew, load, offset, smallest, time_unit):
         found = {name: scale * true_delay(name, slew) for name in DISABLE}
         return independent(found) if independent else found
 
@@ -178,8 +178,66 @@ def test_missing_disable_group_fails(project, monkeypatch):
     path.write_text(path.read_text().replace('timing_type : "three_state_disable"',
                                              'timing_type : "three_state_enable"'))
     fake_runs(monkeypatch)
-    with pytest.raises(DisableCheckError, match="0 three_state_disable groups"):
+    with pytest.raises(DisableCheckError, match="0 three_state_disable groups .* no pending row leaves it out"):
         run_check()
+
+
+ROW = f"knit:left_out:kit/{CELL}/{CORNER}/TE_B-Z/three_state_disable"
+
+
+def drop_disable_group(path):
+    text = path.read_text()
+    end = text.index('timing_type : "three_state_disable"')
+    start = text.rindex("timing ()", 0, end)
+    path.write_text(text[:start] + "timing () {" + text[text.index("}", end):])
+
+
+@pytest.mark.parametrize("row", [ROW, f"knit:left_out:kit/*ebufn_2/{CORNER}/*/three_state_disable"])
+def test_a_group_that_a_row_leaves_out_is_skipped(project, monkeypatch, row):
+    drop_disable_group(project / "lib" / "corner.lib")
+    (project / "pending").write_text(f"{row}  ambiguous at slew 0.111, 23.3 times 5% or 2 ps\n")
+    fake_runs(monkeypatch)
+    results = run_check()
+    assert results["passed"]
+    assert results["corners"][CORNER]["left_out"] == [{"cell": CELL, "arc": "TE_B-Z", "row": row}]
+    assert results["corners"][CORNER]["tables"] == []
+
+
+@pytest.mark.parametrize("row", [
+    f"knit:left_out:extracted/{CELL}/{CORNER}/TE_B-Z/three_state_disable",        # the other netlists
+    f"knit:left_out:kit/{CELL}/tt_n40C_1v20/TE_B-Z/three_state_disable",          # another corner
+    f"knit:left_out:kit/{CELL}/{CORNER}/A-Z/three_state_disable",                  # another arc
+])
+def test_a_missing_group_that_no_row_names_fails(project, monkeypatch, row):
+    drop_disable_group(project / "lib" / "corner.lib")
+    (project / "pending").write_text(f"{row}  a reason\n")
+    fake_runs(monkeypatch)
+    with pytest.raises(DisableCheckError, match="no pending row leaves it out"):
+        run_check()
+
+
+def test_a_row_whose_group_is_present_fails(project, monkeypatch):
+    (project / "pending").write_text(f"{ROW}  ambiguous once\n")
+    fake_runs(monkeypatch)
+    with pytest.raises(DisableCheckError, match="but the library holds it"):
+        run_check()
+
+
+def test_an_ambiguous_direct_run_fails(project, monkeypatch):
+    def ambiguous_runs(setup, runner, jobs):
+        for job in jobs:
+            for point in job.points:
+                job.results[point] = {"cell_fall" if job.state.positive else "cell_rise": 0.05}
+                job.ambiguous[point] = {"why": "ambiguous", "edge": "1 to Z", "slew": point[0], "load": point[1],
+                                        "first_ps": 40.0, "last_ps": 115.0, "gap_ratio": 37.5}
+
+    monkeypatch.setattr(disable, "drive_estimates", lambda setup, runner, jobs: None)
+    monkeypatch.setattr(disable, "run_jobs", ambiguous_runs)
+    setup, facts, arc = ebufn_disable()
+    with pytest.raises(DisableCheckError, match="the direct run is ambiguous, 1 to Z at slew"):
+        table = disable.DisableTable(CELL, CORNER, "TE_B", "Z", "cell_fall", SLEWS, LOADS, [],
+                                     [(0.3, LOADS[0], "a point")])
+        disable.simulate(None, setup, facts, [arc], [table], {"Z": 0.0025})
 
 
 def test_missing_edge_table_fails(project, monkeypatch):
@@ -237,20 +295,23 @@ def ebufn_disable(corner="tt:1.80V:25C"):
 def test_independent_deck_names_its_edges_by_liberty_and_loads_the_whole_library():
     setup, facts, arc = ebufn_disable()
     for state in arc.states:
-        deck, name = disable.independent_deck(setup, facts, arc, state, 1.0, 0.5e-15)
+        deck, name = disable.independent_deck(setup, facts, arc, state, 1.0, 0.5e-15, 3e-15)
         assert name == ("cell_fall" if state.values["A"] else "cell_rise")
         assert 'libs.tech/combined/sky130.lib.spice" tt' in deck.text
         assert f"vlevel_a A 0 {1.8 if state.values['A'] else 0.0}" in deck.text
         assert "venable TE_B 0 pulse(0.0 1.8 " in deck.text
-        assert f"targ i(vz) val=$cutoff {'fall' if state.values['A'] else 'rise'}=1" in deck.text
+        # its own integral, from each trial time to the end, against a tenth of 1.8 V on 3 fF
+        assert "meas tran tail integ i(vz) from=$&middle" in deck.text
+        assert "if rest > 5.4e-16" in deck.text
 
 
 class FakeRunner:
-    def __init__(self, before):
-        self.before = before
+    def __init__(self, before, moment=1e-9):
+        self.before, self.moment = before, moment
 
     def require(self, deck):
-        return {"before": self.before * (1 if "vlevel_a A 0 1.8" in deck.text else -1), "delay": 5e-11}
+        return {"before": self.before * (1 if "vlevel_a A 0 1.8" in deck.text else -1), "delay": 5e-11,
+                "moment": self.moment}
 
 
 @pytest.mark.parametrize("sign, passes", [(1, True), (-1, False)])
@@ -258,11 +319,11 @@ def test_independent_hold_current_of_the_wrong_sign_fails(sign, passes):
     setup, facts, arc = ebufn_disable()
     runner = FakeRunner(sign * 1e-4)
     if passes:
-        found = disable.independent_point(runner, setup, facts, arc, 1.0, 0.003, 0.0025, 1e-9)
+        found = disable.independent_point(runner, setup, facts, arc, 1.0, 0.003, 0.0025, 0.003, 1e-9)
         assert found == {"cell_rise": pytest.approx(0.05, rel=1e-12), "cell_fall": pytest.approx(0.05, rel=1e-12)}
     else:
         with pytest.raises(DisableCheckError, match="not driven"):
-            disable.independent_point(runner, setup, facts, arc, 1.0, 0.003, 0.0025, 1e-9)
+            disable.independent_point(runner, setup, facts, arc, 1.0, 0.003, 0.0025, 0.003, 1e-9)
 
 
 def test_one_corner_that_the_configuration_does_not_name_fails(project, monkeypatch):
@@ -270,3 +331,15 @@ def test_one_corner_that_the_configuration_does_not_name_fails(project, monkeypa
     assert disable.check(None, "signoff/sky130hd.toml", "pending", log=lambda text: None, only=CORNER)["passed"]
     with pytest.raises(DisableCheckError, match="no library at corner tt_n40C_1v40"):
         disable.check(None, "signoff/sky130hd.toml", "pending", log=lambda text: None, only="tt_n40C_1v40")
+
+
+@pytest.mark.parametrize("moment, passes", [(2e-11, False), (2.001e-11, True), (1e-9, True), (None, False)])
+def test_an_independent_bisection_stuck_at_an_end_of_its_window_fails(moment, passes):
+    setup, facts, arc = ebufn_disable()
+    _, stop = disable.independent_window(setup, 1.0)
+    runner = FakeRunner(1e-4, stop if moment is None else moment)
+    if passes:
+        disable.independent_point(runner, setup, facts, arc, 1.0, 0.003, 0.0025, 0.003, 1e-9)
+    else:
+        with pytest.raises(DisableCheckError, match="never crossed its level"):
+            disable.independent_point(runner, setup, facts, arc, 1.0, 0.003, 0.0025, 0.003, 1e-9)

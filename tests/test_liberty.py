@@ -114,7 +114,7 @@ def test_pending_row_leaves_a_cell_out_of_its_corner_only(tmp_path):
         paths.append(tmp_path / f"{name}.lib")
         paths[-1].write_text(library_text(header(), [nor2_model(name)]))
     record = tmp_path / "char.json"
-    record.write_text('{"corner": "tt_025C_1v80", "left_out": {}}')
+    record.write_text('{"corner": "tt_025C_1v80", "left_out": {}, "left_out_groups": {}}')
     pending = tmp_path / "pending"
     pending.write_text("sky130hd:liberty:sky130_fd_sc_hd__nor2_2/tt_025C_1v80/present  tool: a reason\n"
                        "sky130hd:liberty:sky130_fd_sc_hd__nor2_1/tt_n40C_1v40/present  another corner\n")
@@ -176,7 +176,7 @@ def test_merge_with_a_garbled_pending_list_or_no_configuration_fails(tmp_path, c
     path = tmp_path / "sky130_fd_sc_hd__nor2_1.lib"
     path.write_text(library_text(header(), [nor2_model("sky130_fd_sc_hd__nor2_1")]))
     record = tmp_path / "char.json"
-    record.write_text('{"corner": "tt_025C_1v80", "left_out": {}}')
+    record.write_text('{"corner": "tt_025C_1v80", "left_out": {}, "left_out_groups": {}}')
     pending = tmp_path / "pending"
     pending.write_text(rows)
     assert main(["merge", str(path), "--record", str(record), "--pending", str(pending), *configuration,
@@ -204,3 +204,78 @@ def test_disable_group_carries_scalar_zero_transitions():
         assert str(table.args[0]).strip('"') == "scalar"
         assert table.get_array("values").tolist() == [[0.0]]
     assert timing.get_groups("cell_fall")[0].get_array("values").tolist() == [[-0.02] * 4] * 3
+
+
+# A DISABLE GROUP LEFT OUT
+
+def ebufn_model(ambiguous=()):
+    from knit_corners.cells import three_state_arcs
+
+    cell = CellFacts("sky130_fd_sc_hd__ebufn_2", ["A", "TE_B"], {"Z": "(A)"}, PG_PINS, [], "", 10.0, SLEWS,
+                     {"Z": LOADS}, three_state={"Z": "(TE_B)"})
+    arcs = []
+    for number, arc in enumerate(combinational_arcs("(A)", ["A", "TE_B"], "Z", "(TE_B)") +
+                                 three_state_arcs("(A)", "(TE_B)", ["A", "TE_B"], "Z")):
+        names = TABLES if arc.timing_type != "three_state_disable" else ("cell_rise", "cell_fall")
+        tables = {name: 1 + number + 0.1 * index + np.arange(12.0).reshape(3, 4) / 100
+                  for index, name in enumerate(names)}
+        found = list(ambiguous) if arc.timing_type == "three_state_disable" else []
+        arcs.append(ArcModel(arc, SLEWS, LOADS, tables, [], ambiguous=found))
+    capacitance = {pin: {"rise_capacitance": 0.0017, "fall_capacitance": 0.0018, "capacitance": 0.00175}
+                   for pin in ("A", "TE_B", "Z")}
+    leakage = [(when_string(levels), 0.001) for levels in input_states(["A", "TE_B"])]
+    return CellModel(cell, arcs, capacitance, leakage, {"Z": 0.2})
+
+
+def timing_types(text):
+    (cell,) = read_back(text).values()
+    (pin,) = [pin for pin in cell.get_groups("pin") if str(pin.args[0]).strip('"') == "Z"]
+    return sorted(str(timing["timing_type"]).strip('"') for timing in pin.get_groups("timing"))
+
+
+AMBIGUOUS = {"why": "ambiguous", "edge": "1 to Z", "slew": 0.3, "load": 0.01, "first_ps": 49.9, "last_ps": 108.0,
+             "gap_ratio": 23.3}
+
+
+def test_an_ambiguous_disable_group_leaves_the_rest_of_the_cell_written(tmp_path):
+    from knit_corners.cli import left_out_groups
+    models = [ebufn_model([AMBIGUOUS]), nor2_model("sky130_fd_sc_hd__nor2_1")]
+    written, left_out = write_libraries(tmp_path, header(), models)
+    assert written == ["sky130_fd_sc_hd__ebufn_2", "sky130_fd_sc_hd__nor2_1"] and left_out == {}
+    text = (tmp_path / "sky130_fd_sc_hd__ebufn_2.lib").read_text()
+    assert timing_types(text) == ["combinational", "three_state_enable"]
+    (group,) = left_out_groups(models, "kit", "tt_n40C_1v20")["sky130_fd_sc_hd__ebufn_2"]
+    assert group["row"] == "knit:left_out:kit/sky130_fd_sc_hd__ebufn_2/tt_n40C_1v20/TE_B-Z/three_state_disable"
+    assert (group["pin"], group["related_pin"], group["gap_ratio"]) == ("Z", "TE_B", 23.3)
+    assert left_out_groups([ebufn_model()], "kit", "tt_n40C_1v20") == {}
+
+
+def test_merge_strips_only_the_group_that_the_record_names(tmp_path):
+    from knit_corners.cli import main
+    paths = [tmp_path / "sky130_fd_sc_hd__ebufn_2.lib", tmp_path / "sky130_fd_sc_hd__nor2_1.lib"]
+    paths[0].write_text(library_text(header(), [ebufn_model()]))
+    paths[1].write_text(library_text(header(), [nor2_model("sky130_fd_sc_hd__nor2_1")]))
+    assert timing_types(paths[0].read_text()) == ["combinational", "three_state_disable", "three_state_enable"]
+    record = tmp_path / "char.json"
+    record.write_text('{"corner": "tt_n40C_1v20", "left_out": {}, "left_out_groups": {"sky130_fd_sc_hd__ebufn_2": '
+                      '[{"pin": "Z", "related_pin": "TE_B", "timing_type": "three_state_disable"}]}}')
+    out = tmp_path / "lib.lib"
+    assert main(["merge", *map(str, paths), "--record", str(record), "-o", str(out)]) == 0
+    cells = read_back(out.read_text())
+    assert sorted(cells) == ["sky130_fd_sc_hd__ebufn_2", "sky130_fd_sc_hd__nor2_1"]
+    pins = {str(pin.args[0]).strip('"'): pin for pin in cells["sky130_fd_sc_hd__ebufn_2"].get_groups("pin")}
+    assert sorted(str(timing["timing_type"]).strip('"') for timing in pins["Z"].get_groups("timing")) == \
+        ["combinational", "three_state_enable"]
+    assert [float(pins[name]["capacitance"]) for name in ("A", "TE_B", "Z")] == [0.00175] * 3
+
+
+@pytest.mark.parametrize("record", ['{"corner": "tt_n40C_1v20", "left_out": {}}',
+                                    '{"corner": "tt_n40C_1v20", "left_out": {}, "left_out_groups": '
+                                    '{"sky130_fd_sc_hd__ebufn_2": [{"pin": "Z"}]}}'])
+def test_merge_with_a_record_without_its_groups_fails(tmp_path, capsys, record):
+    from knit_corners.cli import main
+    path = tmp_path / "sky130_fd_sc_hd__ebufn_2.lib"
+    path.write_text(library_text(header(), [ebufn_model()]))
+    (tmp_path / "char.json").write_text(record)
+    assert main(["merge", str(path), "--record", str(tmp_path / "char.json"), "-o", str(tmp_path / "lib.lib")]) == 1
+    assert "cannot read left-out cells and groups" in capsys.readouterr().err

@@ -168,3 +168,55 @@ def test_the_slowest_state_s_own_slew_misses_there(monkeypatch):
         ratios.append(grid.miss_ratio(largest, probes[slowest_state][point]["fall_transition"],
                                       grid.SPEC_PERCENT, grid.SPEC_PS))
     assert max(ratios) > 1
+
+
+# A DISABLE GROUP LEFT OUT
+
+def test_an_ambiguous_disable_point_stops_its_group_only(monkeypatch):
+    from knit_corners.cells import three_state_arcs
+
+    def fake_run_jobs(setup, runner, jobs):
+        for job in jobs:
+            for slew, load in job.points:
+                if job.arc.timing_type == "combinational":
+                    value = bend(10.0, 1.0)(slew, load)
+                    job.results[(slew, load)] = {name: value for name in ("cell_rise", "cell_fall",
+                                                                           "rise_transition", "fall_transition")}
+                    continue
+                job.results[(slew, load)] = {"cell_fall" if job.state.positive else "cell_rise": 0.05}
+                if job.state.positive and slew == 1.0:
+                    # the larger gap at the first load, in both orders of the loads
+                    gap = 3.0 if load == LOADS[0] else 2.0
+                    job.ambiguous[(slew, load)] = {"why": "ambiguous", "edge": "1 to Z", "slew": slew, "load": load,
+                                                   "first_ps": 40.0, "last_ps": 115.0, "gap_ratio": gap}
+
+    monkeypatch.setattr(characterize, "run_jobs", fake_run_jobs)
+    cell = CellFacts("nokit_ebufn_1", ["A", "TE_B"], {"Z": "(A)"}, [], [], "", 1.0, SLEWS, {"Z": LOADS},
+                     three_state={"Z": "(TE_B)"})
+    arcs = [arc for arc in three_state_arcs("(A)", "(TE_B)", ["A", "TE_B"], "Z")
+            if arc.timing_type == "three_state_disable"]
+    arcs += combinational_arcs("(A)", ["A", "TE_B"], "Z", "(TE_B)")
+    jobs = [[Job(cell, arc, state, []) for state in arc.states] for arc in arcs]
+    disabled, driven = characterize.characterise_arcs(None, None, jobs, limit=4)
+    assert disabled.arc.timing_type == "three_state_disable"
+    assert disabled.slews == SLEWS and disabled.refinement == []
+    assert disabled.left_out["gap_ratio"] == 3.0 and disabled.left_out["load"] == LOADS[0]
+    assert len(disabled.ambiguous) == 2
+    assert driven.slews == [0.0, 1.0, 1.5, 2.0] and driven.left_out is None
+
+
+@pytest.mark.parametrize("ratio, left_out", [(1.001, True), (0.999, False)])
+def test_a_disable_miss_past_the_bound_leaves_out_the_group_not_the_cell(ratio, left_out):
+    from knit_corners.cells import three_state_arcs
+
+    (arc,) = [arc for arc in three_state_arcs("(A)", "(TE_B)", ["A", "TE_B"], "Z")
+              if arc.timing_type == "three_state_disable"]
+    miss = {"arc": arc.label, "table": "cell_fall", "slew": 1.5, "load": 0.1, "simulated": 1.0,
+            "interpolated": 1.0, "bound_ratio": ratio}
+    model = characterize.ArcModel(arc, SLEWS, LOADS, {}, [], [miss])
+    cell = characterize.CellModel(None, [model], {}, [], {})
+    assert cell.past_bound == []
+    assert bool(model.left_out) is left_out
+    assert cell.written_arcs == ([] if left_out else [model])
+    if left_out:
+        assert model.left_out["why"] == "past bound" and model.left_out["bound_ratio"] == ratio

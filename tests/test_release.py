@@ -53,8 +53,21 @@ def test_configuration_names_a_library_only_where_one_exists():
     assert own["library"]["cells"] == ["sky130_fd_sc_hd__inv_8"]
 
 
-def test_missing_library_drops_its_corner_and_writes_its_pending_row(tmp_path, capsys):
-    libraries, logs = tmp_path / "lib", tmp_path / "grid"
+GROUP = {"arc": "TE_B->Z disable", "related_pin": "TE_B", "pin": "Z", "timing_type": "three_state_disable",
+         "why": "ambiguous", "edge": "1 to Z", "slew": 0.111, "load": 0.0032, "first_ps": 49.9, "last_ps": 108.0,
+         "gap_ratio": 23.3,
+         "row": "knit:left_out:kit/sky130_fd_sc_hd__ebufn_2/tt_n40C_1v20/TE_B-Z/three_state_disable"}
+
+
+def write_records(folder, groups):
+    for corner in CORNERS[:2]:
+        (folder / corner).mkdir(parents=True)
+        found = {"sky130_fd_sc_hd__ebufn_2": [GROUP]} if corner == groups else {}
+        (folder / corner / "char.json").write_text(json.dumps({"corner": corner, "left_out_groups": found}))
+
+
+def grid_config(tmp_path, pending_text):
+    libraries, logs, records = tmp_path / "lib", tmp_path / "grid", tmp_path / "kit"
     libraries.mkdir()
     logs.mkdir()
     for corner in CORNERS[:2]:
@@ -62,13 +75,21 @@ def test_missing_library_drops_its_corner_and_writes_its_pending_row(tmp_path, c
     (logs / "tt_125C_1v20.log").write_text("tt_125C_1v20: drive estimated\nknit-corners: error: sky130_fd_sc_hd__"
                                            "nor4b_2 input B at tt_125C_1v20: 5.3% apart (at most 5%)\n")
     pending = tmp_path / "pending"
-    pending.write_text("knit:unbuilt:vth  not built yet\nsky130hd_grid:liberty:tt_n40C_1v20/present  an old reason\n")
+    pending.write_text(pending_text)
     cells = tmp_path / "cells.txt"
     cells.write_text("sky130_fd_sc_hd__inv_8\n")
     output = tmp_path / "sky130hd_grid.toml"
-    assert main(["grid-config", *CORNERS, "--libraries", str(libraries), "--logs", str(logs), "--dropped",
-                 str(logs / "dropped.json"), "--cells", str(cells), "--include", str(LIMITS), "--pending",
-                 str(pending), "-o", str(output)]) == 0
+    status = main(["grid-config", *CORNERS, "--libraries", str(libraries), "--logs", str(logs), "--dropped",
+                   str(logs / "dropped.json"), "--records", str(records), "--cells", str(cells), "--include",
+                   str(LIMITS), "--pending", str(pending), "-o", str(output)])
+    return status, output, pending
+
+
+def test_missing_library_drops_its_corner_and_writes_its_pending_row(tmp_path, capsys):
+    write_records(tmp_path / "kit", None)
+    status, output, pending = grid_config(tmp_path, "knit:unbuilt:vth  not built yet\n"
+                                                    "sky130hd_grid:liberty:tt_n40C_1v20/present  an old reason\n")
+    assert status == 0
     corners = {corner["name"]: corner for corner in tomllib.loads(output.read_text())["corner"]}
     assert "lib" in corners["tt_n40C_1v20"] and "lib" not in corners["tt_125C_1v20"]
     assert pending.read_text().splitlines() == [
@@ -76,6 +97,27 @@ def test_missing_library_drops_its_corner_and_writes_its_pending_row(tmp_path, c
         "sky130hd_grid:liberty:tt_125C_1v20/present  sky130_fd_sc_hd__nor4b_2 input B at tt_125C_1v20: 5.3% apart "
         "(at most 5%)"]
     assert "2 of 3 corners with a library" in capsys.readouterr().out
+
+
+def test_left_out_groups_get_rows_that_replace_the_grid_corners_old_ones(tmp_path):
+    write_records(tmp_path / "kit", "tt_n40C_1v20")
+    old = "knit:left_out:kit/sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/TE_B-Z/three_state_disable  an old gap"
+    other = "knit:left_out:extracted/sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/TE_B-Z/three_state_disable  extracted"
+    status, _, pending = grid_config(tmp_path, f"{old}\n{other}\n")
+    assert status == 0
+    lines = pending.read_text().splitlines()
+    assert old not in lines and other in lines
+    (row,) = [line for line in lines if line.startswith("knit:left_out:kit/")]
+    assert row.startswith(GROUP["row"] + "  1 to Z at slew 0.111, load 0.0032: the charge still to come first falls")
+    assert "23.30 times 5% or 2 ps" in row and row.endswith("(char at tt_n40C_1v20)")
+
+
+def test_a_garbled_or_missing_char_record_fails(tmp_path, capsys):
+    write_records(tmp_path / "kit", None)
+    (tmp_path / "kit" / "tt_n40C_1v20" / "char.json").write_text('{"corner": "tt_n40C_1v20"}')
+    status, _, _ = grid_config(tmp_path, "knit:unbuilt:vth  not built yet\n")
+    assert status == 1
+    assert "char record" in capsys.readouterr().err
 
 
 def test_corner_dropped_in_an_earlier_round_stays_dropped(tmp_path):

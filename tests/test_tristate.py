@@ -98,10 +98,11 @@ def test_enable_not_settled_runs_again():
                       {"z0": 0.0, "d": 4e-11, "s": 3e-11, "e": 1.7}) is None
 
 
-# DISABLE BY THE HOLD CURRENT
+# DISABLE BY THE CHARGE STILL TO COME
 
-def disable_values(first=2.6e-11, last=None, current=1e-4, end=0.01, threshold=1e-11):
-    return {"i0": current, "ti": threshold, "tf": first, "tl": first if last is None else last, "se": end}
+def disable_values(last=2.6e-11, first=None, current=1e-4, end=0.01, tail=0.01, threshold=1e-11):
+    return {"i0": current, "ti": threshold, "tf": last if first is None else first, "tl": last, "se": end,
+            "sq": tail}
 
 
 def test_disable_from_high_is_one_to_z_fall():
@@ -133,26 +134,30 @@ def test_disable_without_a_threshold_crossing_fails():
         tristate.disable_delay(values, True)
 
 
-@pytest.mark.parametrize("end, settled", [(0.0499, True), (-0.0499, True), (0.0501, False), (-0.0501, False)])
-def test_window_must_end_with_the_current_inside_half_the_cut_off(end, settled):
-    found = tristate.disable_delay(disable_values(end=end), True)
+@pytest.mark.parametrize("name, value, settled", [
+    ("se", 0.0499, True), ("se", -0.0499, True), ("se", 0.0501, False), ("se", -0.0501, False),
+    ("sq", 0.0499, True), ("sq", -0.0499, True), ("sq", 0.0501, False), ("sq", -0.0501, False),
+])
+def test_window_must_end_with_current_and_charge_settled(name, value, settled):
+    found = tristate.disable_delay({**disable_values(), name: value}, True)
     assert (found is not None) is settled
 
 
-def test_no_crossing_in_the_window_runs_again():
+@pytest.mark.parametrize("name", ["tl", "se", "sq"])
+def test_no_crossing_or_no_end_in_the_window_runs_again(name):
     values = disable_values()
-    del values["tf"]
+    del values[name]
     assert tristate.disable_delay(values, True) is None
 
 
-def test_a_first_crossing_without_a_last_one_fails():
+def test_a_last_crossing_without_a_first_one_fails():
     values = disable_values()
-    del values["tl"]
-    with pytest.raises(SimulationError, match="no last one"):
+    del values["tf"]
+    with pytest.raises(SimulationError, match="no first one"):
         tristate.disable_delay(values, True)
 
 
-# 5% binds at 100 ps and 2 ps at 20 ps; the last crossing may come before the first only if the
+# 5% binds at 100 ps and 2 ps at 20 ps; the first crossing after the last one only if the
 # measurement is broken, and it is judged the same way
 @pytest.mark.parametrize("delay, gap, passes", [
     (100e-12, 4.99e-12, True), (100e-12, 5.01e-12, False),
@@ -160,12 +165,18 @@ def test_a_first_crossing_without_a_last_one_fails():
     (20e-12, -1.99e-12, True), (20e-12, -2.01e-12, False),
 ])
 def test_first_and_last_crossing_just_within_and_just_past(delay, gap, passes):
-    values = disable_values(first=1e-11 + delay, last=1e-11 + delay + gap)
-    if passes:
-        assert tristate.disable_delay(values, True) == pytest.approx(delay, rel=1e-9, abs=0)
-    else:
-        with pytest.raises(SimulationError, match="ambiguous"):
-            tristate.disable_delay(values, True)
+    values = disable_values(last=1e-11 + delay, first=1e-11 + delay - gap)
+    found, earlier, share = tristate.disable_delay(values, True)
+    assert found == pytest.approx(delay, rel=1e-9, abs=0)
+    assert earlier == pytest.approx(delay - gap, rel=1e-9, abs=0)
+    assert (share <= 1) is passes
+    point = read_point(SETUP, job_of("three_state_disable", True), values)
+    assert point["cell_fall"] == pytest.approx(delay * 1e9, rel=1e-9, abs=0)
+    assert ("ambiguous" in point) is not passes
+
+
+def test_charge_level_is_a_tenth_of_the_supply_on_the_smallest_load():
+    assert tristate.charge_level(1.8, 3e-15) == pytest.approx(5.4e-16, rel=1e-12, abs=0)
 
 
 def disable_model(rows):
@@ -186,28 +197,30 @@ def test_loads_of_one_slew_agree_within_half_a_picosecond(rows, passes):
             tristate.check_load_spread(CELL.name, disable_model(rows), 1e-9)
 
 
-def test_disable_deck_holds_z_at_half_the_supply_and_measures_its_current():
+def test_disable_deck_holds_z_at_half_the_supply_and_times_the_charge_still_to_come():
     from knit_corners.delay import tristate_deck
     job = job_of("three_state_disable", True)
     deck, _ = tristate_deck(SETUP, job, [(0.01, 0.003)], {})
     assert "vzhold Z 0 0.9" in deck.text
-    assert "let p0_share = i(vzhold) / p0_i0" in deck.text
-    assert "meas tran p0_tf when p0_share=0.2 fall=1 td=1e-11" in deck.text
-    assert set(deck.expects) == {f"p0_{name}" for name in ("i0", "ti", "tf", "tl", "se")}
+    # the first index load, 3 fF, at a tenth of 1.8 V
+    assert "/ 5.4e-16" in deck.text
+    assert "meas tran p0_tf when p0_rest=1 fall=1 td=1e-11" in deck.text
+    assert "meas tran p0_tl when p0_rest=1 fall=last" in deck.text
+    assert set(deck.expects) == {f"p0_{name}" for name in ("i0", "ti", "tf", "tl", "se", "sq")}
 
 
 # THE MEASUREMENT ON A SYNTHETIC HOLD CURRENT
 
-SYNTHETIC = """* synthetic hold current with feed-through
+SYNTHETIC = """* synthetic hold current
 {% from "_disable_measure.sp" import disable_measure %}
 ven en 0 pwl(0 0 10p 0 110p 1)
 ren en 0 1k
 vzhold z 0 0.9
-iz 0 z pwl({{ current }})
+iz 0 z {{ current }}
 .control
 tran 0.1p 600p 0 0.1p
-{{ disable_measure("p0", "vzhold", "en", 0.5, "rise", 10e-12, 590e-12, 0.2) }}
-{% for suffix in ("i0", "ti", "tf", "tl", "se") %}
+{{ disable_measure("p0", "vzhold", "en", 0.5, "rise", 10e-12, 450e-12, 590e-12, 0.5e-15) }}
+{% for suffix in ("i0", "ti", "tf", "tl", "se", "sq") %}
 echo "p0_{{ suffix }} = ${{ '&' }}p0_{{ suffix }}"
 {% endfor %}
 .endc
@@ -215,46 +228,60 @@ echo "p0_{{ suffix }} = ${{ '&' }}p0_{{ suffix }}"
 """
 
 
-def measure_synthetic(tmp_path, points):
+def measure_synthetic(tmp_path, current):
     import jinja2
 
     from knit_corners.spice import DECKS, Deck, Runner
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(DECKS), trim_blocks=True, lstrip_blocks=True)
     environment.filters["si"] = lambda value: f"{value:.6g}"
-    current = " ".join(f"{time_ps}p {amps:g}" for time_ps, amps in points)
+    if not isinstance(current, str):
+        current = "pwl(" + " ".join(f"{time_ps}p {amps:g}" for time_ps, amps in current) + ")"
     text = environment.from_string(SYNTHETIC).render(current=current)
     runner = Runner(tmp_path, workers=1)
-    expects = {f"p0_{name}": name for name in ("i0", "ti", "tf", "tl", "se")}
+    expects = {f"p0_{name}": name for name in ("i0", "ti", "tf", "tl", "se", "sq")}
     values = runner.require(Deck(text, [], "synthetic hold current", expects))
     return {name.removeprefix("p0_"): value for name, value in values.items()}
 
 
-def test_measurement_takes_the_first_fall_after_feed_through(tmp_path):
-    # 1 mA before the ramp, lifted to 1.3 mA by feed-through, then down to 0.2 mA at 130 ps and to
-    # nothing at 150 ps; a current source into Z flows through the hold source from its + node
+@pytest.mark.parametrize("amps", [1e-3, -2e-3])
+def test_measurement_of_an_exponential_against_the_hand_figure(tmp_path, amps):
+    # i falls from amps with 20 ps from 60 ps, so the charge still to come is amps * 20 ps * exp(-(t - 60 ps) / 20 ps)
+    # and reaches 0.5 fC at 60 ps + 20 ps * ln(|amps| * 20 ps / 0.5 fC): 133.78 ps for 1 mA, 147.64 ps
+    # for 2 mA of the other sign, 0 to Z
+    import math
+    found = measure_synthetic(tmp_path, f"exp({amps:g} 0 60p 20p 1 1)")
+    moment = 60e-12 + 20e-12 * math.log(abs(amps) * 20e-12 / 0.5e-15)
+    assert found["tl"] == pytest.approx(moment, rel=2e-4, abs=0)
+    assert found["tf"] == pytest.approx(moment, rel=2e-4, abs=0)
+    delay, _, gap = tristate.disable_delay(found, amps > 0)
+    assert delay == pytest.approx(moment - 60e-12, rel=5e-4, abs=0)
+    assert gap == pytest.approx(0.0, abs=1e-3)
+
+
+def test_measurement_through_feed_through_is_unique(tmp_path):
+    # 1 mA before the ramp, lifted to 1.3 mA by feed-through, then down to nothing from 110 ps to
+    # 150 ps; the charge from 110 ps on is 20 fC, so 0.5 fC is left at 150 ps - 40 ps * sqrt(0.5 / 20)
     found = measure_synthetic(tmp_path, [(0, 1e-3), (10, 1e-3), (40, 1.3e-3), (110, 1e-3), (150, 0.0), (600, 0.0)])
+    moment = 150e-12 - 40e-12 * (0.5 / 20) ** 0.5
     assert found["i0"] == pytest.approx(1e-3, rel=1e-6, abs=0)
     assert found["ti"] == pytest.approx(60e-12, rel=1e-4, abs=0)
-    assert found["tf"] == pytest.approx(142e-12, rel=1e-4, abs=0)
-    assert found["tl"] == pytest.approx(142e-12, rel=1e-4, abs=0)
-    assert tristate.disable_delay(found, True) == pytest.approx(82e-12, rel=1e-4, abs=0)
+    assert found["tl"] == pytest.approx(moment, rel=1e-4, abs=0)
+    assert tristate.disable_delay(found, True)[2] < 1e-3
 
 
 def test_measurement_of_a_current_that_turns_over_is_ambiguous(tmp_path):
-    # the current reverses briefly at 30 ps, so its first fall through a fifth comes early and the
-    # last one at 142 ps confirms nothing
-    found = measure_synthetic(tmp_path, [(0, 1e-3), (10, 1e-3), (20, 1e-3), (30, -0.2e-3), (40, 1e-3), (110, 1e-3),
-                                         (150, 0.0), (600, 0.0)])
-    assert found["tf"] == pytest.approx(26.667e-12, rel=1e-3, abs=0)
-    assert found["tl"] == pytest.approx(142e-12, rel=1e-4, abs=0)
-    with pytest.raises(SimulationError, match="ambiguous"):
-        tristate.disable_delay(found, True)
-
-
-def test_measurement_ignores_a_dip_before_the_ramp(tmp_path):
-    # td holds the first crossing to the ramp's start at 10 ps
-    found = measure_synthetic(tmp_path, [(0, 1e-3), (4, 0.0), (8, 1e-3), (110, 1e-3), (150, 0.0), (600, 0.0)])
-    assert found["tf"] == pytest.approx(142e-12, rel=1e-4, abs=0)
+    # the driver lets go by 40 ps, then pulls back 2 fC from 60 ps to 80 ps and pushes 2 fC from
+    # 100 ps to 120 ps: the charge still to come first falls to 0.5 fC near 40 ps, rises to 2 fC
+    # and falls to 0.5 fC again at 115 ps
+    found = measure_synthetic(tmp_path, [(0, 1e-3), (30, 1e-3), (40, 0.0), (60, 0.0), (60.1, -0.1e-3), (80, -0.1e-3),
+                                         (80.1, 0.0), (100, 0.0), (100.1, 0.1e-3), (120, 0.1e-3), (120.1, 0.0),
+                                         (600, 0.0)])
+    assert found["tl"] == pytest.approx(115e-12, rel=1e-3, abs=0)
+    assert found["tf"] < 40e-12
+    delay, earlier, gap = tristate.disable_delay(found, True)
+    assert gap > 1
+    point = read_point(SETUP, job_of("three_state_disable", True), found)
+    assert point["ambiguous"] == (delay, earlier, gap)
 
 
 def test_combinational_arc_of_a_three_state_output_is_enabled_only():

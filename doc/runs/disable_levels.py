@@ -1,14 +1,23 @@
-"""Where the disable definition is ambiguous: ebufn_2's hold current over a fine slew sweep, by cut-off share.
+"""Members of the disable definition judged on ebufn_2's hold current over a fine slew sweep.
 
 For each corner it runs TE_B rising at COUNT slews spaced evenly in log from the corner's first
-to its last slew index, with A low (0 to Z) and high (1 to Z) and Z held at half the supply, and
-writes each hold current out. For each cut-off share it takes the first falling crossing after the
-ramp starts and the last one, as char does, and prints the largest gap between the two as a share
-of 5% or 2 ps; above 1, char fails at that slew. Waveforms stay under BUILD. Run from the project
-root:
-    PYTHONPATH=src .venv/bin/python doc/runs/disable_levels.py COUNT WORKERS SHARES CORNER... [--extracted]
-for example 100 4 0.1,0.15,0.2 tt:1.80V:25C tt:1.40V:-40C
+to its last slew index, with A low (0 to Z) and high (1 to Z), once with Z held at half the supply
+and once near the driven rail, and judges each member of the definition by three criteria, each
+as a share of its bound (above 1 fails):
+
+- unique: the member's first and last crossing after the ramp starts, within 5% or 2 ps;
+- continuous: its delay against the line through its two neighbours in log slew, within 5% or 2 ps;
+- meaning: on the run with Z at half the supply, after the declared moment, the hold current at
+  most a fifth of its value before the edge, or the charge still to come (less the settled
+  current) at most a tenth of the supply times the smallest load of Z's index.
+
+Waveforms are read and deleted at once; each corner's figures are kept under BUILD. Run from the
+project root:
+    PYTHONPATH=src .venv/bin/python doc/runs/disable_levels.py COUNT WORKERS CORNER... [--extracted]
+for example 200 6 tt:1.80V:25C tt:1.20V:-40C
 """
+import json
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -16,81 +25,208 @@ from pathlib import Path
 
 import numpy as np
 
-from knit_corners import grid, tristate
+from knit_corners import capacitance, grid, tristate
 from knit_corners.corner import parse_corner
 from knit_corners.setup import make_setup, read_facts
-from knit_corners.spice import SPICEINIT, render
+from knit_corners.spice import SPICEINIT, Runner, render
 
 CELL = "sky130_fd_sc_hd__ebufn_2"
 BUILD = Path("build/disable_levels")
 START = 10e-12
+WINDOW = 3e-9              # after the ramp, as the char deck's settled window
+MEANING_SHARE = 0.2        # the hold current after the declared moment, of its value before the edge
+CHARGE_SHARE = 0.1         # the charge still to come, of the supply times the smallest index load
+
+# MEMBERS: name, hold level as a share of the supply from ground for 0 to Z and for 1 to Z, what is
+# timed, its share, and which crossing declares the moment
+MEMBERS = {
+    "landed": ((0.5, 0.5), "current", 0.2, "first"),
+    "last crossing": ((0.5, 0.5), "current", 0.2, "last"),
+    "near rail": ((0.1, 0.9), "current", 0.5, "first"),
+    "charge": ((0.5, 0.5), "charge", CHARGE_SHARE, "last"),
+}
 
 
-def waveform(setup, cell, slew, level, folder):
+# WAVEFORMS
+
+def waveform(setup, cell, slew, level, hold, folder):
+    """Time, hold current and TE_B's threshold crossing of one run; the run's files are deleted."""
     vdd = setup.vdd
     ramp = setup.ramp(slew)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.sp").write_text(f"""* {CELL} hold current, slew {slew:g}, A {level}, {setup.corner.name}
+    (folder / "deck.sp").write_text(f"""* {CELL} hold current, slew {slew:g}, A {level}, Z at {hold:g} VDD, {setup.corner.name}
 {render("_common.sp", **setup.common(cell))}
 va A 0 {level * vdd}
 vte TE_B 0 pwl(0 0 {START} 0 {START + ramp} {vdd} 1 {vdd})
 xdut {' '.join(cell.ports)} {CELL}
-vzhold Z 0 {tristate.HOLD_SHARE * vdd}
+vzhold Z 0 {hold * vdd}
 .option reltol=1e-5 chgtol=1e-18 trtol=1
 .control
-tran {ramp / 100} {START + ramp + 3e-9} 0 {min(ramp / 100, 2e-12)}
+tran {ramp / 100} {START + ramp + WINDOW} 0 {min(ramp / 100, 2e-12)}
 wrdata hold.txt i(vzhold) v(TE_B)
 .endc
 .end
 """)
     subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, check=True)
     data = np.loadtxt(folder / "hold.txt")
+    shutil.rmtree(folder)
     time, current, enable = data[:, 0], data[:, 1], data[:, 3]
-    share = current / np.interp(START, time, current)
     k = int(np.argmax(enable >= vdd / 2))
     threshold = time[k - 1] + (vdd / 2 - enable[k - 1]) / (enable[k] - enable[k - 1]) * (time[k] - time[k - 1])
-    return time, share, threshold
+    return time, current, threshold
 
 
-def crossings(time, share, threshold, cut_off):
+def remaining_charge(time, current):
+    """Charge still to come after each time point, less the settled current, in the sense of the current before the edge."""
+    sense = np.sign(np.interp(START, time, current))
+    excess = sense * (current - current[-1])
+    steps = np.diff(time) * (excess[1:] + excess[:-1]) / 2
+    return np.concatenate([np.cumsum(steps[::-1])[::-1], [0.0]])
+
+
+def falls(time, curve, level):
+    """Times after the ramp starts at which curve falls through level."""
     after = time >= START
-    time, share = time[after], share[after] - cut_off
-    falls = np.where((share[:-1] > 0) & (share[1:] <= 0))[0]
-    found = [time[j] + share[j] / (share[j] - share[j + 1]) * (time[j + 1] - time[j]) - threshold for j in falls]
-    return (found[0], found[-1]) if found else None
+    time, curve = time[after], curve[after] - level
+    found = np.where((curve[:-1] > 0) & (curve[1:] <= 0))[0]
+    return [time[j] + curve[j] / (curve[j] - curve[j + 1]) * (time[j + 1] - time[j]) for j in found]
 
 
-def main(count, workers, shares, *corners):
+def timed_curve(member, time, current, charge_level):
+    _, kind, share, _ = MEMBERS[member]
+    if kind == "current":
+        return current / np.interp(START, time, current), share
+    return remaining_charge(time, current), charge_level
+
+
+# CRITERIA
+
+def judge_run(member, runs, charge_level):
+    """One slew and edge: the member's delay, its uniqueness share and its meaning share."""
+    _, _, _, which = MEMBERS[member]
+    time, current, threshold = runs[member]
+    curve, level = timed_curve(member, time, current, charge_level)
+    found = falls(time, curve, level)
+    if not found:
+        return None
+    first, last = found[0] - threshold, found[-1] - threshold
+    delay = first if which == "first" else last
+    unique = grid.miss_ratio(first, last, tristate.AMBIGUOUS_PERCENT, tristate.AMBIGUOUS_PS, 1.0)
+
+    # meaning on the run with Z at half the supply, whatever the member holds
+    time, current, threshold = runs["landed"]
+    moment = threshold + delay
+    after = time > moment
+    share = np.abs(current[after]).max() / abs(np.interp(START, time, current)) if after.any() else 0.0
+    charge = float(np.interp(moment, time, remaining_charge(time, current)))
+    # at the declared moment itself a member of either kind sits on its own bound, so rounding is dropped
+    meaning = round(min(share / MEANING_SHARE, max(charge, 0.0) / charge_level), 6)
+    return delay, unique, meaning
+
+
+def continuity(slews, delays):
+    """Each inner delay against the line through its neighbours in log slew, as a share of 5% or 2 ps."""
+    shares = []
+    for k in range(1, len(slews) - 1):
+        if None in (delays[k - 1], delays[k], delays[k + 1]):
+            continue
+        a, b, c = np.log(slews[k - 1]), np.log(slews[k]), np.log(slews[k + 1])
+        line = delays[k - 1] + (delays[k + 1] - delays[k - 1]) * (b - a) / (c - a)
+        shares.append((grid.miss_ratio(delays[k], line, tristate.AMBIGUOUS_PERCENT, tristate.AMBIGUOUS_PS, 1.0),
+                       slews[k]))
+    return shares
+
+
+def judge_corner(setup, cell, slews, waves, charge_level):
+    """Each member's worst share of each criterion over both edges, with where it lies."""
+    found = {}
+    for member in MEMBERS:
+        worst = {"unique": (0.0, ""), "continuous": (0.0, ""), "meaning": (0.0, "")}
+        missing = 0
+        for level in (0, 1):
+            edge = "1 to Z" if level else "0 to Z"
+            delays = []
+            for slew in slews:
+                judged = judge_run(member, {name: waves[(name, slew, level)] for name in ("landed", member)},
+                                   charge_level)
+                if judged is None:
+                    missing += 1
+                    delays.append(None)
+                    continue
+                delay, unique, meaning = judged
+                delays.append(delay)
+                where = f"{edge}, slew {slew:.3g} ns, {delay * 1e12:.1f} ps"
+                for name, value in (("unique", unique), ("meaning", meaning)):
+                    if value > worst[name][0]:
+                        worst[name] = (value, where)
+            for value, slew in continuity(slews, delays):
+                if value > worst["continuous"][0]:
+                    worst["continuous"] = (value, f"{edge}, slew {slew:.3g} ns")
+        found[member] = {"worst": {name: [round(value, 3), where] for name, (value, where) in worst.items()},
+                         "no_crossing": missing,
+                         "passes": missing == 0 and all(value <= 1 for value, _ in worst.values())}
+    return found
+
+
+# RUNS
+
+def hold_level(member, level):
+    return MEMBERS[member][0][level]
+
+
+def sweep(name, count, workers, extracted):
+    netlist = "build/extracted/{cell}.spice" if extracted else None
+    setup = make_setup(parse_corner(name), netlist)
+    cell = read_facts(CELL, setup.grid_source, netlist)
+    tag = setup.corner.name + ("_extracted" if extracted else "")
+    record = BUILD / f"{tag}_{count}.json"
+    if record.exists():
+        return json.loads(record.read_text())
+
+    # the smallest load of Z's index, rebuilt on Z's own capacitance at this corner as char does
+    own = capacitance.measure_outputs(setup, Runner(Path("build"), workers=1), cell)["Z"]["capacitance"]
+    smallest = (cell.loads["Z"][0] - cell.source_capacitance["Z"] + own) * setup.units["capacitance"]
+    charge_level = CHARGE_SHARE * setup.vdd * smallest
+
+    slews = [float(slew) for slew in np.geomspace(cell.slews[0], cell.slews[-1], count)]
+    holds = sorted({hold_level(member, level) for member in MEMBERS for level in (0, 1)})
+    runs = [(slew, level, hold) for level in (0, 1) for slew in slews for hold in holds
+            if any(hold_level(member, level) == hold for member in MEMBERS)]
+    with ThreadPoolExecutor(workers) as pool:
+        done = list(pool.map(lambda run: waveform(setup, cell, *run, BUILD / tag / f"{run[1]}_{run[2]:g}_{run[0]:.6g}"),
+                             runs))
+    by_run = dict(zip(runs, done))
+    for slew, level, hold in runs:
+        time, current, _ = by_run[(slew, level, hold)]
+        if abs(current[-1] / np.interp(START, time, current)) > tristate.SETTLED_SHARE:
+            raise RuntimeError(f"{tag}: the hold current at {hold:g} VDD has not settled at the window's end, "
+                               f"slew {slew:g}, A {level}")
+    waves = {(member, slew, level): by_run[(slew, level, hold_level(member, level))]
+             for member in MEMBERS for slew in slews for level in (0, 1)}
+    result = {"corner": setup.corner.name, "netlist": "extracted" if extracted else "kit", "slews": count,
+              "charge_level_C": charge_level, "smallest_load_pF": smallest / setup.units["capacitance"],
+              "members": judge_corner(setup, cell, slews, waves, charge_level)}
+    record.parent.mkdir(parents=True, exist_ok=True)
+    record.write_text(json.dumps(result, indent=1) + "\n")
+    return result
+
+
+def main(count, workers, *corners):
     extracted = "--extracted" in corners
     corners = [corner for corner in corners if corner != "--extracted"]
-    netlist = "build/extracted/{cell}.spice" if extracted else None
-    shares = [float(share) for share in shares.split(",")]
-    print("| Corner | Netlist | " + " | ".join(f"Share {share:g}" for share in shares) + " |")
-    print("|---|---|" + "---|" * len(shares))
+    print("| Corner | Netlist | Member | Unique | Continuous | Meaning | Passes |")
+    print("|---|---|---|---|---|---|---|")
     for name in corners:
-        setup = make_setup(parse_corner(name), netlist)
-        cell = read_facts(CELL, setup.grid_source, netlist)
-        slews = np.geomspace(cell.slews[0], cell.slews[-1], int(count))
-        runs = [(float(slew), level) for level in (0, 1) for slew in slews]
-        tag = setup.corner.name + ("_extracted" if extracted else "")
-        with ThreadPoolExecutor(int(workers)) as pool:
-            waves = list(pool.map(lambda run: waveform(setup, cell, *run, BUILD / tag / f"{run[1]}_{run[0]:.6g}"),
-                                  runs))
-        cells = []
-        for share in shares:
-            worst, where = 0.0, ""
-            for (slew, level), wave in zip(runs, waves):
-                found = crossings(*wave, share)
-                if found is None:
-                    continue
-                gap = grid.miss_ratio(found[0], found[1], tristate.AMBIGUOUS_PERCENT, tristate.AMBIGUOUS_PS, 1.0)
-                if gap > worst:
-                    worst, where = gap, (f" ({'1' if level else '0'} to Z, slew {slew:.3g} ns, "
-                                         f"{found[0] * 1e12:.1f} and {found[1] * 1e12:.1f} ps)")
-            cells.append(f"{worst:.2f}{where if worst > 1 else ''}")
-        print(f"| {setup.corner.name} | {'extracted' if extracted else 'kit'} | " + " | ".join(cells) + " |",
-              flush=True)
+        result = sweep(name, int(count), int(workers), extracted)
+        for member, found in result["members"].items():
+            worst = found["worst"]
+            cells = [f"{worst[key][0]:.3f}" + (f" ({worst[key][1]})" if worst[key][0] > 1 else "")
+                     for key in ("unique", "continuous", "meaning")]
+            if found["no_crossing"]:
+                cells[0] += f", {found['no_crossing']} runs with no crossing"
+            print(f"| {result['corner']} | {result['netlist']} | {member} | " + " | ".join(cells) +
+                  f" | {'yes' if found['passes'] else 'no'} |", flush=True)
 
 
 if __name__ == "__main__":

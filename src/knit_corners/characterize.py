@@ -80,10 +80,25 @@ class ArcModel:
     refinement: list = field(default_factory=list)
     remaining: list = field(default_factory=list)    # centre misses left when an index reached its cap
     worst_centre: dict = None        # the final grid's centre farthest from interpolation
+    ambiguous: list = field(default_factory=list)    # disable points whose two crossings lie apart
 
     @property
     def past_bound(self):
         return [miss for miss in self.remaining if miss["bound_ratio"] > 1]
+
+    @property
+    def left_out(self):
+        """Why a disable group stays out of the library, or None.
+
+        Only the group goes, so that one point never costs the cell or the corner (design review R67).
+        """
+        if self.arc.timing_type != "three_state_disable":
+            return None
+        if self.ambiguous:
+            return max(self.ambiguous, key=lambda found: found["gap_ratio"])
+        if self.past_bound:
+            return {"why": "past bound", **max(self.past_bound, key=lambda miss: miss["bound_ratio"])}
+        return None
 
 
 # REFINEMENT
@@ -126,6 +141,10 @@ def characterise_arcs(setup, runner, arc_jobs, limit=None):
     worst = {id(jobs): None for jobs in arc_jobs}
     active = list(arc_jobs)
     while active:
+        # an ambiguous disable point leaves its group out, so that group is refined no further
+        active = [jobs for jobs in active if not any(job.ambiguous for job in jobs)]
+        if not active:
+            break
         _simulate(setup, runner, [(jobs, _centre_points(*grids[id(jobs)]).values()) for jobs in active])
 
         # CENTRE MISSES
@@ -179,8 +198,10 @@ def characterise_arcs(setup, runner, arc_jobs, limit=None):
     for jobs in arc_jobs:
         slews, loads = grids[id(jobs)]
         tables = as_arrays(combine_states(jobs, _grid_points(slews, loads)), slews, loads)
+        ambiguous = sorted((found for job in jobs for found in job.ambiguous.values()),
+                           key=lambda found: (found["edge"], found["slew"], found["load"]))
         models.append(ArcModel(jobs[0].arc, slews, loads, tables, history[id(jobs)], remaining[id(jobs)],
-                               worst[id(jobs)]))
+                               worst[id(jobs)], ambiguous))
     return models
 
 
@@ -206,7 +227,16 @@ class CellModel:
 
     @property
     def past_bound(self):
-        return [miss for arc in self.arcs for miss in arc.past_bound]
+        """Misses that leave the whole cell out; a disable group's own leave only the group out."""
+        return [miss for arc in self.arcs if arc.arc.timing_type != "three_state_disable" for miss in arc.past_bound]
+
+    @property
+    def left_out_groups(self):
+        return [arc for arc in self.arcs if arc.left_out]
+
+    @property
+    def written_arcs(self):
+        return [arc for arc in self.arcs if not arc.left_out]
 
 
 def cell_arcs(cell):
@@ -289,7 +319,7 @@ def characterise(setup, runner, cells, log=print):
     for cell in facts:
         own = [model for model in arc_models if any(model.arc is arc for arc in arcs[cell.name])]
         for arc_model in own:
-            if arc_model.arc.timing_type == "three_state_disable":
+            if arc_model.arc.timing_type == "three_state_disable" and not arc_model.left_out:
                 tristate.check_load_spread(cell.name, arc_model, setup.units["time"])
         pins = {**inputs[cell.name], **outputs[cell.name]}
         leak = leakage.measure(setup, runner, cell)

@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import kit
+from . import kit, tristate
 from .cells import FunctionError
 from .characterize import characterise
 from .checks.disable import DisableCheckError
@@ -18,7 +18,7 @@ from .leakage import LeakageError
 from .liberty.header import HeaderError, rewrite_header
 from .liberty.merge import MergeError, merge
 from .liberty.writer import library_text
-from .pending import PendingError, pending_cells, read_rows
+from .pending import PendingError, group_key, pending_cells, read_rows
 from .release import ReleaseError
 from .studies.histograms import HistogramError
 from .studies.inversion import InversionError
@@ -99,6 +99,7 @@ def command_char(args):
         slews = models[0].facts.slews
         header = rewrite_header(setup.header, corner, slews, setup.ramp(1.0) / setup.units["time"])
         written, left_out = write_libraries(folder, header, models)
+        groups = left_out_groups(models, args.netlist, corner.name)
         counts = {key: runner.stats[key] - before[key] for key in runner.stats}
         by_cell = {cell: runner.transients_by_cell.get(cell, 0) - cells_before.get(cell, 0) for cell in cells}
         cpu = {key: round(value - cpu_before[key], 1) for key, value in _cpu_seconds().items()}
@@ -123,6 +124,7 @@ def command_char(args):
             } for model in models},
             "written": written,
             "left_out": left_out,
+            "left_out_groups": groups,
             **proofs,
         }
         (folder / "char.json").write_text(json.dumps(summary, indent=1) + "\n")
@@ -132,6 +134,10 @@ def command_char(args):
             print(f"{corner.name}: {cell} left out of the library: {worst['arc']} {worst['table']} at slew "
                   f"{worst['slew']:g}, load {worst['load']:g} misses by {worst['bound_ratio']:.2f} times the "
                   f"specification's 5% or 2 ps; list it as sky130hd:liberty:{cell}/{corner.name}/present")
+        for cell, found in groups.items():
+            for group in found:
+                print(f"{corner.name}: {cell} {group['arc']} left out of the library, the rest of the cell written: "
+                      f"{tristate.describe(group)}; list it as {group['row']}")
         print(f"{corner.name}: wrote {len(written)} cells to {folder} in {summary['wall_seconds']} s, "
               f"{counts['processes']} ngspice runs ({counts['cached']} cached)")
         print(f"{corner.name}: {counts['transients']} transients for {counts['points']} table points, "
@@ -154,6 +160,20 @@ def write_libraries(folder, header, models):
     return written, left_out
 
 
+def left_out_groups(models, netlist, corner):
+    """Each written cell's timing groups left out of the library, with why and the pending row that names them."""
+    found = {}
+    for model in models:
+        if model.past_bound:
+            continue
+        for arc in model.left_out_groups:
+            found.setdefault(model.facts.name, []).append({
+                "arc": arc.arc.label, "related_pin": arc.arc.related_pin, "pin": arc.arc.pin,
+                "timing_type": arc.arc.timing_type, **arc.left_out,
+                "row": group_key(netlist, model.facts.name, corner, arc.arc)})
+    return found
+
+
 def _cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -162,12 +182,15 @@ def _cpu_seconds():
 
 def command_merge(args):
     files = args.files
+    groups = {}
     if args.record:
         try:
             record = json.loads(Path(args.record).read_text())
             left_out, corner = record["left_out"], record["corner"]
-        except (OSError, ValueError, KeyError, TypeError) as error:
-            raise MergeError(f"cannot read left-out cells from {args.record}: {error}") from None
+            groups = {cell: [(group["pin"], group["related_pin"], group["timing_type"]) for group in found]
+                      for cell, found in record["left_out_groups"].items()}
+        except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+            raise MergeError(f"cannot read left-out cells and groups from {args.record}: {error}") from None
         if args.pending:
             if not args.configuration:
                 raise MergeError("--pending needs --configuration, the sign-off configurations that read the library")
@@ -180,10 +203,13 @@ def command_merge(args):
         files = [path for path in files if Path(path).name.removesuffix(".lib") not in left_out]
     elif args.pending:
         raise MergeError("--pending needs --record, which names the corner")
-    text = merge(files)
+    text = merge(files, groups)
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     Path(args.output).write_text(text)
-    print(f"merged {len(files)} files into {args.output}")
+    stripped = sum(len(found) for cell, found in groups.items()
+                   if any(Path(path).name.removesuffix(".lib") == cell for path in files))
+    print(f"merged {len(files)} files into {args.output}" +
+          (f", {stripped} timing groups left out as the record names them" if stripped else ""))
     return 0
 
 
@@ -323,9 +349,11 @@ def command_grid_config(args):
     cells = read_cell_list(args.cells)
     Path(args.output).write_text(release.configuration_text(args.corners, args.libraries, args.include, cells, dropped))
     name = Path(args.output).stem
-    release.update_pending(args.pending, name, dropped)
-    print(f"{args.output}: {len(args.corners) - len(dropped)} of {len(args.corners)} corners with a library")
-    for row in release.pending_rows(name, dropped):
+    built = [corner for corner in args.corners if corner not in dropped]
+    groups = release.group_rows(args.records, built)
+    release.update_pending(args.pending, name, dropped, groups, args.corners)
+    print(f"{args.output}: {len(built)} of {len(args.corners)} corners with a library")
+    for row in release.pending_rows(name, dropped) + groups:
         print(f"  {row}")
     return 0
 
@@ -377,6 +405,8 @@ def parser():
     grid_config.add_argument("--logs", default="build/grid", help="folder of each corner's char and merge log")
     grid_config.add_argument("--dropped", default="build/grid/dropped.json",
                              help="corners dropped for a failed item in an earlier round")
+    grid_config.add_argument("--records", default="build/kit", help="folder of each corner's char.json, whose "
+                                                                      "left-out timing groups get rows")
     grid_config.add_argument("--cells", default="cells.txt")
     grid_config.add_argument("--include", default="signoff/sky130hd.limits.toml", help="the locked limits")
     grid_config.add_argument("--pending", default="signoff/pending")

@@ -34,6 +34,7 @@ class Job:
     load_offset: float = 0.0           # the output pin's own capacitance, which the index includes
     edges: tuple = ("rise", "fall")    # output edges to simulate
     lag: float = 0.0                   # delay inside the cell before its output stage moves, seconds
+    ambiguous: dict = field(default_factory=dict)   # disable points whose two crossings lie apart, by point
 
     @property
     def label(self):
@@ -110,7 +111,7 @@ def combinational_runs(job):
 
 
 ENABLE_VALUES = ("z0", "d", "s", "e")
-DISABLE_VALUES = ("i0", "ti", "tf", "tl", "se")
+DISABLE_VALUES = ("i0", "ti", "tf", "tl", "se", "sq")
 
 
 def edges(arc, state):
@@ -139,7 +140,8 @@ def tristate_deck(setup, job, points, doublings):
         in_threshold=thresholds[f"input_threshold_pct_{related_edge}"] / 100 * vdd,
         out_threshold=thresholds[f"output_threshold_pct_{output_edge}"] / 100 * vdd,
         slew_points=(lower, upper) if output_edge == "rise" else (upper, lower),
-        hold_level=tristate.HOLD_SHARE * vdd, cut_off=tristate.CUT_OFF_SHARE, release=RELEASE, suffixes=suffixes,
+        hold_level=tristate.HOLD_SHARE * vdd, release=RELEASE, suffixes=suffixes,
+        level=tristate.charge_level(vdd, job.cell.loads[job.arc.pin][0] * setup.units["capacitance"]),
     )
     label = f"{job.label}, {len(points)} points from slew {points[0][0]:g}, load {points[0][1]:g}"
     return Deck(text, setup.models, label, expects, transients=len(rendered), points=len(rendered),
@@ -175,10 +177,14 @@ def read_point(setup, job, values):
         return _edge_values(setup, output_edge, values["d"], values["s"])
 
     try:
-        delay = tristate.disable_delay(values, job.state.positive)
+        found = tristate.disable_delay(values, job.state.positive)
     except SimulationError as error:
         raise SimulationError(f"{job.label}: {error}") from None
-    return None if delay is None else {f"cell_{output_edge}": delay / unit}
+    if found is None:
+        return None
+    delay, _, gap = found
+    # an ambiguous point keeps its value, and its group is then left out of the library
+    return {f"cell_{output_edge}": delay / unit, **({"ambiguous": found} if gap > 1 else {})}
 
 
 def run_jobs(setup, runner, jobs):
@@ -206,7 +212,10 @@ def run_jobs(setup, runner, jobs):
                     raise SimulationError(f"{error} at slew {point['slew']:g}, load {point['load']:g}; deck and "
                                           f"output kept in {runner.keep(result.key, deck, result.output)}") from None
                 if found is not None:
-                    job.results[(point["slew"], point["load"])] = found
+                    where = (point["slew"], point["load"])
+                    if "ambiguous" in found:
+                        job.ambiguous[where] = tristate.ambiguity(where, job.state.positive, *found.pop("ambiguous"))
+                    job.results[where] = found
                 else:
                     again[index].append(((point["slew"], point["load"]), deck, result))
         for index, points in again.items():

@@ -8,6 +8,7 @@ from pathlib import Path
 
 ACCURACY = re.compile(r"(:arcs(:|$)|:reference(:|$)|^knit:accuracy:)")
 _ROW = re.compile(r"^(?P<key>\S+)\s+(?P<reason>\S.*)$")
+GROUP_PREFIX = "knit:left_out:"
 
 
 class PendingError(RuntimeError):
@@ -44,6 +45,18 @@ def pending_cells(rows, configurations, corner, cells):
         found += [cell for cell in cells if cell not in found
                   and fnmatch.fnmatchcase(f"{cell}/{corner}/present", parts[2])]
     return found
+
+
+def group_key(netlist, cell, corner, arc):
+    """The row that names a timing group left out of one corner's library of one netlist kind."""
+    return f"{GROUP_PREFIX}{netlist}/{cell}/{corner}/{arc.related_pin}-{arc.pin}/{arc.timing_type}"
+
+
+def group_rows(rows, netlist, cell, corner, arc):
+    """The rows that name this group, with signoff's wildcard * honoured in the item."""
+    key = group_key(netlist, cell, corner, arc)
+    return [(row, reason) for row, reason in rows
+            if row.startswith(GROUP_PREFIX) and fnmatch.fnmatchcase(key, row)]
 
 
 def accuracy_rows(rows):

@@ -7,23 +7,33 @@ from .spice import SimulationError
 # DISABLE DEFINITION
 
 HOLD_SHARE = 0.5           # Z held at half the supply by an ideal source through the edge
-CUT_OFF_SHARE = 0.2        # disabled once the hold current falls to this share of its value before the edge
-# The window must end with the hold current well inside the cut-off, so that the last crossing in
-# it is the last one there is
+# The driver is off once the charge that it still delivers into the hold source, less the settled
+# current, could move the smallest load of Z's index by no more than this share of the supply
+CHARGE_SHARE = 0.1
+# The window must end with the hold current at most this share of its value before the edge, and
+# with at most this share of the charge level still to come over its last quarter, so that the
+# settled current is the one that the window ends on
 SETTLED_SHARE = 0.05
 AMBIGUOUS_PERCENT = 5.0    # first and last crossing at most 5% or 2 ps apart
 AMBIGUOUS_PS = 2.0
 LOAD_SPREAD_PS = 0.5       # the loads of one slew agree within this
 
 
+def charge_level(vdd, smallest_load):
+    """The charge in coulomb that marks the driver off: a tenth of the supply on the smallest load in farad."""
+    return CHARGE_SHARE * vdd * smallest_load
+
+
 def disable_delay(values, driven_high):
-    """Disable delay in seconds from one point's measurements, or None where the window ended too early.
+    """Disable delay in seconds from one point's measurements, with the first crossing and their gap.
 
     values: i0, the hold current at the start of the related pin's ramp; ti, its threshold
-    crossing; tf and tl, the first falling crossing of the cut-off share after the ramp starts
-    and the last one in the window; se, the share at the end of the window. Feed-through from
-    the related pin can lift the current above i0 at fast slews or turn it over briefly, and a
-    first crossing that the last one does not confirm leaves the delay ambiguous, which fails.
+    crossing; tf and tl, the first and the last time after the ramp starts at which the charge
+    still to come falls to the charge level; se, the current's share of i0 at the end of the
+    window; sq, the charge still to come at the start of the window's last quarter, of the level.
+    The delay is the last crossing's. Returns None where the window ended too early, else the
+    delay, the first crossing's delay and their gap as a share of 5% or 2 ps; past 1 the delay
+    is ambiguous.
     """
     current = values.get("i0")
     if current is None or not math.isfinite(current) or current == 0:
@@ -35,18 +45,31 @@ def disable_delay(values, driven_high):
                               f"{'high' if current > 0 else 'low'}, not {'high' if driven_high else 'low'}")
     if values.get("ti") is None:
         raise SimulationError("the enable pin never crossed its threshold")
-    first, end = values.get("tf"), values.get("se")
-    if first is None or end is None or abs(end) > SETTLED_SHARE:
+    last, end, tail = values.get("tl"), values.get("se"), values.get("sq")
+    if last is None or end is None or tail is None or abs(end) > SETTLED_SHARE or abs(tail) > SETTLED_SHARE:
         return None
-    last = values.get("tl")
-    if last is None:
-        raise SimulationError("the hold current has a first crossing of the cut-off but no last one")
-    delay, later = first - values["ti"], last - values["ti"]
-    if grid.miss_ratio(delay, later, AMBIGUOUS_PERCENT, AMBIGUOUS_PS, time_unit=1.0) > 1:
-        raise SimulationError(f"the hold current first falls to {CUT_OFF_SHARE:g} of its value {delay * 1e12:.2f} ps "
-                              f"after the threshold and last at {later * 1e12:.2f} ps, more than "
-                              f"{AMBIGUOUS_PERCENT:g}% or {AMBIGUOUS_PS:g} ps apart, so the disable delay is ambiguous")
-    return delay
+    first = values.get("tf")
+    if first is None:
+        raise SimulationError("the charge still to come has a last crossing of its level but no first one")
+    delay, earlier = last - values["ti"], first - values["ti"]
+    return delay, earlier, grid.miss_ratio(delay, earlier, AMBIGUOUS_PERCENT, AMBIGUOUS_PS, time_unit=1.0)
+
+
+def ambiguity(point, driven_high, delay, earlier, gap):
+    """The record of an ambiguous point, in the library's units and picoseconds."""
+    return {"why": "ambiguous", "edge": "1 to Z" if driven_high else "0 to Z", "slew": point[0], "load": point[1],
+            "first_ps": round(earlier * 1e12, 3), "last_ps": round(delay * 1e12, 3), "gap_ratio": round(gap, 3)}
+
+
+def describe(found):
+    """One line on why a disable group was left out."""
+    if found["why"] == "ambiguous":
+        return (f"{found['edge']} at slew {found['slew']:g}, load {found['load']:g}: the charge still to come first "
+                f"falls to {CHARGE_SHARE:g} of the supply on the smallest load {found['first_ps']:.2f} ps after the "
+                f"threshold and last at {found['last_ps']:.2f} ps, {found['gap_ratio']:.2f} times "
+                f"{AMBIGUOUS_PERCENT:g}% or {AMBIGUOUS_PS:g} ps, so the disable delay is ambiguous")
+    return (f"{found['table']} at slew {found['slew']:g}, load {found['load']:g} still misses interpolation by "
+            f"{found['bound_ratio']:.2f} times the specification's 5% or 2 ps at the index cap")
 
 
 def load_spread(table, time_unit):

@@ -6,10 +6,10 @@ from pathlib import Path
 
 from . import read_liberty, table_arrays, text
 from .. import capacitance, grid, kit, tristate
-from ..characterize import cell_arcs
+from ..characterize import cell_arcs, own_capacitance_index
 from ..corner import parse_corner_name
 from ..delay import Job, combine_states, drive_estimates, run_jobs
-from ..pending import PendingError, pending_cells, read_rows
+from ..pending import PendingError, group_rows, pending_cells, read_rows
 from ..setup import make_setup, read_facts
 from ..spice import Deck, render
 from .standin import OFF_GRID_SHARE, StandInError, configured_netlist, library_units, read_configuration
@@ -19,6 +19,7 @@ PICOSECONDS = grid.SPEC_PS
 # Both decks run one definition on the same models, so they differ by solver noise only; a swap of
 # the two edges or a factor of 2 lies far outside this
 INDEPENDENT_PERCENT = 2.0
+INDEPENDENT_HALVINGS = 40    # the window halved far below a femtosecond
 EDGE_NAMES = {"cell_rise": "0 to Z", "cell_fall": "1 to Z"}
 
 
@@ -49,8 +50,11 @@ def configured_cells(configuration):
         raise DisableCheckError(f"cannot read the cells of {configuration}: {error}") from None
 
 
-def disable_tables(path, library, cell, corner, arcs):
-    """Both tables of every disable arc of one cell in one library; a missing or garbled one fails."""
+def disable_tables(path, library, cell, corner, arcs, named=()):
+    """Both tables of every disable arc of one cell in one library; a missing or garbled one fails.
+
+    named holds the arcs whose group a pending row leaves out: such a group must be absent, and is skipped.
+    """
     found = [group for group in library.get_groups("cell") if text(group.args[0]) == cell]
     if len(found) != 1:
         raise DisableCheckError(f"{path}: {cell} is {'missing' if not found else 'there more than once'}")
@@ -60,9 +64,15 @@ def disable_tables(path, library, cell, corner, arcs):
         groups = [timing for pin in pins for timing in pin.get_groups("timing")
                   if text(timing["related_pin"]) == arc.related_pin
                   and text(timing["timing_type"]) == "three_state_disable"]
+        if arc in named:
+            if groups:
+                raise DisableCheckError(f"{path}: a pending row leaves out {cell}'s three_state_disable group from "
+                                        f"{arc.related_pin} to {arc.pin}, but the library holds it; drop the row "
+                                        f"if the group now passes")
+            continue
         if len(groups) != 1:
             raise DisableCheckError(f"{path}: {cell} has {len(groups)} three_state_disable groups from "
-                                    f"{arc.related_pin} to {arc.pin}, not one")
+                                    f"{arc.related_pin} to {arc.pin}, not one, and no pending row leaves it out")
         for name in EDGE_NAMES:
             table = groups[0].get_groups(name)
             if len(table) != 1:
@@ -90,6 +100,10 @@ def simulate(runner, setup, facts, arcs, tables, offset):
     jobs = [Job(facts, arc, state, points, load_offset=offset[arc.pin]) for arc in arcs for state in arc.states]
     drive_estimates(setup, runner, jobs)
     run_jobs(setup, runner, jobs)
+    for job in jobs:
+        for found in job.ambiguous.values():
+            raise DisableCheckError(f"{setup.corner.name} {facts.name}: the direct run is ambiguous, "
+                                    f"{tristate.describe(found)}")
     found = {}
     for arc in arcs:
         combined = combine_states([job for job in jobs if job.arc is arc], points)
@@ -98,42 +112,56 @@ def simulate(runner, setup, facts, arcs, tables, offset):
     return found
 
 
-def independent_deck(setup, facts, arc, state, slew, load_farad):
-    """The disable delay of one state by a deck of its own: the whole model library, its own measurement."""
+def independent_window(setup, slew):
+    """Start of the related pin's ramp and end of the measured window, in seconds."""
+    start = 20e-12
+    return start, start + 2 * setup.ramp(slew) + 4e-9
+
+
+def independent_deck(setup, facts, arc, state, slew, load_farad, smallest_farad):
+    """The disable delay of one state by a deck of its own: the whole model library, its own measurement.
+
+    smallest_farad, the first load of the library's own Z index, sets the charge level.
+    """
     # Liberty's own reading, apart from the char deck's: a positive_unate disable acts on the
     # related pin's rise, and cell_rise is 0 to Z
     related_edge = "rise" if arc.timing_sense == "positive_unate" else "fall"
     name = "cell_fall" if state.positive else "cell_rise"
     vdd = setup.vdd
     ramp = setup.ramp(slew)
-    start = 20e-12
+    start, stop = independent_window(setup, slew)
     low, high = (0.0, vdd) if related_edge == "rise" else (vdd, 0.0)
-    # a driver holding Z high sends a positive current into the hold source, which then falls
-    current_edge = "fall" if state.positive else "rise"
     library = kit.pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
     deck_text = render("disable_independent.sp", cell=facts.name, related=arc.related_pin, output=arc.pin,
                    corner=setup.corner.name, library=str(library), process=setup.corner.process,
                    subcircuit=facts.subcircuit, temp=setup.corner.temp, vdd=vdd, levels=state.values,
                    low=low, high=high, start=start, ramp=ramp, ports=facts.ports, load_farad=load_farad,
-                   hold=tristate.HOLD_SHARE * vdd, cut_off=tristate.CUT_OFF_SHARE,
+                   hold=tristate.HOLD_SHARE * vdd, level=tristate.charge_level(vdd, smallest_farad),
                    threshold=setup.thresholds[f"input_threshold_pct_{related_edge}"] / 100 * vdd,
-                   related_edge=related_edge, current_edge=current_edge,
-                   step=ramp / 50, stop=start + 2 * ramp + 4e-9)
+                   related_edge=related_edge, step=ramp / 50, stop=stop,
+                   halvings=INDEPENDENT_HALVINGS)
     expects = {"before": f"hold current before the edge, {EDGE_NAMES[name]}",
+               "moment": f"the bisection's end, {EDGE_NAMES[name]} at slew {slew:g}",
                "delay": f"disable delay, {EDGE_NAMES[name]} at slew {slew:g}"}
     return Deck(deck_text, [library, *setup.models], f"{facts.name} {arc.label} independent deck with "
                 f"{state.when(facts.inputs)}", expects, transients=1, cell=facts.name), name
 
 
-def independent_point(runner, setup, facts, arc, slew, load, offset, time_unit):
+def independent_point(runner, setup, facts, arc, slew, load, offset, smallest, time_unit):
     """Both edges of an arc at one point by the independent deck, in the library's time unit."""
     found = {}
     for state in arc.states:
-        deck, name = independent_deck(setup, facts, arc, state, slew, (load - offset) * setup.units["capacitance"])
+        deck, name = independent_deck(setup, facts, arc, state, slew, (load - offset) * setup.units["capacitance"],
+                                      smallest * setup.units["capacitance"])
         values = runner.require(deck)
         if (values["before"] > 0) != state.positive:
             raise DisableCheckError(f"{deck.label}: the hold current before the edge is {values['before']:g} A, "
                                     f"so Z is not driven to {'1' if state.positive else '0'}")
+        # a bisection that ends at either end of the window never bracketed the level
+        start, stop = independent_window(setup, slew)
+        if not start * (1 + 1e-5) < values["moment"] < stop * (1 - 1e-5):
+            raise DisableCheckError(f"{deck.label}: the charge still to come never crossed its level inside the "
+                                    f"window ({start:g} s to {stop:g} s), the bisection ended at {values['moment']:g} s")
         found[name] = values["delay"] / time_unit
     return found
 
@@ -186,14 +214,18 @@ def judge_independent(corner, cell, slew, load, direct, independent, log):
 
 # CHECK
 
-def judge_corner(runner, corner, cells, libraries, netlist, log):
-    """One corner's disable tables against direct runs; returns its record and its misses."""
+def judge_corner(runner, corner, cells, libraries, netlist, log, rows=()):
+    """One corner's disable tables against direct runs; returns its record and its misses.
+
+    A group that a knit:left_out row names is skipped, and must be absent from the library.
+    """
     setup = make_setup(parse_corner_name(corner), netlist)
     try:
         time_unit, _ = library_units(libraries)
     except StandInError as error:
         raise DisableCheckError(f"{corner}: {error}") from None
-    record, misses = {"tables": [], "independent": []}, 0
+    kind = "extracted" if netlist else "kit"
+    record, misses = {"tables": [], "independent": [], "left_out": []}, 0
     for cell in cells:
         facts = read_facts(cell, setup.grid_source, netlist)
         arcs = [arc for arc in cell_arcs(facts) if arc.timing_type == "three_state_disable"]
@@ -203,11 +235,21 @@ def judge_corner(runner, corner, cells, libraries, netlist, log):
                    if any(text(group.args[0]) == cell for group in library.get_groups("cell"))]
         if len(holding) != 1:
             raise DisableCheckError(f"{corner}: {cell} is in {len(holding)} of the corner's libraries, not one")
-        tables = disable_tables(*holding[0], cell, corner, arcs)
+        named = [arc for arc in arcs if group_rows(rows, kind, cell, corner, arc)]
+        tables = disable_tables(*holding[0], cell, corner, arcs, named)
+        for arc in named:
+            (key, reason), *_ = group_rows(rows, kind, cell, corner, arc)
+            record["left_out"].append({"cell": cell, "arc": f"{arc.related_pin}-{arc.pin}", "row": key})
+            log(f"{corner}: {cell} {arc.label} is left out under {key}, so it was not judged: {reason}")
+        arcs = [arc for arc in arcs if arc not in named]
+        if not arcs:
+            continue
         for table in tables:
             table.points = own_points(table.slews, table.loads)
-        # Z's own capacitance from this corner's own run, never from the file under test
+        # Z's own capacitance from this corner's own run, never from the file under test, and the
+        # index rebuilt on it as char does, since its first load sets the charge level
         outputs = capacitance.measure_outputs(setup, runner, facts)
+        own_capacitance_index(facts, outputs)
         offset = {arc.pin: outputs[arc.pin]["capacitance"] for arc in arcs}
         direct = simulate(runner, setup, facts, arcs, tables, offset)
         for table in tables:
@@ -217,14 +259,20 @@ def judge_corner(runner, corner, cells, libraries, netlist, log):
         # the largest slew, where the two edges lie farthest apart, at the first load
         slew, load, _ = tables[0].points[0]
         for arc in arcs:
-            independent = independent_point(runner, setup, facts, arc, slew, load, offset[arc.pin], time_unit)
+            smallest = next(table.loads[0] for table in tables if table.related == arc.related_pin)
+            independent = independent_point(runner, setup, facts, arc, slew, load, offset[arc.pin], smallest,
+                                            time_unit)
             ours = {name: direct[(arc.related_pin, arc.pin, name)][(slew, load)] for name in EDGE_NAMES
                     if (slew, load) in direct[(arc.related_pin, arc.pin, name)]}
             rows, independent_misses = judge_independent(corner, cell, slew, load, ours, independent, log)
             record["independent"] += rows
             misses += independent_misses
-    if not record["tables"]:
+    if not record["tables"] and not record["left_out"]:
         raise DisableCheckError(f"{corner}: no configured cell has a disable arc, so nothing was judged")
+    if not record["tables"]:
+        record["worst_ratio"] = None
+        log(f"{corner}: every disable group is left out under a pending row, so no table was judged")
+        return record, misses
     worst = max(row["ratio"] for table in record["tables"] for row in table["points"])
     record["worst_ratio"] = worst
     log(f"{corner}: {len(record['tables'])} disable tables at "
@@ -256,7 +304,7 @@ def check(runner, configuration, pending, log=print, only=None):
         for cell in left_out:
             log(f"{corner}: {cell} is left out of the library under a pending row, so it was not judged")
         record, corner_misses = judge_corner(runner, corner, [cell for cell in cells if cell not in left_out],
-                                             libraries, netlist, log)
+                                             libraries, netlist, log, rows)
         results["corners"][corner] = record
         misses += corner_misses
     results["passed"] = misses == 0

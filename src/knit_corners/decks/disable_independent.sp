@@ -1,4 +1,4 @@
-* {{ cell }} {{ related }} to {{ output }} disable by the hold current, whole model library, {{ corner }}
+* {{ cell }} {{ related }} to {{ output }} disable by the charge still to come, whole model library, {{ corner }}
 .lib "{{ library }}" {{ process }}
 
 {{ subcircuit }}
@@ -22,11 +22,31 @@ vz {{ output }} 0 {{ hold }}
 * The hold current before the edge from its own operating point
 op
 let before = i(vz)
-let cut = {{ cut_off }} * before
-set cutoff = "$&cut"
 echo "before = $&before"
-tran {{ step | si }} {{ stop | si }} 0 {{ step | si }}
-meas tran delay trig v({{ related }}) val={{ threshold }} {{ related_edge }}=1 targ i(vz) val=$cutoff {{ current_edge }}=1
+* The op plot's vectors are gone once tran runs, so the sense goes over as a variable
+let sense = before / abs(before)
+set sense = "$&sense"
+* The run goes two steps past the window, since ngspice finds no value at the very end
+tran {{ step | si }} {{ (stop + 2 * step) | si }} 0 {{ step | si }}
+meas tran threshold when v({{ related }})={{ threshold }} {{ related_edge }}=1
+meas tran settled find i(vz) at={{ stop | si }}
+
+* Bisection on the charge that .meas integrates from a trial time to the end, apart from the char
+* deck's integral of the whole waveform
+let low = {{ start | si }}
+let high = {{ stop | si }}
+repeat {{ halvings }}
+  let middle = (low + high) / 2
+  meas tran tail integ i(vz) from=$&middle to={{ stop | si }}
+  let rest = $sense * (tail - settled * ({{ stop | si }} - middle))
+  if rest > {{ level | si }}
+    let low = middle
+  else
+    let high = middle
+  end
+end
+let delay = middle - threshold
+echo "moment = $&middle"
 echo "delay = $&delay"
 .endc
 .end

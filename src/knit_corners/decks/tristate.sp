@@ -41,7 +41,7 @@ meas tran {{ point.key }}_d trig v({{ related }}) val={{ in_threshold }} {{ rela
 meas tran {{ point.key }}_s trig v({{ output }}) val={{ slew_points[0] }} {{ output_edge }}=1 targ v({{ output }}) val={{ slew_points[1] }} {{ output_edge }}=1
 meas tran {{ point.key }}_e find v({{ output }}) at={{ point.stop | si }}
 {% else %}
-{{ disable_measure(point.key, "vzhold", related, in_threshold, related_edge, point.start, point.stop, cut_off) }}
+{{ disable_measure(point.key, "vzhold", related, in_threshold, related_edge, point.start, point.stop - point.width / 4, point.stop, level) }}
 {% endif %}
 {% for suffix in suffixes %}
 echo "{{ point.key }}_{{ suffix }} = ${{ '&' }}{{ point.key }}_{{ suffix }}"

@@ -19,8 +19,46 @@ def split(text, path):
     return text[:match.start()], body[:-1].rstrip() + "\n"
 
 
-def merge(paths):
-    """One library from per-cell files of one corner: one header, every template, every cell."""
+def _closing(text, start):
+    """The index just past the brace that closes the group whose opening brace is at start."""
+    depth = 0
+    for index in range(start, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[index], 0)
+        if depth == 0:
+            return index + 1
+    raise MergeError("a group is not closed")
+
+
+def _groups(text, opening):
+    """(start, end) of every group whose header matches opening, the line it starts on included."""
+    found = []
+    for match in re.finditer(opening, text):
+        start = text.rfind("\n", 0, match.start()) + 1
+        found.append((start, _closing(text, match.end() - 1) + 1))
+    return found
+
+
+def strip_group(body, cell, pin, related_pin, timing_type):
+    """A cell group with one timing group of one pin taken out; a cell without it is returned as it is."""
+    pins = _groups(body, rf'pin \("{re.escape(pin)}"\) \{{')
+    if len(pins) != 1:
+        raise MergeError(f"{cell} has {len(pins)} pin groups named {pin}, not one")
+    start, end = pins[0]
+    group = body[start:end]
+    kept = group
+    for first, last in reversed(_groups(group, r"timing \(\) \{")):
+        timing = group[first:last]
+        if f'related_pin : "{related_pin}";' in timing and f'timing_type : "{timing_type}";' in timing:
+            kept = kept[:first] + kept[last:]
+    return body[:start] + kept + body[end:]
+
+
+def merge(paths, groups=None):
+    """One library from per-cell files of one corner: one header, every template, every cell.
+
+    groups maps a cell to the (pin, related pin, timing type) of timing groups left out of it.
+    """
+    groups = groups or {}
     if not paths:
         raise MergeError("no Liberty files to merge")
     header = None
@@ -35,6 +73,9 @@ def merge(paths):
             header = bare
         elif bare != header:
             raise MergeError(f"{path} has another header than the files before it")
+        cell = path.name.removesuffix(".lib")
+        for pin, related_pin, timing_type in groups.get(cell, []):
+            body = strip_group(body, cell, pin, related_pin, timing_type)
         cells.append(body)
     text = header.rstrip() + "\n" + "".join(templates[name] for name in sorted(templates))
     return text + "\n" + "\n".join(cells) + "}\n"

@@ -23,7 +23,7 @@ def table_template(slews, loads):
 
 def templates(models, header=""):
     """lu_table_template groups for every table size that the cells use and the header lacks."""
-    sizes = sorted({(len(arc.slews), len(arc.loads)) for model in models for arc in model.arcs})
+    sizes = sorted({(len(arc.slews), len(arc.loads)) for model in models for arc in model.written_arcs})
     lines = []
     for rows, columns in sizes:
         if f'lu_table_template ("del_1_{rows}_{columns}")' in header:
@@ -83,7 +83,7 @@ def cell_group(model):
             lines += [f"            rise_capacitance : {_number(capacitance['rise_capacitance'])};"]
         if pin in facts.three_state:
             lines += [f'            three_state : "{facts.three_state[pin]}";']
-        for arc_model in model.arcs:
+        for arc_model in model.written_arcs:
             if arc_model.arc.pin != pin:
                 continue
             template = table_template(arc_model.slews, arc_model.loads)
