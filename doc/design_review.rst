@@ -523,7 +523,8 @@ Findings
        disable-check`` simulates both edges at three slews that no table used, at the first and
        last load, within 5% or 2 ps, with the loads of each slew within 0.5 ps, and at the
        largest of them an independent deck (the whole ``sky130.lib.spice``, the hold current
-       from its own operating point, trig and targ measurement) must agree within 2%. The
+       from its own operating point, its own measurement, since R66 a bisection on the charge
+       that ``.meas`` integrates) must agree within 2%. The
        kit's tables at three corners are reported edge by edge in ``doc/disable.md``, with no
        bound.
      - ``tests/test_disable_check.py`` (5% and 2 ps just within and just past, swapped edges
@@ -564,8 +565,8 @@ Findings
        15 of the 16 grid corners, and ``char`` passed at the CI corners on both netlists. At
        200 slews tt_n40C_1v20 is ambiguous at every share from 0.05 to 0.6 (23.3 times the
        bound at a fifth), and tt_025C_1v20 at a fifth (1.07 times), so ``char`` fails there
-       where its grid or refinement meets such a slew. Both stand in ``signoff/pending``. At a
-       fifth our delays lie 8 to 552 ps below the kit's (``doc/disable.md``).
+       where its grid or refinement meets such a slew. Both stood in ``signoff/pending`` until
+       the charge member of R66 replaced this member.
      - ``tests/test_tristate.py`` (a synthetic hold current run through the deck's own
        measurement lines with feed-through, a reversal and a dip before the ramp; first and last
        crossing just within and just past); every ``char`` run.
@@ -581,6 +582,102 @@ Findings
      - ``tests/test_vth.py`` (the law against a hand calculation at 25 C and 125 C, 10 mV just
        within and just past both ways, a missing and a non-finite threshold, a training
        temperature refused); ``make vth`` in ``make check``.
+
+   * - R62
+     - One ambiguous disable point failed a whole corner: ``char --corner ss:1.28V:-40C``
+       stopped on ebufn_2's 1 to Z at slew 79.4 ps (first fall of the hold current through a
+       fifth at 66.15 ps, last at 96.62 ps) and wrote no cell, and tt_n40C_1v20 and
+       tt_025C_1v20, the low-supply cold corners, were listed for the same reason.
+     - serious
+     - A disable point leaves out only the disable group of its corner (R67), and the
+       definition changed to the charge member, which passed the three criteria of R66 at every
+       corner swept.
+     - ``doc/runs/disable_levels.py`` at 200 slews a corner (``doc/disable.md``): the member of
+       R60 ambiguous at tt_n40C_1v20 (23.3 times the bound), tt_025C_1v20 (1.07), ss_n40C_1v28
+       (9.18) and ss_n40C_1v20 (72.1), the charge member at none; ``make grid``.
+
+   * - R63
+     - The quasi-static proof took one pin, the one of most AC points. With the AC points at
+       1 MHz at tt_n40C_1v40 it took fa_1's B (0.357% from its 100 Hz mean), while fa_1's CIN
+       moved from 2.64% to 4.31% from its charge figure, and ``char`` passed.
+     - serious
+     - Every input's final curve is taken again at the proof's frequency (and at the lower
+       gmin of R78), and ``char`` fails naming the pin past 0.5%. Each input's entry in
+       ``char.json`` holds its ``quasi_static`` figures.
+     - ``tests/test_capacitance.py`` (the proof failing on the second of two pins, with either
+       mean higher, just within and just past 0.5%); every ``char`` run.
+
+   * - R66
+     - The near-rail disable member (Z at 0.9 or 0.1 of the supply, the current down to half)
+       is unique and smooth in slew, but declares the driver off while a run with Z at half the
+       supply still draws a third or more of its current; the last crossing of the member of R60
+       is unique but jumps with slew (12.3 times the bound at tt_n40C_1v20).
+     - serious
+     - A member is judged by three criteria at 200 slews a corner: unique (first and last
+       moment within 5% or 2 ps), continuous (within 5% or 2 ps of the line through its two
+       neighbours in log slew), and its meaning with Z at half the supply (after the declared
+       moment at most a fifth of the current before the edge, or at most the charge that moves
+       the smallest index load by a tenth of the supply). The charge member (Z at half the
+       supply, the last moment at which the charge still to come is at least a tenth of the
+       supply on the smallest index load) passed all three at the 16 tt grid corners,
+       ss_100C_1v60, ff_n40C_1v95, ss_n40C_1v20, ff_125C_1v80, ss_n40C_1v28 and the extracted
+       netlists at tt_025C_1v80, continuous within 0.17 of the bound, and ``char`` uses it.
+       The other three members failed somewhere, the near-rail one at every corner on its
+       meaning (1.66 to 2.25 times the bound).
+     - ``tests/test_disable_members.py`` (each criterion just within and just past, the charge
+       member against a hand calculation of an exponential current with both signs, the worst
+       taken over both edges in either order); ``tests/test_tristate.py`` (the deck's own
+       measurement lines on synthetic currents against the same hand figure); the sweep in
+       ``doc/disable.md``.
+
+   * - R67
+     - Naming the disable group under ``left_out`` drops the whole ebufn_2, since
+       ``write_libraries`` and ``merge`` drop every cell named there, so one point at
+       tt_n40C_1v20 would remove ebufn_2 from the corner and fail signoff's ``present`` item;
+       kept without a row, the group's absence stands on no list.
+     - serious
+     - The group has its own key, ``left_out_groups``, in ``char.json``, ``char`` writes the
+       rest of the cell and goes on, the merge strips only that group, a row
+       ``knit:left_out:NETLIST/CELL/CORNER/TE_B-Z/three_state_disable`` gives its gap
+       (``grid-config`` writes these rows for the grid's corners), and the disable check skips
+       exactly the groups that rows name, failing on a missing group with no row and on a row
+       whose group is present.
+     - ``tests/test_refinement.py`` (an ambiguous point stops its group's refinement only, a
+       disable miss past the bound leaves out the group and not the cell);
+       ``tests/test_liberty.py`` (the rest of the cell written, the merge stripping one group);
+       ``tests/test_disable_check.py`` (a named group skipped, an unnamed missing group and a
+       row whose group is present failing); ``tests/test_release.py`` (the rows that
+       ``grid-config`` writes).
+
+   * - R73
+     - At cold and low supply 1 kHz is not quasi-static: on the kit netlists at ss_n40C_1v20,
+       fa_1's CIN has 2.0244 fF at 1 kHz against 2.0135 fF at 100 Hz (0.54%), and on the
+       extracted netlists at ss_n40C_1v28 ``char`` failed the corner on fa_1's A.
+     - serious
+     - The AC points run at 10 Hz and every input is proved at 1 Hz; a pin whose proof fails
+       is measured again a decade lower (R75) before ``char`` fails.
+     - ``tests/test_capacitance.py``; ``char`` at ss:1.20V:-40C on the six cells (RUN_SS).
+
+   * - R75
+     - A fallback that compared only the two lowest frequencies would pass R63's 1 MHz fault
+       again: 1 Hz and 0.1 Hz agree within 0.01%, while the 1 MHz working figure stays 4.31% from
+       its charge figure.
+     - serious
+     - A pin whose proof fails gets a new working curve, with its own halving, a decade lower,
+       compared again with the charge figure and proved a decade below that; both tries go in
+       ``char.json``.
+     - ``tests/test_capacitance.py`` (a working curve 2.5% off its low-frequency mean failing
+       even where the two lowest frequencies agree, a pin that passes only a decade lower
+       recorded with both frequencies).
+
+   * - R78
+     - The AC method's low-frequency plateau was set by ngspice's default gmin of 1e-12 S: at
+       ss_n40C_1v20 fa_1's CIN is 2.0134 fF with it and 2.0034 fF with 1e-15 or 1e-18 S.
+     - minor
+     - The AC decks set gmin to the leakage decks' 1e-18 S, and every input is also proved at
+       1e-19 S within 0.5%; ``char.json`` records both gmin values.
+     - ``tests/test_capacitance.py`` (the gmin proof just within and just past 0.5%); every
+       ``char`` run.
 
 Leakage solver tolerance
 ------------------------

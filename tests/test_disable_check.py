@@ -232,6 +232,7 @@ def test_an_ambiguous_direct_run_fails(project, monkeypatch):
                                         "first_ps": 40.0, "last_ps": 115.0, "gap_ratio": 37.5}
 
     monkeypatch.setattr(disable, "drive_estimates", lambda setup, runner, jobs: None)
+    monkeypatch.setattr(disable, "prove_disable_step", lambda setup, runner, jobs, points: None)
     monkeypatch.setattr(disable, "run_jobs", ambiguous_runs)
     setup, facts, arc = ebufn_disable()
     with pytest.raises(DisableCheckError, match="the direct run is ambiguous, 1 to Z at slew"):

@@ -100,9 +100,8 @@ def test_enable_not_settled_runs_again():
 
 # DISABLE BY THE CHARGE STILL TO COME
 
-def disable_values(last=2.6e-11, first=None, current=1e-4, end=0.01, tail=0.01, threshold=1e-11):
-    return {"i0": current, "ti": threshold, "tf": last if first is None else first, "tl": last, "se": end,
-            "sq": tail}
+def disable_values(last=2.6e-11, first=None, current=1e-4, end=0.01, threshold=1e-11):
+    return {"i0": current, "ti": threshold, "tf": last if first is None else first, "tl": last, "se": end}
 
 
 def test_disable_from_high_is_one_to_z_fall():
@@ -134,26 +133,20 @@ def test_disable_without_a_threshold_crossing_fails():
         tristate.disable_delay(values, True)
 
 
-@pytest.mark.parametrize("name, value, settled", [
-    ("se", 0.0499, True), ("se", -0.0499, True), ("se", 0.0501, False), ("se", -0.0501, False),
-    ("sq", 0.0499, True), ("sq", -0.0499, True), ("sq", 0.0501, False), ("sq", -0.0501, False),
-])
-def test_window_must_end_with_current_and_charge_settled(name, value, settled):
-    found = tristate.disable_delay({**disable_values(), name: value}, True)
-    assert (found is not None) is settled
+@pytest.mark.parametrize("end, settled", [(0.0499, True), (-0.0499, True), (0.0501, False), (-0.0501, False)])
+def test_window_must_end_with_the_current_settled(end, settled):
+    if settled:
+        tristate.disable_delay(disable_values(end=end), True)
+    else:
+        with pytest.raises(SimulationError, match="3 ns after the ramp, not within 0.05"):
+            tristate.disable_delay(disable_values(end=end), True)
 
 
-@pytest.mark.parametrize("name", ["tl", "se", "sq"])
-def test_no_crossing_or_no_end_in_the_window_runs_again(name):
+@pytest.mark.parametrize("name, error", [("tl", "never falls"), ("tf", "never falls"), ("se", "None of its value")])
+def test_a_missing_moment_or_end_fails(name, error):
     values = disable_values()
     del values[name]
-    assert tristate.disable_delay(values, True) is None
-
-
-def test_a_last_crossing_without_a_first_one_fails():
-    values = disable_values()
-    del values["tf"]
-    with pytest.raises(SimulationError, match="no first one"):
+    with pytest.raises(SimulationError, match=error):
         tristate.disable_delay(values, True)
 
 
@@ -206,7 +199,9 @@ def test_disable_deck_holds_z_at_half_the_supply_and_times_the_charge_still_to_c
     assert "/ 5.4e-16" in deck.text
     assert "meas tran p0_tf when p0_rest=1 fall=1 td=1e-11" in deck.text
     assert "meas tran p0_tl when p0_rest=1 fall=last" in deck.text
-    assert set(deck.expects) == {f"p0_{name}" for name in ("i0", "ti", "tf", "tl", "se", "sq")}
+    # the window ends 3 ns after a ramp of 12.5 ps that starts at 10 ps
+    assert "meas tran p0_se find p0_share at=3.0225e-09" in deck.text
+    assert set(deck.expects) == {f"p0_{name}" for name in ("i0", "ti", "tf", "tl", "se")}
 
 
 # THE MEASUREMENT ON A SYNTHETIC HOLD CURRENT
@@ -219,8 +214,8 @@ vzhold z 0 0.9
 iz 0 z {{ current }}
 .control
 tran 0.1p 600p 0 0.1p
-{{ disable_measure("p0", "vzhold", "en", 0.5, "rise", 10e-12, 450e-12, 590e-12, 0.5e-15) }}
-{% for suffix in ("i0", "ti", "tf", "tl", "se", "sq") %}
+{{ disable_measure("p0", "vzhold", "en", 0.5, "rise", 10e-12, 590e-12, 0.5e-15) }}
+{% for suffix in ("i0", "ti", "tf", "tl", "se") %}
 echo "p0_{{ suffix }} = ${{ '&' }}p0_{{ suffix }}"
 {% endfor %}
 .endc
@@ -238,7 +233,7 @@ def measure_synthetic(tmp_path, current):
         current = "pwl(" + " ".join(f"{time_ps}p {amps:g}" for time_ps, amps in current) + ")"
     text = environment.from_string(SYNTHETIC).render(current=current)
     runner = Runner(tmp_path, workers=1)
-    expects = {f"p0_{name}": name for name in ("i0", "ti", "tf", "tl", "se", "sq")}
+    expects = {f"p0_{name}": name for name in ("i0", "ti", "tf", "tl", "se")}
     values = runner.require(Deck(text, [], "synthetic hold current", expects))
     return {name.removeprefix("p0_"): value for name, value in values.items()}
 
@@ -287,3 +282,40 @@ def test_measurement_of_a_current_that_turns_over_is_ambiguous(tmp_path):
 def test_combinational_arc_of_a_three_state_output_is_enabled_only():
     (arc,) = combinational_arcs("(A)", CELL.inputs, "Z", CELL.three_state["Z"])
     assert [state.values for state in arc.states] == [{"TE_B": 0}]
+
+
+# THE DISABLE STEP PROOF
+
+def proof_runs(monkeypatch, values):
+    """Fake runs whose 1 to Z delay in ns at each divisor comes from values."""
+    from knit_corners import delay
+
+    def fake_run_jobs(setup, runner, jobs):
+        for job in jobs:
+            for point in job.points:
+                job.results[point] = {"cell_fall" if job.state.positive else "cell_rise": values(job.divisor)}
+    monkeypatch.setattr(delay, "run_jobs", fake_run_jobs)
+
+
+# 0.5% binds at 100 ps and 0.2 ps at 20 ps
+@pytest.mark.parametrize("fine, coarse, passes", [
+    (0.1, 0.1 * 1.00499, True), (0.1, 0.1 * 1.00501, False), (0.1, 0.1 * 0.99501, True),
+    (0.02, 0.02 + 0.000199, True), (0.02, 0.02 + 0.000201, False), (0.02, 0.02 - 0.000201, False),
+])
+def test_disable_step_proof_just_within_and_just_past(monkeypatch, fine, coarse, passes):
+    from knit_corners.delay import prove_disable_step
+    proof_runs(monkeypatch, lambda divisor: coarse if divisor == 5 else fine)
+    setup = Setup(SETUP.corner, "", THRESHOLDS, SETUP.units, [], Path("grid.lib"), Path("header.lib"), divisor=5)
+    jobs = [job_of("three_state_disable", True), job_of("three_state_disable", False)]
+    report = prove_disable_step(setup, None, jobs, [(0.01, 0.003), (1.5, 0.128)])
+    assert [row["divisor"] for row in report] == ([5] if passes else [5, 10])
+    assert all(job.divisor == report[-1]["divisor"] for job in jobs)
+    assert setup.divisor == 5
+
+
+def test_disable_step_proof_that_never_settles_fails(monkeypatch):
+    from knit_corners.delay import prove_disable_step
+    proof_runs(monkeypatch, lambda divisor: 0.1 * (1 + 0.01 * (divisor % 3)))
+    setup = Setup(SETUP.corner, "", THRESHOLDS, SETUP.units, [], Path("grid.lib"), Path("header.lib"), divisor=5)
+    with pytest.raises(CharacterisationError, match="after 7 doublings"):
+        prove_disable_step(setup, None, [job_of("three_state_disable", True)], [(0.01, 0.003)])

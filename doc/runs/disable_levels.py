@@ -25,26 +25,15 @@ from pathlib import Path
 
 import numpy as np
 
-from knit_corners import capacitance, grid, tristate
+from knit_corners import capacitance, tristate
 from knit_corners.corner import parse_corner
 from knit_corners.setup import make_setup, read_facts
 from knit_corners.spice import SPICEINIT, Runner, render
+from knit_corners.studies.disable_members import CHARGE_SHARE, MEMBERS, START, judge_corner
 
 CELL = "sky130_fd_sc_hd__ebufn_2"
 BUILD = Path("build/disable_levels")
-START = 10e-12
 WINDOW = 3e-9              # after the ramp, as the char deck's settled window
-MEANING_SHARE = 0.2        # the hold current after the declared moment, of its value before the edge
-CHARGE_SHARE = 0.1         # the charge still to come, of the supply times the smallest index load
-
-# MEMBERS: name, hold level as a share of the supply from ground for 0 to Z and for 1 to Z, what is
-# timed, its share, and which crossing declares the moment
-MEMBERS = {
-    "landed": ((0.5, 0.5), "current", 0.2, "first"),
-    "last crossing": ((0.5, 0.5), "current", 0.2, "last"),
-    "near rail": ((0.1, 0.9), "current", 0.5, "first"),
-    "charge": ((0.5, 0.5), "charge", CHARGE_SHARE, "last"),
-}
 
 
 # WAVEFORMS
@@ -75,98 +64,6 @@ wrdata hold.txt i(vzhold) v(TE_B)
     k = int(np.argmax(enable >= vdd / 2))
     threshold = time[k - 1] + (vdd / 2 - enable[k - 1]) / (enable[k] - enable[k - 1]) * (time[k] - time[k - 1])
     return time, current, threshold
-
-
-def remaining_charge(time, current):
-    """Charge still to come after each time point, less the settled current, in the sense of the current before the edge."""
-    sense = np.sign(np.interp(START, time, current))
-    excess = sense * (current - current[-1])
-    steps = np.diff(time) * (excess[1:] + excess[:-1]) / 2
-    return np.concatenate([np.cumsum(steps[::-1])[::-1], [0.0]])
-
-
-def falls(time, curve, level):
-    """Times after the ramp starts at which curve falls through level."""
-    after = time >= START
-    time, curve = time[after], curve[after] - level
-    found = np.where((curve[:-1] > 0) & (curve[1:] <= 0))[0]
-    return [time[j] + curve[j] / (curve[j] - curve[j + 1]) * (time[j + 1] - time[j]) for j in found]
-
-
-def timed_curve(member, time, current, charge_level):
-    _, kind, share, _ = MEMBERS[member]
-    if kind == "current":
-        return current / np.interp(START, time, current), share
-    return remaining_charge(time, current), charge_level
-
-
-# CRITERIA
-
-def judge_run(member, runs, charge_level):
-    """One slew and edge: the member's delay, its uniqueness share and its meaning share."""
-    _, _, _, which = MEMBERS[member]
-    time, current, threshold = runs[member]
-    curve, level = timed_curve(member, time, current, charge_level)
-    found = falls(time, curve, level)
-    if not found:
-        return None
-    first, last = found[0] - threshold, found[-1] - threshold
-    delay = first if which == "first" else last
-    unique = grid.miss_ratio(first, last, tristate.AMBIGUOUS_PERCENT, tristate.AMBIGUOUS_PS, 1.0)
-
-    # meaning on the run with Z at half the supply, whatever the member holds
-    time, current, threshold = runs["landed"]
-    moment = threshold + delay
-    after = time > moment
-    share = np.abs(current[after]).max() / abs(np.interp(START, time, current)) if after.any() else 0.0
-    charge = float(np.interp(moment, time, remaining_charge(time, current)))
-    # at the declared moment itself a member of either kind sits on its own bound, so rounding is dropped
-    meaning = round(min(share / MEANING_SHARE, max(charge, 0.0) / charge_level), 6)
-    return delay, unique, meaning
-
-
-def continuity(slews, delays):
-    """Each inner delay against the line through its neighbours in log slew, as a share of 5% or 2 ps."""
-    shares = []
-    for k in range(1, len(slews) - 1):
-        if None in (delays[k - 1], delays[k], delays[k + 1]):
-            continue
-        a, b, c = np.log(slews[k - 1]), np.log(slews[k]), np.log(slews[k + 1])
-        line = delays[k - 1] + (delays[k + 1] - delays[k - 1]) * (b - a) / (c - a)
-        shares.append((grid.miss_ratio(delays[k], line, tristate.AMBIGUOUS_PERCENT, tristate.AMBIGUOUS_PS, 1.0),
-                       slews[k]))
-    return shares
-
-
-def judge_corner(setup, cell, slews, waves, charge_level):
-    """Each member's worst share of each criterion over both edges, with where it lies."""
-    found = {}
-    for member in MEMBERS:
-        worst = {"unique": (0.0, ""), "continuous": (0.0, ""), "meaning": (0.0, "")}
-        missing = 0
-        for level in (0, 1):
-            edge = "1 to Z" if level else "0 to Z"
-            delays = []
-            for slew in slews:
-                judged = judge_run(member, {name: waves[(name, slew, level)] for name in ("landed", member)},
-                                   charge_level)
-                if judged is None:
-                    missing += 1
-                    delays.append(None)
-                    continue
-                delay, unique, meaning = judged
-                delays.append(delay)
-                where = f"{edge}, slew {slew:.3g} ns, {delay * 1e12:.1f} ps"
-                for name, value in (("unique", unique), ("meaning", meaning)):
-                    if value > worst[name][0]:
-                        worst[name] = (value, where)
-            for value, slew in continuity(slews, delays):
-                if value > worst["continuous"][0]:
-                    worst["continuous"] = (value, f"{edge}, slew {slew:.3g} ns")
-        found[member] = {"worst": {name: [round(value, 3), where] for name, (value, where) in worst.items()},
-                         "no_crossing": missing,
-                         "passes": missing == 0 and all(value <= 1 for value, _ in worst.values())}
-    return found
 
 
 # RUNS
@@ -206,7 +103,7 @@ def sweep(name, count, workers, extracted):
              for member in MEMBERS for slew in slews for level in (0, 1)}
     result = {"corner": setup.corner.name, "netlist": "extracted" if extracted else "kit", "slews": count,
               "charge_level_C": charge_level, "smallest_load_pF": smallest / setup.units["capacitance"],
-              "members": judge_corner(setup, cell, slews, waves, charge_level)}
+              "members": judge_corner(slews, waves, charge_level)}
     record.parent.mkdir(parents=True, exist_ok=True)
     record.write_text(json.dumps(result, indent=1) + "\n")
     return result

@@ -4,7 +4,7 @@ import numpy as np
 
 from . import capacitance, grid, leakage, tristate
 from .cells import combinational_arcs, slowest, three_state_arcs
-from .delay import EDGE_TABLES, Job, combine_states, drive_estimates, prove_step, run_jobs
+from .delay import EDGE_TABLES, Job, combine_states, drive_estimates, prove_disable_step, prove_step, run_jobs
 from .setup import read_facts
 
 # SCREENING
@@ -310,6 +310,18 @@ def characterise(setup, runner, cells, log=print):
     log(f"{setup.corner.name}: step proof on {first.label}: " +
         ", ".join(f"divisor {row['divisor']:g} moves {row['worst_percent']:.3f}%" for row in proof))
 
+    disable_proofs = {}
+    for jobs in arc_jobs:
+        if jobs[0].arc.timing_type == "three_state_disable":
+            cell = jobs[0].cell
+            slews, loads = cell.slews, cell.loads[jobs[0].arc.pin]
+            corners = [(slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]), (slews[-1], loads[-1])]
+            found = prove_disable_step(setup, runner, jobs, corners)
+            disable_proofs[f"{cell.name} {jobs[0].arc.label}"] = found
+            log(f"{setup.corner.name}: disable step proof on {cell.name} {jobs[0].arc.label}: " +
+                ", ".join(f"divisor {row['divisor']:g} moves {row['worst_share']:.3f} of 0.5% or 0.2 ps"
+                          for row in found))
+
     kept, screening = screen_states(setup, runner, arc_jobs)
     log(f"{setup.corner.name}: screening kept {sum(len(job.edges) for jobs in kept for job in jobs)} state edges "
         f"of {len(all_jobs)} arc states")
@@ -337,7 +349,8 @@ def characterise(setup, runner, cells, log=print):
                 f"simulated {miss['simulated']:g}, interpolated {miss['interpolated']:g}, "
                 f"{miss['bound_ratio']:.2f} times the specification's bound")
     gmin = [leakage.prove_gmin(setup, runner, model.facts, model.leakage) for model in models]
-    return models, {"step_proof": proof, "gmin_rerun": gmin, "screening": screening}
+    return models, {"step_proof": proof, "disable_step_proof": disable_proofs, "gmin_rerun": gmin,
+                    "screening": screening}
 
 
 def _transitions(model):

@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass, field
 
-from . import tristate
+from . import grid, tristate
 from .cells import slowest
 from .setup import CharacterisationError
 from .spice import Deck, SimulationError, render
@@ -16,6 +16,8 @@ MARGIN = 50e-12
 SETTLE_TAUS = 6            # a single pole is within 0.25% of its rail after six time constants
 STEP_PROOF_PERCENT = 0.5   # design review R19
 STEP_PROOF_ROUNDS = 3
+DISABLE_PROOF_PS = 0.2     # a tenth of 2 ps, as STEP_PROOF_PERCENT is a tenth of 5%
+DISABLE_PROOF_ROUNDS = 7
 RELEASE = 1e-12            # the hold on a disabled output opens over this time, ending at the edge
 EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 
@@ -51,8 +53,12 @@ def _point_timing(setup, job, slew, load, doublings):
                                     f"{job.load_offset:g}")
     tau = job.drive_ohm * load_farad
     width = (ramp + SETTLE_TAUS * tau + MARGIN + 2 * job.lag) * 2 ** doublings
+    scale = ramp + tau
+    if job.arc.timing_type == "three_state_disable":
+        # the definition's own window, and a step that follows the cell's lag after the ramp
+        width, scale = tristate.HORIZON, ramp + job.lag
     stop = START + ramp + width
-    step = (ramp + tau) / (job.divisor or setup.divisor)
+    step = scale / (job.divisor or setup.divisor)
     # the run goes two steps past the last measurement, which ngspice refuses at the very end
     return {"slew": slew, "load": load, "load_farad": load_farad, "ramp": ramp, "start": START,
             "width": width, "stop": stop, "end": stop + 2 * step, "step": step}
@@ -111,7 +117,7 @@ def combinational_runs(job):
 
 
 ENABLE_VALUES = ("z0", "d", "s", "e")
-DISABLE_VALUES = ("i0", "ti", "tf", "tl", "se", "sq")
+DISABLE_VALUES = ("i0", "ti", "tf", "tl", "se")
 
 
 def edges(arc, state):
@@ -180,8 +186,6 @@ def read_point(setup, job, values):
         found = tristate.disable_delay(values, job.state.positive)
     except SimulationError as error:
         raise SimulationError(f"{job.label}: {error}") from None
-    if found is None:
-        return None
     delay, _, gap = found
     # an ambiguous point keeps its value, and its group is then left out of the library
     return {f"cell_{output_edge}": delay / unit, **({"ambiguous": found} if gap > 1 else {})}
@@ -319,3 +323,33 @@ def prove_step(setup, runner, job):
         setup.divisor *= 2
     raise CharacterisationError(f"{job.label}: halving the step still moves a grid-corner value by "
                                 f"{worst:.2f}% after {STEP_PROOF_ROUNDS} halvings")
+
+
+def prove_disable_step(setup, runner, jobs, points):
+    """The divisor for disable runs at which halving the step moves no delay at the points past a tenth of the bound.
+
+    The disable runs' step follows the ramp and the cell's lag rather than a load's time
+    constant, so the corner's proof on a combinational arc does not cover it. Every job gets the
+    proven divisor; the rounds go in the report.
+    """
+    divisor = setup.divisor
+    report = []
+    for _ in range(DISABLE_PROOF_ROUNDS + 1):
+        runs = [[Job(job.cell, job.arc, job.state, points, job.drive_ohm, value, load_offset=job.load_offset,
+                     lag=job.lag) for job in jobs] for value in (divisor, 2 * divisor)]
+        run_jobs(setup, runner, runs[0] + runs[1])
+        worst = 0.0
+        for coarse, fine in zip(*runs):
+            for point in points:
+                for name, value in coarse.results[point].items():
+                    worst = max(worst, grid.miss_ratio(fine.results[point][name], value, STEP_PROOF_PERCENT,
+                                                       DISABLE_PROOF_PS, setup.units["time"]))
+        report.append({"divisor": divisor, "worst_share": round(worst, 4)})
+        if worst <= 1:
+            for job in jobs:
+                job.divisor = divisor
+            return report
+        divisor *= 2
+    raise CharacterisationError(f"{jobs[0].label}: halving the step still moves a disable delay by "
+                                f"{worst:.2f} times {STEP_PROOF_PERCENT:g}% or {DISABLE_PROOF_PS:g} ps at divisor "
+                                f"{divisor // 2:g}, after {DISABLE_PROOF_ROUNDS} doublings")

@@ -7,12 +7,14 @@ from .spice import SimulationError
 # DISABLE DEFINITION
 
 HOLD_SHARE = 0.5           # Z held at half the supply by an ideal source through the edge
-# The driver is off once the charge that it still delivers into the hold source, less the settled
-# current, could move the smallest load of Z's index by no more than this share of the supply
+# The driver is off once the charge that it still delivers into the hold source, less the current
+# at the window's end, could move the smallest load of Z's index by no more than this share of the supply
 CHARGE_SHARE = 0.1
-# The window must end with the hold current at most this share of its value before the edge, and
-# with at most this share of the charge level still to come over its last quarter, so that the
-# settled current is the one that the window ends on
+# The window ends this long after the related pin's ramp. It is part of the definition: at cold an
+# inner node of the driver drains into Z for 100 ns and more at a few nA, about the whole charge
+# level, so a window that grows until that tail ends moves the moment by up to 1.5 ns
+HORIZON = 3e-9
+# The hold current at the window's end at most this share of its value before the edge
 SETTLED_SHARE = 0.05
 AMBIGUOUS_PERCENT = 5.0    # first and last crossing at most 5% or 2 ps apart
 AMBIGUOUS_PS = 2.0
@@ -25,15 +27,13 @@ def charge_level(vdd, smallest_load):
 
 
 def disable_delay(values, driven_high):
-    """Disable delay in seconds from one point's measurements, with the first crossing and their gap.
+    """Disable delay in seconds from one point's measurements, with the first moment and their gap.
 
     values: i0, the hold current at the start of the related pin's ramp; ti, its threshold
     crossing; tf and tl, the first and the last time after the ramp starts at which the charge
     still to come falls to the charge level; se, the current's share of i0 at the end of the
-    window; sq, the charge still to come at the start of the window's last quarter, of the level.
-    The delay is the last crossing's. Returns None where the window ended too early, else the
-    delay, the first crossing's delay and their gap as a share of 5% or 2 ps; past 1 the delay
-    is ambiguous.
+    window. The delay is the last moment's. Returns the delay, the first moment's delay and their
+    gap as a share of 5% or 2 ps; past 1 the delay is ambiguous.
     """
     current = values.get("i0")
     if current is None or not math.isfinite(current) or current == 0:
@@ -45,12 +45,13 @@ def disable_delay(values, driven_high):
                               f"{'high' if current > 0 else 'low'}, not {'high' if driven_high else 'low'}")
     if values.get("ti") is None:
         raise SimulationError("the enable pin never crossed its threshold")
-    last, end, tail = values.get("tl"), values.get("se"), values.get("sq")
-    if last is None or end is None or tail is None or abs(end) > SETTLED_SHARE or abs(tail) > SETTLED_SHARE:
-        return None
-    first = values.get("tf")
-    if first is None:
-        raise SimulationError("the charge still to come has a last crossing of its level but no first one")
+    end = values.get("se")
+    if end is None or abs(end) > SETTLED_SHARE:
+        raise SimulationError(f"the hold current is {end!r} of its value before the edge {HORIZON * 1e9:g} ns after "
+                              f"the ramp, not within {SETTLED_SHARE:g}")
+    first, last = values.get("tf"), values.get("tl")
+    if first is None or last is None:
+        raise SimulationError("the charge still to come never falls to its level after the ramp starts")
     delay, earlier = last - values["ti"], first - values["ti"]
     return delay, earlier, grid.miss_ratio(delay, earlier, AMBIGUOUS_PERCENT, AMBIGUOUS_PS, time_unit=1.0)
 

@@ -8,7 +8,7 @@ from . import read_liberty, table_arrays, text
 from .. import capacitance, grid, kit, tristate
 from ..characterize import cell_arcs, own_capacitance_index
 from ..corner import parse_corner_name
-from ..delay import Job, combine_states, drive_estimates, run_jobs
+from ..delay import Job, combine_states, drive_estimates, prove_disable_step, run_jobs
 from ..pending import PendingError, group_rows, pending_cells, read_rows
 from ..setup import make_setup, read_facts
 from ..spice import Deck, render
@@ -20,6 +20,7 @@ PICOSECONDS = grid.SPEC_PS
 # the two edges or a factor of 2 lies far outside this
 INDEPENDENT_PERCENT = 2.0
 INDEPENDENT_HALVINGS = 40    # the window halved far below a femtosecond
+INDEPENDENT_STEP = 1e-12     # s; the slow fade of 1 to Z at slow slews moves with a coarser step
 EDGE_NAMES = {"cell_rise": "0 to Z", "cell_fall": "1 to Z"}
 
 
@@ -99,6 +100,8 @@ def simulate(runner, setup, facts, arcs, tables, offset):
     points = sorted({(slew, load) for table in tables for slew, load, _ in table.points})
     jobs = [Job(facts, arc, state, points, load_offset=offset[arc.pin]) for arc in arcs for state in arc.states]
     drive_estimates(setup, runner, jobs)
+    # the step proven at the check's own points, apart from the one that char proved
+    prove_disable_step(setup, runner, jobs, points)
     run_jobs(setup, runner, jobs)
     for job in jobs:
         for found in job.ambiguous.values():
@@ -115,7 +118,7 @@ def simulate(runner, setup, facts, arcs, tables, offset):
 def independent_window(setup, slew):
     """Start of the related pin's ramp and end of the measured window, in seconds."""
     start = 20e-12
-    return start, start + 2 * setup.ramp(slew) + 4e-9
+    return start, start + setup.ramp(slew) + tristate.HORIZON
 
 
 def independent_deck(setup, facts, arc, state, slew, load_farad, smallest_farad):
@@ -138,7 +141,7 @@ def independent_deck(setup, facts, arc, state, slew, load_farad, smallest_farad)
                    low=low, high=high, start=start, ramp=ramp, ports=facts.ports, load_farad=load_farad,
                    hold=tristate.HOLD_SHARE * vdd, level=tristate.charge_level(vdd, smallest_farad),
                    threshold=setup.thresholds[f"input_threshold_pct_{related_edge}"] / 100 * vdd,
-                   related_edge=related_edge, step=ramp / 50, stop=stop,
+                   related_edge=related_edge, step=min(ramp / 50, INDEPENDENT_STEP), stop=stop,
                    halvings=INDEPENDENT_HALVINGS)
     expects = {"before": f"hold current before the edge, {EDGE_NAMES[name]}",
                "moment": f"the bisection's end, {EDGE_NAMES[name]} at slew {slew:g}",

@@ -24,8 +24,14 @@ shold {{ output }} far hold 0 hold_switch
 vzhold {{ output }} 0 {{ hold_level }}
 {% endif %}
 
+{% if kind == "enable" %}
 * reltol 1e-5 took twice the time points of 1e-4 and moved no delay or slew by more than 0.1%
 .option reltol=1e-4 chgtol=1e-18 trtol=1
+{% else %}
+* The charge still to come falls slowly at slow slews, so its moment follows the solver's error:
+* at tt_n40C_1v40, 1 to Z at slew 8.3 ns lay 28 ps (1.7%) from a 1 ps step at reltol 1e-4
+.option reltol=1e-5 chgtol=1e-18 trtol=1
+{% endif %}
 .control
 {% for point in points %}
 * {{ point.key }}: slew {{ point.slew | si }} ns, load {{ point.load | si }} pF, external load {{ point.load_farad | si }} F
@@ -41,7 +47,7 @@ meas tran {{ point.key }}_d trig v({{ related }}) val={{ in_threshold }} {{ rela
 meas tran {{ point.key }}_s trig v({{ output }}) val={{ slew_points[0] }} {{ output_edge }}=1 targ v({{ output }}) val={{ slew_points[1] }} {{ output_edge }}=1
 meas tran {{ point.key }}_e find v({{ output }}) at={{ point.stop | si }}
 {% else %}
-{{ disable_measure(point.key, "vzhold", related, in_threshold, related_edge, point.start, point.stop - point.width / 4, point.stop, level) }}
+{{ disable_measure(point.key, "vzhold", related, in_threshold, related_edge, point.start, point.stop, level) }}
 {% endif %}
 {% for suffix in suffixes %}
 echo "{{ point.key }}_{{ suffix }} = ${{ '&' }}{{ point.key }}_{{ suffix }}"

@@ -12,7 +12,7 @@ from .. import capacitance, kit
 from ..cells import slowest
 from ..characterize import cell_arcs, own_capacitance_index
 from ..corner import Corner
-from ..delay import Job, drive_estimates, edges as arc_edge, run_jobs
+from ..delay import Job, drive_estimates, edges as arc_edge, prove_disable_step, run_jobs
 from ..liberty.header import parse_header
 from ..setup import make_setup, read_facts
 
@@ -147,6 +147,9 @@ def measure(runner, wanted):
                                                for state in arc.states]
         every = [job for states in jobs.values() for job in states]
         drive_estimates(setup, runner, every)
+        for states in jobs.values():
+            if states[0].arc.timing_type == "three_state_disable":
+                prove_disable_step(setup, runner, states, states[0].points)
         run_jobs(setup, runner, every)
         for edge in edges:
             states = jobs.get((edge.cell, edge.arc))

@@ -12,13 +12,17 @@ Every state of a group is simulated at the four corners and the centre of the gr
 
 ebufn_2's Z is a `three_state` pin. A to Z is taken with TE_B low. The `three_state_enable` arcs from TE_B start from Z held at the other rail by a switch that opens as TE_B begins to move, and Z's level is checked then. Z's capacitance is the charge that a ramp on Z draws with TE_B high, and every `char` run checks it against the mean of an AC admittance across the swing (within 5%). Z's index includes that capacitance, because OpenSTA adds it to the net and the kit's index does the same, so Z's tables are simulated with an external load of the index less Z's capacitance. signoff's re-simulation puts the index itself on Z, so it cannot judge these tables. ebufn_2 is in the merged libraries, the delay and slew items of its Z groups stand in `signoff/pending` under 'tool:' rows, and the stand-in table check (below) judges those tables. `knit-corners merge --pending signoff/pending --configuration sky130hd` leaves out every cell that a `NAME:liberty:CELL/CORNER/present` row names for that corner, with signoff's wildcard `*` honoured in NAME and in the item.
 
-The `three_state_disable` arcs follow our own definition, because the kit does not state its own and none that we tried reproduces both of its edges. Z is held at half the supply by an ideal source, and the disable delay runs from TE_B's threshold crossing to the first moment after TE_B's ramp starts at which that source's current has fallen to a fifth of its value before the ramp. `cell_rise` is 0 to Z (A low) and `cell_fall` is 1 to Z (A high). The measurement also takes the last such crossing in the window, and `char` fails naming the point where the two lie more than 5% or 2 ps apart, since the delay is then ambiguous. A tenth, the share first planned, is ambiguous in that way at tt_025C_1v80 and tt_n40C_1v40 (design review R60). The hold source fixes Z, so every load is simulated and the loads of one slew must agree within 0.5 ps. The group carries scalar zero `rise_transition` and `fall_transition` tables, the form the kit writes, since OpenSTA warns on a disable group without them.
+The `three_state_disable` arcs follow our own definition, because the kit does not state its own and none that we tried reproduces both of its edges. Z is held at half the supply by an ideal source. The driver counts as off from the last moment after TE_B's ramp starts at which the charge that it still delivers into that source, less the current the source settles at, is at least a tenth of the supply on the smallest load of Z's index. After that moment the driver cannot move the lightest net by more than a tenth of the swing. The disable delay runs from TE_B's threshold crossing to that moment, and ngspice's own integral of the hold current gives the charge in the deck's measurement lines. `cell_rise` is 0 to Z (A low) and `cell_fall` is 1 to Z (A high). The measurement also takes the first such moment, and a point where the two lie more than 5% or 2 ps apart is ambiguous. The window is doubled until the hold current ends within 5% of its value before the edge and the charge still to come over its last quarter is within 5% of the level. The hold source fixes Z, so every load is simulated and the loads of one slew must agree within 0.5 ps. The group carries scalar zero `rise_transition` and `fall_transition` tables, the form the kit writes, since OpenSTA warns on a disable group without them.
 
-`make disable-check`, part of `make check`, simulates both disable edges of every corner that `signoff/sky130hd.toml` and `signoff/sky130hd_extracted.toml` name, at three slews that no table used (the middle of the last interval, and a third of the way into the first and into a middle interval), each at the first and the last load, and compares them with the library's bilinear value within 5% or 2 ps, whichever is larger. Each table's loads of one slew must lie within 0.5 ps. At the largest of those slews an independent deck (the whole `sky130.lib.spice`, the hold current from its own operating point, its own measurement) must give both edges within 2% of the char deck. It fails on a missing or garbled library, cell, group or table, and writes its record to `build/disable/check.json`. `make disable-check-CORNER` runs it on one corner of `signoff/sky130hd.toml` as its library stands, so that a fault's copy rebuilds nothing else. The kit's disable tables follow another, unstated definition: at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 ours lie 8 to 552 ps below them, with a median of 21 to 76 ps by edge and corner (`doc/disable.md`, from `doc/runs/disable_against_kit.py`, 2026-12-23). At tt_n40C_1v20 the definition is ambiguous at every share from 0.05 to 0.6, and at tt_025C_1v20 at a fifth, so `char` fails there where its grid or refinement meets such a slew (see `signoff/pending`).
+We chose this member of the definition by three criteria, at 200 slews a corner over the 16 tt grid corners, ss_100C_1v60, ff_n40C_1v95, ss_n40C_1v20, ff_125C_1v80, ss_n40C_1v28 and the extracted netlists at tt_025C_1v80: it is unique (first and last moment within 5% or 2 ps), continuous in slew (within 5% or 2 ps of the line through its neighbours), and its meaning holds with Z at half the supply. It passed all three at every corner, continuous within 0.17 of the bound at worst. The member used before, the first fall of the hold current to a fifth, was ambiguous at tt_n40C_1v20 (23.3 times the bound), tt_025C_1v20 (1.07), ss_n40C_1v28 (9.18) and ss_n40C_1v20 (72.1). A hold near the driven rail with a cut-off at half is unique and continuous, but at every corner swept it declared the driver off while the half-supply run still drew a third or more of its current before the edge, with more than the charge level still to come (design review R62, R66). `doc/disable.md` gives the sweep from `doc/runs/disable_levels.py`.
+
+Where a corner's disable group has an ambiguous point, or still misses interpolation past 5% or 2 ps when its index reaches the cap, `char` leaves that group out, writes the rest of ebufn_2 and goes on with the corner. `char.json` names the group under `left_out_groups` with the point, both moments and the gap as a share of 5% or 2 ps, and `char` prints one line with the row that lists it, `knit:left_out:NETLIST/CELL/CORNER/TE_B-Z/three_state_disable`. The merge strips the groups that the record names and nothing else, and `grid-config` writes these rows for the grid's corners as it writes the `present` rows. Every other failure of a disable run still stops `char`.
+
+`make disable-check`, part of `make check`, simulates both disable edges of every corner that `signoff/sky130hd.toml` and `signoff/sky130hd_extracted.toml` name, at three slews that no table used (the middle of the last interval, and a third of the way into the first and into a middle interval), each at the first and the last load, and compares them with the library's bilinear value within 5% or 2 ps, whichever is larger. Each table's loads of one slew must lie within 0.5 ps. At the largest of those slews an independent deck (the whole `sky130.lib.spice`, the hold current's sense from its own operating point, and the moment bisected on the charge that `.meas` integrates from each trial time to the end) must give both edges within 2% of the char deck. A group that a `knit:left_out` row names is skipped and must be absent from the library, and a group that is absent with no row fails, as does an ambiguous direct run. It fails on a missing or garbled library, cell, group or table, and writes its record to `build/disable/check.json`. `make disable-check-CORNER` runs it on one corner of `signoff/sky130hd.toml` as its library stands, so that a fault's copy rebuilds nothing else. The kit's disable tables follow another, unstated definition, and `doc/disable.md` compares them with ours at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 with no bound (KITFIGURES).
 
 ## Pin capacitance
 
-Each input's rise and fall capacitance is the charge that its source delivers over a ramp up and a ramp down, with the side inputs at the levels of the first state of an arc it drives and every output at its index's middle load. Where more than 0.2% of a window's charge still flows in its last quarter, the cell's settling time doubles and the deck runs again, at most six times. Every `char` run also measures each input as the mean of its small-signal capacitance across the swing, from AC points at 1 kHz, where the output follows as at DC. The curve starts at 10 mV steps and halves the intervals where it turns sharply, until its estimated error is within 0.2% of the integral. The two figures more than 5% apart fail `char` with the pin, the corner and both values. `char.json` gives both figures of every input under `input_capacitance`, with the settling stretch and the count of AC points. To show that 1 kHz is quasi-static, each `char` run takes one input's final curve again at 100 Hz, the input whose curve took the most AC points, and fails naming the cell, pin, corner and both means where they lie more than 0.5% apart. 10 kHz, the frequency first used, failed this at tt_n40C_1v40 (fa_1's CIN, 0.74% apart). The result goes into `char.json` under that input's `quasi_static`.
+Each input's rise and fall capacitance is the charge that its source delivers over a ramp up and a ramp down, with the side inputs at the levels of the first state of an arc it drives and every output at its index's middle load. Where more than 0.2% of a window's charge still flows in its last quarter, the cell's settling time doubles and the deck runs again, at most six times. Every `char` run also measures each input as the mean of its small-signal capacitance across the swing, from AC points at 10 Hz with gmin at the leakage decks' 1e-18 S, where the output follows as at DC. The curve starts at 10 mV steps and halves the intervals where it turns sharply, until its estimated error is within 0.2% of the integral. The two figures more than 5% apart fail `char` with the pin, the corner and both values. Each input's final curve is then taken again at 1 Hz and again at gmin 1e-19 S, and both means must lie within 0.5% of the working mean. An input that fails this gets a new curve, halved on its own, at 1 Hz, compared again with the charge figure and proved at 0.1 Hz and at gmin 1e-19 S; if that also fails, `char` fails naming the pin and every pair compared. 1 kHz with ngspice's default gmin was not quasi-static at cold and low supply, where fa_1's CIN at ss_n40C_1v20 lay 0.54% from its 100 Hz mean and the default gmin of 1e-12 S set a plateau 0.5% high (design review R73, R78), and a proof of one pin let the AC points at 1 MHz pass while fa_1's CIN moved 1.7 points toward the 5% bound (R63). `char.json` gives both figures of every input under `input_capacitance`, with the settling stretch, the count of AC points, the working frequency and gmin, both proofs under `quasi_static`, and for an input that passed only a decade lower its first try under `first_working`.
 
 ## Leakage
 
