@@ -656,7 +656,9 @@ Findings
      - serious
      - The AC points run at 10 Hz and every input is proved at 1 Hz; a pin whose proof fails
        is measured again a decade lower (R75) before ``char`` fails.
-     - ``tests/test_capacitance.py``; ``char`` at ss:1.20V:-40C on the six cells (RUN_SS).
+     - ``tests/test_capacitance.py``; ``char`` at ss:1.20V:-40C on the six cells (2026-12-24:
+       every input within 0.002% of its 10 Hz mean at 1 Hz and within 0.0005% at gmin 1e-19 S,
+       none needing the curve a decade lower).
 
    * - R75
      - A fallback that compared only the two lowest frequencies would pass R63's 1 MHz fault
@@ -678,6 +680,23 @@ Findings
        1e-19 S within 0.5%; ``char.json`` records both gmin values.
      - ``tests/test_capacitance.py`` (the gmin proof just within and just past 0.5%); every
        ``char`` run.
+
+   * - R79
+     - The charge member of R66 has no settled end at cold. After TE_B's ramp an inner node of
+       the driver drains into Z through the off pull-up at a few nA for 100 ns and more, which
+       carries about the whole charge level (0.39 fC at tt_n40C_1v40). There, for 1 to Z at slew
+       8.3 ns, a window that ends 0.45 ns, 3 ns, 10 ns and 100 ns after the ramp puts the moment
+       at -1941, -1712, -1397 and -471 ps, and at slew 10 ps at 22, 42, 67 and 187 ps, still
+       moving; a first version whose independent deck ended its window 4 ns after twice the ramp
+       lay 5.65% from the char deck at the CI corner tt_n40C_1v40. Found here, before landing.
+     - serious
+     - The window is part of the definition: it ends 3 ns after the related pin's ramp, as in
+       the sweep that judged the members, and the settled current is the current there, which
+       must be within 5% of its value before the edge. The char deck, the independent deck and
+       the sweep share it, and the disable runs take reltol 1e-5 (at 1e-4 the same point lay
+       28 ps, 1.7%, from a 1 ps step).
+     - ``tests/test_tristate.py`` (the window's end in the deck, the current there just within
+       and just past 5%); ``make disable-check`` (the independent deck within 2%).
 
 Leakage solver tolerance
 ------------------------

@@ -69,7 +69,8 @@ def sweep_section(date):
     lines = ["## The definition's members", "",
              f"`{command}` and the same with `tt:1.80V:25C --extracted` ran on {date}. Each corner takes "
              f"{SWEEP_COUNT} slews evenly in log from its first to its last slew index, both edges, with Z held at "
-             "half the supply and near the driven rail (0.1 of the supply for 0 to Z, 0.9 for 1 to Z). A member "
+             "half the supply and near the driven rail (0.1 of the supply for 0 to Z, 0.9 for 1 to Z), each run "
+             f"ending {tristate.HORIZON * 1e9:g} ns after the ramp as the char deck's window does. A member "
              "is judged by three criteria, each given as its worst share of its bound over both edges (above 1 "
              "fails):", "",
              "- unique: its first and last crossing after the ramp starts within 5% or 2 ps;",
@@ -116,8 +117,9 @@ def main(run_date, cores, sweep_date, build="build/disable_kit"):
              f"`{' '.join(command)}` on {cores} cores, which took {minutes:.1f} minutes.", "",
              "Our disable delay runs from TE_B's threshold crossing to the last moment after TE_B's ramp starts at "
              f"which the charge that an ideal source holding Z at {tristate.HOLD_SHARE:g} of the supply still takes "
-             f"from the driver, less the current it settles at, is at least {tristate.CHARGE_SHARE:g} of the supply "
-             "on the smallest load of Z's index. `cell_rise` is 0 to Z (A low) and "
+             f"from the driver before the window ends {tristate.HORIZON * 1e9:g} ns after the ramp, less the current "
+             f"there, is at least {tristate.CHARGE_SHARE:g} of the supply on the smallest load of Z's index (design "
+             "review R66, R79). `cell_rise` is 0 to Z (A low) and "
              "`cell_fall` is 1 to Z (A high). The kit does not say how it measured its disable tables, and no "
              "stated definition that we tried reproduces both of its edges (design review R58, R60, R66). The tables "
              "below are therefore a comparison of two definitions. No bound is held here. Our tables are judged "

@@ -20,7 +20,7 @@ PICOSECONDS = grid.SPEC_PS
 # the two edges or a factor of 2 lies far outside this
 INDEPENDENT_PERCENT = 2.0
 INDEPENDENT_HALVINGS = 40    # the window halved far below a femtosecond
-INDEPENDENT_STEP = 1e-12     # s; the slow fade of 1 to Z at slow slews moves with a coarser step
+INDEPENDENT_STEP = 1e-12     # s; the largest step at any slew
 EDGE_NAMES = {"cell_rise": "0 to Z", "cell_fall": "1 to Z"}
 
 

@@ -29,7 +29,7 @@ vzhold {{ output }} 0 {{ hold_level }}
 .option reltol=1e-4 chgtol=1e-18 trtol=1
 {% else %}
 * The charge still to come falls slowly at slow slews, so its moment follows the solver's error:
-* at tt_n40C_1v40, 1 to Z at slew 8.3 ns lay 28 ps (1.7%) from a 1 ps step at reltol 1e-4
+* at tt_n40C_1v40, 1 to Z at slew 8.3 ns lay 28 ps (1.7%) at reltol 1e-4 from a run with a 1 ps step
 .option reltol=1e-5 chgtol=1e-18 trtol=1
 {% endif %}
 .control

@@ -12,13 +12,13 @@ Every state of a group is simulated at the four corners and the centre of the gr
 
 ebufn_2's Z is a `three_state` pin. A to Z is taken with TE_B low. The `three_state_enable` arcs from TE_B start from Z held at the other rail by a switch that opens as TE_B begins to move, and Z's level is checked then. Z's capacitance is the charge that a ramp on Z draws with TE_B high, and every `char` run checks it against the mean of an AC admittance across the swing (within 5%). Z's index includes that capacitance, because OpenSTA adds it to the net and the kit's index does the same, so Z's tables are simulated with an external load of the index less Z's capacitance. signoff's re-simulation puts the index itself on Z, so it cannot judge these tables. ebufn_2 is in the merged libraries, the delay and slew items of its Z groups stand in `signoff/pending` under 'tool:' rows, and the stand-in table check (below) judges those tables. `knit-corners merge --pending signoff/pending --configuration sky130hd` leaves out every cell that a `NAME:liberty:CELL/CORNER/present` row names for that corner, with signoff's wildcard `*` honoured in NAME and in the item.
 
-The `three_state_disable` arcs follow our own definition, because the kit does not state its own and none that we tried reproduces both of its edges. Z is held at half the supply by an ideal source. The driver counts as off from the last moment after TE_B's ramp starts at which the charge that it still delivers into that source, less the current the source settles at, is at least a tenth of the supply on the smallest load of Z's index. After that moment the driver cannot move the lightest net by more than a tenth of the swing. The disable delay runs from TE_B's threshold crossing to that moment, and ngspice's own integral of the hold current gives the charge in the deck's measurement lines. `cell_rise` is 0 to Z (A low) and `cell_fall` is 1 to Z (A high). The measurement also takes the first such moment, and a point where the two lie more than 5% or 2 ps apart is ambiguous. The window is doubled until the hold current ends within 5% of its value before the edge and the charge still to come over its last quarter is within 5% of the level. The hold source fixes Z, so every load is simulated and the loads of one slew must agree within 0.5 ps. The group carries scalar zero `rise_transition` and `fall_transition` tables, the form the kit writes, since OpenSTA warns on a disable group without them.
+The `three_state_disable` arcs follow our own definition, because the kit does not state its own and none that we tried reproduces both of its edges. Z is held at half the supply by an ideal source, and the run's window ends 3 ns after TE_B's ramp. The driver counts as off from the last moment after the ramp starts at which the charge that it still delivers into that source before the window ends, less the current at the window's end, is at least a tenth of the supply on the smallest load of Z's index. After that moment the driver cannot move the lightest net by more than a tenth of the swing within the window. The disable delay runs from TE_B's threshold crossing to that moment, and ngspice's own integral of the hold current gives the charge in the deck's measurement lines. The window is part of the definition, because at cold an inner node of the driver drains into Z at a few nA for 100 ns and more, which carries about the whole charge level: at tt_n40C_1v40, 1 to Z at slew 8.3 ns, a window that ends 0.45 ns, 3 ns and 100 ns after the ramp puts the moment at -1941 ps, -1712 ps and -471 ps (design review R79). `cell_rise` is 0 to Z (A low) and `cell_fall` is 1 to Z (A high). The measurement also takes the first such moment, and a point where the two lie more than 5% or 2 ps apart is ambiguous. The hold current must end the window within 5% of its value before the edge, or `char` fails. The disable runs take reltol 1e-5, since at reltol 1e-4 that point lay 28 ps (1.7%) from a run with a 1 ps step, and a step proof of their own at the grid's four corners, where halving the step must move no delay by more than 0.5% or 0.2 ps. The hold source fixes Z, so every load is simulated and the loads of one slew must agree within 0.5 ps. The group carries scalar zero `rise_transition` and `fall_transition` tables, the form the kit writes, since OpenSTA warns on a disable group without them.
 
 We chose this member of the definition by three criteria, at 200 slews a corner over the 16 tt grid corners, ss_100C_1v60, ff_n40C_1v95, ss_n40C_1v20, ff_125C_1v80, ss_n40C_1v28 and the extracted netlists at tt_025C_1v80: it is unique (first and last moment within 5% or 2 ps), continuous in slew (within 5% or 2 ps of the line through its neighbours), and its meaning holds with Z at half the supply. It passed all three at every corner, continuous within 0.17 of the bound at worst. The member used before, the first fall of the hold current to a fifth, was ambiguous at tt_n40C_1v20 (23.3 times the bound), tt_025C_1v20 (1.07), ss_n40C_1v28 (9.18) and ss_n40C_1v20 (72.1). A hold near the driven rail with a cut-off at half is unique and continuous, but at every corner swept it declared the driver off while the half-supply run still drew a third or more of its current before the edge, with more than the charge level still to come (design review R62, R66). `doc/disable.md` gives the sweep from `doc/runs/disable_levels.py`.
 
 Where a corner's disable group has an ambiguous point, or still misses interpolation past 5% or 2 ps when its index reaches the cap, `char` leaves that group out, writes the rest of ebufn_2 and goes on with the corner. `char.json` names the group under `left_out_groups` with the point, both moments and the gap as a share of 5% or 2 ps, and `char` prints one line with the row that lists it, `knit:left_out:NETLIST/CELL/CORNER/TE_B-Z/three_state_disable`. The merge strips the groups that the record names and nothing else, and `grid-config` writes these rows for the grid's corners as it writes the `present` rows. Every other failure of a disable run still stops `char`.
 
-`make disable-check`, part of `make check`, simulates both disable edges of every corner that `signoff/sky130hd.toml` and `signoff/sky130hd_extracted.toml` name, at three slews that no table used (the middle of the last interval, and a third of the way into the first and into a middle interval), each at the first and the last load, and compares them with the library's bilinear value within 5% or 2 ps, whichever is larger. Each table's loads of one slew must lie within 0.5 ps. At the largest of those slews an independent deck (the whole `sky130.lib.spice`, the hold current's sense from its own operating point, and the moment bisected on the charge that `.meas` integrates from each trial time to the end) must give both edges within 2% of the char deck. A group that a `knit:left_out` row names is skipped and must be absent from the library, and a group that is absent with no row fails, as does an ambiguous direct run. It fails on a missing or garbled library, cell, group or table, and writes its record to `build/disable/check.json`. `make disable-check-CORNER` runs it on one corner of `signoff/sky130hd.toml` as its library stands, so that a fault's copy rebuilds nothing else. The kit's disable tables follow another, unstated definition, and `doc/disable.md` compares them with ours at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 with no bound (KITFIGURES).
+`make disable-check`, part of `make check`, simulates both disable edges of every corner that `signoff/sky130hd.toml` and `signoff/sky130hd_extracted.toml` name, at three slews that no table used (the middle of the last interval, and a third of the way into the first and into a middle interval), each at the first and the last load, and compares them with the library's bilinear value within 5% or 2 ps, whichever is larger. Each table's loads of one slew must lie within 0.5 ps. At the largest of those slews an independent deck (the whole `sky130.lib.spice`, the hold current's sense from its own operating point, and the moment bisected on the charge that `.meas` integrates from each trial time to the end) must give both edges within 2% of the char deck. A group that a `knit:left_out` row names is skipped and must be absent from the library, and a group that is absent with no row fails, as does an ambiguous direct run. It fails on a missing or garbled library, cell, group or table, and writes its record to `build/disable/check.json`. `make disable-check-CORNER` runs it on one corner of `signoff/sky130hd.toml` as its library stands, so that a fault's copy rebuilds nothing else. The kit's disable tables follow another, unstated definition, and `doc/disable.md` compares them with ours at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 with no bound. On 0 to Z ours lie below the kit's at every slew, by a median of 18 to 66 ps by corner and at most 423 ps (ss_100C_1v60 at 5 ns). On 1 to Z ours lie 4 to 13 ps below in the median, and above at the slowest slews, where the kit's value turns negative and ours stays positive, by up to 1033 ps (`doc/disable.md`, from `doc/runs/disable_against_kit.py`, 2026-12-24).
 
 ## Pin capacitance
 
@@ -69,9 +69,9 @@ The machine needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 wit
 
 reads the header of every Liberty file under `$PDK_ROOT/sky130A/libs.ref/*/lib/`, from its library group to its first cell group, and prints the shipped corners grouped by library: the process as the file name gives it, and the supply and temperature of the operating_conditions in use, with the `nom_*` attributes named where they give other values (350 of the kit's 655 files, all of them IO cells or SRAM macros). It then prints the points of the asked grid (`--process tt`, `--vdd 1.2,1.4,1.6,1.8` and `--temps -40,25,85,125` by default) that `--library` (default sky130_fd_sc_hd) does not ship: 15 of the 16 here. A header that can't be parsed fails with its file and line named, as does a library folder with no Liberty file.
 
-`make grid` is the release run, and not part of `make check`. It characterises and merges `cells.txt` at the 16 corners of the default grid, each with its log under `build/grid/`. `knit-corners grid-config` writes `signoff/sky130hd_grid.toml` from the libraries that exist: it includes the locked limits, adds the 13 corners that they do not name, and gives no `lib` for a corner without a library, which stands in `signoff/pending` as `sky130hd_grid:liberty:CORNER/present` with the error line of its char log. signoff then runs on it. `knit-corners grid-release` drops a corner with an item of its own that failed under no pending row, with that item's text, and signoff runs again, at most three times. A corner's merged library is copied to `build/kit/release/` only where its own liberty, logic and arcs items exist in the report and all passed. The stand-in table check then judges the 'tool:' rows' tables at every corner. `make samples` copies inv_8 at tt_n40C_1v20 and tt_125C_1v80 to `doc/samples/`, and `doc/runs/grid_report.py` writes `doc/grid.md` from the run.
+`make grid` is the release run, and not part of `make check`. It characterises and merges `cells.txt` at the 16 corners of the default grid, each with its log under `build/grid/`. `knit-corners grid-config` writes `signoff/sky130hd_grid.toml` from the libraries that exist: it includes the locked limits, adds the 13 corners that they do not name, and gives no `lib` for a corner without a library, which stands in `signoff/pending` as `sky130hd_grid:liberty:CORNER/present` with the error line of its char log. signoff then runs on it. `knit-corners grid-release` drops a corner with an item of its own that failed under no pending row, with that item's text, and signoff runs again, at most three times. A corner's merged library is copied to `build/kit/release/` only where its own liberty, logic and arcs items exist in the report and all passed. The stand-in table check then judges the 'tool:' rows' tables and the disable check the disable groups at every corner. `make samples` copies inv_8 at tt_n40C_1v20 and tt_125C_1v80 to `doc/samples/`, and `doc/runs/grid_report.py` writes `doc/grid.md` from the run.
 
-`make grid` ran on a clean clone of main on 2026-12-23 on six cores (`taskset -c 2-7`, `JOBS=6`) and took 44 minutes, of which the 16 corners' `char` took 13762 core-seconds. Every corner was characterised and merged, and signoff's verdict on the 16 corners was SIGNOFF OPEN: it passed 352 liberty, 112 logic and 3684 of 3841 arcs items, and the 157 that failed are ebufn_2's Z items under the 'tool:' rows. No corner was released, since those items stand at every corner. The stand-in table check first failed at six corners, where signoff's item of least load was an enable item (design review R49); with the bare-index comparison taken on a combinational item, it passed on the same report, its worst point at 0.40 of the bound. `doc/grid.md` gives the figures of each corner.
+`make grid` ran on a clean clone of 30a9e75 on 2026-12-24 on six cores (`taskset -c 2-7`, `JOBS=6`) and took 51 minutes, of which the 16 corners' `char` took 14943 core-seconds. Every corner was characterised and merged with all six cells, and no disable group was left out. signoff's verdict on the 16 corners was SIGNOFF OPEN: it passed 352 liberty, 112 logic and 3687 of 3841 arcs items, and the 154 that failed are ebufn_2's Z items under the 'tool:' rows. No corner was released, since those items stand at every corner. The stand-in table check passed, its worst point at 0.40 of the bound (tt_n40C_1v40), and the disable check passed at all 16 corners, its worst point at 0.37 of the bound (tt_025C_1v60) and the independent deck at most 1.14% from the char deck (1 to Z at tt_025C_1v40). `doc/grid.md` gives the figures of each corner.
 
 ## Sign-off
 
@@ -87,21 +87,21 @@ signoff's faults check plants six faults from `tests/faults/` in copies of the p
 
 ## Runs
 
-`char` writes `char.json` beside each corner's files: the grid source, run counts, core-seconds, the step and gmin proofs, the refinement rounds of every arc, the final grid's interval centre farthest from interpolation (`worst_centre`, as a share of the specification's 5% or 2 ps), and any interval centre still missing when an index reached its cap of 25 points (`at_index_cap`). A cell with such a miss past the specification's 5% or 2 ps is not written and is named under `left_out`. Refinement is described in `doc/refinement.rst`, and the design review's findings with their tests in `doc/design_review.rst`.
+`char` writes `char.json` beside each corner's files: the grid source, run counts, core-seconds, the step proof, the disable runs' own step proof (`disable_step_proof`), the gmin proof, the refinement rounds of every arc, the final grid's interval centre farthest from interpolation (`worst_centre`, as a share of the specification's 5% or 2 ps), and any interval centre still missing when an index reached its cap of 25 points (`at_index_cap`). A cell with such a miss past the specification's 5% or 2 ps is not written and is named under `left_out`, except where the miss lies in a disable group, which alone goes under `left_out_groups`. Refinement is described in `doc/refinement.rst`, and the design review's findings with their tests in `doc/design_review.rst`.
 
 A simulation or measurement that fails stops `char` with one line naming the cell, arc, state and point. The deck and its ngspice output are kept under `build/failed/`, named by the deck's cache key, and the error gives the path. A leakage operating point that ngspice reached only by its transient-op fallback is such a failure.
 
 ## Figures
 
-From `.ci/run` on a clean clone of e519441, the landing that wrote the disable arcs, with an empty HOME on two cores (`taskset -c 0,1`, `-j 2`), 2026-12-23:
+From `.ci/run` on a clean clone of 30a9e75, the landing that moved the disable arcs to the charge definition and the AC points to 10 Hz, with an empty HOME on two cores (`taskset -c 0,1`, `-j 2`), 2026-12-24:
 
 | Corner | Netlists | Table points | Simulated points | Transients | ngspice runs | Core-seconds | Wall seconds |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | kit | 2499 | 12290 | 20874 | 643 | 692 | 354 |
-| tt_n40C_1v40 | kit | 3138 | 16579 | 28336 | 796 | 964 | 492 |
-| tt_125C_1v80 | kit | 2455 | 12231 | 20281 | 635 | 728 | 372 |
-| tt_025C_1v80 | extracted | 2179 | 10700 | 17712 | 607 | 732 | 373 |
+| tt_025C_1v80 | kit | 2499 | 12318 | 20902 | 656 | 778 | 398 |
+| tt_n40C_1v40 | kit | 3145 | 16621 | 28378 | 811 | 942 | 480 |
+| tt_125C_1v80 | kit | 2462 | 12297 | 20347 | 652 | 718 | 367 |
+| tt_025C_1v80 | extracted | 2200 | 10842 | 17854 | 628 | 718 | 366 |
 
-Table points are the grid sizes of every written arc summed, the disable tables included. Simulated points add the screening points, interval centres, edge middles and the step proof, each for every gridded state. The two input capacitance methods were at most 2.81% apart at tt_025C_1v80, 2.64% at tt_n40C_1v40 and 3.12% at tt_125C_1v80, each time on fa_1's CIN, and 1.46% on the extracted netlists. The quasi-static proof ran on fa_1's CIN at every corner, 0.016%, 0.047%, 0.002% and 0.006% from its 100 Hz mean.
+Table points are the grid sizes of every written arc summed, the disable tables included. Simulated points add the screening points, interval centres, edge middles and the step proofs, each for every gridded state. The two input capacitance methods were at most 3.21% apart at tt_025C_1v80, 3.07% at tt_n40C_1v40 and 3.19% at tt_125C_1v80, each time on fa_1's CIN, and 1.71% on the extracted netlists (a221oi_1's A2). Every input's proof at 1 Hz lay within 0.002% of its 10 Hz mean on the kit netlists and 0.034% on the extracted ones, every proof at gmin 1e-19 S within 0.0005%, and no input needed the curve a decade lower. The disable step proof passed at the corner divisor of 5 at every corner, at 0.04, 0.008, 0.011 and 0.18 of its bound.
 
-signoff passed 683 of 718 arcs items on the kit netlists and 226 of 240 on the extracted ones. Those that failed are ebufn_2's Z delay and slew items at the bare index, open under their 'tool:' rows, and every other check passed or had nothing to judge; the verdict was SIGNOFF OPEN on both. The kit median error at tt_025C_1v80 was 10.1% on the kit netlists and 6.13% on the extracted ones. The six faults were caught in 156 s. The stand-in table check judged 24 tables at 120 points on the kit netlists, the worst at 0.40 of the bound (tt_n40C_1v40), and 8 tables at 40 points on the extracted ones (worst 0.26). The leakage check passed 420 groups on the kit netlists and 140 on the extracted ones. The disable check judged 2 tables at 12 points a corner, the worst at 0.27, 0.28 and 0.17 of the bound at tt_025C_1v80, tt_n40C_1v40 and tt_125C_1v80 and 0.16 on the extracted netlists, and the independent deck lay at most 0.17% from the char deck (1 to Z at tt_n40C_1v40). The `leak` study on nor4b_2, the inversion check (one flip, inv_8's falling output, confirmed), and the `vth` study with its fit playback (worst 0.004 of the bound) and its 105 C comparison (at most 1.16 mV) passed. The whole run took 1958 s.
+signoff passed 683 of 718 arcs items on the kit netlists and 226 of 240 on the extracted ones. Those that failed are ebufn_2's Z delay and slew items at the bare index, open under their 'tool:' rows, and every other check passed or had nothing to judge; the verdict was SIGNOFF OPEN on both. The kit median error at tt_025C_1v80 was 10.1% on the kit netlists and 6.13% on the extracted ones. The six faults were caught in 160 s. The stand-in table check judged 24 tables at 120 points on the kit netlists, the worst at 0.40 of the bound (tt_n40C_1v40), and 8 tables at 40 points on the extracted ones (worst 0.26). The leakage check passed 420 groups on the kit netlists and 140 on the extracted ones. The disable check judged 2 tables at 12 points a corner, no group left out, the worst at 0.20, 0.29 and 0.12 of the bound at tt_025C_1v80, tt_n40C_1v40 and tt_125C_1v80 and 0.29 on the extracted netlists, and the independent deck lay at most 0.18% from the char deck (1 to Z at tt_n40C_1v40 and on the extracted netlists). The `leak` study on nor4b_2, the inversion check (one flip, inv_8's falling output, confirmed), and the `vth` study with its fit playback (worst 0.004 of the bound) and its 105 C comparison (at most 1.16 mV) passed. The whole run took 1981 s.
