@@ -33,7 +33,6 @@ from knit_corners.studies.disable_members import CHARGE_SHARE, MEMBERS, START, j
 
 CELL = "sky130_fd_sc_hd__ebufn_2"
 BUILD = Path("build/disable_levels")
-WINDOW = 3e-9              # after the ramp, as the char deck's settled window
 
 
 # WAVEFORMS
@@ -52,7 +51,7 @@ xdut {' '.join(cell.ports)} {CELL}
 vzhold Z 0 {hold * vdd}
 .option reltol=1e-5 chgtol=1e-18 trtol=1
 .control
-tran {ramp / 100} {START + ramp + WINDOW} 0 {min(ramp / 100, 2e-12)}
+tran {ramp / 100} {START + ramp + tristate.HORIZON} 0 {min(ramp / 100, 2e-12)}
 wrdata hold.txt i(vzhold) v(TE_B)
 .endc
 .end

@@ -4,7 +4,8 @@ import numpy as np
 
 from . import capacitance, grid, leakage, tristate
 from .cells import combinational_arcs, slowest, three_state_arcs
-from .delay import EDGE_TABLES, Job, combine_states, drive_estimates, prove_disable_step, prove_step, run_jobs
+from .delay import (EDGE_TABLES, Job, combine_states, drive_estimates, grid_corners, prove_disable_step,
+                    prove_step, run_jobs)
 from .setup import read_facts
 
 # SCREENING
@@ -314,9 +315,7 @@ def characterise(setup, runner, cells, log=print):
     for jobs in arc_jobs:
         if jobs[0].arc.timing_type == "three_state_disable":
             cell = jobs[0].cell
-            slews, loads = cell.slews, cell.loads[jobs[0].arc.pin]
-            corners = [(slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]), (slews[-1], loads[-1])]
-            found = prove_disable_step(setup, runner, jobs, corners)
+            found = prove_disable_step(setup, runner, jobs, grid_corners(cell.slews, cell.loads[jobs[0].arc.pin]))
             disable_proofs[f"{cell.name} {jobs[0].arc.label}"] = found
             log(f"{setup.corner.name}: disable step proof on {cell.name} {jobs[0].arc.label}: " +
                 ", ".join(f"divisor {row['divisor']:g} moves {row['worst_share']:.3f} of 0.5% or 0.2 ps"

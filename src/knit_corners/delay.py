@@ -303,20 +303,26 @@ def drive_estimates(setup, runner, jobs):
 
 # STEP PROOF
 
+def grid_corners(slews, loads):
+    return [(slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]), (slews[-1], loads[-1])]
+
+
+def _halving_moves(setup, runner, jobs, points, divisor, share):
+    """The largest share(fine, coarse) over the jobs' values at the points, run at divisor and at twice it."""
+    runs = [[Job(job.cell, job.arc, job.state, points, job.drive_ohm, value, load_offset=job.load_offset,
+                 lag=job.lag) for job in jobs] for value in (divisor, 2 * divisor)]
+    run_jobs(setup, runner, runs[0] + runs[1])
+    return max(share(fine.results[point][name], value) for coarse, fine in zip(*runs) for point in points
+               for name, value in coarse.results[point].items())
+
+
 def prove_step(setup, runner, job):
     """Halving the largest step must move no grid-corner delay or slew by more than 0.5%."""
-    slews, loads = job.cell.slews, job.cell.loads[job.arc.pin]
-    corners = [(slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]), (slews[-1], loads[-1])]
+    corners = grid_corners(job.cell.slews, job.cell.loads[job.arc.pin])
     report = []
     for round_number in range(STEP_PROOF_ROUNDS + 1):
-        coarse, fine = (Job(job.cell, job.arc, job.state, corners, job.drive_ohm, divisor,
-                            load_offset=job.load_offset, lag=job.lag) for divisor in (setup.divisor, 2 * setup.divisor))
-        run_jobs(setup, runner, [coarse, fine])
-        worst = 0.0
-        for point in corners:
-            for name, value in coarse.results[point].items():
-                reference = fine.results[point][name]
-                worst = max(worst, abs(value - reference) / abs(reference) * 100)
+        worst = _halving_moves(setup, runner, [job], corners, setup.divisor,
+                               lambda reference, value: abs(value - reference) / abs(reference) * 100)
         report.append({"divisor": setup.divisor, "worst_percent": worst})
         if worst <= STEP_PROOF_PERCENT:
             return report
@@ -332,18 +338,13 @@ def prove_disable_step(setup, runner, jobs, points):
     constant, so the corner's proof on a combinational arc does not cover it. Every job gets the
     proven divisor; the rounds go in the report.
     """
+    def share(reference, value):
+        return grid.miss_ratio(reference, value, STEP_PROOF_PERCENT, DISABLE_PROOF_PS, setup.units["time"])
+
     divisor = setup.divisor
     report = []
     for _ in range(DISABLE_PROOF_ROUNDS + 1):
-        runs = [[Job(job.cell, job.arc, job.state, points, job.drive_ohm, value, load_offset=job.load_offset,
-                     lag=job.lag) for job in jobs] for value in (divisor, 2 * divisor)]
-        run_jobs(setup, runner, runs[0] + runs[1])
-        worst = 0.0
-        for coarse, fine in zip(*runs):
-            for point in points:
-                for name, value in coarse.results[point].items():
-                    worst = max(worst, grid.miss_ratio(fine.results[point][name], value, STEP_PROOF_PERCENT,
-                                                       DISABLE_PROOF_PS, setup.units["time"]))
+        worst = _halving_moves(setup, runner, jobs, points, divisor, share)
         report.append({"divisor": divisor, "worst_share": round(worst, 4)})
         if worst <= 1:
             for job in jobs:
