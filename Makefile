@@ -34,7 +34,8 @@ LIBRARIES = $(foreach corner,$(CORNERS),$(BUILD)/kit/lib/sky130_fd_sc_hd__$(corn
 CELL_NAMES = $(shell sed -e 's/\#.*//' $(CELLS))
 
 .PHONY: all char libs signoff signoff-extracted standin-extracted leakage-extracted histograms extract check test \
-	pending standin-check disable-check leak leakage-check inversion inversion-check vth grid samples bench clean
+	pending standin-check disable-check leak leakage-check inversion inversion-check vth grid samples bench clean \
+	mapping paths
 .SECONDARY: $(foreach corner,$(GRID),$(BUILD)/kit/$(corner)/char.json) $(BUILD)/extracted/tt_025C_1v80/char.json
 
 all: libs
@@ -147,6 +148,15 @@ leakage-check: libs
 leakage-check-%: $(VENV)/installed
 	$(KNIT) leakage-check $(BUILD)/kit/$*/char.json -j $(JOBS)
 
+# The small design mapped onto every library, proved equivalent to its RTL and timed
+mapping: libs $(BUILD)/extracted/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+	$(KNIT) mapping signoff/sky130hd.toml signoff/sky130hd_extracted.toml --record $(BUILD)/mapping/check.json
+
+# Whole chains timed by OpenSTA against the same chains of transistor netlists in ngspice
+paths: libs $(BUILD)/extracted/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+	$(KNIT) paths signoff/sky130hd.toml signoff/sky130hd_extracted.toml --record $(BUILD)/paths/check.json \
+		-j $(JOBS)
+
 # STUDIES
 leak: $(VENV)/installed
 	$(KNIT) leak --cell sky130_fd_sc_hd__nor4b_2 --temps -40:125:5 --out $(BUILD)/leak -j $(JOBS)
@@ -168,7 +178,7 @@ vth: $(VENV)/installed
 	$(KNIT) vth --out $(BUILD)/vth -j $(JOBS)
 
 check: test signoff standin-check leakage-check signoff-extracted standin-extracted leakage-extracted disable-check \
-	histograms leak inversion-check vth pending
+	mapping paths histograms leak inversion-check vth pending
 
 # RELEASE RUN
 # Every grid corner characterised and merged, each with its log; a corner whose char or merge

@@ -512,6 +512,27 @@ Findings
      - ``tests/test_standin.py`` (on a library with the disable group: the enable items named
        ``TE_B-Z~neg``, the old key missing them, an item finding its enable group).
 
+   * - R54
+     - ABC cannot map onto the six cells alone. Yosys 0.69, ``synth`` and ``abc -liberty`` on the
+       four complex functions and a two-bit adder abort with "ABC failed with status B" on the six
+       hd cells, and still abort with a buffer added.
+     - serious
+     - The kit module names a buffer and a two-input NAND (buf_1 and nand2_1). Both are
+       characterised by the same method and stand in ``cells.txt`` and in every configuration's
+       cell list, so that signoff judges them like the others. The mapping check fails on a
+       library that lacks either.
+     - ``make mapping`` on the four libraries of ``make check``; ``tests/test_mapping.py`` (a
+       library without the buffer, a generic Yosys cell, no complex cell used, a netlist that is
+       not equivalent).
+
+   * - R56
+     - Phase 2 in CI would pass the 50-minute trigger, and dropping a221oi_1 or inv_8 to save time
+       would unlink the timed-path chains.
+     - serious
+     - Each new step adds its measured row to the README's figures, and no shrink of the CI
+       sample drops a cell that a chain or the mapping check needs.
+     - The README's figures from the clean-clone ``.ci/run``.
+
    * - R58
      - No stated definition reproduces the kit's disable tables. With Z held by an ideal source
        at a level from the driven rail and the delay taken when that source's current falls to a
@@ -774,3 +795,36 @@ signoff's figures follow the bare index to 0.6%. Our tables keep OpenSTA's conve
 signoff cannot judge. ebufn_2 is in the merged libraries, the delay and slew items of its Z
 groups stand in ``signoff/pending`` under 'tool:' rows, and the stand-in table check judges
 those tables.
+
+   * - R80
+     - fa_1's SUM and mux2i_1's S have a timing group of each sense, with no condition, as the kit
+       writes them. OpenSTA writes both as one ``IOPATH A SUM`` and a fresh OpenSTA gives each
+       the other's delays on reading the SDF file back: a chain through SUM timed 620.5 ps from
+       SPEF and 388.5 ps from its own SDF file at tt_025C_1v80.
+     - serious
+     - Each group of a pin that has two carries its states as ``when`` and as ``sdf_cond``, so
+       that case analysis disables the other group and the SDF file names each with ``COND``.
+     - ``tests/test_liberty.py`` and ``tests/test_cells.py`` (the conditions of both groups);
+       ``make paths`` (every chain's SDF file read back within 0.1 ps); signoff's liberty check.
+
+   * - R81
+     - OpenSTA gives an output pin the largest slew of every arc into it, those that
+       ``set_case_analysis`` disables among them, and a tied pin's arcs start from a slew of 0.
+       In a chain with B and CIN tied, fa_1's SUM fell with 0.06795 ns from B's arc where its
+       own arc from A gives 0.06765 ns.
+     - minor
+     - The timed-path script disables the tied pins' arcs with ``set_disable_timing``. The other
+       sense group of the path's own pin still counts, so a stage's output slew is reported and
+       not held to the table; its delay must be our own bilinear lookup of the table within 0.1%.
+     - ``tests/test_paths.py`` (the case library's stages, off the grid in both axes and in the
+       last interval, against our lookup; swapped axes and a unit slip failing); every
+       ``make paths`` run.
+
+   * - R82
+     - A SPEF net with its capacitance on the driver pin and no resistor leaves the load pins
+       "partially unannotated", and OpenSTA drops the capacitance from the net.
+     - serious
+     - Each internal net joins its driver to its load pin by a 0 Ohm resistor, which OpenSTA
+       reads with no warning and counts in full.
+     - ``tests/test_paths.py`` (the SPEF text, a garbled and a missing SPEF file failing);
+       ``make paths``, whose stage loads include the stated capacitance.

@@ -1,6 +1,6 @@
 import pytest
 
-from knit_corners.cells import (Arc, FunctionError, combinational_arcs, evaluate, parse_function, parse_when,
+from knit_corners.cells import (Arc, FunctionError, combinational_arcs, group_conditions, evaluate, parse_function, parse_when,
                                 sensitising_states, slowest, three_state_arcs, when_string)
 
 NOR4B = "(!A&!B&!C&D_N)"
@@ -130,6 +130,19 @@ def test_full_adder_sum_sense_groups_and_carry_positive():
     assert all(arc.timing_sense == "positive_unate" and len(arc.states) == 2 for arc in carry)
     (a_carry,) = [arc for arc in carry if arc.related_pin == "A"]
     assert sorted((s.values["B"], s.values["CIN"]) for s in a_carry.states) == [(0, 1), (1, 0)]
+
+
+def test_sense_group_conditions():
+    inputs = ["A", "B", "CIN"]
+    positive, negative = combinational_arcs(FA_SUM, inputs, "SUM")[:2]
+    assert group_conditions(positive.states, inputs) == (
+        "(!B&!CIN)|(B&CIN)", "(B == 1'b0 && CIN == 1'b0) || (B == 1'b1 && CIN == 1'b1)")
+    assert group_conditions(negative.states, inputs)[0] == "(!B&CIN)|(B&!CIN)"
+    select = [arc for arc in combinational_arcs(MUX2I, ["A0", "A1", "S"], "Y") if arc.sense_group]
+    assert [group_conditions(arc.states, ["A0", "A1", "S"]) for arc in select] == [
+        ("A0&!A1", "A0 == 1'b1 && A1 == 1'b0"), ("!A0&A1", "A0 == 1'b0 && A1 == 1'b1")]
+    with pytest.raises(FunctionError):
+        group_conditions([], inputs)
 
 
 def test_three_state_buffer_arcs():

@@ -162,6 +162,11 @@ def test_two_sense_groups_of_a_pin_read_back():
                                ("B", "negative_unate"), ("B", "positive_unate")]
     for arc in model.arcs:
         timing = timings[(arc.arc.related_pin, arc.arc.timing_sense)]
+        # the group's own states, so that case analysis and an SDF file tell the two groups apart
+        other = "B" if arc.arc.related_pin == "A" else "A"
+        level = {"positive_unate": "!", "negative_unate": ""}[arc.arc.timing_sense]
+        assert str(timing["when"]).strip('"') == f"{level}{other}"
+        assert str(timing["sdf_cond"]).strip('"') == f"{other} == 1'b{0 if level else 1}"
         for name in TABLES:
             (table,) = timing.get_groups(name)
             assert np.allclose(table.get_array("values"), arc.tables[name], rtol=1e-9, atol=0)

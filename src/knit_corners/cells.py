@@ -254,6 +254,21 @@ def three_state_arcs(function, three_state, inputs, output):
     return arcs
 
 
+def group_conditions(states, order):
+    """Liberty `when` and SDF COND of a sense group: the states of the group, OR-ed.
+
+    Without them OpenSTA writes both groups of a pin pair as one IOPATH, and reading the SDF
+    back gives each group the other's delays (design review R80).
+    """
+    terms = [{name: state.values[name] for name in order if name in state.values} for state in states]
+    if not terms or not all(terms):
+        raise FunctionError("a sense group needs states with side inputs")
+    when = "|".join(f"({when_string(term)})" if len(terms) > 1 else when_string(term) for term in terms)
+    conds = [" && ".join(f"{name} == 1'b{bit}" for name, bit in term.items()) for term in terms]
+    sdf_cond = " || ".join(f"({cond})" if len(terms) > 1 else cond for cond in conds)
+    return when, sdf_cond
+
+
 def input_states(inputs):
     for bits in itertools.product((0, 1), repeat=len(inputs)):
         yield dict(zip(inputs, bits))

@@ -10,6 +10,8 @@ from . import kit, tristate
 from .cells import FunctionError
 from .characterize import characterise
 from .checks.disable import DisableCheckError
+from .checks.mapping import MappingError
+from .checks.paths import PathError
 from .checks.standin import StandInError
 from .corner import Corner, CornerError, parse_corner, parse_supplies, parse_temperatures
 from .extraction import ExtractionError
@@ -338,6 +340,24 @@ def command_disable_check(args):
     return 0 if disable.run(runner, args.configurations, args.pending, record, only=args.corner) else 1
 
 
+def command_paths(args):
+    from .checks import paths
+
+    runner = Runner(Path(args.build), workers=args.jobs)
+    record = args.record or str(Path(args.build) / "paths" / "check.json")
+    out = str(Path(args.build) / "paths")
+    return 0 if paths.run(runner, args.configurations, args.chains, args.script, out, record, only=args.corner) else 1
+
+
+def command_mapping(args):
+    from .checks import mapping
+
+    record = args.record or str(Path(args.build) / "mapping" / "check.json")
+    scripts = {"map": args.map_script, "equiv": args.equiv_script, "sta": args.sta_script}
+    return 0 if mapping.run(args.configurations, args.design, args.top, scripts, str(Path(args.build) / "mapping"),
+                            record) else 1
+
+
 def command_grid_config(args):
     from . import release
 
@@ -498,6 +518,27 @@ def parser():
     disabling.add_argument("--build", default="build", help="build folder that holds the ngspice cache")
     disabling.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs side by side (default: nproc)")
     disabling.set_defaults(run=command_disable_check)
+
+    timing = commands.add_parser("paths", help="whole chains timed by OpenSTA against the same chains in ngspice")
+    timing.add_argument("configurations", nargs="+", help="signoff configurations, e.g. signoff/sky130hd.toml")
+    timing.add_argument("--chains", default="tests/cases/paths.toml", help="the chains to time")
+    timing.add_argument("--script", default="sta/path.tcl", help="the OpenSTA script that times one chain")
+    timing.add_argument("--record", help="where the result goes (default: BUILD/paths/check.json)")
+    timing.add_argument("--corner", help="one corner of the configurations only, e.g. tt_025C_1v80")
+    timing.add_argument("--build", default="build", help="build folder that holds the ngspice cache")
+    timing.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs side by side (default: nproc)")
+    timing.set_defaults(run=command_paths)
+
+    mapped = commands.add_parser("mapping", help="a small design mapped onto each library by Yosys and timed")
+    mapped.add_argument("configurations", nargs="+", help="signoff configurations, e.g. signoff/sky130hd.toml")
+    mapped.add_argument("--design", default="tests/cases/map_small.v", help="the RTL to map")
+    mapped.add_argument("--top", default="map_small", help="its top module")
+    mapped.add_argument("--map-script", default="synth/map.tcl", help="the Yosys script that maps")
+    mapped.add_argument("--equiv-script", default="synth/equiv.tcl", help="the Yosys script that proves equivalence")
+    mapped.add_argument("--sta-script", default="sta/map.tcl", help="the OpenSTA script")
+    mapped.add_argument("--record", help="where the result goes (default: BUILD/mapping/check.json)")
+    mapped.add_argument("--build", default="build", help="build folder")
+    mapped.set_defaults(run=command_mapping)
     return top
 
 
@@ -520,7 +561,7 @@ def main(argv=None):
         return args.run(args)
     except (CornerError, CharacterisationError, SimulationError, HeaderError, MergeError, kit.KitError,
             FunctionError, LeakageError, StandInError, DisableCheckError, GapsError, ReleaseError, InversionError,
-            VthError, ExtractionError, HistogramError, OSError) as error:
+            VthError, ExtractionError, HistogramError, PathError, MappingError, OSError) as error:
         print(f"knit-corners: error: {error}", file=sys.stderr)
         return 1
 

@@ -6,6 +6,8 @@ from pathlib import Path
 from .corner import Corner, CornerError
 
 LIBRARY = "sky130_fd_sc_hd"
+BUFFER = f"{LIBRARY}__buf_1"        # ABC maps onto no library without these two (design review R54)
+NAND2 = f"{LIBRARY}__nand2_1"
 
 
 class KitError(RuntimeError):

@@ -1,3 +1,6 @@
+from ..cells import group_conditions
+
+
 def _number(value):
     return f"{value:.10g}"
 
@@ -95,10 +98,15 @@ def cell_group(model):
                     # the kit's form: OpenSTA warns on a disable group without transitions (Warning 1210)
                     lines += [f'                {name} ("scalar") {{', '                    values("0");',
                               "                }"]
-            lines += [f'                related_pin : "{arc_model.arc.related_pin}";',
-                      f'                timing_sense : "{arc_model.arc.timing_sense}";',
-                      f'                timing_type : "{arc_model.arc.timing_type}";',
-                      "            }"]
+            lines += [f'                related_pin : "{arc_model.arc.related_pin}";']
+            if arc_model.arc.sense_group:
+                when, sdf_cond = group_conditions(arc_model.arc.states, facts.inputs)
+                lines += [f'                sdf_cond : "{sdf_cond}";']
+            lines += [f'                timing_sense : "{arc_model.arc.timing_sense}";',
+                      f'                timing_type : "{arc_model.arc.timing_type}";']
+            if arc_model.arc.sense_group:
+                lines += [f'                when : "{when}";']
+            lines += ["            }"]
         lines += ["        }"]
     lines += ["    }"]
     return lines

@@ -2,11 +2,11 @@
 
 knit-corners re-characterises sky130_fd_sc_hd combinational cells with ngspice at process, voltage and temperature corners that the kit does not ship, and writes Liberty that OpenSTA and Yosys read. Every table comes from our own ngspice runs on the kit's transistor netlists, with the device models from `libs.tech/combined`. Index grids, thresholds and units are taken from the nearest shipped corner, and grid points are added where bilinear interpolation misses a simulated interval middle by more than 2% or 1 ps, whichever is larger. A miss splits only the axis that causes it.
 
-`cells.txt` lists the specification's six cells: a221oi_1, mux2i_1, fa_1, nor4b_2, ebufn_2 and inv_8. Everything the specification asks for that is not built or not met yet is listed in `signoff/pending`.
+`cells.txt` lists the specification's six cells: a221oi_1, mux2i_1, fa_1, nor4b_2, ebufn_2 and inv_8. It also lists the kit's buffer and two-input NAND, buf_1 and nand2_1, which the kit module names, because ABC aborts on a library without a buffer and a two-input gate (design review R54). They are characterised and signed off like the others. Everything the specification asks for that is not built or not met yet is listed in `signoff/pending`.
 
 ## Arcs and side states
 
-Each arc's sensitising side states come from the Boolean difference of the output function. A pin whose states differ in sense, such as mux2i_1's S and fa_1's A, B and CIN to SUM, gets two timing groups, as the kit writes them: `positive_unate` from its states of that sense and `negative_unate` from the others. Each group is screened and refined on its own and is named apart in `char.json` and the logs (`S->Y~pos`, `S->Y~neg`).
+Each arc's sensitising side states come from the Boolean difference of the output function. A pin whose states differ in sense, such as mux2i_1's S and fa_1's A, B and CIN to SUM, gets two timing groups, as the kit writes them: `positive_unate` from its states of that sense and `negative_unate` from the others. Each group is screened and refined on its own and is named apart in `char.json` and the logs (`S->Y~pos`, `S->Y~neg`). Each of the two groups carries its own states as `when` and as `sdf_cond`, which the kit's do not. Without them, case analysis cannot disable the other group, and OpenSTA writes both into one SDF `IOPATH`, so that a fresh OpenSTA reading the file back gives each group the other's delays (design review R80).
 
 Every state of a group is simulated at the four corners and the centre of the grid. A state is gridded for an output edge where its delay comes within 2% or 1 ps of the largest delay there, or its slew within that of the largest slew. Where every state lies within that bound in both, one state stands for all of them: a state already kept whose delay and slew are within a quarter of the bound of the largest, else the slowest. At each point, `cell_rise` and `cell_fall` hold the largest delay of the gridded states, and each transition table the largest slew, as a default arc is built from its conditional ones. Each table is thus continuous where the slowest state changes, and every interval is refined to the same bound.
 
@@ -50,9 +50,17 @@ finds the constant-current threshold (|Id| of 100 nA times W/L at |Vds| = 50 mV)
 
 `make extract` runs `extract/extract_cell.tcl` in Magic on each cell's layout from the kit, with capacitance to the substrate and between nets and no resistance, and puts each `build/extracted/CELL.spice` in the kit netlist's port order (`knit-corners extract-ports`, which fails on another set of ports). `knit-corners char --netlist extracted` characterises those netlists into `build/extracted/CORNER/` and `build/extracted/lib/`. `signoff/sky130hd_extracted.toml` names them as `extracted`, so that signoff simulates the very netlists that we characterised and holds the kit median to 10%. `make check` runs it at tt_025C_1v80, with the stand-in table check and the leakage check on the extracted netlists, and `make histograms` prints each cell's signed error against the kit's tables for both netlist kinds. The results are in `doc/extraction.md`.
 
+## Mapping and timed paths
+
+`make mapping`, part of `make check`, maps `tests/cases/map_small.v` (an a221oi, a mux2i, a nor4b and an inverter function beside a two-bit adder) onto each library of `signoff/sky130hd.toml` and `signoff/sky130hd_extracted.toml` with Yosys's `synth` and `abc -liberty` (`synth/map.tcl`). It prints the count of each cell, and fails on a cell that the library lacks, such as a generic `$_AND_`, and where none of a221oi_1, mux2i_1, nor4b_2 and inv_8 is used. `synth/equiv.tcl` proves the mapped netlist equivalent to the RTL with `equiv_make`, `equiv_simple` and `equiv_status -assert`, and OpenSTA reads the library and the netlist and reports the worst path (`sta/map.tcl`). A warning from Yosys or OpenSTA fails the check, while ABC's own notes do not. The record goes to `build/mapping/check.json`.
+
+`make paths`, part of `make check`, times the seven chains of `tests/cases/paths.toml` on the same four libraries. Each chain has four to six stages: one through each sense group of fa_1's SUM and of mux2i_1's S, one through fa_1's COUT and a221oi_1, one through nor4b_2's D_N and inv_8, and one that ends in ebufn_2's A to Z, with buf_1 and nand2_1 among them. Every side input is a port of its own. OpenSTA (`sta/path.tcl`) times the chain for a rising and a falling input with `set_case_analysis` on those ports, `set_input_transition` at the input, `set_load` at the output, and a SPEF file that gives each internal net its stated capacitance. The tied pins' arcs are also disabled, since OpenSTA still merges their slews into the output pin otherwise (design review R81). ngspice runs the same chain of transistor netlists (the extracted ones for the extracted library) with the same ties and capacitors, driven by a straight ramp whose 20% to 80% time is the input transition, and the step is halved until the path moves by at most 0.5%. Each stage's side inputs are tied to the state with the largest delay at that stage's slew and load in OpenSTA, found by direct runs of every state there.
+
+The path delay, from the input's 50% crossing to the output's, must lie within 10% of ngspice. This is an accuracy gate, so a miss fails `make paths` and is never listed as open. Each stage's delay and output slew are reported beside ngspice's and do not gate. The check also fails where a stage's delay in OpenSTA differs by more than 0.1% from our own bilinear lookup of its table at OpenSTA's slew and load, or its load from the net's stated capacitance plus the pins' own, which catches swapped index axes, a unit slip or a SPEF net that OpenSTA did not count (design review R82). OpenSTA writes an SDF file of each chain, and a fresh OpenSTA must read it back with no warning and give the same path delay within 0.1 ps. Any OpenSTA warning, an unread report line, a path that is not the chain's, or a net that did not cross or settle in ngspice fails the check. The record goes to `build/paths/check.json`, and `doc/runs/paths_report.py` writes `doc/paths.md` from it.
+
 ## Set-up and use
 
-The machine needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with venv, make and `signoff`. Two commands do all the rest, each making the virtual environment `.venv` first if it is missing:
+The machine needs ngspice 45, Yosys, OpenSTA (`sta`), the sky130A PDK under `$PDK_ROOT`, Python 3.11 with venv, make and `signoff`. Two commands do all the rest, each making the virtual environment `.venv` first if it is missing:
 
     make char
     make check
@@ -61,7 +69,7 @@ The machine needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 wit
 
     knit-corners char --corner tt:1.40V:-40C --cells cells.txt --out build/
 
-`make check` runs the unit tests, builds the three corners of `signoff/sky130hd.toml`, runs sign-off on them, runs the stand-in table check and the leakage check on their libraries, does the same for the extracted netlists at tt_025C_1v80 under `signoff/sky130hd_extracted.toml`, runs the disable check on both, prints the error histograms of both, runs the `leak` study on nor4b_2, the inversion check and the `vth` study with its fit playback gate, and prints and gates `signoff/pending`.
+`make check` runs the unit tests, builds the three corners of `signoff/sky130hd.toml`, runs sign-off on them, runs the stand-in table check and the leakage check on their libraries, does the same for the extracted netlists at tt_025C_1v80 under `signoff/sky130hd_extracted.toml`, runs the disable check, the mapping check and the timed-path check on both, prints the error histograms of both, runs the `leak` study on nor4b_2, the inversion check and the `vth` study with its fit playback gate, and prints and gates `signoff/pending`.
 
 ## Shipped corners and the tt grid
 
