@@ -292,3 +292,17 @@ def test_gate_over_paths(tmp_path, monkeypatch, error, sdf_ps, passed):
     assert paths.run(None, ["signoff/sky130hd.toml"], "chains.toml", SCRIPT, tmp_path, record, log=lambda line: None) \
         is passed
     assert paths.json.loads(record.read_text())["passed"] is passed
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_names_the_farthest_path_in_both_orders(tmp_path, monkeypatch, order):
+    base = {"configuration": "sky130hd", "corner": "tt_025C_1v80", "edge": "rise", "passed": True,
+            "sdf_apart_ps": 0.0, "sdf_passed": True}
+    found = [{**base, "chain": "near", "error_percent": 3.0}, {**base, "chain": "far", "error_percent": -4.0}]
+    monkeypatch.setattr(paths, "read_chains", lambda path: [])
+    monkeypatch.setattr(paths, "targets", lambda configurations, only: [None])
+    monkeypatch.setattr(paths, "check_target", lambda *args: found[::order])
+    lines = []
+    paths.run(None, ["signoff/sky130hd.toml"], "chains.toml", SCRIPT, tmp_path, tmp_path / "check.json",
+              log=lines.append)
+    assert "worst tt_025C_1v80 far input rise -4.00%" in lines[-1]

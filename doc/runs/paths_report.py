@@ -48,7 +48,7 @@ def main(record, out, how):
         far = max(entry["stages"], key=lambda stage: abs(stage["delay_apart_ps"]))
         lines.append(f"| {entry['configuration']} | {entry['corner']} | {entry['chain']} | {entry['edge']} | "
                      f"{ps(entry['sta_path'])} | {ps(entry['spice_path'])} | {entry['error_percent']:+.2f}% | "
-                     f"{far['stage']}, {far['delay_apart_ps']:+.1f} ps |")
+                     f"{far['stage']} ({far['cell'].removeprefix(PREFIX)}), {far['delay_apart_ps']:+.1f} ps |")
     lines += ["", "## Stages", "",
               "Delay and slew are OpenSTA's and ngspice's, the slew at the stage's output. The ties are the "
               "side inputs' levels.", ""]

@@ -516,8 +516,8 @@ def check_target(runner, target, chains, script, out, log=print):
         records.append(record)
         worst = max(stages, key=lambda entry: abs(entry["delay_apart_ps"]))
         log(f"{target.configuration} {target.corner} {chain.name} input {path['edge']}: OpenSTA "
-            f"{timed['path'] * unit / 1e-12:.1f} ps, ngspice {simulated['path'] * unit / 1e-12:.1f} ps, {error:+.2f}% "
-            f"({'pass' if record['passed'] else 'FAIL'}); SDF {sdf_apart:.4f} ps apart; farthest stage "
+            f"{timed['path'] * unit / 1e-12:.1f} ps, ngspice {simulated['path'] * unit / 1e-12:.1f} ps, "
+            f"{error:+.2f}% ({'pass' if record['passed'] else 'FAIL'}); SDF {sdf_apart:.4f} ps apart; farthest stage "
             f"{worst['stage']} ({worst['cell'].removeprefix(kit.LIBRARY + '__')}) {worst['delay_apart_ps']:+.1f} ps")
     return records
 
