@@ -35,7 +35,7 @@ CELL_NAMES = $(shell sed -e 's/\#.*//' $(CELLS))
 
 .PHONY: all char libs signoff signoff-extracted standin-extracted leakage-extracted histograms extract check test \
 	pending standin-check disable-check leak leakage-check inversion inversion-check vth grid samples bench clean \
-	mapping paths
+	mapping paths mc-check mc
 .SECONDARY: $(foreach corner,$(GRID),$(BUILD)/kit/$(corner)/char.json) $(BUILD)/extracted/tt_025C_1v80/char.json
 
 all: libs
@@ -157,6 +157,26 @@ paths: libs $(BUILD)/extracted/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 	$(KNIT) paths signoff/sky130hd.toml signoff/sky130hd_extracted.toml --record $(BUILD)/paths/check.json \
 		-j $(JOBS)
 
+# Monte Carlo leakage uncertainty of nor4b_2 under each variation; the process run holds its
+# threshold spread to the kit's, and the mismatch run one state to signoff's own Monte Carlo
+MC_CHECK = $(KNIT) mc --cell sky130_fd_sc_hd__nor4b_2 --samples 50 --seed 1 --temps 25,110 --out $(BUILD)/mc_check \
+	--build $(BUILD) -j $(JOBS)
+mc-check: $(VENV)/installed
+	$(MC_CHECK) --variation process
+	$(MC_CHECK) --variation mismatch --signoff-config signoff/sky130hd.toml --signoff-row nor4b_2_leakage_u \
+		--signoff-state '!A&!B&!C&D_N'
+	$(MC_CHECK) --variation both
+
+# The three cells at 200 samples under each variation, which doc/mc.md reports
+MC_CELLS = sky130_fd_sc_hd__nor4b_2 sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__a221oi_1
+mc: $(VENV)/installed
+	mkdir -p $(BUILD)/mc
+	for cell in $(MC_CELLS); do for variation in process mismatch both; do \
+		$(KNIT) mc --cell $$cell --samples 200 --seed 1 --temps 25,110 --variation $$variation --out $(BUILD)/mc \
+			--build $(BUILD) -j $(JOBS) > $(BUILD)/mc/$$cell.$$variation.log 2>&1 \
+			|| { tail -5 $(BUILD)/mc/$$cell.$$variation.log; exit 1; }; \
+	done; done
+
 # STUDIES
 leak: $(VENV)/installed
 	$(KNIT) leak --cell sky130_fd_sc_hd__nor4b_2 --temps -40:125:5 --out $(BUILD)/leak -j $(JOBS)
@@ -178,7 +198,7 @@ vth: $(VENV)/installed
 	$(KNIT) vth --out $(BUILD)/vth -j $(JOBS)
 
 check: test signoff standin-check leakage-check signoff-extracted standin-extracted leakage-extracted disable-check \
-	mapping paths histograms leak inversion-check vth pending
+	mapping paths mc-check histograms leak inversion-check vth pending
 
 # RELEASE RUN
 # Every grid corner characterised and merged, each with its log; a corner whose char or merge

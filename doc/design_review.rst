@@ -525,6 +525,26 @@ Findings
        library without the buffer, a generic Yosys cell, no complex cell used, a netlist that is
        not equivalent).
 
+   * - R55
+     - The kit's ``mc`` section is per-device process variation under ngspice. It sets
+       ``MC_PR_SWITCH=1`` and ``MC_MM_SWITCH=0``, and ngspice evaluates each process parameter's
+       ``AGAUSS`` where it is used. Two identical nfet_01v8 (W 0.65 um, L 0.15 um, Vgs 0, Vds
+       1.8 V, 27 C) in one sample of ``.lib sky130.lib.spice mc`` differ (0.1418 against 0.1533 pA
+       at seed 3), and their 16 currents over seeds 1 to 8 spread by 5.6% of the mean against
+       94% under ``tt_mm`` (probe decks run here on 2026-12-24). A "process" figure from ``mc``
+       would be neither die-level nor of the kit's size.
+     - serious
+     - ``knit-corners mc --variation process`` draws every process parameter once a sample with
+       the project's seeded generator, from the nominal values and spreads of the kit's own files
+       under ``libs.tech/combined``, and writes them into the sample's deck as constants with the
+       kit's switch off. ``mismatch`` sets ``MC_MM_SWITCH=1`` as ``tt_mm`` does, and ``both`` pairs
+       the two. Each kind of figure has a second method: the threshold spread against the kit's
+       (R84) and one state's mismatch U against signoff's own Monte Carlo, within a bound from
+       both sample counts and the skewness and kurtosis of our sample.
+     - ``tests/test_mc.py`` (two identical nfet_01v8 in ngspice: equal within a process sample,
+       apart between two, apart within a mismatch sample; the same seed giving the same figures
+       in two fresh builds); ``make mc-check`` (nor4b_2, 50 samples, both second methods).
+
    * - R56
      - Phase 2 in CI would pass the 50-minute trigger, and dropping a221oi_1 or inv_8 to save time
        would unlink the timed-path chains.
@@ -828,3 +848,44 @@ those tables.
        reads with no warning and counts in full.
      - ``tests/test_paths.py`` (the SPEF text, a garbled and a missing SPEF file failing);
        ``make paths``, whose stage loads include the stated capacitance.
+
+   * - R83
+     - A later ``.param`` does not replace a kit parameter that holds ``AGAUSS``. With
+       ``.param sw_polycd=2e-9`` after the kit's parameter file, a source of value
+       ``{sw_polycd*1e9}`` read 0 V and the threshold did not move, while the plain ``*_mc``
+       parameters of the global file did take a later ``.param`` (a threshold 29.95 mV higher for
+       10 mV).
+     - serious
+     - The parameter files are written into each process sample's deck line by line, with the
+       draw's constant in place of each Monte Carlo statement, and the ``*_mc`` parameters are set
+       after the global file.
+     - ``tests/test_mc.py`` (the statements replaced and nothing else, the ``*_mc`` block after the
+       global file, the two-device probe apart between process samples).
+
+   * - R84
+     - The kit's stated sigma is not the device's. The statistics block gives 6 mV for
+       ``sw_vth0_sky130_fd_pr__nfet_01v8_mc``, but the device multiplies it by a size factor
+       (2.995 at W 0.65 um, L 0.15 um), and ``sw_polycd`` moves the same device's threshold by
+       -10.0 mV and +6.8 mV at plus and minus one sigma, so a comparison with 6 mV would fail on a
+       correct draw.
+     - serious
+     - The process second method runs the probe device at plus and minus one sigma of each
+       parameter (``alterparam`` and ``reset`` in one deck) and sums each parameter's variance to
+       second order, 19.95 mV at 25 C. The samples' standard deviation must lie within the
+       chi-square range of the sample count: 20.85 mV and 20.36 mV at 200 samples of seeds 1 and
+       2, 23.38 mV at 50 samples of seed 1 (ratio 1.172 of at most 1.197).
+     - ``tests/test_mc.py`` (the sum by hand, a spread just inside and just past each end of the
+       range); ``make mc-check``.
+
+   * - R85
+     - Three of the kit's laws do not mean under ngspice what its statistics block states.
+       ``GAUSS(0,r,n)`` is relative to a nominal of 0, so it gives no spread at all to the
+       junction capacitances, ``sw_nldd`` and most resistors, where the block states r as a
+       percentage. ``EXP(AGAUSS(...))`` is added to the nominal, so the kit's ``mc`` section
+       gives ``sw_nw_rs_mult`` a mean of about 2 where the block states a log-normal spread of 1.
+     - minor, since none of them sets a standard cell's leakage
+     - The draw follows the block: a relative spread of the nominal, and the nominal times
+       ``exp`` of a normal draw. Where a parameter file and the block both state a spread they
+       must agree, every ``*_mc`` parameter must have one, and a statement in neither form fails.
+     - ``tests/test_mc.py`` (each law by hand, two spreads of one parameter, a die-level parameter
+       with no spread, garbled statements in either file, every statement of the installed kit).

@@ -24,6 +24,7 @@ from .pending import PendingError, group_key, pending_cells, read_rows
 from .release import ReleaseError
 from .studies.histograms import HistogramError
 from .studies.inversion import InversionError
+from .studies.mc import MonteCarloError
 from .studies.vth import VthError
 from .setup import CharacterisationError, make_setup, read_facts
 from .spice import Runner, SimulationError
@@ -236,6 +237,50 @@ def command_leak(args):
     if unconfirmed:
         failed.append(f"{len(unconfirmed)} crossovers not confirmed")
     return _verdict(f"leak study of {args.cell}", failed)
+
+
+def command_mc(args):
+    from .studies import mc
+
+    mc.check_samples(args.samples)
+    temps = parse_temperatures(args.temps)
+    if args.variation not in mc.VARIATIONS:
+        raise MonteCarloError(f"variation {args.variation!r} is not one of {', '.join(mc.VARIATIONS)}")
+    against = [args.signoff_config, args.signoff_row, args.signoff_state]
+    if any(against) and not all(against):
+        raise MonteCarloError("--signoff-config, --signoff-row and --signoff-state go together")
+    if any(against) and args.variation != "mismatch":
+        raise MonteCarloError("signoff's Monte Carlo is mismatch only, so it is compared with --variation mismatch")
+    setup = make_setup(Corner(args.process, args.vdd, temps[0]))
+    cell = read_facts(args.cell, setup.grid_source)
+    if any(against):
+        mc.check_when(args.signoff_state)
+        signoff_count, signoff_temp, signoff_vdd = mc.signoff_row(args.signoff_config, args.signoff_row)
+        if signoff_temp not in temps or abs(signoff_vdd - args.vdd) > 1e-9:
+            raise MonteCarloError(f"row {args.signoff_row} is at {signoff_temp:g} C and {signoff_vdd:g} V, which "
+                                  f"this run does not simulate")
+        report_path = Path(args.build) / "signoff" / Path(args.signoff_config).stem / "report.json"
+        signoff_u = mc.signoff_figure(report_path, args.signoff_row)
+    print(f"seed {args.seed}")
+    runner = Runner(Path(args.build), workers=args.jobs)
+    start = time.monotonic()
+    report = mc.run(setup, runner, cell, args.samples, args.seed, temps, args.variation)
+    if args.variation == "process":
+        report.comparisons.append(mc.check_threshold(setup, runner, cell, report))
+    if any(against):
+        spread = mc.spread_of(report, args.signoff_state, signoff_temp)
+        report.comparisons.append(mc.compare_with_signoff(spread, signoff_u, signoff_count))
+    for line in mc.table_lines(report):
+        print(line)
+    for comparison in report.comparisons:
+        print(comparison.text)
+    out = Path(args.out)
+    files = [*mc.write_csv(report, out), mc.plot(report, out)]
+    ran = runner.stats["processes"]
+    print(f"wrote {', '.join(str(path) for path in files)} in {time.monotonic() - start:.1f} s, {ran} ngspice runs "
+          f"({runner.stats['cached']} cached)" + (f", {runner.stats['seconds'] / ran:.2f} s a run" if ran else ""))
+    failed = [comparison.text for comparison in report.comparisons if not comparison.passed]
+    return _verdict(f"Monte Carlo of {args.cell}", failed)
 
 
 def _verdict(study, failed):
@@ -470,6 +515,22 @@ def parser():
     leak.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs side by side (default: nproc)")
     leak.set_defaults(run=command_leak)
 
+    carlo = commands.add_parser("mc", help="Monte Carlo leakage uncertainty of every input state")
+    carlo.add_argument("--cell", required=True)
+    carlo.add_argument("--samples", type=int, required=True, help="50 to 200")
+    carlo.add_argument("--seed", type=int, required=True)
+    carlo.add_argument("--temps", required=True, help="T1,T2,... in C, e.g. 25,110")
+    carlo.add_argument("--vdd", type=float, default=1.8, help="supply in V (default 1.8)")
+    carlo.add_argument("--process", default="tt", help="process corner (default tt)")
+    carlo.add_argument("--variation", default="both", help="process, mismatch or both (default both)")
+    carlo.add_argument("--signoff-config", help="signoff configuration with a mismatch row to compare against")
+    carlo.add_argument("--signoff-row", help="its [[spec]] row, a sigma/mean of one state")
+    carlo.add_argument("--signoff-state", help="that state as a when string, e.g. '!A&!B&!C&D_N'")
+    carlo.add_argument("--out", default="build/mc", help="folder for the CSV files and the plot")
+    carlo.add_argument("--build", default="build", help="build folder that holds the ngspice cache")
+    carlo.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs side by side (default: nproc)")
+    carlo.set_defaults(run=command_mc)
+
     inverting = commands.add_parser("inversion", help="the sign of each arc's delay change with temperature, "
                                                       "and the supply where it flips")
     inverting.add_argument("--vdd", default="1.2,1.4,1.6,1.8", help="supplies in V (default 1.2,1.4,1.6,1.8)")
@@ -561,7 +622,7 @@ def main(argv=None):
         return args.run(args)
     except (CornerError, CharacterisationError, SimulationError, HeaderError, MergeError, kit.KitError,
             FunctionError, LeakageError, StandInError, DisableCheckError, GapsError, ReleaseError, InversionError,
-            VthError, ExtractionError, HistogramError, PathError, MappingError, OSError) as error:
+            VthError, MonteCarloError, ExtractionError, HistogramError, PathError, MappingError, OSError) as error:
         print(f"knit-corners: error: {error}", file=sys.stderr)
         return 1
 

@@ -46,6 +46,18 @@ measures every arc and output edge of `--cells` (default `cells.txt`; a pin with
 
 finds the constant-current threshold (|Id| of 100 nA times W/L at |Vds| = 50 mV) of nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt and pfet_01v8_hvt, each 1 um wide at its own minimum length (0.35 um for pfet_01v8_lvt), from a DC sweep of the gate at each temperature. The kit has no nfet_01v8_hvt, and the report says so. It fits Vt(T) = Vt(T0) + K (T/T0 - 1) (equation 3 of the footed-domino leakage paper, section 2.1) on the training temperatures, -40, 0, 25, 50, 75, 85 and 125 C, and compares each fitted slope with that of the model's own threshold (`@m[vth]`) between -40 C and 125 C, whose ratio must lie within 0.6 to 1.6. It then fits I(T) = A (T/T0)^m exp(-q Vt(T) / (n k T)) to the current through the channels of inv_8's off devices at 1.8 V in each input state, from the leak deck, on the training temperatures only, and plays it back at 95, 105 and 115 C, which no fit reads, within 5% or 20 pA, whichever is larger. This fit playback is an accuracy gate: `make vth`, part of `make check`, fails when it misses. The fitted law is also compared with a second simulation: each device's law at 105 C, which the fit does not read, must lie within 10 mV of the constant-current threshold from the 105 C sweep, and a missing or non-finite threshold there, or 105 C among the training temperatures, fails `make vth`. It writes `thresholds.csv`, `inv_8_leakage.csv` and `vth.png` under `--out` (default `build/vth`). The results are in `doc/vth.md`.
 
+## Monte Carlo leakage uncertainty
+
+    knit-corners mc --cell sky130_fd_sc_hd__nor4b_2 --samples 200 --seed 1 --temps 25,110 --variation both
+
+simulates every input state of the cell at each temperature in every sample, one deck a sample with the leakage deck's solver settings (`--vdd` 1.8 and `--process` tt by default). For each state and temperature it reports the mean leakage power, U (the standard deviation over the mean, as in the footed-domino leakage paper, section 5) and U's 95% confidence interval from the sample count, by Vangel's modification of McKay's interval. At each temperature it names the state of least U and the states whose interval overlaps it, and over the temperatures the state whose largest U is least. The sample count must lie within 50 to 200 and each temperature within -40 C to 125 C. The seed is printed, and the same seed gives the same figures bit for bit. A sample whose operating point fails, or comes from ngspice's transient-op fallback, fails the command with its number and seed, since a dropped sample would bias U. Two CSV files and a plot go under `--out` (default `build/mc`).
+
+`--variation process` draws each of the kit's process parameters once a sample for the whole die, from the nominal values and spreads of the kit's parameter files and the statistics block of its global model file, and writes them into the sample's deck as constants (design review R55, R83, R85). The kit's `mc` section is not used, because under ngspice it draws these parameters afresh for every device. `mismatch` sets `MC_MM_SWITCH=1`, as the kit's `tt_mm` section does, so every device draws its own threshold shift from its ngspice seed. `both` pairs sample k of the other two.
+
+Each kind of figure has a second method, and a miss fails the command. The process run simulates one nfet_01v8 of the cell's own size beside the cell, and the standard deviation of its threshold (`@m[vth]`) over the samples at the first temperature must lie within the chi-square range of the sample count around the spread that the kit's parameters give it, found by runs at plus and minus one sigma of each parameter (design review R84). With `--signoff-config`, `--signoff-row` and `--signoff-state`, the mismatch U of one state is compared with signoff's own Monte Carlo of it, a stretch `[[spec]]` row of `signoff/sky130hd.toml` with 50 samples and `statistic = "sigma/mean"` read from signoff's report.json, and must lie within the difference that two samples of those counts reach at 95%.
+
+`make mc-check`, part of `make check`, runs nor4b_2 with 50 samples at 25 C and 110 C under each variation with both second methods. `make mc` runs nor4b_2, inv_8 and a221oi_1 at 200 samples, which `doc/mc.md` reports.
+
 ## Extracted netlists
 
 `make extract` runs `extract/extract_cell.tcl` in Magic on each cell's layout from the kit, with capacitance to the substrate and between nets and no resistance, and puts each `build/extracted/CELL.spice` in the kit netlist's port order (`knit-corners extract-ports`, which fails on another set of ports). `knit-corners char --netlist extracted` characterises those netlists into `build/extracted/CORNER/` and `build/extracted/lib/`. `signoff/sky130hd_extracted.toml` names them as `extracted`, so that signoff simulates the very netlists that we characterised and holds the kit median to 10%. `make check` runs it at tt_025C_1v80, with the stand-in table check and the leakage check on the extracted netlists, and `make histograms` prints each cell's signed error against the kit's tables for both netlist kinds. The results are in `doc/extraction.md`.
@@ -69,7 +81,7 @@ The machine needs ngspice 45, Yosys, OpenSTA (`sta`), the sky130A PDK under `$PD
 
     knit-corners char --corner tt:1.40V:-40C --cells cells.txt --out build/
 
-`make check` runs the unit tests, builds the three corners of `signoff/sky130hd.toml`, runs sign-off on them, runs the stand-in table check and the leakage check on their libraries, does the same for the extracted netlists at tt_025C_1v80 under `signoff/sky130hd_extracted.toml`, runs the disable check, the mapping check and the timed-path check on both, prints the error histograms of both, runs the `leak` study on nor4b_2, the inversion check and the `vth` study with its fit playback gate, and prints and gates `signoff/pending`.
+`make check` runs the unit tests, builds the three corners of `signoff/sky130hd.toml`, runs sign-off on them, runs the stand-in table check and the leakage check on their libraries, does the same for the extracted netlists at tt_025C_1v80 under `signoff/sky130hd_extracted.toml`, runs the disable check, the mapping check and the timed-path check on both and the Monte Carlo check on nor4b_2, prints the error histograms of both, runs the `leak` study on nor4b_2, the inversion check and the `vth` study with its fit playback gate, and prints and gates `signoff/pending`.
 
 ## Shipped corners and the tt grid
 
@@ -83,7 +95,7 @@ reads the header of every Liberty file under `$PDK_ROOT/sky130A/libs.ref/*/lib/`
 
 ## Sign-off
 
-The project needs the `signoff` command installed on the machine. `make check` runs `signoff run signoff/sky130hd.toml` on the libraries it has just built. Only a last line of SIGNOFF PASS means signed off.
+The project needs the `signoff` command installed on the machine. `make check` runs `signoff run signoff/sky130hd.toml` on the libraries it has just built. Only a last line of SIGNOFF PASS means signed off. The same configuration holds signoff's own mismatch Monte Carlo of one nor4b_2 state (the bench `signoff/benches/nor4b_2_leakage.sp`), a stretch row that gates nothing in signoff and that `make mc-check` compares with our figure.
 
 `make standin-check` judges every table under a 'tool:' row on signoff's arcs items, at each corner of the configuration. For each such item it reads the point from signoff's `report.json`, and it adds three points that no table used: the middle of the last interval in both axes, and a point a third of the way into the first and into a middle interval in both axes. There it runs every side state of the arc with our load convention, Z's capacitance coming from its own capacitance run at that corner, and compares the table's bilinear value with the largest state within 5% or 2 ps, whichever is larger. At signoff's item of least load it also runs the bare index as the load, which must give signoff's figure within 1%, while our run must not. It fails on a point past the bound, on a missing or garbled library, report, item or table, and on a 'tool:' row that matches no item. Its record goes to `build/standin/sky130hd.json`.
 
