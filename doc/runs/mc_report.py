@@ -1,6 +1,7 @@
 """Writes doc/mc.md from the folder of one `make mc` run (build/mc)."""
 import csv
 import math
+import statistics
 import sys
 from pathlib import Path
 
@@ -70,6 +71,22 @@ def main(folder, out, how):
         for variation in VARIATIONS:
             lines.append(f"- {cell.removeprefix(PREFIX)}, {variation}: "
                          f"{log_line(folder, cell, variation, 'most robust').split(': ', 1)[1]}")
+    lines += ["", "## What each part contributes", "",
+              "The process share of each state's variance, least to largest with the median, and the largest U "
+              "under each variation:", "",
+              "| Cell | Temperature | Process share | Median | Largest U process | Largest U mismatch | "
+              "Largest U both |", "|---|---|---|---|---|---|---|"]
+    for cell in CELLS:
+        for temp in temps:
+            whens = [when for (when, at) in data[(cell, "both")] if at == temp]
+            us = {variation: [float(data[(cell, variation)][(when, temp)]["u"]) for when in whens]
+                  for variation in VARIATIONS}
+            shares = sorted(process ** 2 / (process ** 2 + mismatch ** 2)
+                            for process, mismatch in zip(us["process"], us["mismatch"]))
+            median = statistics.median(shares)
+            lines.append(f"| {cell.removeprefix(PREFIX)} | {temp:g} C | {shares[0] * 100:.0f}% to "
+                         f"{shares[-1] * 100:.0f}% | {median * 100:.0f}% | {max(us['process']):.4f} | "
+                         f"{max(us['mismatch']):.4f} | {max(us['both']):.4f} |")
     lines += ["", "## Process threshold against the kit's spread", "",
               "Each process run holds the standard deviation of the model's own threshold (`@m[vth]`) of one "
               "nfet_01v8 of the cell's size over the samples to the spread that the kit's parameter files give "
