@@ -115,6 +115,9 @@ def test_settled_run_cached(tmp_path, runner, models):
     deck, _ = delay_deck(setup, job, job.points, {})
     assert not runner.run(deck).cached
     assert runner.run(deck).cached
+    # a cached run costs the cell nothing
+    assert runner.by_cell == {"sky130_fd_sc_hd__inv_8": {"runs": 1, "transients": 2, "points": 1,
+                                                         "ngspice_seconds": pytest.approx(0.0, abs=5.0)}}
 
 
 # OPERATING POINTS

@@ -27,7 +27,7 @@ from .studies.inversion import InversionError
 from .studies.mc import MonteCarloError
 from .studies.vth import VthError
 from .setup import CharacterisationError, make_setup, read_facts
-from .spice import Runner, SimulationError
+from .spice import CELL_COUNTS, Runner, SimulationError
 
 
 def read_cell_list(path):
@@ -93,7 +93,7 @@ def command_char(args):
     for corner in corners:
         start = time.monotonic()
         before = dict(runner.stats)
-        cells_before = dict(runner.transients_by_cell)
+        cells_before = {cell: dict(counts) for cell, counts in runner.by_cell.items()}
         cpu_before = _cpu_seconds()
         setup = make_setup(corner, netlist)
         models, proofs = characterise(setup, runner, cells, log=lambda text: print(text, flush=True))
@@ -104,7 +104,9 @@ def command_char(args):
         written, left_out = write_libraries(folder, header, models)
         groups = left_out_groups(models, args.netlist, corner.name)
         counts = {key: runner.stats[key] - before[key] for key in runner.stats}
-        by_cell = {cell: runner.transients_by_cell.get(cell, 0) - cells_before.get(cell, 0) for cell in cells}
+        by_cell = {cell: {name: round(value - cells_before.get(cell, {}).get(name, 0), 1)
+                          for name, value in runner.by_cell.get(cell, dict.fromkeys(CELL_COUNTS, 0)).items()}
+                   for cell in cells}
         cpu = {key: round(value - cpu_before[key], 1) for key, value in _cpu_seconds().items()}
         summary = {
             "corner": corner.name,
@@ -114,7 +116,7 @@ def command_char(args):
             "ngspice": runner.version,
             "wall_seconds": round(time.monotonic() - start, 1),
             "runs": counts,
-            "transients_by_cell": by_cell,
+            "by_cell": by_cell,
             "cpu_seconds": cpu,
             "cells": {model.facts.name: {
                 "arcs": {arc.arc.label: {

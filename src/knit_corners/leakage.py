@@ -20,7 +20,7 @@ def leakage_deck(setup, cell, states, gmin=GMIN):
         rendered.append({"key": key, "levels": levels, "when": when_string(levels)})
         expects[f"{key}_power"] = when_string(levels)
     text = render("leakage.sp", **setup.common(cell), inputs=cell.inputs, states=rendered, gmin=gmin, abstol=ABSTOL)
-    return Deck(text, setup.models, f"{cell.name} leakage", expects)
+    return Deck(text, setup.models, f"{cell.name} leakage", expects, cell=cell.name)
 
 
 def measure(setup, runner, cell):

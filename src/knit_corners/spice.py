@@ -22,6 +22,7 @@ _FATAL = re.compile(r"(fatal error|timestep too small|singular matrix|no converg
                     r"cannot open|can't find|unknown subckt|undefined parameter)", re.I)
 # ngspice's last resort after gmin and source stepping fail; its point is no DC solution
 _FALLBACK = re.compile(r"Transient op started", re.I)
+CELL_COUNTS = ("runs", "transients", "points", "ngspice_seconds")
 
 
 class SimulationError(RuntimeError):
@@ -135,7 +136,7 @@ class Runner:
             self.folders.put(folder)
         self._file_hashes = {}
         self.stats = {"processes": 0, "cached": 0, "transients": 0, "points": 0, "seconds": 0.0}
-        self.transients_by_cell = {}
+        self.by_cell = {}           # cell -> runs, transients, points and ngspice seconds
 
     def file_hash(self, path):
         path = Path(path)
@@ -196,7 +197,9 @@ class Runner:
             self.folders.put(folder)
         self.stats["processes"] += 1
         self.stats["transients"] += deck.transients
-        self.transients_by_cell[deck.cell] = self.transients_by_cell.get(deck.cell, 0) + deck.transients
+        own = self.by_cell.setdefault(deck.cell, dict.fromkeys(CELL_COUNTS, 0))
+        for name, value in zip(CELL_COUNTS, (1, deck.transients, deck.points, seconds)):
+            own[name] += value
         self.stats["points"] += deck.points
         self.stats["seconds"] += seconds
         output = done.stdout

@@ -107,7 +107,7 @@ signoff's faults check plants six faults from `tests/faults/` in copies of the p
 
 ## Runs
 
-`char` writes `char.json` beside each corner's files: the grid source, run counts, core-seconds, the step proof, the disable runs' own step proof (`disable_step_proof`), the gmin proof, the refinement rounds of every arc, the final grid's interval centre farthest from interpolation (`worst_centre`, as a share of the specification's 5% or 2 ps), and any interval centre still missing when an index reached its cap of 25 points (`at_index_cap`). A cell with such a miss past the specification's 5% or 2 ps is not written and is named under `left_out`, except where the miss lies in a disable group, which alone goes under `left_out_groups`. Refinement is described in `doc/refinement.rst`, and the design review's findings with their tests in `doc/design_review.rst`.
+`char` writes `char.json` beside each corner's files: the grid source, run counts, core-seconds, each cell's ngspice runs, transients, simulated points and ngspice seconds (`by_cell`), the step proof, the disable runs' own step proof (`disable_step_proof`), the gmin proof, the refinement rounds of every arc, the final grid's interval centre farthest from interpolation (`worst_centre`, as a share of the specification's 5% or 2 ps), and any interval centre still missing when an index reached its cap of 25 points (`at_index_cap`). A cell with such a miss past the specification's 5% or 2 ps is not written and is named under `left_out`, except where the miss lies in a disable group, which alone goes under `left_out_groups`. Refinement is described in `doc/refinement.rst`, and the design review's findings with their tests in `doc/design_review.rst`.
 
 A simulation or measurement that fails stops `char` with one line naming the cell, arc, state and point. The deck and its ngspice output are kept under `build/failed/`, named by the deck's cache key, and the error gives the path. A leakage operating point that ngspice reached only by its transient-op fallback is such a failure.
 
