@@ -65,7 +65,7 @@ Findings
      - Only states within 2% or 1 ps of the slowest at some screening point get a full grid,
        and each fault rebuilds nor4b_2 alone. Measured on the six cells, this rule still kept
        nearly every state (R31).
-     - ``tests/test_screening.py`` (a state 1.9% below the slowest at one point kept, one
+     - ``tests/test_screening.py`` (a state 1.9% below the slowest at one point near, one
        2.1% below everywhere dropped, both orders, mirror states, the 1 ps floor); faults in
        ``signoff/sky130hd.toml``; the CI time in the README.
    * - R7
@@ -258,7 +258,7 @@ Findings
        point, one state stands for all: a state already kept whose delay is within a quarter
        of the bound, else the slowest. A second review of this rule showed that running
        interval centres for only some states hides a bend of a tied state, so centres and
-       edge middles run for every kept state.
+       edge middles run for every kept state. The tie rule gave way to covering (R64).
      - ``tests/test_screening.py`` (ties, slews apart, the quarter bound both sides);
        ``tests/test_refinement.py`` (a tied state's bend found at its centre); signoff's arcs
        check at the three CI corners.

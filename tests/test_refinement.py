@@ -220,3 +220,84 @@ def test_a_disable_miss_past_the_bound_leaves_out_the_group_not_the_cell(ratio, 
     assert cell.written_arcs == ([] if left_out else [model])
     if left_out:
         assert model.left_out["why"] == "past bound" and model.left_out["bound_ratio"] == ratio
+
+
+# LEFT-OUT STATES
+
+def test_proof_centres_of_a_grid():
+    slews, loads = [0.0, 1.0, 2.0, 3.0, 4.0], [0.0, 0.1, 0.2, 0.3]
+    centres = {(round(slew, 9), round(load, 9)) for slew, load in characterize.proof_centres(slews, loads)}
+    assert centres == {(slew, load) for slew in (0.5, 1.5, 3.5) for load in (0.05, 0.15, 0.25)}
+    grid_points = {(slew, load) for slew in slews for load in loads}
+    assert not grid_points & set(centres)
+
+
+def edge_jobs(monkeypatch, functions, simulated):
+    """Two states of one arc whose rise delay and slew follow functions[k]; a job gives the
+    tables of its own edges only, as the decks do."""
+    def fake_run_jobs(setup, runner, jobs):
+        for job in jobs:
+            k = job.state.values["B"]
+            for slew, load in job.points:
+                simulated.append((k, job.edges, (slew, load)))
+                value = functions[k](slew, load)
+                found = {}
+                if "rise" in job.edges:
+                    found.update({"cell_rise": value, "rise_transition": 2 * value})
+                if "fall" in job.edges:
+                    found.update({"cell_fall": 1.0, "fall_transition": 1.0})
+                job.results[(slew, load)] = found
+    monkeypatch.setattr(characterize, "run_jobs", fake_run_jobs)
+    (jobs,) = two_state_jobs(monkeypatch, functions, [])
+    monkeypatch.setattr(characterize, "run_jobs", fake_run_jobs)
+    return jobs
+
+
+def linear(slew, load):
+    return 1.0 + slew + load
+
+
+@pytest.mark.parametrize("bump, returns", [(0.0125, False), (0.0140, True)])
+def test_left_out_state_returns_only_past_a_quarter_of_the_bound(monkeypatch, bump, returns):
+    # a quarter of 2% of the bumped value at (1.5, 0.15), about 2.66 ns, is about 0.0133 ns
+    simulated = []
+    centre = (1.5, 0.15)
+    bumped = lambda slew, load: linear(slew, load) + (bump if (slew, load) == pytest.approx(centre) else -0.001)
+    gridded, left = edge_jobs(monkeypatch, [linear, bumped], simulated)
+    gridded.edges = ("rise", "fall")
+    kept, lefts = [[gridded]], [{"rise": [left]}]
+    models = characterize.characterise_arcs(None, None, kept)
+    models, record = characterize.prove_left_out(None, None, kept, lefts, models)
+    (found,) = record
+    assert found["left_out"] == {"rise": [left.state.when(left.cell.inputs)]}
+    proof_runs = [point for k, edges, point in simulated if k == 1 and edges == ("rise",)]
+    assert sorted(proof_runs[:2]) == [(0.5, pytest.approx(0.15)), (1.5, pytest.approx(0.15))]
+    if returns:
+        (entry,) = found["returned"]["rise"]
+        assert entry["excess_share"] > 1 and entry["table"] == "cell_rise"
+        assert left in kept[0] and left.edges == ("rise",)
+        assert found["largest_excess_share"] is None
+        # gridded for rise only: its screening fall values stay out of the fall tables
+        assert all(set(values) <= {"cell_rise", "rise_transition"} for values in left.results.values())
+    else:
+        assert found["returned"] == {}
+        assert left not in kept[0]
+        assert 0.9 < found["largest_excess_share"] <= 1
+
+
+def test_a_state_kept_for_one_edge_returns_for_the_other(monkeypatch):
+    simulated = []
+    gridded, left = edge_jobs(monkeypatch, [linear, lambda slew, load: linear(slew, load) + 0.5], simulated)
+    gridded.edges, left.edges = ("rise", "fall"), ("fall",)
+    kept, lefts = [[gridded, left]], [{"rise": [left]}]
+    models = characterize.characterise_arcs(None, None, [[gridded]])
+    left.results = {point: {"cell_fall": 1.0, "fall_transition": 1.0} for point in gridded.results}
+    models, record = characterize.prove_left_out(None, None, kept, lefts, models)
+    assert left.edges == ("rise", "fall")
+    assert record[0]["returned"]["rise"][0]["state"] == left.state.when(left.cell.inputs)
+    assert models[0].tables["cell_rise"][0][0] == pytest.approx(linear(0.0, 0.1) + 0.5)
+
+
+def test_excess_without_a_gridded_value_fails():
+    with pytest.raises(ValueError, match="no gridded state has cell_rise"):
+        characterize.excess_shares({(0.5, 0.15): {"cell_rise": 1.0}}, [{(0.5, 0.15): {"cell_fall": 1.0}}])

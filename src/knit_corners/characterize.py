@@ -1,9 +1,11 @@
-from dataclasses import dataclass, field
+import itertools
+import math
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
 from . import capacitance, grid, leakage, tristate
-from .cells import combinational_arcs, slowest, three_state_arcs
+from .cells import combinational_arcs, three_state_arcs
 from .delay import (EDGE_TABLES, Job, combine_states, drive_estimates, grid_corners, prove_disable_step,
                     prove_step, run_jobs)
 from .setup import read_facts
@@ -12,7 +14,7 @@ from .setup import read_facts
 
 SCREEN_PERCENT = 2.0      # design review R6
 SCREEN_PS = 1.0
-TIE_SHARE = 0.25          # a kept state stands in for a tie only this close to the slowest
+COVER_SHARE = 0.25        # a kept state covers a near one that it trails by at most this share of the bound
 
 
 def screening_points(slews, loads):
@@ -21,51 +23,94 @@ def screening_points(slews, loads):
                    (slews[len(slews) // 2], loads[len(loads) // 2])})
 
 
-def screen(jobs, points, time_unit=1e-9):
-    """Each state with the output edges for which it is gridded, in the order of jobs.
+def screen_bound(value, time_unit=1e-9):
+    """2% of a value or 1 ps, whichever is larger, in the library's time unit."""
+    return max(abs(value) * SCREEN_PERCENT / 100, SCREEN_PS * 1e-12 / time_unit)
 
-    At each screening point and edge, a state is kept where its delay comes within 2% or 1 ps of
-    the largest delay, or its slew within that of the largest slew, since the tables hold both
-    largest values. Where every state lies within that bound of both, one state is enough there:
-    a state already kept, for that edge before the other, whose delay and slew are within a
-    quarter of the bound of the largest, else the slowest (design review R31).
+
+def covers(first, second, time_unit=1e-9):
+    """Whether one state's values, a {(point, name): value} each, are at every entry of the other at
+    least the other's less a quarter of the screening bound."""
+    return all(name in first and first[name] >= value - COVER_SHARE * screen_bound(value, time_unit)
+               for name, value in second.items())
+
+
+def fewest_cover(near, values, time_unit=1e-9, preferred=()):
+    """The fewest of the near states, given in a fixed order, that cover every near state.
+
+    Among covers of that size the one closest to the largest value at each entry wins, then the one
+    with more preferred states (those already gridded for the other edge), and then the first in
+    the given order, so the choice never depends on the order of the jobs.
     """
-    def near(value, largest, share=1.0):
-        return largest - value <= share * max(abs(largest) * SCREEN_PERCENT / 100, SCREEN_PS * 1e-12 / time_unit)
+    largest = {}
+    for k in near:
+        for entry, value in values[k].items():
+            largest[entry] = max(largest.get(entry, value), value)
+    for size in range(1, len(near) + 1):
+        found = []
+        for chosen in itertools.combinations(near, size):
+            if all(any(covers(values[s], values[t], time_unit) for s in chosen) for t in near):
+                closeness = sum((max(values[s].get(entry, -math.inf) for s in chosen) - value)
+                                / screen_bound(value, time_unit) for entry, value in largest.items())
+                found.append(((round(closeness, 9), sum(s in preferred for s in chosen)), chosen))
+        if found:
+            best = max(rank for rank, _ in found)
+            return list(next(chosen for rank, chosen in found if rank == best))
+    return []
 
-    def figures(point, k, name):
-        return jobs[k].results[point].get(name)
 
-    kept = [set() for _ in jobs]
-    ties = []
+def screen(jobs, points, time_unit=1e-9):
+    """The kept states with the output edges for which they are gridded, and the near states left out.
+
+    At each screening point and edge, a state is near where its delay comes within 2% or 1 ps of
+    the largest delay, or its slew within that of the largest slew, since the tables hold both
+    largest values. A near state is left to a kept one that covers it: at every screening point,
+    for delay and slew alike, the kept state's value is at least the near state's less a quarter
+    of that bound (design review R64). The kept states are the fewest that cover every near state.
+
+    Returns [(job, edges)] in the order of jobs, and {edge: [(left-out job, its cover)]}.
+    """
+    keys = [job.state.when(job.cell.inputs) for job in jobs]
+    order = sorted(range(len(jobs)), key=lambda k: keys[k])
     for point in points:
         for job in jobs:
             if point not in job.results:
                 raise ValueError(f"{job.label} has no screening value at slew {point[0]:g}, load {point[1]:g}")
-        for edge, names in EDGE_TABLES.items():
-            giving = [k for k, job in enumerate(jobs) if names[0] in job.results[point]]
-            if not giving:
-                continue
-            close = []
-            for name in names:
-                values = {k: figures(point, k, name) for k in giving if figures(point, k, name) is not None}
-                if values:
-                    largest = max(values.values())
-                    close.append({k for k, value in values.items() if near(value, largest)})
-            if all(len(found) == len(giving) for found in close):
-                ties.append((edge, point, names, giving))
-            else:
-                for k in set().union(*close):
-                    kept[k].add(edge)
-    for edge, point, names, giving in ties:
-        largest = {name: max(figures(point, k, name) for k in giving if figures(point, k, name) is not None)
-                   for name in names if any(figures(point, k, name) is not None for k in giving)}
-        close = [k for k in giving if kept[k] and all(near(figures(point, k, name), value, TIE_SHARE)
-                                                      for name, value in largest.items())]
-        close.sort(key=lambda k: edge not in kept[k])
-        pick = giving[slowest([figures(point, k, names[0]) for k in giving])]
-        kept[(close or [pick])[0]].add(edge)
-    return [(job, tuple(edge for edge in EDGE_TABLES if edge in kept[k])) for k, job in enumerate(jobs) if kept[k]]
+            bad = [name for name, value in job.results[point].items() if not math.isfinite(value)]
+            if bad:
+                raise ValueError(f"{job.label} has a screening {bad[0]} of {job.results[point][bad[0]]} at slew "
+                                 f"{point[0]:g}, load {point[1]:g}")
+
+    kept = [set() for _ in jobs]
+    left = {}
+    for edge, names in EDGE_TABLES.items():
+        giving = [k for k in order if any(names[0] in jobs[k].results[point] for point in points)]
+        if not giving:
+            continue
+        # a disable group has delays alone
+        given = [name for name in names if any(name in jobs[k].results[point] for k in giving for point in points)]
+        values = {}
+        for k in giving:
+            values[k] = {}
+            for point in points:
+                for name in given:
+                    if name not in jobs[k].results[point]:
+                        raise ValueError(f"{jobs[k].label} has no screening {name} at slew {point[0]:g}, "
+                                         f"load {point[1]:g}")
+                    values[k][(point, name)] = jobs[k].results[point][name]
+        near = []
+        for k in giving:
+            for entry, value in values[k].items():
+                largest = max(values[other][entry] for other in giving)
+                if largest - value <= screen_bound(largest, time_unit):
+                    near.append(k)
+                    break
+        chosen = fewest_cover(near, values, time_unit, {k for k in giving if kept[k]})
+        for k in chosen:
+            kept[k].add(edge)
+        left[edge] = [(jobs[k], jobs[next(s for s in chosen if covers(values[s], values[k], time_unit))])
+                      for k in near if k not in chosen]
+    return [(job, tuple(edge for edge in EDGE_TABLES if edge in kept[k])) for k, job in enumerate(jobs) if kept[k]], left
 
 
 def as_arrays(tables, slews, loads):
@@ -82,6 +127,7 @@ class ArcModel:
     remaining: list = field(default_factory=list)    # centre misses left when an index reached its cap
     worst_centre: dict = None        # the final grid's centre farthest from interpolation
     ambiguous: list = field(default_factory=list)    # disable points whose two crossings lie apart
+    covering: dict = None            # the states left out by edge, those that returned, the largest excess
 
     @property
     def past_bound(self):
@@ -127,14 +173,17 @@ def _simulate(setup, runner, wanted):
     run_jobs(setup, runner, batch)
 
 
-def characterise_arcs(setup, runner, arc_jobs, limit=None):
+def characterise_arcs(setup, runner, arc_jobs, limit=None, start=None):
     """Full grids, then middles of intervals inserted where bilinear interpolation misses.
 
     A missed interval centre is split only along the axis whose edge middles miss, because
-    splitting both axes for every miss doubled the tables while adding little accuracy.
+    splitting both axes for every miss doubled the tables while adding little accuracy. start
+    gives an arc's grid to begin from, by id of its job list, in place of the cell's own.
     """
     limit = limit or grid.MAX_INDEX
-    grids = {id(jobs): (list(jobs[0].cell.slews), list(jobs[0].cell.loads[jobs[0].arc.pin])) for jobs in arc_jobs}
+    start = start or {}
+    grids = {id(jobs): tuple(list(axis) for axis in start[id(jobs)]) if id(jobs) in start else
+             (list(jobs[0].cell.slews), list(jobs[0].cell.loads[jobs[0].arc.pin])) for jobs in arc_jobs}
     _simulate(setup, runner, [(jobs, _grid_points(*grids[id(jobs)])) for jobs in arc_jobs])
 
     history = {id(jobs): [] for jobs in arc_jobs}
@@ -262,14 +311,18 @@ def own_capacitance_index(cell, pins):
 
 
 def screen_states(setup, runner, arc_jobs):
-    """Each arc's states cut to those near the slowest at the screening points, each for its own edges."""
+    """Each arc's states cut to the fewest that cover those near the slowest at the screening
+    points, each for its own edges, and for each arc the near states left out by edge."""
     def points(jobs):
         return screening_points(jobs[0].cell.slews, jobs[0].cell.loads[jobs[0].arc.pin])
 
     _simulate(setup, runner, [(jobs, points(jobs)) for jobs in arc_jobs if len(jobs) > 1])
-    kept, report = [], {}
+    kept, lefts, report = [], [], {}
     for jobs in arc_jobs:
-        chosen = screen(jobs, points(jobs), setup.units["time"]) if len(jobs) > 1 else [(jobs[0], jobs[0].edges)]
+        if len(jobs) > 1:
+            chosen, left = screen(jobs, points(jobs), setup.units["time"])
+        else:
+            chosen, left = [(jobs[0], jobs[0].edges)], {}
         for job, edges in chosen:
             job.edges = edges
             wanted = {name for edge in edges for name in EDGE_TABLES[edge]}
@@ -278,9 +331,111 @@ def screen_states(setup, runner, arc_jobs):
         cell = jobs[0].cell
         report.setdefault(cell.name, {})[jobs[0].arc.label] = {
             "states": len(jobs),
-            "kept": {job.state.when(cell.inputs) or "no side inputs": list(edges) for job, edges in chosen}}
+            "kept": {_when(job): list(edges) for job, edges in chosen},
+            "covered": {edge: {_when(job): _when(cover) for job, cover in found} for edge, found in left.items()
+                        if found}}
         kept.append([job for job, _ in chosen])
-    return kept, report
+        lefts.append({edge: [job for job, _ in found] for edge, found in left.items() if found})
+    return kept, lefts, report
+
+
+def _when(job):
+    return job.state.when(job.cell.inputs) or "no side inputs"
+
+
+# LEFT-OUT STATES
+
+def proof_centres(slews, loads):
+    """Centres of the four corner intervals, the middle one and the four edge-middle ones."""
+    rows = sorted({0, (len(slews) - 2) // 2, len(slews) - 2})
+    columns = sorted({0, (len(loads) - 2) // 2, len(loads) - 2})
+    return [((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2) for i in rows for j in columns]
+
+
+def _edge_copy(job, edge):
+    """The job for one output edge alone, with results of its own, so that a state left out for
+    that edge never enters the edge's tables."""
+    return replace(job, edges=(edge,), points=[], results={}, ambiguous={})
+
+
+def excess_shares(left_values, gridded, time_unit=1e-9):
+    """Largest excess of a left-out state over the largest gridded state, as a share of a quarter of
+    the screening bound, with its point and table.
+
+    left_values: {point: {name: value}}; gridded: [{point: {name: value}}], one a gridded state.
+    """
+    worst = None
+    for point, values in left_values.items():
+        for name, value in values.items():
+            found = [results[point][name] for results in gridded if name in results.get(point, {})]
+            if not found:
+                raise ValueError(f"no gridded state has {name} at slew {point[0]:g}, load {point[1]:g}")
+            largest = max(found)
+            share = (value - largest) / (COVER_SHARE * screen_bound(value, time_unit))
+            if worst is None or share > worst[0]:
+                worst = (share, point, name, value, largest)
+    return worst
+
+
+def prove_left_out(setup, runner, kept, lefts, models):
+    """Each left-out state at nine interval centres of its arc's final grid against the largest
+    gridded state there (design review R72). One that lies above by more than a quarter of the
+    screening bound is gridded and its arc refined again, until none returns.
+
+    Returns the models, refined again where a state returned, and a record for every arc.
+    """
+    time_unit = setup.units["time"] if setup else 1e-9
+    record = [{"left_out": {edge: [_when(job) for job in jobs] for edge, jobs in left.items()},
+               "returned": {}, "largest_excess_share": None} for left in lefts]
+    open_arcs = [a for a, left in enumerate(lefts) if left]
+    while open_arcs:
+        checks = [(a, edge, job, _edge_copy(job, edge)) for a in open_arcs for edge, jobs in lefts[a].items()
+                  for job in jobs]
+        _simulate(setup, runner, [([copy], proof_centres(models[a].slews, models[a].loads))
+                                  for a, _, _, copy in checks])
+        returned = {}
+        for a, edge, job, copy in checks:
+            worst = excess_shares(copy.results, [gridded.results for gridded in kept[a]], time_unit)
+            share = round(worst[0], 4)
+            previous = record[a]["largest_excess_share"]
+            if share > 1:
+                returned.setdefault(a, []).append((edge, job, worst))
+            elif previous is None or share > previous:
+                record[a]["largest_excess_share"] = share
+
+        for a, found in returned.items():
+            for edge, job, (share, point, name, value, largest) in found:
+                lefts[a][edge].remove(job)
+                record[a]["returned"].setdefault(edge, []).append(
+                    {"state": _when(job), "excess_share": round(share, 4), "table": name, "slew": point[0],
+                     "load": point[1], "value": value, "largest_gridded": largest})
+                _grid_edge(setup, runner, job, edge, models[a], kept[a])
+            lefts[a] = {edge: jobs for edge, jobs in lefts[a].items() if jobs}
+        if returned:
+            again = characterise_arcs(setup, runner, [kept[a] for a in returned],
+                                      start={id(kept[a]): (models[a].slews, models[a].loads) for a in returned})
+            for a, model in zip(returned, again):
+                model.refinement = models[a].refinement + model.refinement
+                models[a] = model
+                record[a]["largest_excess_share"] = None
+        open_arcs = [a for a in returned if lefts[a]]
+    return models, record
+
+
+def _grid_edge(setup, runner, job, edge, model, jobs):
+    """A returning state gridded for one more edge: its values of that edge at every point of the
+    arc's grid and centres, and the state among the arc's gridded ones."""
+    copy = _edge_copy(job, edge)
+    points = _grid_points(model.slews, model.loads) + list(_centre_points(model.slews, model.loads).values())
+    _simulate(setup, runner, [([copy], points)])
+    if not any(gridded is job for gridded in jobs):
+        # its screening values of an edge that stays left out must not enter the tables
+        job.edges = ()
+        job.results = {}
+        jobs.append(job)
+    for point, values in copy.results.items():
+        job.results.setdefault(point, {}).update(values)
+    job.edges = tuple(known for known in EDGE_TABLES if known in job.edges + (edge,))
 
 
 def characterise(setup, runner, cells, log=print):
@@ -321,10 +476,23 @@ def characterise(setup, runner, cells, log=print):
                 ", ".join(f"divisor {row['divisor']:g} moves {row['worst_share']:.3f} of 0.5% or 0.2 ps"
                           for row in found))
 
-    kept, screening = screen_states(setup, runner, arc_jobs)
+    kept, lefts, screening = screen_states(setup, runner, arc_jobs)
+    left_count = sum(len(jobs) for left in lefts for jobs in left.values())
     log(f"{setup.corner.name}: screening kept {sum(len(job.edges) for jobs in kept for job in jobs)} state edges "
-        f"of {len(all_jobs)} arc states")
+        f"of {len(all_jobs)} arc states, {left_count} near state edges left to a kept one")
     arc_models = characterise_arcs(setup, runner, kept)
+    arc_models, covering = prove_left_out(setup, runner, kept, lefts, arc_models)
+    returned = [(model, edge, entry) for model, found in zip(arc_models, covering)
+                for edge, entries in found["returned"].items() for entry in entries]
+    shares = [found["largest_excess_share"] for found in covering if found["largest_excess_share"] is not None]
+    log(f"{setup.corner.name}: left-out states at nine centres of the final grids: {len(returned)} of "
+        f"{left_count} returned" + (f", the rest at most {max(shares):.2f} of a quarter of the screening bound"
+                                    if shares else ""))
+    for model, edge, entry in returned:
+        log(f"{setup.corner.name}: {model.arc.label} {edge} with {entry['state']} returned, {entry['table']} at "
+            f"slew {entry['slew']:g}, load {entry['load']:g} {entry['excess_share']:.2f} of the quarter above")
+    for model, found in zip(arc_models, covering):
+        model.covering = found
 
     models = []
     for cell in facts:

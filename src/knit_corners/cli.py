@@ -121,7 +121,7 @@ def command_char(args):
             "cells": {model.facts.name: {
                 "arcs": {arc.arc.label: {
                     "grid": [len(arc.slews), len(arc.loads)], "refinement": arc.refinement,
-                    "at_index_cap": arc.remaining, "worst_centre": arc.worst_centre}
+                    "at_index_cap": arc.remaining, "worst_centre": arc.worst_centre, "covering": arc.covering}
                     for arc in model.arcs},
                 "max_capacitance": model.max_capacitance,
                 "input_capacitance": {pin: model.capacitance[pin] for pin in model.facts.inputs},

@@ -8,7 +8,7 @@ knit-corners re-characterises sky130_fd_sc_hd combinational cells with ngspice a
 
 Each arc's sensitising side states come from the Boolean difference of the output function. A pin whose states differ in sense, such as mux2i_1's S and fa_1's A, B and CIN to SUM, gets two timing groups, as the kit writes them: `positive_unate` from its states of that sense and `negative_unate` from the others. Each group is screened and refined on its own and is named apart in `char.json` and the logs (`S->Y~pos`, `S->Y~neg`). Each of the two groups carries its own states as `when` and as `sdf_cond`, which the kit's do not. Without them, case analysis cannot disable the other group, and OpenSTA writes both into one SDF `IOPATH`, so that a fresh OpenSTA reading the file back gives each group the other's delays (design review R80).
 
-Every state of a group is simulated at the four corners and the centre of the grid. A state is gridded for an output edge where its delay comes within 2% or 1 ps of the largest delay there, or its slew within that of the largest slew. Where every state lies within that bound in both, one state stands for all of them: a state already kept whose delay and slew are within a quarter of the bound of the largest, else the slowest. At each point, `cell_rise` and `cell_fall` hold the largest delay of the gridded states, and each transition table the largest slew, as a default arc is built from its conditional ones. Each table is thus continuous where the slowest state changes, and every interval is refined to the same bound.
+Every state of a group is simulated at the four corners and the centre of the grid. A state is near for an output edge where its delay comes within 2% or 1 ps of the largest delay at one of those points, or its slew within that of the largest slew. A near state is left to a kept one that covers it: at every screening point, for delay and slew alike, the kept state's value is at least the near state's less a quarter of that bound. The kept states are the fewest that cover every near state. Among covers of that size, the one nearest the largest values wins, then the one with more states already gridded for the other edge, then the first by the states' `when` strings, so the choice does not depend on the order of the states. Mirror states such as a221oi_1's A2&!B1&B2 and A2&B1&!B2 on A1 thus share one grid. A left-out state can lower a table by at most that quarter at the screening points, and between them it could overtake, so after refinement each one is simulated at nine interval centres of its arc's final grid (the four corner intervals, the middle one and the four edge-middle ones). Where it lies above the largest gridded state there by more than the same quarter, it is gridded and the arc refined again (design review R64, R72). `char.json` gives, for every arc, the states left out by edge, those that returned with their excess, and the largest excess of those that stayed out as a share of the quarter (`covering`). At each point, `cell_rise` and `cell_fall` hold the largest delay of the gridded states, and each transition table the largest slew, as a default arc is built from its conditional ones. Each table is thus continuous where the slowest state changes, and every interval is refined to the same bound.
 
 ebufn_2's Z is a `three_state` pin. A to Z is taken with TE_B low. The `three_state_enable` arcs from TE_B start from Z held at the other rail by a switch that opens as TE_B begins to move, and Z's level is checked then. Z's capacitance is the charge that a ramp on Z draws with TE_B high, and every `char` run checks it against the mean of an AC admittance across the swing (within 5%). Z's index includes that capacitance, because OpenSTA adds it to the net and the kit's index does the same, so Z's tables are simulated with an external load of the index less Z's capacitance. signoff's re-simulation puts the index itself on Z, so it cannot judge these tables. ebufn_2 is in the merged libraries, the delay and slew items of its Z groups stand in `signoff/pending` under 'tool:' rows, and the stand-in table check (below) judges those tables. `knit-corners merge --pending signoff/pending --configuration sky130hd` leaves out every cell that a `NAME:liberty:CELL/CORNER/present` row names for that corner, with signoff's wildcard `*` honoured in NAME and in the item.
 
