@@ -648,6 +648,21 @@ Findings
      - ``tests/test_capacitance.py`` (the proof failing on the second of two pins, with either
        mean higher, just within and just past 0.5%); every ``char`` run.
 
+   * - R64
+     - The method's own cost would take phase 2 past the 50-minute trigger. Every near state was
+       gridded, and a221oi_1 took 9072 of tt_025C_1v80's 23047 transients with the buffer and
+       NAND in the library, because its mirror states and most of C1's nine falling states lie
+       near the largest at some screening point.
+     - serious for the budget
+     - A near state is left to a kept one that trails it by at most a quarter of the screening
+       bound at every screening point, for delay and slew alike, and the kept states are the
+       fewest that cover every near state, chosen the same way whatever the states' order. On
+       clean clones of 6f52bf8 and 91c303e, a221oi_1 at tt_025C_1v80 fell to 3494 transients and
+       the three corners to 72% to 73% of their transients (``doc/refinement.rst``).
+     - ``tests/test_screening.py`` (one kept state covering two, misses just over a quarter in
+       delay only and in slew only, the 1 ps floor, four orders of the states, a missing and a
+       non-finite value failing); the figures in ``doc/refinement.rst`` and the README.
+
    * - R66
      - The near-rail disable member (Z at 0.9 or 0.1 of the supply, the current down to half)
        is unique and smooth in slew, but declares the driver off while a run with Z at half the
@@ -689,6 +704,20 @@ Findings
        ``tests/test_disable_check.py`` (a named group skipped, an unnamed missing group and a
        row whose group is present failing); ``tests/test_release.py`` (the rows that
        ``grid-config`` writes).
+
+   * - R72
+     - A left-out state is bounded only at the screening points, and a recheck at four of them
+       against the whole refinement bound would prove little.
+     - minor
+     - After refinement every left-out state is simulated at nine interval centres of its arc's
+       final grid (four corner intervals, the middle one, four edge-middle ones, none a grid
+       point) against the largest gridded state there, within the same quarter of the screening
+       bound; one past it is gridded and the arc refined again. fa_1's CIN to SUM rising output
+       with A and B low returned at tt_025C_1v80 and tt_125C_1v80 (its slew 4.06 and 2.41 times
+       the quarter above at slew 1.288 ns).
+     - ``tests/test_refinement.py`` (the nine centres, a state just inside the quarter staying
+       out, one just past it returning and refined with, a state kept for one edge returning for
+       the other); every ``char`` run's ``covering`` record.
 
    * - R73
      - At cold and low supply 1 kHz is not quasi-static: on the kit netlists at ss_n40C_1v20,

@@ -66,6 +66,54 @@ signoff passed all 156 arcs items in both runs. The largest arc error was 1.54% 
 slew between points, tt_n40C_1v40). The kit median error at tt_025C_1v80 was 12.1% before and
 9.9% after. The two faults took 714 s and 314 s of signoff's time.
 
+Screening by covering
+---------------------
+
+Each state of an arc is first simulated at the screening points, the four corners and the centre
+of the grid. A state is near for an output edge where its delay or slew comes within 2% or 1 ps
+of the largest at one of those points. Before this change every near state was gridded, and
+a221oi_1 took about 40% of a corner's transients, since mirror states such as A2&!B1&B2 and
+A2&B1&!B2 on A1, and most of C1's nine states on the falling edge, all lie near the largest.
+
+A near state is now left to a kept one that covers it: at every screening point, for delay and
+slew alike, the kept state's value is at least the near state's less a quarter of the screening
+bound. The kept states are the fewest that cover every near state. Among covers of that size we
+take the one nearest the largest values, then the one with more states already gridded for the
+other edge, then the first by the states' ``when`` strings. The tables stay the worst of the
+gridded states, so a left-out state can lower a table by at most that quarter at the screening
+points.
+
+Between the screening points a left-out state could still overtake. After refinement each one
+is simulated at nine interval centres of its arc's final grid (the four corner intervals, the
+middle one and the four edge-middle ones, none of them a grid point) and compared with the
+largest gridded state that the refinement simulated there. Where it lies above by more than the
+same quarter, the state is gridded for that edge and the arc is refined again from its grid, and
+the arc's other left-out states are checked again on the new grid. ``char.json`` gives, for every
+arc, the states left out by edge, those that returned with their excess, and the largest excess
+of those that stayed out as a share of the quarter.
+
+Both runs below are ``make libs JOBS=4`` on ``taskset -c 2-5`` from a clean clone, the first of
+6f52bf8 (the landing before this change, with the per-cell counts in ``char.json``), the second
+of 91c303e (this change), 2026-12-24. Other ngspice runs shared the machine in both, so the
+seconds compare less well than the counts. The table is printed by ``doc/runs/covering_table.py``
+from the two builds' ``char.json`` files.
+
+.. list-table::
+   :header-rows: 1
+
+At tt_025C_1v80 a221oi_1 took 3494 transients against 9072 (38.5%), and the corner 16640
+against 23047 (72.2%) and 1242 core-seconds against 1496. At tt_n40C_1v40 the corner took 22501
+transients against 31127 and 1441 core-seconds against 1769, and at tt_125C_1v80 16230 against
+22200 and 1072 against 1370. Screening left 31, 29 and 31 near state edges out at the three
+corners. One returned at tt_025C_1v80 and at tt_125C_1v80, both fa_1's CIN to SUM
+(``positive_unate``) rising output with A and B low, whose slew overtook the kept state at
+slew 1.288 ns between the screening points by 4.06 and 2.41 times the quarter. The arc was
+refined again with it, which is why fa_1 simulated more points after than before. The states that
+stayed out lay at most 0.497, 0.999 and 0.738 of the quarter above the largest gridded state at
+their nine centres, each on an arc of fa_1 (A to COUT, B to SUM ``negative_unate`` and A to COUT).
+The 0.999 at tt_n40C_1v40 is a state that stayed out just inside the quarter, which is where the
+rule puts its limit; it lowers that table by at most half a percent there.
+
 Grids at 1.6 V
 --------------
 
