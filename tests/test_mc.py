@@ -58,27 +58,17 @@ def test_garbled_parameter_line_refused(tmp_path, line):
         kit.process_parameters("tt", root)
 
 
-def test_garbled_statistics_line_refused(tmp_path):
+@pytest.mark.parametrize("old, new, reason", [
+    ("dist=lnorm   std=0.12", "dist=lnorm   std=twelve", "cannot read the statistics statement"),
+    ("std=1.5e-9", "std=1.6e-9", "two spreads for sw_polycd"),
+    ("+ sw_pw_rs_mc = 1", "+ sw_pw_rs_mc = 1\n+ sw_extra_mc = 0", "no spread for sw_extra_mc"),
+])
+def test_statistics_that_do_not_read_or_disagree_refused(tmp_path, old, new, reason):
     root, folder = copy_kit(tmp_path)
     path = folder / "models_global.spice"
-    path.write_text(path.read_text().replace("dist=lnorm   std=0.12", "dist=lnorm   std=twelve"))
-    with pytest.raises(kit.KitError, match="cannot read the statistics statement"):
-        kit.process_parameters("tt", root)
-
-
-def test_two_spreads_of_one_parameter_refused(tmp_path):
-    root, folder = copy_kit(tmp_path)
-    path = folder / "models_global.spice"
-    path.write_text(path.read_text().replace("std=1.5e-9", "std=1.6e-9"))
-    with pytest.raises(kit.KitError, match="two spreads for sw_polycd"):
-        kit.process_parameters("tt", root)
-
-
-def test_die_level_parameter_without_spread_refused(tmp_path):
-    root, folder = copy_kit(tmp_path)
-    path = folder / "models_global.spice"
-    path.write_text(path.read_text().replace("+ sw_pw_rs_mc = 1", "+ sw_pw_rs_mc = 1\n+ sw_extra_mc = 0"))
-    with pytest.raises(kit.KitError, match="no spread for sw_extra_mc"):
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new))
+    with pytest.raises(kit.KitError, match=reason):
         kit.process_parameters("tt", root)
 
 

@@ -18,10 +18,13 @@ def jobs_with(*delays):
     Each slew is twice its delay unless set apart.
     """
     (arc,) = [arc for arc in combinational_arcs(CELL.outputs["Y"], CELL.inputs, "Y") if arc.related_pin == "A0"]
-    states = [arc.states[k % len(arc.states)] for k in range(len(delays))]
+    return screened_jobs(CELL, arc, [arc.states[k % len(arc.states)] for k in range(len(delays))], delays)
+
+
+def screened_jobs(cell, arc, states, delays):
     jobs = []
     for state, table in zip(states, delays):
-        job = Job(CELL, arc, state, [])
+        job = Job(cell, arc, state, [])
         for point in POINTS:
             rise, fall = table.get(point, (0.1, 0.1))
             job.results[point] = {"cell_rise": rise, "cell_fall": fall,
@@ -44,15 +47,7 @@ A221OI = CellFacts("sky130_fd_sc_hd__a221oi_1", ["A1", "A2", "B1", "B2", "C1"],
 def c1_jobs(*delays):
     """As jobs_with, on a221oi_1's C1 arc, whose nine states are all apart."""
     (arc,) = [arc for arc in combinational_arcs(A221OI.outputs["Y"], A221OI.inputs, "Y") if arc.related_pin == "C1"]
-    jobs = []
-    for state, table in zip(arc.states, delays):
-        job = Job(A221OI, arc, state, [])
-        for point in POINTS:
-            rise, fall = table.get(point, (0.1, 0.1))
-            job.results[point] = {"cell_rise": rise, "cell_fall": fall,
-                                  "rise_transition": 2 * rise, "fall_transition": 2 * fall}
-        jobs.append(job)
-    return jobs
+    return screened_jobs(A221OI, arc, arc.states, delays)
 
 
 def test_screening_points_are_corners_and_centre():
