@@ -285,7 +285,8 @@ def test_signoff_row_and_figure():
     assert mc.signoff_figure(CASES / "report.json", "leak_u") == 0.1061
 
 
-@pytest.mark.parametrize("row, reason", [("leak_mean", "not a sigma/mean row"), ("leak_sd", r"has 0 \[\[spec\]\] rows")])
+@pytest.mark.parametrize("row, reason", [("leak_mean", "not a sigma/mean row"),
+                                         ("leak_sd", r"has 0 \[\[spec\]\] rows")])
 def test_signoff_row_of_another_kind_or_missing_refused(row, reason):
     with pytest.raises(MonteCarloError, match=reason):
         mc.signoff_row(CASES / "signoff.toml", row)

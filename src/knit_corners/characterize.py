@@ -31,8 +31,8 @@ def screen_bound(value, time_unit=1e-9):
 def covers(first, second, time_unit=1e-9):
     """Whether one state's values, a {(point, name): value} each, are at every entry of the other at
     least the other's less a quarter of the screening bound."""
-    return all(name in first and first[name] >= value - COVER_SHARE * screen_bound(value, time_unit)
-               for name, value in second.items())
+    return all(entry in first and first[entry] >= value - COVER_SHARE * screen_bound(value, time_unit)
+               for entry, value in second.items())
 
 
 def fewest_cover(near, values, time_unit=1e-9, preferred=()):
@@ -110,7 +110,8 @@ def screen(jobs, points, time_unit=1e-9):
             kept[k].add(edge)
         left[edge] = [(jobs[k], jobs[next(s for s in chosen if covers(values[s], values[k], time_unit))])
                       for k in near if k not in chosen]
-    return [(job, tuple(edge for edge in EDGE_TABLES if edge in kept[k])) for k, job in enumerate(jobs) if kept[k]], left
+    chosen = [(job, tuple(edge for edge in EDGE_TABLES if edge in kept[k])) for k, job in enumerate(jobs) if kept[k]]
+    return chosen, left
 
 
 def as_arrays(tables, slews, loads):
