@@ -113,15 +113,26 @@ A simulation or measurement that fails stops `char` with one line naming the cel
 
 ## Figures
 
-From `.ci/run` on a clean clone of 30a9e75, the landing that moved the disable arcs to the charge definition and the AC points to 10 Hz, with an empty HOME on two cores (`taskset -c 0,1`, `-j 2`), 2026-12-24:
+From `.ci/run` on a clean clone of ed69895, the landing of screening by covering, with an empty HOME on two cores (`taskset -c 0,1`, `-j 2`) and the other six cores idle, 2026-12-24:
 
 | Corner | Netlists | Table points | Simulated points | Transients | ngspice runs | Core-seconds | Wall seconds |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | kit | 2499 | 12318 | 20902 | 656 | 778 | 398 |
-| tt_n40C_1v40 | kit | 3145 | 16621 | 28378 | 811 | 942 | 480 |
-| tt_125C_1v80 | kit | 2462 | 12297 | 20347 | 652 | 718 | 367 |
-| tt_025C_1v80 | extracted | 2200 | 10842 | 17854 | 628 | 718 | 366 |
+| tt_025C_1v80 | kit | 2989 | 9661 | 16640 | 580 | 825 | 421 |
+| tt_n40C_1v40 | kit | 3747 | 13459 | 22501 | 735 | 1022 | 518 |
+| tt_125C_1v80 | kit | 2889 | 9619 | 16230 | 572 | 820 | 418 |
+| tt_025C_1v80 | extracted | 2612 | 8449 | 14491 | 552 | 917 | 467 |
 
-Table points are the grid sizes of every written arc summed, the disable tables included. Simulated points add the screening points, interval centres, edge middles and the step proofs, each for every gridded state. The two input capacitance methods were at most 3.21% apart at tt_025C_1v80, 3.07% at tt_n40C_1v40 and 3.19% at tt_125C_1v80, each time on fa_1's CIN, and 1.71% on the extracted netlists (a221oi_1's A2). Every input's proof at 1 Hz lay within 0.002% of its 10 Hz mean on the kit netlists and 0.034% on the extracted ones, every proof at gmin 1e-19 S within 0.0005%, and no input needed the curve a decade lower. The disable step proof passed at the corner divisor of 5 at every corner, at 0.04, 0.008, 0.011 and 0.18 of its bound.
+Table points are the grid sizes of every written arc of the eight cells summed, the disable tables included. Simulated points add the screening points, interval centres, edge middles, the step proofs and the left-out states' nine centres, each for every state that ran them. a221oi_1 took 3494, 5575, 3262 and 2985 of those transients. Screening left 31, 29, 31 and 28 near state edges to kept ones, and one returned at tt_025C_1v80 and at tt_125C_1v80 (fa_1's CIN to SUM rising output with A and B low). The two input capacitance methods were at most 3.21% apart at tt_025C_1v80, 3.07% at tt_n40C_1v40 and 3.19% at tt_125C_1v80, each time on fa_1's CIN, and 1.71% on the extracted netlists (a221oi_1's A2). The disable step proof passed at the corner divisor of 5 at every corner, at 0.036, 0.007, 0.011 and 0.176 of its bound.
 
-signoff passed 683 of 718 arcs items on the kit netlists and 226 of 240 on the extracted ones. Those that failed are ebufn_2's Z delay and slew items at the bare index, open under their 'tool:' rows, and every other check passed or had nothing to judge; the verdict was SIGNOFF OPEN on both. The kit median error at tt_025C_1v80 was 10.1% on the kit netlists and 6.13% on the extracted ones. The six faults were caught in 160 s. The stand-in table check judged 24 tables at 120 points on the kit netlists, the worst at 0.40 of the bound (tt_n40C_1v40), and 8 tables at 40 points on the extracted ones (worst 0.26). The leakage check passed 420 groups on the kit netlists and 140 on the extracted ones. The disable check judged 2 tables at 12 points a corner, no group left out, the worst at 0.20, 0.29 and 0.12 of the bound at tt_025C_1v80, tt_n40C_1v40 and tt_125C_1v80 and 0.29 on the extracted netlists, and the independent deck lay at most 0.18% from the char deck (1 to Z at tt_n40C_1v40 and on the extracted netlists). The `leak` study on nor4b_2, the inversion check (one flip, inv_8's falling output, confirmed), and the `vth` study with its fit playback (worst 0.004 of the bound) and its 105 C comparison (at most 1.16 mV) passed. The whole run took 1981 s.
+signoff passed 785 of 820 arcs items on the kit netlists and 260 of 274 on the extracted ones. Those that failed are ebufn_2's Z delay and slew items at the bare index, open under their 'tool:' rows, and every other check passed or had nothing to judge; the verdict was SIGNOFF OPEN on both. The kit median error at tt_025C_1v80 was 9.69% on the kit netlists and 6.53% on the extracted ones. The six faults were caught in 248 s. The stand-in table check judged 24 tables at 120 points on the kit netlists, the worst at 0.40 of the bound (tt_n40C_1v40), and 8 tables at 40 points on the extracted ones (worst 0.26). The leakage check passed 456 groups on the kit netlists and 152 on the extracted ones. The disable check judged 2 tables at 12 points a corner, no group left out, the worst at 0.20, 0.29 and 0.12 of the bound at tt_025C_1v80, tt_n40C_1v40 and tt_125C_1v80 and 0.29 on the extracted netlists, and the independent deck lay at most 0.18% from the char deck. The `leak` study on nor4b_2, the inversion check (one flip, inv_8's falling output, confirmed), and the `vth` study with its fit playback (worst 0.004 of the bound) passed. The whole run took 2563 s (42.7 minutes).
+
+The checks added since 30a9e75, timed again on the same clone on cores 0 and 1 with an empty ngspice cache:
+
+| Check | Result in the CI run | Seconds |
+|---|---|---|
+| mapping (four libraries) | each maps to a221oi_1 1, inv_8 9, mux2i_1 1, nand2_1 9, nor4b_2 2, equivalent to the RTL, no warning | 6 |
+| timed paths (56 paths) | worst +3.16% at tt_025C_1v80, -3.24% at tt_n40C_1v40, +3.55% at tt_125C_1v80, +3.07% extracted; SDF read back within 0.00012 ps (`doc/paths.md`) | 73 |
+| Monte Carlo (`make mc-check`) | nor4b_2's threshold sigma 23.38 mV against 19.95 mV from the kit's spreads (ratio 1.172 within 0.802 to 1.197); mismatch U of !A&!B&!C&D_N at 25 C 0.1242 against signoff's 0.1061, 0.0182 apart within 0.0375 | 44 |
+| signoff's Monte Carlo row (50 samples, inside `make signoff`) | 0.1061 | 39 |
+
+The clean-clone CI of 3c38ff2, the landing before covering, took 64.6 minutes on the same two cores while four to six other cores ran ngspice (the before-and-after builds of `doc/refinement.rst` and a grid run), and its corners took 1401, 1741 and 1459 core-seconds for 23047, 31127 and 22200 transients. Core-seconds rise by about three quarters on this machine when every core is busy, so that figure and the one above do not compare; the transient counts do.
