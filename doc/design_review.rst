@@ -903,18 +903,18 @@ those tables.
        second order, 19.95 mV at 25 C. The samples' standard deviation must lie within the
        chi-square range of the sample count: 20.85 mV and 20.36 mV at 200 samples of seeds 1 and
        2, 23.38 mV at 50 samples of seed 1 (ratio 1.172 of at most 1.197).
-     - ``tests/test_mc.py`` (the sum by hand, a spread just inside and just past each end of the
-       range); ``make mc-check``.
+     - ``tests/test_mc.py`` (the sum against a hand calculation of two parameters, a spread just
+       inside and just past each end of the range); ``make mc-check``.
 
    * - R85
      - Three of the kit's laws do not mean under ngspice what its statistics block states.
        ``GAUSS(0,r,n)`` is relative to a nominal of 0, so it gives no spread at all to the
        junction capacitances, ``sw_nldd`` and most resistors, where the block states r as a
        percentage. ``EXP(AGAUSS(...))`` is added to the nominal, so the kit's ``mc`` section
-       gives ``sw_nw_rs_mult`` a mean of about 2 where the block states a log-normal spread of 1.
+       gives ``sw_nw_rs_mult`` a mean of about 2 where the block states a log-normal spread around its nominal of 1.
      - minor, since none of them sets a standard cell's leakage
      - The draw follows the block: a relative spread of the nominal, and the nominal times
        ``exp`` of a normal draw. Where a parameter file and the block both state a spread they
        must agree, every ``*_mc`` parameter must have one, and a statement in neither form fails.
-     - ``tests/test_mc.py`` (each law by hand, two spreads of one parameter, a die-level parameter
+     - ``tests/test_mc.py`` (each law against a hand calculation, two spreads of one parameter, a die-level parameter
        with no spread, garbled statements in either file, every statement of the installed kit).
