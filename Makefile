@@ -35,7 +35,8 @@ CELL_NAMES = $(shell sed -e 's/\#.*//' $(CELLS))
 
 .PHONY: all char libs signoff signoff-extracted standin-extracted leakage-extracted histograms extract check test \
 	pending standin-check disable-check leak leakage-check inversion inversion-check vth grid samples bench clean \
-	mapping paths mc-check mc
+	mapping paths mc-check mc sg13g2-libs signoff-sg13g2 leakage-sg13g2 disable-sg13g2 mapping-sg13g2 \
+	leak-sg13g2 sg13g2-check grid-sg13g2 standin-sg13g2
 .SECONDARY: $(foreach corner,$(GRID),$(BUILD)/kit/$(corner)/char.json) $(BUILD)/extracted/tt_025C_1v80/char.json
 
 all: libs
@@ -94,6 +95,71 @@ histograms: $(VENV)/installed
 	$(KNIT) histograms $(BUILD)/signoff/sky130hd/models/reference.tt_025C_1v80.csv \
 		$(BUILD)/signoff/sky130hd_extracted/models/reference.tt_025C_1v80.csv --out $(BUILD)/histograms
 
+# SG13G2_STDCELL
+# The same method on ihp-sg13g2 under a build folder of its own: CI's sample of four cells at the
+# three corners of signoff/sg13g2.toml, and make grid-sg13g2 with all eight of cells_sg13g2.txt
+SG13G2 = --kit ihp-sg13g2
+SG13G2_BUILD ?= $(BUILD)/sg13g2
+SG13G2_CELLS ?= cells_sg13g2_ci.txt
+SG13G2_CONFIGURATION ?= sg13g2
+SG13G2_CORNERS = typ_1p20V_25C typ_1p08V_m40C typ_1p20V_125C
+corner_typ_1p20V_25C = tt:1.20V:25C
+corner_typ_1p08V_m40C = tt:1.08V:-40C
+corner_typ_1p20V_125C = tt:1.20V:125C
+SG13G2_CELL_NAMES = $(shell sed -e 's/\#.*//' $(SG13G2_CELLS))
+SG13G2_LIBRARIES = $(foreach corner,$(SG13G2_CORNERS),$(SG13G2_BUILD)/kit/lib/sg13g2_stdcell_$(corner).lib)
+.SECONDARY: $(foreach corner,$(SG13G2_CORNERS),$(SG13G2_BUILD)/kit/$(corner)/char.json)
+
+sg13g2-libs: $(SG13G2_LIBRARIES)
+
+$(SG13G2_BUILD)/kit/%/char.json: $(SG13G2_CELLS) $(SOURCES) $(VENV)/installed
+	$(KNIT) char $(SG13G2) --corner $(corner_$*) --cells $(SG13G2_CELLS) --out $(SG13G2_BUILD) -j $(JOBS)
+
+$(SG13G2_BUILD)/kit/lib/sg13g2_stdcell_%.lib: $(SG13G2_BUILD)/kit/%/char.json signoff/pending
+	$(KNIT) merge $(foreach cell,$(SG13G2_CELL_NAMES),$(SG13G2_BUILD)/kit/$*/$(cell).lib) --record $< \
+		--pending signoff/pending --configuration $(SG13G2_CONFIGURATION) -o $@
+
+signoff-sg13g2: sg13g2-libs
+	signoff run signoff/sg13g2.toml
+
+leakage-sg13g2: sg13g2-libs
+	$(KNIT) leakage-check $(SG13G2) $(foreach corner,$(SG13G2_CORNERS),$(SG13G2_BUILD)/kit/$(corner)/char.json) \
+		$(SG13G2_LIBRARIES) --build $(SG13G2_BUILD) -j $(JOBS)
+
+disable-sg13g2: sg13g2-libs
+	$(KNIT) disable-check $(SG13G2) signoff/$(SG13G2_CONFIGURATION).toml --pending signoff/pending \
+		--record $(SG13G2_BUILD)/disable/check.json --build $(SG13G2_BUILD) -j $(JOBS)
+
+# sg13g2_ebufn_2's tables under the 'tool:' rows, as on sky130
+standin-sg13g2: $(VENV)/installed
+	$(KNIT) standin-check $(SG13G2) signoff/$(SG13G2_CONFIGURATION).toml --pending signoff/pending \
+		--report $(BUILD)/signoff/$(SG13G2_CONFIGURATION)/report.json \
+		--record $(BUILD)/standin/$(SG13G2_CONFIGURATION).json --build $(SG13G2_BUILD) -j $(JOBS)
+
+mapping-sg13g2: sg13g2-libs
+	$(KNIT) mapping $(SG13G2) signoff/$(SG13G2_CONFIGURATION).toml --record $(SG13G2_BUILD)/mapping/check.json \
+		--build $(SG13G2_BUILD)
+
+# The terminal split with gate current: channel, gate and junction parts of each supply, KCL held
+leak-sg13g2: $(VENV)/installed
+	$(KNIT) leak $(SG13G2) --cell sg13g2_nor4_2 --vdd 1.2 --temps -40,25,85,125 --out $(SG13G2_BUILD)/leak \
+		--build $(SG13G2_BUILD) -j $(JOBS)
+
+sg13g2-check: signoff-sg13g2 standin-sg13g2 leakage-sg13g2 disable-sg13g2 mapping-sg13g2 leak-sg13g2
+
+# All eight cells at the three corners with the same checks, and signoff on the configuration
+# written from the libraries that exist
+grid-sg13g2: $(VENV)/installed
+	mkdir -p $(BUILD)/sg13g2_grid
+	$(MAKE) --no-print-directory sg13g2-libs SG13G2_CELLS=cells_sg13g2.txt SG13G2_BUILD=$(BUILD)/sg13g2_grid \
+		SG13G2_CONFIGURATION=sg13g2_grid
+	$(KNIT) grid-config $(SG13G2_CORNERS) --libraries $(BUILD)/sg13g2_grid/kit/lib --logs $(BUILD)/sg13g2_grid \
+		--records $(BUILD)/sg13g2_grid/kit --dropped $(BUILD)/sg13g2_grid/dropped.json --cells cells_sg13g2.txt \
+		--include signoff/sg13g2.limits.toml -o signoff/sg13g2_grid.toml
+	signoff run signoff/sg13g2_grid.toml
+	$(MAKE) --no-print-directory standin-sg13g2 leakage-sg13g2 disable-sg13g2 mapping-sg13g2 SG13G2_CELLS=cells_sg13g2.txt \
+		SG13G2_BUILD=$(BUILD)/sg13g2_grid SG13G2_CONFIGURATION=sg13g2_grid
+
 # FAULT BUILDS
 # fault-CELL-CORNER, CELL without its sky130_fd_sc_hd__ prefix: one cell again at one corner, then
 # the corner's library merged again. Not phony, because make applies no pattern rule to a phony target
@@ -114,7 +180,8 @@ test: $(VENV)/installed
 pending: $(VENV)/installed
 	$(PYTHON) -m knit_corners.pending signoff/pending --standin $(BUILD)/standin/sky130hd.json \
 		--report $(BUILD)/signoff/sky130hd/report.json --standin $(BUILD)/standin/sky130hd_extracted.json \
-		--report $(BUILD)/signoff/sky130hd_extracted/report.json
+		--report $(BUILD)/signoff/sky130hd_extracted/report.json --standin $(BUILD)/standin/sg13g2.json \
+		--report $(BUILD)/signoff/sg13g2/report.json
 
 signoff: libs
 	signoff run signoff/sky130hd.toml
@@ -198,7 +265,7 @@ vth: $(VENV)/installed
 	$(KNIT) vth --out $(BUILD)/vth -j $(JOBS)
 
 check: test signoff standin-check leakage-check signoff-extracted standin-extracted leakage-extracted disable-check \
-	mapping paths mc-check histograms leak inversion-check vth pending
+	mapping paths mc-check histograms leak inversion-check vth sg13g2-check pending
 
 # RELEASE RUN
 # Every grid corner characterised and merged, each with its log; a corner whose char or merge

@@ -918,3 +918,59 @@ those tables.
        must agree, every ``*_mc`` parameter must have one, and a statement in neither form fails.
      - ``tests/test_mc.py`` (each law against a hand calculation, two spreads of one parameter, a die-level parameter
        with no spread, garbled statements in either file, every statement of the installed kit).
+
+   * - R69
+     - The disable check cannot run on a phase 2 configuration that holds no cell with a disable
+       arc, and signoff does not simulate disable groups, so sg13g2's would have no judge.
+     - serious
+     - ``sg13g2_ebufn_2`` is in ``signoff/sg13g2.toml``, and ``make disable-sg13g2`` runs the
+       disable check on it at the three corners, with one point of each edge by the independent
+       deck, in CI and in ``make grid-sg13g2``. The ss and ff configurations follow with their
+       own issue.
+     - ``make disable-sg13g2`` (2026-12-24: 12 points a corner, worst 0.297 of the bound at
+       typ_1p08V_m40C; the independent deck within 0.04% at each corner).
+
+   * - R70
+     - On sg13g2 the kit's Z index is the bare load plus Z's capacitance of that edge (0.001 +
+       0.0044993 pF for rise, 0.001 + 0.0074036 pF for fall at typ_1p20V_25C), so one mean
+       capacitance (0.0059515 pF) would put the first rise point at -0.45 fF, which ngspice runs
+       without a word.
+     - minor
+     - Each edge's index less that edge's capacitance must come to one bare index (within
+       0.01%), and the tables' index is that bare index plus Z's own capacitance at the corner;
+       a load at or below zero fails ``char``.
+     - ``tests/test_kit.py`` (the two edges of the kit's form to one bare index of 0.001 pF, and
+       two edges that come to two bare indexes, which fail).
+
+   * - R86
+     - On sg13g2 Newton's method fails at the leakage decks' abstol of 1e-16 A: ngspice fell back
+       to its transient-op for ``sg13g2_nor4_2`` at 1.2 V with A&!B&C&D at -40 C and with A&B&!C&D
+       at 49.4 C (a crossover's bisection), where gmin down to 1e-14 S did not help.
+     - serious
+     - The kit object holds the leakage decks' abstol: 1e-16 A on sky130 (R25) and 1e-15 A on
+       sg13g2, 0.012% of the least state current at the coldest CI corner there (9.2 pW at
+       typ_1p08V_m40C). The transient-op fallback still fails the run.
+     - ``make leak-sg13g2`` (2026-12-24: 16 states at -40, 25, 85 and 125 C and 84 crossovers,
+       each bisected and confirmed, with no fallback; KCL at 0.21 of its bound at worst).
+
+   * - R87
+     - The buffer and NAND2 are not enough for ABC: with sg13g2_nor4_2, sg13g2_ebufn_2,
+       sg13g2_buf_1 and sg13g2_nand2_1, and with the same four of sky130_fd_sc_hd, ``abc
+       -liberty`` aborts with "ABC failed with status B" even on a two-gate design (Yosys 0.69,
+       tried on the kits' own tables of those cells at this review); adding the kit's inv_8 maps.
+     - serious
+     - The kit object names an inverter beside the buffer and NAND2 (inv_8 on both kits), the
+       mapping check requires all three, and the sg13g2 CI sample holds ``sg13g2_inv_8``. The
+       ss and ff sample of the next issue needs it too.
+     - ``tests/test_mapping.py`` (a library without the buffer fails); ``make mapping-sg13g2``.
+
+   * - R88
+     - A runner writes one ``.spiceinit`` into its folders, and sg13g2's models need the kit's
+       psp103.osdi and psp103_nqs.osdi loaded there, so an sg13g2 deck on a sky130 runner fails
+       to find its models, and a cache entry of one kit could answer the other.
+     - minor
+     - The runner takes its kit's ``.spiceinit``; the cache key holds that text and the hashes of
+       the OSDI files, which the decks list among the files they read; a runner refuses a deck
+       whose OSDI files it does not load.
+     - ``tests/test_kit.py`` (the OSDI lines in every run folder, two keys for one deck under two
+       kits, a sg13g2 deck refused by a sky130 runner).

@@ -64,7 +64,7 @@ def test_netlist_pattern_names_the_cell(tmp_path):
     from knit_corners import kit
     path = tmp_path / "sky130_fd_sc_hd__inv_8.spice"
     path.write_text(extraction.reorder_ports(EXTRACTED, "sky130_fd_sc_hd__inv_8", KIT_ORDER))
-    text, ports = kit.cell_subcircuit("sky130_fd_sc_hd__inv_8", str(tmp_path / "{cell}.spice"))
+    text, ports = kit.SKY130HD.cell_subcircuit("sky130_fd_sc_hd__inv_8", str(tmp_path / "{cell}.spice"))
     assert ports == KIT_ORDER and "C1 Y A 0.82932f" in text
 
 

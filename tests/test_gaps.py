@@ -163,3 +163,13 @@ def test_the_kit_on_this_machine(capsys):
     assert counts == {"sky130_fd_io": 627, "sky130_fd_sc_hd": 18, "sky130_sram_macros": 10}
     assert out[-16].startswith("sky130_fd_sc_hd ships 1 of the 16 points of the tt grid")
     assert "  tt_n40C_1v20  tt:1.20V:-40C" in out[-15:] and "  tt_025C_1v80  tt:1.80V:25C" not in out
+
+
+def test_process_named_by_the_kits_own_word():
+    names = {"typ": "tt", "slow": "ss", "fast": "ff"}
+    assert gaps.file_process("sg13g2_stdcell_typ_1p20V_25C.lib", names) == "tt"
+    assert gaps.file_process("sg13g2_io_slow_1p08V_3p0V_125C.lib", names) == "ss"
+    with pytest.raises(GapsError, match="names no process"):
+        gaps.file_process("sg13g2_io_dummy.lib", names)
+    with pytest.raises(GapsError, match="names no process"):
+        gaps.file_process("sg13g2_stdcell_typ_1p20V_25C.lib")

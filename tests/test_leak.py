@@ -8,6 +8,7 @@ from knit_corners import kit, leakage
 from knit_corners.cli import _negative_values, parser
 from knit_corners.corner import CornerError, parse_temperatures
 from knit_corners.leakage import Device, LeakageError
+from knit_corners.spice import SimulationError
 from knit_corners.studies.leak import (BISECTION_C, CONFIRM_C, Crossing, decided, least_states, order,
                                        order_changes, search)
 
@@ -161,14 +162,15 @@ def recorded():
 
 
 def split_of(case, values=None):
-    subcircuit, _ = kit.cell_subcircuit(case["cell"])
+    subcircuit, _ = kit.SKY130HD.cell_subcircuit(case["cell"])
     devices = leakage.devices(subcircuit)
     values = values or case["values"]
-    currents = {device.name: leakage.terminal_currents(device, {
-        quantity: values[f"r0_{device.key}_{quantity}"] for quantity in leakage.DEVICE_QUANTITIES})
+    parts = {device.name: leakage.terminal_parts(device, {
+        quantity: values[f"r0_{device.key}_{quantity}"] for quantity in leakage.DEVICE_QUANTITIES["bsim4"]})
         for device in devices}
-    supplies = {node: -values[f"r0_{name}_current"] for node, (name, _) in leakage.SOURCES.items()}
-    return leakage.node_split(devices, currents), supplies
+    names = leakage.source_names(kit.SKY130HD)
+    supplies = {node: -values[f"r0_{name}_current"] for node, (name, _) in names.items()}
+    return leakage.node_split(devices, parts, list(names)), supplies
 
 
 @pytest.mark.parametrize("index", [0, 1, 2])
@@ -190,8 +192,9 @@ def test_kcl_miss_found_when_one_device_is_dropped():
 
 
 def test_kcl_bound_just_inside_and_just_past():
-    split = {node: {"channel": 0.0, "gate": 0.0, "bulk": 0.0} for node in leakage.SUPPLIES}
-    supplies = dict.fromkeys(leakage.SUPPLIES, 0.0)
+    nodes = ("VPWR", "VPB", "VGND", "VNB")
+    split = {node: dict.fromkeys(leakage.PARTS, 0.0) for node in nodes}
+    supplies = dict.fromkeys(nodes, 0.0)
     split["VPWR"]["channel"] = 1e-12 * 1.0099
     supplies["VPWR"] = 1e-12
     split["VGND"]["channel"] = 1.9e-15           # no source current, within the floor
@@ -202,14 +205,14 @@ def test_kcl_bound_just_inside_and_just_past():
 
 
 def quantities(**given):
-    values = dict.fromkeys(leakage.DEVICE_QUANTITIES, 0.0)
+    values = dict.fromkeys(leakage.DEVICE_QUANTITIES["bsim4"], 0.0)
     values.update(given)
     return values
 
 
 def test_terminal_currents_by_hand():
     nfet = Device("X0", "sky130_fd_pr__nfet_01v8", "D", "G", "S", "B")
-    pfet = Device("X1", "sky130_fd_pr__pfet_01v8_hvt", "D", "G", "S", "B")
+    pfet = Device("X1", "sky130_fd_pr__pfet_01v8_hvt", "D", "G", "S", "B", kind="p")
     # forward: 1 pA from drain to source, 2 fA out of the drain junction, 3 fA GIDL into the bulk
     forward = leakage.terminal_currents(nfet, quantities(id=1e-12, vds=0.5, ibd=-2e-15, igidl=3e-15))
     assert forward == pytest.approx({"drain": 1e-12 + 2e-15 + 3e-15, "gate": 0.0, "source": -1e-12,
@@ -220,6 +223,55 @@ def test_terminal_currents_by_hand():
                                     abs=1e-24)
     # a p-channel device's currents flow the other way
     assert leakage.terminal_currents(pfet, quantities(id=1e-12, vds=0.5))["drain"] == pytest.approx(-1e-12, rel=1e-6, abs=0)
+
+
+# An sg13_lv_nmos and an sg13_lv_pmos at 85 C, W 1 um, L 0.13 um, two fingers, each terminal on its own
+# source (d 1.2 V, g 0.05 V, s 0.1 V, b 0; and d 0.1 V, g 1.15 V, s 1.2 V, b 1.2 V): the operating-point
+# values and the current each source delivered into its terminal, from one ngspice run of 2026-12-24
+PSP_PROBES = [
+    ("n", {"ids": 5.909598e-11, "idb": 6.737214e-14, "isb": 1.095841e-14, "igs": -9.79307e-16,
+           "igd": -1.55125e-12, "igb": -5.33130e-28},
+     {"drain": 6.07157e-11, "gate": -1.552226e-12, "source": -5.908515e-11, "bulk": -7.833055e-14}),
+    ("p", {"ids": 1.636575e-09, "idb": 5.660330e-12, "isb": 0.0, "igs": 2.775328e-14,
+           "igd": -9.39507e-13, "igb": 9.372166e-27},
+     {"drain": -1.643176e-09, "gate": 9.11743e-13, "source": 1.63660e-09, "bulk": 5.66033e-12}),
+]
+
+
+@pytest.mark.parametrize("kind, values, sources", PSP_PROBES)
+def test_psp_terminals_against_the_sources(kind, values, sources):
+    device = Device("XN0", f"sg13_lv_{kind}mos", "D", "G", "S", "B", kind=kind, law="psp")
+    found = leakage.terminal_currents(device, values)
+    for terminal, delivered in sources.items():
+        assert abs(found[terminal] - delivered) <= max(1e-4 * abs(delivered), 2e-15), terminal
+    # by hand for the n-channel device's drain: ids + idb - igd
+    if kind == "n":
+        parts = leakage.terminal_parts(device, values)["drain"]
+        assert parts["channel"] == values["ids"]
+        assert parts["gate"] == -values["igd"]
+        assert parts["junction"] == values["idb"]
+        assert sum(parts.values()) == pytest.approx(5.909598e-11 + 6.737214e-14 + 1.55125e-12, rel=1e-12, abs=0)
+
+
+def test_psp_split_misses_a_dropped_device():
+    # two n-channel devices in parallel from VDD to VSS: each source sees both, so dropping one misses KCL
+    values = PSP_PROBES[0][1]
+    pair = [Device(name, "sg13_lv_nmos", "VDD", "A", "VSS", "VSS", kind="n", law="psp") for name in ("XN0", "XN1")]
+    parts = {device.name: leakage.terminal_parts(device, values) for device in pair}
+    both = leakage.node_split(pair, parts, ["VDD", "VSS"])
+    # the sources deliver what both devices draw: twice the drain's current into VDD
+    supplies = {"VDD": 2 * PSP_PROBES[0][2]["drain"], "VSS": sum(both["VSS"].values())}
+    assert supplies["VDD"] == pytest.approx(sum(both["VDD"].values()), rel=1e-4, abs=0)
+    assert leakage.kcl_misses(both, supplies) == {}
+    assert set(leakage.kcl_misses(leakage.node_split(pair[:1], parts, ["VDD", "VSS"]), supplies)) == {"VDD", "VSS"}
+
+
+def test_psp_split_missing_value_fails():
+    device = Device("XN0", "sg13_lv_nmos", "D", "G", "S", "B", kind="n", law="psp")
+    values = dict(PSP_PROBES[0][1])
+    del values["igd"]
+    with pytest.raises(KeyError):
+        leakage.terminal_parts(device, values)
 
 
 def test_gate_current_refused():
@@ -289,3 +341,10 @@ def test_recorded_crossover_confirmed_either_side():
     below, above = pair(crossover["found"] - CONFIRM_C), pair(crossover["found"] + CONFIRM_C)
     assert decided(*below) and decided(*above)
     assert below[0] > below[1] and above[0] < above[1]
+
+
+def test_psp_leak_output_with_a_garbled_value_fails():
+    from knit_corners.spice import Deck, parse_output
+    deck = Deck("", [], "sg13g2_nor4_2 leak", {"r0_xn0_igd": "XN0 igd, !A at 25 C"})
+    with pytest.raises(SimulationError, match="garbled value"):
+        parse_output("r0_xn0_igd = 1.2e-1x2\n", deck)

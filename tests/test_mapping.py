@@ -9,39 +9,40 @@ from knit_corners.checks.mapping import MappingError
 
 CASE_LIBRARY = Path(__file__).parent / "cases" / "paths" / "case.lib"
 SCRIPTS = Path(__file__).parent.parent / "synth"
-LIBRARY = {f"{kit.LIBRARY}__{name}" for name in ("a221oi_1", "mux2i_1", "nor4b_2", "inv_8", "buf_1", "nand2_1")}
+LIBRARY = {f"{kit.SKY130HD.library}__{name}" for name in ("a221oi_1", "mux2i_1", "nor4b_2", "inv_8", "buf_1", "nand2_1")}
+COMPLEX = kit.SKY130HD.mapping_cells
 
 
 def test_good_mapping_has_no_fault():
-    counts = {f"{kit.LIBRARY}__a221oi_1": 1, kit.NAND2: 9, f"{kit.LIBRARY}__inv_8": 4}
-    assert mapping.judge_cells(counts, LIBRARY) == []
+    counts = {f"{kit.SKY130HD.library}__a221oi_1": 1, kit.SKY130HD.nand2: 9, f"{kit.SKY130HD.library}__inv_8": 4}
+    assert mapping.judge_cells(counts, LIBRARY, COMPLEX) == []
 
 
 def test_generic_cell_fails():
-    faults = mapping.judge_cells({"$_AND_": 2, f"{kit.LIBRARY}__inv_8": 1}, LIBRARY)
+    faults = mapping.judge_cells({"$_AND_": 2, f"{kit.SKY130HD.library}__inv_8": 1}, LIBRARY, COMPLEX)
     assert faults == ["cells that the library lacks: $_AND_ (2)"]
 
 
 def test_no_complex_cell_fails():
-    faults = mapping.judge_cells({kit.NAND2: 12, kit.BUFFER: 1}, LIBRARY)
+    faults = mapping.judge_cells({kit.SKY130HD.nand2: 12, kit.SKY130HD.buffer: 1}, LIBRARY, COMPLEX)
     assert len(faults) == 1 and faults[0].startswith("none of")
 
 
 def test_empty_netlist_fails():
-    assert "the mapped netlist holds no cell" in mapping.judge_cells({}, LIBRARY)
+    assert "the mapped netlist holds no cell" in mapping.judge_cells({}, LIBRARY, COMPLEX)
 
 
 def test_counts_read(tmp_path):
     path = tmp_path / "cells.json"
-    path.write_text(json.dumps({"modules": {"\\map_small": {"num_cells_by_type": {kit.NAND2: 3}}}}))
-    assert mapping.cell_counts(path, "map_small") == {kit.NAND2: 3}
+    path.write_text(json.dumps({"modules": {"\\map_small": {"num_cells_by_type": {kit.SKY130HD.nand2: 3}}}}))
+    assert mapping.cell_counts(path, "map_small") == {kit.SKY130HD.nand2: 3}
 
 
 @pytest.mark.parametrize("text", [
     None,                                                                      # missing
     "{",                                                                       # not JSON
     json.dumps({"modules": {"\\other": {"num_cells_by_type": {}}}}),           # another top
-    json.dumps({"modules": {"\\map_small": {"num_cells_by_type": {kit.NAND2: "3"}}}}),
+    json.dumps({"modules": {"\\map_small": {"num_cells_by_type": {kit.SKY130HD.nand2: "3"}}}}),
     json.dumps({"modules": {"\\map_small": {}}}),
 ])
 def test_garbled_counts_fail(tmp_path, text):
@@ -78,9 +79,9 @@ def test_worst_path_fails(output):
 
 def test_library_without_the_kit_buffer_fails(tmp_path):
     library = tmp_path / "small.lib"
-    library.write_text('library (small) {\n  cell ("%s") {\n    area : 1;\n  }\n}\n' % kit.NAND2)
+    library.write_text('library (small) {\n  cell ("%s") {\n    area : 1;\n  }\n}\n' % kit.SKY130HD.nand2)
     with pytest.raises(MappingError, match="buf_1"):
-        mapping.map_library(library, "design.v", "map_small", {}, tmp_path / "out")
+        mapping.map_library(library, "design.v", "map_small", {}, tmp_path / "out", kit.SKY130HD)
 
 
 def test_missing_library_fails(tmp_path):

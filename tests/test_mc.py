@@ -125,7 +125,7 @@ def test_mismatch_alone_includes_the_kit_files_unchanged():
 
 
 def test_probe_size_of_a_cell_and_a_cell_without_nfet():
-    subcircuit, _ = kit.cell_subcircuit(NOR4B)
+    subcircuit, _ = kit.SKY130HD.cell_subcircuit(NOR4B)
     assert mc.probe_size(subcircuit) == "w=650000u l=150000u"
     with pytest.raises(MonteCarloError, match="no sky130_fd_pr__nfet_01v8"):
         mc.probe_size(".subckt x A Y VPB\nX0 Y A VPB VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n.ends\n")

@@ -432,3 +432,31 @@ def test_gate_of_two_configurations_needs_both_records(tmp_path):
     (error,) = gate(rows, [kit, extracted], [tmp_path / "report.json", other / "report.json"])
     assert error.endswith(f"that the stand-in check of {extracted} did not judge")
     assert gate(rows, [kit], [tmp_path / "report.json"] * 2) == ["1 stand-in records for 2 signoff reports"]
+
+
+def configured_record(folder, configuration, rows):
+    folder.mkdir(exist_ok=True)
+    (folder / "report.json").write_text(json.dumps({"name": configuration}))
+    path = folder / "standin.json"
+    digest = hashlib.sha256((folder / "report.json").read_bytes()).hexdigest()
+    path.write_text(json.dumps({"configuration": configuration, "passed": True, "report_sha256": digest,
+                                "rows": list(rows)}))
+    return path, folder / "report.json"
+
+
+def test_gate_matches_each_row_to_the_records_of_its_configurations(tmp_path):
+    sky130 = "sky130hd*:arcs:sky130_fd_sc_hd__ebufn_2/*/delay/*-Z*/*"
+    sg13g2 = "sg13g2*:arcs:sg13g2_ebufn_2/*/delay/*-Z*/*"
+    rows = [(sky130, "tool: the bare index"), (sg13g2, "tool: the bare index")]
+    pairs = [configured_record(tmp_path / "a", "sky130hd", [sky130]),
+             configured_record(tmp_path / "b", "sky130hd_extracted", [sky130]),
+             configured_record(tmp_path / "c", "sg13g2", [sg13g2])]
+    records, reports = [pair[0] for pair in pairs], [pair[1] for pair in pairs]
+    assert gate(rows, records, reports) == []
+    # the sg13g2 record not given: its row has no record of a configuration that it names
+    (error,) = gate(rows, records[:2], reports[:2])
+    assert error.startswith(sg13g2) and "no stand-in check record of a configuration" in error
+    # a record of a matching configuration that did not judge the row still fails it
+    pairs[1] = configured_record(tmp_path / "b", "sky130hd_extracted", [])
+    (error,) = gate(rows, [pair[0] for pair in pairs], [pair[1] for pair in pairs])
+    assert error.startswith(sky130) and "did not judge" in error

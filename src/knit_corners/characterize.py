@@ -8,7 +8,7 @@ from . import capacitance, grid, leakage, tristate
 from .cells import combinational_arcs, three_state_arcs
 from .delay import (EDGE_TABLES, Job, combine_states, drive_estimates, grid_corners, prove_disable_step,
                     prove_step, run_jobs)
-from .setup import read_facts
+
 
 # SCREENING
 
@@ -441,7 +441,7 @@ def _grid_edge(setup, runner, job, edge, model, jobs):
 
 def characterise(setup, runner, cells, log=print):
     """Models of the listed cells at one corner."""
-    facts = [read_facts(name, setup.grid_source, setup.netlist) for name in cells]
+    facts = [setup.facts(name, setup.netlist) for name in cells]
     arcs = {cell.name: cell_arcs(cell) for cell in facts}
     inputs = capacitance.measure_inputs(setup, runner, facts, arcs)
     worst = max(((cell, pin, found) for cell, pins in inputs.items() for pin, found in pins.items()),

@@ -26,7 +26,7 @@ from .studies.histograms import HistogramError
 from .studies.inversion import InversionError
 from .studies.mc import MonteCarloError
 from .studies.vth import VthError
-from .setup import CharacterisationError, make_setup, read_facts
+from .setup import CharacterisationError, make_setup
 from .spice import CELL_COUNTS, Runner, SimulationError
 
 
@@ -50,6 +50,7 @@ def read_cell_list(path):
 def command_extract_ports(args):
     from . import extraction
 
+    _default_kit_only(args, "extraction")
     for path in args.files:
         order = extraction.fix_ports(path)
         devices, capacitors, total = extraction.summary(Path(path).read_text())
@@ -76,20 +77,23 @@ def command_histograms(args):
 def command_gaps(args):
     from . import gaps
 
-    supplies, temperatures = parse_supplies(args.vdd), parse_temperatures(args.temps)
-    Corner(args.process, supplies[0], temperatures[0])
-    found = gaps.shipped_headers(args.root or kit.pdk_root())
-    gaps.report(found, args.library, args.process, supplies, temperatures)
+    own = kit.get(args.kit)
+    supplies, temperatures = parse_supplies(args.vdd or own.grid_supplies), parse_temperatures(args.temps)
+    own.corner(args.process, supplies[0], temperatures[0]).name
+    unnamed = dict(own.unnamed)
+    found = gaps.shipped_headers(args.root or own.root(), own.process_words(), unnamed)
+    gaps.report(found, args.library or own.library, args.process, supplies, temperatures, kit_name=own.name,
+                unnamed=unnamed)
     return 0
 
 
 def command_char(args):
     cells = read_cell_list(args.cells)
-    corners = [parse_corner(text) for text in args.corner]
+    corners = [parse_corner(text, args.kit) for text in args.corner]
     out = Path(args.out)
     # extracted netlists come from make extract, one CELL.spice each
     netlist = str(out / "extracted" / "{cell}.spice") if args.netlist == "extracted" else None
-    runner = Runner(out, workers=args.jobs)
+    runner = Runner(out, workers=args.jobs, kit_name=args.kit)
     for corner in corners:
         start = time.monotonic()
         before = dict(runner.stats)
@@ -138,7 +142,7 @@ def command_char(args):
             worst = max(misses, key=lambda miss: miss["bound_ratio"])
             print(f"{corner.name}: {cell} left out of the library: {worst['arc']} {worst['table']} at slew "
                   f"{worst['slew']:g}, load {worst['load']:g} misses by {worst['bound_ratio']:.2f} times the "
-                  f"specification's 5% or 2 ps; list it as sky130hd:liberty:{cell}/{corner.name}/present")
+                  f"specification's 5% or 2 ps; list it as CONFIGURATION:liberty:{cell}/{corner.name}/present")
         for cell, found in groups.items():
             for group in found:
                 print(f"{corner.name}: {cell} {group['arc']} left out of the library, the rest of the cell written: "
@@ -222,9 +226,9 @@ def command_leak(args):
     from .studies import leak
 
     temps = parse_temperatures(args.temps)
-    setup = make_setup(Corner(args.process, args.vdd, temps[0]))
-    cell = read_facts(args.cell, setup.grid_source)
-    runner = Runner(Path(args.build), workers=args.jobs)
+    setup = make_setup(Corner(args.process, args.vdd, temps[0], args.kit))
+    cell = setup.facts(args.cell)
+    runner = Runner(Path(args.build), workers=args.jobs, kit_name=args.kit)
     start = time.monotonic()
     report = leak.leak_study(setup, runner, cell, temps)
     out = Path(args.out)
@@ -244,6 +248,7 @@ def command_leak(args):
 def command_mc(args):
     from .studies import mc
 
+    _default_kit_only(args, "the Monte Carlo study")
     mc.check_samples(args.samples)
     temps = parse_temperatures(args.temps)
     if args.variation not in mc.VARIATIONS:
@@ -254,7 +259,7 @@ def command_mc(args):
     if any(against) and args.variation != "mismatch":
         raise MonteCarloError("signoff's Monte Carlo is mismatch only, so it is compared with --variation mismatch")
     setup = make_setup(Corner(args.process, args.vdd, temps[0]))
-    cell = read_facts(args.cell, setup.grid_source)
+    cell = setup.facts(args.cell)
     if any(against):
         mc.check_when(args.signoff_state)
         signoff_count, signoff_temp, signoff_vdd = mc.signoff_row(args.signoff_config, args.signoff_row)
@@ -285,6 +290,12 @@ def command_mc(args):
     return _verdict(f"Monte Carlo of {args.cell}", failed)
 
 
+def _default_kit_only(args, study):
+    # the sg13g2 runs of the studies follow in a later issue (signoff/pending, knit:unbuilt:sg13g2_studies)
+    if args.kit != kit.DEFAULT:
+        raise kit.KitError(f"{study} runs on {kit.DEFAULT} only so far, not on {args.kit}")
+
+
 def _verdict(study, failed):
     """1 with one error line where a study found a failure, else 0."""
     if failed:
@@ -296,6 +307,7 @@ def _verdict(study, failed):
 def command_inversion(args):
     from .studies import inversion
 
+    _default_kit_only(args, "the inversion study")
     supplies, temperatures = parse_supplies(args.vdd), parse_temperatures(args.temps)
     cells = read_cell_list(args.cells)
     runner = Runner(Path(args.build), workers=args.jobs)
@@ -325,6 +337,7 @@ def command_inversion(args):
 def command_vth(args):
     from .studies import vth
 
+    _default_kit_only(args, "the vth study")
     devices = [word.strip() for word in args.devices.split(",") if word.strip()]
     unknown = [device for device in devices if device not in vth.DEVICES]
     if unknown:
@@ -359,7 +372,7 @@ def command_vth(args):
 def command_leakage_check(args):
     from .checks import leakage as leakage_check
 
-    runner = Runner(Path(args.build), workers=args.jobs)
+    runner = Runner(Path(args.build), workers=args.jobs, kit_name=args.kit)
     netlist = str(Path(args.build) / "extracted" / "{cell}.spice") if args.netlist == "extracted" else None
     misses = leakage_check.check(runner, args.files, netlist)
     return 1 if misses else 0
@@ -371,7 +384,7 @@ def command_standin_check(args):
     if args.own_points and (args.report or args.record):
         raise StandInError("--own-points reads no report and writes no record")
     name, _, _ = standin.read_configuration(args.configuration)
-    runner = Runner(Path(args.build), workers=args.jobs)
+    runner = Runner(Path(args.build), workers=args.jobs, kit_name=args.kit)
     if args.own_points:
         return 0 if standin.own_points_check(runner, args.configuration, args.pending, args.own_points) else 1
     report = args.report or f"build/signoff/{name}/report.json"
@@ -382,7 +395,7 @@ def command_standin_check(args):
 def command_disable_check(args):
     from .checks import disable
 
-    runner = Runner(Path(args.build), workers=args.jobs)
+    runner = Runner(Path(args.build), workers=args.jobs, kit_name=args.kit)
     record = args.record or str(Path(args.build) / "disable" / "check.json")
     return 0 if disable.run(runner, args.configurations, args.pending, record, only=args.corner) else 1
 
@@ -390,7 +403,7 @@ def command_disable_check(args):
 def command_paths(args):
     from .checks import paths
 
-    runner = Runner(Path(args.build), workers=args.jobs)
+    runner = Runner(Path(args.build), workers=args.jobs, kit_name=args.kit)
     record = args.record or str(Path(args.build) / "paths" / "check.json")
     out = str(Path(args.build) / "paths")
     return 0 if paths.run(runner, args.configurations, args.chains, args.script, out, record, only=args.corner) else 1
@@ -458,11 +471,11 @@ def parser():
 
     gap = commands.add_parser("gaps", help="the kit's shipped corners, and the grid points one library lacks")
     gap.add_argument("--process", default="tt", help="process of the grid (default tt)")
-    gap.add_argument("--vdd", default="1.2,1.4,1.6,1.8", help="supplies of the grid in V (default 1.2,1.4,1.6,1.8)")
+    gap.add_argument("--vdd", help="supplies of the grid in V (default: the kit's, 1.2,1.4,1.6,1.8 on sky130hd "
+                                   "and 1.08,1.2,1.32,1.5 on ihp-sg13g2)")
     gap.add_argument("--temps", default="-40,25,85,125", help="temperatures of the grid in C (default -40,25,85,125)")
-    gap.add_argument("--library", default=kit.LIBRARY, help=f"library whose missing points are listed "
-                                                             f"(default {kit.LIBRARY})")
-    gap.add_argument("--root", help="the kit's sky130A folder (default $PDK_ROOT/sky130A)")
+    gap.add_argument("--library", help="library whose missing points are listed (default: the kit's standard cells)")
+    gap.add_argument("--root", help="the kit's folder (default $PDK_ROOT/sky130A or $PDK_ROOT/ihp-sg13g2)")
     gap.set_defaults(run=command_gaps)
 
     grid_config = commands.add_parser("grid-config", help="the grid's sign-off configuration from the libraries "
@@ -602,6 +615,10 @@ def parser():
     mapped.add_argument("--record", help="where the result goes (default: BUILD/mapping/check.json)")
     mapped.add_argument("--build", default="build", help="build folder")
     mapped.set_defaults(run=command_mapping)
+
+    for command in commands.choices.values():
+        command.add_argument("--kit", default=kit.DEFAULT, help=f"the kit: {', '.join(kit.KITS)} "
+                                                                f"(default {kit.DEFAULT})")
     return top
 
 
@@ -621,6 +638,7 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     args = parser().parse_args(_negative_values(argv))
     try:
+        kit.get(args.kit)
         return args.run(args)
     except (CornerError, CharacterisationError, SimulationError, HeaderError, MergeError, kit.KitError,
             FunctionError, LeakageError, StandInError, DisableCheckError, GapsError, ReleaseError, InversionError,

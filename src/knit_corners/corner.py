@@ -12,7 +12,6 @@ _ARGUMENT = re.compile(r"^(?P<process>[a-z]{2}):(?P<vdd>\d+(?:\.\d+)?)V:(?P<temp
 _NUMBER = r"-?\d+(?:\.\d+)?"
 _RANGE = re.compile(rf"^(?P<first>{_NUMBER}):(?P<last>{_NUMBER}):(?P<step>\d+(?:\.\d+)?)$")
 _LIST = re.compile(rf"^{_NUMBER}(?:,{_NUMBER})*$")
-_NAME = re.compile(r"^(?P<process>[a-z]{2})_(?P<temp>n\d{2}|\d{3})C_(?P<volts>\d)v(?P<fraction>\d{2,6})$")
 
 
 class CornerError(ValueError):
@@ -24,8 +23,11 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    kit: str = "sky130hd"       # the kit whose models it takes and whose style names it
 
     def __post_init__(self):
+        from . import kit
+        kit.get(self.kit)
         if self.process not in PROCESSES:
             raise CornerError(f"process {self.process!r} is not one of {', '.join(PROCESSES)}")
         check_temperature(self.temp)
@@ -33,17 +35,9 @@ class Corner:
 
     @property
     def name(self):
-        # Named as the kit names its own corners, e.g. tt_n40C_1v40
-        temp = round(self.temp)
-        if temp != self.temp:
-            raise CornerError(f"temperature {self.temp:g} C has no corner name; use whole degrees")
-        # supplies off the kit's 10 mV steps, as a bisection takes them, carry more digits: 1v325
-        if abs(round(self.vdd, 6) - self.vdd) > 1e-9:
-            raise CornerError(f"supply {self.vdd!r} V has no corner name; use steps of 1 uV")
-        volts, fraction = f"{self.vdd:.6f}".split(".")
-        fraction = fraction.rstrip("0").ljust(2, "0")
-        temp_text = f"n{-temp:02d}" if temp < 0 else f"{temp:03d}"
-        return f"{self.process}_{temp_text}C_{volts}v{fraction}"
+        """Named as the kit names its own corners, e.g. tt_n40C_1v40 or typ_1p08V_m40C."""
+        from . import kit
+        return kit.get(self.kit).corner_name(self)
 
     def __str__(self):
         return f"{self.process}:{self.vdd:.2f}V:{self.temp:g}C"
@@ -93,18 +87,16 @@ def parse_supplies(text):
     return supplies
 
 
-def parse_corner(text):
+def parse_corner(text, kit="sky130hd"):
     match = _ARGUMENT.match(text.strip())
     if not match:
         raise CornerError(f"corner {text!r} is not of the form PROCESS:VDDV:TEMPC, e.g. tt:1.40V:-40C")
-    return Corner(match["process"], float(match["vdd"]), float(match["temp"]))
+    corner = Corner(match["process"], float(match["vdd"]), float(match["temp"]), kit)
+    corner.name         # a process that the kit has no models for fails here
+    return corner
 
 
 def parse_corner_name(name):
-    match = _NAME.match(name)
-    if not match:
-        raise CornerError(f"corner name {name!r} is not of the form tt_n40C_1v40")
-    temp = match["temp"]
-    temp = -float(temp[1:]) if temp.startswith("n") else float(temp)
-    vdd = round(int(match["volts"]) + int(match["fraction"]) / 10 ** len(match["fraction"]), 6)
-    return Corner(match["process"], vdd, temp)
+    """The corner of a name in any kit's style (tt_n40C_1v40, typ_1p08V_m40C), with its kit."""
+    from . import kit
+    return kit.kit_of_corner_name(name)

@@ -43,7 +43,7 @@ def fix_ports(path, netlist=None):
     """Rewrites an extracted CELL.spice in the kit's port order."""
     path = Path(path)
     cell = path.stem
-    _, order = kit.cell_subcircuit(cell, netlist)
+    _, order = kit.get(kit.DEFAULT).cell_subcircuit(cell, netlist)
     try:
         text = path.read_text()
     except OSError as error:

@@ -125,21 +125,23 @@ def _number(attributes, name, path, where):
         raise GapsError(f"{path}: {where} gives {name} as {attributes[name]!r}, not a number") from None
 
 
-def file_process(path):
-    """Process codes as the file name gives them: the first run of tt, ss, ff, sf or fs words."""
+def file_process(path, names=None):
+    """Process codes as the file name gives them: the first run of tt, ss, ff, sf or fs words, or of
+    the kit's own words for them (names: word -> process, e.g. typ -> tt on sg13g2)."""
+    names = {**{process: process for process in PROCESSES}, **(names or {})}
     words = Path(path).stem.lower().replace("__", "_").split("_")
     for start, word in enumerate(words):
-        if word in PROCESSES:
-            run = [word]
+        if word in names:
+            run = [names[word]]
             for later in words[start + 1:]:
-                if later not in PROCESSES:
+                if later not in names:
                     break
-                run.append(later)
+                run.append(names[later])
             return "_".join(run)
-    raise GapsError(f"{path}: the file name names no process ({', '.join(PROCESSES)})")
+    raise GapsError(f"{path}: the file name names no process ({', '.join(names)})")
 
 
-def read_header(path, library):
+def read_header(path, library, names=None):
     """Process, supply and temperature of one shipped file, from its name, nom_* and operating_conditions."""
     text, line = header_text(path)
     start = _LIBRARY.search(text).end()
@@ -162,44 +164,45 @@ def read_header(path, library):
     given = {name: _number(conditions[chosen], name, path, where) for name in ("voltage", "temperature")}
     differs = tuple(f"nom_{name} {nominal:g}" for name, nominal in (("voltage", vdd), ("temperature", temp))
                     if abs(given[name] - nominal) > 1e-9)
-    return ShippedHeader(library, Path(path), file_process(path), chosen, given["voltage"], given["temperature"],
+    return ShippedHeader(library, Path(path), file_process(path, names), chosen, given["voltage"], given["temperature"],
                          differs)
 
 
 # THE KIT
 
-def shipped_headers(root):
-    """Every Liberty header under root/libs.ref/*/lib, by library folder."""
+def shipped_headers(root, names=None, unnamed=None):
+    """Every Liberty header under root/libs.ref/*/lib, by library folder, but the files that the kit
+    ships with no corner (unnamed: file name -> why); names: the kit's words for the processes."""
     folders = sorted(path for path in (Path(root) / "libs.ref").glob("*/lib") if path.is_dir())
     if not folders:
         raise GapsError(f"no libs.ref/*/lib folder under {root}")
     found = {}
     for folder in folders:
-        files = sorted(folder.glob("*.lib"))
+        files = sorted(path for path in folder.glob("*.lib") if path.name not in (unnamed or {}))
         if not files:
             raise GapsError(f"{folder} holds no Liberty file")
-        found[folder.parent.name] = [read_header(path, folder.parent.name) for path in files]
+        found[folder.parent.name] = [read_header(path, folder.parent.name, names) for path in files]
     return found
 
 
-def missing_points(headers, process, supplies, temperatures):
-    """Grid corners that no header of the library ships, in grid order."""
+def missing_points(headers, process, supplies, temperatures, kit_name="sky130hd"):
+    """Grid corners that no header of the library ships, in grid order, named in the kit's style."""
     missing = []
     for vdd in supplies:
         for temp in temperatures:
-            corner = Corner(process, vdd, temp)
+            corner = Corner(process, vdd, temp, kit_name)
             if not any(header.process == process and abs(header.vdd - vdd) < 1e-6 and abs(header.temp - temp) < 1e-6
                        for header in headers):
                 missing.append(corner)
     return missing
 
 
-def report(found, library, process, supplies, temperatures, out=print):
+def report(found, library, process, supplies, temperatures, out=print, kit_name="sky130hd", unnamed=None):
     """The shipped corners grouped by library, then the grid's missing points; returns the missing corners."""
     if library not in found:
         raise GapsError(f"no Liberty folder for library {library} (found {', '.join(found)})")
     try:
-        missing = missing_points(found[library], process, supplies, temperatures)
+        missing = missing_points(found[library], process, supplies, temperatures, kit_name)
         names = [corner.name for corner in missing]
     except CornerError as error:
         raise GapsError(str(error)) from None
@@ -210,6 +213,8 @@ def report(found, library, process, supplies, temperatures, out=print):
         for header in headers:
             note = f"  ({', '.join(header.differs)})" if header.differs else ""
             out(f"  {header.process:<6} {header.vdd:5.2f} V {header.temp:6.1f} C  {header.path.name}{note}")
+    for name, why in (unnamed or {}).items():
+        out(f"Not read: {name}, {why}")
     grid = len(supplies) * len(temperatures)
     out(f"{library} ships {grid - len(missing)} of the {grid} points of the {process} grid "
         f"({', '.join(f'{vdd:g}' for vdd in supplies)} V by {', '.join(f'{temp:g}' for temp in temperatures)} C); "

@@ -1,3 +1,5 @@
+"""The kits: each one object that holds its paths, model sections, netlist, Liberty naming, corner
+naming, supplies, devices, and its buffer and NAND2. No other module names a kit."""
 import math
 import os
 import re
@@ -6,45 +8,14 @@ from pathlib import Path
 
 from .corner import Corner, CornerError
 
-LIBRARY = "sky130_fd_sc_hd"
-BUFFER = f"{LIBRARY}__buf_1"        # ABC maps onto no library without these two (design review R54)
-NAND2 = f"{LIBRARY}__nand2_1"
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
 class KitError(RuntimeError):
     pass
 
 
-def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A"
-    if not path.is_dir():
-        raise KitError(f"no sky130A under PDK_ROOT ({root})")
-    return path
-
-
-# MODELS
-
-def model_files(process, root=None):
-    """Model files from libs.tech/combined that one process of the 1.8 V devices needs."""
-    root = Path(root) if root else pdk_root()
-    continuous = root / "libs.tech" / "combined" / "continuous"
-    files = [
-        continuous / f"parameters_fet_{process}.spice",
-        continuous / "parameters_res_nom.spice",
-        continuous / "parameters_cap_nom.spice",
-        continuous / "models_global.spice",
-        continuous / "models_fet.spice",
-    ]
-    for path in files:
-        if not path.is_file():
-            raise KitError(f"model file {path} is missing")
-    return files
-
-
-# These are the .param lines of the .lib section that the continuous files expect
+# These are the .param lines of the .lib section that sky130's continuous files expect
 MODEL_PARAMETERS = {
     "MC_MM_SWITCH": 0,
     "MC_PR_SWITCH": 0,
@@ -53,21 +24,267 @@ MODEL_PARAMETERS = {
     "mismatch_factor": 1,
 }
 
-
-# CELLS
-
-def cell_netlist_file(root=None):
-    root = Path(root) if root else pdk_root()
-    return root / "libs.ref" / LIBRARY / "spice" / f"{LIBRARY}.spice"
+_SKY130_NAME = re.compile(r"^(?P<process>[a-z]{2})_(?P<temp>n\d{2}|\d{3})C_(?P<volts>\d)v(?P<fraction>\d{2,6})$")
+_SG13G2_NAME = re.compile(r"^(?P<process>[a-z]+)_(?P<volts>\d)p(?P<fraction>\d{2,6})V_(?P<temp>m?\d+)C$")
 
 
-def cell_subcircuit(cell, netlist=None):
-    """Text of one .subckt and its port order; a netlist path may name the cell as {cell}."""
-    netlist = Path(str(netlist).format(cell=cell)) if netlist else cell_netlist_file()
+def _fraction_text(corner):
+    """Volts and the fraction's digits of a supply: two at least, more off the kit's 10 mV steps (1v325)."""
+    if abs(round(corner.vdd, 6) - corner.vdd) > 1e-9:
+        raise CornerError(f"supply {corner.vdd!r} V has no corner name; use steps of 1 uV")
+    volts, fraction = f"{corner.vdd:.6f}".split(".")
+    return volts, fraction.rstrip("0").ljust(2, "0")
+
+
+def _whole_temperature(corner):
+    temp = round(corner.temp)
+    if temp != corner.temp:
+        raise CornerError(f"temperature {corner.temp:g} C has no corner name; use whole degrees")
+    return temp
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str                   # as signoff names it
+    folder: str                 # under $PDK_ROOT
+    library: str                # the standard-cell library
+    cell_prefix: str
+    liberty_separator: str      # between the library and the corner in the Liberty file names
+    supplies: tuple             # (node, level) of the cells' supply and bulk ports; level "vdd" or 0
+    buffer: str                 # ABC maps onto no library without these three (design review R54, R87)
+    nand2: str
+    inverter: str
+    mapping_cells: tuple        # the complex cells that the mapping check must see used
+    sections: dict              # process -> the model section, and the word of the kit's corner names
+    transistor: str             # pattern of the transistor subcircuits in the cell netlist
+    device_law: str             # how the terminal split reads a device's operating point: bsim4 or psp
+    vth_devices: tuple = ()
+    osdi: tuple = ()            # compiled models that every run folder loads, under libs.tech/ngspice/osdi
+    voltage_map: bool = True    # the Liberty headers map their supplies by voltage_map
+    grid_supplies: str = "1.2,1.4,1.6,1.8"      # gaps' and the grid's default points, in V
+    # the leakage decks' abstol: on sky130 1e-18 sent inv_8 into failed steppings and 1e-16 is still
+    # 0.7% of the least current at -40 C (design review R25); on sg13g2 Newton failed at 1e-16 on
+    # sg13g2_nor4_2 at 1.2 V (A&!B&C&D at -40 C, A&B&!C&D at 49.4 C) and converged at 1e-15, which is
+    # 0.012% of the least current there (9.2 pW at typ_1p08V_m40C), design review R86
+    leakage_abstol: float = 1e-16
+    unnamed: tuple = ()         # (file, why) of Liberty files that the kit ships with no corner in the name
+
+    def __str__(self):
+        return self.name
+
+    # PATHS
+
+    def root(self):
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise KitError("PDK_ROOT is not set")
+        path = Path(root) / self.folder
+        if not path.is_dir():
+            raise KitError(f"no {self.folder} under PDK_ROOT ({root})")
+        return path
+
+    # CORNERS
+
+    def corner(self, process, vdd, temp):
+        return Corner(process, vdd, temp, self.name)
+
+    def corner_name(self, corner):
+        """The corner named as the kit names its own: tt_n40C_1v40 on sky130, typ_1p08V_m40C on sg13g2."""
+        temp = _whole_temperature(corner)
+        volts, fraction = _fraction_text(corner)
+        if self.name == "sky130hd":
+            temp_text = f"n{-temp:02d}" if temp < 0 else f"{temp:03d}"
+            return f"{corner.process}_{temp_text}C_{volts}v{fraction}"
+        word = self.sections.get(corner.process)
+        if word is None:
+            raise CornerError(f"process {corner.process} has no model section on {self.name} "
+                              f"(it has {', '.join(self.sections)})")
+        temp_text = f"m{-temp}" if temp < 0 else f"{temp}"
+        return f"{word[1]}_{volts}p{fraction}V_{temp_text}C"
+
+    def parse_corner_name(self, name):
+        example = self.corner_name(Corner("tt", 1.4 if self.name == "sky130hd" else 1.08, -40))
+        if self.name == "sky130hd":
+            match = _SKY130_NAME.match(name)
+            process = match["process"] if match else None
+            temp = match and (-float(match["temp"][1:]) if match["temp"].startswith("n") else float(match["temp"]))
+        else:
+            match = _SG13G2_NAME.match(name)
+            words = {word: process for process, (_, word) in self.sections.items()}
+            process = words.get(match["process"]) if match else None
+            temp = match and (-float(match["temp"][1:]) if match["temp"].startswith("m") else float(match["temp"]))
+        if not match or process is None:
+            raise CornerError(f"corner name {name!r} is not of the form {example}")
+        vdd = round(int(match["volts"]) + int(match["fraction"]) / 10 ** len(match["fraction"]), 6)
+        return Corner(process, vdd, temp, self.name)
+
+    # MODELS
+
+    def models_folder(self, root=None):
+        root = Path(root) if root else self.root()
+        return root / "libs.tech" / ("combined" if self.name == "sky130hd" else "ngspice/models")
+
+    def model_files(self, process, root=None):
+        """The model files that one process's decks read, for the cache key: on sky130 those of the 1.8 V
+        devices in libs.tech/combined, on sg13g2 the low-voltage corner file and what its section includes."""
+        folder = self.models_folder(root)
+        if self.name == "sky130hd":
+            continuous = folder / "continuous"
+            files = [continuous / f"parameters_fet_{process}.spice", continuous / "parameters_res_nom.spice",
+                     continuous / "parameters_cap_nom.spice", continuous / "models_global.spice",
+                     continuous / "models_fet.spice"]
+        else:
+            self.section(process)
+            files = [folder / "cornerMOSlv.lib", folder / "sg13g2_moslv_mod.lib", folder / "sg13g2_moslv_parm.lib"]
+        for path in files:
+            if not path.is_file():
+                raise KitError(f"model file {path} is missing")
+        return files + self.osdi_files(root)
+
+    def section(self, process):
+        if process not in self.sections:
+            raise KitError(f"process {process} has no model section on {self.name} (it has "
+                           f"{', '.join(self.sections)})")
+        return self.sections[process][0]
+
+    def model_lines(self, process, root=None, parameters=None):
+        """The deck lines that load one process's models; parameters replace sky130's switches."""
+        if self.name == "sky130hd":
+            values = dict(MODEL_PARAMETERS, **(parameters or {}))
+            return [f".param {name}={value}" for name, value in values.items()] + \
+                [f'.include "{path}"' for path in self.model_files(process, root) if path.suffix == ".spice"]
+        if parameters:
+            raise KitError(f"{self.name} takes no model parameters")
+        corner_file = self.model_files(process, root)[0]
+        return [f'.lib "{corner_file}" {self.section(process)}']
+
+    def whole_library(self, process, root=None):
+        """(deck lines, files) of the kit's own entry to its models, as a second deck uses it."""
+        if self.name == "sky130hd":
+            library = self.models_folder(root) / "sky130.lib.spice"
+            if not library.is_file():
+                raise KitError(f"model file {library} is missing")
+            return [f'.lib "{library}" {process}'], [library]
+        return self.model_lines(process, root), []
+
+    def osdi_files(self, root=None):
+        root = Path(root) if root else self.root()
+        files = [root / "libs.tech" / "ngspice" / "osdi" / name for name in self.osdi]
+        for path in files:
+            if not path.is_file():
+                raise KitError(f"compiled model {path} is missing")
+        return files
+
+    def spiceinit(self, root=None):
+        """The run folders' .spiceinit: one thread a run, and the kit's compiled models."""
+        return SPICEINIT + "".join(f"osdi '{path}'\n" for path in self.osdi_files(root))
+
+    # CELLS
+
+    def netlist_file(self, root=None):
+        root = Path(root) if root else self.root()
+        return root / "libs.ref" / self.library / "spice" / f"{self.library}.spice"
+
+    def cell_subcircuit(self, cell, netlist=None):
+        """Text of one .subckt and its port order; a netlist path may name the cell as {cell}."""
+        netlist = Path(str(netlist).format(cell=cell)) if netlist else self.netlist_file()
+        return subcircuit_in(cell, netlist)
+
+    def cell_area(self, cell, root=None):
+        root = Path(root) if root else self.root()
+        lef = root / "libs.ref" / self.library / "lef" / f"{self.library}.lef"
+        inside = False
+        for line in lef.read_text().splitlines():
+            words = line.split()
+            if words[:2] == ["MACRO", cell]:
+                inside = True
+            elif inside and words[:1] == ["SIZE"]:
+                return round(float(words[1]) * float(words[3]), 6)
+            elif inside and words[:2] == ["END", cell]:
+                break
+        raise KitError(f"cell {cell} has no SIZE in {lef}")
+
+    def supply_nodes(self, level):
+        """The supply ports at the supply ("vdd") or at ground (0)."""
+        return [node for node, at in self.supplies if at == level]
+
+    def process_words(self):
+        """The kit's word for each process in its corner and file names -> the process."""
+        return {word: process for process, (_, word) in self.sections.items()}
+
+    # LIBERTY
+
+    def liberty_name(self, corner_name):
+        """The library group's name and, with .lib, the file's: sky130_fd_sc_hd__tt_025C_1v80."""
+        return f"{self.library}{self.liberty_separator}{corner_name}"
+
+    def shipped_libraries(self, root=None):
+        root = Path(root) if root else self.root()
+        folder = root / "libs.ref" / self.library / "lib"
+        found = []
+        for path in sorted(folder.glob(f"{self.library}{self.liberty_separator}*.lib")):
+            name = path.stem[len(self.library) + len(self.liberty_separator):]
+            try:
+                corner = self.parse_corner_name(name)
+            except CornerError:
+                # ccsnoise variants and other suffixes carry the same tables
+                continue
+            found.append(ShippedCorner(path, corner))
+        if not found:
+            raise KitError(f"no Liberty files in {folder}")
+        return found
+
+
+SKY130HD = Kit(
+    name="sky130hd", folder="sky130A", library="sky130_fd_sc_hd", cell_prefix="sky130_fd_sc_hd__",
+    liberty_separator="__", supplies=(("VPWR", "vdd"), ("VPB", "vdd"), ("VGND", 0), ("VNB", 0)),
+    buffer="sky130_fd_sc_hd__buf_1", nand2="sky130_fd_sc_hd__nand2_1", inverter="sky130_fd_sc_hd__inv_8",
+    mapping_cells=tuple(f"sky130_fd_sc_hd__{name}" for name in ("a221oi_1", "mux2i_1", "nor4b_2", "inv_8")),
+    sections={process: (process, process) for process in ("tt", "ss", "ff", "sf", "fs")},
+    transistor=r"^sky130_fd_pr__(?P<kind>[np])fet_\w+$", device_law="bsim4",
+    vth_devices=("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt", "pfet_01v8_hvt"))
+
+SG13G2 = Kit(
+    name="ihp-sg13g2", folder="ihp-sg13g2", library="sg13g2_stdcell", cell_prefix="sg13g2_",
+    liberty_separator="_", supplies=(("VDD", "vdd"), ("VSS", 0)),
+    buffer="sg13g2_buf_1", nand2="sg13g2_nand2_1", inverter="sg13g2_inv_8",
+    mapping_cells=("sg13g2_a221oi_1", "sg13g2_mux2_1", "sg13g2_nor4_2", "sg13g2_inv_8"),
+    sections={"tt": ("mos_tt", "typ"), "ss": ("mos_ss", "slow"), "ff": ("mos_ff", "fast")},
+    transistor=r"^sg13_(?:lv|hv)_(?P<kind>[np])mos$", device_law="psp",
+    vth_devices=("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"),
+    osdi=("psp103.osdi", "psp103_nqs.osdi"), voltage_map=False, leakage_abstol=1e-15, grid_supplies="1.08,1.2,1.32,1.5",
+    unnamed=(("sg13g2_io_dummy.lib", "the IO library's dummy file, whose name gives no process, supply or "
+                                     "temperature"),))
+
+KITS = {kit.name: kit for kit in (SKY130HD, SG13G2)}
+DEFAULT = SKY130HD.name
+
+
+def get(name):
+    """The kit of that name; another name fails with the list of kits."""
+    if isinstance(name, Kit):
+        return name
+    if name not in KITS:
+        raise KitError(f"kit {name!r} is not one of {', '.join(KITS)}")
+    return KITS[name]
+
+
+def kit_of_corner_name(name):
+    """The corner of a name in any kit's style, with its kit; a name of no kit's style fails."""
+    for candidate in KITS.values():
+        try:
+            return candidate.parse_corner_name(name)
+        except CornerError:
+            continue
+    raise CornerError(f"corner name {name!r} is in no kit's style ("
+                      f"{', '.join(candidate.corner_name(Corner('tt', 1.2, -40)) for candidate in KITS.values())})")
+
+
+def subcircuit_in(cell, netlist):
+    netlist = Path(netlist)
     if not netlist.is_file():
         raise KitError(f"the netlist {netlist} of {cell} is missing")
     lines = []
-    ports = None
     inside = False
     for line in netlist.read_text().splitlines():
         words = line.split()
@@ -81,45 +298,12 @@ def cell_subcircuit(cell, netlist=None):
     raise KitError(f"cell {cell} is not in {netlist}")
 
 
-def cell_area(cell, root=None):
-    root = Path(root) if root else pdk_root()
-    lef = root / "libs.ref" / LIBRARY / "lef" / f"{LIBRARY}.lef"
-    inside = False
-    for line in lef.read_text().splitlines():
-        words = line.split()
-        if words[:2] == ["MACRO", cell]:
-            inside = True
-        elif inside and words[:1] == ["SIZE"]:
-            return round(float(words[1]) * float(words[3]), 6)
-        elif inside and words[:2] == ["END", cell]:
-            break
-    raise KitError(f"cell {cell} has no SIZE in {lef}")
-
-
 # SHIPPED LIBERTY
 
 @dataclass(frozen=True)
 class ShippedCorner:
     path: Path
     corner: Corner
-
-
-def shipped_libraries(library=LIBRARY, root=None):
-    root = Path(root) if root else pdk_root()
-    folder = root / "libs.ref" / library / "lib"
-    found = []
-    for path in sorted(folder.glob(f"{library}__*.lib")):
-        name = path.stem.split("__", 1)[1]
-        try:
-            from .corner import parse_corner_name
-            corner = parse_corner_name(name)
-        except CornerError:
-            # ccsnoise variants and other suffixes carry the same tables
-            continue
-        found.append(ShippedCorner(path, corner))
-    if not found:
-        raise KitError(f"no Liberty files in {folder}")
-    return found
 
 
 def nearest_shipped(corner, shipped, same_process=False):
@@ -197,8 +381,8 @@ class ProcessParameter:
 
 
 def parameter_files(process, root=None):
-    """The model files that hold the process parameters, and the global one that states their statistics."""
-    files = model_files(process, root)
+    """sky130's model files that hold the process parameters, and the global one that states their statistics."""
+    files = SKY130HD.model_files(process, root)
     return [path for path in files if path.name.startswith("parameters_")], \
         next(path for path in files if path.name == "models_global.spice")
 

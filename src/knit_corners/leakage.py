@@ -1,14 +1,12 @@
 import re
 from dataclasses import dataclass
 
+from . import kit
 from .cells import input_states, when_string
 from .setup import CharacterisationError
 from .spice import Deck, SimulationError, render
 
 GMIN = 1e-18
-# abstol 1e-18 sent the kit's inv_8 into failed steppings; 1e-16 is still 0.7% of the least
-# current at -40 C (design review R25)
-ABSTOL = 1e-16
 GMIN_RERUN_PERCENT = 1.0
 
 
@@ -19,7 +17,7 @@ def leakage_deck(setup, cell, states, gmin=GMIN):
         key = f"s{number}"
         rendered.append({"key": key, "levels": levels, "when": when_string(levels)})
         expects[f"{key}_power"] = when_string(levels)
-    text = render("leakage.sp", **setup.common(cell), inputs=cell.inputs, states=rendered, gmin=gmin, abstol=ABSTOL)
+    text = render("leakage.sp", **setup.common(cell), inputs=cell.inputs, states=rendered, gmin=gmin, abstol=setup.kit.leakage_abstol)
     return Deck(text, setup.models, f"{cell.name} leakage", expects, cell=cell.name)
 
 
@@ -53,17 +51,24 @@ def prove_gmin(setup, runner, cell, found):
 
 # TERMINAL SPLIT
 
-SUPPLIES = ("VPWR", "VPB", "VGND", "VNB")
-PARTS = ("channel", "gate", "bulk")
+PARTS = ("channel", "gate", "junction")
 KCL_PERCENT = 1.0
 # Below this a supply's current is rounding: on nodes where 1% is less, sources and terminals
 # differed by at most 1.0 fA over the six cells at 1.2, 1.4 and 1.8 V (design review R35)
 KCL_FLOOR = 2e-15
 GATE_QUANTITIES = ("igs", "igd", "igb", "igcs", "igcd")
-# BSIM4 operating-point values: channel current in the device's own forward sense (id), junction
-# currents from the bulk (ibd, ibs), impact ionisation (isub), GIDL and GISL, and vds for that sense
-DEVICE_QUANTITIES = ("id", "vds", "ibd", "ibs", "isub", "igidl", "igisl") + GATE_QUANTITIES
-_FET = re.compile(r"^sky130_fd_pr__(?P<kind>[np])fet_\w+$")
+# Operating-point values by model law. BSIM4 (sky130): channel current in the device's own forward
+# sense (id), junction currents from the bulk (ibd, ibs), impact ionisation (isub), GIDL and GISL,
+# and vds for that sense. PSP 103 (sg13g2): channel current drain to source (ids), drain and source
+# to bulk (idb, isb: junction, GIDL and GISL together), and gate to source, drain and bulk (igs, igd,
+# igb); a probe of one sg13_lv_nmos and one sg13_lv_pmos at 85 C gave each source's current from
+# these within 1.2 fA (design review R70)
+DEVICE_QUANTITIES = {
+    "bsim4": ("id", "vds", "ibd", "ibs", "isub", "igidl", "igisl") + GATE_QUANTITIES,
+    "psp": ("ids", "idb", "isb", "igs", "igd", "igb"),
+}
+# the instance inside the kit's device subcircuit, named after the model: m.xdut.x0.msky130_fd_pr__nfet_01v8
+INSTANCE_PREFIX = {"bsim4": "m", "psp": "n"}
 
 
 class LeakageError(RuntimeError):
@@ -78,6 +83,8 @@ class Device:
     gate: str
     source: str
     bulk: str
+    kind: str = "n"             # n or p
+    law: str = "bsim4"
 
     @property
     def key(self):
@@ -85,16 +92,17 @@ class Device:
 
     @property
     def path(self):
-        # the kit wraps each device in a subcircuit whose BSIM4 instance is named after the model
-        return f"m.xdut.{self.name.lower()}.m{self.model}"
+        prefix = INSTANCE_PREFIX[self.law]
+        return f"{prefix}.xdut.{self.name.lower()}.{prefix}{self.model}"
 
     @property
     def polarity(self):
-        return 1 if _FET.match(self.model)["kind"] == "n" else -1
+        return 1 if self.kind == "n" else -1
 
 
-def devices(subcircuit):
-    """Transistors of a cell subcircuit; any other element that can carry DC current is refused."""
+def devices(subcircuit, own=None):
+    """Transistors of a cell subcircuit of kit own; any other element that can carry DC current is refused."""
+    own = kit.get(own or kit.DEFAULT)
     lines = []
     for line in subcircuit.splitlines():
         if line.startswith("+") and lines:
@@ -110,42 +118,61 @@ def devices(subcircuit):
         if kind == "C":
             continue            # no DC current
         model = words[5] if len(words) > 5 else ""
-        if kind != "X" or not _FET.match(model):
+        match = re.match(own.transistor, model)
+        if kind != "X" or not match:
             raise LeakageError(f"the terminal split takes only the kit's transistors, not {line.strip()!r}")
-        found.append(Device(words[0], model, *words[1:5]))
+        found.append(Device(words[0], model, *words[1:5], kind=match["kind"], law=own.device_law))
     if not found:
         raise LeakageError("the subcircuit has no transistor")
     return found
 
 
+def terminal_parts(device, values):
+    """DC current into the drain, gate, source and bulk of one device, in amperes, each as channel,
+    gate and junction parts (GIDL, GISL and impact ionisation go with the junction part)."""
+    if device.law == "psp":
+        ids, idb, isb, igs, igd, igb = (values[name] for name in DEVICE_QUANTITIES["psp"])
+        parts = {"drain": {"channel": ids, "gate": -igd, "junction": idb},
+                 "source": {"channel": -ids, "gate": -igs, "junction": isb},
+                 "gate": {"gate": igs + igd + igb},
+                 "bulk": {"gate": -igb, "junction": -idb - isb}}
+    else:
+        gate = [name for name in GATE_QUANTITIES if values[name] != 0]
+        if gate:
+            raise LeakageError(f"{device.name} has gate current ({', '.join(gate)}); the BSIM4 split does not "
+                               f"share gate current between drain and source, so it is not built for such models")
+        forward = values["vds"] >= 0
+        channel = values["id"]
+        parts = {"drain": {"channel": channel + values["isub"] if forward else -channel,
+                           "junction": values["igidl"] - values["ibd"]},
+                 "source": {"channel": -channel if forward else channel + values["isub"],
+                            "junction": values["igisl"] - values["ibs"]},
+                 "gate": {},
+                 "bulk": {"junction": values["ibd"] + values["ibs"] - values["isub"] - values["igidl"]
+                          - values["igisl"]}}
+    # the models work in the n-channel sense; a p-channel device's currents flow the other way
+    sign = device.polarity
+    return {terminal: {part: sign * found.get(part, 0.0) for part in PARTS} for terminal, found in parts.items()}
+
+
 def terminal_currents(device, values):
     """DC current into the drain, gate, source and bulk of one device, in amperes."""
-    gate = [name for name in GATE_QUANTITIES if values[name] != 0]
-    if gate:
-        raise LeakageError(f"{device.name} has gate current ({', '.join(gate)}); the split does not share "
-                           f"gate current between drain and source, so it is not built for such models")
-    forward = values["vds"] >= 0
-    channel = values["id"]
-    drain = (channel + values["isub"] if forward else -channel) + values["igidl"] - values["ibd"]
-    source = (-channel if forward else channel + values["isub"]) + values["igisl"] - values["ibs"]
-    bulk = values["ibd"] + values["ibs"] - values["isub"] - values["igidl"] - values["igisl"]
-    # the model works in the n-channel sense; a p-channel device's currents flow the other way
-    sign = device.polarity
-    return {"drain": sign * drain, "gate": 0.0, "source": sign * source, "bulk": sign * bulk}
+    return {terminal: sum(parts.values()) for terminal, parts in terminal_parts(device, values).items()}
 
 
-def node_split(device_list, currents):
-    """Current drawn from each supply node by device terminals, as channel, gate and bulk parts.
+def node_split(device_list, parts, nodes):
+    """Current drawn from each supply node by device terminals, as channel, gate and junction parts.
 
-    currents: device name -> terminal currents of terminal_currents().
+    parts: device name -> terminal parts of terminal_parts().
     """
-    split = {node: dict.fromkeys(PARTS, 0.0) for node in SUPPLIES}
+    split = {node: dict.fromkeys(PARTS, 0.0) for node in nodes}
     for device in device_list:
-        into = currents[device.name]
-        for terminal, node, part in (("drain", device.drain, "channel"), ("source", device.source, "channel"),
-                                     ("gate", device.gate, "gate"), ("bulk", device.bulk, "bulk")):
+        into = parts[device.name]
+        for terminal, node in (("drain", device.drain), ("source", device.source), ("gate", device.gate),
+                               ("bulk", device.bulk)):
             if node in split:
-                split[node][part] += into[terminal]
+                for part, value in into[terminal].items():
+                    split[node][part] += value
     return split
 
 
@@ -155,9 +182,8 @@ def kcl_misses(split, supplies):
     supplies: node -> current the source delivers into the node.
     """
     misses = {}
-    for node in SUPPLIES:
+    for node, delivered in supplies.items():
         terminals = sum(split[node].values())
-        delivered = supplies[node]
         if abs(terminals - delivered) > max(abs(delivered) * KCL_PERCENT / 100, KCL_FLOOR):
             misses[node] = (terminals, delivered)
     return misses
@@ -165,8 +191,10 @@ def kcl_misses(split, supplies):
 
 # LEAK DECK
 
-# Value names per supply source. echo drops the spaces around = in a line that holds "gnd"
-SOURCES = {"VPWR": ("vpwr", "vvpwr"), "VPB": ("vpb", "vvpb"), "VGND": ("ground", "vvgnd"), "VNB": ("vnb", "vvnb")}
+def source_names(own):
+    """node -> (value name, source) of each supply; echo drops the spaces around = in a line that
+    holds "gnd", so no value name holds it."""
+    return {node: ("ground" if "gnd" in node.lower() else node.lower(), f"vv{node.lower()}") for node, _ in own.supplies}
 
 
 @dataclass
@@ -183,6 +211,7 @@ class LeakPoint:
     supplies: dict          # node -> current delivered, A
     split: dict = None      # node -> part -> A
     kcl: dict = None        # node -> (terminals, delivered) past the KCL bound
+    inputs: dict = None     # input pin -> current its source delivers into the cell, A (gate current)
 
     @property
     def when(self):
@@ -190,8 +219,10 @@ class LeakPoint:
 
 
 def leak_deck(setup, cell, runs, split=True, gmin=GMIN):
-    device_list = devices(cell.subcircuit) if split else []
-    sources = dict(SOURCES.values()) | {f"in_{pin.lower()}": f"vin_{pin.lower()}" for pin in cell.inputs}
+    device_list = devices(cell.subcircuit, setup.kit) if split else []
+    quantities = DEVICE_QUANTITIES[setup.kit.device_law]
+    sources = dict(source_names(setup.kit).values()) | {f"in_{pin.lower()}": f"vin_{pin.lower()}"
+                                                        for pin in cell.inputs}
     rendered, expects = [], {}
     for number, run in enumerate(runs):
         key = f"r{number}"
@@ -200,31 +231,35 @@ def leak_deck(setup, cell, runs, split=True, gmin=GMIN):
         for source in sources:
             expects[f"{key}_{source}_current"] = point
         for device in device_list:
-            for quantity in DEVICE_QUANTITIES:
+            for quantity in quantities:
                 expects[f"{key}_{device.key}_{quantity}"] = f"{device.name} {quantity}, {point}"
     values = {**setup.common(cell), "temp": runs[0].temp}
     text = render("leak.sp", **values, process=setup.corner.process, inputs=cell.inputs, runs=rendered,
                   sources=sources, devices=[{"key": device.key, "path": device.path} for device in device_list],
-                  device_quantities=DEVICE_QUANTITIES, split=split, gmin=gmin, abstol=ABSTOL)
+                  device_quantities=quantities, split=split, gmin=gmin, abstol=setup.kit.leakage_abstol)
     return Deck(text, setup.models, f"{cell.name} leak", expects, cell=cell.name)
 
 
 def read_leak(setup, cell, runs, values, split=True):
-    """Power, supply currents and, with split, the terminal split and its KCL misses of every run."""
-    device_list = devices(cell.subcircuit) if split else []
+    """Power, supply and input currents and, with split, the terminal split and its KCL misses of every run."""
+    device_list = devices(cell.subcircuit, setup.kit) if split else []
+    quantities = DEVICE_QUANTITIES[setup.kit.device_law]
+    names = source_names(setup.kit)
+    powered = setup.kit.supply_nodes("vdd")
     points = []
     for number, run in enumerate(runs):
         key = f"r{number}"
-        delivered = {node: -values[f"{key}_{name}_current"] for node, (name, _) in SOURCES.items()}
-        power = setup.vdd * (delivered["VPWR"] + delivered["VPB"])
+        delivered = {node: -values[f"{key}_{name}_current"] for node, (name, _) in names.items()}
+        power = setup.vdd * sum(delivered[node] for node in powered)
+        inputs = {pin: -values[f"{key}_in_{pin.lower()}_current"] for pin in cell.inputs}
         for pin in cell.inputs:
-            power -= run.levels[pin] * setup.vdd * values[f"{key}_in_{pin.lower()}_current"]
-        point = LeakPoint(run.temp, run.levels, power, delivered)
+            power += run.levels[pin] * setup.vdd * inputs[pin]
+        point = LeakPoint(run.temp, run.levels, power, delivered, inputs=inputs)
         if split:
-            currents = {device.name: terminal_currents(device, {
-                quantity: values[f"{key}_{device.key}_{quantity}"] for quantity in DEVICE_QUANTITIES})
+            parts = {device.name: terminal_parts(device, {
+                quantity: values[f"{key}_{device.key}_{quantity}"] for quantity in quantities})
                 for device in device_list}
-            point.split = node_split(device_list, currents)
+            point.split = node_split(device_list, parts, list(names))
             point.kcl = kcl_misses(point.split, delivered)
         points.append(point)
     return points

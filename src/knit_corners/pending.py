@@ -68,13 +68,15 @@ def report_digest(path):
 
 
 def stand_in(record, report):
-    """The stand-in check's record if it passed on this very report, else the reason it does not count."""
+    """(rows, configuration) of the stand-in check's record if it passed on this very report, else
+    (None, the reason it does not count); a record that names no configuration serves every one."""
     if record is None or report is None:
         return None, "no stand-in check record and signoff report were given"
     try:
         found = json.loads(Path(record).read_text())
         digest = report_digest(report)
         passed, judged, rows = found["passed"], found["report_sha256"], found["rows"]
+        configuration = found.get("configuration")
     except OSError as error:
         return None, f"cannot read {error.filename}: {error.strerror}"
     except (ValueError, KeyError, TypeError) as error:
@@ -83,7 +85,7 @@ def stand_in(record, report):
         return None, f"the stand-in record {record} judged another signoff report than {report}"
     if passed is not True:
         return None, f"the stand-in check of {record} did not pass"
-    return rows, None
+    return (rows, configuration), None
 
 
 def gate(rows, record=None, report=None):
@@ -91,7 +93,8 @@ def gate(rows, record=None, report=None):
 
     The only one allowed is a 'tool:' row on arcs items that the stand-in table check judged and
     passed on this run's signoff report. record and report may be lists, one pair a configuration,
-    and then every pair must cover the row.
+    and then every pair whose configuration the row's NAME matches must cover the row, and one
+    such pair at least must be given.
     """
     records = record if isinstance(record, list) else [record]
     reports = report if isinstance(report, list) else [report]
@@ -104,11 +107,20 @@ def gate(rows, record=None, report=None):
         if len(parts) != 3 or parts[1] != "arcs" or not reason.startswith("tool:"):
             errors.append(f"{key} names an accuracy check, which must pass and never be pending")
             continue
-        for (covered, why), one in zip(judged, records):
-            if covered is None:
+        matched = 0
+        for (found, why), one in zip(judged, records):
+            if found is None:
                 errors.append(f"{key} is a 'tool:' row on arcs items, but {why}")
-            elif key not in covered:
+                continue
+            covered, configuration = found
+            if configuration is not None and not fnmatch.fnmatchcase(configuration, parts[0]):
+                continue
+            matched += 1
+            if key not in covered:
                 errors.append(f"{key} is a 'tool:' row on arcs items that the stand-in check of {one} did not judge")
+        if matched == 0 and all(found is not None for found, _ in judged):
+            errors.append(f"{key} is a 'tool:' row on arcs items, but no stand-in check record of a configuration "
+                          f"that it names was given")
     return errors
 
 

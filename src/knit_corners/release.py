@@ -13,6 +13,7 @@ import shutil
 import tomllib
 from pathlib import Path
 
+from . import kit
 from .corner import parse_corner_name
 from .pending import GROUP_PREFIX, PendingError, read_rows
 from .tristate import describe
@@ -27,7 +28,8 @@ class ReleaseError(RuntimeError):
 
 
 def library_path(folder, corner):
-    return Path(folder) / f"sky130_fd_sc_hd__{corner}.lib"
+    """The merged library of a corner name, named in the style of the corner's kit."""
+    return Path(folder) / f"{kit.get(parse_corner_name(corner).kit).liberty_name(corner)}.lib"
 
 
 def _locked_corners(include):

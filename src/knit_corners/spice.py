@@ -15,7 +15,6 @@ from pathlib import Path
 import jinja2
 
 DECKS = Path(__file__).parent / "decks"
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 _VALUE_LINE = re.compile(r"^(?P<name>[a-z][a-z0-9_]*) = ?(?P<value>.*)$")
 _FATAL = re.compile(r"(fatal error|timestep too small|singular matrix|no convergence|could not find|"
@@ -116,7 +115,12 @@ def parse_output(text, deck):
 
 
 class Runner:
-    def __init__(self, build, workers=None, ngspice="ngspice", executor=None):
+    """ngspice runs side by side, one folder and one thread each, with a cache keyed by the deck, the
+    files it reads and the folders' .spiceinit, which loads the kit's compiled models."""
+
+    def __init__(self, build, workers=None, ngspice="ngspice", executor=None, kit_name=None):
+        from . import kit
+        own = kit.get(kit_name or kit.DEFAULT)
         self.build = Path(build)
         self.cache = self.build / "cache"
         self.cache.mkdir(parents=True, exist_ok=True)
@@ -127,12 +131,14 @@ class Runner:
                                   "notes in order")
         self.workers = workers or os.cpu_count() or 1
         self.executor = executor or ThreadPoolExecutor(self.workers)
+        self.spiceinit = own.spiceinit()
+        self.osdi = {str(path) for path in own.osdi_files()}
         self.folders = queue.Queue()
         for index in range(self.workers):
             # a folder of its own for each process too, so that corners can run side by side
             folder = self.build / "run" / f"{os.getpid()}-w{index}"
             folder.mkdir(parents=True, exist_ok=True)
-            (folder / ".spiceinit").write_text(SPICEINIT)
+            (folder / ".spiceinit").write_text(self.spiceinit)
             self.folders.put(folder)
         self._file_hashes = {}
         self.stats = {"processes": 0, "cached": 0, "transients": 0, "points": 0, "seconds": 0.0}
@@ -150,6 +156,7 @@ class Runner:
     def key(self, deck):
         digest = hashlib.sha256()
         digest.update(self.version.encode())
+        digest.update(self.spiceinit.encode())
         digest.update(deck.text.encode())
         for path in deck.includes:
             digest.update(self.file_hash(path).encode())
@@ -175,6 +182,10 @@ class Runner:
         return folder / f"{key}.sp"
 
     def run(self, deck):
+        unloaded = [str(path) for path in deck.includes if Path(path).suffix == ".osdi" and str(path) not in self.osdi]
+        if unloaded:
+            raise SimulationError(f"{deck.label}: the deck's models need {unloaded[0]}, which this runner's "
+                                  f".spiceinit does not load (a runner serves one kit)")
         try:
             key = self.key(deck)
         except SimulationError as error:

@@ -5,12 +5,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import read_liberty, table_arrays, text
-from .. import capacitance, grid, kit, tristate
+from .. import capacitance, grid, tristate
 from ..characterize import cell_arcs, own_capacitance_index
 from ..corner import parse_corner_name
 from ..delay import Job, combine_states, drive_estimates, prove_disable_step, run_jobs
 from ..pending import PendingError, group_rows, pending_cells, read_rows
-from ..setup import make_setup, read_facts
+from ..setup import make_setup
 from ..spice import Deck, render
 from .standin import OFF_GRID_SHARE, StandInError, configured_netlist, library_units, read_configuration
 
@@ -134,9 +134,9 @@ def independent_deck(setup, facts, arc, state, slew, load_farad, smallest_farad)
     ramp = setup.ramp(slew)
     start, stop = independent_window(setup, slew)
     low, high = (0.0, vdd) if related_edge == "rise" else (vdd, 0.0)
-    library = kit.pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
+    library, files = setup.kit.whole_library(setup.corner.process)
     deck_text = render("disable_independent.sp", cell=facts.name, related=arc.related_pin, output=arc.pin,
-                   corner=setup.corner.name, library=str(library), process=setup.corner.process,
+                   corner=setup.corner.name, library=library, supplies=setup.supplies(),
                    subcircuit=facts.subcircuit, temp=setup.corner.temp, vdd=vdd, levels=state.values,
                    low=low, high=high, start=start, ramp=ramp, ports=facts.ports, load_farad=load_farad,
                    hold=tristate.HOLD_SHARE * vdd, level=tristate.charge_level(vdd, smallest_farad),
@@ -146,7 +146,7 @@ def independent_deck(setup, facts, arc, state, slew, load_farad, smallest_farad)
     expects = {"before": f"hold current before the edge, {EDGE_NAMES[name]}",
                "moment": f"the bisection's end, {EDGE_NAMES[name]} at slew {slew:g}",
                "delay": f"disable delay, {EDGE_NAMES[name]} at slew {slew:g}"}
-    return Deck(deck_text, [library, *setup.models], f"{facts.name} {arc.label} independent deck with "
+    return Deck(deck_text, [*files, *setup.models], f"{facts.name} {arc.label} independent deck with "
                 f"{state.when(facts.inputs)}", expects, transients=1, cell=facts.name), name
 
 
@@ -230,7 +230,7 @@ def judge_corner(runner, corner, cells, libraries, netlist, log, rows=()):
     kind = "extracted" if netlist else "kit"
     record, misses = {"tables": [], "independent": [], "left_out": []}, 0
     for cell in cells:
-        facts = read_facts(cell, setup.grid_source, netlist)
+        facts = setup.facts(cell, netlist)
         arcs = [arc for arc in cell_arcs(facts) if arc.timing_type == "three_state_disable"]
         if not arcs:
             continue

@@ -8,7 +8,7 @@ from ..cells import FunctionError, input_states, parse_when, when_string
 from ..corner import parse_corner_name
 from ..leakage import LeakageError, LeakRun
 from ..liberty.header import units
-from ..setup import make_setup, read_facts
+from ..setup import make_setup
 
 PERCENT = 5.0
 FLOOR = 20e-12          # A, so the power floor is this times the supply
@@ -123,7 +123,7 @@ def simulate(runner, libraries, netlist=None):
             setups[corner] = make_setup(corner, netlist)
         setup = setups[corner]
         for name, groups in cells.items():
-            facts = read_facts(name, setup.grid_source, netlist)
+            facts = setup.facts(name, netlist)
             if set(facts.inputs) != set(groups[0].levels):
                 raise LeakageError(f"{name}: the library's inputs differ from the netlist's "
                                    f"({', '.join(facts.inputs)})")

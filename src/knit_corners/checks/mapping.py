@@ -6,10 +6,8 @@ from pathlib import Path
 
 from . import read_liberty, text
 from .. import kit
+from ..corner import parse_corner_name
 from .paths import PathError, targets
-
-# the design's four complex functions; mapping must use at least one of these cells
-COMPLEX = tuple(f"{kit.LIBRARY}__{name}" for name in ("a221oi_1", "mux2i_1", "nor4b_2", "inv_8"))
 
 _YOSYS_WARNING = re.compile(r"^Warning:.*$", re.M)
 _STA_WARNING = re.compile(r"^(?:Warning|Error)\b.*$", re.M)
@@ -40,14 +38,17 @@ def cell_counts(path, top):
     return counts
 
 
-def judge_cells(counts, cells):
-    """What is wrong with a mapped netlist's cells against the library's: a list of faults, empty if none."""
+def judge_cells(counts, cells, complex_cells):
+    """What is wrong with a mapped netlist's cells against the library's: a list of faults, empty if none.
+
+    complex_cells: the kit's cells of the design's four complex functions, of which one at least must be used.
+    """
     faults = [] if counts else ["the mapped netlist holds no cell"]
     foreign = sorted(name for name in counts if name not in cells)
     if foreign:
         faults.append("cells that the library lacks: " + ", ".join(f"{name} ({counts[name]})" for name in foreign))
-    if not any(name in counts for name in COMPLEX):
-        faults.append("none of " + ", ".join(COMPLEX) + " is used")
+    if not any(name in counts for name in complex_cells):
+        faults.append("none of " + ", ".join(complex_cells) + " is used")
     return faults
 
 
@@ -100,11 +101,11 @@ def prove_equivalent(design, top, library, netlist, script, folder):
         raise MappingError(f"Yosys did not prove the mapped netlist equivalent; log in {folder / 'equiv.txt'}")
 
 
-def map_library(library, design, top, scripts, folder):
-    """Cell counts, faults and OpenSTA's worst path of the design mapped onto one library."""
+def map_library(library, design, top, scripts, folder, own):
+    """Cell counts, faults and OpenSTA's worst path of the design mapped onto one library of kit own."""
     folder.mkdir(parents=True, exist_ok=True)
     cells = library_cells(library)
-    missing = [name for name in (kit.BUFFER, kit.NAND2) if name not in cells]
+    missing = [name for name in (own.buffer, own.nand2, own.inverter) if name not in cells]
     if missing:
         raise MappingError(f"{library} lacks {', '.join(missing)}, without which ABC cannot map")
     netlist = folder / "mapped.v"
@@ -113,7 +114,7 @@ def map_library(library, design, top, scripts, folder):
     _yosys(scripts["map"], folder, values, "yosys.txt", library)
     prove_equivalent(design, top, library, netlist, scripts["equiv"], folder)
     counts = cell_counts(folder / "cells.json", top)
-    faults = judge_cells(counts, cells)
+    faults = judge_cells(counts, cells, own.mapping_cells)
     code, output = _run(["sta", "-no_init", "-no_splash", "-exit", str(Path(scripts["sta"]).resolve())], folder,
                         {"LIBERTY": values["LIBERTY"], "NETLIST": values["NETLIST"], "TOP": top}, "sta.txt")
     if code != 0:
@@ -129,10 +130,11 @@ def run(configurations, design, top, scripts, out, record, log=print):
         raise MappingError(str(error)) from None
     for target in found:
         folder = Path(out) / target.configuration / target.corner
-        result = map_library(target.library_path, design, top, scripts, folder)
+        own = kit.get(parse_corner_name(target.corner).kit)
+        result = map_library(target.library_path, design, top, scripts, folder, own)
         results.append({"configuration": target.configuration, "corner": target.corner,
                         "library": str(target.library_path), **result})
-        counts = ", ".join(f"{name.removeprefix(kit.LIBRARY + '__')} {count}"
+        counts = ", ".join(f"{name.removeprefix(own.cell_prefix)} {count}"
                            for name, count in sorted(result["counts"].items()))
         worst = result["worst"]
         log(f"{target.configuration} {target.corner}: {counts}; equivalent to the RTL; worst path "

@@ -9,12 +9,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import read_liberty, table_arrays, text
-from .. import grid, kit
+from .. import grid
 from ..cells import FunctionError, slowest
 from ..characterize import cell_arcs
 from ..corner import parse_corner_name
 from ..delay import SETTLE_SHARE, START, STEP_PROOF_PERCENT, STEP_PROOF_ROUNDS, Job, run_jobs
-from ..setup import STEP_DIVISOR, make_setup, read_facts
+from ..setup import STEP_DIVISOR, make_setup
 from ..spice import Deck, SimulationError, render
 from .standin import StandInError, configured_netlist, read_configuration
 
@@ -346,9 +346,7 @@ def chain_deck(setup, chain, facts, arcs, ties, edge, points, window, divisor):
         step = fastest_edge / (divisor * share)
         runs.append({"key": key, "step": step, "settle": settle, "stop": settle + 2 * step})
     subcircuits = "\n".join(facts[name].subcircuit for name in dict.fromkeys(stage.cell for stage in chain.stages))
-    deck_text = render("path.sp", cell=chain.name, corner=setup.corner.name, edge=edge,
-                       model_parameters=kit.MODEL_PARAMETERS, models=[str(path) for path in setup.models],
-                       subcircuit=subcircuits, temp=setup.corner.temp, vdd=vdd, ties=levels,
+    deck_text = render("path.sp", **setup.deck_values(), cell=chain.name, edge=edge, subcircuit=subcircuits, ties=levels,
                        start_level=0 if edge == "rise" else vdd, end_level=vdd if edge == "rise" else 0,
                        start=START, ramp=ramp, stages=stages, nets=nets, runs=runs)
     expects = {f"{run['key']}_{suffix}{net['index']}": f"{net['name']} {net['edge']}, step {run['step']:.3g} s"
@@ -448,7 +446,7 @@ def check_target(runner, target, chains, script, out, log=print):
     target.setup = make_setup(parse_corner_name(target.corner), target.netlist)
     units = {"capacitance_name": _capacitance_name(target.setup.units["capacitance"])}
     cells = sorted({stage.cell for chain in chains for stage in chain.stages})
-    target.facts = {cell: read_facts(cell, target.setup.grid_source, target.netlist) for cell in cells}
+    target.facts = {cell: target.setup.facts(cell, target.netlist) for cell in cells}
     folder = Path(out) / target.configuration / target.corner
 
     paths = []
@@ -518,7 +516,7 @@ def check_target(runner, target, chains, script, out, log=print):
         log(f"{target.configuration} {target.corner} {chain.name} input {path['edge']}: OpenSTA "
             f"{timed['path'] * unit / 1e-12:.1f} ps, ngspice {simulated['path'] * unit / 1e-12:.1f} ps, "
             f"{error:+.2f}% ({'pass' if record['passed'] else 'FAIL'}); SDF {sdf_apart:.4f} ps apart; farthest stage "
-            f"{worst['stage']} ({worst['cell'].removeprefix(kit.LIBRARY + '__')}) {worst['delay_apart_ps']:+.1f} ps")
+            f"{worst['stage']} ({worst['cell'].removeprefix(target.setup.kit.cell_prefix)}) {worst['delay_apart_ps']:+.1f} ps")
     return records
 
 

@@ -13,7 +13,7 @@ from ..corner import CornerError, parse_corner_name
 from ..delay import Job, combine_states, drive_estimates, run_jobs
 from ..liberty.header import HeaderError, units
 from ..pending import PendingError, read_rows, report_digest
-from ..setup import make_setup, read_facts
+from ..setup import make_setup
 
 PERCENT = grid.SPEC_PERCENT
 PICOSECONDS = grid.SPEC_PS
@@ -272,7 +272,7 @@ def simulate(runner, corner, tables, log, netlist=None):
     facts, own = {}, {}
     for table in tables:
         if table.cell not in facts:
-            facts[table.cell] = read_facts(table.cell, setup.grid_source, netlist)
+            facts[table.cell] = setup.facts(table.cell, netlist)
             # the pin's own capacitance from this corner's own run, never from the file under test
             own[table.cell] = capacitance.measure_outputs(setup, runner, facts[table.cell])
             own_capacitance_index(facts[table.cell], own[table.cell])

@@ -1,12 +1,13 @@
 * {{ cell }} {{ related }} to {{ output }} disable by the charge still to come, whole model library, {{ corner }}
-.lib "{{ library }}" {{ process }}
+{% for line in library %}
+{{ line }}
+{% endfor %}
 
 {{ subcircuit }}
 .temp {{ temp }}
-vpwr VPWR 0 {{ vdd }}
-vpb VPB 0 {{ vdd }}
-vgnd VGND 0 0
-vnb VNB 0 0
+{% for source, node, volts in supplies %}
+{{ source[1:] }} {{ node }} 0 {{ volts }}
+{% endfor %}
 
 * INPUTS
 {% for pin, level in levels.items() %}

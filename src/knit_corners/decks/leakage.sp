@@ -18,7 +18,7 @@ xdut {{ ports | join(" ") }} {{ cell }}
 alter vin_{{ pin | lower }} dc = {{ level * input_high }}
 {% endfor %}
 op
-let {{ state.key }}_power = -({{ vdd }} * i(vvpwr) + {{ vdd }} * i(vvpb){% for pin, level in state.levels.items() %} + {{ level * input_high }} * i(vin_{{ pin | lower }}){% endfor %})
+let {{ state.key }}_power = -({% for source in power_sources %}{{ vdd }} * i({{ source }}) + {% endfor %}0{% for pin, level in state.levels.items() %} + {{ level * input_high }} * i(vin_{{ pin | lower }}){% endfor %})
 echo "{{ state.key }}_power = ${{ '&' }}{{ state.key }}_power"
 destroy all
 {% endfor %}

@@ -2,6 +2,8 @@ import re
 
 from liberty.parser import parse_liberty
 
+from .. import kit
+
 THRESHOLD_KEYS = (
     "input_threshold_pct_rise", "input_threshold_pct_fall",
     "output_threshold_pct_rise", "output_threshold_pct_fall",
@@ -93,9 +95,10 @@ def driver_waveform(slews, scale):
 
 def rewrite_header(text, corner, slews, ramp_scale):
     """Shipped header renamed for a new corner: names, conditions, supplies and limits follow it."""
+    own = kit.get(corner.kit)
     name = corner.name
-    text = _replace(text, r'^library\s*\("?[^")]*"?\)', f'library ("sky130_fd_sc_hd__{name}")', "library name")
-    text = _replace(text, r'(default_operating_conditions\s*:\s*)"[^"]*"', rf'\g<1>"{name}"',
+    text = _replace(text, r'^library\s*\("?[^")]*"?\)', f'library ("{own.liberty_name(name)}")', "library name")
+    text = _replace(text, r'(default_operating_conditions\s*:\s*)"?[^";]*"?\s*;', rf'\g<1>"{name}";',
                     "default_operating_conditions")
     text = _replace(text, r'(operating_conditions\s*\()"?[^")]*"?\)', rf'\g<1>"{name}")', "operating_conditions")
     text = _replace(text, r"(^\s*voltage\s*:\s*)[-0-9.eE+]+", rf"\g<1>{_number(corner.vdd)}", "voltage")
@@ -111,12 +114,15 @@ def rewrite_header(text, corner, slews, ramp_scale):
         return f'{match[1]}{_number(corner.vdd) if level != 0 else _number(0.0)});'
 
     text, found = re.subn(r'(voltage_map\s*\(\s*"?\w+"?\s*,\s*)([-0-9.eE+]+)\s*\)\s*;', supply, text)
-    if not found:
+    if not found and own.voltage_map:
         raise HeaderError("Liberty header has no voltage_map")
+    if found and not own.voltage_map:
+        raise HeaderError(f"Liberty header has a voltage_map, which {own.name}'s headers do not have")
 
     # Without wire loads OpenSTA times nets by pin capacitance alone
     text = _drop_group(text, "wire_load")
-    text = re.sub(r"^\s*default_wire_load(_mode)?\s*:.*\n", "", text, flags=re.M)
+    text = _drop_group(text, "wire_load_selection")
+    text = re.sub(r"^\s*default_wire_load(_mode|_selection)?\s*:.*\n", "", text, flags=re.M)
     text = re.sub(r"^\s*/\* Wire load tables \*/\s*\n", "", text, flags=re.M)
 
     waveform = re.search(r"^[ \t]*normalized_driver_waveform\s*\(", text, re.M)

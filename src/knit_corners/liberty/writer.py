@@ -56,8 +56,11 @@ def cell_group(model):
                   f'            pg_type : "{kind}";',
                   f'            voltage_name : "{voltage}";',
                   "        }"]
-    power_pin = next(name for name, kind, _ in facts.pg_pins if kind == "primary_power")
-    ground_pin = next(name for name, kind, _ in facts.pg_pins if kind == "primary_ground")
+    # sg13g2's Liberty has no pg_pin groups, so its pins name no related supplies
+    power_pin = next((name for name, kind, _ in facts.pg_pins if kind == "primary_power"), None)
+    ground_pin = next((name for name, kind, _ in facts.pg_pins if kind == "primary_ground"), None)
+    related = ([f'{{indent}}related_ground_pin : "{ground_pin}";', f'{{indent}}related_power_pin : "{power_pin}";']
+               if power_pin and ground_pin else [])
     for pin in facts.inputs:
         capacitance = model.capacitance[pin]
         lines += [f'        pin ("{pin}") {{',
@@ -65,8 +68,7 @@ def cell_group(model):
                   '            direction : "input";',
                   f"            fall_capacitance : {_number(capacitance['fall_capacitance'])};",
                   f"            max_transition : {_number(facts.slews[-1])};",
-                  f'            related_ground_pin : "{ground_pin}";',
-                  f'            related_power_pin : "{power_pin}";',
+                  *(line.format(indent=" " * 12) for line in related),
                   f"            rise_capacitance : {_number(capacitance['rise_capacitance'])};",
                   "        }"]
     for pin, function in facts.outputs.items():
@@ -80,8 +82,7 @@ def cell_group(model):
             lines += [f"            fall_capacitance : {_number(capacitance['fall_capacitance'])};"]
         lines += [f'            function : "{function}";',
                   f"            max_capacitance : {_number(model.max_capacitance[pin])};",
-                  f'            related_ground_pin : "{ground_pin}";',
-                  f'            related_power_pin : "{power_pin}";']
+                  *(line.format(indent=" " * 12) for line in related)]
         if pin in model.capacitance:
             lines += [f"            rise_capacitance : {_number(capacitance['rise_capacitance'])};"]
         if pin in facts.three_state:

@@ -14,7 +14,7 @@ from ..characterize import cell_arcs, own_capacitance_index
 from ..corner import Corner
 from ..delay import Job, drive_estimates, edges as arc_edge, prove_disable_step, run_jobs
 from ..liberty.header import parse_header
-from ..setup import make_setup, read_facts
+from ..setup import make_setup
 
 REFERENCE_CORNER = "tt_025C_1v80"
 # The step proof lets a delay move by 0.5% between step sizes, so a smaller change is not resolved
@@ -94,7 +94,7 @@ def bisect(low, high, difference, step=BISECTION_V, limit=BISECTION_STEPS):
 
 def reference_point(cell, root=None):
     """Middle slew and load of the cell's first delay table in the shipped tt_025C_1v80 file."""
-    shipped = [entry for entry in kit.shipped_libraries(root=root) if entry.corner.name == REFERENCE_CORNER]
+    shipped = [entry for entry in kit.get(kit.DEFAULT).shipped_libraries(root=root) if entry.corner.name == REFERENCE_CORNER]
     if not shipped:
         raise InversionError(f"the kit ships no {REFERENCE_CORNER} file")
     path = shipped[0].path
@@ -116,7 +116,7 @@ def arc_edges(cells, points):
     setup = make_setup(Corner("tt", 1.8, 25))
     found = []
     for cell in cells:
-        facts = read_facts(cell, setup.grid_source)
+        facts = setup.facts(cell)
         for arc in cell_arcs(facts):
             edges = {"rise", "fall"} if arc.timing_type == "combinational" else \
                 {arc_edge(arc, state)[1] for state in arc.states}
@@ -135,7 +135,7 @@ def measure(runner, wanted):
         setup = make_setup(Corner("tt", vdd, temp))
         jobs = {}
         for cell in sorted({edge.cell for edge in edges}):
-            facts = read_facts(cell, setup.grid_source)
+            facts = setup.facts(cell)
             outputs = capacitance.measure_outputs(setup, runner, facts)
             own_capacitance_index(facts, outputs)
             labels = {edge.arc for edge in edges if edge.cell == cell}

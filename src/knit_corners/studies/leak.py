@@ -216,8 +216,7 @@ class LeakReport:
         """(share of the bound, temperature, when, node) of the node nearest its KCL bound."""
         worst = None
         for (temp, when), point in self.points.items():
-            for node in leakage.SUPPLIES:
-                delivered = point.supplies[node]
+            for node, delivered in point.supplies.items():
                 share = abs(sum(point.split[node].values()) - delivered) / max(
                     abs(delivered) * leakage.KCL_PERCENT / 100, leakage.KCL_FLOOR)
                 if worst is None or share > worst[0]:
@@ -246,15 +245,18 @@ def leak_study(setup, runner, cell, temps):
 def write_csv(report, folder):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{report.cell}_leak.csv"
+    nodes = list(next(iter(report.points.values())).supplies)
+    pins = list(next(iter(report.points.values())).inputs)
     with path.open("w", newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(["temperature_C", "state", "leakage_W"] +
-                        [f"{node}_{part}_A" for node in leakage.SUPPLIES for part in leakage.PARTS] +
-                        [f"{node}_source_A" for node in leakage.SUPPLIES] + ["kcl"])
+                        [f"{node}_{part}_A" for node in nodes for part in leakage.PARTS] +
+                        [f"{node}_source_A" for node in nodes] + [f"{pin}_source_A" for pin in pins] + ["kcl"])
         for (temp, when), point in report.points.items():
             writer.writerow([f"{temp:g}", when, f"{point.power:.6e}"] +
-                            [f"{point.split[node][part]:.6e}" for node in leakage.SUPPLIES for part in leakage.PARTS] +
-                            [f"{point.supplies[node]:.6e}" for node in leakage.SUPPLIES] +
+                            [f"{point.split[node][part]:.6e}" for node in nodes for part in leakage.PARTS] +
+                            [f"{point.supplies[node]:.6e}" for node in nodes] +
+                            [f"{point.inputs[pin]:.6e}" for pin in pins] +
                             ["miss " + " ".join(point.kcl) if point.kcl else "ok"])
     crossings = folder / f"{report.cell}_crossovers.csv"
     with crossings.open("w", newline="") as stream:
@@ -296,12 +298,32 @@ def plot(report, folder):
     return path
 
 
+def gate_share(report):
+    """(share, temperature, when) of the point where the gate part of the supplies' current is largest."""
+    worst = None
+    for (temp, when), point in report.points.items():
+        total = sum(abs(sum(parts.values())) for parts in point.split.values())
+        gate = sum(abs(parts["gate"]) for parts in point.split.values())
+        share = gate / total if total else 0.0
+        if worst is None or share > worst[0]:
+            worst = (share, temp, when)
+    return worst
+
+
+def gate_line(report):
+    share, temp, when = gate_share(report)
+    if share == 0:
+        # the BSIM4 split refuses any device with gate current, so a finished study there has none
+        return ("Gate current: the models give no gate current (every gate quantity is zero in every device, "
+                "state and temperature)")
+    return (f"Gate current: at most {100 * share:.2f}% of the current at the supply nodes flows through gates "
+            f"({when} at {temp:g} C); the inputs' own sources carry it in from the pins")
+
+
 def table(report):
     lines = [f"{report.cell} at {report.process} {report.vdd:.2f} V, {len(report.points) // len(report.temps)} "
              f"states at {len(report.temps)} temperatures from {report.temps[0]:g} C to {report.temps[-1]:g} C"]
-    # the split refuses any device with gate current, so a finished study has none
-    lines.append("Gate current: the models give no gate current (igs, igd, igb, igcs and igcd are zero in "
-                 "every device, state and temperature)")
+    lines.append(gate_line(report))
     share, temp, when, node = report.kcl_worst()
     misses = report.kcl_misses
     lines.append(f"KCL: device terminals against each supply source within {leakage.KCL_PERCENT:g}% or "

@@ -11,7 +11,7 @@ from scipy import stats
 
 from .. import kit
 from ..cells import input_states, when_string
-from ..leakage import ABSTOL, GMIN
+from ..leakage import GMIN
 from ..spice import Deck, SimulationError, render
 
 SAMPLES = (50, 200)
@@ -72,7 +72,7 @@ def model_blocks(process, parameters, draw, root=None):
     files, statistics = kit.parameter_files(process, root)
     blocks = []
     written = set()
-    for path in kit.model_files(process, root):
+    for path in kit.get(kit.DEFAULT).model_files(process, root):
         if path in files and draw is not None:
             found, lines = kit.read_parameter_file(path)
             constants = {parameter.source: parameter.name for parameter in found}
@@ -123,7 +123,7 @@ def sample_deck(setup, cell, states, temps, sample, seed, variation, parameters)
                   probe_size=probe_size(cell.subcircuit),
                   states=[{"key": key, "levels": levels, "when": when_string(levels)}
                           for key, levels in zip(keys, states)],
-                  gmin=GMIN, abstol=ABSTOL)
+                  gmin=GMIN, abstol=setup.kit.leakage_abstol)
     includes = [block["path"] for block in blocks if block["path"]]
     return Deck(text, includes, f"{cell.name} {variation} sample {sample.number} of seed {seed}", expects,
                 cell=cell.name)
@@ -141,7 +141,7 @@ def threshold_deck(setup, cell, parameters, temp):
     blocks = model_blocks(setup.corner.process, parameters, nominal)
     text = render("mc_threshold.sp", process=setup.corner.process, vdd=setup.vdd, temp=f"{temp:.10g}",
                   model_parameters=kit.MODEL_PARAMETERS, model_blocks=blocks, parameters=rendered,
-                  probe_size=probe_size(cell.subcircuit), gmin=GMIN, abstol=ABSTOL)
+                  probe_size=probe_size(cell.subcircuit), gmin=GMIN, abstol=setup.kit.leakage_abstol)
     includes = [block["path"] for block in blocks if block["path"]]
     return Deck(text, includes, f"{PROBE_MODEL} threshold sensitivities at {temp:g} C", expects)
 

@@ -15,7 +15,7 @@ from .. import kit, leakage
 from ..cells import when_string
 from ..corner import Corner, check_temperature
 from ..leakage import LeakRun
-from ..setup import make_setup, read_facts
+from ..setup import make_setup
 from ..spice import Deck, render
 
 KELVIN = 273.15
@@ -225,7 +225,7 @@ def law_agrees(law, direct):
 def measure_devices(runner, devices, training=TRAINING, held_out=HELD_OUT):
     check_temperatures(training, held_out)
     temps = sorted({*training, *held_out, *SECOND_TEMPS, LAW_CHECK_C})
-    models = kit.model_files("tt")
+    models = kit.get(kit.DEFAULT).model_files("tt")
     decks = [device_deck(device, temps, models) for device in devices]
     results = []
     for device, values in zip(devices, runner.executor.map(runner.require, decks)):
@@ -285,7 +285,7 @@ def measure_leakage(runner, device_fits, training=TRAINING, held_out=HELD_OUT):
     check_temperatures(training, held_out)
     temps = sorted({*training, *held_out})
     setup = make_setup(Corner("tt", VDD, T0_C))
-    facts = read_facts(CELL, setup.grid_source)
+    facts = setup.facts(CELL)
     states = [{"A": 0}, {"A": 1}]
     runs = [LeakRun(temp, levels) for levels in states for temp in temps]
     values = runner.require(leakage.leak_deck(setup, facts, runs, split=True))
