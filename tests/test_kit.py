@@ -1,5 +1,3 @@
-"""The kit objects: names, corners in each kit's style, model lines, run folders' OSDI lines, the
-sg13g2 header form and the three-state index rebuilt per edge."""
 from pathlib import Path
 
 import pytest

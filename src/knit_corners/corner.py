@@ -7,6 +7,7 @@ TEMP_MAX = 125.0
 VDD_MIN = 1.0
 VDD_MAX = 1.95
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+DEFAULT_KIT = "sky130hd"
 
 _ARGUMENT = re.compile(r"^(?P<process>[a-z]{2}):(?P<vdd>\d+(?:\.\d+)?)V:(?P<temp>-?\d+(?:\.\d+)?)C$")
 _NUMBER = r"-?\d+(?:\.\d+)?"
@@ -23,7 +24,7 @@ class Corner:
     process: str
     vdd: float
     temp: float
-    kit: str = "sky130hd"       # the kit whose models it takes and whose style names it
+    kit: str = DEFAULT_KIT      # the kit whose models it takes and whose style names it
 
     def __post_init__(self):
         from . import kit
@@ -87,7 +88,7 @@ def parse_supplies(text):
     return supplies
 
 
-def parse_corner(text, kit="sky130hd"):
+def parse_corner(text, kit=DEFAULT_KIT):
     match = _ARGUMENT.match(text.strip())
     if not match:
         raise CornerError(f"corner {text!r} is not of the form PROCESS:VDDV:TEMPC, e.g. tt:1.40V:-40C")

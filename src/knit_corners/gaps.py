@@ -185,19 +185,19 @@ def shipped_headers(root, names=None, unnamed=None):
     return found
 
 
-def missing_points(headers, process, supplies, temperatures, kit_name="sky130hd"):
+def missing_points(headers, process, supplies, temperatures, kit_name=None):
     """Grid corners that no header of the library ships, in grid order, named in the kit's style."""
     missing = []
     for vdd in supplies:
         for temp in temperatures:
-            corner = Corner(process, vdd, temp, kit_name)
+            corner = Corner(process, vdd, temp, kit_name) if kit_name else Corner(process, vdd, temp)
             if not any(header.process == process and abs(header.vdd - vdd) < 1e-6 and abs(header.temp - temp) < 1e-6
                        for header in headers):
                 missing.append(corner)
     return missing
 
 
-def report(found, library, process, supplies, temperatures, out=print, kit_name="sky130hd", unnamed=None):
+def report(found, library, process, supplies, temperatures, out=print, kit_name=None, unnamed=None):
     """The shipped corners grouped by library, then the grid's missing points; returns the missing corners."""
     if library not in found:
         raise GapsError(f"no Liberty folder for library {library} (found {', '.join(found)})")

@@ -1,12 +1,10 @@
-"""The kits: each one object that holds its paths, model sections, netlist, Liberty naming, corner
-naming, supplies, devices, and its buffer and NAND2. No other module names a kit."""
 import math
 import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .corner import Corner, CornerError
+from .corner import DEFAULT_KIT, Corner, CornerError
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
@@ -252,12 +250,13 @@ SG13G2 = Kit(
     sections={"tt": ("mos_tt", "typ"), "ss": ("mos_ss", "slow"), "ff": ("mos_ff", "fast")},
     transistor=r"^sg13_(?:lv|hv)_(?P<kind>[np])mos$", device_law="psp",
     vth_devices=("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"),
-    osdi=("psp103.osdi", "psp103_nqs.osdi"), voltage_map=False, leakage_abstol=1e-15, grid_supplies="1.08,1.2,1.32,1.5",
+    osdi=("psp103.osdi", "psp103_nqs.osdi"), voltage_map=False, leakage_abstol=1e-15,
+    grid_supplies="1.08,1.2,1.32,1.5",
     unnamed=(("sg13g2_io_dummy.lib", "the IO library's dummy file, whose name gives no process, supply or "
                                      "temperature"),))
 
 KITS = {kit.name: kit for kit in (SKY130HD, SG13G2)}
-DEFAULT = SKY130HD.name
+DEFAULT = DEFAULT_KIT
 
 
 def get(name):

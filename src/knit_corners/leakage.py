@@ -17,7 +17,8 @@ def leakage_deck(setup, cell, states, gmin=GMIN):
         key = f"s{number}"
         rendered.append({"key": key, "levels": levels, "when": when_string(levels)})
         expects[f"{key}_power"] = when_string(levels)
-    text = render("leakage.sp", **setup.common(cell), inputs=cell.inputs, states=rendered, gmin=gmin, abstol=setup.kit.leakage_abstol)
+    text = render("leakage.sp", **setup.common(cell), inputs=cell.inputs, states=rendered, gmin=gmin,
+                  abstol=setup.kit.leakage_abstol)
     return Deck(text, setup.models, f"{cell.name} leakage", expects, cell=cell.name)
 
 
@@ -62,7 +63,7 @@ GATE_QUANTITIES = ("igs", "igd", "igb", "igcs", "igcd")
 # and vds for that sense. PSP 103 (sg13g2): channel current drain to source (ids), drain and source
 # to bulk (idb, isb: junction, GIDL and GISL together), and gate to source, drain and bulk (igs, igd,
 # igb); a probe of one sg13_lv_nmos and one sg13_lv_pmos at 85 C gave each source's current from
-# these within 1.2 fA (design review R70)
+# these within 1.2 fA (its figures are a case of tests/test_leak.py)
 DEVICE_QUANTITIES = {
     "bsim4": ("id", "vds", "ibd", "ibs", "isub", "igidl", "igisl") + GATE_QUANTITIES,
     "psp": ("ids", "idb", "isb", "igs", "igd", "igb"),

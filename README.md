@@ -1,8 +1,8 @@
 # knit-corners
 
-knit-corners re-characterises sky130_fd_sc_hd combinational cells with ngspice at process, voltage and temperature corners that the kit does not ship, and writes Liberty that OpenSTA and Yosys read. Every table comes from our own ngspice runs on the kit's transistor netlists, with the device models from `libs.tech/combined`. Index grids, thresholds and units are taken from the nearest shipped corner, and grid points are added where bilinear interpolation misses a simulated interval middle by more than 2% or 1 ps, whichever is larger. A miss splits only the axis that causes it.
+knit-corners re-characterises sky130_fd_sc_hd combinational cells, and those of IHP's sg13g2_stdcell, with ngspice at process, voltage and temperature corners that the kit does not ship, and writes Liberty that OpenSTA and Yosys read. Every table comes from our own ngspice runs on the kit's transistor netlists, with the device models from `libs.tech/combined` on sky130 and `libs.tech/ngspice/models` on sg13g2. Index grids, thresholds and units are taken from the nearest shipped corner, and grid points are added where bilinear interpolation misses a simulated interval middle by more than 2% or 1 ps, whichever is larger. A miss splits only the axis that causes it.
 
-`cells.txt` lists the specification's six cells: a221oi_1, mux2i_1, fa_1, nor4b_2, ebufn_2 and inv_8. It also lists the kit's buffer and two-input NAND, buf_1 and nand2_1, which the kit module names, because ABC aborts on a library without a buffer and a two-input gate (design review R54). They are characterised and signed off like the others. Everything the specification asks for that is not built or not met yet is listed in `signoff/pending`.
+`cells.txt` lists the specification's six cells: a221oi_1, mux2i_1, fa_1, nor4b_2, ebufn_2 and inv_8. It also lists the kit's buffer and two-input NAND, buf_1 and nand2_1, which the kit object names with its inverter, because ABC aborts on a library without a buffer, a two-input gate and an inverter (design review R54, R87). They are characterised and signed off like the others. Everything the specification asks for that is not built or not met yet is listed in `signoff/pending`.
 
 ## Arcs and side states
 
@@ -70,9 +70,32 @@ Each kind of figure has a second method, and a miss fails the command. The proce
 
 The path delay, from the input's 50% crossing to the output's, must lie within 10% of ngspice. This is an accuracy gate, so a miss fails `make paths` and is never listed as open. Each stage's delay and output slew are reported beside ngspice's and do not gate. The check also fails where a stage's delay in OpenSTA differs by more than 0.1% from our own bilinear lookup of its table at OpenSTA's slew and load, or its load from the net's stated capacitance plus the pins' own, which catches swapped index axes, a unit slip or a SPEF net that OpenSTA did not count (design review R82). OpenSTA writes an SDF file of each chain, and a fresh OpenSTA must read it back with no warning and give the same path delay within 0.1 ps. Any OpenSTA warning, an unread report line, a path that is not the chain's, or a net that did not cross or settle in ngspice fails the check. The record goes to `build/paths/check.json`, and `doc/runs/paths_report.py` writes `doc/paths.md` from it.
 
+## sg13g2_stdcell
+
+Every command takes `--kit`: `sky130hd` (the default) or `ihp-sg13g2`; another name fails with the list of kits. The kit object (`src/knit_corners/kit.py`) holds each kit's model files and sections, netlist, Liberty file naming, corner naming, supplies, transistors, and its buffer, NAND2 and inverter, and no other module names a kit. A corner is given as `PROCESS:VDD:TEMP` on both kits and named in the kit's own style: `knit-corners char --kit ihp-sg13g2 --corner tt:1.08V:-40C --cells cells_sg13g2_ci.txt --out build/sg13g2` writes `build/sg13g2/kit/typ_1p08V_m40C/`. On sg13g2 the decks load `cornerMOSlv.lib` with `mos_tt`, `mos_ss` or `mos_ff`, the cells come from `sg13g2_stdcell.spice` with VDD and VSS as their only supplies, every run folder's `.spiceinit` loads the kit's psp103.osdi and psp103_nqs.osdi, and the cache key holds that `.spiceinit` and the OSDI files' hashes. The header facts come from the nearest shipped sg13g2 file, whose C-style licence comment the written libraries keep; its Liberty has no `pg_pin` groups and no `voltage_map`, so ours have none either. `knit-corners gaps --kit ihp-sg13g2` prints the six shipped sg13g2_stdcell corners and the 14 points of the default grid (1.08, 1.2, 1.32 and 1.5 V by -40, 25, 85 and 125 C) that the kit lacks.
+
+`cells_sg13g2.txt` lists the nearest cells of the kit to sky130's six, each with the same arc kinds: sg13g2_a221oi_1, sg13g2_mux2_1, sg13g2_nor4_2, sg13g2_ebufn_2, sg13g2_inv_8 and sg13g2_xor2_1 (arcs in both senses), with sg13g2_buf_1 and sg13g2_nand2_1. The method is the one used on sky130. The kit's Z index is the bare load plus Z's capacitance of that edge, which differs between rise and fall, so each edge's index less its own capacitance must give one bare index, and a load at or below zero fails `char` (design review R70). The leakage decks' abstol is 1e-15 A on sg13g2, where Newton failed at 1e-16 A (R86).
+
+`make sg13g2-check`, part of `make check`, builds the CI sample of `cells_sg13g2_ci.txt` (sg13g2_nor4_2 and sg13g2_ebufn_2 with the buffer, NAND2 and inverter) at the three corners of `signoff/sg13g2.toml`: typ_1p20V_25C, where the kit median must hold, and typ_1p08V_m40C and typ_1p20V_125C, which the kit does not ship. It runs signoff on them, the stand-in table check on sg13g2_ebufn_2's Z tables under their own 'tool:' rows, the leakage check, the disable check with its independent deck, the mapping check, and `knit-corners leak --kit ihp-sg13g2 --cell sg13g2_nor4_2` at -40, 25, 85 and 125 C. The `leak` study splits each supply's current into channel, gate and junction parts from each PSP instance's operating-point values (`ids`, `idb`, `isb`, `igs`, `igd`, `igb`), holds their sum to each source within 1% or 2 fA, and reports the gate share, which sky130's models do not have. `make grid-sg13g2` (not in CI) runs all eight cells at the same three corners with the same checks and signoff on the configuration it writes, `signoff/sg13g2_grid.toml`. The inversion, `vth` and Monte Carlo studies run on sky130hd only so far.
+
+`make grid-sg13g2` ran on a clean clone of 76e7493 on 2026-12-24 on four cores (`taskset -c 4-7`, `JOBS=4`, beside a CI run on two others) and took 17 minutes, of which `char` took 1194, 1109 and 1144 core-seconds at typ_1p20V_25C, typ_1p08V_m40C and typ_1p20V_125C. All eight cells were written at the three corners with no cell or group left out. signoff's verdict was SIGNOFF OPEN: it passed 84 liberty, 24 logic and 672 of 693 arcs items, and the 21 that failed are sg13g2_ebufn_2's Z items under their 'tool:' rows. The kit median at typ_1p20V_25C was 3.58% over 11144 entries. Every cell's signed median is negative, our tables a little faster than the kit's:
+
+| Cell | Entries | Median error size | Median signed error |
+|---|---|---|---|
+| sg13g2_a221oi_1 | 2264 | 3.73% | -0.93% |
+| sg13g2_mux2_1 | 1276 | 1.60% | -0.67% |
+| sg13g2_nor4_2 | 2256 | 4.47% | -3.52% |
+| sg13g2_ebufn_2 | 1584 | 5.73% | -1.39% |
+| sg13g2_inv_8 | 784 | 7.91% | -2.15% |
+| sg13g2_xor2_1 | 1528 | 1.93% | -0.83% |
+| sg13g2_buf_1 | 360 | 1.53% | -1.27% |
+| sg13g2_nand2_1 | 1092 | 5.37% | -0.71% |
+
+The stand-in table check passed at 0.32, 0.24 and 0.24 of the bound, and at signoff's A to Z item of least load the bare index gave signoff's figure within 0.04% at each corner. The disable check passed at 0.28, 0.30 and 0.28 of the bound, the independent deck within 0.04% of the char deck. The leakage check passed 432 groups, and the mapping check mapped the design onto a221oi_1 1, inv_8 4, mux2_1 1, nand2_1 4, nor4_2 1 and xor2_1 3 at each corner, equivalent to the RTL.
+
 ## Set-up and use
 
-The machine needs ngspice 45, Yosys, OpenSTA (`sta`), the sky130A PDK under `$PDK_ROOT`, Python 3.11 with venv, make and `signoff`. Two commands do all the rest, each making the virtual environment `.venv` first if it is missing:
+The machine needs ngspice 45 with OSDI, Yosys, OpenSTA (`sta`), the sky130A and ihp-sg13g2 PDKs under `$PDK_ROOT`, Python 3.11 with venv, make and `signoff`. Two commands do all the rest, each making the virtual environment `.venv` first if it is missing:
 
     make char
     make check
@@ -81,7 +104,7 @@ The machine needs ngspice 45, Yosys, OpenSTA (`sta`), the sky130A PDK under `$PD
 
     knit-corners char --corner tt:1.40V:-40C --cells cells.txt --out build/
 
-`make check` runs the unit tests, builds the three corners of `signoff/sky130hd.toml`, runs sign-off on them, runs the stand-in table check and the leakage check on their libraries, does the same for the extracted netlists at tt_025C_1v80 under `signoff/sky130hd_extracted.toml`, runs the disable check, the mapping check and the timed-path check on both and the Monte Carlo check on nor4b_2, prints the error histograms of both, runs the `leak` study on nor4b_2, the inversion check and the `vth` study with its fit playback gate, and prints and gates `signoff/pending`.
+`make check` runs the unit tests, builds the three corners of `signoff/sky130hd.toml`, runs sign-off on them, runs the stand-in table check and the leakage check on their libraries, does the same for the extracted netlists at tt_025C_1v80 under `signoff/sky130hd_extracted.toml`, runs the disable check, the mapping check and the timed-path check on both and the Monte Carlo check on nor4b_2, prints the error histograms of both, runs the `leak` study on nor4b_2, the inversion check and the `vth` study with its fit playback gate, runs `make sg13g2-check`, and prints and gates `signoff/pending`.
 
 ## Shipped corners and the tt grid
 
