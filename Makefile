@@ -32,6 +32,8 @@ corner_tt_125C_1v80 = tt:1.80V:125C
 SOURCES = $(wildcard src/knit_corners/*.py src/knit_corners/*/*.py src/knit_corners/decks/*.sp)
 LIBRARIES = $(foreach corner,$(CORNERS),$(BUILD)/kit/lib/sky130_fd_sc_hd__$(corner).lib)
 CELL_NAMES = $(shell sed -e 's/\#.*//' $(CELLS))
+EXTRACTED_CELLS ?= cells_extracted.txt
+EXTRACTED_NAMES = $(shell sed -e 's/\#.*//' $(EXTRACTED_CELLS))
 
 .PHONY: all char libs signoff signoff-extracted standin-extracted leakage-extracted histograms extract check test \
 	pending standin-check disable-check leak leakage-check inversion inversion-check vth grid samples bench clean \
@@ -60,7 +62,7 @@ $(BUILD)/kit/lib/sky130_fd_sc_hd__%.lib: $(BUILD)/kit/%/char.json signoff/pendin
 
 # EXTRACTED NETLISTS
 # Magic's C-only extraction of each cell's layout, in the kit netlist's port order
-EXTRACTED = $(foreach cell,$(CELL_NAMES),$(BUILD)/extracted/$(cell).spice)
+EXTRACTED = $(foreach cell,$(EXTRACTED_NAMES),$(BUILD)/extracted/$(cell).spice)
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 extract: $(EXTRACTED)
@@ -71,11 +73,11 @@ $(BUILD)/extracted/%.spice: extract/extract_cell.tcl $(VENV)/installed
 		|| { tail -5 $(BUILD)/extracted/$*.log; exit 1; }
 	$(KNIT) extract-ports $@
 
-$(BUILD)/extracted/%/char.json: $(EXTRACTED) $(CELLS) $(SOURCES) $(VENV)/installed
-	$(KNIT) char --netlist extracted --corner $(corner_$*) --cells $(CELLS) --out $(BUILD) -j $(JOBS)
+$(BUILD)/extracted/%/char.json: $(EXTRACTED) $(EXTRACTED_CELLS) $(SOURCES) $(VENV)/installed
+	$(KNIT) char --netlist extracted --corner $(corner_$*) --cells $(EXTRACTED_CELLS) --out $(BUILD) -j $(JOBS)
 
 $(BUILD)/extracted/lib/sky130_fd_sc_hd__%.lib: $(BUILD)/extracted/%/char.json signoff/pending
-	$(KNIT) merge $(foreach cell,$(CELL_NAMES),$(BUILD)/extracted/$*/$(cell).lib) --record $< --pending signoff/pending \
+	$(KNIT) merge $(foreach cell,$(EXTRACTED_NAMES),$(BUILD)/extracted/$*/$(cell).lib) --record $< --pending signoff/pending \
 		--configuration sky130hd_extracted -o $@
 
 signoff-extracted: $(BUILD)/extracted/lib/sky130_fd_sc_hd__tt_025C_1v80.lib

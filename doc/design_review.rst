@@ -974,3 +974,20 @@ those tables.
        whose OSDI files it does not load.
      - ``tests/test_kit.py`` (the OSDI lines in every run folder, two keys for one deck under two
        kits, a sg13g2 deck refused by a sky130 runner).
+
+   * - R89
+     - The clean-clone CI of 76e7493 took 69.9 minutes on two cores, past the 50-minute trigger
+       and the 60-minute limit, with the sg13g2 sample in it (the first 17 minutes beside a grid
+       run on four other cores). fa_1 takes 48% to 51% of every sky130 corner's ngspice time,
+       0.16 s a transient against about 0.04 s for the other cells, and a221oi_1 13% to 16%.
+     - serious
+     - The extracted netlists shrink first, as the CI sample section of the plan orders, to
+       ``cells_extracted.txt``: the cells of the three chains that the timed-path check times there
+       and ebufn_2 for the disable and stand-in checks. The delay decks keep only the two nodes
+       they measure, which took 5% off an fa_1 deck and changed no table entry of nor4b_2 at
+       tt_025C_1v80. A truncation error factor of 2 in place of 1 took 24% off the tt_025C_1v80
+       corner but moved table entries by up to 0.79% (nand2_1's rise transition), and a step
+       proof that halved both the step and the factor failed at tt_n40C_1v40 (0.569%), so it was
+       not adopted; fa_1's cost is the next lever.
+     - ``tests/test_paths.py`` (the chains a configuration holds); the clean-clone CI's time in
+       the README's figures.

@@ -244,7 +244,7 @@ def test_psp_terminals_against_the_sources(kind, values, sources):
     found = leakage.terminal_currents(device, values)
     for terminal, delivered in sources.items():
         assert abs(found[terminal] - delivered) <= max(1e-4 * abs(delivered), 2e-15), terminal
-    # by hand for the n-channel device's drain: ids + idb - igd
+    # the n-channel drain's parts against the sum ids + idb - igd
     if kind == "n":
         parts = leakage.terminal_parts(device, values)["drain"]
         assert parts["channel"] == values["ids"]

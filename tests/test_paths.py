@@ -306,3 +306,20 @@ def test_summary_names_the_farthest_path_in_both_orders(tmp_path, monkeypatch, o
     paths.run(None, ["signoff/sky130hd.toml"], "chains.toml", SCRIPT, tmp_path, tmp_path / "check.json",
               log=lines.append)
     assert "worst tt_025C_1v80 far input rise -4.00%" in lines[-1]
+
+
+# CHAINS A CONFIGURATION HOLDS
+
+def test_only_chains_whose_cells_the_configuration_holds_are_timed():
+    chains = paths.read_chains(ROOT / "tests" / "cases" / "paths.toml")
+    prefix = "sky130_fd_sc_hd__"
+    held = tuple(prefix + name for name in ("mux2i_1", "nor4b_2", "ebufn_2", "inv_8", "buf_1", "nand2_1"))
+    target = paths.Target("sky130hd_extracted", "tt_025C_1v80", Path("lib"), cells=held)
+    said = []
+    timed = paths.timed_chains(target, chains, said.append)
+    assert [chain.name for chain in timed] == ["select_positive", "select_negative", "nor_inverted_input"]
+    assert len(said) == 4 and any("carry: not timed" in line and "fa_1" in line and "a221oi_1" in line
+                                  for line in said)
+    with pytest.raises(PathError, match="holds the cells of none of the chains"):
+        paths.timed_chains(paths.Target("small", "tt_025C_1v80", Path("lib"), cells=(prefix + "inv_8",)), chains,
+                           said.append)

@@ -9,6 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import read_liberty, table_arrays, text
+from .disable import DisableCheckError, configured_cells
 from .. import grid
 from ..cells import FunctionError, slowest
 from ..characterize import cell_arcs
@@ -415,6 +416,7 @@ class Target:
     library: object = None
     setup: object = None
     facts: dict = field(default_factory=dict)
+    cells: tuple = ()                  # the configuration's cells
 
 
 def targets(configurations, only=None):
@@ -423,7 +425,8 @@ def targets(configurations, only=None):
         try:
             name, corners, dropped = read_configuration(configuration)
             netlist = configured_netlist(configuration)
-        except StandInError as error:
+            cells = tuple(configured_cells(configuration))
+        except (StandInError, DisableCheckError) as error:
             raise PathError(str(error)) from None
         if dropped:
             raise PathError(f"{configuration} names corners with no library ({', '.join(dropped)}), which the "
@@ -434,14 +437,28 @@ def targets(configurations, only=None):
             if len(paths) != 1:
                 raise PathError(f"{configuration}: corner {corner} has {len(paths)} Liberty files, not the one "
                                 f"merged library")
-            found.append(Target(name, corner, Path(paths[0]), netlist))
+            found.append(Target(name, corner, Path(paths[0]), netlist, cells=cells))
     if not found:
         raise PathError("no configured corner to time")
     return found
 
 
+def timed_chains(target, chains, log=print):
+    """The chains whose cells the target's configuration holds; the others are named, and none left fails."""
+    timed = [chain for chain in chains if all(stage.cell in target.cells for stage in chain.stages)]
+    for chain in chains:
+        if chain not in timed:
+            missing = sorted({stage.cell for stage in chain.stages} - set(target.cells))
+            log(f"{target.configuration} {target.corner} {chain.name}: not timed, since the configuration holds "
+                f"no {', '.join(missing)}")
+    if not timed:
+        raise PathError(f"{target.configuration} holds the cells of none of the chains")
+    return timed
+
+
 def check_target(runner, target, chains, script, out, log=print):
     """Every chain at both input edges on one library; a record of each path."""
+    chains = timed_chains(target, chains, log)
     target.library = read_liberty(target.library_path, PathError)
     target.setup = make_setup(parse_corner_name(target.corner), target.netlist)
     units = {"capacitance_name": _capacitance_name(target.setup.units["capacitance"])}
@@ -645,8 +662,11 @@ def _commit():
 def run(runner, configurations, chains_path, script, out, record, log=print, only=None):
     """The check over every configured library; returns whether every path and SDF file passed."""
     chains = read_chains(chains_path)
-    records = []
+    records, not_timed = [], {}
     for target in targets(configurations, only):
+        skipped = [chain.name for chain in chains if any(stage.cell not in target.cells for stage in chain.stages)]
+        if skipped:
+            not_timed[f"{target.configuration} {target.corner}"] = skipped
         try:
             records += check_target(runner, target, chains, script, out, log)
         except (SimulationError, FunctionError) as error:
@@ -658,7 +678,7 @@ def run(runner, configurations, chains_path, script, out, record, log=print, onl
     run_facts = {"date": datetime.date.today().isoformat(), "commit": _commit(),
                  "configurations": [str(path) for path in configurations], "chains": str(chains_path)}
     Path(record).write_text(json.dumps({"passed": passed, "bound_percent": PATH_PERCENT, "run": run_facts,
-                                        "paths": records}, indent=1) + "\n")
+                                        "not_timed": not_timed, "paths": records}, indent=1) + "\n")
     worst = max(records, key=lambda entry: abs(entry["error_percent"]))
     log(f"timed-path check: {'pass' if passed else 'FAIL'}, {len(records)} paths, worst {worst['corner']} "
         f"{worst['chain']} input {worst['edge']} {worst['error_percent']:+.2f}% (at most {PATH_PERCENT:g}%)"

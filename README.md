@@ -60,13 +60,13 @@ Each kind of figure has a second method, and a miss fails the command. The proce
 
 ## Extracted netlists
 
-`make extract` runs `extract/extract_cell.tcl` in Magic on each cell's layout from the kit, with capacitance to the substrate and between nets and no resistance, and puts each `build/extracted/CELL.spice` in the kit netlist's port order (`knit-corners extract-ports`, which fails on another set of ports). `knit-corners char --netlist extracted` characterises those netlists into `build/extracted/CORNER/` and `build/extracted/lib/`. `signoff/sky130hd_extracted.toml` names them as `extracted`, so that signoff simulates the very netlists that we characterised and holds the kit median to 10%. `make check` runs it at tt_025C_1v80, with the stand-in table check and the leakage check on the extracted netlists, and `make histograms` prints each cell's signed error against the kit's tables for both netlist kinds. The results are in `doc/extraction.md`.
+`make extract` runs `extract/extract_cell.tcl` in Magic on each cell's layout from the kit, with capacitance to the substrate and between nets and no resistance, and puts each `build/extracted/CELL.spice` in the kit netlist's port order (`knit-corners extract-ports`, which fails on another set of ports). `knit-corners char --netlist extracted` characterises those netlists into `build/extracted/CORNER/` and `build/extracted/lib/`. `signoff/sky130hd_extracted.toml` names them as `extracted`, so that signoff simulates the very netlists that we characterised and holds the kit median to 10%. In CI the extracted netlists hold the six cells of `cells_extracted.txt`: those of the three chains that the timed-path check times there, and ebufn_2 for the disable and stand-in checks. fa_1 and a221oi_1 left this sample when the clean-clone CI passed 50 minutes (design review R89). `make check` runs it at tt_025C_1v80, with the stand-in table check and the leakage check on the extracted netlists, and `make histograms` prints each cell's signed error against the kit's tables for both netlist kinds. The results are in `doc/extraction.md`.
 
 ## Mapping and timed paths
 
 `make mapping`, part of `make check`, maps `tests/cases/map_small.v` (an a221oi, a mux2i, a nor4b and an inverter function beside a two-bit adder) onto each library of `signoff/sky130hd.toml` and `signoff/sky130hd_extracted.toml` with Yosys's `synth` and `abc -liberty` (`synth/map.tcl`). It prints the count of each cell, and fails on a cell that the library lacks, such as a generic `$_AND_`, and where none of a221oi_1, mux2i_1, nor4b_2 and inv_8 is used. `synth/equiv.tcl` proves the mapped netlist equivalent to the RTL with `equiv_make`, `equiv_simple` and `equiv_status -assert`, and OpenSTA reads the library and the netlist and reports the worst path (`sta/map.tcl`). A warning from Yosys or OpenSTA fails the check, while ABC's own notes do not. The record goes to `build/mapping/check.json`.
 
-`make paths`, part of `make check`, times the seven chains of `tests/cases/paths.toml` on the same four libraries. Each chain has four to six stages: one through each sense group of fa_1's SUM and of mux2i_1's S, one through fa_1's COUT and a221oi_1, one through nor4b_2's D_N and inv_8, and one that ends in ebufn_2's A to Z, with buf_1 and nand2_1 among them. Every side input is a port of its own. OpenSTA (`sta/path.tcl`) times the chain for a rising and a falling input with `set_case_analysis` on those ports, `set_input_transition` at the input, `set_load` at the output, and a SPEF file that gives each internal net its stated capacitance. The tied pins' arcs are also disabled, since OpenSTA still merges their slews into the output pin otherwise (design review R81). ngspice runs the same chain of transistor netlists (the extracted ones for the extracted library) with the same ties and capacitors, driven by a straight ramp whose 20% to 80% time is the input transition, and the step is halved until the path moves by at most 0.5%. Each stage's side inputs are tied to the state with the largest delay at that stage's slew and load in OpenSTA, found by direct runs of every state there.
+`make paths`, part of `make check`, times the seven chains of `tests/cases/paths.toml` on the three libraries of the kit netlists, and on the extracted library the three chains whose cells it holds (select_positive, select_negative and nor_inverted_input); a chain that a configuration cannot time is named in the log and in the record's `not_timed`. Each chain has four to six stages: one through each sense group of fa_1's SUM and of mux2i_1's S, one through fa_1's COUT and a221oi_1, one through nor4b_2's D_N and inv_8, and one that ends in ebufn_2's A to Z, with buf_1 and nand2_1 among them. Every side input is a port of its own. OpenSTA (`sta/path.tcl`) times the chain for a rising and a falling input with `set_case_analysis` on those ports, `set_input_transition` at the input, `set_load` at the output, and a SPEF file that gives each internal net its stated capacitance. The tied pins' arcs are also disabled, since OpenSTA still merges their slews into the output pin otherwise (design review R81). ngspice runs the same chain of transistor netlists (the extracted ones for the extracted library) with the same ties and capacitors, driven by a straight ramp whose 20% to 80% time is the input transition, and the step is halved until the path moves by at most 0.5%. Each stage's side inputs are tied to the state with the largest delay at that stage's slew and load in OpenSTA, found by direct runs of every state there.
 
 The path delay, from the input's 50% crossing to the output's, must lie within 10% of ngspice. This is an accuracy gate, so a miss fails `make paths` and is never listed as open. Each stage's delay and output slew are reported beside ngspice's and do not gate. The check also fails where a stage's delay in OpenSTA differs by more than 0.1% from our own bilinear lookup of its table at OpenSTA's slew and load, or its load from the net's stated capacitance plus the pins' own, which catches swapped index axes, a unit slip or a SPEF net that OpenSTA did not count (design review R82). OpenSTA writes an SDF file of each chain, and a fresh OpenSTA must read it back with no warning and give the same path delay within 0.1 ps. Any OpenSTA warning, an unread report line, a path that is not the chain's, or a net that did not cross or settle in ngspice fails the check. The record goes to `build/paths/check.json`, and `doc/runs/paths_report.py` writes `doc/paths.md` from it.
 
