@@ -38,7 +38,7 @@ EXTRACTED_NAMES = $(shell sed -e 's/\#.*//' $(EXTRACTED_CELLS))
 .PHONY: all char libs signoff signoff-extracted standin-extracted leakage-extracted histograms extract check test \
 	pending standin-check disable-check leak leakage-check inversion inversion-check vth grid samples bench clean \
 	mapping paths mc-check mc sg13g2-libs signoff-sg13g2 leakage-sg13g2 disable-sg13g2 mapping-sg13g2 \
-	leak-sg13g2 sg13g2-check grid-sg13g2 standin-sg13g2
+	leak-sg13g2 sg13g2-check grid-sg13g2 standin-sg13g2 check-sky130 check-sg13g2
 .SECONDARY: $(foreach corner,$(GRID),$(BUILD)/kit/$(corner)/char.json) $(BUILD)/extracted/tt_025C_1v80/char.json
 
 all: libs
@@ -266,8 +266,18 @@ inversion: $(VENV)/installed
 vth: $(VENV)/installed
 	$(KNIT) vth --out $(BUILD)/vth -j $(JOBS)
 
-check: test signoff standin-check leakage-check signoff-extracted standin-extracted leakage-extracted disable-check \
-	mapping paths mc-check histograms leak inversion-check vth sg13g2-check pending
+# The sky130 and sg13g2 chains share no file, so they run side by side and fill each other's
+# single-threaded stretches; each runs its own targets in order, and the pending gate reads both
+check: test
+	$(MAKE) -j2 --no-print-directory check-sky130 check-sg13g2
+	$(MAKE) --no-print-directory pending
+
+check-sky130:
+	$(MAKE) -j1 --no-print-directory signoff standin-check leakage-check signoff-extracted standin-extracted \
+		leakage-extracted disable-check mapping paths mc-check histograms leak inversion-check vth
+
+check-sg13g2:
+	$(MAKE) -j1 --no-print-directory sg13g2-check
 
 # RELEASE RUN
 # Every grid corner characterised and merged, each with its log; a corner whose char or merge

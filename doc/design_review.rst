@@ -988,6 +988,11 @@ those tables.
        tt_025C_1v80. A truncation error factor of 2 in place of 1 took 24% off the tt_025C_1v80
        corner but moved table entries by up to 0.79% (nand2_1's rise transition), and a step
        proof that halved both the step and the factor failed at tt_n40C_1v40 (0.569%), so it was
-       not adopted; fa_1's cost is the next lever.
+       not adopted; fa_1's cost is the next lever. With the extracted sample cut to six cells
+       the clean-clone CI of f7ff134 still took 60.5 minutes, so the two faults that rebuild a
+       cell to be caught by signoff's arcs check rebuild inv_8 in place of nor4b_2 at tt_n40C_1v40
+       (148 against 317 core-seconds; signoff caught both), and ``make check`` runs the sky130 and
+       sg13g2 chains side by side, which share no file, so that each fills the other's
+       single-threaded stretches.
      - ``tests/test_paths.py`` (the chains a configuration holds); the clean-clone CI's time in
        the README's figures.

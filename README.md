@@ -124,7 +124,7 @@ The project needs the `signoff` command installed on the machine. `make check` r
 
 `make standin-check-CORNER` judges one corner's tables under the 'tool:' rows at their three own points only, finding the tables in the corner's library. It reads no signoff report, so it can run in a fault's copy while signoff runs. It writes no record, so the pending gate never takes it for the whole check.
 
-signoff's faults check plants six faults from `tests/faults/` in copies of the project: the decks at the corner temperature plus 273 and inputs ramped over the full swing (both caught by signoff's arcs check on nor4b_2), leakage values under the next state's `when` (the leakage check), input capacitance 20% low (`pin_cap_low`, the comparison of the two capacitance methods in `char`), ebufn_2's Z tables at the bare index (`z_bare_index`, `make standin-check-tt_n40C_1v40`), and ebufn_2's two disable edges swapped (`swapped_disable_edges`, `make disable-check-tt_025C_1v80`, whose independent deck names the edges by A's level).
+signoff's faults check plants six faults from `tests/faults/` in copies of the project: the decks at the corner temperature plus 273 and inputs ramped over the full swing (both caught by signoff's arcs check on inv_8 at tt_n40C_1v40, which costs a third of nor4b_2's build, design review R89), leakage values under the next state's `when` (the leakage check), input capacitance 20% low (`pin_cap_low`, the comparison of the two capacitance methods in `char`), ebufn_2's Z tables at the bare index (`z_bare_index`, `make standin-check-tt_n40C_1v40`), and ebufn_2's two disable edges swapped (`swapped_disable_edges`, `make disable-check-tt_025C_1v80`, whose independent deck names the edges by A's level).
 
 `make pending` prints `signoff/pending` and fails on any row that names an accuracy check (`:arcs`, `:reference`, `knit:accuracy:`). The one exception is a 'tool:' row on arcs items that the stand-in check judged and passed on the same signoff report in the same run. `make check` runs it last.
 
