@@ -136,20 +136,23 @@ A simulation or measurement that fails stops `char` with one line naming the cel
 
 ## Figures
 
-From `.ci/run` on a clean clone of ed69895, the landing of screening by covering, with an empty HOME on two cores (`taskset -c 0,1`, `-j 2`) and the other six cores idle, 2026-12-24:
+From `.ci/run` on a clean clone of 05954b4, the landing of sg13g2_stdcell, with an empty HOME on two cores (`taskset -c 0,1`, `-j 2`) and the other six cores idle, 2026-12-24. `make check` ran the sky130 and sg13g2 chains side by side, so each corner's wall seconds include the other chain's share of the two cores:
 
 | Corner | Netlists | Table points | Simulated points | Transients | ngspice runs | Core-seconds | Wall seconds |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | kit | 2989 | 9661 | 16640 | 580 | 825 | 421 |
-| tt_n40C_1v40 | kit | 3747 | 13459 | 22501 | 735 | 1022 | 518 |
-| tt_125C_1v80 | kit | 2889 | 9619 | 16230 | 572 | 820 | 418 |
-| tt_025C_1v80 | extracted | 2612 | 8449 | 14491 | 552 | 917 | 467 |
+| tt_025C_1v80 | kit | 2989 | 9661 | 16640 | 580 | 944 | 929 |
+| tt_n40C_1v40 | kit | 3747 | 13459 | 22501 | 735 | 1150 | 801 |
+| tt_125C_1v80 | kit | 2889 | 9619 | 16230 | 572 | 1073 | 548 |
+| tt_025C_1v80 | extracted, six cells | 1619 | 4590 | 8446 | 263 | 427 | 218 |
+| typ_1p20V_25C | sg13g2, five cells | 1639 | 5183 | 8285 | 280 | 413 | 419 |
+| typ_1p08V_m40C | sg13g2, five cells | 1406 | 3952 | 7019 | 258 | 318 | 325 |
+| typ_1p20V_125C | sg13g2, five cells | 1864 | 6010 | 9293 | 306 | 417 | 414 |
 
-Table points are the grid sizes of every written arc of the eight cells summed, the disable tables included. Simulated points add the screening points, interval centres, edge middles, the step proofs and the left-out states' nine centres, each for every state that ran them. a221oi_1 took 3494, 5575, 3262 and 2985 of those transients. Screening left 31, 29, 31 and 28 near state edges to kept ones, and one returned at tt_025C_1v80 and at tt_125C_1v80 (fa_1's CIN to SUM rising output with A and B low). The two input capacitance methods were at most 3.21% apart at tt_025C_1v80, 3.07% at tt_n40C_1v40 and 3.19% at tt_125C_1v80, each time on fa_1's CIN, and 1.71% on the extracted netlists (a221oi_1's A2). The disable step proof passed at the corner divisor of 5 at every corner, at 0.036, 0.007, 0.011 and 0.176 of its bound.
+Table points are the grid sizes of every written arc summed, the disable tables included. Simulated points add the screening points, interval centres, edge middles, the step proofs and the left-out states' nine centres, each for every state that ran them. fa_1 took 48% to 51% of each sky130 corner's ngspice time, at 0.16 s a transient against about 0.04 s for the other cells (design review R89). The two input capacitance methods were at most 3.21%, 3.07% and 3.19% apart at the three sky130 corners (fa_1's CIN each time), 1.65% on the extracted netlists (nor4b_2's A) and 1.42%, 2.30% and 0.18% at the sg13g2 corners.
 
-signoff passed 785 of 820 arcs items on the kit netlists and 260 of 274 on the extracted ones. Those that failed are ebufn_2's Z delay and slew items at the bare index, open under their 'tool:' rows, and every other check passed or had nothing to judge; the verdict was SIGNOFF OPEN on both. The kit median error at tt_025C_1v80 was 9.69% on the kit netlists and 6.53% on the extracted ones. The six faults were caught in 248 s. The stand-in table check judged 24 tables at 120 points on the kit netlists, the worst at 0.40 of the bound (tt_n40C_1v40), and 8 tables at 40 points on the extracted ones (worst 0.26). The leakage check passed 456 groups on the kit netlists and 152 on the extracted ones. The disable check judged 2 tables at 12 points a corner, no group left out, the worst at 0.20, 0.29 and 0.12 of the bound at tt_025C_1v80, tt_n40C_1v40 and tt_125C_1v80 and 0.29 on the extracted netlists, and the independent deck lay at most 0.18% from the char deck. The `leak` study on nor4b_2, the inversion check (one flip, inv_8's falling output, confirmed), and the `vth` study with its fit playback (worst 0.004 of the bound) passed. The whole run took 2563 s (42.7 minutes).
+signoff passed 785 of 820 arcs items on the kit netlists, 132 of 146 on the extracted ones and 297 of 318 on sg13g2. Those that failed are ebufn_2's and sg13g2_ebufn_2's Z delay and slew items at the bare index, open under their 'tool:' rows, and every other check passed or had nothing to judge; the verdict was SIGNOFF OPEN on all three. The kit median error was 9.69% at tt_025C_1v80 on the kit netlists, 5.72% on the six extracted cells and 4.93% at typ_1p20V_25C on the sg13g2 sample. The six faults were caught in 255 s. The stand-in table check's worst point was 0.40 of the bound on the kit netlists (tt_n40C_1v40), 0.26 on the extracted ones and 0.32 on sg13g2 (typ_1p20V_25C). The leakage check passed 456, 72 and 168 groups. The disable check's worst point was 0.20, 0.29 and 0.12 of the bound at the three sky130 corners, 0.29 on the extracted netlists and 0.28, 0.30 and 0.28 at the sg13g2 corners. The timed-path check passed 48 paths, the worst +3.55% (tt_125C_1v80, select_positive). The `leak` study of sg13g2_nor4_2 at -40, 25, 85 and 125 C confirmed 84 crossovers, with KCL at 0.21 of its bound at worst and up to 49% of the supply nodes' current flowing through gates (A&B&C&!D at -40 C). The whole run took 54.5 minutes, past the 50-minute trigger: the clean clone of f7ff134, the same without the chains side by side and with two faults rebuilding nor4b_2, took 60.5 minutes with its chains one after the other, and that of 76e7493, with all eight cells on the extracted netlists, 69.9 minutes with other runs beside it part of the time. The same corners ran about 30% slower than on the day of ed69895 (tt_125C_1v80: 492 s against 418 s of wall time for the same 16230 transients, both on an idle machine).
 
-The checks added since 30a9e75, timed again on the same clone on cores 0 and 1 with an empty ngspice cache:
+The checks added between 30a9e75 and ed69895, timed on the clean clone of ed69895 on cores 0 and 1 with an empty ngspice cache, when the extracted library still held all eight cells:
 
 | Check | Result in the CI run | Seconds |
 |---|---|---|
