@@ -9,6 +9,7 @@ from knit_corners import capacitance
 from knit_corners.cells import combinational_arcs
 from knit_corners.setup import CellFacts, CharacterisationError
 from knit_corners.spice import SimulationError
+from knit_corners.corner import parse_corner as parse_corner_text
 from test_tristate import SETUP
 
 RECORDED = json.loads((Path(__file__).parent / "cases" / "input_admittance_values.json").read_text())
@@ -180,6 +181,14 @@ def test_first_biases_are_10_mV_apart_with_both_ends():
 
 # SETTLING OF THE CHARGE WINDOWS
 
+def sweep_values(key, current=lambda bias: 0.0, vdd=1.8):
+    """A static sweep's values for one probe: its count, last level and the current at each point."""
+    biases = capacitance.sweep_biases(vdd)
+    values = {f"{key}_count": len(biases), f"{key}_last": biases[-1]}
+    values.update({f"{key}_i{k}": current(bias) for k, bias in enumerate(biases)})
+    return values
+
+
 def charge_values(tails, charge=2e-15 * 1.8):
     """Charge deck values of CELL's two inputs; tails maps a value name to its share of the charge."""
     values = {}
@@ -188,14 +197,76 @@ def charge_values(tails, charge=2e-15 * 1.8):
         values[f"c{number}_qf"] = charge
         for edge in "rf":
             values[f"c{number}_t{edge}"] = tails.get(f"c{number}_t{edge}", 0.0) * charge
+        values.update(sweep_values(f"c{number}"))
     return values
+
+
+def corrected(values, timing=None):
+    timing = timing or {"ramp": 1e-10, "width": 1e-9, "tail": 2.5e-10}
+    return {pin: charge for pin, (charge, _) in capacitance.corrected_charges(SETUP, CELL, values, timing).items()}
 
 
 @pytest.mark.parametrize("rise, fall", [(0.0021, 0.0), (0.0, 0.0021)])
 def test_tail_share_takes_the_worse_edge_in_both_orders(rise, fall):
-    shares = capacitance.tail_shares(CELL, charge_values({"c1_tr": rise, "c1_tf": fall}))
+    shares = capacitance.tail_shares(CELL, corrected(charge_values({"c1_tr": rise, "c1_tf": fall})))
     assert shares["A"] == 0.0
     assert shares["B"] == pytest.approx(0.0021)
+
+
+# STATIC INPUT CURRENT
+
+TIMING = {"ramp": 2e-10, "width": 3e-9, "tail": 7.5e-10}
+
+
+def test_static_charge_of_a_current_that_bends_in_closed_form():
+    # I(V) = 1 nA + 2 nA (V / 1.8 V)^2 over the swing: its mean over the swing is 1 + 2/3 nA, so the
+    # rise window carries 1.6667 nA * 0.2 ns + 3 nA * 3 ns and the fall window 1.6667 nA * 0.2 ns + 1 nA * 3 ns.
+    # A straight line between the ends would give 2 nA for the mean
+    values = sweep_values("c0", lambda bias: 1e-9 + 2e-9 * (bias / 1.8) ** 2)
+    static = capacitance.static_charges("A", values, "c0", capacitance.sweep_biases(1.8), TIMING)
+    assert static["qr"] == pytest.approx(5 / 3 * 1e-9 * 2e-10 + 3e-9 * 3e-9, rel=1e-4)
+    assert static["qf"] == pytest.approx(5 / 3 * 1e-9 * 2e-10 + 1e-9 * 3e-9, rel=1e-4)
+    assert (static["tr"], static["tf"]) == (pytest.approx(3e-9 * 7.5e-10), pytest.approx(1e-9 * 7.5e-10))
+    assert (static["current_low"], static["current_high"]) == (pytest.approx(1e-9), pytest.approx(3e-9))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_correction_takes_the_static_charge_off_each_edge_in_both_directions(sign):
+    # 2 fF over 1.8 V with a resistor's current of sign * V / 1 Mohm beside it
+    def current(bias):
+        return sign * bias / 1e6
+
+    values = charge_values({})
+    values.update(sweep_values("c1", current))
+    static = current(1.8) * (TIMING["ramp"] / 2 + TIMING["width"])
+    values["c1_qr"] += static
+    values["c1_tr"] += current(1.8) * TIMING["tail"]
+    charges = corrected(values, TIMING)
+    assert charges["B"]["qr"] == pytest.approx(-2e-15 * 1.8, rel=1e-9)
+    assert charges["B"]["tr"] == pytest.approx(0, abs=1e-30)
+    assert charges["B"]["qf"] == pytest.approx(2e-15 * 1.8, rel=1e-9)
+
+
+@pytest.mark.parametrize("count, last, message", [(180, 1.8, "ran 180 points to 1.8 V, not 181 to 1.8 V"),
+                                                  (181, 1.79, "ran 181 points to 1.79 V, not 181 to 1.8 V")])
+def test_short_static_sweep_fails(count, last, message):
+    values = sweep_values("c0")
+    values.update({"c0_count": count, "c0_last": last})
+    with pytest.raises(SimulationError, match=rf"^A: the static sweep {message}"):
+        capacitance.static_charges("A", values, "c0", capacitance.sweep_biases(1.8), TIMING)
+
+
+def test_missing_static_point_fails():
+    values = sweep_values("c0")
+    del values["c0_i90"]
+    with pytest.raises(SimulationError, match="^A: the static sweep gave no c0_i90$"):
+        capacitance.static_charges("A", values, "c0", capacitance.sweep_biases(1.8), TIMING)
+
+
+def test_sweep_points_at_most_10_mV_apart_with_both_ends():
+    biases = capacitance.sweep_biases(1.65)
+    assert len(biases) == 166 and biases[0] == 0 and biases[-1] == 1.65
+    assert max(b - a for a, b in zip(biases, biases[1:])) <= capacitance.SWEEP_INTERVAL + 1e-12
 
 
 class FakeRunner:
@@ -216,7 +287,11 @@ class FakeRunner:
             share = self.tail_shares[min(self.charge_decks, len(self.tail_shares) - 1)]
             self.charge_decks += 1
             q = 2e-15 * 1.8
-            return {name: {"qr": -q, "qf": q}.get(name[-2:], share * q) for name in deck.expects}
+            values = {name: {"qr": -q, "qf": q}.get(name[-2:], share * q) for name in deck.expects
+                      if name.endswith(("_qr", "_qf", "_tr", "_tf"))}
+            for key in {name.split("_")[0] for name in deck.expects}:
+                values.update(sweep_values(key))
+            return values
         frequency = float(re.search(r"^ac lin 1 (\S+)", deck.text, re.M).group(1))
         gmin = float(re.search(r"^\.option gmin=(\S+)", deck.text, re.M).group(1))
         found = {}
@@ -252,7 +327,7 @@ def test_window_doubles_while_the_tail_is_past_its_share(shares, stretch):
 
 def test_stretch_doubles_the_settling_after_the_ramp():
     ramp = SETUP.ramp(CELL.slews[0])
-    first, doubled = (settle_time(capacitance.capacitance_deck(SETUP, CELL, ARCS[CELL.name], stretch))
+    first, doubled = (settle_time(capacitance.capacitance_deck(SETUP, CELL, ARCS[CELL.name], stretch)[0])
                       for stretch in (1, 2))
     assert doubled - ramp == pytest.approx(2 * (first - ramp), rel=1e-5)
 
@@ -425,3 +500,56 @@ def test_proof_a_decade_below_or_it_fails(monkeypatch, name, value, message):
         with pytest.raises(CharacterisationError, match=rf"^the quasi-static proof at {message}"):
             capacitance.measure_inputs(SETUP, runner, [CELL], ARCS)
         assert runner.points == [] and runner.charge_decks == 0
+
+
+# STATIC INPUT CURRENT IN NGSPICE
+
+RC_PORTS = ["A", "Y", "VPWR", "VGND", "VPB", "VNB"]
+
+
+def rc_cell(rail):
+    """2 fF on A with 1 Mohm from A to a rail beside it, and a small load on Y."""
+    subcircuit = (".subckt rc_cell A Y VPWR VGND VPB VNB\nc1 A VGND 2f\nr1 A " + rail + " 1meg\n"
+                  "r2 Y VGND 1k\n.ends\n")
+    return CellFacts("rc_cell", ["A"], {"Y": "A"}, [], RC_PORTS, subcircuit, 1.0, [0.01, 1.5], {"Y": [0.0005, 0.01]})
+
+
+@pytest.mark.parametrize("rail", ["VGND", "VPWR"])
+def test_capacitor_beside_a_resistor_gives_the_capacitor(tmp_path, rail):
+    # 1.8 uA through the resistor at one end of the swing, the other way round with the resistor on VPWR
+    from knit_corners.spice import Runner
+
+    cell = rc_cell(rail)
+    arcs = {cell.name: combinational_arcs("A", ["A"], "Y")}
+    runner = Runner(tmp_path, workers=1)
+    found = capacitance.measure_charges(SETUP, runner, [cell], arcs)["rc_cell"]["A"]
+    assert found["rise_capacitance"] == pytest.approx(2e-3, rel=0.005)
+    assert found["fall_capacitance"] == pytest.approx(2e-3, rel=0.005)
+    assert found["settling_stretch"] == 1
+    static = found["static_correction"]
+    held = static["current_high_amp"] if rail == "VGND" else static["current_low_amp"]
+    # ngspice counts a source's current into its positive node: negative where it feeds the resistor
+    assert held == pytest.approx(-1.8e-6 if rail == "VGND" else 1.8e-6, rel=1e-4)
+
+    # without the subtraction the last quarter of the longest window carries far past its share
+    deck, _ = capacitance.capacitance_deck(SETUP, cell, arcs[cell.name], 2 ** capacitance.MAX_STRETCHES)
+    values = runner.require(deck)
+    raw = {"A": {name: values[f"c0_{name}"] for name in ("qr", "qf", "tr", "tf")}}
+    assert capacitance.tail_shares(cell, raw)["A"] > 10 * capacitance.SETTLE_SHARE
+
+
+def test_static_correction_is_at_the_solver_floor_on_a_sky130_pin(tmp_path):
+    # sky130's models give no gate current, so the sweep reads the solver's floor (ngspice's abstol,
+    # which the charge deck keeps at its default of 1 pA) at every point
+    from knit_corners.characterize import cell_arcs
+    from knit_corners.setup import make_setup, read_facts
+    from knit_corners.spice import Runner
+
+    setup = make_setup(parse_corner_text("tt:1.80V:25C"))
+    cell = read_facts("sky130_fd_sc_hd__nand2_1", setup.grid_source)
+    runner = Runner(tmp_path, workers=1)
+    found = capacitance.measure_charges(setup, runner, [cell], {cell.name: cell_arcs(cell)})[cell.name]
+    for pin in cell.inputs:
+        static = found[pin]["static_correction"]
+        assert abs(static["current_low_amp"]) <= 1e-12 and abs(static["current_high_amp"]) <= 1e-12
+        assert static["rise_percent"] <= 1e-3 and static["fall_percent"] <= 1e-3

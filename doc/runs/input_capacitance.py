@@ -55,7 +55,9 @@ def corners(runner, names):
         print(f"{setup.corner.name}: farthest apart {worst[0]} {worst[1]} at {worst[2]['apart_percent']:.2f}%")
         for cell in cells:
             if found[cell.name][cell.inputs[0]]["settling_stretch"] > 1:
-                first = runner.require(capacitance.capacitance_deck(setup, cell, arcs[cell.name]))
+                deck, timing = capacitance.capacitance_deck(setup, cell, arcs[cell.name])
+                first = capacitance.corrected_charges(setup, cell, runner.require(deck), timing)
+                first = {pin: charge for pin, (charge, _) in first.items()}
                 print(f"  {cell.name.removeprefix('sky130_fd_sc_hd__')} in its first window: " + ", ".join(
                     f"{pin} {entry['rise_capacitance'] * 1e3:.3f}/{entry['fall_capacitance'] * 1e3:.3f} fF"
                     for pin, entry in capacitance.pin_capacitances(setup, cell, first).items()))

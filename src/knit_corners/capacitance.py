@@ -34,10 +34,18 @@ def _output_load(setup, cell):
 # tt_n40C_1v20 the first window of nor4b_2 ended with C's fall capacitance 11% short (design review R45)
 SETTLE_SHARE = 0.002
 MAX_STRETCHES = 6          # doublings of the settling time at most
+SWEEP_INTERVAL = 0.01      # V, at most, between the static current's sweep points
+
+
+def sweep_biases(vdd):
+    """The static current's sweep points, both ends included."""
+    count = math.ceil(vdd / SWEEP_INTERVAL - 1e-9)
+    return [vdd * k / count for k in range(count + 1)]
 
 
 def capacitance_deck(setup, cell, arcs, stretch=1):
-    """Each input ramped up and down with the side levels of its first arc state; stretch scales the settling."""
+    """Each input ramped up and down with the side levels of its first arc state, then swept at DC with
+    the same levels; stretch scales the settling."""
     slew = cell.slews[0]
     load = _output_load(setup, cell)
     ramp = setup.ramp(slew)
@@ -45,54 +53,113 @@ def capacitance_deck(setup, cell, arcs, stretch=1):
     second = START + ramp + width
     stop = second + ramp + width
     step = (ramp + DRIVE_GUESS_OHM * load) / setup.divisor
+    biases = sweep_biases(setup.vdd)
     probes = _input_probes(cell, arcs)
     expects = {}
     for probe in probes:
-        expects[f"{probe['key']}_qr"] = f"{probe['pin']} rising"
-        expects[f"{probe['key']}_qf"] = f"{probe['pin']} falling"
-        expects[f"{probe['key']}_tr"] = f"{probe['pin']} rising, the last quarter of its window"
-        expects[f"{probe['key']}_tf"] = f"{probe['pin']} falling, the last quarter of its window"
+        key, pin = probe["key"], probe["pin"]
+        expects[f"{key}_qr"] = f"{pin} rising"
+        expects[f"{key}_qf"] = f"{pin} falling"
+        expects[f"{key}_tr"] = f"{pin} rising, the last quarter of its window"
+        expects[f"{key}_tf"] = f"{pin} falling, the last quarter of its window"
+        expects[f"{key}_count"] = f"{pin}'s static sweep, its count of points"
+        expects[f"{key}_last"] = f"{pin}'s static sweep, its last level"
+        expects.update({f"{key}_i{k}": f"{pin} static at {bias:.6g} V" for k, bias in enumerate(biases)})
     text = render("capacitance.sp", **setup.common(cell), inputs=cell.inputs, outputs=list(cell.outputs),
                   load_farad=load, probes=probes, start=START, ramp=ramp, width=width, second=second, stop=stop,
-                  tail=width / 4, end=stop + 2 * step, step=step)
+                  tail=width / 4, end=stop + 2 * step, step=step, sweep_end=setup.vdd,
+                  sweep_step=setup.vdd / (len(biases) - 1), sweep_points=len(biases))
+    timing = {"ramp": ramp, "width": width, "tail": width / 4}
     return Deck(text, setup.models, f"{cell.name} pin capacitance", expects, transients=len(probes),
-                cell=cell.name)
+                cell=cell.name), timing
 
 
-def tail_shares(cell, values):
-    """Each input's largest share of its charge drawn in the last quarter of the rise or fall window."""
-    shares = {}
-    for number, pin in enumerate(cell.inputs):
-        shares[pin] = max(abs(values[f"c{number}_t{edge}"]) / abs(values[f"c{number}_q{edge}"])
-                          if values[f"c{number}_q{edge}"] else math.inf for edge in "rf")
-    return shares
+def static_charges(where, values, key, biases, timing):
+    """Charge that the static input current carries over each window and its last quarter, in coulomb.
+
+    The current follows the input along its waveform: a ramp over the swing, then the level held
+    for the rest of the window, so each window's charge is the ramp time over the swing times the
+    current's integral over the swing, plus the held level's current times the hold.
+    """
+    names = [f"{key}_count", f"{key}_last"] + [f"{key}_i{k}" for k in range(len(biases))]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SimulationError(f"{where}: the static sweep gave no {missing[0]}")
+    count, last = values[f"{key}_count"], values[f"{key}_last"]
+    if count != len(biases) or not math.isclose(last, biases[-1], rel_tol=1e-6, abs_tol=1e-9):
+        raise SimulationError(f"{where}: the static sweep ran {count:g} points to {last:.6g} V, not "
+                              f"{len(biases)} to {biases[-1]:.6g} V")
+    currents = [values[f"{key}_i{k}"] for k in range(len(biases))]
+    over_swing = float(np.trapezoid(currents, biases)) * timing["ramp"] / (biases[-1] - biases[0])
+    low, high = currents[0], currents[-1]
+    return {"qr": over_swing + high * timing["width"], "qf": over_swing + low * timing["width"],
+            "tr": high * timing["tail"], "tf": low * timing["tail"], "current_low": low, "current_high": high}
 
 
-def pin_capacitances(setup, cell, values):
-    """Rise and fall capacitance of each input in library units: charge drawn over the swing."""
-    scale = setup.vdd * setup.units["capacitance"]
+def corrected_charges(setup, cell, values, timing):
+    """Each input's window charges less what its static current carries, with that correction."""
+    biases = sweep_biases(setup.vdd)
     found = {}
     for number, pin in enumerate(cell.inputs):
-        found[pin] = _swing(cell, pin, values[f"c{number}_qr"], values[f"c{number}_qf"], scale)
+        key = f"c{number}"
+        static = static_charges(f"{cell.name} input {pin} at {setup.corner.name}", values, key, biases, timing)
+        found[pin] = ({name: values[f"{key}_{name}"] - static[name] for name in ("qr", "qf", "tr", "tf")}, static)
     return found
 
 
+def tail_shares(cell, charges):
+    """Each input's largest share of its charge drawn in the last quarter of the rise or fall window."""
+    shares = {}
+    for pin in cell.inputs:
+        own = charges[pin]
+        shares[pin] = max(abs(own[f"t{edge}"]) / abs(own[f"q{edge}"]) if own[f"q{edge}"] else math.inf
+                          for edge in "rf")
+    return shares
+
+
+def pin_capacitances(setup, cell, charges):
+    """Rise and fall capacitance of each input in library units: charge drawn over the swing."""
+    scale = setup.vdd * setup.units["capacitance"]
+    return {pin: _swing(cell, pin, charges[pin]["qr"], charges[pin]["qf"], scale) for pin in cell.inputs}
+
+
+def static_record(raw, static, capacitances, scale):
+    """The static correction of one pin for char.json: the charge taken off each edge, also as capacitance."""
+    record = {"current_low_amp": static["current_low"], "current_high_amp": static["current_high"]}
+    for edge, name in (("r", "rise"), ("f", "fall")):
+        record[f"{name}_coulomb"] = static[f"q{edge}"]
+        record[f"{name}_capacitance"] = abs(static[f"q{edge}"]) / scale
+        record[f"{name}_percent"] = round(100 * abs(static[f"q{edge}"]) / abs(raw[f"q{edge}"]), 6) \
+            if raw[f"q{edge}"] else math.inf
+    return record
+
+
 def measure_charges(setup, runner, cells, arcs):
-    """Charge figures of every input, each cell's settling doubled until its windows end settled."""
+    """Charge figures of every input, each cell's settling doubled until its windows end settled.
+
+    The static input current (gate tunnelling on sg13g2) is taken off before the settling test,
+    because over a doubling window it adds charge without end (design review R90).
+    """
     stretch = {cell.name: 1 for cell in cells}
     found, waiting = {}, list(cells)
+    scale = setup.vdd * setup.units["capacitance"]
     for _ in range(MAX_STRETCHES + 1):
         decks = [capacitance_deck(setup, cell, arcs[cell.name], stretch[cell.name]) for cell in waiting]
         still = []
-        for cell, values in zip(waiting, runner.executor.map(runner.require, decks)):
-            shares = tail_shares(cell, values)
+        results = runner.executor.map(runner.require, [deck for deck, _ in decks])
+        for cell, (_, timing), values in zip(waiting, decks, results):
+            charges = corrected_charges(setup, cell, values, timing)
+            corrected = {pin: charge for pin, (charge, _) in charges.items()}
+            shares = tail_shares(cell, corrected)
             if max(shares.values()) > SETTLE_SHARE:
                 still.append(cell)
                 continue
-            found[cell.name] = pin_capacitances(setup, cell, values)
-            for pin, share in shares.items():
+            found[cell.name] = pin_capacitances(setup, cell, corrected)
+            for number, (pin, share) in enumerate(shares.items()):
+                raw = {name: values[f"c{number}_{name}"] for name in ("qr", "qf")}
+                record = static_record(raw, charges[pin][1], found[cell.name][pin], scale)
                 found[cell.name][pin].update({"settling_stretch": stretch[cell.name],
-                                              "tail_percent": round(100 * share, 4)})
+                                              "tail_percent": round(100 * share, 4), "static_correction": record})
         waiting = still
         if not waiting:
             return found
@@ -101,7 +168,8 @@ def measure_charges(setup, runner, cells, arcs):
     cell = waiting[0]
     raise CharacterisationError(f"{setup.corner.name}: {cell.name} input charge still flowing at the end of a "
                                 f"window {stretch[cell.name] // 2} times the first settling time "
-                                f"({MAX_STRETCHES} doublings), past {100 * SETTLE_SHARE:g}% in its last quarter")
+                                f"({MAX_STRETCHES} doublings), past {100 * SETTLE_SHARE:g}% in its last quarter "
+                                f"after the static input current is taken off")
 
 
 def _swing(cell, pin, charge_rise, charge_fall, scale):

@@ -24,7 +24,7 @@ def main(build):
     cell = read_facts(CELL, setup.grid_source)
     arcs = characterize.cell_arcs(cell)
     number = cell.inputs.index(PIN)
-    values = runner.require(capacitance.capacitance_deck(setup, cell, arcs))
+    values = runner.require(capacitance.capacitance_deck(setup, cell, arcs)[0])
     charge = {edge: values[f"c{number}_{edge}"] for edge in ("qr", "qf", "tr", "tf")}
     (probe,) = [probe for probe in capacitance._input_probes(cell, arcs) if probe["pin"] == PIN]
     curve = capacitance.AdmittanceCurve(capacitance.first_biases(setup.vdd))

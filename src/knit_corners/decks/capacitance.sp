@@ -28,6 +28,17 @@ echo "{{ probe.key }}_tr = ${{ '&' }}{{ probe.key }}_tr"
 echo "{{ probe.key }}_tf = ${{ '&' }}{{ probe.key }}_tf"
 echo "{{ probe.key }}_qf = ${{ '&' }}{{ probe.key }}_qf"
 destroy all
+* static input current over the swing, side inputs and loads as in the ramps
+dc vin_{{ probe.pin | lower }} 0 {{ sweep_end }} {{ sweep_step }}
+let {{ probe.key }}_count = length(i(vin_{{ probe.pin | lower }}))
+let {{ probe.key }}_last = v({{ probe.pin }})[{{ sweep_points - 1 }}]
+echo "{{ probe.key }}_count = ${{ '&' }}{{ probe.key }}_count"
+echo "{{ probe.key }}_last = ${{ '&' }}{{ probe.key }}_last"
+{% for k in range(sweep_points) %}
+let {{ probe.key }}_i{{ k }} = i(vin_{{ probe.pin | lower }})[{{ k }}]
+echo "{{ probe.key }}_i{{ k }} = ${{ '&' }}{{ probe.key }}_i{{ k }}"
+{% endfor %}
+destroy all
 {% endfor %}
 .endc
 .end
