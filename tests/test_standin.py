@@ -152,17 +152,86 @@ def test_bare_index_off_signoff_fails(project, monkeypatch):
     assert not results["passed"]
 
 
-def test_second_simulation_both_conventions():
+def second(simulated, table, point, corner=CORNER):
+    return standin.second_simulation((table, point), simulated, corner, lambda text: None, 1e-9, 1e-12)
+
+
+def test_second_simulation_both_conventions(monkeypatch):
+    monkeypatch.setattr(standin, "shipped_library", lambda corner: None)
     table = standin.Table(CELL, CORNER, "A", "Z", None, "combinational", "cell_rise", SLEWS, LOADS, [])
     point = standin.Item("k", "n", CELL, CORNER, "cell_rise", "A", "Z", None, 0.1225, 0.0038, 0.1258)
     simulated = {(id(table), "bare"): {(0.1225, 0.0038): 0.1258 * 1.009},
                  (id(table), "ours"): {(0.1225, 0.0038): 0.1037}}
-    assert standin.second_simulation((table, point), simulated, CORNER, lambda text: None)["passed"]
+    assert second(simulated, table, point)["passed"]
     simulated[(id(table), "bare")][(0.1225, 0.0038)] = 0.1258 * 1.011
-    assert not standin.second_simulation((table, point), simulated, CORNER, lambda text: None)["passed"]
+    assert not second(simulated, table, point)["passed"]
     simulated[(id(table), "bare")][(0.1225, 0.0038)] = 0.1258
     simulated[(id(table), "ours")][(0.1225, 0.0038)] = 0.1258 * 0.995
-    assert not standin.second_simulation((table, point), simulated, CORNER, lambda text: None)["passed"]
+    assert not second(simulated, table, point)["passed"]
+
+
+# THE KIT'S OWN TABLE AT THE BARE-INDEX POINT
+
+def kit_case(tmp_path, edit=None):
+    """A library in the kit's form holding ebufn_2, with the table and the item of its A to Z rise."""
+    path = tmp_path / "kit.lib"
+    write_library(path)
+    if edit:
+        path.write_text(edit(path.read_text()))
+    table = standin.Table(CELL, CORNER, "A", "Z", None, "combinational", "cell_rise", SLEWS, LOADS, [])
+    # in the last interval of both axes, a quarter into the slew interval and 0.6 into the load one
+    point = standin.Item("k", f"{CELL}/{CORNER}/delay/A-Z/rise", CELL, CORNER, "cell_rise", "A", "Z", None,
+                         0.75, 0.14, 2.4)
+    return path, table, point
+
+
+def test_kit_value_against_a_hand_bilinear_lookup(tmp_path):
+    # cell_rise is 0.1 + i j^1.5 / 10 over the indexes' points i, j = 1..4, so the last interval's
+    # corners are 1.65885, 2.5, 2.17846 and 3.3 ns
+    path, table, point = kit_case(tmp_path)
+    corners = [0.1 + 3 * 3 ** 1.5 / 10, 0.1 + 3 * 8 / 10, 0.1 + 4 * 3 ** 1.5 / 10, 0.1 + 4 * 8 / 10]
+    by_hand = 0.75 * 0.4 * corners[0] + 0.75 * 0.6 * corners[1] + 0.25 * 0.4 * corners[2] + 0.25 * 0.6 * corners[3]
+    assert by_hand == pytest.approx(2.33550, abs=1e-5)
+    assert standin.kit_value(path, table, point, 1e-9, 1e-12) == pytest.approx(by_hand, rel=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_kit_comparison_is_signed_both_ways(tmp_path, monkeypatch, sign):
+    path, table, point = kit_case(tmp_path)
+    monkeypatch.setattr(standin, "shipped_library", lambda corner: path)
+    value = standin.kit_value(path, table, point, 1e-9, 1e-12)
+    found = standin.kit_comparison(CORNER, table, point, value * (1 + sign * 0.01), value * (1 - sign * 0.25),
+                                   1e-9, 1e-12, lambda text: None)
+    assert (found["bare_index_percent"], found["ours_percent"]) == (pytest.approx(sign * 1.0), pytest.approx(-sign * 25.0))
+
+
+def test_unshipped_corner_reads_no_kit_table(monkeypatch):
+    logged = []
+    table = standin.Table(CELL, "tt_n40C_1v40", "A", "Z", None, "combinational", "cell_rise", SLEWS, LOADS, [])
+    point = standin.Item("k", "n", CELL, "tt_n40C_1v40", "cell_rise", "A", "Z", None, 0.1, 0.01, 0.1)
+    assert standin.kit_comparison("tt_n40C_1v40", table, point, 0.1, 0.09, 1e-9, 1e-12, logged.append) == \
+        {"shipped": False}
+    assert logged == ["tt_n40C_1v40: the kit does not ship this corner, so its table was not read"]
+
+
+def test_the_kit_ships_its_own_corner_only():
+    assert standin.shipped_library("tt_025C_1v80").name == "sky130_fd_sc_hd__tt_025C_1v80.lib"
+    assert standin.shipped_library("tt_n40C_1v40") is None
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace(CELL, "sky130_fd_sc_hd__other_2"), "cell sky130_fd_sc_hd__ebufn_2 is not in"),
+    (lambda text: text.replace("cell_rise", "cell_rose"), "has no cell_rise table"),
+    (lambda text: text.replace('values("0.2, 0.3828427125', 'values("0.2, x.3828427125', 1), "garbled"),
+])
+def test_missing_or_garbled_kit_table_fails(tmp_path, edit, message):
+    path, table, point = kit_case(tmp_path)
+    original = path.read_text()
+    edited = edit(original)
+    assert edited is not None and edited != original
+    path.write_text(edited)
+    with pytest.raises(StandInError, match=message):
+        standin.kit_value(path, table, point, 1e-9, 1e-12)
 
 
 @pytest.mark.parametrize("order", [1, -1])

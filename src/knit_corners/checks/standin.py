@@ -6,12 +6,14 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from liberty.parser import parse_liberty
+
 from . import read_liberty, table_arrays, text
-from .. import capacitance, grid
+from .. import capacitance, grid, kit
 from ..characterize import cell_arcs, own_capacitance_index
 from ..corner import CornerError, parse_corner_name
 from ..delay import Job, combine_states, drive_estimates, run_jobs
-from ..liberty.header import HeaderError, units
+from ..liberty.header import HeaderError, parse_header, units
 from ..pending import PendingError, read_rows, report_digest
 from ..setup import make_setup
 
@@ -316,8 +318,13 @@ def simulate(runner, corner, tables, log, netlist=None):
     return found, second
 
 
-def second_simulation(second, simulated, corner, log):
-    """At signoff's item of least load, the bare index must give signoff's figure and ours must not."""
+def second_simulation(second, simulated, corner, log, time_unit, load_unit):
+    """At signoff's item of least load, the bare index must give signoff's figure and ours must not.
+
+    Where the kit ships the corner, its own table is read at the same point and both runs are set
+    against it: its values follow the bare index, though its index holds the pin's capacitance
+    (design review R91).
+    """
     if second is None:
         log(f"{corner}: no combinational table under a 'tool:' row has a pin capacitance in its index, so the "
             f"bare-index comparison with signoff's figure was not run")
@@ -335,7 +342,55 @@ def second_simulation(second, simulated, corner, log):
                              f"and ours must not"))
     return {"item": item.name, "signoff": item.signoff, "bare_index": bare, "ours": ours,
             "bare_apart_percent": round(bare_apart, 3), "ours_apart_percent": round(ours_apart, 3),
-            "passed": passed}
+            "kit": kit_comparison(corner, table, item, bare, ours, time_unit, load_unit, log), "passed": passed}
+
+
+# THE KIT'S OWN TABLE
+
+def shipped_library(corner):
+    """The kit's Liberty file of exactly this corner, or None where the kit does not ship it."""
+    wanted = parse_corner_name(corner)
+    try:
+        shipped = kit.get(wanted.kit).shipped_libraries()
+    except kit.KitError as error:
+        raise StandInError(str(error)) from None
+    return next((entry.path for entry in shipped if entry.corner == wanted), None)
+
+
+def kit_value(path, table, item, time_unit, load_unit):
+    """The kit's own table of the item's arc, read at the item's slew and load, in the library's time unit."""
+    try:
+        shipped = parse_header(kit.header_text(path))
+        kit_time, kit_load = units(shipped)["time"], units(shipped)["capacitance"]
+        library = parse_liberty("library (shipped) {\n" + kit.cell_text(path, item.cell) + "\n}\n")
+    except kit.KitError as error:
+        raise StandInError(str(error)) from None
+    except HeaderError as error:
+        raise StandInError(f"{path}: {error}") from None
+    except Exception as error:      # the parser raises its own kinds for every syntax fault
+        raise StandInError(f"cannot parse {item.cell} in {path}: {error}") from None
+    own = find_table([(path, library)], Item(item.key, item.name, item.cell, item.corner, table.name, table.related,
+                                             table.pin, table.sense, None, None, None))
+    slew, load = item.slew * time_unit / kit_time, item.load * load_unit / kit_load
+    return grid.bilinear(own.slews, own.loads, own.values, slew, load) * kit_time / time_unit
+
+
+def kit_comparison(corner, table, item, bare, ours, time_unit, load_unit, log):
+    """Both runs at the item's point against the kit's table there, signed, where the kit ships the corner."""
+    path = shipped_library(corner)
+    if path is None:
+        log(f"{corner}: the kit does not ship this corner, so its table was not read")
+        return {"shipped": False}
+    value = kit_value(path, table, item, time_unit, load_unit)
+    if not value:
+        raise StandInError(f"{path}: {item.cell} {table.name} of {item.name} gives {value!r} at slew {item.slew:g}, "
+                           f"load {item.load:g}")
+    found = {"shipped": True, "library": Path(path).name, "table": value,
+             "bare_index_percent": round((bare - value) / value * 100, 3),
+             "ours_percent": round((ours - value) / value * 100, 3)}
+    log(f"{corner} {item.name}: the kit's table gives {value:g} there, the bare index "
+        f"{found['bare_index_percent']:+.2f}% and ours {found['ours_percent']:+.2f}% from it")
+    return found
 
 
 # CHECK
@@ -396,7 +451,7 @@ def check(runner, configuration, pending, report, log=print):
             log(f"{corner}: no 'tool:' row names a table here, so nothing was run")
             results["corners"][corner] = {"tables": 0}
             continue
-        found, tables_out, corner_misses = judge_corner(runner, corner, own, time_unit, log,
+        found, tables_out, corner_misses = judge_corner(runner, corner, own, time_unit, load_unit, log,
                                                         netlist=configured_netlist(configuration))
         results["corners"][corner] = found
         results["tables"] += tables_out
@@ -405,7 +460,7 @@ def check(runner, configuration, pending, report, log=print):
     return results
 
 
-def judge_corner(runner, corner, own, time_unit, log, second=True, netlist=None):
+def judge_corner(runner, corner, own, time_unit, load_unit, log, second=True, netlist=None):
     """One corner's tables at their points; returns its figures, its tables' rows and its misses."""
     simulated, chosen = simulate(runner, corner, own, log, netlist)
     worst, misses, tables_out = None, 0, []
@@ -430,7 +485,7 @@ def judge_corner(runner, corner, own, time_unit, log, second=True, netlist=None)
         f"{worst:.3f} of {PERCENT:g}% or {PICOSECONDS:g} ps")
     found = {"tables": len(own), "worst_ratio": round(worst, 4)}
     if second:
-        found["second_simulation"] = second_simulation(chosen, simulated, corner, log)
+        found["second_simulation"] = second_simulation(chosen, simulated, corner, log, time_unit, load_unit)
         if found["second_simulation"]["passed"] is False:
             misses += 1
     return found, tables_out, misses
@@ -450,12 +505,12 @@ def own_points_check(runner, configuration, pending, corner, log=print):
     if not rows:
         raise StandInError(f"{pending} holds no 'tool:' row on arcs items of {name}; nothing stands in")
     libraries = [(path, read_liberty(path, StandInError)) for path in corners[corner]]
-    time_unit, _ = library_units(libraries)
+    time_unit, load_unit = library_units(libraries)
     tables = tables_under_rows(libraries, name, rows, corner)
     for table in tables:
         table.points = own_points(table.slews, table.loads)
     log(f"{corner}: signoff's points and the bare-index comparison need signoff's report and were not run")
-    _, _, misses = judge_corner(runner, corner, tables, time_unit, log, second=False,
+    _, _, misses = judge_corner(runner, corner, tables, time_unit, load_unit, log, second=False,
                                 netlist=configured_netlist(configuration))
     log(f"stand-in table check at own points: {'pass' if not misses else 'FAIL'}, {misses} misses in "
         f"{len(tables)} tables of {corner} under {len(rows)} 'tool:' rows")
