@@ -287,6 +287,7 @@ def test_gate_over_paths(tmp_path, monkeypatch, error, sdf_ps, passed):
     monkeypatch.setattr(paths, "read_chains", lambda path: [])
     monkeypatch.setattr(paths, "targets", lambda configurations, only: [SimpleNamespace(configuration="sky130hd",
                                                                                         corner="tt_025C_1v80")])
+    monkeypatch.setattr(paths, "timed_chains", lambda target, chains, log: ([], []))
     monkeypatch.setattr(paths, "check_target", lambda *args: [good, entry])
     record = tmp_path / "check.json"
     assert paths.run(None, ["signoff/sky130hd.toml"], "chains.toml", SCRIPT, tmp_path, record, log=lambda line: None) \
@@ -301,6 +302,7 @@ def test_summary_names_the_farthest_path_in_both_orders(tmp_path, monkeypatch, o
     found = [{**base, "chain": "near", "error_percent": 3.0}, {**base, "chain": "far", "error_percent": -4.0}]
     monkeypatch.setattr(paths, "read_chains", lambda path: [])
     monkeypatch.setattr(paths, "targets", lambda configurations, only: [None])
+    monkeypatch.setattr(paths, "timed_chains", lambda target, chains, log: ([], []))
     monkeypatch.setattr(paths, "check_target", lambda *args: found[::order])
     lines = []
     paths.run(None, ["signoff/sky130hd.toml"], "chains.toml", SCRIPT, tmp_path, tmp_path / "check.json",
@@ -308,18 +310,34 @@ def test_summary_names_the_farthest_path_in_both_orders(tmp_path, monkeypatch, o
     assert "worst tt_025C_1v80 far input rise -4.00%" in lines[-1]
 
 
-# CHAINS A CONFIGURATION HOLDS
+# CHAINS A LIBRARY HOLDS
 
-def test_only_chains_whose_cells_the_configuration_holds_are_timed():
+def test_only_chains_whose_cells_the_library_holds_are_timed():
     chains = paths.read_chains(ROOT / "tests" / "cases" / "paths.toml")
     prefix = "sky130_fd_sc_hd__"
     held = tuple(prefix + name for name in ("mux2i_1", "nor4b_2", "ebufn_2", "inv_8", "buf_1", "nand2_1"))
     target = paths.Target("sky130hd_extracted", "tt_025C_1v80", Path("lib"), cells=held)
     said = []
-    timed = paths.timed_chains(target, chains, said.append)
+    timed, skipped = paths.timed_chains(target, chains, said.append)
     assert [chain.name for chain in timed] == ["select_positive", "select_negative", "nor_inverted_input"]
+    assert set(skipped) == {chain.name for chain in chains} - {chain.name for chain in timed} and len(skipped) == 4
     assert len(said) == 4 and any("carry: not timed" in line and "fa_1" in line and "a221oi_1" in line
                                   for line in said)
     with pytest.raises(PathError, match="holds the cells of none of the chains"):
         paths.timed_chains(paths.Target("small", "tt_025C_1v80", Path("lib"), cells=(prefix + "inv_8",)), chains,
                            said.append)
+
+
+def test_a_target_holds_the_cells_of_its_library(tmp_path, monkeypatch):
+    # the configuration lists two cells, while its library holds ebufn_2 alone
+    from test_standin import write_library
+
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "lib").mkdir()
+    write_library(tmp_path / "lib" / "corner.lib")
+    (tmp_path / "limits.toml").write_text('kind = "models"\nkit = "sky130hd"\n')
+    (tmp_path / "sky130hd.toml").write_text(
+        'include = "limits.toml"\n[library]\ncells = ["sky130_fd_sc_hd__ebufn_2", "sky130_fd_sc_hd__inv_8"]\n'
+        '[[corner]]\nname = "tt_025C_1v80"\nlib = ["lib/corner.lib"]\n')
+    (target,) = paths.targets(["sky130hd.toml"])
+    assert target.cells == ("sky130_fd_sc_hd__ebufn_2",) and target.library is not None

@@ -9,7 +9,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import read_liberty, table_arrays, text
-from .disable import DisableCheckError, configured_cells
 from .. import grid
 from ..cells import FunctionError, slowest
 from ..characterize import cell_arcs
@@ -416,7 +415,7 @@ class Target:
     library: object = None
     setup: object = None
     facts: dict = field(default_factory=dict)
-    cells: tuple = ()                  # the configuration's cells
+    cells: tuple = ()                  # the cells that its library holds
 
 
 def targets(configurations, only=None):
@@ -425,8 +424,7 @@ def targets(configurations, only=None):
         try:
             name, corners, dropped = read_configuration(configuration)
             netlist = configured_netlist(configuration)
-            cells = tuple(configured_cells(configuration))
-        except (StandInError, DisableCheckError) as error:
+        except StandInError as error:
             raise PathError(str(error)) from None
         if dropped:
             raise PathError(f"{configuration} names corners with no library ({', '.join(dropped)}), which the "
@@ -437,29 +435,36 @@ def targets(configurations, only=None):
             if len(paths) != 1:
                 raise PathError(f"{configuration}: corner {corner} has {len(paths)} Liberty files, not the one "
                                 f"merged library")
-            found.append(Target(name, corner, Path(paths[0]), netlist, cells=cells))
+            library = read_liberty(paths[0], PathError)
+            cells = tuple(text(cell.args[0]) for cell in library.get_groups("cell"))
+            found.append(Target(name, corner, Path(paths[0]), netlist, library=library, cells=cells))
     if not found:
         raise PathError("no configured corner to time")
     return found
 
 
 def timed_chains(target, chains, log=print):
-    """The chains whose cells the target's configuration holds; the others are named, and none left fails."""
-    timed = [chain for chain in chains if all(stage.cell in target.cells for stage in chain.stages)]
+    """(chains whose cells the target's library holds, names of the others); the others are logged, and
+    none left fails."""
+    timed, skipped = [], []
     for chain in chains:
-        if chain not in timed:
-            missing = sorted({stage.cell for stage in chain.stages} - set(target.cells))
-            log(f"{target.configuration} {target.corner} {chain.name}: not timed, since the configuration holds "
-                f"no {', '.join(missing)}")
+        missing = sorted({stage.cell for stage in chain.stages} - set(target.cells))
+        if not missing:
+            timed.append(chain)
+            continue
+        skipped.append(chain.name)
+        log(f"{target.configuration} {target.corner} {chain.name}: not timed, since the library holds no "
+            f"{', '.join(missing)}")
     if not timed:
-        raise PathError(f"{target.configuration} holds the cells of none of the chains")
-    return timed
+        raise PathError(f"the library of {target.configuration} at {target.corner} holds the cells of none of the "
+                        f"chains")
+    return timed, skipped
 
 
 def check_target(runner, target, chains, script, out, log=print):
     """Every chain at both input edges on one library; a record of each path."""
-    chains = timed_chains(target, chains, log)
-    target.library = read_liberty(target.library_path, PathError)
+    if target.library is None:
+        target.library = read_liberty(target.library_path, PathError)
     target.setup = make_setup(parse_corner_name(target.corner), target.netlist)
     units = {"capacitance_name": _capacitance_name(target.setup.units["capacitance"])}
     cells = sorted({stage.cell for chain in chains for stage in chain.stages})
@@ -664,11 +669,11 @@ def run(runner, configurations, chains_path, script, out, record, log=print, onl
     chains = read_chains(chains_path)
     records, not_timed = [], {}
     for target in targets(configurations, only):
-        skipped = [chain.name for chain in chains if any(stage.cell not in target.cells for stage in chain.stages)]
+        timed, skipped = timed_chains(target, chains, log)
         if skipped:
             not_timed[f"{target.configuration} {target.corner}"] = skipped
         try:
-            records += check_target(runner, target, chains, script, out, log)
+            records += check_target(runner, target, timed, script, out, log)
         except (SimulationError, FunctionError) as error:
             raise PathError(f"{target.configuration} {target.corner}: {error}") from None
     failed = [entry for entry in records if not entry["passed"]]
