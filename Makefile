@@ -98,8 +98,9 @@ histograms: $(VENV)/installed
 		$(BUILD)/signoff/sky130hd_extracted/models/reference.tt_025C_1v80.csv --out $(BUILD)/histograms
 
 # SG13G2_STDCELL
-# The same method on ihp-sg13g2 under a build folder of its own: CI's sample of four cells at the
-# three corners of signoff/sg13g2.toml, and make grid-sg13g2 with all eight of cells_sg13g2.txt
+# The same method on ihp-sg13g2 under a build folder of its own: CI's sample of five cells
+# (cells_sg13g2_ci.txt) at the three corners of signoff/sg13g2.toml, and make grid-sg13g2 with all
+# eight of cells_sg13g2.txt
 SG13G2 = --kit ihp-sg13g2
 SG13G2_BUILD ?= $(BUILD)/sg13g2
 SG13G2_CELLS ?= cells_sg13g2_ci.txt

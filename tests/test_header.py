@@ -67,3 +67,25 @@ def test_header_without_threshold_fails():
     text = re.sub(r".*slew_derate_from_library.*\n", "", SHIPPED)
     with pytest.raises(HeaderError, match="slew_derate_from_library"):
         thresholds(parse_header(text))
+
+
+# OUR OWN DATE AND REVISION
+
+def test_date_and_revision_are_ours_on_both_kits():
+    from test_kit import SG13G2_HEADER
+
+    sky130 = rewrite_header(SHIPPED, parse_corner("tt:1.40V:-40C"), SLEWS, 1 / 0.6, date="2026-12-24")
+    sg13g2 = rewrite_header(SG13G2_HEADER, parse_corner("tt:1.08V:-40C", "ihp-sg13g2"), SLEWS, 1 / 0.6,
+                            date="2026-12-24")
+    for text in (sky130, sg13g2):
+        library = parse_header(text[text.index("library ("):])
+        assert str(library["date"]).strip('"') == "2026-12-24"
+        assert str(library["revision"]).strip('"') == "knit-corners 0.1.0"
+        assert text.count("revision") == 1 and text.count(" date ") == 1
+    assert sg13g2.lstrip().startswith("/*")
+
+
+def test_two_revisions_in_a_header_fail():
+    text = SHIPPED.replace("    delay_model", "    revision : 2;\n    revision : 3;\n    delay_model", 1)
+    with pytest.raises(HeaderError, match="2 revision attributes"):
+        rewrite_header(text, parse_corner("tt:1.40V:-40C"), SLEWS, 1 / 0.6)

@@ -32,7 +32,7 @@ def test_both_kits_and_their_facts():
 def test_an_unknown_kit_fails_with_the_list():
     with pytest.raises(kit.KitError, match="'nokit' is not one of sky130hd, ihp-sg13g2"):
         kit.get("nokit")
-    with pytest.raises(kit.KitError, match="nokit"):
+    with pytest.raises(CornerError, match="kit 'nokit' is not one of sky130hd, ihp-sg13g2"):
         Corner("tt", 1.2, 25, "nokit")
 
 
@@ -70,7 +70,7 @@ def test_garbled_corner_names_fail(name):
 def test_a_name_in_the_other_kits_style_fails_there():
     with pytest.raises(CornerError, match="typ_1p08V_m40C"):
         kit.get("ihp-sg13g2").parse_corner_name("tt_025C_1v80")
-    with pytest.raises(CornerError, match="tt_n40C_1v40"):
+    with pytest.raises(CornerError, match="tt_n40C_1v20"):
         kit.get("sky130hd").parse_corner_name("typ_1p20V_25C")
 
 
@@ -113,6 +113,15 @@ def test_a_runner_refuses_a_deck_whose_models_it_does_not_load(tmp_path):
     deck = Deck("* deck\n", kit.get("ihp-sg13g2").model_files("tt"), "sg13g2 deck")
     with pytest.raises(SimulationError, match="psp103.osdi, which this runner's .spiceinit does not load"):
         runner.run(deck)
+
+
+def test_an_sg13g2_runner_refuses_a_sky130_deck(tmp_path):
+    runner = Runner(tmp_path / "sg13g2", workers=1, kit_name="ihp-sg13g2")
+    deck = Deck("* deck\n", kit.get("sky130hd").model_files("tt"), "sky130 deck")
+    with pytest.raises(SimulationError, match=r"^sky130 deck: the deck reads .*parameters_fet_tt.spice of sky130hd, "
+                                              r"and this runner serves ihp-sg13g2"):
+        runner.run(deck)
+    assert runner.stats["processes"] == 0
 
 
 # THE SG13G2 HEADER

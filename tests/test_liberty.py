@@ -93,6 +93,17 @@ def test_merge_refuses_another_header(tmp_path):
         merge([first, second])
 
 
+def test_merge_takes_the_latest_date_of_cells_written_on_different_days(tmp_path):
+    paths = []
+    for day, name in (("2026-12-25", "sky130_fd_sc_hd__nor2_1"), ("2026-12-24", "sky130_fd_sc_hd__nor2_2")):
+        paths.append(tmp_path / f"{name}.lib")
+        head = rewrite_header(SHIPPED, parse_corner("tt:1.40V:-40C"), SLEWS, 1 / 0.6, date=day)
+        paths[-1].write_text(library_text(head, [nor2_model(name)]))
+    text = merge(paths)
+    assert text.count(" date ") == 1 and 'date : "2026-12-25";' in text
+    assert sorted(read_back(text)) == ["sky130_fd_sc_hd__nor2_1", "sky130_fd_sc_hd__nor2_2"]
+
+
 def test_cell_past_the_bound_is_left_out(tmp_path):
     miss = {"arc": "A->Y", "table": "cell_rise", "slew": 0.5, "load": 0.1, "simulated": 1.0,
             "interpolated": 1.0502, "bound_ratio": 1.004}

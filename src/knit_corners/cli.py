@@ -150,7 +150,7 @@ def command_char(args):
         print(f"{corner.name}: wrote {len(written)} cells to {folder} in {summary['wall_seconds']} s, "
               f"{counts['processes']} ngspice runs ({counts['cached']} cached)")
         print(f"{corner.name}: {counts['transients']} transients for {counts['points']} table points, "
-              f"{total:.1f} core-seconds, {counts['points'] / total if total else 0:.1f} points a core-second, "
+              f"{total:.1f} CPU-seconds, {counts['points'] / total if total else 0:.1f} points a CPU-second, "
               f"{100 * cpu['python'] / total if total else 0:.1f}% of it outside ngspice")
     return 0
 

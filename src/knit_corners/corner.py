@@ -7,7 +7,9 @@ TEMP_MAX = 125.0
 VDD_MIN = 1.0
 VDD_MAX = 1.95
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-DEFAULT_KIT = "sky130hd"
+# kit.py enters each kit here as it defines it, the default first, so that this module imports
+# nothing of it and names no kit
+KITS = {}
 
 _ARGUMENT = re.compile(r"^(?P<process>[a-z]{2}):(?P<vdd>\d+(?:\.\d+)?)V:(?P<temp>-?\d+(?:\.\d+)?)C$")
 _NUMBER = r"-?\d+(?:\.\d+)?"
@@ -24,11 +26,13 @@ class Corner:
     process: str
     vdd: float
     temp: float
-    kit: str = DEFAULT_KIT      # the kit whose models it takes and whose style names it
+    kit: str = None             # the kit whose models it takes and whose style names it; None is the default
 
     def __post_init__(self):
-        from . import kit
-        kit.get(self.kit)
+        if self.kit is None:
+            object.__setattr__(self, "kit", next(iter(KITS), None))
+        if self.kit not in KITS:
+            raise CornerError(f"kit {self.kit!r} is not one of {', '.join(KITS)}")
         if self.process not in PROCESSES:
             raise CornerError(f"process {self.process!r} is not one of {', '.join(PROCESSES)}")
         check_temperature(self.temp)
@@ -37,8 +41,7 @@ class Corner:
     @property
     def name(self):
         """Named as the kit names its own corners, e.g. tt_n40C_1v40 or typ_1p08V_m40C."""
-        from . import kit
-        return kit.get(self.kit).corner_name(self)
+        return KITS[self.kit].corner_name(self)
 
     def __str__(self):
         return f"{self.process}:{self.vdd:.2f}V:{self.temp:g}C"
@@ -88,7 +91,7 @@ def parse_supplies(text):
     return supplies
 
 
-def parse_corner(text, kit=DEFAULT_KIT):
+def parse_corner(text, kit=None):
     match = _ARGUMENT.match(text.strip())
     if not match:
         raise CornerError(f"corner {text!r} is not of the form PROCESS:VDDV:TEMPC, e.g. tt:1.40V:-40C")
@@ -98,6 +101,12 @@ def parse_corner(text, kit=DEFAULT_KIT):
 
 
 def parse_corner_name(name):
-    """The corner of a name in any kit's style (tt_n40C_1v40, typ_1p08V_m40C), with its kit."""
-    from . import kit
-    return kit.kit_of_corner_name(name)
+    """The corner of a name in any kit's style (tt_n40C_1v40, typ_1p08V_m40C), with its kit; a name of no
+    kit's style fails."""
+    for candidate in KITS.values():
+        try:
+            return candidate.parse_corner_name(name)
+        except CornerError:
+            continue
+    examples = ", ".join(candidate.corner_name(Corner("tt", 1.2, -40, candidate.name)) for candidate in KITS.values())
+    raise CornerError(f"corner name {name!r} is in no kit's style ({examples})")

@@ -4,7 +4,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .corner import DEFAULT_KIT, Corner, CornerError
+from . import corner as corners
+from .corner import Corner, CornerError
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
@@ -22,8 +23,12 @@ MODEL_PARAMETERS = {
     "mismatch_factor": 1,
 }
 
-_SKY130_NAME = re.compile(r"^(?P<process>[a-z]{2})_(?P<temp>n\d{2}|\d{3})C_(?P<volts>\d)v(?P<fraction>\d{2,6})$")
-_SG13G2_NAME = re.compile(r"^(?P<process>[a-z]+)_(?P<volts>\d)p(?P<fraction>\d{2,6})V_(?P<temp>m?\d+)C$")
+# Corner names: temperature first (tt_n40C_1v40) or supply first (typ_1p08V_m40C)
+_NAMES = {
+    "temperature_first": re.compile(r"^(?P<process>[a-z]{2})_(?P<temp>n\d{2}|\d{3})C_(?P<volts>\d)v"
+                                    r"(?P<fraction>\d{2,6})$"),
+    "supply_first": re.compile(r"^(?P<process>[a-z]+)_(?P<volts>\d)p(?P<fraction>\d{2,6})V_(?P<temp>m?\d+)C$"),
+}
 
 
 def _fraction_text(corner):
@@ -54,6 +59,10 @@ class Kit:
     inverter: str
     mapping_cells: tuple        # the complex cells that the mapping check must see used
     sections: dict              # process -> the model section, and the word of the kit's corner names
+    naming: str                 # temperature_first or supply_first, as _NAMES gives them
+    models: str                 # the model folder under libs.tech
+    model_files_of: tuple       # files that a process reads there, {process} filled in; the first is the entry
+    model_style: str            # include: parameter switches and .include lines; section: .lib FILE SECTION
     transistor: str             # pattern of the transistor subcircuits in the cell netlist
     device_law: str             # how the terminal split reads a device's operating point: bsim4 or psp
     vth_devices: tuple = ()
@@ -66,6 +75,7 @@ class Kit:
     # 0.012% of the least current there (9.2 pW at typ_1p08V_m40C), design review R86
     leakage_abstol: float = 1e-16
     unnamed: tuple = ()         # (file, why) of Liberty files that the kit ships with no corner in the name
+    whole_library_file: str = None      # the kit's own entry to all its models, where it differs from the first
 
     def __str__(self):
         return self.name
@@ -90,29 +100,23 @@ class Kit:
         """The corner named as the kit names its own: tt_n40C_1v40 on sky130, typ_1p08V_m40C on sg13g2."""
         temp = _whole_temperature(corner)
         volts, fraction = _fraction_text(corner)
-        if self.name == "sky130hd":
-            temp_text = f"n{-temp:02d}" if temp < 0 else f"{temp:03d}"
-            return f"{corner.process}_{temp_text}C_{volts}v{fraction}"
         word = self.sections.get(corner.process)
         if word is None:
             raise CornerError(f"process {corner.process} has no model section on {self.name} "
                               f"(it has {', '.join(self.sections)})")
+        if self.naming == "temperature_first":
+            temp_text = f"n{-temp:02d}" if temp < 0 else f"{temp:03d}"
+            return f"{word[1]}_{temp_text}C_{volts}v{fraction}"
         temp_text = f"m{-temp}" if temp < 0 else f"{temp}"
         return f"{word[1]}_{volts}p{fraction}V_{temp_text}C"
 
     def parse_corner_name(self, name):
-        example = self.corner_name(Corner("tt", 1.4 if self.name == "sky130hd" else 1.08, -40))
-        if self.name == "sky130hd":
-            match = _SKY130_NAME.match(name)
-            process = match["process"] if match else None
-            temp = match and (-float(match["temp"][1:]) if match["temp"].startswith("n") else float(match["temp"]))
-        else:
-            match = _SG13G2_NAME.match(name)
-            words = {word: process for process, (_, word) in self.sections.items()}
-            process = words.get(match["process"]) if match else None
-            temp = match and (-float(match["temp"][1:]) if match["temp"].startswith("m") else float(match["temp"]))
+        example = self.corner_name(Corner("tt", float(self.grid_supplies.split(",")[0]), -40, self.name))
+        match = _NAMES[self.naming].match(name)
+        process = self.process_words().get(match["process"]) if match else None
         if not match or process is None:
             raise CornerError(f"corner name {name!r} is not of the form {example}")
+        temp = -float(match["temp"][1:]) if match["temp"][0] in "nm" else float(match["temp"])
         vdd = round(int(match["volts"]) + int(match["fraction"]) / 10 ** len(match["fraction"]), 6)
         return Corner(process, vdd, temp, self.name)
 
@@ -120,20 +124,14 @@ class Kit:
 
     def models_folder(self, root=None):
         root = Path(root) if root else self.root()
-        return root / "libs.tech" / ("combined" if self.name == "sky130hd" else "ngspice/models")
+        return root / "libs.tech" / self.models
 
     def model_files(self, process, root=None):
         """The model files that one process's decks read, for the cache key: on sky130 those of the 1.8 V
         devices in libs.tech/combined, on sg13g2 the low-voltage corner file and what its section includes."""
+        self.section(process)
         folder = self.models_folder(root)
-        if self.name == "sky130hd":
-            continuous = folder / "continuous"
-            files = [continuous / f"parameters_fet_{process}.spice", continuous / "parameters_res_nom.spice",
-                     continuous / "parameters_cap_nom.spice", continuous / "models_global.spice",
-                     continuous / "models_fet.spice"]
-        else:
-            self.section(process)
-            files = [folder / "cornerMOSlv.lib", folder / "sg13g2_moslv_mod.lib", folder / "sg13g2_moslv_parm.lib"]
+        files = [folder / name.format(process=process) for name in self.model_files_of]
         for path in files:
             if not path.is_file():
                 raise KitError(f"model file {path} is missing")
@@ -147,7 +145,7 @@ class Kit:
 
     def model_lines(self, process, root=None, parameters=None):
         """The deck lines that load one process's models; parameters replace sky130's switches."""
-        if self.name == "sky130hd":
+        if self.model_style == "include":
             values = dict(MODEL_PARAMETERS, **(parameters or {}))
             return [f".param {name}={value}" for name, value in values.items()] + \
                 [f'.include "{path}"' for path in self.model_files(process, root) if path.suffix == ".spice"]
@@ -158,12 +156,12 @@ class Kit:
 
     def whole_library(self, process, root=None):
         """(deck lines, files) of the kit's own entry to its models, as a second deck uses it."""
-        if self.name == "sky130hd":
-            library = self.models_folder(root) / "sky130.lib.spice"
-            if not library.is_file():
-                raise KitError(f"model file {library} is missing")
-            return [f'.lib "{library}" {process}'], [library]
-        return self.model_lines(process, root), []
+        if self.whole_library_file is None:
+            return self.model_lines(process, root), []
+        library = self.models_folder(root) / self.whole_library_file
+        if not library.is_file():
+            raise KitError(f"model file {library} is missing")
+        return [f'.lib "{library}" {self.section(process)}'], [library]
 
     def osdi_files(self, root=None):
         root = Path(root) if root else self.root()
@@ -239,6 +237,11 @@ SKY130HD = Kit(
     buffer="sky130_fd_sc_hd__buf_1", nand2="sky130_fd_sc_hd__nand2_1", inverter="sky130_fd_sc_hd__inv_8",
     mapping_cells=tuple(f"sky130_fd_sc_hd__{name}" for name in ("a221oi_1", "mux2i_1", "nor4b_2", "inv_8")),
     sections={process: (process, process) for process in ("tt", "ss", "ff", "sf", "fs")},
+    naming="temperature_first", models="combined", model_style="include",
+    model_files_of=("continuous/parameters_fet_{process}.spice", "continuous/parameters_res_nom.spice",
+                    "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
+                    "continuous/models_fet.spice"),
+    whole_library_file="sky130.lib.spice",
     transistor=r"^sky130_fd_pr__(?P<kind>[np])fet_\w+$", device_law="bsim4",
     vth_devices=("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt", "pfet_01v8_hvt"))
 
@@ -248,6 +251,8 @@ SG13G2 = Kit(
     buffer="sg13g2_buf_1", nand2="sg13g2_nand2_1", inverter="sg13g2_inv_8",
     mapping_cells=("sg13g2_a221oi_1", "sg13g2_mux2_1", "sg13g2_nor4_2", "sg13g2_inv_8"),
     sections={"tt": ("mos_tt", "typ"), "ss": ("mos_ss", "slow"), "ff": ("mos_ff", "fast")},
+    naming="supply_first", models="ngspice/models", model_style="section",
+    model_files_of=("cornerMOSlv.lib", "sg13g2_moslv_mod.lib", "sg13g2_moslv_parm.lib"),
     transistor=r"^sg13_(?:lv|hv)_(?P<kind>[np])mos$", device_law="psp",
     vth_devices=("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"),
     osdi=("psp103.osdi", "psp103_nqs.osdi"), voltage_map=False, leakage_abstol=1e-15,
@@ -255,8 +260,9 @@ SG13G2 = Kit(
     unnamed=(("sg13g2_io_dummy.lib", "the IO library's dummy file, whose name gives no process, supply or "
                                      "temperature"),))
 
-KITS = {kit.name: kit for kit in (SKY130HD, SG13G2)}
-DEFAULT = DEFAULT_KIT
+KITS = corners.KITS
+KITS.update((kit.name, kit) for kit in (SKY130HD, SG13G2))
+DEFAULT = SKY130HD.name
 
 
 def get(name):
@@ -266,17 +272,6 @@ def get(name):
     if name not in KITS:
         raise KitError(f"kit {name!r} is not one of {', '.join(KITS)}")
     return KITS[name]
-
-
-def kit_of_corner_name(name):
-    """The corner of a name in any kit's style, with its kit; a name of no kit's style fails."""
-    for candidate in KITS.values():
-        try:
-            return candidate.parse_corner_name(name)
-        except CornerError:
-            continue
-    raise CornerError(f"corner name {name!r} is in no kit's style ("
-                      f"{', '.join(candidate.corner_name(Corner('tt', 1.2, -40)) for candidate in KITS.values())})")
 
 
 def subcircuit_in(cell, netlist):

@@ -131,8 +131,16 @@ class Runner:
                                   "notes in order")
         self.workers = workers or os.cpu_count() or 1
         self.executor = executor or ThreadPoolExecutor(self.workers)
+        self.kit = own
         self.spiceinit = own.spiceinit()
         self.osdi = {str(path) for path in own.osdi_files()}
+        self.other_kits = []
+        for other in kit.KITS.values():
+            if other is not own:
+                try:
+                    self.other_kits.append((other.name, other.root().resolve()))
+                except kit.KitError:
+                    continue        # a kit that is not installed has no files to include
         self.folders = queue.Queue()
         for index in range(self.workers):
             # a folder of its own for each process too, so that corners can run side by side
@@ -186,6 +194,12 @@ class Runner:
         if unloaded:
             raise SimulationError(f"{deck.label}: the deck's models need {unloaded[0]}, which this runner's "
                                   f".spiceinit does not load (a runner serves one kit)")
+        foreign = [(name, path) for path in deck.includes for name, root in self.other_kits
+                   if Path(path).resolve().is_relative_to(root)]
+        if foreign:
+            name, path = foreign[0]
+            raise SimulationError(f"{deck.label}: the deck reads {path} of {name}, and this runner serves "
+                                  f"{self.kit.name} (a runner serves one kit)")
         try:
             key = self.key(deck)
         except SimulationError as error:

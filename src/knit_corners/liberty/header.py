@@ -1,8 +1,9 @@
+import datetime
 import re
 
 from liberty.parser import parse_liberty
 
-from .. import kit
+from .. import __version__, kit
 
 THRESHOLD_KEYS = (
     "input_threshold_pct_rise", "input_threshold_pct_fall",
@@ -93,11 +94,28 @@ def driver_waveform(slews, scale):
     return "\n".join(lines) + "\n"
 
 
-def rewrite_header(text, corner, slews, ramp_scale):
-    """Shipped header renamed for a new corner: names, conditions, supplies and limits follow it."""
+REVISION = f"knit-corners {__version__}"
+_STAMP = r'^[ \t]*{name}\s*:\s*(?:"[^"]*"|[^;"\n]*)\s*;[ \t]*\n'
+
+
+def stamp(text, date):
+    """Our own date and revision in place of the kit's, each after the library line where it has none."""
+    for name, value in (("revision", REVISION), ("date", date)):
+        text, found = re.subn(_STAMP.format(name=name), "", text, flags=re.M)
+        if found > 1:
+            raise HeaderError(f"Liberty header has {found} {name} attributes")
+        text = _replace(text, r'^(library\s*\("?[^")]*"?\)\s*\{[ \t]*\n)', rf'\g<1>    {name} : "{value}";\n',
+                        "library group")
+    return text
+
+
+def rewrite_header(text, corner, slews, ramp_scale, date=None):
+    """Shipped header renamed for a new corner: names, conditions, supplies and limits follow it, and the
+    date (today's, in UTC, unless given) and revision are ours."""
     own = kit.get(corner.kit)
     name = corner.name
     text = _replace(text, r'^library\s*\("?[^")]*"?\)', f'library ("{own.liberty_name(name)}")', "library name")
+    text = stamp(text, date or datetime.datetime.now(datetime.timezone.utc).date().isoformat())
     text = _replace(text, r'(default_operating_conditions\s*:\s*)"?[^";]*"?\s*;', rf'\g<1>"{name}";',
                     "default_operating_conditions")
     text = _replace(text, r'(operating_conditions\s*\()"?[^")]*"?\)', rf'\g<1>"{name}")', "operating_conditions")

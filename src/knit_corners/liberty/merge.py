@@ -3,6 +3,7 @@ from pathlib import Path
 
 _TEMPLATE = re.compile(r'^[ \t]*lu_table_template \("del_1_\d+_\d+"\) \{\n(?:.*\n)*?[ \t]*\}\n', re.M)
 _CELL = re.compile(r"^\s*cell\s*\(", re.M)
+_DATE = re.compile(r'^([ \t]*date\s*:\s*)"(?P<date>[^"]*)"\s*;', re.M)
 
 
 class MergeError(ValueError):
@@ -64,11 +65,14 @@ def merge(paths, groups=None):
     header = None
     templates = {}
     cells = []
+    dates = []
     for path in sorted(Path(p) for p in paths):
         head, body = split(path.read_text(), path)
         for template in _TEMPLATE.findall(head):
             templates.setdefault(re.search(r'"(del_1_\d+_\d+)"', template)[1], template)
-        bare = _TEMPLATE.sub("", head)
+        # a cell written again on a later day, as a fault's rebuild can be, differs only in its date
+        dates += [match["date"] for match in _DATE.finditer(head)]
+        bare = _DATE.sub(r'\g<1>"";', _TEMPLATE.sub("", head))
         if header is None:
             header = bare
         elif bare != header:
@@ -77,5 +81,7 @@ def merge(paths, groups=None):
         for pin, related_pin, timing_type in groups.get(cell, []):
             body = strip_group(body, cell, pin, related_pin, timing_type)
         cells.append(body)
+    if dates:
+        header = _DATE.sub(rf'\g<1>"{max(dates)}";', header)
     text = header.rstrip() + "\n" + "".join(templates[name] for name in sorted(templates))
     return text + "\n" + "\n".join(cells) + "}\n"
