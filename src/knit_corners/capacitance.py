@@ -123,7 +123,7 @@ def pin_capacitances(setup, cell, charges):
     return {pin: _swing(cell, pin, charges[pin]["qr"], charges[pin]["qf"], scale) for pin in cell.inputs}
 
 
-def static_record(raw, static, capacitances, scale):
+def static_record(raw, static, scale):
     """The static correction of one pin for char.json: the charge taken off each edge, also as capacitance."""
     record = {"current_low_amp": static["current_low"], "current_high_amp": static["current_high"]}
     for edge, name in (("r", "rise"), ("f", "fall")):
@@ -155,11 +155,12 @@ def measure_charges(setup, runner, cells, arcs):
                 still.append(cell)
                 continue
             found[cell.name] = pin_capacitances(setup, cell, corrected)
-            for number, (pin, share) in enumerate(shares.items()):
+            for number, pin in enumerate(cell.inputs):
                 raw = {name: values[f"c{number}_{name}"] for name in ("qr", "qf")}
-                record = static_record(raw, charges[pin][1], found[cell.name][pin], scale)
+                record = static_record(raw, charges[pin][1], scale)
                 found[cell.name][pin].update({"settling_stretch": stretch[cell.name],
-                                              "tail_percent": round(100 * share, 4), "static_correction": record})
+                                              "tail_percent": round(100 * shares[pin], 4),
+                                              "static_correction": record})
         waiting = still
         if not waiting:
             return found
