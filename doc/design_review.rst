@@ -996,3 +996,82 @@ those tables.
        single-threaded stretches.
      - ``tests/test_paths.py`` (the chains a configuration holds); the clean-clone CI's time in
        the README's figures.
+
+   * - R90
+     - sg13g2's PSP models carry gate current, which flows through the input source at DC. At
+       the kit's fast_1p65V_m40C, sg13g2_inv_8's A draws 0.90 nA when low and 3.28 nA when high,
+       so the charge over a window grows as the window doubles, and ``char --kit ihp-sg13g2
+       --corner ff:1.65V:-40C`` failed the whole corner ("input charge still flowing at the end
+       of a window 64 times the first settling time").
+     - serious
+     - The charge deck sweeps each input at DC over the swing (at most 10 mV a step) with the
+       side inputs and loads of its ramps, and the integral of that current along the ramp's
+       waveform is taken off each window's charge and off its last quarter before the settling
+       test. A straight line between the two ends would not do, since each device's gate
+       current follows its own gate voltages through the switching region. ``char.json`` gives
+       each input's ``static_correction``.
+     - ``tests/test_capacitance.py`` (2 fF beside 1 Mohm to either rail gives 2 fF within 0.5%
+       at the first window, while the uncorrected last quarter of the longest window is past ten
+       times its share; a current that bends, in closed form; a short or missing sweep fails; nand2_1's
+       sweep on sky130 reads zero); ``char --kit ihp-sg13g2 --corner ff:1.65V:-40C`` on the
+       eight cells of ``cells_sg13g2.txt`` (the run on a15bdbe, 2026-12-24: all eight written, the
+       two capacitance methods at most 2.62% apart on sg13g2_xor2_1's B, the largest correction
+       1.15% of sg13g2_inv_8's rise charge on A, 0.31 fF).
+
+   * - R91
+     - The kit's three-state tables follow the bare index in their values and not only in their
+       index. At tt_025C_1v80, sky130_fd_sc_hd__einvp_8's A to Z ``cell_rise`` at slew 282.3 ps
+       and index load 21.67 fF is 170.3 ps in the kit, 169.4 ps in signoff's bare-index run and
+       128.9 ps in ours, while OpenSTA's ``report_net`` on einvp_8 driving a 1 fF port gives
+       10.484 fF (Z is 9.484 fF). The 'tool:' rows said that the kit counts Z's capacitance in
+       its index, which holds of its index only, and einvp_8's own kit median was 29.7% where 13
+       cells gave 12.7%.
+     - serious
+     - The rows say what the kit's values follow and that under OpenSTA they count Z twice; our
+       convention stays OpenSTA's. The stand-in check reads the kit's own table at its
+       bare-index point where the kit ships the corner and reports both runs' signed difference
+       from it, and the README gives each three-state cell's kit median with this reason.
+     - ``tests/test_standin.py`` (the kit's value against a hand bilinear lookup in the last
+       interval of both axes, the signed differences in both orders, an unshipped corner, a
+       missing or garbled kit table, which fail); the stand-in record of the clean-clone CI;
+       ``doc/runs/driver_load.tcl`` (OpenSTA 3.1.0 looks ebufn_2's table up at 3.75 fF where
+       ``set_load`` puts 1 fF on its port, Z being 2.754 fF in the kit's Liberty).
+
+   * - R92
+     - The same tree's clean-clone CI took 54.5 minutes in the project's run and 26.8 minutes at
+       the review, on two cores each. At tt_025C_1v80 the review's ngspice processes took 976
+       seconds for 484 CPU-seconds, since four processes share two cores, and the README gave
+       such process-seconds as core-seconds. The 50-minute trigger then dropped fa_1 and
+       a221oi_1 from the extracted sample.
+     - serious
+     - ``.ci/run`` runs ``make check`` under ``knit_corners.citime``, which prints the wall time
+       and the CPU time of its cgroup2 control group (``cpu.stat``), or of the children's rusage
+       where that file is missing, saying so. The README names CPU-seconds and process-seconds
+       for what they are, and the extracted sample holds all eight cells again (R97).
+     - ``tests/test_citime.py`` (a ``cpu.stat`` fixture, a missing one and a garbled one, and the
+       rusage fallback against a child's known CPU time); the clean-clone CI's printed line.
+
+   * - R94
+     - A CPU budget alone does not keep CI within the specification's wall time: the project's
+       clean-clone runs took 54.5, 60.5 and 69.9 minutes, and with a trigger at 80 CPU-minutes
+       such a host would pass 80 wall-minutes before anything shrinks. A child's rusage misses
+       Slurm jobs and orphaned worker processes, and a Slurm job left pending would hang CI.
+     - serious
+     - Wall time stays the gate: the CI sample shrinks at 50 wall-minutes on two cores or 80
+       CPU-minutes, whichever comes first. CPU time is read from the control group's
+       ``cpu.stat``. The bounded waits for workers and batch jobs belong to the cluster runner,
+       which is not built yet (``knit:unbuilt:cluster_runner``).
+     - ``tests/test_citime.py``; the cluster runner's tests once it is built.
+
+   * - R97
+     - With every chain timed on the extracted netlists, "shrink to the cells the extracted
+       chains need" frees nothing; read as the landed code did, it drops fa_1 and a221oi_1, the
+       cells furthest from the kit, and no other run holds the 10% for them.
+     - serious
+     - The eight extracted sky130 cells stay in the CI sample, which reverses R89's first step.
+       The shrink order names levers that the specification's CI requirements do not need (the
+       sg13g2 Monte Carlo check, the extracted sg13g2 sample, the Slurm test), none of which is
+       built yet. The timed-path check times every chain whose cells a library holds, read from
+       the library itself.
+     - ``tests/test_paths.py`` (a target holds its library's cells; the chains that a library
+       holds, and the rest named); the clean-clone CI with eight extracted cells.

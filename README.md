@@ -10,7 +10,7 @@ Each arc's sensitising side states come from the Boolean difference of the outpu
 
 Every state of a group is simulated at the four corners and the centre of the grid. A state is near for an output edge where its delay comes within 2% or 1 ps of the largest delay at one of those points, or its slew within that of the largest slew. A near state is left to a kept one that covers it: at every screening point, for delay and slew alike, the kept state's value is at least the near state's less a quarter of that bound. The kept states are the fewest that cover every near state. Among covers of that size, the one nearest the largest values wins, then the one with more states already gridded for the other edge, then the first by the states' `when` strings, so the choice does not depend on the order of the states. Mirror states such as a221oi_1's A2&!B1&B2 and A2&B1&!B2 on A1 thus share one grid. A left-out state can lower a table by at most that quarter at the screening points, and between them it could overtake, so after refinement each one is simulated at nine interval centres of its arc's final grid (the four corner intervals, the middle one and the four edge-middle ones). Where it lies above the largest gridded state there by more than the same quarter, it is gridded and the arc refined again (design review R64, R72). `char.json` gives, for every arc, the states left out by edge, those that returned with their excess, and the largest excess of those that stayed out as a share of the quarter (`covering`). At each point, `cell_rise` and `cell_fall` hold the largest delay of the gridded states, and each transition table the largest slew, as a default arc is built from its conditional ones. Each table is thus continuous where the slowest state changes, and every interval is refined to the same bound.
 
-ebufn_2's Z is a `three_state` pin. A to Z is taken with TE_B low. The `three_state_enable` arcs from TE_B start from Z held at the other rail by a switch that opens as TE_B begins to move, and Z's level is checked then. Z's capacitance is the charge that a ramp on Z draws with TE_B high, and every `char` run checks it against the mean of an AC admittance across the swing (within 5%). Z's index includes that capacitance, because OpenSTA adds it to the net and the kit's index does the same, so Z's tables are simulated with an external load of the index less Z's capacitance. signoff's re-simulation puts the index itself on Z, so it cannot judge these tables. ebufn_2 is in the merged libraries, the delay and slew items of its Z groups stand in `signoff/pending` under 'tool:' rows, and the stand-in table check (below) judges those tables. `knit-corners merge --pending signoff/pending --configuration sky130hd` leaves out every cell that a `NAME:liberty:CELL/CORNER/present` row names for that corner, with signoff's wildcard `*` honoured in NAME and in the item.
+ebufn_2's Z is a `three_state` pin. A to Z is taken with TE_B low. The `three_state_enable` arcs from TE_B start from Z held at the other rail by a switch that opens as TE_B begins to move, and Z's level is checked then. Z's capacitance is the charge that a ramp on Z draws with TE_B high, and every `char` run checks it against the mean of an AC admittance across the swing (within 5%). OpenSTA adds the driver's own capacitance to the net it drives, so Z's tables are simulated with an external load of the index less Z's capacitance, and the index is the grid source's less its Z capacitance plus ours. The kit's index holds Z's capacitance in the same way, but its values are those of a run with the bare index as the external load (design review R91). At tt_025C_1v80, sky130_fd_sc_hd__einvp_8's A to Z `cell_rise` at slew 282.3 ps and index load 21.67 fF is 170.3 ps in the kit's table, 169.4 ps in signoff's bare-index run and 128.9 ps in ours (figures of design review R91). `doc/runs/driver_load.tcl` shows OpenSTA's side: with `set_load` 1 fF on the port that ebufn_2 drives, `report_dcalc` looks the kit's table up at 3.75 fF, the 1 fF and Z's 2.754 fF. Under OpenSTA the kit's three-state tables therefore count Z's capacitance twice and ours count it once, and a kit median taken on a three-state cell measures that difference as well as the model. signoff's re-simulation puts the bare index on Z, so it cannot judge these tables. ebufn_2 is in the merged libraries, the delay and slew items of its Z groups stand in `signoff/pending` under 'tool:' rows, and the stand-in table check (below) judges those tables. `knit-corners merge --pending signoff/pending --configuration sky130hd` leaves out every cell that a `NAME:liberty:CELL/CORNER/present` row names for that corner, with signoff's wildcard `*` honoured in NAME and in the item.
 
 The `three_state_disable` arcs follow our own definition, because the kit does not state its own and none that we tried reproduces both of its edges. Z is held at half the supply by an ideal source, and the run's window ends 3 ns after TE_B's ramp. The driver counts as off from the last moment after the ramp starts at which the charge that it still delivers into that source before the window ends, less the current at the window's end, is at least a tenth of the supply on the smallest load of Z's index. After that moment the driver cannot move the lightest net by more than a tenth of the swing within the window. The disable delay runs from TE_B's threshold crossing to that moment, and ngspice's own integral of the hold current gives the charge in the deck's measurement lines. The window is part of the definition, because at cold an inner node of the driver drains into Z at a few nA for 100 ns and more, which carries about the whole charge level: at tt_n40C_1v40, 1 to Z at slew 8.3 ns, a window that ends 0.45 ns, 3 ns and 100 ns after the ramp puts the moment at -1941 ps, -1712 ps and -471 ps (design review R79). `cell_rise` is 0 to Z (A low) and `cell_fall` is 1 to Z (A high). The measurement also takes the first such moment, and a point where the two lie more than 5% or 2 ps apart is ambiguous. The hold current must end the window within 5% of its value before the edge, or `char` fails. The disable runs take reltol 1e-5, since at reltol 1e-4 that point lay 28 ps (1.7%) from a run with a 1 ps step, and a step proof of their own at the grid's four corners, where halving the step must move no delay by more than 0.5% or 0.2 ps. The hold source fixes Z, so every load is simulated and the loads of one slew must agree within 0.5 ps. The group carries scalar zero `rise_transition` and `fall_transition` tables, the form the kit writes, since OpenSTA warns on a disable group without them.
 
@@ -23,6 +23,8 @@ Where a corner's disable group has an ambiguous point, or still misses interpola
 ## Pin capacitance
 
 Each input's rise and fall capacitance is the charge that its source delivers over a ramp up and a ramp down, with the side inputs at the levels of the first state of an arc it drives and every output at its index's middle load. Where more than 0.2% of a window's charge still flows in its last quarter, the cell's settling time doubles and the deck runs again, at most six times. Every `char` run also measures each input as the mean of its small-signal capacitance across the swing, from AC points at 10 Hz with gmin at the leakage decks' 1e-18 S, where the output follows as at DC. The curve starts at 10 mV steps and halves the intervals where it turns sharply, until its estimated error is within 0.2% of the integral. The two figures more than 5% apart fail `char` with the pin, the corner and both values. Each input's final curve is then taken again at 1 Hz and again at gmin 1e-19 S, and both means must lie within 0.5% of the working mean. An input that fails this gets a new curve, halved on its own, at 1 Hz, compared again with the charge figure and proved at 0.1 Hz and at gmin 1e-19 S; if that also fails, `char` fails naming the pin and every pair compared. 1 kHz with ngspice's default gmin was not quasi-static at cold and low supply, where fa_1's CIN at ss_n40C_1v20 lay 0.54% from its 100 Hz mean and the default gmin of 1e-12 S set a plateau 0.5% high (design review R73, R78), and a proof of one pin let the AC points at 1 MHz pass while fa_1's CIN moved 1.7 points toward the 5% bound (R63). `char.json` gives both figures of every input under `input_capacitance`, with the settling stretch, the count of AC points, the working frequency and gmin, both proofs under `quasi_static`, and for an input that passed only a decade lower its first try under `first_working`.
+
+The PSP models of sg13g2 carry gate tunnelling current, which flows through the input source at DC and is no part of the pin's capacitance. At the kit's fast_1p65V_m40C, sg13g2_inv_8's A draws 0.90 nA when low and 3.28 nA when high, so over a window that doubles its charge never settles, and `char` failed the whole corner (design review R90). The charge deck therefore also sweeps each input at DC over the swing, at most 10 mV a step, with the side inputs and loads of its ramps. The integral of that current along the ramp's waveform is taken off each window's charge and off its last quarter before the settling test. `char.json` gives each input's correction under `static_correction`: the current at both ends of the swing, and the charge taken off each edge, also as a capacitance and as a share of the measured charge. On sky130, whose models give no gate current, every sweep point reads exactly zero. `knit-corners char --kit ihp-sg13g2 --corner ff:1.65V:-40C --cells cells_sg13g2.txt`, the kit's fast_1p65V_m40C, wrote all eight cells on a15bdbe (2026-12-24, four cores, 285 s). The two capacitance methods lay at most 2.62% apart there (sg13g2_xor2_1's B) and Z's two figures 1.36% apart, every cell settled in its first window, and the largest correction was 1.15% of sg13g2_inv_8's rise charge on A (0.31 fF, from 0.90 nA with A low and -3.28 nA with A high), 0.32% of its fall charge.
 
 ## Leakage
 
@@ -60,25 +62,25 @@ Each kind of figure has a second method, and a miss fails the command. The proce
 
 ## Extracted netlists
 
-`make extract` runs `extract/extract_cell.tcl` in Magic on each cell's layout from the kit, with capacitance to the substrate and between nets and no resistance, and puts each `build/extracted/CELL.spice` in the kit netlist's port order (`knit-corners extract-ports`, which fails on another set of ports). `knit-corners char --netlist extracted` characterises those netlists into `build/extracted/CORNER/` and `build/extracted/lib/`. `signoff/sky130hd_extracted.toml` names them as `extracted`, so that signoff simulates the very netlists that we characterised and holds the kit median to 10%. In CI the extracted netlists hold the six cells of `cells_extracted.txt`: those of the three chains that the timed-path check times there, and ebufn_2 for the disable and stand-in checks. fa_1 and a221oi_1 left this sample when the clean-clone CI passed 50 minutes (design review R89). `make check` runs it at tt_025C_1v80, with the stand-in table check and the leakage check on the extracted netlists, and `make histograms` prints each cell's signed error against the kit's tables for both netlist kinds. The results are in `doc/extraction.md`.
+`make extract` runs `extract/extract_cell.tcl` in Magic on each cell's layout from the kit, with capacitance to the substrate and between nets and no resistance, and puts each `build/extracted/CELL.spice` in the kit netlist's port order (`knit-corners extract-ports`, which fails on another set of ports). `knit-corners char --netlist extracted` characterises those netlists into `build/extracted/CORNER/` and `build/extracted/lib/`. `signoff/sky130hd_extracted.toml` names them as `extracted`, so that signoff simulates the very netlists that we characterised and holds the kit median to 10%. In CI the extracted netlists hold all eight cells of `cells_extracted.txt`, the same as `cells.txt`, because no other run holds the specification's 10% on extracted netlists for fa_1 and a221oi_1. They had left the sample when the clean-clone CI passed 50 minutes, and came back when that time was found to measure the host (design review R89, R92, R97). `make check` runs it at tt_025C_1v80, with the stand-in table check and the leakage check on the extracted netlists, and `make histograms` prints each cell's signed error against the kit's tables for both netlist kinds. The results are in `doc/extraction.md`.
 
 ## Mapping and timed paths
 
 `make mapping`, part of `make check`, maps `tests/cases/map_small.v` (an a221oi, a mux2i, a nor4b and an inverter function beside a two-bit adder) onto each library of `signoff/sky130hd.toml` and `signoff/sky130hd_extracted.toml` with Yosys's `synth` and `abc -liberty` (`synth/map.tcl`). It prints the count of each cell, and fails on a cell that the library lacks, such as a generic `$_AND_`, and where none of a221oi_1, mux2i_1, nor4b_2 and inv_8 is used. `synth/equiv.tcl` proves the mapped netlist equivalent to the RTL with `equiv_make`, `equiv_simple` and `equiv_status -assert`, and OpenSTA reads the library and the netlist and reports the worst path (`sta/map.tcl`). A warning from Yosys or OpenSTA fails the check, while ABC's own notes do not. The record goes to `build/mapping/check.json`.
 
-`make paths`, part of `make check`, times the seven chains of `tests/cases/paths.toml` on the three libraries of the kit netlists, and on the extracted library the three chains whose cells it holds (select_positive, select_negative and nor_inverted_input); a chain that a configuration cannot time is named in the log and in the record's `not_timed`. Each chain has four to six stages: one through each sense group of fa_1's SUM and of mux2i_1's S, one through fa_1's COUT and a221oi_1, one through nor4b_2's D_N and inv_8, and one that ends in ebufn_2's A to Z, with buf_1 and nand2_1 among them. Every side input is a port of its own. OpenSTA (`sta/path.tcl`) times the chain for a rising and a falling input with `set_case_analysis` on those ports, `set_input_transition` at the input, `set_load` at the output, and a SPEF file that gives each internal net its stated capacitance. The tied pins' arcs are also disabled, since OpenSTA still merges their slews into the output pin otherwise (design review R81). ngspice runs the same chain of transistor netlists (the extracted ones for the extracted library) with the same ties and capacitors, driven by a straight ramp whose 20% to 80% time is the input transition, and the step is halved until the path moves by at most 0.5%. Each stage's side inputs are tied to the state with the largest delay at that stage's slew and load in OpenSTA, found by direct runs of every state there.
+`make paths`, part of `make check`, times the seven chains of `tests/cases/paths.toml` on the three libraries of the kit netlists and on the extracted library, every chain whose cells the library holds. A chain with a cell that a library lacks is named in the log and in the record's `not_timed`, and a library that holds no whole chain fails the check. Each chain has four to six stages: one through each sense group of fa_1's SUM and of mux2i_1's S, one through fa_1's COUT and a221oi_1, one through nor4b_2's D_N and inv_8, and one that ends in ebufn_2's A to Z, with buf_1 and nand2_1 among them. Every side input is a port of its own. OpenSTA (`sta/path.tcl`) times the chain for a rising and a falling input with `set_case_analysis` on those ports, `set_input_transition` at the input, `set_load` at the output, and a SPEF file that gives each internal net its stated capacitance. The tied pins' arcs are also disabled, since OpenSTA still merges their slews into the output pin otherwise (design review R81). ngspice runs the same chain of transistor netlists (the extracted ones for the extracted library) with the same ties and capacitors, driven by a straight ramp whose 20% to 80% time is the input transition, and the step is halved until the path moves by at most 0.5%. Each stage's side inputs are tied to the state with the largest delay at that stage's slew and load in OpenSTA, found by direct runs of every state there.
 
 The path delay, from the input's 50% crossing to the output's, must lie within 10% of ngspice. This is an accuracy gate, so a miss fails `make paths` and is never listed as open. Each stage's delay and output slew are reported beside ngspice's and do not gate. The check also fails where a stage's delay in OpenSTA differs by more than 0.1% from our own bilinear lookup of its table at OpenSTA's slew and load, or its load from the net's stated capacitance plus the pins' own, which catches swapped index axes, a unit slip or a SPEF net that OpenSTA did not count (design review R82). OpenSTA writes an SDF file of each chain, and a fresh OpenSTA must read it back with no warning and give the same path delay within 0.1 ps. Any OpenSTA warning, an unread report line, a path that is not the chain's, or a net that did not cross or settle in ngspice fails the check. The record goes to `build/paths/check.json`, and `doc/runs/paths_report.py` writes `doc/paths.md` from it.
 
 ## sg13g2_stdcell
 
-Every command takes `--kit`: `sky130hd` (the default) or `ihp-sg13g2`; another name fails with the list of kits. The kit object (`src/knit_corners/kit.py`) holds each kit's model files and sections, netlist, Liberty file naming, corner naming, supplies, transistors, and its buffer, NAND2 and inverter, and no other module names a kit. A corner is given as `PROCESS:VDD:TEMP` on both kits and named in the kit's own style: `knit-corners char --kit ihp-sg13g2 --corner tt:1.08V:-40C --cells cells_sg13g2_ci.txt --out build/sg13g2` writes `build/sg13g2/kit/typ_1p08V_m40C/`. On sg13g2 the decks load `cornerMOSlv.lib` with `mos_tt`, `mos_ss` or `mos_ff`, the cells come from `sg13g2_stdcell.spice` with VDD and VSS as their only supplies, every run folder's `.spiceinit` loads the kit's psp103.osdi and psp103_nqs.osdi, and the cache key holds that `.spiceinit` and the OSDI files' hashes. The header facts come from the nearest shipped sg13g2 file, whose C-style licence comment the written libraries keep; its Liberty has no `pg_pin` groups and no `voltage_map`, so ours have none either. `knit-corners gaps --kit ihp-sg13g2` prints the six shipped sg13g2_stdcell corners and the 14 points of the default grid (1.08, 1.2, 1.32 and 1.5 V by -40, 25, 85 and 125 C) that the kit lacks.
+Every command takes `--kit`: `sky130hd` (the default) or `ihp-sg13g2`; another name fails with the list of kits. The kit object (`src/knit_corners/kit.py`) holds each kit's model files and sections, netlist, Liberty file naming, corner naming, supplies, transistors, and its buffer, NAND2 and inverter, and no other module names a kit. A corner is given as `PROCESS:VDD:TEMP` on both kits and named in the kit's own style: `knit-corners char --kit ihp-sg13g2 --corner tt:1.08V:-40C --cells cells_sg13g2_ci.txt --out build/sg13g2` writes `build/sg13g2/kit/typ_1p08V_m40C/`. On sg13g2 the decks load `cornerMOSlv.lib` with `mos_tt`, `mos_ss` or `mos_ff`, the cells come from `sg13g2_stdcell.spice` with VDD and VSS as their only supplies, every run folder's `.spiceinit` loads the kit's psp103.osdi and psp103_nqs.osdi, and the cache key holds that `.spiceinit` and the OSDI files' hashes. The header facts come from the nearest shipped sg13g2 file, whose C-style licence comment the written libraries keep; its Liberty has no `pg_pin` groups and no `voltage_map`, so ours have none either. Every written library, on both kits, carries its own `date` (the day `char` wrote it, in UTC) and `revision` (`knit-corners` and its version) in place of the kit's, and the merge takes the latest date of its cells. `knit-corners gaps --kit ihp-sg13g2` prints the six shipped sg13g2_stdcell corners and the 14 points of the default grid (1.08, 1.2, 1.32 and 1.5 V by -40, 25, 85 and 125 C) that the kit lacks.
 
 `cells_sg13g2.txt` lists the nearest cells of the kit to sky130's six, each with the same arc kinds: sg13g2_a221oi_1, sg13g2_mux2_1, sg13g2_nor4_2, sg13g2_ebufn_2, sg13g2_inv_8 and sg13g2_xor2_1 (arcs in both senses), with sg13g2_buf_1 and sg13g2_nand2_1. The method is the one used on sky130. The kit's Z index is the bare load plus Z's capacitance of that edge, which differs between rise and fall, so each edge's index less its own capacitance must give one bare index, and a load at or below zero fails `char` (design review R70). The leakage decks' abstol is 1e-15 A on sg13g2, where Newton failed at 1e-16 A (R86).
 
 `make sg13g2-check`, part of `make check`, builds the CI sample of `cells_sg13g2_ci.txt` (sg13g2_nor4_2 and sg13g2_ebufn_2 with the buffer, NAND2 and inverter) at the three corners of `signoff/sg13g2.toml`: typ_1p20V_25C, where the kit median must hold, and typ_1p08V_m40C and typ_1p20V_125C, which the kit does not ship. It runs signoff on them, the stand-in table check on sg13g2_ebufn_2's Z tables under their own 'tool:' rows, the leakage check, the disable check with its independent deck, the mapping check, and `knit-corners leak --kit ihp-sg13g2 --cell sg13g2_nor4_2` at -40, 25, 85 and 125 C. The `leak` study splits each supply's current into channel, gate and junction parts from each PSP instance's operating-point values (`ids`, `idb`, `isb`, `igs`, `igd`, `igb`), holds their sum to each source within 1% or 2 fA, and reports the gate share, which sky130's models do not have. `make grid-sg13g2` (not in CI) runs all eight cells at the same three corners with the same checks and signoff on the configuration it writes, `signoff/sg13g2_grid.toml`. The inversion, `vth` and Monte Carlo studies run on sky130hd only so far.
 
-`make grid-sg13g2` ran on a clean clone of 76e7493 on 2026-12-24 on four cores (`taskset -c 4-7`, `JOBS=4`, beside a CI run on two others) and took 17 minutes, of which `char` took 1194, 1109 and 1144 core-seconds at typ_1p20V_25C, typ_1p08V_m40C and typ_1p20V_125C. All eight cells were written at the three corners with no cell or group left out. signoff's verdict was SIGNOFF OPEN: it passed 84 liberty, 24 logic and 672 of 693 arcs items, and the 21 that failed are sg13g2_ebufn_2's Z items under their 'tool:' rows. The kit median at typ_1p20V_25C was 3.58% over 11144 entries. Every cell's signed median is negative, our tables a little faster than the kit's:
+`make grid-sg13g2` ran on a clean clone of 76e7493 on 2026-12-24 on four cores (`taskset -c 4-7`, `JOBS=4`, beside a CI run on two others) and took 17 minutes, of which `char` took 1194, 1109 and 1144 CPU-seconds (ngspice's and Python's, as `char` printed them) at typ_1p20V_25C, typ_1p08V_m40C and typ_1p20V_125C. All eight cells were written at the three corners with no cell or group left out. signoff's verdict was SIGNOFF OPEN: it passed 84 liberty, 24 logic and 672 of 693 arcs items, and the 21 that failed are sg13g2_ebufn_2's Z items under their 'tool:' rows. The kit median at typ_1p20V_25C was 3.58% over 11144 entries. Every cell's signed median is negative, our tables a little faster than the kit's:
 
 | Cell | Entries | Median error size | Median signed error |
 |---|---|---|---|
@@ -114,13 +116,13 @@ reads the header of every Liberty file under `$PDK_ROOT/sky130A/libs.ref/*/lib/`
 
 `make grid` is the release run, and not part of `make check`. It characterises and merges `cells.txt` at the 16 corners of the default grid, each with its log under `build/grid/`. `knit-corners grid-config` writes `signoff/sky130hd_grid.toml` from the libraries that exist: it includes the locked limits, adds the 13 corners that they do not name, and gives no `lib` for a corner without a library, which stands in `signoff/pending` as `sky130hd_grid:liberty:CORNER/present` with the error line of its char log. signoff then runs on it. `knit-corners grid-release` drops a corner with an item of its own that failed under no pending row, with that item's text, and signoff runs again, at most three times. A corner's merged library is copied to `build/kit/release/` only where its own liberty, logic and arcs items exist in the report and all passed. The stand-in table check then judges the 'tool:' rows' tables and the disable check the disable groups at every corner. `make samples` copies inv_8 at tt_n40C_1v20 and tt_125C_1v80 to `doc/samples/`, and `doc/runs/grid_report.py` writes `doc/grid.md` from the run.
 
-`make grid` ran on a clean clone of 30a9e75 on 2026-12-24 on six cores (`taskset -c 2-7`, `JOBS=6`) and took 51 minutes, of which the 16 corners' `char` took 14943 core-seconds. Every corner was characterised and merged with all six cells, and no disable group was left out. signoff's verdict on the 16 corners was SIGNOFF OPEN: it passed 352 liberty, 112 logic and 3687 of 3841 arcs items, and the 154 that failed are ebufn_2's Z items under the 'tool:' rows. No corner was released, since those items stand at every corner. The stand-in table check passed, its worst point at 0.40 of the bound (tt_n40C_1v40), and the disable check passed at all 16 corners, its worst point at 0.37 of the bound (tt_025C_1v60) and the independent deck at most 1.14% from the char deck (1 to Z at tt_025C_1v40). `doc/grid.md` gives the figures of each corner.
+`make grid` ran on a clean clone of 30a9e75 on 2026-12-24 on six cores (`taskset -c 2-7`, `JOBS=6`) and took 51 minutes, of which the 16 corners' `char` took 14943 CPU-seconds (ngspice's and Python's, `cpu_seconds` in `char.json`). Every corner was characterised and merged with all six cells, and no disable group was left out. signoff's verdict on the 16 corners was SIGNOFF OPEN: it passed 352 liberty, 112 logic and 3687 of 3841 arcs items, and the 154 that failed are ebufn_2's Z items under the 'tool:' rows. No corner was released, since those items stand at every corner. The stand-in table check passed, its worst point at 0.40 of the bound (tt_n40C_1v40), and the disable check passed at all 16 corners, its worst point at 0.37 of the bound (tt_025C_1v60) and the independent deck at most 1.14% from the char deck (1 to Z at tt_025C_1v40). `doc/grid.md` gives the figures of each corner.
 
 ## Sign-off
 
 The project needs the `signoff` command installed on the machine. `make check` runs `signoff run signoff/sky130hd.toml` on the libraries it has just built. Only a last line of SIGNOFF PASS means signed off. The same configuration holds signoff's own mismatch Monte Carlo of one nor4b_2 state (the bench `signoff/benches/nor4b_2_leakage.sp`), a stretch row that gates nothing in signoff and that `make mc-check` compares with our figure.
 
-`make standin-check` judges every table under a 'tool:' row on signoff's arcs items, at each corner of the configuration. For each such item it reads the point from signoff's `report.json`, and it adds three points that no table used: the middle of the last interval in both axes, and a point a third of the way into the first and into a middle interval in both axes. There it runs every side state of the arc with our load convention, Z's capacitance coming from its own capacitance run at that corner, and compares the table's bilinear value with the largest state within 5% or 2 ps, whichever is larger. At signoff's item of least load it also runs the bare index as the load, which must give signoff's figure within 1%, while our run must not. It fails on a point past the bound, on a missing or garbled library, report, item or table, and on a 'tool:' row that matches no item. Its record goes to `build/standin/sky130hd.json`.
+`make standin-check` judges every table under a 'tool:' row on signoff's arcs items, at each corner of the configuration. For each such item it reads the point from signoff's `report.json`, and it adds three points that no table used: the middle of the last interval in both axes, and a point a third of the way into the first and into a middle interval in both axes. There it runs every side state of the arc with our load convention, Z's capacitance coming from its own capacitance run at that corner, and compares the table's bilinear value with the largest state within 5% or 2 ps, whichever is larger. At signoff's item of least load it also runs the bare index as the load, which must give signoff's figure within 1%, while our run must not. Where the kit ships the corner, it reads the kit's own table of that arc at the same point by bilinear interpolation and reports both runs' signed difference from it, which shows whether the kit's values follow the bare index. This difference is reported and not bounded, because it measures the kit's characterisation as well as ours. A missing or garbled kit table there fails the check. It fails on a point past the bound, on a missing or garbled library, report, item or table, and on a 'tool:' row that matches no item. Its record goes to `build/standin/sky130hd.json`.
 
 `make standin-check-CORNER` judges one corner's tables under the 'tool:' rows at their three own points only, finding the tables in the corner's library. It reads no signoff report, so it can run in a fault's copy while signoff runs. It writes no record, so the pending gate never takes it for the whole check.
 
@@ -130,7 +132,7 @@ signoff's faults check plants six faults from `tests/faults/` in copies of the p
 
 ## Runs
 
-`char` writes `char.json` beside each corner's files: the grid source, run counts, core-seconds, each cell's ngspice runs, transients, simulated points and ngspice seconds (`by_cell`), the step proof, the disable runs' own step proof (`disable_step_proof`), the gmin proof, the refinement rounds of every arc, the final grid's interval centre farthest from interpolation (`worst_centre`, as a share of the specification's 5% or 2 ps), and any interval centre still missing when an index reached its cap of 25 points (`at_index_cap`). A cell with such a miss past the specification's 5% or 2 ps is not written and is named under `left_out`, except where the miss lies in a disable group, which alone goes under `left_out_groups`. Refinement is described in `doc/refinement.rst`, and the design review's findings with their tests in `doc/design_review.rst`.
+`char` writes `char.json` beside each corner's files: the grid source, run counts, the CPU-seconds of ngspice and of Python (`cpu_seconds`, from the process's rusage), the process-seconds of ngspice (`runs.seconds`, the wall time of every ngspice process summed, which counts time spent waiting for a core), each cell's ngspice runs, transients, simulated points and ngspice seconds (`by_cell`), the step proof, the disable runs' own step proof (`disable_step_proof`), the gmin proof, the refinement rounds of every arc, the final grid's interval centre farthest from interpolation (`worst_centre`, as a share of the specification's 5% or 2 ps), and any interval centre still missing when an index reached its cap of 25 points (`at_index_cap`). A cell with such a miss past the specification's 5% or 2 ps is not written and is named under `left_out`, except where the miss lies in a disable group, which alone goes under `left_out_groups`. Refinement is described in `doc/refinement.rst`, and the design review's findings with their tests in `doc/design_review.rst`.
 
 A simulation or measurement that fails stops `char` with one line naming the cell, arc, state and point. The deck and its ngspice output are kept under `build/failed/`, named by the deck's cache key, and the error gives the path. A leakage operating point that ngspice reached only by its transient-op fallback is such a failure.
 
