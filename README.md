@@ -138,21 +138,25 @@ A simulation or measurement that fails stops `char` with one line naming the cel
 
 ## Figures
 
-From `.ci/run` on a clean clone of 05954b4, the landing of sg13g2_stdcell, with an empty HOME on two cores (`taskset -c 0,1`, `-j 2`) and the other six cores idle, 2026-12-24. `make check` ran the sky130 and sg13g2 chains side by side, so each corner's wall seconds include the other chain's share of the two cores:
+From `.ci/run` on a clean clone of 52b64b1 with an empty HOME on two cores (`taskset -c 0,1`, `-j 2`), 2026-12-24, while other cores of the machine ran ngspice probes and Magic's extraction part of the time. `make check` ran the sky130 and sg13g2 chains side by side, so each corner's wall seconds include the other chain's share of the two cores. CPU-seconds are ngspice's and Python's, as `char` prints them (`cpu_seconds` in `char.json`). Process-seconds are the wall times of the corner's ngspice processes summed (`runs.seconds`), which count the time that a process waited for a core, so they pass the CPU-seconds where the two chains overlapped (design review R92).
 
-| Corner | Netlists | Table points | Simulated points | Transients | ngspice runs | Core-seconds | Wall seconds |
+| Corner | Netlists | Simulated points | Transients | ngspice runs | CPU-seconds | Process-seconds | Wall seconds |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | kit | 2989 | 9661 | 16640 | 580 | 944 | 929 |
-| tt_n40C_1v40 | kit | 3747 | 13459 | 22501 | 735 | 1150 | 801 |
-| tt_125C_1v80 | kit | 2889 | 9619 | 16230 | 572 | 1073 | 548 |
-| tt_025C_1v80 | extracted, six cells | 1619 | 4590 | 8446 | 263 | 427 | 218 |
-| typ_1p20V_25C | sg13g2, five cells | 1639 | 5183 | 8285 | 280 | 413 | 419 |
-| typ_1p08V_m40C | sg13g2, five cells | 1406 | 3952 | 7019 | 258 | 318 | 325 |
-| typ_1p20V_125C | sg13g2, five cells | 1864 | 6010 | 9293 | 306 | 417 | 414 |
+| tt_025C_1v80 | kit | 9661 | 16640 | 580 | 460 | 883 | 453 |
+| tt_n40C_1v40 | kit | 13459 | 22501 | 735 | 593 | 820 | 418 |
+| tt_125C_1v80 | kit | 9619 | 16230 | 572 | 452 | 448 | 231 |
+| tt_025C_1v80 | extracted, eight cells | 8449 | 14491 | 552 | 439 | 436 | 224 |
+| typ_1p20V_25C | sg13g2, five cells | 5183 | 8285 | 280 | 198 | 393 | 204 |
+| typ_1p08V_m40C | sg13g2, five cells | 3952 | 7019 | 258 | 153 | 301 | 158 |
+| typ_1p20V_125C | sg13g2, five cells | 6010 | 9293 | 306 | 213 | 407 | 211 |
 
-Table points are the grid sizes of every written arc summed, the disable tables included. Simulated points add the screening points, interval centres, edge middles, the step proofs and the left-out states' nine centres, each for every state that ran them. fa_1 took 48% to 51% of each sky130 corner's ngspice time, at 0.16 s a transient against about 0.04 s for the other cells (design review R89). The two input capacitance methods were at most 3.21%, 3.07% and 3.19% apart at the three sky130 corners (fa_1's CIN each time), 1.65% on the extracted netlists (nor4b_2's A) and 1.42%, 2.30% and 0.18% at the sg13g2 corners.
+Simulated points are the table points of every state that ran, with the screening points, interval centres, edge middles, the step proofs and the left-out states' nine centres. The two input capacitance methods were at most 3.21%, 3.07% and 3.19% apart at the three sky130 corners (fa_1's CIN each time), 1.71% on the extracted netlists (a221oi_1's A2) and 1.44%, 2.31% and 0.21% at the sg13g2 corners.
 
-signoff passed 785 of 820 arcs items on the kit netlists, 132 of 146 on the extracted ones and 297 of 318 on sg13g2. Those that failed are ebufn_2's and sg13g2_ebufn_2's Z delay and slew items at the bare index, open under their 'tool:' rows, and every other check passed or had nothing to judge; the verdict was SIGNOFF OPEN on all three. The kit median error was 9.69% at tt_025C_1v80 on the kit netlists, 5.72% on the six extracted cells and 4.93% at typ_1p20V_25C on the sg13g2 sample. The six faults were caught in 255 s. The stand-in table check's worst point was 0.40 of the bound on the kit netlists (tt_n40C_1v40), 0.26 on the extracted ones and 0.32 on sg13g2 (typ_1p20V_25C). The leakage check passed 456, 72 and 168 groups. The disable check's worst point was 0.20, 0.29 and 0.12 of the bound at the three sky130 corners, 0.29 on the extracted netlists and 0.28, 0.30 and 0.28 at the sg13g2 corners. The timed-path check passed 48 paths, the worst +3.55% (tt_125C_1v80, select_positive). The `leak` study of sg13g2_nor4_2 at -40, 25, 85 and 125 C confirmed 84 crossovers, with KCL at 0.21 of its bound at worst and up to 49% of the supply nodes' current flowing through gates (A&B&C&!D at -40 C). The whole run took 54.5 minutes, past the 50-minute trigger: the clean clone of f7ff134, the same without the chains side by side and with two faults rebuilding nor4b_2, took 60.5 minutes with its chains one after the other, and that of 76e7493, with all eight cells on the extracted netlists, 69.9 minutes with other runs beside it part of the time. The same corners ran about 30% slower than on the day of ed69895 (tt_125C_1v80: 492 s against 418 s of wall time for the same 16230 transients, both on an idle machine).
+signoff passed 785 of 820 arcs items on the kit netlists, 260 of 274 on the extracted ones and 297 of 318 on sg13g2. Those that failed are ebufn_2's and sg13g2_ebufn_2's Z delay and slew items at the bare index, open under their 'tool:' rows, and every other check passed or had nothing to judge; the verdict was SIGNOFF OPEN on all three. The kit median error was 9.69% at tt_025C_1v80 on the kit netlists, 6.53% on the eight extracted cells and 4.93% at typ_1p20V_25C on the sg13g2 sample. The six faults were caught in 103 s. The stand-in table check's worst point was 0.40 of the bound on the kit netlists (tt_n40C_1v40), 0.26 on the extracted ones and 0.32 on sg13g2 (typ_1p20V_25C). The leakage check passed 456, 152 and 168 groups. The disable check's worst point was 0.20, 0.29 and 0.12 of the bound at the three sky130 corners, 0.29 on the extracted netlists and 0.28, 0.30 and 0.28 at the sg13g2 corners. The timed-path check passed 56 paths, the worst +3.55% (tt_125C_1v80, select_positive). The `leak` study of sg13g2_nor4_2 at -40, 25, 85 and 125 C confirmed 84 crossovers, with KCL at 0.21 of its bound at worst and up to 49% of the supply nodes' current flowing through gates (A&B&C&!D at -40 C). The fit playback's worst point was 0.004 of its bound (inv_8's A at 105 C).
+
+The three-state cells' own kit medians, from `knit-corners histograms` on the same run's reference tables, were 11.9% for ebufn_2 on the kit netlists (540 entries, signed median -11.9%), 10.9% on the extracted ones (432 entries) and 5.7% for sg13g2_ebufn_2 (1584 entries, signed median -1.4%). On sky130 the kit's Z tables follow a run with the bare index as the external load, while ours are simulated at the index less Z's capacitance, so a kit median on a three-state cell measures that difference of convention as well as the model (design review R91).
+
+`knit_corners.citime` read the whole run from its control group: 28.0 minutes of wall time and 52.9 CPU-minutes, within the 50 wall-minutes and 80 CPU-minutes past which the CI sample shrinks. The same tree's earlier clean-clone runs took 54.5 to 69.9 minutes on hosts where other runs shared the cores (design review R92).
 
 The checks added between 30a9e75 and ed69895, timed on the clean clone of ed69895 on cores 0 and 1 with an empty ngspice cache, when the extracted library still held all eight cells:
 
@@ -163,4 +167,3 @@ The checks added between 30a9e75 and ed69895, timed on the clean clone of ed6989
 | Monte Carlo (`make mc-check`) | nor4b_2's threshold sigma 23.38 mV against 19.95 mV from the kit's spreads (ratio 1.172 within 0.802 to 1.197); mismatch U of !A&!B&!C&D_N at 25 C 0.1242 against signoff's 0.1061, 0.0182 apart within 0.0375 | 44 |
 | signoff's Monte Carlo row (50 samples, inside `make signoff`) | 0.1061 | 39 |
 
-The clean-clone CI of 3c38ff2, the landing before covering, took 64.6 minutes on the same two cores while four to six other cores ran ngspice (the before-and-after builds of `doc/refinement.rst` and a grid run), and its corners took 1401, 1741 and 1459 core-seconds for 23047, 31127 and 22200 transients. Core-seconds rise by about three quarters on this machine when every core is busy, so that figure and the one above do not compare; the transient counts do.
