@@ -38,7 +38,7 @@ EXTRACTED_NAMES = $(shell sed -e 's/\#.*//' $(EXTRACTED_CELLS))
 .PHONY: all char libs signoff signoff-extracted standin-extracted leakage-extracted histograms extract check test \
 	pending standin-check disable-check leak leakage-check inversion inversion-check vth grid samples bench clean \
 	mapping paths mc-check mc sg13g2-libs signoff-sg13g2 leakage-sg13g2 disable-sg13g2 mapping-sg13g2 \
-	leak-sg13g2 sg13g2-check grid-sg13g2 standin-sg13g2 check-sky130 check-sg13g2
+	leak-sg13g2 sg13g2-check grid-sg13g2 standin-sg13g2 check-sky130 check-sg13g2 leak-settle
 .SECONDARY: $(foreach corner,$(GRID),$(BUILD)/kit/$(corner)/char.json) $(BUILD)/extracted/tt_025C_1v80/char.json
 
 all: libs
@@ -318,6 +318,13 @@ doc/samples/sky130_fd_sc_hd__inv_8__%.lib: $(BUILD)/kit/%/char.json
 	{ echo "/* Written by \`knit-corners char --corner $(corner_$*) --cells $(CELLS) --out $(BUILD)\` on" \
 		"$$(date -u -r $(BUILD)/kit/$*/sky130_fd_sc_hd__inv_8.lib +%Y-%m-%d); copied here by \`make samples\` */"; \
 		cat $(BUILD)/kit/$*/sky130_fd_sc_hd__inv_8.lib; } > $@
+
+# The leakage method's acceptance runs (design review R74, R76, R77), not in CI: every state of the
+# extracted cells at ss_n40C_1v28, ff_n40C_1v95 and ss_100C_1v60 with char's method, the gmin proofs,
+# and the settling transient against Newton where Newton solves; doc/leak_settle.md is its report
+leak-settle: $(VENV)/installed $(EXTRACTED)
+	PYTHONPATH=src $(PYTHON) doc/runs/leak_settle.py $(BUILD) $(BUILD)/leak_settle.json doc/leak_settle.md $(JOBS) \
+		$(EXTRACTED_NAMES)
 
 # BENCHMARK
 bench: $(VENV)/installed

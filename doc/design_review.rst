@@ -1075,3 +1075,84 @@ those tables.
        the library itself.
      - ``tests/test_paths.py`` (a target holds its library's cells; the chains that a library
        holds, and the rest named); the clean-clone CI with eight extracted cells.
+
+   * - R74
+     - On the extracted netlists at ss_n40C_1v28, Newton's method failed for a221oi_1's all-low
+       state, gmin and source stepping failed too, and ngspice's transient-op fallback gave 160 nW,
+       six orders above the state.
+     - serious
+     - The fallback is never a solution: ``Runner.require_points`` returns the values charged to
+       it, uncached, and such a state goes to the settling transient of R76. A singular matrix that
+       source stepping meets on its way to the fallback is part of that fallback (mux2i_1's
+       !A0&A1&!S at gmin 1e-19 there); anywhere else it still fails the run.
+     - ``tests/test_runner.py`` (a fallback returned to a caller that takes it and not cached, and
+       failing every other caller; a singular matrix before a fallback and one without);
+       ``make leak-settle``.
+
+   * - R76
+     - Newton fails at the cold corner itself, so no continuation reaches it: the stack nodes carry
+       about 1e-18 A through about 1e-16 S. With ``itl1`` at 5000, 30 states of the five cells fell
+       back at ss_n40C_1v28 and 20 at ff_n40C_1v95.
+     - serious
+     - A settling transient at the corner solves such a state: from the same netlist's operating
+       point at 25 C (85 C where the corner is at 25 C), its first point holding every node there,
+       gear integration, Newton's voltage test at 10 uV (at ngspice's 1 uV a step took 27
+       iterations on a221oi_1's all-high state, and at 100 uV floating stack nodes wandered 81 mV
+       past the rail), to 1000 s and then 10000 s. It is settled where over its last decade every
+       node moves by less than a thousandth of the supply and the figure by less than 0.1%, and no
+       node ends outside the rails by a thousandth of the supply, since at DC none can. A state
+       that no method solves leaves its cell out of the corner's library, named in ``char.json``
+       with the reason and printed with its ``signoff/pending`` row.
+     - ``tests/test_leakage_solve.py`` (a settled state, one not settled at either stop, one whose
+       node ends above the rail, Newton falling back at the corner and at both starts, the settled
+       test just inside and just past each bound, the largest node move in either order, an
+       unsolved state leaving its cell out); ``make leak-settle``, which runs every state of the
+       extracted cells at ss_n40C_1v28, ff_n40C_1v95 and ss_100C_1v60 and compares the settling
+       transient with Newton where Newton solves (``doc/leak_settle.md``).
+
+   * - R77
+     - At femtowatt leakage the supply sources' currents are rounding: on the extracted a221oi_1 at
+       ss_n40C_1v28 they gave 4.3 times the devices' own current, and the least state moved
+       1.14% with gmin ten times lower, one rounding step.
+     - serious
+     - Each state's figure is the power that the devices dissipate, each terminal's current from
+       the models' operating-point values times its node's voltage, and the sources' power is held
+       to it within the split's KCL bound, 1% or 2 fA times the supply. A state where gmin across
+       the junctions carries more than 0.5% of the figure runs again at a tenth of its gmin, down
+       to 1e-22 S, and the gmin proof runs at a tenth of the least state's own gmin.
+     - ``tests/test_leakage_solve.py`` (the figure of a two-device circuit against a hand sum, and
+       gmin's junction power by hand; a source sum just inside and just past the KCL floor and the
+       1% bound; a figure that is not positive; a missing or garbled terminal value or node
+       voltage; gmin lowered where its share shows, and a state whose share stays past it at
+       1e-22 S left unsolved); the leakage check and the gmin proofs of the clean-clone CI.
+
+   * - R98
+     - Taking the figure from the device terminals moved leakage groups on the kit netlists by more
+       than R77 expected. Against the clean-clone CI of 52b64b1, 52 of the 228 groups of the eight
+       sky130 cells at the three CI corners moved by more than 0.1%, 49 of them at tt_n40C_1v40, the
+       largest +0.525% (a221oi_1's !A1&A2&!B1&!B2&!C1, 42.54 fW to 42.76 fW); one of the 84 sg13g2
+       groups did, by -0.227% (sg13g2_nor4_2's A&!B&C&D at typ_1p08V_m40C, 46.03 pW to 45.92 pW).
+     - serious
+     - At that sky130 state the VPB source reads -0.16 fA while the devices on VPB draw 9e-22 A,
+       and the four supply sources' currents sum to -0.16 fA, not zero, the same at ``abstol``
+       1e-16 to 1e-20 and gmin 1e-18 to 1e-21; with VPB tied to VPWR in the netlist, VPWR's source
+       reads that much less, while every inner node's terminal currents sum to within 5e-18 A. The
+       earlier figures carried that error of the sources, about 0.22 fW at 1.4 V, and the terminal
+       figure is kept. At sg13g2's state the split's gate parts carry 49% of the current, and its
+       terminals lie 0.2% from the sources within the split's 1% bound; that difference now
+       stands in the figure, and which of the two is nearer the devices was not settled here.
+     - ``doc/runs/leakage_against_build.py`` on the per-cell libraries of the clean-clone CI of
+       52b64b1 at its six corners (2026-12-24); the leakage check of the clean-clone CI.
+
+   * - R99
+     - The leakage method of R76 does not carry ``char`` through a cold corner on the extracted
+       netlists: at ss_n40C_1v28, ``char --netlist extracted`` stopped before any leakage run, on
+       a221oi_1's input admittance, where the operating point of A2 at 0.54 V (gmin 1e-18 S) was
+       reached only by ngspice's transient-op fallback.
+     - serious
+     - Open: the AC points of the admittance method need an operating point that Newton does not
+       reach there, and no method for it is built. The run fails with the deck kept, as any
+       fallback does, and ``signoff/pending`` holds the row
+       ``knit:unbuilt:extracted_cold_admittance``.
+     - The run of this review (``char --netlist extracted --corner ss:1.28V:-40C`` on
+       ``cells_extracted.txt``, 2026-12-24).

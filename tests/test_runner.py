@@ -122,6 +122,11 @@ def test_settled_run_cached(tmp_path, runner, models):
 
 # OPERATING POINTS
 
+def inverter_leakage(setup, job):
+    """The plain leakage deck of inv_8's two states, s0_power and s1_power."""
+    return leakage.leakage_deck(setup, job.cell, [{"A": 0}, {"A": 1}])
+
+
 STEPPINGS_FAILED = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
                     "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n")
 FALLBACK = ("Note: Starting source stepping\nWarning: source stepping failed\n"
@@ -133,10 +138,10 @@ def test_fallback_operating_point_fails_naming_the_state(tmp_path, runner, model
     answer(tmp_path, "s0_power = 1.773e-12\n" + STEPPINGS_FAILED + FALLBACK + "s1_power = 1.0e-07\n")
     with pytest.raises(SimulationError, match=r"inv_8 leakage: the operating point of A was reached only by "
                                               r"ngspice's transient-op fallback"):
-        leakage.measure(setup, runner, job.cell)
+        runner.require(inverter_leakage(setup, job))
     answer(tmp_path, STEPPINGS_FAILED + FALLBACK + "s0_power = 1.773e-12\ns1_power = 2.18e-11\n")
     with pytest.raises(SimulationError, match=r"operating point of !A was reached only"):
-        leakage.measure(setup, runner, job.cell)
+        runner.require(inverter_leakage(setup, job))
     assert not list(runner.cache.iterdir())
 
 
@@ -144,16 +149,51 @@ def test_fallback_after_the_last_value_fails(tmp_path, runner, models):
     setup, job = inverter_job(models)
     answer(tmp_path, "s0_power = 1.773e-12\ns1_power = 2.18e-11\n" + FALLBACK)
     with pytest.raises(SimulationError, match=r"operating point of the last analysis"):
-        leakage.measure(setup, runner, job.cell)
+        runner.require(inverter_leakage(setup, job))
 
 
 def test_source_stepping_after_failed_gmin_steppings_passes(tmp_path, runner, models):
     setup, job = inverter_job(models)
     answer(tmp_path, STEPPINGS_FAILED + "Note: Starting source stepping\nNote: Source stepping completed\n"
                      "s0_power = 1.773e-12\ns1_power = 2.18e-11\n")
-    assert leakage.measure(setup, runner, job.cell) == [("!A", pytest.approx(1.773e-3)),
-                                                        ("A", pytest.approx(2.18e-2))]
+    assert runner.require(inverter_leakage(setup, job)) == {"s0_power": 1.773e-12, "s1_power": 2.18e-11}
 
+
+def test_fallback_returned_to_a_caller_that_takes_it_and_not_cached(tmp_path, runner, models):
+    setup, job = inverter_job(models)
+    answer(tmp_path, "s0_power = 1.773e-12\n" + STEPPINGS_FAILED + FALLBACK + "s1_power = 1.0e-07\n")
+    values, fallbacks = runner.require_points(inverter_leakage(setup, job))
+    assert values == {"s0_power": 1.773e-12, "s1_power": 1.0e-07}
+    assert fallbacks == ["s1_power"]
+    assert not list(runner.cache.iterdir())
+    # a missing value still fails
+    answer(tmp_path, "s0_power = 1.773e-12\n" + FALLBACK)
+    with pytest.raises(SimulationError, match=r"no value for s1_power"):
+        runner.require_points(inverter_leakage(setup, job))
+
+
+
+SINGULAR = "Warning: singular matrix:  check nodes xdut.a_193_47# and xdut.a_27_47#\n\n"
+
+
+def test_singular_matrix_on_the_way_to_a_fallback_is_that_fallback(tmp_path, runner, models):
+    # as mux2i_1's !A0&A1&!S on the extracted netlist at ss_n40C_1v28, gmin 1e-19
+    setup, job = inverter_job(models)
+    answer(tmp_path, "s0_power = 1.773e-12\n" + STEPPINGS_FAILED + "Note: Starting source stepping\n" + SINGULAR +
+           "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+           "s1_power = 1.0e-07\n")
+    values, fallbacks = runner.require_points(inverter_leakage(setup, job))
+    assert fallbacks == ["s1_power"]
+    # a caller that takes no fallback still fails, on the fallback
+    with pytest.raises(SimulationError, match=r"operating point of A was reached only|singular matrix"):
+        runner.require(inverter_leakage(setup, job))
+
+
+def test_singular_matrix_without_a_fallback_fails(tmp_path, runner, models):
+    setup, job = inverter_job(models)
+    answer(tmp_path, "s0_power = 1.773e-12\n" + SINGULAR + "s1_power = 2.18e-11\n" + FALLBACK)
+    with pytest.raises(SimulationError, match=r"ngspice failed \(singular matrix\)"):
+        runner.require_points(inverter_leakage(setup, job))
 
 # CACHE AND KEPT DECKS
 
@@ -197,4 +237,4 @@ def test_deck_with_a_missing_value_is_kept_and_named(tmp_path, runner, models):
     answer(tmp_path, "s0_power = 1.773e-12\n")
     setup, job = inverter_job(models)
     with pytest.raises(SimulationError, match=r"no value for s1_power \(A\); deck and output kept in .*failed"):
-        leakage.measure(setup, runner, job.cell)
+        runner.require(inverter_leakage(setup, job))

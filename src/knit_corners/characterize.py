@@ -271,6 +271,8 @@ class CellModel:
     capacitance: dict
     leakage: list
     max_capacitance: dict
+    leakage_figures: list = field(default_factory=list)     # leakage.StateFigure of every solved state
+    leakage_unsolved: dict = field(default_factory=dict)    # when -> reason of each state no method solves
 
     @property
     def remaining(self):
@@ -502,12 +504,13 @@ def characterise(setup, runner, cells, log=print):
             if arc_model.arc.timing_type == "three_state_disable" and not arc_model.left_out:
                 tristate.check_load_spread(cell.name, arc_model, setup.units["time"])
         pins = {**inputs[cell.name], **outputs[cell.name]}
-        leak = leakage.measure(setup, runner, cell)
+        figures, unsolved = leakage.measure(setup, runner, cell)
+        leak = [(figure.when, figure.power / setup.units["power"]) for figure in figures]
         limits = {}
         for output in cell.loads:
             limits[output] = min(_output_limit(model, cell.slews[-1]) for model in own
                                  if model.arc.pin == output and _transitions(model))
-        model = CellModel(cell, own, pins, leak, limits)
+        model = CellModel(cell, own, pins, leak, limits, figures, unsolved)
         models.append(model)
         log(f"{setup.corner.name}: {cell.name} done, " +
             ", ".join(f"{m.arc.label} {len(m.slews)}x{len(m.loads)}" for m in own))
@@ -516,7 +519,15 @@ def characterise(setup, runner, cells, log=print):
                 f"{grid.MAX_INDEX} still missing at slew {miss['slew']:g}, load {miss['load']:g}: "
                 f"simulated {miss['simulated']:g}, interpolated {miss['interpolated']:g}, "
                 f"{miss['bound_ratio']:.2f} times the specification's bound")
-    gmin = [leakage.prove_gmin(setup, runner, model.facts, model.leakage) for model in models]
+    gmin = [leakage.prove_gmin(setup, runner, model.facts, model.leakage_figures) for model in models
+            if not model.leakage_unsolved]
+    solved = [figure for model in models for figure in model.leakage_figures]
+    methods = {method: sum(figure.method == method for figure in solved) for method in ("newton", "settled")}
+    lowered = sum(figure.point.gmin < leakage.GMIN for figure in solved)
+    unsolved = sum(len(model.leakage_unsolved) for model in models)
+    log(f"{setup.corner.name}: leakage of {len(solved) + unsolved} states, {methods['newton']} by Newton and "
+        f"{methods['settled']} by a settling transient, {lowered} at a gmin below {leakage.GMIN:g}, "
+        f"{unsolved} that no method solves")
     return models, {"step_proof": proof, "disable_step_proof": disable_proofs, "gmin_rerun": gmin,
                     "screening": screening}
 

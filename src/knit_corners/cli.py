@@ -16,7 +16,7 @@ from .checks.standin import StandInError
 from .corner import Corner, CornerError, parse_corner, parse_supplies, parse_temperatures
 from .extraction import ExtractionError
 from .gaps import GapsError
-from .leakage import LeakageError
+from .leakage import LeakageError, leakage_record
 from .liberty.header import HeaderError, rewrite_header
 from .liberty.merge import MergeError, merge
 from .liberty.writer import library_text
@@ -130,6 +130,7 @@ def command_char(args):
                 "max_capacitance": model.max_capacitance,
                 "input_capacitance": {pin: model.capacitance[pin] for pin in model.facts.inputs},
                 "three_state_capacitance": {pin: model.capacitance[pin] for pin in model.facts.three_state},
+                "leakage": leakage_record(model.leakage_figures, model.leakage_unsolved),
             } for model in models},
             "written": written,
             "left_out": left_out,
@@ -139,10 +140,16 @@ def command_char(args):
         (folder / "char.json").write_text(json.dumps(summary, indent=1) + "\n")
         total = cpu["ngspice"] + cpu["python"]
         for cell, misses in left_out.items():
+            row = f"CONFIGURATION:liberty:{cell}/{corner.name}/present"
+            unsolved = [miss for miss in misses if "leakage" in miss]
+            if unsolved:
+                print(f"{corner.name}: {cell} left out of the library: the leakage of {len(unsolved)} states has "
+                      f"no solution, first {unsolved[0]['leakage']}: {unsolved[0]['reason']}; list it as {row}")
+                continue
             worst = max(misses, key=lambda miss: miss["bound_ratio"])
             print(f"{corner.name}: {cell} left out of the library: {worst['arc']} {worst['table']} at slew "
                   f"{worst['slew']:g}, load {worst['load']:g} misses by {worst['bound_ratio']:.2f} times the "
-                  f"specification's 5% or 2 ps; list it as CONFIGURATION:liberty:{cell}/{corner.name}/present")
+                  f"specification's 5% or 2 ps; list it as {row}")
         for cell, found in groups.items():
             for group in found:
                 print(f"{corner.name}: {cell} {group['arc']} left out of the library, the rest of the cell written: "
@@ -156,11 +163,16 @@ def command_char(args):
 
 
 def write_libraries(folder, header, models):
-    """One library file a cell; a cell with a miss past the specification's bound is left out."""
+    """One library file a cell; a cell with a miss past the specification's bound, or with a leakage
+    state that no method solves, is left out."""
     written, left_out = [], {}
     for model in models:
         path = folder / f"{model.facts.name}.lib"
-        if model.past_bound:
+        if model.leakage_unsolved:
+            left_out[model.facts.name] = [{"leakage": when, "reason": reason}
+                                          for when, reason in model.leakage_unsolved.items()]
+            path.unlink(missing_ok=True)
+        elif model.past_bound:
             left_out[model.facts.name] = model.past_bound
             path.unlink(missing_ok=True)
         else:

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from . import kit
 from .cells import input_states, when_string
 from .setup import CharacterisationError
-from .spice import Deck, SimulationError, render
+from .spice import Deck, render
 
 GMIN = 1e-18
 GMIN_RERUN_PERCENT = 1.0
@@ -20,34 +20,6 @@ def leakage_deck(setup, cell, states, gmin=GMIN):
     text = render("leakage.sp", **setup.common(cell), inputs=cell.inputs, states=rendered, gmin=gmin,
                   abstol=setup.kit.leakage_abstol)
     return Deck(text, setup.models, f"{cell.name} leakage", expects, cell=cell.name)
-
-
-def measure(setup, runner, cell):
-    """(when, power in library units) of every input state."""
-    states = list(input_states(cell.inputs))
-    deck = leakage_deck(setup, cell, states)
-    values = runner.require(deck)
-    unit = setup.units["power"]
-    found = []
-    for number, levels in enumerate(states):
-        power = values[f"s{number}_power"]
-        if power <= 0:
-            raise SimulationError(f"{cell.name} leakage {when_string(levels)}: power {power:g} W is not positive")
-        found.append((when_string(levels), power / unit))
-    return found
-
-
-def prove_gmin(setup, runner, cell, found):
-    """The least-leaking state again with gmin ten times lower must move by less than 1%."""
-    least = min(range(len(found)), key=lambda k: found[k][1])
-    levels = list(input_states(cell.inputs))[least]
-    deck = leakage_deck(setup, cell, [levels], gmin=GMIN / 10)
-    power = runner.require(deck)["s0_power"] / setup.units["power"]
-    moved = abs(power - found[least][1]) / found[least][1] * 100
-    if moved >= GMIN_RERUN_PERCENT:
-        raise CharacterisationError(f"{cell.name} leakage {found[least][0]} moves {moved:.2f}% with gmin ten "
-                                    f"times lower, so the solver floor sets it")
-    return {"cell": cell.name, "state": found[least][0], "moved_percent": moved}
 
 
 # TERMINAL SPLIT
@@ -99,6 +71,10 @@ class Device:
     @property
     def polarity(self):
         return 1 if self.kind == "n" else -1
+
+    @property
+    def terminals(self):
+        return (("drain", self.drain), ("gate", self.gate), ("source", self.source), ("bulk", self.bulk))
 
 
 def devices(subcircuit, own=None):
@@ -169,8 +145,7 @@ def node_split(device_list, parts, nodes):
     split = {node: dict.fromkeys(PARTS, 0.0) for node in nodes}
     for device in device_list:
         into = parts[device.name]
-        for terminal, node in (("drain", device.drain), ("source", device.source), ("gate", device.gate),
-                               ("bulk", device.bulk)):
+        for terminal, node in device.terminals:
             if node in split:
                 for part, value in into[terminal].items():
                     split[node][part] += value
@@ -202,6 +177,43 @@ def source_names(own):
 class LeakRun:
     temp: float
     levels: dict
+    gmin: float = None      # the deck's gmin where None
+
+
+def cell_nodes(cell, device_list, own):
+    """(node, ngspice name) of every device node that no source holds: the cell's inner nodes, inside
+    xdut, and its outputs, in the order the devices name them."""
+    held = {node for node, _ in own.supplies} | set(cell.inputs)
+    found = {}
+    for device in device_list:
+        for _, node in device.terminals:
+            if node not in held and node not in found:
+                found[node] = node if node in cell.ports else f"xdut.{node}"
+    return list(found.items())
+
+
+def dissipated(device_list, parts, volts):
+    """Power that the devices dissipate: the current into each terminal times its node's voltage, summed.
+
+    At femtowatt leakage the supply sources' currents carry the solver's residual, up to 4.3 times the
+    devices' own current (design review R77). A residual at a node that an on device ties to a rail
+    moves that device's current, but it moves its drain and source alike, whose voltages differ by
+    less than a picovolt, so it adds nothing here.
+    """
+    total = 0.0
+    for device in device_list:
+        for terminal, node in device.terminals:
+            if node not in volts:
+                raise LeakageError(f"no voltage of node {node} of {device.name}")
+            total += volts[node] * sum(parts[device.name][terminal].values())
+    return total
+
+
+def gmin_power(device_list, volts, gmin):
+    """Power of gmin across every junction of the devices. BSIM4 puts gmin beside each junction; PSP is
+    taken alike, and the gmin proof decides on both."""
+    return gmin * sum((volts[device.bulk] - volts[device.drain]) ** 2 + (volts[device.bulk] - volts[device.source]) ** 2
+                      for device in device_list)
 
 
 @dataclass
@@ -213,54 +225,318 @@ class LeakPoint:
     split: dict = None      # node -> part -> A
     kcl: dict = None        # node -> (terminals, delivered) past the KCL bound
     inputs: dict = None     # input pin -> current its source delivers into the cell, A (gate current)
+    volts: dict = None      # node -> V of every device node, with nodes
+    dissipated: float = None    # W that the devices dissipate, with nodes
+    gmin_power: float = None    # W of gmin across the junctions, with nodes
+    gmin: float = None
 
     @property
     def when(self):
         return when_string(self.levels)
 
 
-def leak_deck(setup, cell, runs, split=True, gmin=GMIN):
-    device_list = devices(cell.subcircuit, setup.kit) if split else []
+def leak_deck(setup, cell, runs, split=True, gmin=GMIN, nodes=False, title="leak"):
+    """One operating point a run; with nodes, also every device node's voltage, which needs split."""
+    device_list = devices(cell.subcircuit, setup.kit) if split or nodes else []
     quantities = DEVICE_QUANTITIES[setup.kit.device_law]
-    sources = dict(source_names(setup.kit).values()) | {f"in_{pin.lower()}": f"vin_{pin.lower()}"
-                                                        for pin in cell.inputs}
+    sources = deck_sources(setup, cell)
+    named = cell_nodes(cell, device_list, setup.kit) if nodes else []
     rendered, expects = [], {}
     for number, run in enumerate(runs):
         key = f"r{number}"
         point = f"{when_string(run.levels)} at {run.temp:g} C"
-        rendered.append({"key": key, "temp": f"{run.temp:.10g}", "levels": run.levels, "when": when_string(run.levels)})
-        for source in sources:
-            expects[f"{key}_{source}_current"] = point
-        for device in device_list:
-            for quantity in quantities:
-                expects[f"{key}_{device.key}_{quantity}"] = f"{device.name} {quantity}, {point}"
+        rendered.append({"key": key, "temp": f"{run.temp:.10g}", "levels": run.levels, "when": when_string(run.levels),
+                         "gmin": run.gmin})
+        expects |= point_expects(key, point, sources, device_list, quantities, named)
     values = {**setup.common(cell), "temp": runs[0].temp}
     text = render("leak.sp", **values, process=setup.corner.process, inputs=cell.inputs, runs=rendered,
                   sources=sources, devices=[{"key": device.key, "path": device.path} for device in device_list],
-                  device_quantities=quantities, split=split, gmin=gmin, abstol=setup.kit.leakage_abstol)
-    return Deck(text, setup.models, f"{cell.name} leak", expects, cell=cell.name)
+                  device_quantities=quantities, split=bool(device_list), gmin=gmin, abstol=setup.kit.leakage_abstol,
+                  nodes=[{"key": f"n{number}", "name": name} for number, (_, name) in enumerate(named)])
+    if title != "leak":
+        # the title keeps char's and the check's runs apart in the cache; the leak study's decks stay as they were
+        text = text.replace(f"* {cell.name} leakage", f"* {cell.name} {title}", 1)
+    return Deck(text, setup.models, f"{cell.name} {title}", expects, cell=cell.name)
 
 
-def read_leak(setup, cell, runs, values, split=True):
-    """Power, supply and input currents and, with split, the terminal split and its KCL misses of every run."""
-    device_list = devices(cell.subcircuit, setup.kit) if split else []
+def deck_sources(setup, cell):
+    """value name -> source of every supply and input."""
+    return dict(source_names(setup.kit).values()) | {f"in_{pin.lower()}": f"vin_{pin.lower()}" for pin in cell.inputs}
+
+
+def point_expects(key, point, sources, device_list, quantities, named):
+    expects = {f"{key}_{source}_current": point for source in sources}
+    for device in device_list:
+        for quantity in quantities:
+            expects[f"{key}_{device.key}_{quantity}"] = f"{device.name} {quantity}, {point}"
+    for number, (node, _) in enumerate(named):
+        expects[f"{key}_n{number}"] = f"voltage of {node}, {point}"
+    return expects
+
+
+def read_leak(setup, cell, runs, values, split=True, nodes=False):
+    """Power, supply and input currents and, with split, the terminal split and its KCL misses of every
+    run; with nodes, also the node voltages, the devices' dissipated power and gmin's share of it."""
+    return [read_point(setup, cell, run, lambda name, key=f"r{number}": values[f"{key}_{name}"], split, nodes)
+            for number, run in enumerate(runs)]
+
+
+def read_point(setup, cell, run, read, split=True, nodes=False):
+    device_list = devices(cell.subcircuit, setup.kit) if split or nodes else []
     quantities = DEVICE_QUANTITIES[setup.kit.device_law]
     names = source_names(setup.kit)
-    powered = setup.kit.supply_nodes("vdd")
+    delivered = {node: -read(f"{name}_current") for node, (name, _) in names.items()}
+    power = setup.vdd * sum(delivered[node] for node in setup.kit.supply_nodes("vdd"))
+    inputs = {pin: -read(f"in_{pin.lower()}_current") for pin in cell.inputs}
+    for pin in cell.inputs:
+        power += run.levels[pin] * setup.vdd * inputs[pin]
+    point = LeakPoint(run.temp, run.levels, power, delivered, inputs=inputs, gmin=run.gmin)
+    if device_list:
+        parts = {device.name: terminal_parts(device, {quantity: read(f"{device.key}_{quantity}")
+                                                      for quantity in quantities})
+                 for device in device_list}
+        point.split = node_split(device_list, parts, list(names))
+        point.kcl = kcl_misses(point.split, delivered)
+    if nodes:
+        volts = {node: (setup.vdd if level == "vdd" else 0.0) for node, level in setup.kit.supplies}
+        volts |= {pin: run.levels[pin] * setup.vdd for pin in cell.inputs}
+        for number, (node, _) in enumerate(cell_nodes(cell, device_list, setup.kit)):
+            volts[node] = read(f"n{number}")
+        if run.gmin is None:
+            raise LeakageError("a run read with its node voltages needs its own gmin")
+        point.volts = volts
+        point.dissipated = dissipated(device_list, parts, volts)
+        point.gmin_power = gmin_power(device_list, volts, run.gmin)
+    return point
+
+
+# STATE FIGURES (design review R74, R76, R77)
+
+# A state whose gmin junction power passes this share of its figure runs again at a tenth of its gmin,
+# so that the gmin proof's 1% keeps a margin; on the kit netlists no state comes near it
+GMIN_SHARE_PERCENT = 0.5
+GMIN_LEAST = 1e-22
+# The operating points that a settling transient may start from, the first that Newton reaches
+START_TEMPS = (25.0, 85.0)
+# A settling transient runs to the first stop and, not settled there, to the next; its output steps are
+# a thousandth of the stop. At ss_n40C_1v28 the extracted a221oi_1's stack nodes carry about 1e-18 A
+# through about 1e-16 S, a time constant of some 10 s
+SETTLE_STOPS = (1e3, 1e4)
+SETTLE_STEPS = 1000
+# Newton's voltage test at each step of the settling transient; ngspice's 1 uV took 27 iterations a step
+# on a221oi_1's all-high state at ss_n40C_1v28, 100 uV took 9 and let floating stack nodes wander 81 mV past
+# the rail; 10 uV held them within it
+SETTLE_VNTOL = 1e-5
+# Settled: over the last decade of time every node moves by less than this share of the supply, the
+# figure by less than this percentage, and at the end no node lies outside the rails by this share
+SETTLE_NODE_SHARE = 1e-3
+SETTLE_FIGURE_PERCENT = 0.1
+
+
+@dataclass
+class StateFigure:
+    levels: dict
+    point: LeakPoint
+    method: str             # "newton" or "settled"
+    settling: dict = None   # the settling transient's start, stop and moves over its last decade
+
+    @property
+    def when(self):
+        return when_string(self.levels)
+
+    @property
+    def power(self):
+        return self.point.dissipated
+
+    @property
+    def gmin_share(self):
+        return self.point.gmin_power / self.point.dissipated
+
+    def record(self):
+        found = {"method": self.method, "gmin": self.point.gmin, "power_watt": self.power,
+                 "source_power_watt": self.point.power, "gmin_share_percent": round(100 * self.gmin_share, 4)}
+        if self.settling:
+            found["settling"] = self.settling
+        return found
+
+
+def check_figure(cell, point, vdd):
+    """The sources' power held to the devices' within the terminal split's KCL bound, in current."""
+    if point.dissipated <= 0:
+        raise LeakageError(f"{cell.name} leakage {point.when}: the devices dissipate {point.dissipated:g} W, "
+                           f"not a positive power")
+    apart = abs(point.power - point.dissipated) / vdd
+    bound = max(point.dissipated / vdd * KCL_PERCENT / 100, KCL_FLOOR)
+    if apart > bound:
+        raise LeakageError(f"{cell.name} leakage {point.when}: the sources deliver {point.power:.4e} W and the "
+                           f"devices dissipate {point.dissipated:.4e} W, {apart:.3e} A apart, past {KCL_PERCENT:g}% "
+                           f"or {KCL_FLOOR:g} A")
+
+
+def fallen_runs(fallbacks, count):
+    """Numbers of the runs whose operating point came from the transient-op fallback."""
+    fallen = set()
+    for name in fallbacks:
+        if name is None:
+            fallen.add(count - 1)
+            continue
+        match = re.match(r"r(\d+)_", name)
+        if not match or int(match[1]) >= count:
+            raise LeakageError(f"a fallback charged to {name}, which is no run's value")
+        fallen.add(int(match[1]))
+    return fallen
+
+
+def newton_points(setup, runner, cell, runs, title="leakage"):
+    """LeakPoint of every run, None where Newton fell back to the transient op."""
+    deck = leak_deck(setup, cell, runs, nodes=True, title=title)
+    values, fallbacks = runner.require_points(deck)
+    fallen = fallen_runs(fallbacks, len(runs))
     points = []
     for number, run in enumerate(runs):
-        key = f"r{number}"
-        delivered = {node: -values[f"{key}_{name}_current"] for node, (name, _) in names.items()}
-        power = setup.vdd * sum(delivered[node] for node in powered)
-        inputs = {pin: -values[f"{key}_in_{pin.lower()}_current"] for pin in cell.inputs}
-        for pin in cell.inputs:
-            power += run.levels[pin] * setup.vdd * inputs[pin]
-        point = LeakPoint(run.temp, run.levels, power, delivered, inputs=inputs)
-        if split:
-            parts = {device.name: terminal_parts(device, {
-                quantity: values[f"{key}_{device.key}_{quantity}"] for quantity in quantities})
-                for device in device_list}
-            point.split = node_split(device_list, parts, list(names))
-            point.kcl = kcl_misses(point.split, delivered)
-        points.append(point)
+        if number in fallen:
+            points.append(None)
+            continue
+        points.append(read_point(setup, cell, run, lambda name, key=f"r{number}": values[f"{key}_{name}"],
+                                 nodes=True))
     return points
+
+
+def settle_deck(setup, cell, levels, gmin, start, stop, title="leakage"):
+    """A transient at the corner from the start point's node voltages; its values at a tenth of the stop
+    (a_) and at the stop (b_)."""
+    device_list = devices(cell.subcircuit, setup.kit)
+    quantities = DEVICE_QUANTITIES[setup.kit.device_law]
+    sources = deck_sources(setup, cell)
+    named = cell_nodes(cell, device_list, setup.kit)
+    when = when_string(levels)
+    times = [{"key": "a", "time": stop / 10}, {"key": "b", "time": stop}]
+    expects = {}
+    for at in times:
+        expects |= point_expects(at["key"], f"{when} at {at['time']:g} s of settling", sources, device_list,
+                                 quantities, named)
+    text = render("leak_settle.sp", **setup.common(cell), inputs=cell.inputs, levels=levels, when=when,
+                  sources=sources, devices=[{"key": device.key, "path": device.path} for device in device_list],
+                  device_quantities=quantities, gmin=gmin, abstol=setup.kit.leakage_abstol,
+                  start_temp=f"{start.temp:g}", step=stop / SETTLE_STEPS, stop=stop, times=times, vntol=SETTLE_VNTOL,
+                  nodes=[{"key": f"n{number}", "name": name, "start": f"{start.volts[node]:.9g}"}
+                         for number, (node, name) in enumerate(named)])
+    text = text.replace(f"* {cell.name} leakage", f"* {cell.name} {title}", 1)
+    return Deck(text, setup.models, f"{cell.name} {title} settling {when}", expects, transients=1, cell=cell.name)
+
+
+def settling_moves(early, late, vdd):
+    """The largest node move over the last decade as a share of the supply, with its node, the figure's
+    move in percent, and the farthest that a node lies outside the rails at the end, as a share of the
+    supply. Every device here passes current from the higher terminal to the lower, so at DC no node
+    lies outside the rails; a transient that ends outside them has not settled, however slowly it moves
+    (at reltol 1e-4 a221oi_1's all-high state at ss_n40C_1v28 held a stack node at 1.36 V on a 1.28 V
+    supply from 1000 s to 20000 s)."""
+    node = max(late.volts, key=lambda name: abs(late.volts[name] - early.volts[name]))
+    outside = max(late.volts, key=lambda name: max(late.volts[name] - vdd, -late.volts[name]))
+    return {"node": node, "node_share": abs(late.volts[node] - early.volts[node]) / vdd,
+            "figure_percent": abs(late.dissipated - early.dissipated) / abs(late.dissipated) * 100,
+            "outside_node": outside,
+            "outside_share": max(late.volts[outside] - vdd, -late.volts[outside], 0.0) / vdd}
+
+
+def is_settled(moves):
+    return (moves["node_share"] < SETTLE_NODE_SHARE and moves["figure_percent"] < SETTLE_FIGURE_PERCENT
+            and moves["outside_share"] < SETTLE_NODE_SHARE)
+
+
+def settle(setup, runner, cell, levels, gmin, title="leakage"):
+    """(LeakPoint, record) of a state by a settling transient at the corner, or (None, reason)."""
+    starts = [temp for temp in START_TEMPS if temp != setup.corner.temp]
+    start = None
+    for temp in starts:
+        (found,) = newton_points(setup, runner, cell, [LeakRun(temp, levels, gmin)], title=f"{title} start")
+        if found is not None:
+            start = found
+            break
+    if start is None:
+        return None, f"Newton fell back at the corner and at {' and '.join(f'{temp:g} C' for temp in starts)}"
+    moves = None
+    for stop in SETTLE_STOPS:
+        deck = settle_deck(setup, cell, levels, gmin, start, stop, title)
+        values = runner.require(deck)
+        run = LeakRun(setup.corner.temp, levels, gmin)
+        early, late = (read_point(setup, cell, run, lambda name, key=key: values[f"{key}_{name}"], nodes=True)
+                       for key in ("a", "b"))
+        moves = settling_moves(early, late, setup.vdd)
+        if is_settled(moves):
+            return late, {"start_temp": start.temp, "stop_s": stop, **moves}
+    return None, (f"not settled at {SETTLE_STOPS[-1]:g} s: over its last decade {moves['node']} moved "
+                  f"{moves['node_share']:.2e} of the supply (under {SETTLE_NODE_SHARE:g} needed) and the figure "
+                  f"{moves['figure_percent']:.3f}% (under {SETTLE_FIGURE_PERCENT:g}% needed), and "
+                  f"{moves['outside_node']} ends {moves['outside_share']:.2e} of the supply outside the rails "
+                  f"(under {SETTLE_NODE_SHARE:g} needed)")
+
+
+def solve(setup, runner, cell, states, gmin=GMIN, lower=True, title="leakage", parallel=True):
+    """StateFigure of every state that a method solves, in the order given, and {when: reason} of the rest.
+
+    Newton first, with ngspice's transient-op fallback taken as a failure; where it falls back, a
+    settling transient at the corner, the fallen states side by side on the runner's workers where
+    parallel is set (not from inside a worker). A state whose gmin junction power passes
+    GMIN_SHARE_PERCENT runs again at a tenth of its gmin, down to GMIN_LEAST, where lower is set.
+    """
+    figures, unsolved = {}, {}
+    waiting = {when_string(levels): levels for levels in states}
+    level = gmin
+    while waiting:
+        runs = [LeakRun(setup.corner.temp, levels, level) for levels in waiting.values()]
+        found = dict(zip(waiting, newton_points(setup, runner, cell, runs, title)))
+        fallen = [when for when, point in found.items() if point is None]
+
+        def settled(when, level=level):
+            return settle(setup, runner, cell, waiting[when], level, title)
+        settlings = dict(zip(fallen, (runner.executor.map if parallel else map)(settled, fallen)))
+        still = {}
+        for when, point in found.items():
+            method, settling = "newton", None
+            if point is None:
+                point, settling = settlings[when]
+                if point is None:
+                    unsolved[when] = settling
+                    continue
+                method = "settled"
+            check_figure(cell, point, setup.vdd)
+            figures[when] = StateFigure(waiting[when], point, method, settling)
+            if lower and figures[when].gmin_share * 100 > GMIN_SHARE_PERCENT:
+                still[when] = waiting[when]
+        waiting = still
+        level /= 10
+        if waiting and level < GMIN_LEAST * (1 - 1e-9):
+            for when in waiting:
+                unsolved[when] = (f"gmin's junction power is still {100 * figures.pop(when).gmin_share:.2f}% of "
+                                  f"the figure at gmin {level * 10:g}, past {GMIN_SHARE_PERCENT:g}%")
+            break
+    order = [when_string(levels) for levels in states]
+    return [figures[when] for when in order if when in figures], unsolved
+
+
+def measure(setup, runner, cell):
+    """StateFigure of every input state that a method solves, and {when: reason} of the rest."""
+    return solve(setup, runner, cell, list(input_states(cell.inputs)))
+
+
+def leakage_record(figures, unsolved):
+    """How each state was solved, for char.json."""
+    return {"states": {figure.when: figure.record() for figure in figures}, "unsolved": unsolved}
+
+
+def prove_gmin(setup, runner, cell, figures):
+    """The least-leaking state again at a tenth of its gmin, by the method that solves it there, must move
+    by less than 1%."""
+    least = min(figures, key=lambda figure: figure.power)
+    again, unsolved = solve(setup, runner, cell, [least.levels], gmin=least.point.gmin / 10, lower=False)
+    if unsolved:
+        raise CharacterisationError(f"{cell.name} leakage {least.when}: the gmin proof at "
+                                    f"{least.point.gmin / 10:g} found no solution: {unsolved[least.when]}")
+    moved = abs(again[0].power - least.power) / least.power * 100
+    if moved >= GMIN_RERUN_PERCENT:
+        raise CharacterisationError(f"{cell.name} leakage {least.when} moves {moved:.2f}% with gmin ten "
+                                    f"times lower, so the solver floor sets it")
+    return {"cell": cell.name, "state": least.when, "gmin": least.point.gmin, "method": again[0].method,
+            "moved_percent": moved}

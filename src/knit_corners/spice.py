@@ -21,6 +21,9 @@ _FATAL = re.compile(r"(fatal error|timestep too small|singular matrix|no converg
                     r"cannot open|can't find|unknown subckt|undefined parameter)", re.I)
 # ngspice's last resort after gmin and source stepping fail; its point is no DC solution
 _FALLBACK = re.compile(r"Transient op started", re.I)
+# a singular matrix met by source stepping on its way to that fallback, with no value printed between
+_STEPPING_SINGULAR = re.compile(r"^Warning: singular matrix:[^\n]*\n((?:(?![a-z][a-z0-9_]* = )[^\n]*\n)*?)"
+                                r"(?=Note: Transient op started)", re.I | re.M)
 CELL_COUNTS = ("runs", "transients", "points", "ngspice_seconds")
 
 
@@ -63,6 +66,7 @@ class Result:
     seconds: float = 0.0
     key: str = None
     output: str = None              # ngspice's output, for keeping the deck of a later failure
+    fallbacks: list = field(default_factory=list)   # values charged to a transient-op fallback
 
 
 # RUNNER
@@ -189,7 +193,8 @@ class Runner:
         (folder / f"{key}.out").write_text(output)
         return folder / f"{key}.sp"
 
-    def run(self, deck):
+    def run(self, deck, fallbacks=False):
+        """The deck's values; a transient-op fallback fails it, or with fallbacks is returned uncached."""
         unloaded = [str(path) for path in deck.includes if Path(path).suffix == ".osdi" and str(path) not in self.osdi]
         if unloaded:
             raise SimulationError(f"{deck.label}: the deck's models need {unloaded[0]}, which this runner's "
@@ -229,23 +234,24 @@ class Runner:
         self.stats["seconds"] += seconds
         output = done.stdout
 
-        fatal = _FATAL.search(output)
+        # where the caller takes fallbacks, a singular matrix that led to one is part of that fallback
+        fatal = _FATAL.search(_STEPPING_SINGULAR.sub(r"\1", output) if fallbacks else output)
         if done.returncode != 0 or fatal:
             reason = fatal.group(0) if fatal else f"exit code {done.returncode}"
             tail = "\n".join(output.strip().splitlines()[-5:])
             kept = self.keep(key, deck, output)
             raise SimulationError(f"{deck.label}: ngspice failed ({reason}); deck and output kept in {kept}\n{tail}")
         try:
-            values, missing, fallbacks = parse_output(output, deck)
+            values, missing, fell = parse_output(output, deck)
         except SimulationError as error:
             raise SimulationError(f"{error}; deck and output kept in {self.keep(key, deck, output)}") from None
-        if fallbacks:
-            where = deck.expects[fallbacks[0]] if fallbacks[0] else "the last analysis"
+        if fell and not fallbacks:
+            where = deck.expects[fell[0]] if fell[0] else "the last analysis"
             raise SimulationError(f"{deck.label}: the operating point of {where} was reached only by ngspice's "
                                   f"transient-op fallback, not by Newton's method; deck and output kept in "
                                   f"{self.keep(key, deck, output)}")
-        if missing:
-            return Result(values, missing, False, seconds, key, output)
+        if missing or fell:
+            return Result(values, missing, False, seconds, key, output, fell)
         partial = cached.with_name(f"{cached.name}.{os.getpid()}.{threading.get_ident()}.part")
         partial.write_text(json.dumps(values))
         os.replace(partial, cached)
@@ -253,13 +259,21 @@ class Runner:
 
     def require(self, deck):
         """Every expected value of a deck, or an error naming the first missing one's point."""
-        result = self.run(deck)
+        return self._whole(self.run(deck), deck).values
+
+    def require_points(self, deck):
+        """Every expected value of an operating-point deck, and the values charged to ngspice's
+        transient-op fallback, which the caller must not take as solutions."""
+        result = self._whole(self.run(deck, fallbacks=True), deck)
+        return result.values, result.fallbacks
+
+    def _whole(self, result, deck):
         if result.missing:
             name = result.missing[0]
             more = f" and {len(result.missing) - 1} more" if len(result.missing) > 1 else ""
             raise SimulationError(f"{deck.label}: no value for {name} ({deck.expects[name]}){more}; deck and "
                                   f"output kept in {self.keep(result.key, deck, result.output)}")
-        return result.values
+        return result
 
     def run_many(self, decks):
         return list(self.executor.map(self.run, decks))

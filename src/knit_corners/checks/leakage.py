@@ -6,7 +6,7 @@ from . import read_liberty, text
 from .. import leakage
 from ..cells import FunctionError, input_states, parse_when, when_string
 from ..corner import parse_corner_name
-from ..leakage import LeakageError, LeakRun
+from ..leakage import LeakageError
 from ..liberty.header import units
 from ..setup import make_setup
 
@@ -116,8 +116,9 @@ def libraries(paths):
 
 
 def simulate(runner, libraries, netlist=None):
-    """The leak deck's power for every group of (corner, cells) pairs, one deck a cell, run side by side."""
-    setups, decks, order = {}, [], []
+    """The figure of every group of (corner, cells) pairs by char's method in runs of its own, one cell a
+    task, side by side."""
+    setups, order = {}, []
     for corner, cells in libraries:
         if corner not in setups:
             setups[corner] = make_setup(corner, netlist)
@@ -127,12 +128,20 @@ def simulate(runner, libraries, netlist=None):
             if set(facts.inputs) != set(groups[0].levels):
                 raise LeakageError(f"{name}: the library's inputs differ from the netlist's "
                                    f"({', '.join(facts.inputs)})")
-            runs = [LeakRun(corner.temp, group.levels) for group in groups]
-            decks.append(leakage.leak_deck(setup, facts, runs, split=False))
-            order.append((setup, facts, runs, groups))
-    for values, (setup, facts, runs, groups) in zip(runner.executor.map(runner.require, decks), order):
-        for group, point in zip(groups, leakage.read_leak(setup, facts, runs, values, split=False)):
-            group.simulated = point.power
+            order.append((setup, facts, groups))
+
+    def solved(item):
+        setup, facts, groups = item
+        # its own title keeps these runs apart from char's in the cache
+        return leakage.solve(setup, runner, facts, [group.levels for group in groups], title="leakage check",
+                             parallel=False)
+
+    for (figures, unsolved), (setup, facts, groups) in zip(runner.executor.map(solved, order), order):
+        if unsolved:
+            when, reason = next(iter(unsolved.items()))
+            raise LeakageError(f"{setup.corner.name} {facts.name}: the check found no solution for {when}: {reason}")
+        for group, figure in zip(groups, figures):
+            group.simulated = figure.power
 
 
 def check(runner, paths, netlist=None, log=print):

@@ -14,6 +14,9 @@ xdut {{ ports | join(" ") }} {{ cell }}
 {% for run in runs %}
 * {{ run.key }}: {{ run.when }} at {{ run.temp }} C
 option temp={{ run.temp }}
+{% if run.gmin %}
+option gmin={{ run.gmin | si }}
+{% endif %}
 {% for pin, level in run.levels.items() %}
 alter vin_{{ pin | lower }} dc = {{ level * vdd }}
 {% endfor %}
@@ -27,6 +30,10 @@ echo "{{ run.key }}_{{ name }}_current = ${{ '&' }}{{ run.key }}_{{ name }}_curr
 let {{ run.key }}_{{ device.key }}_{{ quantity }} = @{{ device.path }}[{{ quantity }}]
 echo "{{ run.key }}_{{ device.key }}_{{ quantity }} = ${{ '&' }}{{ run.key }}_{{ device.key }}_{{ quantity }}"
 {% endfor %}
+{% endfor %}
+{% for node in nodes %}
+let {{ run.key }}_{{ node.key }} = v({{ node.name }})
+echo "{{ run.key }}_{{ node.key }} = ${{ '&' }}{{ run.key }}_{{ node.key }}"
 {% endfor %}
 destroy all
 {% endfor %}
