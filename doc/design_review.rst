@@ -1098,7 +1098,7 @@ those tables.
        point at 25 C (85 C where the corner is at 25 C), its first point holding every node there,
        gear integration, Newton's voltage test at 10 uV (at ngspice's 1 uV a step took 27
        iterations on a221oi_1's all-high state, and at 100 uV floating stack nodes wandered 81 mV
-       past the rail), to 1000 s and then 10000 s. It is settled where over its last decade every
+       past the rail), to 1000 s, then 10000 s, then 100000 s. It is settled where over its last decade every
        node moves by less than a thousandth of the supply and the figure by less than 0.1%, and no
        node ends outside the rails by a thousandth of the supply, since at DC none can. A state
        that no method solves leaves its cell out of the corner's library, named in ``char.json``

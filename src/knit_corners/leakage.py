@@ -320,8 +320,9 @@ GMIN_LEAST = 1e-22
 START_TEMPS = (25.0, 85.0)
 # A settling transient runs to the first stop and, not settled there, to the next; its output steps are
 # a thousandth of the stop. At ss_n40C_1v28 the extracted a221oi_1's stack nodes carry about 1e-18 A
-# through about 1e-16 S, a time constant of some 10 s
-SETTLE_STOPS = (1e3, 1e4)
+# through about 1e-16 S, a time constant of some 10 s; at ff_n40C_1v95 its !A1&!A2&B1&B2&C1 still moved
+# 1.02% of the supply over the last decade to 10000 s and 0.017% to 100000 s
+SETTLE_STOPS = (1e3, 1e4, 1e5)
 SETTLE_STEPS = 1000
 # Newton's voltage test at each step of the settling transient; ngspice's 1 uV took 27 iterations a step
 # on a221oi_1's all-high state at ss_n40C_1v28, 100 uV took 9 and let floating stack nodes wander 81 mV past

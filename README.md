@@ -30,7 +30,7 @@ The PSP models of sg13g2 carry gate tunnelling current, which flows through the 
 
 Each input state gets a `leakage_power` group with its `when` string. Its figure is the power that the devices dissipate: the current into each device terminal, as the `leak` split below reads it from the models' operating-point values, times the voltage of that terminal's node, summed over the cell. The supply sources' power is held to it within the split's KCL bound, 1% or 2 fA times the supply, and is not the figure, because at femtowatt leakage the sources' currents carry the solver's rounding: on the extracted a221oi_1 at ss_n40C_1v28 they gave 4.3 times the devices' own current (design review R77). Each state is a DC operating point with `gmin` 1e-18, `abstol` 1e-16 and `reltol` 1e-6, because at -40 C the defaults carry more current than the cells leak. A state where gmin across the devices' junctions carries more than 0.5% of the figure runs again at a tenth of its gmin, down to 1e-22 S. Z is left floating where it is disabled. At each corner the least state is run again at a tenth of its gmin, by the method that solves it there, and must move by less than 1%.
 
-Where Newton's method reaches a state only by ngspice's transient-op fallback, which is never taken as a solution, a settling transient at the corner itself solves it (design review R74, R76). It starts from the same netlist's own operating point at 25 C (at 85 C where the corner is at 25 C), its first point holding every node there, and runs with gear integration, Newton's voltage test at 10 uV and output steps of a thousandth of its length, first to 1000 s and, where that has not settled, to 10000 s. It has settled where over its last decade every node moves by less than a thousandth of the supply and the figure by less than 0.1%, and at its end no node lies outside the rails by a thousandth of the supply, since at DC none can. A state that no method solves leaves its cell out of the corner's library: `char.json` names the state and the reason under `left_out`, and `char` prints the `CONFIGURATION:liberty:CELL/CORNER/present` row that `signoff/pending` must then hold. `char.json` gives each state's method, gmin, figure, the sources' power and gmin's share under `leakage`, with the settling transient's start, length and moves.
+Where Newton's method reaches a state only by ngspice's transient-op fallback, which is never taken as a solution, a settling transient at the corner itself solves it (design review R74, R76). It starts from the same netlist's own operating point at 25 C (at 85 C where the corner is at 25 C), its first point holding every node there, and runs with gear integration, Newton's voltage test at 10 uV and output steps of a thousandth of its length, first to 1000 s and, where that has not settled, to 10000 s and then 100000 s. It has settled where over its last decade every node moves by less than a thousandth of the supply and the figure by less than 0.1%, and at its end no node lies outside the rails by a thousandth of the supply, since at DC none can. A state that no method solves leaves its cell out of the corner's library: `char.json` names the state and the reason under `left_out`, and `char` prints the `CONFIGURATION:liberty:CELL/CORNER/present` row that `signoff/pending` must then hold. `char.json` gives each state's method, gmin, figure, the sources' power and gmin's share under `leakage`, with the settling transient's start, length and moves.
 
 `make leakage-check` parses every group of the per-cell and merged libraries back into an input vector, solves that state by `char`'s method in runs of its own, apart from `char`'s, and fails on any group off by more than 5% or 20 pA, whichever is larger. Both runs use the same models and solver settings, so the check finds a value written under the wrong state, unit or cell, not a solver error. The floor of 20 pA times the supply is the specification's. It is 28 pW at 1.4 V, while every state of the six cells leaks 0.2 to 1 pW at tt_n40C_1v40, so the floor alone passes such groups at any value from none to twice their own. For each corner, the check prints how many groups lie below the floor, for how many the floor is wider than 5%, and the largest relative difference among all groups.
 
