@@ -198,6 +198,21 @@ def test_gmin_share_still_past_at_the_least_gmin_leaves_the_state_unsolved(setup
     assert gmin_of(runner.decks[-1]) == pytest.approx(leakage.GMIN_LEAST, rel=1e-9)
 
 
+
+def test_state_unsolved_at_a_lowered_gmin_keeps_no_figure(setup, cell):
+    # 0.1 fA puts gmin's share past 0.5% at 1e-18 S; at 1e-19 S Newton falls back for !A and the
+    # settling transient never settles
+    def answer(deck):
+        keys = sorted({name.split("_")[0] for name in deck.expects})
+        if "settling" in deck.label:
+            return {"a": (1e-16, VDD - 1e-9 - 2e-3), "b": (1e-16, VDD - 1e-9)}, []
+        lowered = gmin_of(deck) < 1e-18 and "start" not in deck.label
+        return {key: (1e-16, VDD - 1e-9) for key in keys}, ["r0"] if lowered else []
+    figures, unsolved = leakage.measure(setup, FakeRunner(answer), cell)
+    assert [figure.when for figure in figures] == ["A"]
+    assert list(unsolved) == ["!A"]
+    assert leakage.leakage_record(figures, unsolved)["states"].keys() == {"A"}
+
 def fallback_at_the_corner(settled_by):
     """Newton falls back for !A at the corner; the settling transient answers as settled_by(stop) gives."""
     def answer(deck):

@@ -12,6 +12,7 @@ Run from the project root after `make extract`:
 import json
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from knit_corners import leakage
@@ -26,7 +27,7 @@ COMPARED = 8
 
 def run_cell(runner, setup, netlist, name):
     facts = setup.facts(name, netlist)
-    figures, unsolved = leakage.solve(setup, runner, facts, list(input_states(facts.inputs)), parallel=False)
+    figures, unsolved = leakage.solve(setup, runner, facts, list(input_states(facts.inputs)))
     proof = None
     if not unsolved:
         try:
@@ -54,7 +55,10 @@ def main(build, record_path, report_path, jobs, *cells):
     runner = Runner(build, workers=int(jobs))
     start = time.monotonic()
     tasks = [(make_setup(parse_corner(text), netlist), name) for text in CORNERS for name in cells]
-    results = list(runner.executor.map(lambda task: run_cell(runner, task[0], netlist, task[1]), tasks))
+    # the cells side by side on a pool of their own, so that each cell's settling transients can share
+    # the runner's workers; at most twice JOBS ngspice processes run at once
+    with ThreadPoolExecutor(int(jobs)) as cells_pool:
+        results = list(cells_pool.map(lambda task: run_cell(runner, task[0], netlist, task[1]), tasks))
     record = {"corners": {}, "wall_seconds": round(time.monotonic() - start, 1), "ngspice": dict(runner.stats)}
     for (setup, _), result in zip(tasks, results):
         record["corners"].setdefault(setup.corner.name, []).append(result)

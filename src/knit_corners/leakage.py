@@ -499,6 +499,8 @@ def solve(setup, runner, cell, states, gmin=GMIN, lower=True, title="leakage", p
             if point is None:
                 point, settling = settlings[when]
                 if point is None:
+                    # unsolved at this gmin, so its figure at a higher one does not stand either
+                    figures.pop(when, None)
                     unsolved[when] = settling
                     continue
                 method = "settled"
