@@ -1108,7 +1108,9 @@ those tables.
        test just inside and just past each bound, the largest node move in either order, an
        unsolved state leaving its cell out); ``make leak-settle``, which runs every state of the
        extracted cells at ss_n40C_1v28, ff_n40C_1v95 and ss_100C_1v60 and compares the settling
-       transient with Newton where Newton solves (``doc/leak_settle.md``).
+       transient with Newton where Newton solves (``doc/leak_settle.md``; on fcee3e8 with stops to
+       10000 s: 65, 73 and 76 of the 76 states solved at the three corners, the largest difference
+       from Newton -0.012% over 102 states, and 14 states unsolved, which stand open).
 
    * - R77
      - At femtowatt leakage the supply sources' currents are rounding: on the extracted a221oi_1 at

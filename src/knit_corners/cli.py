@@ -185,8 +185,8 @@ def left_out_groups(models, netlist, corner):
     """Each written cell's timing groups left out of the library, with why and the pending row that names them."""
     found = {}
     for model in models:
-        if model.past_bound:
-            continue
+        if model.past_bound or model.leakage_unsolved:
+            continue            # the whole cell is left out
         for arc in model.left_out_groups:
             found.setdefault(model.facts.name, []).append({
                 "arc": arc.arc.label, "related_pin": arc.arc.related_pin, "pin": arc.arc.pin,
