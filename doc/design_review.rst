@@ -1124,9 +1124,10 @@ those tables.
        to 1e-22 S, and the gmin proof runs at a tenth of the least state's own gmin.
      - ``tests/test_leakage_solve.py`` (the figure of a two-device circuit against a hand sum, and
        gmin's junction power by hand; a source sum just inside and just past the KCL floor and the
-       1% bound; a figure that is not positive; a missing or garbled terminal value or node
-       voltage; gmin lowered where its share shows, and a state whose share stays past it at
-       1e-22 S left unsolved); the leakage check and the gmin proofs of the clean-clone CI.
+       1% bound; a figure that is not positive; a missing node voltage and a terminal current read
+       as nan, each failing the run; gmin lowered where its share shows, and a state whose share
+       stays past it at 1e-22 S left unsolved); the leakage check and the gmin proofs of the
+       clean-clone CI.
 
    * - R98
      - Taking the figure from the device terminals moved leakage groups on the kit netlists by more

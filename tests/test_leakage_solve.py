@@ -104,6 +104,9 @@ def test_point_read_from_the_leak_deck(setup, cell):
     runs = [LeakRun(-40.0, {"A": 0}, 1e-19)]
     deck = leakage.leak_deck(setup, cell, runs, nodes=True)
     assert "option gmin=1e-19" in deck.text and "let r0_n0 = v(Y)" in deck.text
+    # a run without its own gmin takes the deck's, not the one before it
+    two = leakage.leak_deck(setup, cell, runs + [LeakRun(-40.0, {"A": 1})], nodes=True)
+    assert two.text.count("option gmin=1e-19\n") == 1 and two.text.count("option gmin=1e-18\n") == 1
     (point,) = leakage.read_leak(setup, cell, runs, state_values("r0", 2e-15, 1.8 - 1e-9), nodes=True)
     assert point.dissipated == pytest.approx(1.8 * 2e-15, rel=1e-6, abs=0)
     assert point.power == pytest.approx(1.8 * 2e-15, rel=1e-12, abs=0)

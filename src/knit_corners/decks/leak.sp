@@ -14,9 +14,7 @@ xdut {{ ports | join(" ") }} {{ cell }}
 {% for run in runs %}
 * {{ run.key }}: {{ run.when }} at {{ run.temp }} C
 option temp={{ run.temp }}
-{% if run.gmin %}
-option gmin={{ run.gmin | si }}
-{% endif %}
+option gmin={{ (run.gmin or gmin) | si }}
 {% for pin, level in run.levels.items() %}
 alter vin_{{ pin | lower }} dc = {{ level * vdd }}
 {% endfor %}
