@@ -75,10 +75,42 @@ class Kit:
     # 0.012% of the least current there (9.2 pW at typ_1p08V_m40C), design review R86
     leakage_abstol: float = 1e-16
     unnamed: tuple = ()         # (file, why) of Liberty files that the kit ships with no corner in the name
+    # instance parameters of the transistor subcircuits that scale the drain and source series
+    # resistance, which without_series_resistance sets to 0; none where the subcircuits take none
+    series_resistance: tuple = ()
     whole_library_file: str = None      # the kit's own entry to all its models, where it differs from the first
 
     def __str__(self):
         return self.name
+
+    def without_series_resistance(self, subcircuit):
+        """The cell subcircuit with every transistor's drain and source series resistance set to zero.
+
+        On sky130 each device's drain and source lie behind rsh times nrd or nrs, some hundred ohms,
+        and a node's current is found as that conductance times a voltage difference, so it is
+        resolved to about 1e-18 A; a stack node between two off devices carries less than that at
+        ss_n40C_1v28, and Newton does not converge on it (design review K3).
+        """
+        if not self.series_resistance:
+            raise KitError(f"the transistors of {self.name} take no series resistance parameter")
+        joined = []
+        for line in subcircuit.splitlines():
+            if line.startswith("+") and joined:
+                joined[-1] += " " + line[1:].strip()
+            else:
+                joined.append(line)
+        names = {name.lower() for name in self.series_resistance}
+        out, count = [], 0
+        for line in joined:
+            words = line.split()
+            if words and words[0][0].upper() == "X" and len(words) > 5 and re.match(self.transistor, words[5]):
+                words = [word for word in words if word.split("=", 1)[0].lower() not in names]
+                line = " ".join(words + [f"{name}=0" for name in self.series_resistance])
+                count += 1
+            out.append(line)
+        if not count:
+            raise KitError(f"no transistor of {self.name} in the subcircuit")
+        return "\n".join(out) + "\n"
 
     # PATHS
 
@@ -243,7 +275,8 @@ SKY130HD = Kit(
                     "continuous/models_fet.spice"),
     whole_library_file="sky130.lib.spice",
     transistor=r"^sky130_fd_pr__(?P<kind>[np])fet_\w+$", device_law="bsim4",
-    vth_devices=("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt", "pfet_01v8_hvt"))
+    vth_devices=("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt", "pfet_01v8_hvt"),
+    series_resistance=("nrd", "nrs"))
 
 SG13G2 = Kit(
     name="ihp-sg13g2", folder="ihp-sg13g2", library="sg13g2_stdcell", cell_prefix="sg13g2_",

@@ -235,8 +235,9 @@ class LeakPoint:
         return when_string(self.levels)
 
 
-def leak_deck(setup, cell, runs, split=True, gmin=GMIN, nodes=False, title="leak"):
-    """One operating point a run; with nodes, also every device node's voltage, which needs split."""
+def leak_deck(setup, cell, runs, split=True, gmin=GMIN, nodes=False, title="leak", bare=False):
+    """One operating point a run; with nodes, also every device node's voltage, which needs split.
+    With bare, the devices' drain and source series resistance is set to zero (Kit.without_series_resistance)."""
     device_list = devices(cell.subcircuit, setup.kit) if split or nodes else []
     quantities = DEVICE_QUANTITIES[setup.kit.device_law]
     sources = deck_sources(setup, cell)
@@ -249,6 +250,8 @@ def leak_deck(setup, cell, runs, split=True, gmin=GMIN, nodes=False, title="leak
                          "gmin": run.gmin})
         expects |= point_expects(key, point, sources, device_list, quantities, named)
     values = {**setup.common(cell), "temp": runs[0].temp}
+    if bare:
+        values["subcircuit"] = setup.kit.without_series_resistance(cell.subcircuit)
     text = render("leak.sp", **values, process=setup.corner.process, inputs=cell.inputs, runs=rendered,
                   sources=sources, devices=[{"key": device.key, "path": device.path} for device in device_list],
                   device_quantities=quantities, split=bool(device_list), gmin=gmin, abstol=setup.kit.leakage_abstol,
@@ -338,7 +341,7 @@ SETTLE_FIGURE_PERCENT = 0.1
 class StateFigure:
     levels: dict
     point: LeakPoint
-    method: str             # "newton" or "settled"
+    method: str             # "newton", "newton_no_rs" (without series resistance) or "settled"
     settling: dict = None   # the settling transient's start, stop and moves over its last decade
 
     @property
@@ -388,9 +391,10 @@ def fallen_runs(fallbacks, count):
     return fallen
 
 
-def newton_points(setup, runner, cell, runs, title="leakage"):
-    """LeakPoint of every run, None where Newton fell back to the transient op."""
-    deck = leak_deck(setup, cell, runs, nodes=True, title=title)
+def newton_points(setup, runner, cell, runs, title="leakage", bare=False):
+    """LeakPoint of every run, None where Newton fell back to the transient op; with bare, of the cell
+    without its devices' series resistance."""
+    deck = leak_deck(setup, cell, runs, nodes=True, title=title, bare=bare)
     values, fallbacks = runner.require_points(deck)
     fallen = fallen_runs(fallbacks, len(runs))
     points = []
@@ -446,7 +450,7 @@ def is_settled(moves):
             and moves["outside_share"] < SETTLE_NODE_SHARE)
 
 
-def settle(setup, runner, cell, levels, gmin, title="leakage"):
+def settle(setup, runner, cell, levels, gmin, title="leakage", stops=SETTLE_STOPS):
     """(LeakPoint, record) of a state by a settling transient at the corner, or (None, reason)."""
     starts = [temp for temp in START_TEMPS if temp != setup.corner.temp]
     start = None
@@ -458,7 +462,7 @@ def settle(setup, runner, cell, levels, gmin, title="leakage"):
     if start is None:
         return None, f"Newton fell back at the corner and at {' and '.join(f'{temp:g} C' for temp in starts)}"
     moves = None
-    for stop in SETTLE_STOPS:
+    for stop in stops:
         deck = settle_deck(setup, cell, levels, gmin, start, stop, title)
         values = runner.require(deck)
         run = LeakRun(setup.corner.temp, levels, gmin)
@@ -467,7 +471,7 @@ def settle(setup, runner, cell, levels, gmin, title="leakage"):
         moves = settling_moves(early, late, setup.vdd)
         if is_settled(moves):
             return late, {"start_temp": start.temp, "stop_s": stop, **moves}
-    return None, (f"not settled at {SETTLE_STOPS[-1]:g} s: over its last decade {moves['node']} moved "
+    return None, (f"not settled at {stops[-1]:g} s: over its last decade {moves['node']} moved "
                   f"{moves['node_share']:.2e} of the supply (under {SETTLE_NODE_SHARE:g} needed) and the figure "
                   f"{moves['figure_percent']:.3f}% (under {SETTLE_FIGURE_PERCENT:g}% needed), and "
                   f"{moves['outside_node']} ends {moves['outside_share']:.2e} of the supply outside the rails "
@@ -477,10 +481,12 @@ def settle(setup, runner, cell, levels, gmin, title="leakage"):
 def solve(setup, runner, cell, states, gmin=GMIN, lower=True, title="leakage", parallel=True):
     """StateFigure of every state that a method solves, in the order given, and {when: reason} of the rest.
 
-    Newton first, with ngspice's transient-op fallback taken as a failure; where it falls back, a
-    settling transient at the corner, the fallen states side by side on the runner's workers where
-    parallel is set (not from inside a worker). A state whose gmin junction power passes
-    GMIN_SHARE_PERCENT runs again at a tenth of its gmin, down to GMIN_LEAST, where lower is set.
+    Newton first, with ngspice's transient-op fallback taken as a failure; where it falls back,
+    Newton on the cell without its devices' series resistance, on a kit whose devices take it
+    (design review K3); where that falls back too, a settling transient at the corner, the fallen
+    states side by side on the runner's workers where parallel is set (not from inside a worker).
+    A state whose gmin junction power passes GMIN_SHARE_PERCENT runs again at a tenth of its gmin,
+    down to GMIN_LEAST, where lower is set.
     """
     figures, unsolved = {}, {}
     waiting = {when_string(levels): levels for levels in states}
@@ -489,6 +495,12 @@ def solve(setup, runner, cell, states, gmin=GMIN, lower=True, title="leakage", p
         runs = [LeakRun(setup.corner.temp, levels, level) for levels in waiting.values()]
         found = dict(zip(waiting, newton_points(setup, runner, cell, runs, title)))
         fallen = [when for when, point in found.items() if point is None]
+        bare = {}
+        if fallen and setup.kit.series_resistance:
+            runs = [LeakRun(setup.corner.temp, waiting[when], level) for when in fallen]
+            bare = {when: point for when, point in zip(fallen, newton_points(setup, runner, cell, runs, title, True))
+                    if point is not None}
+        fallen = [when for when in fallen if when not in bare]
 
         def settled(when, level=level):
             return settle(setup, runner, cell, waiting[when], level, title)
@@ -496,7 +508,9 @@ def solve(setup, runner, cell, states, gmin=GMIN, lower=True, title="leakage", p
         still = {}
         for when, point in found.items():
             method, settling = "newton", None
-            if point is None:
+            if when in bare:
+                point, method = bare[when], "newton_no_rs"
+            elif point is None:
                 point, settling = settlings[when]
                 if point is None:
                     # unsolved at this gmin, so its figure at a higher one does not stand either
