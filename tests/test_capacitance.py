@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 import re
@@ -5,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from knit_corners import capacitance
+from knit_corners import capacitance, kit
 from knit_corners.cells import combinational_arcs
 from knit_corners.setup import CellFacts, CharacterisationError
 from knit_corners.spice import SimulationError
@@ -272,11 +273,13 @@ def test_sweep_points_at_most_10_mV_apart_with_both_ends():
 class FakeRunner:
     """Values of charge and admittance decks: the tail share from the count of charge decks run so far."""
 
-    def __init__(self, tail_shares, admittance):
+    def __init__(self, tail_shares, admittance, fallback=None):
         self.tail_shares = tail_shares    # share of the charge left in the last quarter, one a run
         self.admittance = admittance      # farad, from pin, bias, frequency and gmin; None leaves it out
+        self.fallback = fallback          # from pin and bias, whether the point falls back with series resistance
         self.charge_decks = 0
         self.points = []                  # pin, bias, frequency and gmin of each AC point run
+        self.bare_decks = []              # the AC decks run without series resistance
 
         class Executor:
             map = staticmethod(lambda function, items: [function(item) for item in items])
@@ -292,6 +295,8 @@ class FakeRunner:
             for key in {name.split("_")[0] for name in deck.expects}:
                 values.update(sweep_values(key))
             return values
+        if "nrd=0 nrs=0" in deck.text:
+            self.bare_decks.append(deck)
         frequency = float(re.search(r"^ac lin 1 (\S+)", deck.text, re.M).group(1))
         gmin = float(re.search(r"^\.option gmin=(\S+)", deck.text, re.M).group(1))
         found = {}
@@ -302,6 +307,16 @@ class FakeRunner:
             if value is not None:
                 found[name] = value
         return found
+
+    def require_points(self, deck):
+        """The AC deck's values, and those charged to the transient-op fallback by fallback."""
+        values = self.require(deck)
+        fallen = []
+        for name, where in deck.expects.items():
+            pin, bias = re.match(r"(\S+) at (\S+) V", where).groups()
+            if self.fallback and self.fallback(pin, float(bias)) and "nrd=0 nrs=0" not in deck.text:
+                fallen.append(name)
+        return values, fallen
 
     def biases(self, pin, frequency, gmin):
         return sorted(bias for name, bias, f, g in self.points if (name, f, g) == (pin, frequency, gmin))
@@ -356,6 +371,50 @@ def test_inputs_within_the_bound_record_both_figures():
     assert found["B"]["ac_capacitance"] == pytest.approx(2.08e-3)
     assert found["B"]["apart_percent"] == pytest.approx(3.846, abs=1e-3)
     assert found["B"]["ac_points"] == 181
+
+
+# AN OPERATING POINT THAT NEWTON DOES NOT REACH (design review K3)
+
+NAND2 = (".subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y\n"
+         "X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n"
+         "X1 VPWR B Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u\n+ l=150000u\n"
+         "X2 VGND B a_113_47# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"
+         "X3 a_113_47# A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n.ends")
+
+
+def at_half_supply(pin, bias):
+    return pin == "B" and abs(bias - 0.9) < 1e-9
+
+
+def test_a_fallen_point_takes_the_deck_without_series_resistance():
+    cell = dataclasses.replace(CELL, subcircuit=NAND2)
+    runner = FakeRunner([0.0], steady(), fallback=at_half_supply)
+    found = capacitance.measure_inputs(SETUP, runner, [cell], ARCS)[cell.name]
+    # the cell's deck of that round holds both pins, so both curves take its points
+    assert found["B"]["ac_without_series_resistance"] is True and found["A"]["ac_without_series_resistance"] is True
+    assert found["B"]["quasi_static"]["frequency"]["without_series_resistance"] is True
+    assert found["B"]["ac_capacitance"] == pytest.approx(2e-3)
+    first = runner.bare_decks[0]
+    devices = [line for line in first.text.splitlines() if line.startswith("X")]
+    assert len(devices) == 4 and all(line.endswith(" nrd=0 nrs=0") for line in devices)
+    assert first.label.endswith("without series resistance")
+
+
+def test_no_fallback_leaves_the_series_resistance():
+    cell = dataclasses.replace(CELL, subcircuit=NAND2)
+    runner = FakeRunner([0.0], steady(), fallback=lambda pin, bias: False)
+    found = capacitance.measure_inputs(SETUP, runner, [cell], ARCS)[cell.name]
+    assert runner.bare_decks == [] and "ac_without_series_resistance" not in found["B"]
+
+
+def test_a_fallen_point_on_a_kit_without_series_resistance_fails(monkeypatch):
+    cell = dataclasses.replace(CELL, subcircuit=NAND2)
+    monkeypatch.setattr(type(SETUP), "kit", property(lambda setup: dataclasses.replace(kit.SKY130HD,
+                                                                                       series_resistance=())))
+    runner = FakeRunner([0.0], steady(), fallback=at_half_supply)
+    with pytest.raises(SimulationError, match=r"the operating point of B at 0\.9 V was reached only by ngspice's "
+                                              r"transient-op fallback, and the devices of sky130hd take no series"):
+        capacitance.measure_inputs(SETUP, runner, [cell], ARCS)
 
 
 # QUASI-STATIC PROOF

@@ -1,4 +1,5 @@
 import math
+from functools import partial
 
 import numpy as np
 
@@ -241,6 +242,7 @@ class AdmittanceCurve:
         self.intervals = [tuple(biases[k:k + 3]) for k in range(0, len(biases) - 2, 2)]
         self.wanted = list(biases)
         self.halvings = 0
+        self.bare = False           # some points from the cell without its devices' series resistance
 
     def same_biases(self):
         """An empty curve over this one's intervals, wanting every bias that this one holds."""
@@ -312,18 +314,40 @@ class AdmittanceCurve:
                                     f"{100 * ERROR_SHARE:g}%)")
 
 
-def input_admittance_deck(setup, cell, probes, wanted, frequency=INPUT_AC_FREQUENCY, gmin=INPUT_AC_GMIN):
-    """One AC point at each wanted bias of each probed pin, the side inputs held at the probe's levels."""
+def input_admittance_deck(setup, cell, probes, wanted, frequency=INPUT_AC_FREQUENCY, gmin=INPUT_AC_GMIN, bare=False):
+    """One AC point at each wanted bias of each probed pin, the side inputs held at the probe's levels;
+    with bare, of the cell without its devices' series resistance (Kit.without_series_resistance)."""
     expects, keys = {}, {}
     probes = [{**probe, "biases": wanted[probe["pin"]]} for probe in probes]
     for probe in probes:
         for k, bias in enumerate(probe["biases"]):
             expects[f"{probe['key']}_{k}"] = f"{probe['pin']} at {bias:.6g} V"
             keys[f"{probe['key']}_{k}"] = (probe["pin"], bias)
-    text = render("input_admittance.sp", **setup.common(cell), inputs=cell.inputs, outputs=list(cell.outputs),
+    values = setup.common(cell)
+    if bare:
+        values["subcircuit"] = setup.kit.without_series_resistance(cell.subcircuit)
+    text = render("input_admittance.sp", **values, inputs=cell.inputs, outputs=list(cell.outputs),
                   load_farad=_output_load(setup, cell), probes=probes, frequency=frequency, gmin=gmin)
-    return Deck(text, setup.models, f"{cell.name} input admittance at {_condition(frequency, gmin)}", expects,
-                cell=cell.name), keys
+    label = f"{cell.name} input admittance at {_condition(frequency, gmin)}"
+    if bare:
+        label += " without series resistance"
+    return Deck(text, setup.models, label, expects, cell=cell.name), keys
+
+
+def admittance_values(setup, runner, deck, bare_deck):
+    """The deck's values and False; where an operating point of it is reached only by ngspice's
+    transient-op fallback, the values of bare_deck(), the same points without the devices' series
+    resistance, and True (design review K3). On a kit whose devices take no series resistance, or
+    where that deck falls back too, the run fails."""
+    values, fallen = runner.require_points(deck)
+    if not fallen:
+        return values, False
+    if not setup.kit.series_resistance:
+        where = deck.expects[fallen[0]] if fallen[0] else "the last analysis"
+        raise SimulationError(f"{deck.label}: the operating point of {where} was reached only by ngspice's "
+                              f"transient-op fallback, and the devices of {setup.kit.name} take no series "
+                              f"resistance to remove")
+    return runner.require(bare_deck()), True
 
 
 def run_curves(setup, runner, cells, probes, runs, halving=True):
@@ -340,17 +364,20 @@ def run_curves(setup, runner, cells, probes, runs, halving=True):
                 if wanted:
                     chosen = [probe for probe in probes[cell.name] if probe["pin"] in wanted]
                     deck, keys = input_admittance_deck(setup, cell, chosen, wanted, frequency, gmin)
-                    decks.append((deck, keys, cell, frequency, gmin, curves))
+                    bare_deck = partial(input_admittance_deck, setup, cell, chosen, wanted, frequency, gmin, bare=True)
+                    decks.append((deck, keys, cell, frequency, gmin, curves, bare_deck))
         if not decks:
             return
-        results = runner.executor.map(runner.require, [deck for deck, *_ in decks])
-        for (deck, keys, cell, frequency, gmin, curves), values in zip(decks, results):
+        results = runner.executor.map(
+            lambda item: admittance_values(setup, runner, item[0], lambda: item[-1]()[0]), decks)
+        for (deck, keys, cell, frequency, gmin, curves, _), (values, bare) in zip(decks, results):
             by_pin = {pin: {} for pin, _ in keys.values()}
             for key, (pin, bias) in keys.items():
                 if key in values:
                     by_pin[pin][bias] = values[key]
             for pin, points in by_pin.items():
                 curve = curves[(cell.name, pin)]
+                curve.bare = curve.bare or bare
                 where = f"{cell.name} input {pin} at {setup.corner.name} ({_condition(frequency, gmin)})"
                 try:
                     curve.add(points)
@@ -475,6 +502,8 @@ def judge_try(where, charge, unit, working, proofs):
     record = {"ac_frequency_hz": frequency, "ac_gmin": gmin, "ac_capacitance": admittance,
               "apart_percent": round(apart, 3), "ac_points": len(curve.values),
               "ac_error_percent": round(100 * curve.error_share, 4), "quasi_static": {}}
+    if curve.bare:
+        record["ac_without_series_resistance"] = True
     pairs = [f"charge {charge * femto:.5g} fF against {admittance * femto:.5g} fF "
              f"({_condition(frequency, gmin)}), {apart:.2f}% apart (at most {AGREEMENT_PERCENT:g}%)"]
 
@@ -485,6 +514,8 @@ def judge_try(where, charge, unit, working, proofs):
         held = held and moved <= QUASI_STATIC_PERCENT
         record["quasi_static"][kind] = {"frequency_hz": proof_frequency, "gmin": proof_gmin, "ac_capacitance": mean,
                                         "apart_percent": round(moved, 3), "ac_points": len(proof_curve.values)}
+        if proof_curve.bare:
+            record["quasi_static"][kind]["without_series_resistance"] = True
         pairs.append(f"{admittance * femto:.5g} fF ({_condition(frequency, gmin)}) against {mean * femto:.5g} fF "
                      f"({condition}), {moved:.3f}% apart (at most {QUASI_STATIC_PERCENT:g}%)")
     return record, pairs, held
