@@ -168,3 +168,31 @@ def test_each_edge_less_its_own_capacitance_gives_one_bare_index():
 def test_edges_that_come_to_two_bare_indexes_fail():
     with pytest.raises(CharacterisationError, match="no one bare load index"):
         _index_capacitance("nokit_ebufn_apart", "Z", z_pin("nokit_ebufn_apart"), "case")
+
+
+# DEVICES WITHOUT THEIR SERIES RESISTANCE (design review K3)
+
+SERIES = (".subckt nokit_cell A VGND VNB VPB VPWR Y\n"
+          "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 as=0.1 nrd=0.5 w=0.65 l=0.15\n"
+          "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1\n+ l=0.15 NRS=0.3\n"
+          "C0 Y VGND 0.1f\n"
+          ".ends\n")
+
+
+def test_series_resistance_set_to_zero_on_every_transistor():
+    text = kit.SKY130HD.without_series_resistance(SERIES)
+    lines = text.splitlines()
+    assert lines[1] == "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 as=0.1 w=0.65 l=0.15 nrd=0 nrs=0"
+    # a continuation joined, and the kit's own value, in either case, replaced
+    assert lines[2] == "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nrd=0 nrs=0"
+    assert lines[0] == SERIES.splitlines()[0] and lines[3] == "C0 Y VGND 0.1f" and lines[4] == ".ends"
+
+
+def test_series_resistance_on_a_subcircuit_without_transistors_fails():
+    with pytest.raises(kit.KitError, match="no transistor of sky130hd"):
+        kit.SKY130HD.without_series_resistance(".subckt nokit_cap A B\nC0 A B 1f\n.ends\n")
+
+
+def test_series_resistance_on_a_kit_whose_devices_take_none_fails():
+    with pytest.raises(kit.KitError, match="the transistors of ihp-sg13g2 take no series resistance parameter"):
+        kit.SG13G2.without_series_resistance(SERIES)

@@ -1,19 +1,20 @@
 """Each state's leakage figure from the device terminals, and how a state is solved (design review R74,
 R76, R77): Newton's method, a settling transient where Newton falls back, gmin lowered where its
 junction share shows, and a cell left out where no method solves a state."""
+import dataclasses
 import re
 from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
-from knit_corners import leakage
+from knit_corners import kit, leakage
 from knit_corners.characterize import CellModel
 from knit_corners.cli import write_libraries
 from knit_corners.corner import parse_corner
 from knit_corners.leakage import LeakageError, LeakRun
-from knit_corners.setup import CellFacts, CharacterisationError, Setup
-from knit_corners.spice import Runner, SimulationError
+from knit_corners.setup import CellFacts, CharacterisationError, Setup, make_setup
+from knit_corners.spice import Deck, Runner, SimulationError
 
 FAKE = str(Path(__file__).parent / "cases" / "fake_ngspice")
 VDD = 1.8
@@ -188,8 +189,8 @@ def test_gmin_lowered_where_its_share_shows(setup, cell):
     runner = FakeRunner(newton_everywhere(1e-16))
     figures, unsolved = leakage.measure(setup, runner, cell)
     assert unsolved == {}
-    assert [figure.point.gmin for figure in figures] == pytest.approx([1e-19, 1e-19], rel=1e-9)
-    assert [gmin_of(deck) for deck in runner.decks] == pytest.approx([1e-18, 1e-19], rel=1e-9)
+    assert [figure.point.gmin for figure in figures] == pytest.approx([1e-19, 1e-19], rel=1e-9, abs=0)
+    assert [gmin_of(deck) for deck in runner.decks] == pytest.approx([1e-18, 1e-19], rel=1e-9, abs=0)
 
 
 def test_gmin_share_still_past_at_the_least_gmin_leaves_the_state_unsolved(setup, cell):
@@ -198,7 +199,7 @@ def test_gmin_share_still_past_at_the_least_gmin_leaves_the_state_unsolved(setup
     assert figures == []
     assert set(unsolved) == {"!A", "A"}
     assert "gmin's junction power is still" in unsolved["!A"]
-    assert gmin_of(runner.decks[-1]) == pytest.approx(leakage.GMIN_LEAST, rel=1e-9)
+    assert gmin_of(runner.decks[-1]) == pytest.approx(leakage.GMIN_LEAST, rel=1e-9, abs=0)
 
 
 
@@ -346,3 +347,63 @@ def test_unsolved_state_leaves_its_cell_out(tmp_path, cell):
     assert left_out == {"nokit_nand": [{"leakage": "!A&!B",
                                         "reason": "Newton fell back at the corner and at 25 C and 85 C"}]}
     assert not (tmp_path / "nokit_nand.lib").exists()
+
+
+# WITHOUT THE DEVICES' SERIES RESISTANCE (design review K3)
+
+def fallback_unless_bare(deck):
+    """Newton falls back for !A at the corner unless the devices' series resistance is removed."""
+    keys = sorted({name.split("_")[0] for name in deck.expects})
+    fallen = ["r0"] if "nrd=0 nrs=0" not in deck.text and "alter vin_a dc = 0.0" in deck.text else []
+    return {key: (1e-15, VDD - 1e-9) for key in keys}, fallen
+
+
+def test_newton_without_series_resistance_where_newton_falls_back(setup, cell):
+    runner = FakeRunner(fallback_unless_bare)
+    figures, unsolved = leakage.measure(setup, runner, cell)
+    assert unsolved == {}
+    assert [(figure.when, figure.method) for figure in figures] == [("!A", "newton_no_rs"), ("A", "newton")]
+    assert figures[0].power == pytest.approx(VDD * 1e-15, rel=1e-6, abs=0)
+    bare = [deck for deck in runner.decks if "nrd=0 nrs=0" in deck.text]
+    # one deck, of the fallen state alone, and no settling transient
+    assert len(bare) == 1 and "alter vin_a dc = 0.0" in bare[0].text and "alter vin_a dc = 1.8" not in bare[0].text
+    assert not any("settling" in deck.label for deck in runner.decks)
+
+
+def test_kit_without_series_resistance_goes_to_the_settling_transient(monkeypatch, setup, cell):
+    monkeypatch.setattr(type(setup), "kit", property(lambda own: dataclasses.replace(kit.SKY130HD,
+                                                                                     series_resistance=())))
+    runner = FakeRunner(fallback_at_the_corner(settling(1e-6)))
+    figures, unsolved = leakage.measure(setup, runner, cell)
+    assert [(figure.when, figure.method) for figure in figures] == [("!A", "settled"), ("A", "newton")]
+    assert not any("nrd=0" in deck.text for deck in runner.decks)
+
+
+EXTRACTED = str(Path(__file__).parent / "cases" / "extracted" / "{cell}.spice")
+
+
+def test_extracted_stack_node_solved_without_series_resistance(tmp_path):
+    # a221oi_1's A1&A2&B1&B2&!C1 at ss_n40C_1v28 on its extracted netlist: stack node a_193_297# lies
+    # between two pairs of off p-channel devices, and Newton falls back with the series resistance
+    corner = make_setup(parse_corner("ss:1.28V:-40C"), EXTRACTED)
+    facts = corner.facts("sky130_fd_sc_hd__a221oi_1", EXTRACTED)
+    runner = Runner(tmp_path, workers=1)
+    levels = {"A1": 1, "A2": 1, "B1": 1, "B2": 1, "C1": 0}
+    run = LeakRun(-40.0, levels, leakage.GMIN)
+    assert leakage.newton_points(corner, runner, facts, [run]) == [None]
+    (bare,) = leakage.newton_points(corner, runner, facts, [run], bare=True)
+    assert bare is not None
+    # second simulation: the cell as the kit gives it, the stack node held at that solution's voltage.
+    # The holding source reads no more than the rounding of a current through the series resistance
+    # (3.5e-18 A here, which as power would be 19% of the figure), and the devices' terminals give the figure
+    node = bare.volts["a_193_297#"]
+    deck = leakage.leak_deck(corner, facts, [run], nodes=True)
+    text = deck.text.replace("\nxdut ", f"\nvhold xdut.a_193_297# 0 {node:.9g}\nxdut ", 1)
+    text = text.replace('\nlet r0_vpwr_current', '\nlet r0_hold_current = i(vhold)\necho "r0_hold_current = '
+                        '$&r0_hold_current"\nlet r0_vpwr_current', 1)
+    held = Deck(text, deck.includes, "held", {**deck.expects, "r0_hold_current": "held node"}, cell=deck.cell)
+    values = runner.require(held)
+    point = leakage.read_point(corner, facts, run, lambda name: values[f"r0_{name}"], nodes=True)
+    assert abs(values["r0_hold_current"]) < 1e-17
+    assert point.dissipated == pytest.approx(bare.dissipated, rel=1e-3, abs=0)
+    assert 1e-17 < bare.dissipated < 1e-16

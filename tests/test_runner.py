@@ -189,6 +189,17 @@ def test_singular_matrix_on_the_way_to_a_fallback_is_that_fallback(tmp_path, run
         runner.require(inverter_leakage(setup, job))
 
 
+def test_two_singular_matrices_on_the_way_to_one_fallback_are_that_fallback(tmp_path, runner, models):
+    # as fa_1's admittance on the extracted netlist at ss_n40C_1v28, gmin 1e-19: one in Newton's first
+    # try and one in dynamic gmin stepping
+    setup, job = inverter_job(models)
+    answer(tmp_path, "s0_power = 1.773e-12\n" + SINGULAR + "Note: Starting dynamic gmin stepping\n" + SINGULAR +
+           "Warning: Dynamic gmin stepping failed\nNote: Transient op started\nNote: Transient op finished "
+           "successfully\ns1_power = 1.0e-07\n")
+    values, fallbacks = runner.require_points(inverter_leakage(setup, job))
+    assert fallbacks == ["s1_power"]
+
+
 def test_singular_matrix_without_a_fallback_fails(tmp_path, runner, models):
     setup, job = inverter_job(models)
     answer(tmp_path, "s0_power = 1.773e-12\n" + SINGULAR + "s1_power = 2.18e-11\n" + FALLBACK)

@@ -27,6 +27,17 @@ _STEPPING_SINGULAR = re.compile(r"^Warning: singular matrix:[^\n]*\n((?:(?![a-z]
 CELL_COUNTS = ("runs", "transients", "points", "ngspice_seconds")
 
 
+def without_stepping_singulars(output):
+    """ngspice's output less every singular matrix met on the way to a transient-op fallback. One
+    match ends at its fallback and keeps the lines between, so it runs until none is left: fa_1's
+    admittance at ss_n40C_1v28 met two on the way to one fallback."""
+    while True:
+        fewer = _STEPPING_SINGULAR.sub(r"\1", output)
+        if fewer == output:
+            return output
+        output = fewer
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -235,7 +246,7 @@ class Runner:
         output = done.stdout
 
         # where the caller takes fallbacks, a singular matrix that led to one is part of that fallback
-        fatal = _FATAL.search(_STEPPING_SINGULAR.sub(r"\1", output) if fallbacks else output)
+        fatal = _FATAL.search(without_stepping_singulars(output) if fallbacks else output)
         if done.returncode != 0 or fatal:
             reason = fatal.group(0) if fatal else f"exit code {done.returncode}"
             tail = "\n".join(output.strip().splitlines()[-5:])
