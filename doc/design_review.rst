@@ -7,6 +7,8 @@ adopted and the test or run that now covers it. Where the part it guards is not 
 row of ``signoff/pending``.
 
 Severity is *serious* where a wrong model could ship or CI could not pass, and *minor* otherwise.
+Rows numbered R follow the design review's own numbers; rows numbered K were found by the
+project's runs and have no row there.
 
 Findings
 --------
@@ -1084,7 +1086,8 @@ those tables.
      - The fallback is never a solution: ``Runner.require_points`` returns the values charged to
        it, uncached, and such a state goes to the settling transient of R76. A singular matrix that
        source stepping meets on its way to the fallback is part of that fallback (mux2i_1's
-       !A0&A1&!S at gmin 1e-19 there); anywhere else it still fails the run.
+       !A0&A1&!S at gmin 1e-19 there), as is every one before it (K2); anywhere else it still
+       fails the run.
      - ``tests/test_runner.py`` (a fallback returned to a caller that takes it and not cached, and
        failing every other caller; a singular matrix before a fallback and one without);
        ``make leak-settle``.
@@ -1094,7 +1097,8 @@ those tables.
        about 1e-18 A through about 1e-16 S. With ``itl1`` at 5000, 30 states of the five cells fell
        back at ss_n40C_1v28 and 20 at ff_n40C_1v95.
      - serious
-     - A settling transient at the corner solves such a state: from the same netlist's operating
+     - Newton on the cell without its devices' series resistance comes first (K3); where that
+       falls back too, a settling transient at the corner solves such a state: from the same netlist's operating
        point at 25 C (85 C where the corner is at 25 C), its first point holding every node there,
        gear integration, Newton's voltage test at 10 uV (at ngspice's 1 uV a step took 27
        iterations on a221oi_1's all-high state, and at 100 uV floating stack nodes wandered 81 mV
@@ -1108,9 +1112,11 @@ those tables.
        test just inside and just past each bound, the largest node move in either order, an
        unsolved state leaving its cell out); ``make leak-settle``, which runs every state of the
        extracted cells at ss_n40C_1v28, ff_n40C_1v95 and ss_100C_1v60 and compares the settling
-       transient with Newton where Newton solves (``doc/leak_settle.md``; on fcee3e8 with stops to
-       10000 s: 65, 73 and 76 of the 76 states solved at the three corners, the largest difference
-       from Newton -0.012% over 102 states, and 14 states unsolved, which stand open).
+       transient with Newton where Newton solves (``doc/leak_settle.md``; on fcee3e8, before K3,
+       with stops to 10000 s: 65, 73 and 76 of the 76 states solved at the three corners, the
+       largest difference from Newton -0.012% over 102 states, and 14 states unsolved; on 403ac16
+       with K3 every state solved, one of them, nor4b_2's A&!B&C&!D_N at ff_n40C_1v95, by the
+       settling transient).
 
    * - R77
      - At femtowatt leakage the supply sources' currents are rounding: on the extracted a221oi_1 at
@@ -1129,7 +1135,7 @@ those tables.
        stays past it at 1e-22 S left unsolved); the leakage check and the gmin proofs of the
        clean-clone CI.
 
-   * - R98
+   * - K1
      - Taking the figure from the device terminals moved leakage groups on the kit netlists by more
        than R77 expected. Against the clean-clone CI of 52b64b1, 52 of the 228 groups of the eight
        sky130 cells at the three CI corners moved by more than 0.1%, 49 of them at tt_n40C_1v40, the
@@ -1147,15 +1153,46 @@ those tables.
      - ``doc/runs/leakage_against_build.py`` on the per-cell libraries of the clean-clone CI of
        52b64b1 at its six corners (2026-12-24); the leakage check of the clean-clone CI.
 
-   * - R99
+   * - K2
      - The leakage method of R76 does not carry ``char`` through a cold corner on the extracted
        netlists: at ss_n40C_1v28, ``char --netlist extracted`` stopped before any leakage run, on
        a221oi_1's input admittance, where the operating point of A2 at 0.54 V (gmin 1e-18 S) was
        reached only by ngspice's transient-op fallback.
      - serious
-     - Open: the AC points of the admittance method need an operating point that Newton does not
-       reach there, and no method for it is built. The run fails with the deck kept, as any
-       fallback does, and ``signoff/pending`` holds the row
-       ``knit:unbuilt:extracted_cold_admittance``.
-     - The run of this review (``char --netlist extracted --corner ss:1.28V:-40C`` on
-       ``cells_extracted.txt``, 2026-12-24).
+     - An admittance deck with a point that falls back runs again whole without the devices'
+       series resistance (K3), and its pins' records in ``char.json`` say so
+       (``ac_without_series_resistance``); on a kit whose devices take none, the run fails. The
+       AC points of fa_1 at ss_n40C_1v28 moved by at most 0.034% where both decks converge. A
+       second singular matrix on the way to one fallback (fa_1 at gmin 1e-19) failed the run, as
+       only the first was taken as part of the fallback; now all are.
+     - ``tests/test_capacitance.py`` (a fallen point taking the deck without series resistance
+       for the cell's pins and proofs, none without a fallback, and a kit without series
+       resistance failing); ``tests/test_runner.py`` (two singular matrices before one fallback);
+       ``char --netlist extracted`` at ss_n40C_1v28 and ff_n40C_1v95 on ``cells_extracted.txt``
+       (2026-12-25).
+
+   * - K3
+     - Newton cannot resolve a stack node between two off devices on the extracted netlists at
+       the cold corners. Each sky130 device's drain and source lie behind rsh times nrd or nrs,
+       some hundred ohms, and ngspice finds a node's current as that conductance times a voltage
+       difference, so currents are resolved to about 1e-18 A (a held node's source read in steps
+       of 8.7e-19 A), while a221oi_1's node a_193_297# in A1&A2&B1&B2&!C1 at ss_n40C_1v28 carries
+       less. Newton fell back there from a start 0.1 mV off, at ``itl1`` 200000, and with
+       ``pivtol``, ``klu``, ``rshunt`` or looser ``reltol`` and ``abstol``; the settling
+       transient of R76 wandered at that rounding and did not settle by 10000 s on 14 states.
+     - serious
+     - Where Newton falls back on a state, Newton runs on the cell with every transistor's
+       ``nrd`` and ``nrs`` set to 0 (``Kit.without_series_resistance``); only where that falls
+       back too does the settling transient run. A leakage current of a nanoampere drops under a
+       microvolt across those resistances. Without them the three states of a221oi_1 that its
+       symmetry makes equal at 1e-20 S gave one figure, 1.97074e-17 W, where Newton gave three
+       within 0.21%, and the largest difference from Newton over the 163 states solved at 1e-18 S
+       was -0.023% (``doc/leak_settle.md``). At 1e-20 S, on figures of a few attowatts, it
+       reached -1.44% (nand2_1's !A&!B at ss_n40C_1v28, 3.7e-18 W). sg13g2's devices take no
+       such parameter, and there a fallen state goes to the settling transient.
+     - ``tests/test_kit.py`` (the parameters set on every transistor, a continuation line and a
+       kit value replaced, a subcircuit without transistors and a kit without the parameters
+       failing); ``tests/test_leakage_solve.py`` (the method where Newton falls back, a kit
+       without it going to the settling transient, and the extracted a221oi_1 state above on
+       ngspice, whose node voltage, held in the cell as the kit gives it, leaves the holding
+       source within the rounding and the figure within 0.1%); ``make leak-settle``.

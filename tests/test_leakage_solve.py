@@ -265,7 +265,8 @@ def test_fallback_at_the_corner_and_at_every_start_leaves_the_state_unsolved(set
         return {key: (1e-15, VDD - 1e-9) for key in keys}, fallen
     figures, unsolved = leakage.measure(setup, FakeRunner(answer), cell)
     assert [figure.when for figure in figures] == ["A"]
-    assert unsolved == {"!A": "Newton fell back at the corner and at 25 C and 85 C"}
+    assert unsolved == {"!A": "Newton fell back or left a node outside the rails at the corner, without the series "
+                              "resistance where the kit allows, and at 25 C and 85 C"}
 
 
 @pytest.mark.parametrize("node_share, figure_percent, outside_share, settled", [
@@ -407,3 +408,25 @@ def test_extracted_stack_node_solved_without_series_resistance(tmp_path):
     assert abs(values["r0_hold_current"]) < 1e-17
     assert point.dissipated == pytest.approx(bare.dissipated, rel=1e-3, abs=0)
     assert 1e-17 < bare.dissipated < 1e-16
+
+
+@pytest.mark.parametrize("outside, method", [(0.99e-3, "newton"), (1.01e-3, "newton_no_rs")])
+def test_newton_leaving_a_node_outside_the_rails_is_no_solution(setup, cell, outside, method):
+    # as a221oi_1's a_109_297#, 67 mV above the 1.28 V supply where Newton stopped at ss_n40C_1v28
+    def answer(deck):
+        keys = sorted({name.split("_")[0] for name in deck.expects})
+        above = "nrd=0 nrs=0" not in deck.text and "alter vin_a dc = 0.0" in deck.text
+        return {key: (1e-15, VDD * (1 + outside) if above and key == "r0" else VDD - 1e-9) for key in keys}, []
+    figures, unsolved = leakage.measure(setup, FakeRunner(answer), cell)
+    assert unsolved == {}
+    assert [(figure.when, figure.method) for figure in figures] == [("!A", method), ("A", "newton")]
+
+
+@pytest.mark.parametrize("volts, node, share", [({"P": 1.9, "Q": -0.01}, "P", 0.1 / 1.8),
+                                                ({"P": -0.2, "Q": 1.85}, "P", 0.2 / 1.8),
+                                                ({"P": 0.5, "Q": 1.8}, "P", 0.0)])
+def test_farthest_node_outside_the_rails_either_order(volts, node, share):
+    found, found_share = leakage.outside_rails(volts, VDD)
+    assert found_share == pytest.approx(share, rel=1e-9, abs=1e-15)
+    if share:
+        assert found == node

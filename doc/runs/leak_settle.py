@@ -129,8 +129,8 @@ def report(record):
             for result in results for found in result["bare"]]
     apart = [item for item in bare if "apart_percent" in item[2]]
     if apart:
-        lines.append(f"{len(apart)} states compared, on {len(bare) - len(apart)} more Newton fell back without "
-                     "the series resistance. The largest differences:")
+        lines.append(f"{len(apart)} states compared; on {len(bare) - len(apart)} more, Newton without the series "
+                     "resistance fell back or left a node outside the rails. The largest differences:")
         lines.append("")
         lines += ["| Corner | Cell | State | gmin, S | Newton, W | Without series R, W | Apart |",
                   "|---|---|---|---|---|---|---|"]
@@ -142,7 +142,8 @@ def report(record):
         lines += ["", f"At gmin {leakage.GMIN:g} S, where {len(at_floor)} of them were compared, the largest "
                       f"difference was {worst['apart_percent']:+.3f}% ({corner} {cell.split('__')[-1]} {worst['when']})."]
     else:
-        lines.append(f"{len(bare)} states compared, on none did Newton without the series resistance converge.")
+        lines.append(f"{len(bare)} states compared; on none did Newton without the series resistance give a "
+                     "solution within the rails.")
     lines += ["", "## Settled against Newton", ""]
     compared = [(corner, result["cell"], found) for corner, results in record["corners"].items()
                 for result in results for found in result["compared"]]

@@ -522,11 +522,13 @@ def characterise(setup, runner, cells, log=print):
     gmin = [leakage.prove_gmin(setup, runner, model.facts, model.leakage_figures) for model in models
             if not model.leakage_unsolved]
     solved = [figure for model in models for figure in model.leakage_figures]
-    methods = {method: sum(figure.method == method for figure in solved) for method in ("newton", "settled")}
+    methods = {method: sum(figure.method == method for figure in solved)
+               for method in ("newton", "newton_no_rs", "settled")}
     lowered = sum(figure.point.gmin < leakage.GMIN for figure in solved)
     unsolved = sum(len(model.leakage_unsolved) for model in models)
-    log(f"{setup.corner.name}: leakage of {len(solved) + unsolved} states, {methods['newton']} by Newton and "
-        f"{methods['settled']} by a settling transient, {lowered} at a gmin below {leakage.GMIN:g}, "
+    log(f"{setup.corner.name}: leakage of {len(solved) + unsolved} states, {methods['newton']} by Newton, "
+        f"{methods['newton_no_rs']} by Newton without the devices' series resistance and {methods['settled']} "
+        f"by a settling transient, {lowered} at a gmin below {leakage.GMIN:g}, "
         f"{unsolved} that no method solves")
     return models, {"step_proof": proof, "disable_step_proof": disable_proofs, "gmin_rerun": gmin,
                     "screening": screening}

@@ -331,10 +331,15 @@ SETTLE_STEPS = 1000
 # on a221oi_1's all-high state at ss_n40C_1v28, 100 uV took 9 and let floating stack nodes wander 81 mV past
 # the rail; 10 uV held them within it
 SETTLE_VNTOL = 1e-5
-# Settled: over the last decade of time every node moves by less than this share of the supply, the
-# figure by less than this percentage, and at the end no node lies outside the rails by this share
+# Settled: over the last decade of time every node moves by less than this share of the supply, and
+# the figure by less than this percentage
 SETTLE_NODE_SHARE = 1e-3
 SETTLE_FIGURE_PERCENT = 0.1
+# No method's solution holds a node outside the rails by this share of the supply or more. Every device
+# here passes current from the higher terminal to the lower, so at DC none can; Newton stops wherever a
+# floating node's current rounds to zero, which left a221oi_1's a_109_297# 67 mV above the 1.28 V supply
+# at ss_n40C_1v28 (A1&A2&!B1&!B2&C1), and mux2i_1's a_27_297# likewise (design review K3)
+RAILS_SHARE = 1e-3
 
 
 @dataclass
@@ -391,9 +396,15 @@ def fallen_runs(fallbacks, count):
     return fallen
 
 
+def outside_rails(volts, vdd):
+    """The node farthest outside the rails, and how far as a share of the supply (0 inside them)."""
+    node = max(volts, key=lambda name: max(volts[name] - vdd, -volts[name]))
+    return node, max(volts[node] - vdd, -volts[node], 0.0) / vdd
+
+
 def newton_points(setup, runner, cell, runs, title="leakage", bare=False):
-    """LeakPoint of every run, None where Newton fell back to the transient op; with bare, of the cell
-    without its devices' series resistance."""
+    """LeakPoint of every run, None where Newton fell back to the transient op or left a node outside
+    the rails by RAILS_SHARE; with bare, of the cell without its devices' series resistance."""
     deck = leak_deck(setup, cell, runs, nodes=True, title=title, bare=bare)
     values, fallbacks = runner.require_points(deck)
     fallen = fallen_runs(fallbacks, len(runs))
@@ -402,8 +413,8 @@ def newton_points(setup, runner, cell, runs, title="leakage", bare=False):
         if number in fallen:
             points.append(None)
             continue
-        points.append(read_point(setup, cell, run, lambda name, key=f"r{number}": values[f"{key}_{name}"],
-                                 nodes=True))
+        point = read_point(setup, cell, run, lambda name, key=f"r{number}": values[f"{key}_{name}"], nodes=True)
+        points.append(None if outside_rails(point.volts, setup.vdd)[1] >= RAILS_SHARE else point)
     return points
 
 
@@ -433,21 +444,19 @@ def settle_deck(setup, cell, levels, gmin, start, stop, title="leakage"):
 def settling_moves(early, late, vdd):
     """The largest node move over the last decade as a share of the supply, with its node, the figure's
     move in percent, and the farthest that a node lies outside the rails at the end, as a share of the
-    supply. Every device here passes current from the higher terminal to the lower, so at DC no node
-    lies outside the rails; a transient that ends outside them has not settled, however slowly it moves
+    supply. A transient that ends outside them (RAILS_SHARE) has not settled, however slowly it moves
     (at reltol 1e-4 a221oi_1's all-high state at ss_n40C_1v28 held a stack node at 1.36 V on a 1.28 V
     supply from 1000 s to 20000 s)."""
     node = max(late.volts, key=lambda name: abs(late.volts[name] - early.volts[name]))
-    outside = max(late.volts, key=lambda name: max(late.volts[name] - vdd, -late.volts[name]))
+    outside, share = outside_rails(late.volts, vdd)
     return {"node": node, "node_share": abs(late.volts[node] - early.volts[node]) / vdd,
             "figure_percent": abs(late.dissipated - early.dissipated) / abs(late.dissipated) * 100,
-            "outside_node": outside,
-            "outside_share": max(late.volts[outside] - vdd, -late.volts[outside], 0.0) / vdd}
+            "outside_node": outside, "outside_share": share}
 
 
 def is_settled(moves):
     return (moves["node_share"] < SETTLE_NODE_SHARE and moves["figure_percent"] < SETTLE_FIGURE_PERCENT
-            and moves["outside_share"] < SETTLE_NODE_SHARE)
+            and moves["outside_share"] < RAILS_SHARE)
 
 
 def settle(setup, runner, cell, levels, gmin, title="leakage", stops=SETTLE_STOPS):
@@ -460,7 +469,8 @@ def settle(setup, runner, cell, levels, gmin, title="leakage", stops=SETTLE_STOP
             start = found
             break
     if start is None:
-        return None, f"Newton fell back at the corner and at {' and '.join(f'{temp:g} C' for temp in starts)}"
+        return None, (f"Newton fell back or left a node outside the rails at the corner, without the series "
+                      f"resistance where the kit allows, and at {' and '.join(f'{temp:g} C' for temp in starts)}")
     moves = None
     for stop in stops:
         deck = settle_deck(setup, cell, levels, gmin, start, stop, title)
@@ -475,7 +485,7 @@ def settle(setup, runner, cell, levels, gmin, title="leakage", stops=SETTLE_STOP
                   f"{moves['node_share']:.2e} of the supply (under {SETTLE_NODE_SHARE:g} needed) and the figure "
                   f"{moves['figure_percent']:.3f}% (under {SETTLE_FIGURE_PERCENT:g}% needed), and "
                   f"{moves['outside_node']} ends {moves['outside_share']:.2e} of the supply outside the rails "
-                  f"(under {SETTLE_NODE_SHARE:g} needed)")
+                  f"(under {RAILS_SHARE:g} needed)")
 
 
 def solve(setup, runner, cell, states, gmin=GMIN, lower=True, title="leakage", parallel=True):
