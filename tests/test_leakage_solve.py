@@ -410,16 +410,45 @@ def test_extracted_stack_node_solved_without_series_resistance(tmp_path):
     assert 1e-17 < bare.dissipated < 1e-16
 
 
-@pytest.mark.parametrize("outside, method", [(0.99e-3, "newton"), (1.01e-3, "newton_no_rs")])
-def test_newton_leaving_a_node_outside_the_rails_is_no_solution(setup, cell, outside, method):
-    # as a221oi_1's a_109_297#, 67 mV above the 1.28 V supply where Newton stopped at ss_n40C_1v28
+def outside_then_held(outside, moved, held_falls_back=False):
+    """Newton leaves Y of !A outside the rails by outside, a share of the supply, with the series
+    resistance; held at the rail, !A's figure moves by moved, a share. state_values' figure is
+    (2 Y - VDD) times the current."""
+    above = VDD * (1 + outside)
+
     def answer(deck):
         keys = sorted({name.split("_")[0] for name in deck.expects})
-        above = "nrd=0 nrs=0" not in deck.text and "alter vin_a dc = 0.0" in deck.text
-        return {key: (1e-15, VDD * (1 + outside) if above and key == "r0" else VDD - 1e-9) for key in keys}, []
-    figures, unsolved = leakage.measure(setup, FakeRunner(answer), cell)
+        if "vheld0 Y 0 1.8" in deck.text:
+            current = 1e-15 * (2 * above - VDD) / VDD * (1 + moved)
+            return {"r0": (current, VDD)}, ["r0"] if held_falls_back else []
+        fallen_here = "nrd=0 nrs=0" not in deck.text and "alter vin_a dc = 0.0" in deck.text
+        return {key: (1e-15, above if fallen_here and key == "r0" else VDD - 1e-9) for key in keys}, []
+    return answer
+
+
+@pytest.mark.parametrize("outside, moved, method, held", [(0.99e-3, 0.0, "newton", False),
+                                                         (1.01e-3, 0.99e-3, "newton", True),
+                                                         (1.01e-3, 1.01e-3, "newton_no_rs", False)])
+def test_newton_leaving_a_node_outside_the_rails_is_held_at_the_rail(setup, cell, outside, moved, method, held):
+    # as a221oi_1's a_109_297#, 67 mV above the 1.28 V supply where Newton stopped at ss_n40C_1v28: held at
+    # the rail, a figure that moves by less than 0.1% stands, and one that moves more goes to the next method
+    runner = FakeRunner(outside_then_held(outside, moved))
+    figures, unsolved = leakage.measure(setup, runner, cell)
     assert unsolved == {}
     assert [(figure.when, figure.method) for figure in figures] == [("!A", method), ("A", "newton")]
+    record = figures[0].record()
+    assert ("held_at_rails" in record) is held
+    if held:
+        assert record["held_at_rails"]["nodes"] == {"Y": pytest.approx(VDD * (1 + outside), rel=1e-12, abs=0)}
+        assert record["held_at_rails"]["figure_moved_percent"] == pytest.approx(0.099, rel=1e-6, abs=0)
+        assert figures[0].point.volts["Y"] == VDD
+    assert any("vheld0 Y 0 1.8" in deck.text for deck in runner.decks) is (outside > 1e-3)
+
+
+def test_held_at_the_rail_falling_back_goes_to_the_next_method(setup, cell):
+    runner = FakeRunner(outside_then_held(2e-3, 0.0, held_falls_back=True))
+    figures, unsolved = leakage.measure(setup, runner, cell)
+    assert [(figure.when, figure.method) for figure in figures] == [("!A", "newton_no_rs"), ("A", "newton")]
 
 
 @pytest.mark.parametrize("volts, node, share", [({"P": 1.9, "Q": -0.01}, "P", 0.1 / 1.8),

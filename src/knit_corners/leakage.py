@@ -229,15 +229,17 @@ class LeakPoint:
     dissipated: float = None    # W that the devices dissipate, with nodes
     gmin_power: float = None    # W of gmin across the junctions, with nodes
     gmin: float = None
+    held: dict = None           # nodes held at a rail, with where the solution had left them
 
     @property
     def when(self):
         return when_string(self.levels)
 
 
-def leak_deck(setup, cell, runs, split=True, gmin=GMIN, nodes=False, title="leak", bare=False):
+def leak_deck(setup, cell, runs, split=True, gmin=GMIN, nodes=False, title="leak", bare=False, held=None):
     """One operating point a run; with nodes, also every device node's voltage, which needs split.
-    With bare, the devices' drain and source series resistance is set to zero (Kit.without_series_resistance)."""
+    With bare, the devices' drain and source series resistance is set to zero (Kit.without_series_resistance);
+    held maps inner nodes to the voltage that a source holds them at."""
     device_list = devices(cell.subcircuit, setup.kit) if split or nodes else []
     quantities = DEVICE_QUANTITIES[setup.kit.device_law]
     sources = deck_sources(setup, cell)
@@ -255,7 +257,9 @@ def leak_deck(setup, cell, runs, split=True, gmin=GMIN, nodes=False, title="leak
     text = render("leak.sp", **values, process=setup.corner.process, inputs=cell.inputs, runs=rendered,
                   sources=sources, devices=[{"key": device.key, "path": device.path} for device in device_list],
                   device_quantities=quantities, split=bool(device_list), gmin=gmin, abstol=setup.kit.leakage_abstol,
-                  nodes=[{"key": f"n{number}", "name": name} for number, (_, name) in enumerate(named)])
+                  nodes=[{"key": f"n{number}", "name": name} for number, (_, name) in enumerate(named)],
+                  held=[(f"vheld{number}", dict(named)[node], f"{volts:.10g}")
+                        for number, (node, volts) in enumerate((held or {}).items())])
     if title != "leak":
         # the title keeps char's and the check's runs apart in the cache; the leak study's decks stay as they were
         text = text.replace(f"* {cell.name} leakage", f"* {cell.name} {title}", 1)
@@ -338,7 +342,9 @@ SETTLE_FIGURE_PERCENT = 0.1
 # No method's solution holds a node outside the rails by this share of the supply or more. Every device
 # here passes current from the higher terminal to the lower, so at DC none can; Newton stops wherever a
 # floating node's current rounds to zero, which left a221oi_1's a_109_297# 67 mV above the 1.28 V supply
-# at ss_n40C_1v28 (A1&A2&!B1&!B2&C1), and mux2i_1's a_27_297# likewise (design review K3)
+# at ss_n40C_1v28 (A1&A2&!B1&!B2&C1), and mux2i_1's a_27_297# likewise. A Newton point past it is
+# taken only held at the rails (held_at_rails), and a settling transient past it has not settled (design
+# review K3)
 RAILS_SHARE = 1e-3
 
 
@@ -366,6 +372,8 @@ class StateFigure:
                  "source_power_watt": self.point.power, "gmin_share_percent": round(100 * self.gmin_share, 4)}
         if self.settling:
             found["settling"] = self.settling
+        if self.point.held:
+            found["held_at_rails"] = self.point.held
         return found
 
 
@@ -403,8 +411,9 @@ def outside_rails(volts, vdd):
 
 
 def newton_points(setup, runner, cell, runs, title="leakage", bare=False):
-    """LeakPoint of every run, None where Newton fell back to the transient op or left a node outside
-    the rails by RAILS_SHARE; with bare, of the cell without its devices' series resistance."""
+    """LeakPoint of every run, None where Newton fell back to the transient op; with bare, of the cell
+    without its devices' series resistance. A point that leaves a node outside the rails goes to
+    held_at_rails."""
     deck = leak_deck(setup, cell, runs, nodes=True, title=title, bare=bare)
     values, fallbacks = runner.require_points(deck)
     fallen = fallen_runs(fallbacks, len(runs))
@@ -414,8 +423,33 @@ def newton_points(setup, runner, cell, runs, title="leakage", bare=False):
             points.append(None)
             continue
         point = read_point(setup, cell, run, lambda name, key=f"r{number}": values[f"{key}_{name}"], nodes=True)
-        points.append(None if outside_rails(point.volts, setup.vdd)[1] >= RAILS_SHARE else point)
+        if outside_rails(point.volts, setup.vdd)[1] >= RAILS_SHARE:
+            point = held_at_rails(setup, runner, cell, run, point, title, bare)
+        points.append(point)
     return points
+
+
+def held_at_rails(setup, runner, cell, run, point, title, bare):
+    """The point again with every node that lies outside the rails by RAILS_SHARE held at the nearer rail,
+    where Newton solves that and the figure moves by less than SETTLE_FIGURE_PERCENT; otherwise None.
+
+    Newton stops wherever a floating node's current rounds to zero. Without the series resistance,
+    nor4b_2's a_27_297# in A&!B&C&!D_N at ss_n40C_1v28 stopped 2.2 mV above the supply, and held
+    there and 20 mV either side its source read at most 2.4e-19 A, in steps of 2.7e-20 A, while the
+    figure moved by less than 1e-7 of its 25.8 fW (design review K3).
+    """
+    held = {node: (setup.vdd if volts > setup.vdd else 0.0) for node, volts in point.volts.items()
+            if max(volts - setup.vdd, -volts) / setup.vdd >= RAILS_SHARE}
+    deck = leak_deck(setup, cell, [run], nodes=True, title=title, bare=bare, held=held)
+    values, fallbacks = runner.require_points(deck)
+    if fallbacks:
+        return None
+    again = read_point(setup, cell, run, lambda name: values[f"r0_{name}"], nodes=True)
+    moved = abs(again.dissipated - point.dissipated) / abs(point.dissipated) * 100
+    if moved >= SETTLE_FIGURE_PERCENT:
+        return None
+    again.held = {"nodes": {node: point.volts[node] for node in held}, "figure_moved_percent": moved}
+    return again
 
 
 def settle_deck(setup, cell, levels, gmin, start, stop, title="leakage"):

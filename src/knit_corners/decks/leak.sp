@@ -5,6 +5,10 @@
 vin_{{ pin | lower }} {{ pin }} 0 0
 {% endfor %}
 xdut {{ ports | join(" ") }} {{ cell }}
+{% for source, node, volts in held %}
+* {{ node }} held at a rail, where a solution left it outside (design review K3)
+{{ source }} {{ node }} 0 {{ volts }}
+{% endfor %}
 
 * At -40 C the default gmin and abstol are larger than the currents that the devices leak
 * On extracted netlists Newton needs up to some thousand iterations from the first guess (nor4b_2,
