@@ -124,6 +124,15 @@ def report(record):
     unsolved = [(corner, result["cell"], when, reason) for corner, found in record["corners"].items()
                 for result in found for when, reason in result["record"]["unsolved"].items()]
     lines += [f"- {corner} {cell.split('__')[-1]} {when}: {reason}" for corner, cell, when, reason in unsolved] or ["None."]
+    lines += ["", "## Held at the rails", "",
+              "States whose Newton point left a node outside the rails by a thousandth of the supply, solved "
+              "again with those nodes held at the nearer rail; the figure stands where it moved by less than 0.1%.", ""]
+    held = [(corner, result["cell"], when, state) for corner, found in record["corners"].items() for result in found
+            for when, state in result["record"]["states"].items() if "held_at_rails" in state]
+    lines += [f"- {corner} {cell.split('__')[-1]} {when} ({state['method']}, gmin {state['gmin']:g} S): "
+              + ", ".join(f"{node} at {volts:.6g} V" for node, volts in state["held_at_rails"]["nodes"].items())
+              + f"; the figure moved {state['held_at_rails']['figure_moved_percent']:.2e}%"
+              for corner, cell, when, state in held] or ["None."]
     lines += ["", "## Without series resistance against Newton", ""]
     bare = [(corner, result["cell"], found) for corner, results in record["corners"].items()
             for result in results for found in result["bare"]]

@@ -30,7 +30,7 @@ The PSP models of sg13g2 carry gate tunnelling current, which flows through the 
 
 Each input state gets a `leakage_power` group with its `when` string. Its figure is the power that the devices dissipate: the current into each device terminal, as the `leak` split below reads it from the models' operating-point values, times the voltage of that terminal's node, summed over the cell. The supply sources' power is held to it within the split's KCL bound, 1% or 2 fA times the supply, and is not the figure, because at femtowatt leakage the sources' currents carry the solver's rounding: on the extracted a221oi_1 at ss_n40C_1v28 they gave 4.3 times the devices' own current (design review R77). Each state is a DC operating point with `gmin` 1e-18, `abstol` 1e-16 and `reltol` 1e-6, because at -40 C the defaults carry more current than the cells leak. A state where gmin across the devices' junctions carries more than 0.5% of the figure runs again at a tenth of its gmin, down to 1e-22 S. Z is left floating where it is disabled. At each corner the least state is run again at a tenth of its gmin, by the method that solves it there, and must move by less than 1%.
 
-Where Newton's method reaches a state only by ngspice's transient-op fallback, which is never taken as a solution, a settling transient at the corner itself solves it (design review R74, R76). It starts from the same netlist's own operating point at 25 C (at 85 C where the corner is at 25 C), its first point holding every node there, and runs with gear integration, Newton's voltage test at 10 uV and output steps of a thousandth of its length, first to 1000 s and, where that has not settled, to 10000 s and then 100000 s. It has settled where over its last decade every node moves by less than a thousandth of the supply and the figure by less than 0.1%, and at its end no node lies outside the rails by a thousandth of the supply, since at DC none can. A state that no method solves leaves its cell out of the corner's library: `char.json` names the state and the reason under `left_out`, and `char` prints the `CONFIGURATION:liberty:CELL/CORNER/present` row that `signoff/pending` must then hold; for a corner that no configuration names yet, the row is `knit:leakage_unsolved:NETLIST/CORNER/CELL`. `char.json` gives each state's method, gmin, figure, the sources' power and gmin's share under `leakage`, with the settling transient's start, length and moves.
+Where Newton's method reaches a state only by ngspice's transient-op fallback, which is never taken as a solution, or stops with a node outside the rails by a thousandth of the supply or more, the state is solved again without the devices' series resistance: every transistor of the cell gets `nrd=0 nrs=0` (design review K3). On sky130 each device's drain and source lie behind some hundred ohms, and ngspice finds a node's current as that conductance times a voltage difference, so currents are resolved to about 1e-18 A, while a stack node between two off devices at ss_n40C_1v28 carries less; Newton then falls back, or stops wherever the node's current rounds to zero, which left a221oi_1's a_109_297# 67 mV above the 1.28 V supply. A leakage current of a nanoampere drops less than a microvolt across those resistances. Where that falls back too, and on sg13g2, whose devices take no such parameter, a settling transient at the corner itself solves the state (design review R74, R76). It starts from the same netlist's own operating point at 25 C (at 85 C where the corner is at 25 C), its first point holding every node there, and runs with gear integration, Newton's voltage test at 10 uV and output steps of a thousandth of its length, first to 1000 s and, where that has not settled, to 10000 s and then 100000 s. It has settled where over its last decade every node moves by less than a thousandth of the supply and the figure by less than 0.1%, and at its end no node lies outside the rails by a thousandth of the supply. A state that no method solves leaves its cell out of the corner's library: `char.json` names the state and the reason under `left_out`, and `char` prints the `CONFIGURATION:liberty:CELL/CORNER/present` row that `signoff/pending` must then hold; for a corner that no configuration names yet, the row is `knit:leakage_unsolved:NETLIST/CORNER/CELL`. `char.json` gives each state's method (`newton`, `newton_no_rs` or `settled`), gmin, figure, the sources' power and gmin's share under `leakage`, with the settling transient's start, length and moves. The input admittance's AC points take the same step: a deck with a point that falls back runs again whole without the series resistance, and its pins' records say `ac_without_series_resistance` (design review K2).
 
 `make leak-settle` (not in CI) is the method's acceptance run: every state of the eight extracted cells at ss_n40C_1v28, ff_n40C_1v95 and ss_100C_1v60 by `char`'s method, each cell's gmin proof, and the settling transient run again on the first eight states of each cell that Newton solves at 1e-18 S, against Newton's figure. It writes `doc/leak_settle.md` and fails where a state stays unsolved. Its run on fcee3e8 (2026-12-24, six cores, 4511 s, the settling transient stopping at 10000 s) solved 65 of the 76 states at ss_n40C_1v28 (45 by Newton, 20 settled), 73 at ff_n40C_1v95 (56 and 17) and all 76 by Newton at ss_100C_1v60. Of the 108 states that Newton solved and the transient ran again, 102 settled, and their largest difference from Newton was -0.012% (nand2_1's A&!B at ff_n40C_1v95); the other six did not settle by 10000 s. The 14 states left unsolved were either still moving over the last decade, a floating stack node by more than a thousandth of the supply or the figure by more than 0.1%, or held a node outside the rails by 0.5% to 6.3% of the supply (fa_1, mux2i_1, ebufn_2 and one a221oi_1 state at ss_n40C_1v28). The first kind led to the third stop at 100000 s: a221oi_1's !A1&!A2&B1&B2&C1 at ff_n40C_1v95, run alone to 100000 s with the same settings, settled with its node moving 0.017% of the supply over the last decade. The rerun of `make leak-settle` with that stop was stopped unfinished, its transients to 100000 s taking up to an hour each, so these states stand in `signoff/pending`. `char --netlist extracted --corner ff:1.95V:-40C --cells cells_extracted.txt` on fcee3e8 left a221oi_1 and nor4b_2 out for three such states and wrote the other six cells. At ss_n40C_1v28 `char` stops before its leakage runs, on a221oi_1's input admittance (design review R99).
 
