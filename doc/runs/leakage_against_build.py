@@ -2,7 +2,7 @@
 
 Solves every state of each library's cell on the kit netlists by `leakage.solve` at the given corners,
 runs its gmin proof, and prints each cell's largest difference from the earlier group, the count of
-groups more than 0.1% apart and the largest of all (design review R98). Run from the project root:
+groups more than 0.1% apart and the largest of all (design review K1). Run from the project root:
     PYTHONPATH=src .venv/bin/python doc/runs/leakage_against_build.py KIT OLD_BUILD_CORNERS OUT CORNER...
 where OLD_BUILD_CORNERS holds one folder of per-cell libraries a corner (build/kit of a CI run, or
 build/sg13g2/kit) and CORNER is as `char --corner` takes it.
