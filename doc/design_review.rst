@@ -1189,10 +1189,20 @@ those tables.
        within 0.21%, and the largest difference from Newton over the 163 states solved at 1e-18 S
        was -0.023% (``doc/leak_settle.md``). At 1e-20 S, on figures of a few attowatts, it
        reached -1.44% (nand2_1's !A&!B at ss_n40C_1v28, 3.7e-18 W). sg13g2's devices take no
-       such parameter, and there a fallen state goes to the settling transient.
+       such parameter, and there a fallen state goes to the settling transient. Newton also stops
+       wherever such a node's current rounds to zero: a221oi_1's a_109_297# in A1&A2&!B1&!B2&C1
+       and mux2i_1's a_27_297# in A0&A1&S stood 67 mV above the 1.28 V supply, and without the
+       series resistance nor4b_2's a_27_297# in A&!B&C&!D_N 2.2 mV above it. A point with a node
+       outside the rails by a thousandth of the supply is solved again with those nodes held at
+       the nearer rail, and stands where its figure moves by less than 0.1% (those three moved by
+       at most 0.0023%); otherwise the next method runs.
      - ``tests/test_kit.py`` (the parameters set on every transistor, a continuation line and a
        kit value replaced, a subcircuit without transistors and a kit without the parameters
        failing); ``tests/test_leakage_solve.py`` (the method where Newton falls back, a kit
        without it going to the settling transient, and the extracted a221oi_1 state above on
        ngspice, whose node voltage, held in the cell as the kit gives it, leaves the holding
-       source within the rounding and the figure within 0.1%); ``make leak-settle``.
+       source within the rounding and the figure within 0.1%; a Newton point outside the rails held
+       at the rail, its figure moving just under and just past 0.1%, and the held run falling
+       back); ``make leak-settle``; ``doc/runs/leakage_against_build.py`` on a3c0ea9 against the
+       per-cell libraries of the clean-clone CI of bf94526, where all 228 sky130 groups at the three
+       CI corners and all 84 sg13g2 groups kept their figures to within 0.001%.

@@ -32,7 +32,7 @@ Each input state gets a `leakage_power` group with its `when` string. Its figure
 
 Where Newton's method reaches a state only by ngspice's transient-op fallback, which is never taken as a solution, or stops with a node outside the rails by a thousandth of the supply or more, the state is solved again without the devices' series resistance: every transistor of the cell gets `nrd=0 nrs=0` (design review K3). On sky130 each device's drain and source lie behind some hundred ohms, and ngspice finds a node's current as that conductance times a voltage difference, so currents are resolved to about 1e-18 A, while a stack node between two off devices at ss_n40C_1v28 carries less; Newton then falls back, or stops wherever the node's current rounds to zero, which left a221oi_1's a_109_297# 67 mV above the 1.28 V supply. A leakage current of a nanoampere drops less than a microvolt across those resistances. Where that falls back too, and on sg13g2, whose devices take no such parameter, a settling transient at the corner itself solves the state (design review R74, R76). It starts from the same netlist's own operating point at 25 C (at 85 C where the corner is at 25 C), its first point holding every node there, and runs with gear integration, Newton's voltage test at 10 uV and output steps of a thousandth of its length, first to 1000 s and, where that has not settled, to 10000 s and then 100000 s. It has settled where over its last decade every node moves by less than a thousandth of the supply and the figure by less than 0.1%, and at its end no node lies outside the rails by a thousandth of the supply. A state that no method solves leaves its cell out of the corner's library: `char.json` names the state and the reason under `left_out`, and `char` prints the `CONFIGURATION:liberty:CELL/CORNER/present` row that `signoff/pending` must then hold; for a corner that no configuration names yet, the row is `knit:leakage_unsolved:NETLIST/CORNER/CELL`. `char.json` gives each state's method (`newton`, `newton_no_rs` or `settled`), gmin, figure, the sources' power and gmin's share under `leakage`, with the settling transient's start, length and moves. The input admittance's AC points take the same step: a deck with a point that falls back runs again whole without the series resistance, and its pins' records say `ac_without_series_resistance` (design review K2).
 
-`make leak-settle` (not in CI) is the method's acceptance run: every state of the eight extracted cells at ss_n40C_1v28, ff_n40C_1v95 and ss_100C_1v60 by `char`'s method, each cell's gmin proof, and the settling transient run again on the first eight states of each cell that Newton solves at 1e-18 S, against Newton's figure. It writes `doc/leak_settle.md` and fails where a state stays unsolved. Its run on fcee3e8 (2026-12-24, six cores, 4511 s, the settling transient stopping at 10000 s) solved 65 of the 76 states at ss_n40C_1v28 (45 by Newton, 20 settled), 73 at ff_n40C_1v95 (56 and 17) and all 76 by Newton at ss_100C_1v60. Of the 108 states that Newton solved and the transient ran again, 102 settled, and their largest difference from Newton was -0.012% (nand2_1's A&!B at ff_n40C_1v95); the other six did not settle by 10000 s. The 14 states left unsolved were either still moving over the last decade, a floating stack node by more than a thousandth of the supply or the figure by more than 0.1%, or held a node outside the rails by 0.5% to 6.3% of the supply (fa_1, mux2i_1, ebufn_2 and one a221oi_1 state at ss_n40C_1v28). The first kind led to the third stop at 100000 s: a221oi_1's !A1&!A2&B1&B2&C1 at ff_n40C_1v95, run alone to 100000 s with the same settings, settled with its node moving 0.017% of the supply over the last decade. The rerun of `make leak-settle` with that stop was stopped unfinished, its transients to 100000 s taking up to an hour each, so these states stand in `signoff/pending`. `char --netlist extracted --corner ff:1.95V:-40C --cells cells_extracted.txt` on fcee3e8 left a221oi_1 and nor4b_2 out for three such states and wrote the other six cells. At ss_n40C_1v28 `char` stops before its leakage runs, on a221oi_1's input admittance (design review R99).
+`make leak-settle` (not in CI) is the method's acceptance run: every state of the eight extracted cells at ss_n40C_1v28, ff_n40C_1v95 and ss_100C_1v60 by `char`'s method, each cell's gmin proof, Newton without the series resistance run again on every state that Newton solves, at that state's gmin, and the settling transient on the first eight states of each cell that Newton solves at 1e-18 S, stopping at 10000 s; each against Newton's figure. It writes `doc/leak_settle.md` and fails where a state stays unsolved or a gmin proof fails. Its run on c937910 (2026-12-25, five workers, 9 s for 22 ngspice runs, the other 319 decks read from the cache of the run on fcee3e8 and of today's earlier runs) solved every state: at ss_n40C_1v28 46 by Newton and 30 without the series resistance, at ff_n40C_1v95 56, 19 and one settled (nor4b_2's A&!B&C&!D_N), and all 76 by Newton at ss_100C_1v60; every gmin proof held, the largest move 0.422% (a221oi_1 at ss_n40C_1v28). Three Newton points left a node outside the rails, 67 mV above the supply at most, and held at the rail moved their figure by at most 0.0023%. Newton without the series resistance lay within 0.023% of Newton on the 163 states solved at 1e-18 S, and within 1.44% on all 178, the largest at 1e-20 S on figures of a few attowatts (nand2_1's !A&!B at ss_n40C_1v28, 3.7 aW). The settling transient lay within 0.012% of Newton on the 102 states that settled by 10000 s (nand2_1's A&!B at ff_n40C_1v95). `char --netlist extracted --cells cells_extracted.txt` on a3c0ea9 at ss:1.28V:-40C and ff:1.95V:-40C wrote all eight cells at both corners; at ss_n40C_1v28 fifteen input pins of a221oi_1, mux2i_1, fa_1 and ebufn_2 took their AC points without the series resistance.
 
 `make leakage-check` parses every group of the per-cell and merged libraries back into an input vector, solves that state by `char`'s method in runs of its own, apart from `char`'s, and fails on any group off by more than 5% or 20 pA, whichever is larger. Both runs use the same models and solver settings, so the check finds a value written under the wrong state, unit or cell, not a solver error. The floor of 20 pA times the supply is the specification's. It is 28 pW at 1.4 V, while every state of the six cells leaks 0.2 to 1 pW at tt_n40C_1v40, so the floor alone passes such groups at any value from none to twice their own. For each corner, the check prints how many groups lie below the floor, for how many the floor is wider than 5%, and the largest relative difference among all groups.
 
