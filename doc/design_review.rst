@@ -1114,7 +1114,7 @@ those tables.
        extracted cells at ss_n40C_1v28, ff_n40C_1v95 and ss_100C_1v60 and compares the settling
        transient with Newton where Newton solves (``doc/leak_settle.md``; on fcee3e8, before K3,
        with stops to 10000 s: 65, 73 and 76 of the 76 states solved at the three corners, the
-       largest difference from Newton -0.012% over 102 states, and 14 states unsolved; on 403ac16
+       largest difference from Newton -0.012% over 102 states, and 14 states unsolved; on c937910
        with K3 every state solved, one of them, nor4b_2's A&!B&C&!D_N at ff_n40C_1v95, by the
        settling transient).
 
