@@ -1,10 +1,11 @@
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 from liberty.parser import parse_liberty
 
 from knit_corners import kit
-from knit_corners.setup import CharacterisationError, _index_capacitance
+from knit_corners.setup import CharacterisationError, _index_capacitance, make_setup
 from knit_corners.cli import main
 from knit_corners.corner import Corner, CornerError, parse_corner, parse_corner_name
 from knit_corners.liberty.header import HeaderError, parse_header, rewrite_header, thresholds, units
@@ -196,3 +197,25 @@ def test_series_resistance_on_a_subcircuit_without_transistors_fails():
 def test_series_resistance_on_a_kit_whose_devices_take_none_fails():
     with pytest.raises(kit.KitError, match="the transistors of ihp-sg13g2 take no series resistance parameter"):
         kit.SG13G2.without_series_resistance(SERIES)
+
+
+# THE GRID SOURCE AND HEADER OF SS AND FF CORNERS
+
+@pytest.mark.parametrize("text, grid, header", [
+    ("ss:1.20V:-40C", "ss_n40C_1v28", "ss_n40C_1v28"),      # not shipped: the nearest ss file
+    ("ff:1.80V:125C", "ff_n40C_1v76", "ff_n40C_1v76"),      # not shipped: nearest in voltage, not tt's 1.80 V
+    ("ss:1.60V:100C", "ss_100C_1v60", "ss_100C_1v60"),      # shipped: its own file
+    ("ff:1.95V:-40C", "ff_n40C_1v95", "ff_n40C_1v95"),
+    ("tt:1.20V:-40C", "ss_n40C_1v28", "tt_025C_1v80")])     # tt: the grid from the nearest of any process
+def test_grid_source_and_header_of_the_same_process(text, grid, header):
+    setup = make_setup(parse_corner(text))
+    assert setup.grid_source.name == f"sky130_fd_sc_hd__{grid}.lib"
+    assert setup.header_source.name == f"sky130_fd_sc_hd__{header}.lib"
+
+
+def test_a_process_that_no_kit_has_fails():
+    with pytest.raises(CornerError, match="process 'xx' is not one of tt, ss, ff, sf, fs"):
+        parse_corner("xx:1.20V:-40C")
+    made_up = SimpleNamespace(process="xx", vdd=1.2, temp=-40.0)
+    with pytest.raises(kit.KitError, match="no shipped corner of process xx"):
+        kit.nearest_shipped(made_up, kit.SKY130HD.shipped_libraries(), same_process=True)

@@ -173,7 +173,9 @@ class Setup:
 def make_setup(corner, netlist=None):
     own = kit.get(corner.kit)
     shipped = own.shipped_libraries()
-    grid_source = kit.nearest_shipped(corner, shipped)
+    # an ss or ff corner takes its grid from the nearest file of its own process, whose index spans
+    # that process's delays; a tt corner from the nearest of any, since the kit ships tt at 1.8 V only
+    grid_source = kit.nearest_shipped(corner, shipped, same_process=corner.process != "tt")
     header_source = kit.nearest_shipped(corner, shipped, same_process=True)
     text = kit.header_text(header_source.path)
     library = liberty_header.parse_header(text)
