@@ -38,7 +38,9 @@ EXTRACTED_NAMES = $(shell sed -e 's/\#.*//' $(EXTRACTED_CELLS))
 .PHONY: all char libs signoff signoff-extracted standin-extracted leakage-extracted histograms extract check test \
 	pending standin-check disable-check leak leakage-check inversion inversion-check vth grid samples bench clean \
 	mapping paths mc-check mc sg13g2-libs signoff-sg13g2 leakage-sg13g2 disable-sg13g2 mapping-sg13g2 \
-	leak-sg13g2 sg13g2-check grid-sg13g2 standin-sg13g2 check-sky130 check-sg13g2 leak-settle
+	leak-sg13g2 sg13g2-check grid-sg13g2 standin-sg13g2 check-sky130 check-sg13g2 leak-settle \
+	ssff-libs signoff-ssff standin-ssff leakage-ssff disable-ssff ssff-check ssff-report ssff-kit check-ssff \
+	leak-ssff inversion-ssff
 .SECONDARY: $(foreach corner,$(GRID),$(BUILD)/kit/$(corner)/char.json) $(BUILD)/extracted/tt_025C_1v80/char.json
 
 all: libs
@@ -163,6 +165,97 @@ grid-sg13g2: $(VENV)/installed
 	$(MAKE) --no-print-directory standin-sg13g2 leakage-sg13g2 disable-sg13g2 mapping-sg13g2 SG13G2_CELLS=cells_sg13g2.txt \
 		SG13G2_BUILD=$(BUILD)/sg13g2_grid SG13G2_CONFIGURATION=sg13g2_grid
 
+# SS AND FF
+# CI's sample at the two ss and ff corners that the kit does not ship (architecture, CI sample), under a
+# build folder of its own, since make grid characterises every cell at the same corners
+SSFF_BUILD ?= $(BUILD)/ssff
+SSFF_CELLS ?= cells_ssff_ci.txt
+SSFF_CORNERS = ss_n40C_1v20 ff_125C_1v80
+SSFF_CELL_NAMES = $(shell sed -e 's/\#.*//' $(SSFF_CELLS))
+SSFF_LIBRARIES = $(foreach corner,$(SSFF_CORNERS),$(SSFF_BUILD)/kit/lib/sky130_fd_sc_hd__$(corner).lib)
+corner_ss_n40C_1v20 = ss:1.20V:-40C
+corner_ff_125C_1v80 = ff:1.80V:125C
+.SECONDARY: $(foreach corner,$(SSFF_CORNERS),$(SSFF_BUILD)/kit/$(corner)/char.json)
+
+ssff-libs: $(SSFF_LIBRARIES)
+
+$(SSFF_BUILD)/kit/%/char.json: $(SSFF_CELLS) $(SOURCES) $(VENV)/installed
+	$(KNIT) char --corner $(corner_$*) --cells $(SSFF_CELLS) --out $(SSFF_BUILD) -j $(JOBS)
+
+$(SSFF_BUILD)/kit/lib/sky130_fd_sc_hd__%.lib: $(SSFF_BUILD)/kit/%/char.json signoff/pending
+	$(KNIT) merge $(foreach cell,$(SSFF_CELL_NAMES),$(SSFF_BUILD)/kit/$*/$(cell).lib) --record $< \
+		--pending signoff/pending --configuration sky130hd_ssff -o $@
+
+signoff-ssff: ssff-libs
+	signoff run signoff/sky130hd_ssff.toml
+
+# The stand-in, leakage and disable checks as on signoff/sky130hd.toml (design review R69)
+standin-ssff: $(VENV)/installed
+	$(KNIT) standin-check signoff/sky130hd_ssff.toml --pending signoff/pending \
+		--report $(BUILD)/signoff/sky130hd_ssff/report.json --record $(BUILD)/standin/sky130hd_ssff.json \
+		--build $(SSFF_BUILD) -j $(JOBS)
+
+leakage-ssff: ssff-libs
+	$(KNIT) leakage-check $(foreach corner,$(SSFF_CORNERS),$(SSFF_BUILD)/kit/$(corner)/char.json) \
+		$(SSFF_LIBRARIES) --build $(SSFF_BUILD) -j $(JOBS)
+
+disable-ssff: ssff-libs
+	$(KNIT) disable-check signoff/sky130hd_ssff.toml --pending signoff/pending \
+		--record $(SSFF_BUILD)/disable/check.json --build $(SSFF_BUILD) -j $(JOBS)
+
+ssff-check: signoff-ssff standin-ssff leakage-ssff disable-ssff
+
+# The kit's ss_100C_1v60 and ff_n40C_1v95 with every cell, where the kit median must hold, with the same
+# checks; make grid runs it, CI does not
+SSFF_KIT = ss_100C_1v60 ff_n40C_1v95
+ssff-kit: $(foreach corner,$(SSFF_KIT),$(BUILD)/kit/lib/sky130_fd_sc_hd__$(corner).lib)
+	signoff run signoff/sky130hd_ssff_kit.toml; status=$$?; [ $$status -le 1 ] || exit $$status
+	$(KNIT) standin-check signoff/sky130hd_ssff_kit.toml --pending signoff/pending \
+		--report $(BUILD)/signoff/sky130hd_ssff_kit/report.json --record $(BUILD)/standin/sky130hd_ssff_kit.json -j $(JOBS)
+	$(KNIT) leakage-check $(foreach corner,$(SSFF_KIT),$(BUILD)/kit/$(corner)/char.json) \
+		$(foreach corner,$(SSFF_KIT),$(BUILD)/kit/lib/sky130_fd_sc_hd__$(corner).lib) -j $(JOBS)
+	$(KNIT) disable-check signoff/sky130hd_ssff_kit.toml --pending signoff/pending \
+		--record $(BUILD)/disable/ssff_kit.json -j $(JOBS)
+
+# The kit's 14 shipped ss and ff corners of sky130_fd_sc_hd: every cell on the kit netlists, and on the
+# extracted ones at the two corners of signoff/sky130hd_ssff_kit.toml and the shipped corner closest to
+# its bound; signoff's reference check on each, and doc/ssff.md from them (not in CI)
+SSFF_SHIPPED = ss_n40C_1v28 ss_n40C_1v35 ss_n40C_1v40 ss_n40C_1v44 ss_n40C_1v60 ss_n40C_1v76 ss_100C_1v40 \
+	ss_100C_1v60 ff_n40C_1v56 ff_n40C_1v65 ff_n40C_1v76 ff_n40C_1v95 ff_100C_1v65 ff_100C_1v95
+SSFF_EXTRACTED = ss_100C_1v60 ff_n40C_1v95 ss_n40C_1v28
+corner_ss_n40C_1v28 = ss:1.28V:-40C
+corner_ss_n40C_1v35 = ss:1.35V:-40C
+corner_ss_n40C_1v40 = ss:1.40V:-40C
+corner_ss_n40C_1v44 = ss:1.44V:-40C
+corner_ss_n40C_1v60 = ss:1.60V:-40C
+corner_ss_n40C_1v76 = ss:1.76V:-40C
+corner_ss_100C_1v40 = ss:1.40V:100C
+corner_ss_100C_1v60 = ss:1.60V:100C
+corner_ff_n40C_1v56 = ff:1.56V:-40C
+corner_ff_n40C_1v65 = ff:1.65V:-40C
+corner_ff_n40C_1v76 = ff:1.76V:-40C
+corner_ff_n40C_1v95 = ff:1.95V:-40C
+corner_ff_100C_1v65 = ff:1.65V:100C
+corner_ff_100C_1v95 = ff:1.95V:100C
+.SECONDARY: $(foreach corner,$(SSFF_SHIPPED),$(BUILD)/kit/$(corner)/char.json) \
+	$(foreach corner,$(SSFF_EXTRACTED),$(BUILD)/extracted/$(corner)/char.json)
+
+ssff-report: $(VENV)/installed $(EXTRACTED)
+	mkdir -p $(BUILD)/ssff_report
+	$(MAKE) --no-print-directory $(foreach corner,$(SSFF_SHIPPED),$(BUILD)/kit/lib/sky130_fd_sc_hd__$(corner).lib) \
+		$(foreach corner,$(SSFF_EXTRACTED),$(BUILD)/extracted/lib/sky130_fd_sc_hd__$(corner).lib)
+	$(KNIT) grid-config $(SSFF_SHIPPED) --libraries $(BUILD)/kit/lib --logs $(BUILD)/ssff_report --records $(BUILD)/kit \
+		--dropped $(BUILD)/ssff_report/none.json --cells $(CELLS) --include signoff/sky130hd_ssff_kit.limits.toml \
+		-o $(BUILD)/ssff_report/sky130hd_ssff_shipped.toml
+	$(KNIT) grid-config $(SSFF_EXTRACTED) --libraries $(BUILD)/extracted/lib --logs $(BUILD)/ssff_report \
+		--records $(BUILD)/extracted --dropped $(BUILD)/ssff_report/none.json --cells $(EXTRACTED_CELLS) \
+		--include signoff/sky130hd_ssff_kit.limits.toml --extracted "$(BUILD)/extracted/{cell}.spice" \
+		-o $(BUILD)/ssff_report/sky130hd_ssff_shipped_extracted.toml
+	signoff run $(BUILD)/ssff_report/sky130hd_ssff_shipped.toml --only reference
+	signoff run $(BUILD)/ssff_report/sky130hd_ssff_shipped_extracted.toml --only reference
+	PYTHONPATH=src $(PYTHON) doc/runs/ssff_report.py $$(git rev-parse --short HEAD) sky130hd_ssff_shipped \
+		sky130hd_ssff_shipped_extracted $(BUILD)/kit $(BUILD)/extracted ss_n40C_1v28 doc/ssff.md
+
 # FAULT BUILDS
 # fault-CELL-CORNER, CELL without its sky130_fd_sc_hd__ prefix: one cell again at one corner, then
 # the corner's library merged again. Not phony, because make applies no pattern rule to a phony target
@@ -184,7 +277,8 @@ pending: $(VENV)/installed
 	$(PYTHON) -m knit_corners.pending signoff/pending --standin $(BUILD)/standin/sky130hd.json \
 		--report $(BUILD)/signoff/sky130hd/report.json --standin $(BUILD)/standin/sky130hd_extracted.json \
 		--report $(BUILD)/signoff/sky130hd_extracted/report.json --standin $(BUILD)/standin/sg13g2.json \
-		--report $(BUILD)/signoff/sg13g2/report.json
+		--report $(BUILD)/signoff/sg13g2/report.json --standin $(BUILD)/standin/sky130hd_ssff.json \
+		--report $(BUILD)/signoff/sky130hd_ssff/report.json
 
 signoff: libs
 	signoff run signoff/sky130hd.toml
@@ -262,6 +356,20 @@ inversion-check: $(VENV)/installed
 inversion: $(VENV)/installed
 	$(KNIT) inversion --vdd 1.2,1.4,1.6,1.8 --temps -40,25,85,125 --cells $(CELLS) --out $(BUILD)/inversion -j $(JOBS)
 
+# The leakage and inversion studies at ss and ff, which doc/leak.md and doc/inversion.md give beside tt
+leak-ssff: $(VENV)/installed
+	for process in ss ff; do \
+		$(KNIT) leak --process $$process --cell sky130_fd_sc_hd__nor4b_2 --temps -40:125:5 --out $(BUILD)/leak_$$process \
+			-j $(JOBS) > $(BUILD)/leak_$$process.log 2>&1 || { tail -5 $(BUILD)/leak_$$process.log; exit 1; }; \
+	done
+
+inversion-ssff: $(VENV)/installed
+	for process in ss ff; do \
+		$(KNIT) inversion --process $$process --vdd 1.2,1.4,1.6,1.8 --temps -40,25,85,125 --cells $(CELLS) \
+			--out $(BUILD)/inversion_$$process -j $(JOBS) > $(BUILD)/inversion_$$process.log 2>&1 \
+			|| { tail -5 $(BUILD)/inversion_$$process.log; exit 1; }; \
+	done
+
 # Thresholds over temperature, the linear law's fit against the model's own thresholds, and the
 # fit playback gate on inv_8 at the held-out temperatures
 vth: $(VENV)/installed
@@ -270,7 +378,7 @@ vth: $(VENV)/installed
 # The sky130 and sg13g2 chains share no file, so they run side by side and fill each other's
 # single-threaded stretches; each runs its own targets in order, and the pending gate reads both
 check: test
-	$(MAKE) -j2 --no-print-directory check-sky130 check-sg13g2
+	$(MAKE) -j2 --no-print-directory check-sky130 check-sg13g2 check-ssff
 	$(MAKE) --no-print-directory pending
 
 check-sky130:
@@ -279,6 +387,9 @@ check-sky130:
 
 check-sg13g2:
 	$(MAKE) -j1 --no-print-directory sg13g2-check
+
+check-ssff:
+	$(MAKE) -j1 --no-print-directory ssff-check
 
 # RELEASE RUN
 # Every grid corner characterised and merged, each with its log; a corner whose char or merge
@@ -308,6 +419,7 @@ grid: $(VENV)/installed
 		--report $(BUILD)/signoff/sky130hd_grid/report.json --record $(BUILD)/standin/sky130hd_grid.json -j $(JOBS)
 	$(KNIT) disable-check signoff/sky130hd_grid.toml --pending signoff/pending --record $(BUILD)/disable/grid.json \
 		-j $(JOBS)
+	$(MAKE) --no-print-directory ssff-kit
 
 # Small Liberty samples: inv_8 as char wrote it, with a first comment line giving the command and date
 SAMPLES = $(foreach corner,tt_n40C_1v20 tt_125C_1v80,doc/samples/sky130_fd_sc_hd__inv_8__$(corner).lib)

@@ -68,3 +68,34 @@ def test_median_size_takes_magnitudes_in_both_orders(tmp_path):
         found = histograms.read_errors(write(tmp_path, rows[::order]))
         assert "median -5.0%" in histograms.report_lines("x", found)[1]
         assert "median size 20.0%" in histograms.report_lines("x", found)[1]
+
+
+# THE KIT MEDIAN BY CELL AND TABLE KIND
+
+def test_kit_median_of_a_five_entry_table_by_hand(tmp_path):
+    path = tmp_path / "reference.ss_100C_1v60.csv"
+    path.write_text(HEADER + "inv,A-Y,combinational,cell_rise,0 0,90,100\n"       # -10%
+                             "inv,A-Y,combinational,cell_fall,0 1,130,100\n"      # +30%
+                             "inv,A-Y,combinational,rise_transition,0 0,98,100\n"  # -2%
+                             "nand,A-Y,combinational,cell_rise,0 0,105,100\n"      # +5%
+                             "nand,A-Y,combinational,cell_rise,1 0,40,50\n")       # -20%
+    found = histograms.kit_medians(histograms.read_entries(path))
+    # sizes 10, 30, 2, 5, 20: the middle one is 10
+    assert found["median"] == pytest.approx(10.0, rel=1e-12) and found["entries"] == 5
+    assert found["cells"]["inv"] == {"size": pytest.approx(10.0), "signed": pytest.approx(-2.0), "entries": 3}
+    # an even count takes the mean of the middle two: +5% and -20%
+    assert found["cells"]["nand"]["signed"] == pytest.approx(-7.5) and found["cells"]["nand"]["size"] == pytest.approx(12.5)
+    assert found["kinds"]["cell_rise"] == {"size": pytest.approx(10.0), "signed": pytest.approx(-10.0), "entries": 3}
+    assert list(found["kinds"]) == ["cell_rise", "cell_fall", "rise_transition"]
+
+
+def test_a_table_of_no_known_kind_fails(tmp_path):
+    path = tmp_path / "reference.csv"
+    path.write_text(HEADER + "inv,A-Y,combinational,rise_power,0 0,10,10\n")
+    with pytest.raises(HistogramError, match="line 2: table 'rise_power' is none of"):
+        histograms.read_entries(path)
+
+
+def test_no_entries_have_no_median():
+    with pytest.raises(HistogramError, match="no table entry"):
+        histograms.kit_medians([])

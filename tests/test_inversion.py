@@ -112,9 +112,9 @@ def test_one_temperature_refused(tmp_path):
 
 # ONE SIGN AGAINST A SECOND SIMULATION
 
-def direct_fall_delay(runner, vdd, temp, slew, load):
+def direct_fall_delay(runner, vdd, temp, slew, load, process="tt"):
     """inv_8's falling output from its own delay deck, built here and run alone."""
-    setup = make_setup(Corner("tt", vdd, temp))
+    setup = make_setup(Corner(process, vdd, temp))
     facts = read_facts("sky130_fd_sc_hd__inv_8", setup.grid_source)
     (arc,) = cell_arcs(facts)
     (state,) = arc.states
@@ -138,6 +138,18 @@ def test_study_sign_against_direct_runs(tmp_path):
     assert inversion.sign(cold, hot) == inversion.sign(*direct) == -1
     assert cold == pytest.approx(direct[0], rel=0.01)
     assert hot == pytest.approx(direct[1], rel=0.01)
+
+
+def test_study_at_ss_against_a_direct_run(tmp_path):
+    # the same point at ss: the study's delay is the direct ss run's within 1%, and slower than tt's
+    runner = Runner(tmp_path, workers=2)
+    slew, load = inversion.reference_point("sky130_fd_sc_hd__inv_8")
+    slow, typical = (ArcEdge("sky130_fd_sc_hd__inv_8", "A->Y", "fall", slew, load) for _ in range(2))
+    inversion.measure(runner, {(1.2, -40.0): [slow]}, "ss")
+    inversion.measure(runner, {(1.2, -40.0): [typical]})
+    direct = direct_fall_delay(runner, 1.2, -40.0, slew, load, "ss")
+    assert slow.delays[(1.2, -40.0)] == pytest.approx(direct, rel=0.01)
+    assert slow.delays[(1.2, -40.0)] > 1.1 * typical.delays[(1.2, -40.0)]
 
 
 def test_disable_arcs_are_studied_with_their_own_edges():

@@ -50,7 +50,15 @@ def test_configuration_names_a_library_only_where_one_exists():
                                        "lib": ["build/kit/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"]}
     assert "lib" not in corners["tt_125C_1v20"]
     assert "# dropped: char failed" in text
-    assert own["library"]["cells"] == ["sky130_fd_sc_hd__inv_8"]
+    assert own["library"]["cells"] == ["sky130_fd_sc_hd__inv_8"] and "extracted" not in own["library"]
+
+
+def test_configuration_of_extracted_netlists():
+    text = release.configuration_text(CORNERS, "build/extracted/lib", str(LIMITS), ["sky130_fd_sc_hd__inv_8"], {},
+                                      "build/extracted/{cell}.spice")
+    own = tomllib.loads(text)
+    assert own["library"]["extracted"] == "build/extracted/{cell}.spice"
+    assert own["corner"][0]["lib"] == ["build/extracted/lib/sky130_fd_sc_hd__tt_n40C_1v20.lib"]
 
 
 GROUP = {"arc": "TE_B->Z disable", "related_pin": "TE_B", "pin": "Z", "timing_type": "three_state_disable",

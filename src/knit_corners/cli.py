@@ -324,8 +324,9 @@ def command_inversion(args):
     cells = read_cell_list(args.cells)
     runner = Runner(Path(args.build), workers=args.jobs)
     start = time.monotonic()
-    edges, flips = inversion.study(runner, cells, supplies, temperatures)
-    unit = make_setup(Corner("tt", supplies[0], temperatures[0])).units["time"]
+    Corner(args.process, supplies[0], temperatures[0]).name       # a process without models fails here
+    edges, flips = inversion.study(runner, cells, supplies, temperatures, process=args.process)
+    unit = make_setup(Corner(args.process, supplies[0], temperatures[0])).units["time"]
     for line in inversion.table_lines(edges, flips, supplies, temperatures, unit):
         print(line)
     out = Path(args.out)
@@ -439,7 +440,8 @@ def command_grid_config(args):
             dropped[corner] = release.char_failure(Path(args.logs) / f"{corner}.log")
     dropped.update(release.read_dropped(args.dropped))
     cells = read_cell_list(args.cells)
-    Path(args.output).write_text(release.configuration_text(args.corners, args.libraries, args.include, cells, dropped))
+    Path(args.output).write_text(release.configuration_text(args.corners, args.libraries, args.include, cells, dropped,
+                                                            args.extracted))
     name = Path(args.output).stem
     built = [corner for corner in args.corners if corner not in dropped]
     groups = release.group_rows(args.records, built)
@@ -502,6 +504,8 @@ def parser():
     grid_config.add_argument("--cells", default="cells.txt")
     grid_config.add_argument("--include", default="signoff/sky130hd.limits.toml", help="the locked limits")
     grid_config.add_argument("--pending", default="signoff/pending")
+    grid_config.add_argument("--extracted", help="the extracted netlists that signoff simulates, as "
+                                                 "build/extracted/{cell}.spice")
     grid_config.add_argument("-o", "--output", default="signoff/sky130hd_grid.toml")
     grid_config.set_defaults(run=command_grid_config)
 
@@ -563,6 +567,7 @@ def parser():
     inverting.add_argument("--vdd", default="1.2,1.4,1.6,1.8", help="supplies in V (default 1.2,1.4,1.6,1.8)")
     inverting.add_argument("--temps", default="-40,25,85,125", help="temperatures in C (default -40,25,85,125)")
     inverting.add_argument("--cells", default="cells.txt", help="file with one cell name a line")
+    inverting.add_argument("--process", default="tt", help="process corner (default tt)")
     inverting.add_argument("--out", default="build/inversion", help="folder for the CSV files and the plot")
     inverting.add_argument("--least-flips", type=int, default=0, help="fail with fewer confirmed flips than this")
     inverting.add_argument("--build", default="build", help="build folder that holds the ngspice cache")

@@ -40,8 +40,9 @@ def _locked_corners(include):
     return {corner["name"] for corner in limits.get("corner", [])}
 
 
-def configuration_text(corners, folder, include, cells, dropped):
-    """The grid's configuration: every corner, with its library unless dropped (corner name -> reason)."""
+def configuration_text(corners, folder, include, cells, dropped, extracted=None):
+    """The grid's configuration: every corner, with its library unless dropped (corner name -> reason);
+    with extracted, the netlists that signoff simulates instead of the kit's, as a path with {cell}."""
     locked = _locked_corners(include)
     lines = [GENERATED, f'include = "{include}"', ""]
     for name in corners:
@@ -54,8 +55,10 @@ def configuration_text(corners, folder, include, cells, dropped):
         else:
             lines.append(f'lib = ["{library_path(folder, name)}"]')
         lines.append("")
-    lines += ["[library]", "cells = [" + ", ".join(f'"{cell}"' for cell in cells) + "]", ""]
-    return "\n".join(lines)
+    lines += ["[library]", "cells = [" + ", ".join(f'"{cell}"' for cell in cells) + "]"]
+    if extracted:
+        lines.append(f'extracted = "{extracted}"')
+    return "\n".join(lines + [""])
 
 
 def char_failure(log):

@@ -17,20 +17,33 @@ class HistogramError(RuntimeError):
     pass
 
 
+TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
 def read_errors(path):
     """Signed error in percent of every table entry, by cell: (own - kit) / kit."""
+    found = {}
+    for cell, _, error in read_entries(path):
+        found.setdefault(cell, []).append(error)
+    return found
+
+
+def read_entries(path):
+    """(cell, table kind, signed error in percent) of every table entry: (own - kit) / kit."""
     path = Path(path)
     try:
         handle = open(path, newline="")
     except OSError as error:
         raise HistogramError(f"cannot read {path}: {error.strerror}") from None
-    found = {}
+    found = []
     with handle:
         reader = csv.DictReader(handle)
         missing = [column for column in COLUMNS if column not in (reader.fieldnames or [])]
         if missing:
             raise HistogramError(f"{path} has no column {', '.join(missing)}")
         for number, row in enumerate(reader, start=2):
+            if row["table"] not in TABLE_KINDS:
+                raise HistogramError(f"{path} line {number}: table {row['table']!r} is none of {', '.join(TABLE_KINDS)}")
             try:
                 own, reference = float(row["own_ps"]), float(row["kit_ps"])
             except (TypeError, ValueError):
@@ -38,10 +51,27 @@ def read_errors(path):
                     from None
             if reference == 0 or not (math.isfinite(own) and math.isfinite(reference)):
                 raise HistogramError(f"{path} line {number}: no error against a kit figure of {reference!r}")
-            found.setdefault(row["cell"], []).append((own - reference) / abs(reference) * 100)
+            found.append((row["cell"], row["table"], (own - reference) / abs(reference) * 100))
     if not found:
         raise HistogramError(f"{path} holds no table entry")
     return found
+
+
+def kit_medians(entries):
+    """The kit median, the median of the errors' sizes over every entry as signoff's reference check
+    takes it, and by cell and by table kind the median size and the signed median, in percent."""
+    if not entries:
+        raise HistogramError("no table entry to take a median of")
+
+    def both(errors):
+        return {"size": float(np.median(np.abs(errors))), "signed": float(np.median(errors)), "entries": len(errors)}
+    by_cell, by_kind = {}, {}
+    for cell, kind, error in entries:
+        by_cell.setdefault(cell, []).append(error)
+        by_kind.setdefault(kind, []).append(error)
+    return {"median": both([error for _, _, error in entries])["size"], "entries": len(entries),
+            "cells": {cell: both(errors) for cell, errors in by_cell.items()},
+            "kinds": {kind: both(by_kind[kind]) for kind in TABLE_KINDS if kind in by_kind}}
 
 
 def bin_edges():

@@ -126,13 +126,13 @@ def arc_edges(cells, points):
     return found
 
 
-def measure(runner, wanted):
-    """Delays of the slowest side state; wanted maps (vdd, temp) to the ArcEdges to run there."""
+def measure(runner, wanted, process="tt"):
+    """Delays of the slowest side state; wanted maps (vdd, temp) to the ArcEdges to run there, at process."""
     for (vdd, temp), edges in wanted.items():
         edges = [edge for edge in edges if (vdd, temp) not in edge.delays]
         if not edges:
             continue
-        setup = make_setup(Corner("tt", vdd, temp))
+        setup = make_setup(Corner(process, vdd, temp))
         jobs = {}
         for cell in sorted({edge.cell for edge in edges}):
             facts = setup.facts(cell)
@@ -175,20 +175,21 @@ class Flip:
     either_side: tuple = ()  # raw differences 10 mV below and above
 
 
-def study(runner, cells, supplies, temperatures, log=print):
-    """Delays over the grid, each arc edge's signs and shapes, and its flips, bisected and confirmed."""
+def study(runner, cells, supplies, temperatures, log=print, process="tt"):
+    """Delays over the grid at process, each arc edge's signs and shapes, and its flips, bisected and
+    confirmed; every process at the same reference points, those of the tt corner that the kit ships."""
     if len(temperatures) < 2:
         raise InversionError("the study needs two temperatures or more")
     points = {cell: reference_point(cell) for cell in cells}
     for cell, (slew, load) in points.items():
         log(f"{cell}: reference slew {slew:g}, load {load:g} (the middle of its {REFERENCE_CORNER} table)")
     edges = arc_edges(cells, points)
-    measure(runner, {(vdd, temp): edges for vdd in supplies for temp in temperatures})
+    measure(runner, {(vdd, temp): edges for vdd in supplies for temp in temperatures}, process)
     cold, hot = temperatures[0], temperatures[-1]
 
     def difference_of(edge):
         def difference(vdd):
-            measure(runner, {(vdd, cold): [edge], (vdd, hot): [edge]})
+            measure(runner, {(vdd, cold): [edge], (vdd, hot): [edge]}, process)
             return edge.delays[(vdd, hot)] - edge.delays[(vdd, cold)]
         return difference
 
