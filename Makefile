@@ -8,8 +8,10 @@ BUILD ?= build
 KNIT = PYTHONPATH=src $(PYTHON) -m knit_corners.cli
 
 CORNERS = tt_025C_1v80 tt_n40C_1v40 tt_125C_1v80
-# the release run's tt grid: 1.2 V to 1.8 V by -40 C to 125 C, as knit-corners gaps lists it
-GRID = tt_n40C_1v20 tt_025C_1v20 tt_085C_1v20 tt_125C_1v20 tt_n40C_1v40 tt_025C_1v40 tt_085C_1v40 tt_125C_1v40 \
+# the release run's grid: 1.2 V to 1.8 V by -40 C to 125 C, as knit-corners gaps lists it, at each
+# process of PROCESS
+PROCESS ?= tt ss ff
+GRID_tt = tt_n40C_1v20 tt_025C_1v20 tt_085C_1v20 tt_125C_1v20 tt_n40C_1v40 tt_025C_1v40 tt_085C_1v40 tt_125C_1v40 \
        tt_n40C_1v60 tt_025C_1v60 tt_085C_1v60 tt_125C_1v60 tt_n40C_1v80 tt_025C_1v80 tt_085C_1v80 tt_125C_1v80
 GRID_ROUNDS = 3
 corner_tt_n40C_1v20 = tt:1.20V:-40C
@@ -41,7 +43,22 @@ EXTRACTED_NAMES = $(shell sed -e 's/\#.*//' $(EXTRACTED_CELLS))
 	leak-sg13g2 sg13g2-check grid-sg13g2 standin-sg13g2 check-sky130 check-sg13g2 leak-settle \
 	ssff-libs signoff-ssff standin-ssff leakage-ssff disable-ssff ssff-check ssff-report ssff-kit check-ssff \
 	leak-ssff inversion-ssff
-.SECONDARY: $(foreach corner,$(GRID),$(BUILD)/kit/$(corner)/char.json) $(BUILD)/extracted/tt_025C_1v80/char.json
+GRID_SUPPLIES = 1v20 1v40 1v60 1v80
+GRID_TEMPS = n40 025 085 125
+grid_volts_1v20 = 1.20
+grid_volts_1v40 = 1.40
+grid_volts_1v60 = 1.60
+grid_volts_1v80 = 1.80
+grid_temp_n40 = -40
+grid_temp_025 = 25
+grid_temp_085 = 85
+grid_temp_125 = 125
+$(foreach process,ss ff,$(eval GRID_$(process) = $(foreach volts,$(GRID_SUPPLIES),$(foreach temp,$(GRID_TEMPS),\
+	$(process)_$(temp)C_$(volts)))))
+$(foreach process,ss ff,$(foreach volts,$(GRID_SUPPLIES),$(foreach temp,$(GRID_TEMPS),\
+	$(eval corner_$(process)_$(temp)C_$(volts) = $(process):$(grid_volts_$(volts))V:$(grid_temp_$(temp))C))))
+.SECONDARY: $(foreach corner,$(GRID_tt) $(GRID_ss) $(GRID_ff),$(BUILD)/kit/$(corner)/char.json) \
+	$(BUILD)/extracted/tt_025C_1v80/char.json
 
 all: libs
 
@@ -398,28 +415,41 @@ check-ssff:
 # again, at most GRID_ROUNDS times. A timing group that char left out of a corner gets its own
 # row. The stand-in table check judges the 'tool:' rows' tables and the disable check the disable
 # groups at every corner, and a corner's library is released only where its own items all passed
-grid: $(VENV)/installed
-	mkdir -p $(BUILD)/grid
-	rm -f $(BUILD)/grid/dropped.json
-	for corner in $(GRID); do \
-		$(MAKE) --no-print-directory $(BUILD)/kit/lib/sky130_fd_sc_hd__$$corner.lib > $(BUILD)/grid/$$corner.log 2>&1 \
-			|| echo "$$corner: char or merge failed, see $(BUILD)/grid/$$corner.log"; \
+# $(1): the configuration's corners; $(2): those to characterise; $(3): the configuration's name; $(4): its
+# locked limits
+define grid_run
+	mkdir -p $(BUILD)/$(3)
+	rm -f $(BUILD)/$(3)/dropped.json
+	for corner in $(2); do \
+		$(MAKE) --no-print-directory $(BUILD)/kit/lib/sky130_fd_sc_hd__$$corner.lib > $(BUILD)/$(3)/$$corner.log 2>&1 \
+			|| echo "$$corner: char or merge failed, see $(BUILD)/$(3)/$$corner.log"; \
 	done
 	round=0; while :; do \
 		round=$$((round + 1)); \
-		$(KNIT) grid-config $(GRID) --libraries $(BUILD)/kit/lib --logs $(BUILD)/grid --records $(BUILD)/kit \
-			--dropped $(BUILD)/grid/dropped.json --cells $(CELLS) -o signoff/sky130hd_grid.toml || exit 1; \
-		signoff run signoff/sky130hd_grid.toml; status=$$?; [ $$status -le 1 ] || exit $$status; \
-		$(KNIT) grid-release --dropped $(BUILD)/grid/dropped.json --libraries $(BUILD)/kit/lib \
-			--out $(BUILD)/kit/release; status=$$?; \
+		$(KNIT) grid-config $(1) --libraries $(BUILD)/kit/lib --logs $(BUILD)/$(3) --records $(BUILD)/kit \
+			--dropped $(BUILD)/$(3)/dropped.json --cells $(CELLS) --include $(4) -o signoff/$(3).toml || exit 1; \
+		signoff run signoff/$(3).toml; status=$$?; [ $$status -le 1 ] || exit $$status; \
+		$(KNIT) grid-release --configuration signoff/$(3).toml --report $(BUILD)/signoff/$(3)/report.json \
+			--dropped $(BUILD)/$(3)/dropped.json --libraries $(BUILD)/kit/lib --out $(BUILD)/kit/release; status=$$?; \
 		[ $$status -eq 0 ] && break; [ $$status -eq 3 ] || exit $$status; \
 		[ $$round -lt $(GRID_ROUNDS) ] || { echo "grid: corners still dropped after $(GRID_ROUNDS) rounds"; exit 1; }; \
 	done
-	$(KNIT) standin-check signoff/sky130hd_grid.toml --pending signoff/pending \
-		--report $(BUILD)/signoff/sky130hd_grid/report.json --record $(BUILD)/standin/sky130hd_grid.json -j $(JOBS)
-	$(KNIT) disable-check signoff/sky130hd_grid.toml --pending signoff/pending --record $(BUILD)/disable/grid.json \
-		-j $(JOBS)
+	$(KNIT) standin-check signoff/$(3).toml --pending signoff/pending \
+		--report $(BUILD)/signoff/$(3)/report.json --record $(BUILD)/standin/$(3).json -j $(JOBS)
+	$(KNIT) disable-check signoff/$(3).toml --pending signoff/pending --record $(BUILD)/disable/$(3).json -j $(JOBS)
+endef
+
+# tt in signoff/sky130hd_grid.toml; ss and ff in signoff/sky130hd_grid_ssff.toml, where a process left out
+# of PROCESS leaves its corners without a library, each under a row of its own
+GRID_SELECTED = $(foreach process,$(filter ss ff,$(PROCESS)),$(GRID_$(process)))
+grid: $(VENV)/installed
+ifneq ($(filter tt,$(PROCESS)),)
+	$(call grid_run,$(GRID_tt),$(GRID_tt),sky130hd_grid,signoff/sky130hd.limits.toml)
+endif
+ifneq ($(filter ss ff,$(PROCESS)),)
+	$(call grid_run,$(GRID_ss) $(GRID_ff),$(GRID_SELECTED),sky130hd_grid_ssff,signoff/sky130hd_ssff.limits.toml)
 	$(MAKE) --no-print-directory ssff-kit
+endif
 
 # Small Liberty samples: inv_8 as char wrote it, with a first comment line giving the command and date
 SAMPLES = $(foreach corner,tt_n40C_1v20 tt_125C_1v80,doc/samples/sky130_fd_sc_hd__inv_8__$(corner).lib)

@@ -927,10 +927,15 @@ those tables.
      - serious
      - ``sg13g2_ebufn_2`` is in ``signoff/sg13g2.toml``, and ``make disable-sg13g2`` runs the
        disable check on it at the three corners, with one point of each edge by the independent
-       deck, in CI and in ``make grid-sg13g2``. The ss and ff configurations follow with their
-       own issue.
+       deck, in CI and in ``make grid-sg13g2``. ebufn_2 is in ``signoff/sky130hd_ssff.toml`` and
+       ``signoff/sky130hd_ssff_kit.toml``, and ``make ssff-check`` (in CI) and ``make ssff-kit``
+       (in ``make grid``) run the stand-in, leakage and disable checks on them.
      - ``make disable-sg13g2`` (2026-12-24: 12 points a corner, worst 0.297 of the bound at
-       typ_1p08V_m40C; the independent deck within 0.04% at each corner).
+       typ_1p08V_m40C; the independent deck within 0.04% at each corner); ``make ssff-check`` on
+       the sources of 6f49a25 (2026-12-25: the disable check's worst point 0.415 of the bound at ss_n40C_1v20
+       and 0.167 at ff_125C_1v80, the independent deck within 0.20%; the stand-in check's worst
+       point 0.167 of the bound, the bare index within 0.02% of signoff's figure at each corner;
+       104 leakage groups passed).
 
    * - R70
      - On sg13g2 the kit's Z index is the bare load plus Z's capacitance of that edge (0.001 +

@@ -118,9 +118,19 @@ The machine needs ngspice 45 with OSDI, Yosys, OpenSTA (`sta`), the sky130A and 
 
 reads the header of every Liberty file under `$PDK_ROOT/sky130A/libs.ref/*/lib/`, from its library group to its first cell group, and prints the shipped corners grouped by library: the process as the file name gives it, and the supply and temperature of the operating_conditions in use, with the `nom_*` attributes named where they give other values (350 of the kit's 655 files, all of them IO cells or SRAM macros). It then prints the points of the asked grid (`--process tt`, `--vdd 1.2,1.4,1.6,1.8` and `--temps -40,25,85,125` by default) that `--library` (default sky130_fd_sc_hd) does not ship: 15 of the 16 here. A header that can't be parsed fails with its file and line named, as does a library folder with no Liberty file.
 
-`make grid` is the release run, and not part of `make check`. It characterises and merges `cells.txt` at the 16 corners of the default grid, each with its log under `build/grid/`. `knit-corners grid-config` writes `signoff/sky130hd_grid.toml` from the libraries that exist: it includes the locked limits, adds the 13 corners that they do not name, and gives no `lib` for a corner without a library, which stands in `signoff/pending` as `sky130hd_grid:liberty:CORNER/present` with the error line of its char log. signoff then runs on it. `knit-corners grid-release` drops a corner with an item of its own that failed under no pending row, with that item's text, and signoff runs again, at most three times. A corner's merged library is copied to `build/kit/release/` only where its own liberty, logic and arcs items exist in the report and all passed. The stand-in table check then judges the 'tool:' rows' tables and the disable check the disable groups at every corner. `make samples` copies inv_8 at tt_n40C_1v20 and tt_125C_1v80 to `doc/samples/`, and `doc/runs/grid_report.py` writes `doc/grid.md` from the run.
+`make grid` is the release run, and not part of `make check`. It characterises and merges `cells.txt` at the 16 corners of the default grid at each process of `PROCESS` (`tt ss ff` by default; `make grid PROCESS=ss` runs one), each with its log under `build/sky130hd_grid/` for tt and `build/sky130hd_grid_ssff/` for ss and ff. `knit-corners grid-config` writes `signoff/sky130hd_grid.toml` for tt and `signoff/sky130hd_grid_ssff.toml` for ss and ff (where a process left out of `PROCESS` leaves its corners without a library, each under its own row) from the libraries that exist: it includes the locked limits, adds the 13 corners that they do not name, and gives no `lib` for a corner without a library, which stands in `signoff/pending` as `sky130hd_grid:liberty:CORNER/present` with the error line of its char log. signoff then runs on it. `knit-corners grid-release` drops a corner with an item of its own that failed under no pending row, with that item's text, and signoff runs again, at most three times. A corner's merged library is copied to `build/kit/release/` only where its own liberty, logic and arcs items exist in the report and all passed. The stand-in table check then judges the 'tool:' rows' tables and the disable check the disable groups at every corner. `make samples` copies inv_8 at tt_n40C_1v20 and tt_125C_1v80 to `doc/samples/`, and `doc/runs/grid_report.py` writes `doc/grid.md` from the run.
 
 `make grid` ran on a clean clone of 30a9e75 on 2026-12-24 on six cores (`taskset -c 2-7`, `JOBS=6`) and took 51 minutes, of which the 16 corners' `char` took 14943 CPU-seconds (ngspice's and Python's, `cpu_seconds` in `char.json`). Every corner was characterised and merged with all six cells, and no disable group was left out. signoff's verdict on the 16 corners was SIGNOFF OPEN: it passed 352 liberty, 112 logic and 3687 of 3841 arcs items, and the 154 that failed are ebufn_2's Z items under the 'tool:' rows. No corner was released, since those items stand at every corner. The stand-in table check passed, its worst point at 0.40 of the bound (tt_n40C_1v40), and the disable check passed at all 16 corners, its worst point at 0.37 of the bound (tt_025C_1v60) and the independent deck at most 1.14% from the char deck (1 to Z at tt_025C_1v40). `doc/grid.md` gives the figures of each corner.
+
+## ss and ff
+
+`char` takes `ss:` and `ff:` corners as it takes `tt:`. An ss or ff corner takes its index grid and its header from the nearest shipped file of its own process, nearest in supply and then in temperature, and a tt corner its grid from the nearest file of any process, since the kit ships tt at 1.8 V only.
+
+`signoff/sky130hd_ssff.toml` names the two ss and ff corners of the grid's voltages that the kit does not ship, ss_n40C_1v20 (the slowest) and ff_125C_1v80 (the leakiest), with nor4b_2, ebufn_2, the buffer and the NAND (`cells_ssff_ci.txt`), built under `build/ssff/`. `make ssff-check`, part of `make check`, builds them and runs signoff, the stand-in table check, the leakage check and the disable check on them, as on `signoff/sky130hd.toml` (design review R69). `signoff/sky130hd_ssff_kit.toml` names the kit's ss_100C_1v60 and ff_n40C_1v95 with every cell of `cells.txt`, where the kit median must hold; `make ssff-kit` builds them and runs signoff and the same three checks, and `make grid` runs it after the ss and ff grid. Each includes its locked limits file.
+
+`make ssff-report` (not in CI) characterises `cells.txt` on the kit netlists at the kit's 14 shipped ss and ff corners of sky130_fd_sc_hd, and the extracted cells at ss_100C_1v60, ff_n40C_1v95 and ss_n40C_1v28, writes a configuration of each under `build/ssff_report/` with `knit-corners grid-config`, runs signoff's reference check on both, and writes `doc/ssff.md` with `doc/runs/ssff_report.py`: the kit median of each corner, recomputed from signoff's reference table and held to signoff's figure within 0.01 percentage points, with the median size and the signed median per cell and per table kind, and the leakage of each cell on both netlist kinds at ss_n40C_1v28.
+
+`make leak-ssff` runs the `leak` study of nor4b_2 at ss and ff, and `make inversion-ssff` the inversion study at ss and ff (`knit-corners inversion --process`), each at the same points as at tt. `doc/runs/leak_processes.py` and `doc/runs/inversion_processes.py` write their figures beside tt's into `doc/leak.md` and `doc/inversion.md`.
 
 ## Sign-off
 
