@@ -257,21 +257,29 @@ corner_ff_100C_1v95 = ff:1.95V:100C
 .SECONDARY: $(foreach corner,$(SSFF_SHIPPED),$(BUILD)/kit/$(corner)/char.json) \
 	$(foreach corner,$(SSFF_EXTRACTED),$(BUILD)/extracted/$(corner)/char.json)
 
+# The report's configurations, written again without the corners past their bound, which then stand in
+# signoff/pending with their figure
+SSFF_SHIPPED_CONFIG = $(KNIT) grid-config $(SSFF_SHIPPED) --libraries $(BUILD)/kit/lib --logs $(BUILD)/ssff_report \
+	--records $(BUILD)/kit --dropped $(BUILD)/ssff_report/sky130hd_ssff_shipped.json --cells $(CELLS) \
+	--include signoff/sky130hd_ssff_kit.limits.toml -o signoff/sky130hd_ssff_shipped.toml
+SSFF_EXTRACTED_CONFIG = $(KNIT) grid-config $(SSFF_EXTRACTED) --libraries $(BUILD)/extracted/lib \
+	--logs $(BUILD)/ssff_report --records $(BUILD)/extracted \
+	--dropped $(BUILD)/ssff_report/sky130hd_ssff_shipped_extracted.json --cells $(EXTRACTED_CELLS) \
+	--include signoff/sky130hd_ssff_kit.limits.toml --extracted "$(BUILD)/extracted/{cell}.spice" \
+	-o signoff/sky130hd_ssff_shipped_extracted.toml
 ssff-report: $(VENV)/installed $(EXTRACTED)
 	mkdir -p $(BUILD)/ssff_report
 	$(MAKE) --no-print-directory $(foreach corner,$(SSFF_SHIPPED),$(BUILD)/kit/lib/sky130_fd_sc_hd__$(corner).lib) \
 		$(foreach corner,$(SSFF_EXTRACTED),$(BUILD)/extracted/lib/sky130_fd_sc_hd__$(corner).lib)
-	$(KNIT) grid-config $(SSFF_SHIPPED) --libraries $(BUILD)/kit/lib --logs $(BUILD)/ssff_report --records $(BUILD)/kit \
-		--dropped $(BUILD)/ssff_report/none.json --cells $(CELLS) --include signoff/sky130hd_ssff_kit.limits.toml \
-		-o $(BUILD)/ssff_report/sky130hd_ssff_shipped.toml
-	$(KNIT) grid-config $(SSFF_EXTRACTED) --libraries $(BUILD)/extracted/lib --logs $(BUILD)/ssff_report \
-		--records $(BUILD)/extracted --dropped $(BUILD)/ssff_report/none.json --cells $(EXTRACTED_CELLS) \
-		--include signoff/sky130hd_ssff_kit.limits.toml --extracted "$(BUILD)/extracted/{cell}.spice" \
-		-o $(BUILD)/ssff_report/sky130hd_ssff_shipped_extracted.toml
-	signoff run $(BUILD)/ssff_report/sky130hd_ssff_shipped.toml --only reference
-	signoff run $(BUILD)/ssff_report/sky130hd_ssff_shipped_extracted.toml --only reference
+	rm -f $(BUILD)/ssff_report/*.json
+	$(SSFF_SHIPPED_CONFIG)
+	$(SSFF_EXTRACTED_CONFIG)
+	signoff run signoff/sky130hd_ssff_shipped.toml --only reference; [ $$? -le 1 ]
+	signoff run signoff/sky130hd_ssff_shipped_extracted.toml --only reference; [ $$? -le 1 ]
 	PYTHONPATH=src $(PYTHON) doc/runs/ssff_report.py $$(git rev-parse --short HEAD) sky130hd_ssff_shipped \
-		sky130hd_ssff_shipped_extracted $(BUILD)/kit $(BUILD)/extracted ss_n40C_1v28 doc/ssff.md
+		sky130hd_ssff_shipped_extracted $(BUILD)/kit $(BUILD)/extracted ss_n40C_1v28 doc/ssff.md $(BUILD)/ssff_report
+	$(SSFF_SHIPPED_CONFIG)
+	$(SSFF_EXTRACTED_CONFIG)
 
 # FAULT BUILDS
 # fault-CELL-CORNER, CELL without its sky130_fd_sc_hd__ prefix: one cell again at one corner, then

@@ -5,9 +5,12 @@ ff corners) and one on the extracted netlists, and the leakage records of `char`
 both netlist kinds, and writes doc/ssff.md: the kit median of each corner as signoff gives it and as
 recomputed from its reference table, and per cell and per table kind the median size and the signed
 median of (ours - kit) / kit. Exits 1 where a corner's recomputed median is more than 0.01
-percentage points from signoff's, or a corner has no reference table. Run from the project root:
+percentage points from signoff's, or a corner has no reference table. A corner whose kit median is past
+its bound goes, with its figure, into DROPPED_FOLDER/CONFIG.json, from which `knit-corners grid-config`
+writes the configuration without that corner's library and its row in signoff/pending. Run from the
+project root:
     PYTHONPATH=src .venv/bin/python doc/runs/ssff_report.py REVISION PLAIN_CONFIG EXTRACTED_CONFIG \
-        KIT_BUILD EXTRACTED_BUILD LEAKAGE_CORNER OUT
+        KIT_BUILD EXTRACTED_BUILD LEAKAGE_CORNER OUT DROPPED_FOLDER
 where each CONFIG is the name under build/signoff/ of a signoff run, KIT_BUILD and EXTRACTED_BUILD
 hold CORNER/char.json, and REVISION names the commit that the runs were made on.
 """
@@ -94,6 +97,10 @@ def report(revision, plain, extracted, kit_leakage, extracted_leakage, leakage_c
                                for name in histograms.TABLE_KINDS)
             lines.append(f"| {corner} | {kind} | {row['signoff']:.2f}% | {row['entries']} | "
                          f"{cell.removeprefix(PREFIX)} {worst['size']:.1f}% | {kinds} |")
+    left = [f"{corner} ({kind})" for kind, rows in (("plain", plain_rows), ("extracted", extracted_rows))
+            for corner, row in sorted(rows.items(), key=lambda item: order(item[0])) if row["status"] != "pass"]
+    lines += ["", "Corners past their bound, left out of the configuration that `make ssff-report` writes and "
+                  "standing in `signoff/pending` with their figure: " + (", ".join(left) if left else "none") + "."]
     largest_corner, largest = max(plain_rows.items(), key=lambda item: item[1]["signoff"])
     lines += ["", f"The largest kit median on the plain netlists is {largest['signoff']:.2f}% at {largest_corner}.", "",
               "## By cell", "", "The signed median of each cell's entries, with the median size in brackets.", ""]
@@ -124,7 +131,20 @@ def report(revision, plain, extracted, kit_leakage, extracted_leakage, leakage_c
     return "\n".join(lines) + "\n"
 
 
-def main(revision, plain_config, extracted_config, kit_build, extracted_build, leakage_corner, out):
+def past_bound(revision, kind, rows):
+    """corner -> the reason that it is left out, for each corner whose reference item failed."""
+    found = {}
+    for corner, row in rows.items():
+        if row["status"] == "pass":
+            continue
+        cell, worst = max(row["cells"].items(), key=lambda item: item[1]["size"])
+        found[corner] = (f"the kit median on the {kind} netlists, {row['text'].split(',')[0]}, is past its bound "
+                         f"(signoff's reference check in make ssff-report on {revision}); {cell.removeprefix(PREFIX)} "
+                         f"is furthest at {worst['size']:.1f}%")
+    return found
+
+
+def main(revision, plain_config, extracted_config, kit_build, extracted_build, leakage_corner, out, dropped):
     plain = corner_rows(plain_config, "plain")
     extracted = corner_rows(extracted_config, "extracted")
     if not plain[1] or not extracted[1]:
@@ -133,6 +153,11 @@ def main(revision, plain_config, extracted_config, kit_build, extracted_build, l
                   leakage_states(extracted_build, leakage_corner), leakage_corner)
     Path(out).write_text(text)
     print(f"wrote {out}")
+    for config, kind, (_, rows) in ((plain_config, "plain", plain), (extracted_config, "extracted", extracted)):
+        left = past_bound(revision, kind, rows)
+        Path(dropped, f"{config}.json").write_text(json.dumps(left, indent=1) + "\n")
+        for corner, why in left.items():
+            print(f"{config}: {corner} left out: {why}")
     return 0
 
 

@@ -337,7 +337,7 @@ def input_admittance_deck(setup, cell, probes, wanted, frequency=INPUT_AC_FREQUE
 def admittance_values(setup, runner, deck, bare_deck):
     """The deck's values and False; where an operating point of it is reached only by ngspice's
     transient-op fallback, the values of bare_deck(), the same points without the devices' series
-    resistance, and True (design review K3). On a kit whose devices take no series resistance, or
+    resistance, and True (design review K2). On a kit whose devices take no series resistance, or
     where that deck falls back too, the run fails."""
     values, fallen = runner.require_points(deck)
     if not fallen:

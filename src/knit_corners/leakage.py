@@ -529,6 +529,7 @@ def solve(setup, runner, cell, states, gmin=GMIN, lower=True, title="leakage", p
     Newton on the cell without its devices' series resistance, on a kit whose devices take it
     (design review K3); where that falls back too, a settling transient at the corner, the fallen
     states side by side on the runner's workers where parallel is set (not from inside a worker).
+    A Newton point that leaves a node outside the rails stands only as held_at_rails allows.
     A state whose gmin junction power passes GMIN_SHARE_PERCENT runs again at a tenth of its gmin,
     down to GMIN_LEAST, where lower is set.
     """

@@ -122,3 +122,57 @@ Of 52 arc edges, 42 keep one sign at every supply from 1.2 V to 1.8 V: 32 faster
 - inv_8 A->Y rise: `-`
 
 Arc edges faster when hot: 40 at 1.2 V, 41 at 1.4 V, 41 at 1.6 V, 33 at 1.8 V.
+
+<!-- The section below is written by doc/runs/inversion_processes.py; do not edit it by hand. -->
+
+## ss and ff beside tt
+
+From `knit-corners inversion --process P --vdd 1.2,1.4,1.6,1.8 --temps -40,25,85,125 --cells cells.txt` at each process (`make inversion` and `make inversion-ssff`), run on the sources of 6f49a25 (ss, ff) and 9210689 (tt), whose study code is the same, on 2026-12-25, every process at the same slew and load, the middle of each cell's table in the shipped tt_025C_1v80 file. An arc edge is faster when hot where delay(125 C) lies more than 0.5% below delay(-40 C).
+
+| Process | Arc edges | Faster when hot at 1.2 V | Faster when hot at 1.4 V | Faster when hot at 1.6 V | Faster when hot at 1.8 V | Flips |
+|---|---|---|---|---|---|---|
+| tt | 58 | 44 | 45 | 45 | 37 | 8 (8 confirmed) |
+| ss | 58 | 43 | 44 | 44 | 32 | 13 (13 confirmed) |
+| ff | 58 | 45 | 45 | 42 | 34 | 11 (11 confirmed) |
+
+| Process | Arc edge | Between | Flip supply | Confirmed |
+|---|---|---|---|---|
+| tt | a221oi_1 C1->Y fall | 1.2 V to 1.4 V | none: the raw difference keeps its sign | False |
+| tt | fa_1 A->SUM~pos rise | 1.6 V to 1.8 V | 1.7578 V | True |
+| tt | fa_1 A->SUM~neg fall | 1.6 V to 1.8 V | 1.7547 V | True |
+| tt | fa_1 B->SUM~pos rise | 1.6 V to 1.8 V | 1.7422 V | True |
+| tt | fa_1 B->SUM~neg fall | 1.6 V to 1.8 V | 1.7859 V | True |
+| tt | fa_1 CIN->SUM~pos rise | 1.6 V to 1.8 V | 1.7422 V | True |
+| tt | fa_1 CIN->SUM~neg fall | 1.6 V to 1.8 V | 1.7641 V | True |
+| tt | ebufn_2 TE_B->Z disable rise | 1.6 V to 1.8 V | none: the raw difference keeps its sign | False |
+| tt | ebufn_2 TE_B->Z disable fall | 1.2 V to 1.4 V | 1.2297 V | True |
+| tt | inv_8 A->Y fall | 1.6 V to 1.8 V | 1.6797 V | True |
+| ss | a221oi_1 C1->Y fall | 1.2 V to 1.4 V | 1.2016 V | True |
+| ss | mux2i_1 S->Y~pos fall | 1.6 V to 1.8 V | 1.6484 V | True |
+| ss | fa_1 A->COUT rise | 1.6 V to 1.8 V | 1.7859 V | True |
+| ss | fa_1 B->COUT rise | 1.6 V to 1.8 V | 1.7578 V | True |
+| ss | fa_1 A->SUM~pos rise | 1.6 V to 1.8 V | 1.6703 V | True |
+| ss | fa_1 A->SUM~neg fall | 1.6 V to 1.8 V | 1.6516 V | True |
+| ss | fa_1 B->SUM~pos rise | 1.6 V to 1.8 V | 1.6734 V | True |
+| ss | fa_1 B->SUM~pos fall | 1.6 V to 1.8 V | 1.7984 V | True |
+| ss | fa_1 B->SUM~neg fall | 1.6 V to 1.8 V | 1.6703 V | True |
+| ss | fa_1 CIN->SUM~pos rise | 1.6 V to 1.8 V | 1.6859 V | True |
+| ss | fa_1 CIN->SUM~neg fall | 1.6 V to 1.8 V | 1.6672 V | True |
+| ss | ebufn_2 TE_B->Z disable rise | 1.2 V to 1.4 V | none: the raw difference keeps its sign | False |
+| ss | ebufn_2 TE_B->Z disable rise | 1.6 V to 1.8 V | 1.7141 V | True |
+| ss | inv_8 A->Y fall | 1.6 V to 1.8 V | 1.6703 V | True |
+| ff | a221oi_1 C1->Y fall | 1.2 V to 1.4 V | none: the raw difference keeps its sign | False |
+| ff | fa_1 A->COUT rise | 1.6 V to 1.8 V | 1.7234 V | True |
+| ff | fa_1 B->COUT rise | 1.6 V to 1.8 V | 1.6516 V | True |
+| ff | fa_1 CIN->COUT rise | 1.6 V to 1.8 V | 1.6922 V | True |
+| ff | fa_1 A->SUM~pos rise | 1.6 V to 1.8 V | 1.6297 V | True |
+| ff | fa_1 A->SUM~neg fall | 1.6 V to 1.8 V | 1.7516 V | True |
+| ff | fa_1 B->SUM~pos rise | 1.4 V to 1.6 V | none: the raw difference keeps its sign | False |
+| ff | fa_1 B->SUM~pos rise | 1.6 V to 1.8 V | 1.6047 V | True |
+| ff | fa_1 B->SUM~neg fall | 1.6 V to 1.8 V | 1.7859 V | True |
+| ff | fa_1 CIN->SUM~pos rise | 1.4 V to 1.6 V | 1.5953 V | True |
+| ff | fa_1 CIN->SUM~pos rise | 1.6 V to 1.8 V | none: the raw difference keeps its sign | False |
+| ff | fa_1 CIN->SUM~neg fall | 1.6 V to 1.8 V | 1.7422 V | True |
+| ff | ebufn_2 TE_B->Z disable fall | 1.6 V to 1.8 V | 1.7797 V | True |
+| ff | inv_8 A->Y fall | 1.4 V to 1.6 V | 1.5984 V | True |
+| ff | inv_8 A->Y fall | 1.6 V to 1.8 V | none: the raw difference keeps its sign | False |

@@ -37,3 +37,27 @@ The full list is the `_crossovers.csv` file that the run writes.
 ## Comparison with the footed-domino leakage paper
 
 The footed-domino leakage paper (Temperature and Process Variations Aware Dual Threshold Voltage Footed Domino Circuits Leakage Management, section 4.2 and Fig. 7) finds that a 65 nm OR4 domino gate leaks less in its CLIL sleep state below 53 C and in its CHIH state above. We quote it for comparison only. Its crossover comes from gate tunnelling current, which dominates its low-Vt devices at low temperature. The sky130 models give no gate current, and nor4b_2's low-temperature floor is GIDL instead, so its crossovers fall in other places and come from the rise of subthreshold current against a flat GIDL floor.
+
+<!-- The section below is written by doc/runs/leak_processes.py; do not edit it by hand. -->
+
+## ss and ff beside tt, 1.8 V
+
+From `knit-corners leak --process P --cell sky130_fd_sc_hd__nor4b_2 --temps -40:125:5` at each process (`make leak` and `make leak-ssff`), run on the sources of 6f49a25 (ss, ff) and 9210689 (tt), whose study code is the same, on 2026-12-25. The least-leakage state is the least of all 16; the span is that of the 16 states.
+
+| Process | Temperature | Least-leakage state | Leakage | Span of the states |
+|---|---|---|---|---|
+| tt | -40 C | !A&!B&C&D_N | 4.21 pW | 4.21 pW to 5.45 pW |
+| tt | 25 C | A&B&C&D_N | 4.41 pW | 4.41 pW to 5.84 pW |
+| tt | 125 C | A&B&C&D_N | 29.2 pW | 29.2 pW to 376 pW |
+| ss | -40 C | A&B&!C&!D_N | 3.91 pW | 3.91 pW to 4.91 pW |
+| ss | 25 C | !A&!B&!C&!D_N | 3.91 pW | 3.91 pW to 5.33 pW |
+| ss | 125 C | A&B&C&!D_N | 5.82 pW | 5.82 pW to 155 pW |
+| ff | -40 C | !A&!B&!C&D_N | 3.6 pW | 3.6 pW to 6.97 pW |
+| ff | 25 C | A&B&!C&D_N | 4.27 pW | 4.27 pW to 13.2 pW |
+| ff | 125 C | A&B&C&!D_N | 170 pW | 170 pW to 2.8e+03 pW |
+
+| Process | Crossovers | Confirmed | Lowest | Highest |
+|---|---|---|---|---|
+| tt | 50 | 50 | -8.9 C | 116.3 C |
+| ss | 10 | 10 | 8.1 C | 118.8 C |
+| ff | 71 | 71 | -28.5 C | 117.2 C |
