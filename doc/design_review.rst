@@ -1211,3 +1211,16 @@ those tables.
        back); ``make leak-settle``; ``doc/runs/leakage_against_build.py`` on a3c0ea9 against the
        per-cell libraries of the clean-clone CI of bf94526, where all 228 sky130 groups at the three
        CI corners and all 84 sg13g2 groups kept their figures to within 0.001%.
+
+   * - K4
+     - On the extracted netlists the kit median at the kit's shipped ss and ff corners lies past
+       the specification's 10%: 10.37% at ss_100C_1v60 (ebufn_2 furthest, 20.3%), 17.74% at
+       ff_n40C_1v95 (a221oi_1, 35.2%, every cell but ebufn_2 slower than the kit) and 16.56% at
+       ss_n40C_1v28 (nand2_1, 25.8%), where tt_025C_1v80 gives 6.53%; on the kit netlists the
+       same corners give 20.87%, 10.75% and 22.88%, within 25%.
+     - serious
+     - The three corners are left out of ``signoff/sky130hd_ssff_shipped_extracted.toml`` and
+       stand in ``signoff/pending`` with their figures; no bound moves. Why the extracted cells
+       lie further from the kit at ss and ff than at tt, where the kit's own tables of those
+       corners may follow another netlist, is not settled here.
+     - ``make ssff-report`` on 9fabbb4 (``doc/ssff.md``, 2026-12-25).

@@ -115,8 +115,8 @@ def report(revision, plain, extracted, kit_leakage, extracted_leakage, leakage_c
                 for cell in cells) + " |")
     lines += ["", f"## Leakage at {leakage_corner}, kit and extracted netlists", "",
               "Each cell's states by `char`'s method on both netlist kinds. The kit's netlists give their "
-              "devices no drain or source area or perimeter, which the kit's device subcircuits then take as 0, "
-              "while the extracted ones carry the drawn ones.", "",
+              "devices no drain or source area or perimeter, which the kit's device subcircuits default to 0, "
+              "while the extracted ones carry the drawn ones; the figures are not split by terminal here.", "",
               "| Cell | States | Kit netlist, least | Kit netlist, largest | Extracted, least | Extracted, largest | "
               "Extracted over kit, least | Extracted over kit, largest |", "|---|---|---|---|---|---|---|---|"]
     for cell in sorted(kit_leakage):
@@ -138,9 +138,9 @@ def past_bound(revision, kind, rows):
         if row["status"] == "pass":
             continue
         cell, worst = max(row["cells"].items(), key=lambda item: item[1]["size"])
-        found[corner] = (f"the kit median on the {kind} netlists, {row['text'].split(',')[0]}, is past its bound "
-                         f"(signoff's reference check in make ssff-report on {revision}); {cell.removeprefix(PREFIX)} "
-                         f"is furthest at {worst['size']:.1f}%")
+        found[corner] = (f"the kit median on the {kind} netlists is {row['signoff']:.2f}%, past its bound "
+                         f"({row['text'].split(',')[0]}; signoff's reference check in make ssff-report on {revision}); "
+                         f"{cell.removeprefix(PREFIX)} is furthest at {worst['size']:.1f}%")
     return found
 
 
