@@ -665,6 +665,18 @@ Findings
        delay only and in slew only, the 1 ps floor, four orders of the states, a missing and a
        non-finite value failing); the figures in ``doc/refinement.rst`` and the README.
 
+   * - R65
+     - The kit median at a cold, low-supply ss corner lies close to its 25% bound (23.5% plain at
+       the review, every cell faster than the kit, fa_1 at 35.3%); a measurement, not a fault of
+       the plan.
+     - minor
+     - No change to the method: ``make ssff-report`` gives the kit median at all 14 shipped ss and
+       ff corners on the kit netlists and at three of them on the extracted ones, per cell and per
+       table kind with the sign, and a corner past its bound is left out of the report's
+       configuration and stands in ``signoff/pending`` with its figure.
+     - ``make ssff-report`` on 9fabbb4 (``doc/ssff.md``, 2026-12-25: 22.88% at ss_n40C_1v28,
+       fa_1 furthest at 35.3%, the largest of the 14; the extracted corners under K4).
+
    * - R66
      - The near-rail disable member (Z at 0.9 or 0.1 of the supply, the current down to half)
        is unique and smooth in slew, but declares the driver off while a run with Z at half the
@@ -706,6 +718,18 @@ Findings
        ``tests/test_disable_check.py`` (a named group skipped, an unnamed missing group and a
        row whose group is present failing); ``tests/test_release.py`` (the rows that
        ``grid-config`` writes).
+
+   * - R68
+     - The CI sample's shrink rule could break the path check, and the kit-median ss and ff
+       corners with every cell would push CI past its budget.
+     - serious
+     - CI's ss and ff sample is nor4b_2, ebufn_2, the buffer and the NAND at ss_n40C_1v20 and
+       ff_125C_1v80 (``signoff/sky130hd_ssff.toml``, ``make ssff-check``); the kit's
+       ss_100C_1v60 and ff_n40C_1v95 with every cell are in ``signoff/sky130hd_ssff_kit.toml``,
+       which ``make grid`` runs (``make ssff-kit``).
+     - The clean-clone CI of 9210689 with the ss and ff sample: 31.9 wall-minutes and 59.8
+       CPU-minutes on two cores, 3.4 and 6.0 more than the run of c1f3298 without it (README,
+       Figures).
 
    * - R72
      - A left-out state is bounded only at the screening points, and a recheck at four of them
