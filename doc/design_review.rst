@@ -1248,3 +1248,17 @@ those tables.
        lie further from the kit at ss and ff than at tt, where the kit's own tables of those
        corners may follow another netlist, is not settled here.
      - ``make ssff-report`` on 9fabbb4 (``doc/ssff.md``, 2026-12-25).
+
+   * - K5
+     - Two corners of the ss and ff grid miss a check of the project's: at ff_n40C_1v20 fa_1's
+       CIN gives 2.237 fF by charge and 2.358 fF by AC admittance, 5.1% apart, past 5%, so
+       ``char`` stops there; at ss_025C_1v60 the disable check's independent deck gives
+       ebufn_2's 1 to Z at slew 4.597 ns as -40.35 ps against the char deck's -39.35 ps, 2.54%
+       apart, past its 2%, which on a value near zero is 1 ps. ``make grid`` stops on a disable
+       check miss instead of dropping the corner and running again.
+     - serious
+     - Both corners are left out of ``signoff/sky130hd_grid_ssff.toml`` and stand in
+       ``signoff/pending`` with their figures; neither bound moves. For the run on 9210689
+       ss_025C_1v60 went into the grid's dropped file outside the recipe; a recipe step that drops
+       a corner on a disable check miss is not built and stands in ``signoff/pending``.
+     - ``make grid PROCESS="ss ff"`` on 9210689 (``doc/grid_ssff.md``, 2026-12-25).
