@@ -110,7 +110,7 @@ The machine needs ngspice 45 with OSDI, Yosys, OpenSTA (`sta`), the sky130A and 
 
     knit-corners char --corner tt:1.40V:-40C --cells cells.txt --out build/
 
-`make check` runs the unit tests, builds the three corners of `signoff/sky130hd.toml`, runs sign-off on them, runs the stand-in table check and the leakage check on their libraries, does the same for the extracted netlists at tt_025C_1v80 under `signoff/sky130hd_extracted.toml`, runs the disable check, the mapping check and the timed-path check on both and the Monte Carlo check on nor4b_2, prints the error histograms of both, runs the `leak` study on nor4b_2, the inversion check and the `vth` study with its fit playback gate, runs `make sg13g2-check`, and prints and gates `signoff/pending`.
+`make check` runs the unit tests, builds the three corners of `signoff/sky130hd.toml`, runs sign-off on them, runs the stand-in table check and the leakage check on their libraries, does the same for the extracted netlists at tt_025C_1v80 under `signoff/sky130hd_extracted.toml`, runs the disable check, the mapping check and the timed-path check on both and the Monte Carlo check on nor4b_2, prints the error histograms of both, runs the `leak` study on nor4b_2, the inversion check and the `vth` study with its fit playback gate, runs `make sg13g2-check` and `make ssff-check`, and prints and gates `signoff/pending`.
 
 ## Shipped corners and the tt grid
 
