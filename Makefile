@@ -434,21 +434,25 @@ define grid_run
 	done
 	round=0; while :; do \
 		round=$$((round + 1)); \
+		[ $$round -le $(GRID_ROUNDS) ] || { echo "grid: corners still dropped after $(GRID_ROUNDS) rounds"; exit 1; }; \
 		$(KNIT) grid-config $(1) --libraries $(BUILD)/kit/lib --logs $(BUILD)/$(3) --records $(BUILD)/kit \
 			--dropped $(BUILD)/$(3)/dropped.json --cells $(CELLS) --include $(4) -o signoff/$(3).toml || exit 1; \
 		signoff run signoff/$(3).toml; status=$$?; [ $$status -le 1 ] || exit $$status; \
 		$(KNIT) grid-release --configuration signoff/$(3).toml --report $(BUILD)/signoff/$(3)/report.json \
 			--dropped $(BUILD)/$(3)/dropped.json --libraries $(BUILD)/kit/lib --out $(BUILD)/kit/release; status=$$?; \
-		[ $$status -eq 0 ] && break; [ $$status -eq 3 ] || exit $$status; \
-		[ $$round -lt $(GRID_ROUNDS) ] || { echo "grid: corners still dropped after $(GRID_ROUNDS) rounds"; exit 1; }; \
+		[ $$status -eq 3 ] && continue; [ $$status -eq 0 ] || exit $$status; \
+		$(KNIT) standin-check signoff/$(3).toml --pending signoff/pending \
+			--report $(BUILD)/signoff/$(3)/report.json --record $(BUILD)/standin/$(3).json -j $(JOBS) || exit 1; \
+		$(KNIT) disable-check signoff/$(3).toml --pending signoff/pending --record $(BUILD)/disable/$(3).json \
+			-j $(JOBS) && break; \
+		$(KNIT) grid-drop-disable --record $(BUILD)/disable/$(3).json --configuration signoff/$(3).toml \
+			--dropped $(BUILD)/$(3)/dropped.json; status=$$?; [ $$status -eq 3 ] || exit 1; \
 	done
-	$(KNIT) standin-check signoff/$(3).toml --pending signoff/pending \
-		--report $(BUILD)/signoff/$(3)/report.json --record $(BUILD)/standin/$(3).json -j $(JOBS)
-	$(KNIT) disable-check signoff/$(3).toml --pending signoff/pending --record $(BUILD)/disable/$(3).json -j $(JOBS)
 endef
 
 # tt in signoff/sky130hd_grid.toml; ss and ff in signoff/sky130hd_grid_ssff.toml, where a process left out
-# of PROCESS leaves its corners without a library, each under a row of its own
+# of PROCESS leaves its corners without a library, each under a row of its own. A corner where the disable
+# check misses is dropped like one with a failed signoff item, and the round runs again (design review K5)
 GRID_SELECTED = $(foreach process,$(filter ss ff,$(PROCESS)),$(GRID_$(process)))
 grid: $(VENV)/installed
 ifneq ($(filter tt,$(PROCESS)),)

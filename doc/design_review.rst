@@ -1259,6 +1259,9 @@ those tables.
      - serious
      - Both corners are left out of ``signoff/sky130hd_grid_ssff.toml`` and stand in
        ``signoff/pending`` with their figures; neither bound moves. For the run on 9210689
-       ss_025C_1v60 went into the grid's dropped file outside the recipe; a recipe step that drops
-       a corner on a disable check miss is not built and stands in ``signoff/pending``.
-     - ``make grid PROCESS="ss ff"`` on 9210689 (``doc/grid_ssff.md``, 2026-12-25).
+       ss_025C_1v60 went into the grid's dropped file outside the recipe. Since then the disable
+       check's record lists each corner's misses, and ``make grid`` drops a corner with a miss
+       (``knit-corners grid-drop-disable``) and runs the round again, as for a failed signoff item.
+     - ``make grid PROCESS="ss ff"`` on 9210689 (``doc/grid_ssff.md``, 2026-12-25);
+       ``tests/test_disable_check.py`` (the record's misses); ``tests/test_release.py`` (the misses
+       of two corners in either order, a garbled or missing record failing, a corner dropped once).

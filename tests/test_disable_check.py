@@ -124,6 +124,16 @@ def test_independent_deck_past_two_percent_fails(project, monkeypatch, independe
     assert not run_check()["passed"]
 
 
+def test_record_names_each_miss_and_none_where_it_passes(project, monkeypatch):
+    # make grid drops a corner on the first of these lines (design review K5)
+    fake_runs(monkeypatch, independent=lambda found: {**found, "cell_rise": found["cell_rise"] * 1.021})
+    record = run_check()["corners"][CORNER]
+    assert len(record["misses"]) == 1 and "0 to Z" in record["misses"][0]
+    assert record["misses"][0].endswith("; MISS, past 2%")
+    fake_runs(monkeypatch)
+    assert run_check()["corners"][CORNER]["misses"] == []
+
+
 @pytest.mark.parametrize("share", [1.019, 0.981])
 def test_independent_deck_just_within_two_percent_passes(project, monkeypatch, share):
     fake_runs(monkeypatch, independent=lambda found: {**found, "cell_fall": found["cell_fall"] * share})

@@ -235,3 +235,53 @@ def test_release_command_drops_an_uncovered_corner_for_the_next_round(tmp_path, 
                                                          **release.read_dropped(dropped)}))
     assert main(words) == 0
     assert sorted(p.name for p in (tmp_path / "release").iterdir()) == ["sky130_fd_sc_hd__tt_n40C_1v20.lib"]
+
+
+# A CORNER DROPPED ON A DISABLE CHECK MISS (design review K5)
+
+MISS = ("ss_025C_1v60 sky130_fd_sc_hd__ebufn_2 1 to Z at slew 4.59685, load 0.00298305: char deck -0.03935, "
+        "independent deck -0.04035, 2.54% apart; MISS, past 2%")
+
+
+def disable_record(tmp_path, corners):
+    path = tmp_path / "disable.json"
+    path.write_text(json.dumps({"passed": False, "configurations": {"signoff/grid.toml": {
+        "configuration": "grid", "corners": {corner: {"tables": [], "independent": [], "left_out": [],
+                                                      "misses": misses} for corner, misses in corners.items()}}}}))
+    return path
+
+
+def test_disable_misses_of_two_corners_in_either_order(tmp_path):
+    for order in ((("a", [MISS, "second"]), ("b", [])), (("b", []), ("a", [MISS, "second"]))):
+        found = release.disable_misses(disable_record(tmp_path, dict(order)), "signoff/grid.toml")
+        assert found == {"a": f"the disable check: {MISS}"}
+
+
+@pytest.mark.parametrize("text, message", [
+    ('{"configurations": {}}', "has no 'signoff/grid.toml'"),
+    ('{"configurations": {"signoff/grid.toml": {"corners": {"a": {"tables": []}}}}}', "has no 'misses'"),
+    ('[1, 2', "is garbled"),
+])
+def test_garbled_disable_record_fails(tmp_path, text, message):
+    path = tmp_path / "disable.json"
+    path.write_text(text)
+    with pytest.raises(release.ReleaseError, match=message):
+        release.disable_misses(path, "signoff/grid.toml")
+
+
+def test_missing_disable_record_fails(tmp_path):
+    with pytest.raises(release.ReleaseError, match="cannot read the disable check's record"):
+        release.disable_misses(tmp_path / "absent.json", "signoff/grid.toml")
+
+
+def test_grid_drop_disable_adds_the_corner_once(tmp_path, capsys):
+    record = disable_record(tmp_path, {"ss_025C_1v60": [MISS], "ss_085C_1v60": []})
+    dropped = tmp_path / "dropped.json"
+    dropped.write_text(json.dumps({"ff_n40C_1v20": "char failed"}))
+    arguments = ["grid-drop-disable", "--record", str(record), "--configuration", "signoff/grid.toml",
+                 "--dropped", str(dropped)]
+    assert main(arguments) == 3
+    assert json.loads(dropped.read_text()) == {"ff_n40C_1v20": "char failed",
+                                               "ss_025C_1v60": f"the disable check: {MISS}"}
+    # the same miss again drops nothing new, so the check failed for a reason that dropping cannot mend
+    assert main(arguments) == 1

@@ -470,6 +470,23 @@ def command_grid_release(args):
     return 0
 
 
+def command_grid_drop_disable(args):
+    from . import release
+
+    missed = release.disable_misses(args.record, args.configuration)
+    dropped = release.read_dropped(args.dropped)
+    added = {corner: why for corner, why in missed.items() if corner not in dropped}
+    if not added:
+        print(f"{args.record}: no corner of {args.configuration} that is not dropped already has a miss, so the "
+              f"disable check failed for another reason")
+        return 1
+    Path(args.dropped).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.dropped).write_text(json.dumps({**dropped, **added}, indent=1) + "\n")
+    for corner, why in added.items():
+        print(f"{corner}: dropped for the next round: {why}")
+    return 3
+
+
 def parser():
     top = argparse.ArgumentParser(prog="knit-corners", description=__doc__)
     commands = top.add_subparsers(dest="command", required=True)
@@ -508,6 +525,13 @@ def parser():
                                                  "build/extracted/{cell}.spice")
     grid_config.add_argument("-o", "--output", default="signoff/sky130hd_grid.toml")
     grid_config.set_defaults(run=command_grid_config)
+
+    drop_disable = commands.add_parser("grid-drop-disable", help="each corner where the disable check missed, "
+                                                                  "dropped for the next round")
+    drop_disable.add_argument("--record", required=True, help="the disable check's record")
+    drop_disable.add_argument("--configuration", required=True, help="the configuration as the record names it")
+    drop_disable.add_argument("--dropped", required=True, help="the grid's dropped corners")
+    drop_disable.set_defaults(run=command_grid_drop_disable)
 
     grid_release = commands.add_parser("grid-release", help="each corner's library released where its own items "
                                                             "passed")

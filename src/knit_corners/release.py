@@ -188,6 +188,22 @@ def uncovered_failures(report, corners, pending, name):
     return found
 
 
+def disable_misses(path, configuration):
+    """Corners of the configuration where the disable check's record holds a miss, each with the first."""
+    try:
+        record = json.loads(Path(path).read_text())
+        corners = record["configurations"][configuration]["corners"]
+        found = {corner: entry["misses"][0] for corner, entry in corners.items() if entry["misses"]}
+    except OSError as error:
+        raise ReleaseError(f"cannot read the disable check's record {path}: {error.strerror}") from None
+    except (ValueError, KeyError, TypeError, IndexError) as error:
+        raise ReleaseError(f"the disable check's record {path} is garbled or has no {error} for {configuration}") \
+            from None
+    if not all(isinstance(line, str) for line in found.values()):
+        raise ReleaseError(f"the disable check's record {path} is garbled")
+    return {corner: f"the disable check: {line}" for corner, line in found.items()}
+
+
 def read_dropped(path):
     """Corners dropped for a failed item in an earlier round of this run: corner name -> reason."""
     if not Path(path).exists():

@@ -228,7 +228,14 @@ def judge_corner(runner, corner, cells, libraries, netlist, log, rows=()):
     except StandInError as error:
         raise DisableCheckError(f"{corner}: {error}") from None
     kind = "extracted" if netlist else "kit"
-    record, misses = {"tables": [], "independent": [], "left_out": []}, 0
+    record, misses = {"tables": [], "independent": [], "left_out": [], "misses": []}, 0
+    judged_log = log
+
+    def log(line):
+        # each miss's own line, which make grid gives as the reason that it drops the corner
+        if line.startswith("MISS ") or "; MISS, " in line:
+            record["misses"].append(line)
+        judged_log(line)
     for cell in cells:
         facts = setup.facts(cell, netlist)
         arcs = [arc for arc in cell_arcs(facts) if arc.timing_type == "three_state_disable"]
