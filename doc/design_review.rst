@@ -1262,6 +1262,6 @@ those tables.
        ss_025C_1v60 went into the grid's dropped file outside the recipe. Since then the disable
        check's record lists each corner's misses, and ``make grid`` drops a corner with a miss
        (``knit-corners grid-drop-disable``) and runs the round again, as for a failed signoff item.
-     - ``make grid PROCESS="ss ff"`` on 9210689 (``doc/grid_ssff.md``, 2026-12-25);
+     - ``make grid PROCESS="ss ff"`` on 9210689 (``doc/grid.md``, 2026-12-25);
        ``tests/test_disable_check.py`` (the record's misses); ``tests/test_release.py`` (the misses
        of two corners in either order, a garbled or missing record failing, a corner dropped once).

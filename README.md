@@ -120,9 +120,9 @@ reads the header of every Liberty file under `$PDK_ROOT/sky130A/libs.ref/*/lib/`
 
 `make grid` is the release run, and not part of `make check`. It characterises and merges `cells.txt` at the 16 corners of the default grid at each process of `PROCESS` (`tt ss ff` by default; `make grid PROCESS=ss` runs one), each with its log under `build/sky130hd_grid/` for tt and `build/sky130hd_grid_ssff/` for ss and ff. `knit-corners grid-config` writes `signoff/sky130hd_grid.toml` for tt and `signoff/sky130hd_grid_ssff.toml` for ss and ff (where a process left out of `PROCESS` leaves its corners without a library, each under its own row) from the libraries that exist: it includes the locked limits, adds the 13 corners that they do not name, and gives no `lib` for a corner without a library, which stands in `signoff/pending` as `sky130hd_grid:liberty:CORNER/present` with the error line of its char log. signoff then runs on it. `knit-corners grid-release` drops a corner with an item of its own that failed under no pending row, with that item's text, and signoff runs again, at most three times. A corner's merged library is copied to `build/kit/release/` only where its own liberty, logic and arcs items exist in the report and all passed. The stand-in table check then judges the 'tool:' rows' tables and the disable check the disable groups at every corner; a corner where the disable check misses is dropped with its first miss (`knit-corners grid-drop-disable`) and the round runs again, within the same three rounds. `make samples` copies inv_8 at tt_n40C_1v20 and tt_125C_1v80 to `doc/samples/`, and `doc/runs/grid_report.py` writes `doc/grid.md` from the run.
 
-`make grid` ran on a clean clone of 30a9e75 on 2026-12-24 on six cores (`taskset -c 2-7`, `JOBS=6`) and took 51 minutes, of which the 16 corners' `char` took 14943 CPU-seconds (ngspice's and Python's, `cpu_seconds` in `char.json`). Every corner was characterised and merged with all six cells, and no disable group was left out. signoff's verdict on the 16 corners was SIGNOFF OPEN: it passed 352 liberty, 112 logic and 3687 of 3841 arcs items, and the 154 that failed are ebufn_2's Z items under the 'tool:' rows. No corner was released, since those items stand at every corner. The stand-in table check passed, its worst point at 0.40 of the bound (tt_n40C_1v40), and the disable check passed at all 16 corners, its worst point at 0.37 of the bound (tt_025C_1v60) and the independent deck at most 1.14% from the char deck (1 to Z at tt_025C_1v40). `doc/grid.md` gives the figures of each corner.
+`make grid PROCESS=tt` ran on the working tree of ec270e1 on 2026-12-25 on six cores (`taskset -c 2-7`, `JOBS=6`) and took 32 minutes, of which the 16 corners' `char` took 8936 CPU-seconds (ngspice's and Python's, `cpu_seconds` in `char.json`; 981 decks came from the cache of earlier runs). Every corner was characterised and merged with all eight cells, and no disable group was left out. signoff's verdict on the 16 corners was SIGNOFF OPEN: it passed 448 liberty, 144 logic and 4223 of 4377 arcs items, and the 154 that failed are ebufn_2's Z items under the 'tool:' rows. No corner was released, since those items stand at every corner. The stand-in table check passed, its worst point at 0.40 of the bound (tt_n40C_1v40), and the disable check passed at all 16 corners. The run of 2026-12-24 on 30a9e75 had given the same verdicts with six cells.
 
-`make grid PROCESS="ss ff"` ran on the working tree of 9210689 on 2026-12-25 on four cores (`taskset -c 2-5`, `JOBS=4`; five ff corners were built beside it on cores 6 and 7, and the steps after the disable check's miss ran on six) and took 67 minutes, of which the 32 corners' `char` took 13698 CPU-seconds. ss_n40C_1v40 and ss_n40C_1v60, which the kit ships, came from `make ssff-report`'s records, most of their decks from the cache. 30 of the 32 corners were characterised, merged and signed off with all eight cells. At ff_n40C_1v20 `char` stopped on fa_1's CIN, whose two capacitance methods lay 5.1% apart, and at ss_025C_1v60 the disable check's independent deck lay 2.54% from the char deck on a 1 to Z delay of -39 ps, past its 2%, which stopped the recipe as it then stood; that corner then went into the grid's dropped file and the steps after it ran again, as the recipe now does itself. Both corners stand in `signoff/pending` with their figures (design review K5). signoff's verdict on `signoff/sky130hd_grid_ssff.toml` was SIGNOFF OPEN: 270 logic, 840 of 842 liberty (the two corners' `present` items) and 7867 of 8192 arcs items passed, and the arcs items that failed are ebufn_2's Z items under the 'tool:' rows, so no corner was released. The stand-in table check passed at the 30 corners, its worst point at 0.40 of the bound (ss_085C_1v60), and so did the disable check, its worst at 0.42 (ss_n40C_1v20). `make ssff-kit` then gave the kit median at ss_100C_1v60 as 20.87% (fa_1 furthest, 27.0%) and at ff_n40C_1v95 as 10.75% (a221oi_1, 15.2%), SIGNOFF OPEN with 537 of 553 arcs items passing and the rest ebufn_2's Z items under the 'tool:' rows. `doc/grid_ssff.md` gives the figures of each corner; `doc/grid.md` holds the tt grid of 2026-12-24, which was not run again here.
+`make grid PROCESS="ss ff"` ran on the working tree of 9210689 on 2026-12-25 on four cores (`taskset -c 2-5`, `JOBS=4`; five ff corners were built beside it on cores 6 and 7, and the steps after the disable check's miss ran on six) and took 67 minutes, of which the 32 corners' `char` took 13698 CPU-seconds. ss_n40C_1v40 and ss_n40C_1v60, which the kit ships, came from `make ssff-report`'s records, most of their decks from the cache. 30 of the 32 corners were characterised, merged and signed off with all eight cells. At ff_n40C_1v20 `char` stopped on fa_1's CIN, whose two capacitance methods lay 5.1% apart, and at ss_025C_1v60 the disable check's independent deck lay 2.54% from the char deck on a 1 to Z delay of -39 ps, past its 2%, which stopped the recipe as it then stood; that corner then went into the grid's dropped file and the steps after it ran again, as the recipe now does itself. Both corners stand in `signoff/pending` with their figures (design review K5). signoff's verdict on `signoff/sky130hd_grid_ssff.toml` was SIGNOFF OPEN: 270 logic, 840 of 842 liberty (the two corners' `present` items) and 7867 of 8192 arcs items passed, and the arcs items that failed are ebufn_2's Z items under the 'tool:' rows, so no corner was released. The stand-in table check passed at the 30 corners, its worst point at 0.40 of the bound (ss_085C_1v60), and so did the disable check, its worst at 0.42 (ss_n40C_1v20). `make ssff-kit` then gave the kit median at ss_100C_1v60 as 20.87% (fa_1 furthest, 27.0%) and at ff_n40C_1v95 as 10.75% (a221oi_1, 15.2%), SIGNOFF OPEN with 537 of 553 arcs items passing and the rest ebufn_2's Z items under the 'tool:' rows. `doc/grid.md` gives the figures of each corner of both runs, from `doc/runs/grid_report.py` and the runs that `doc/runs/grid_runs.json` names.
 
 ## ss and ff
 
