@@ -727,9 +727,9 @@ Findings
        ff_125C_1v80 (``signoff/sky130hd_ssff.toml``, ``make ssff-check``); the kit's
        ss_100C_1v60 and ff_n40C_1v95 with every cell are in ``signoff/sky130hd_ssff_kit.toml``,
        which ``make grid`` runs (``make ssff-kit``).
-     - The clean-clone CI of 9210689 with the ss and ff sample: 31.9 wall-minutes and 59.8
-       CPU-minutes on two cores, 3.4 and 6.0 more than the run of c1f3298 without it (README,
-       Figures).
+     - The clean-clone CI with the ss and ff sample: 31.9 wall-minutes and 59.8 CPU-minutes on two
+       cores for 9210689 and 30.0 and 56.7 for d6a006f, against 28.5 and 53.8 for c1f3298 without
+       it (README, Figures).
 
    * - R72
      - A left-out state is bounded only at the screening points, and a recheck at four of them

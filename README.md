@@ -156,27 +156,27 @@ A simulation or measurement that fails stops `char` with one line naming the cel
 
 ## Figures
 
-From `.ci/run` on a clean clone of 9210689 with an empty HOME on two cores (`taskset -c 0,1`, `-j 2`), 2026-12-25, while the machine's other cores ran the ss and ff grid and the ss and ff studies. `make check` ran the sky130, sg13g2 and ss and ff chains two at a time, so each corner's wall seconds include another chain's share of the two cores. CPU-seconds are ngspice's and Python's, as `char` prints them (`cpu_seconds` in `char.json`). Process-seconds are the wall times of the corner's ngspice processes summed (`runs.seconds`), which count the time that a process waited for a core, so they pass the CPU-seconds where two chains overlapped (design review R92).
+From `.ci/run` on a clean clone of d6a006f with an empty HOME on two cores (`taskset -c 0,1`, `-j 2`), 2026-12-25, while the machine's other cores ran the tt grid. `make check` ran the sky130, sg13g2 and ss and ff chains two at a time, so each corner's wall seconds include another chain's share of the two cores. CPU-seconds are ngspice's and Python's, as `char` prints them (`cpu_seconds` in `char.json`). Process-seconds are the wall times of the corner's ngspice processes summed (`runs.seconds`), which count the time that a process waited for a core, so they pass the CPU-seconds where two chains overlapped (design review R92).
 
 | Corner | Netlists | Simulated points | Transients | ngspice runs | CPU-seconds | Process-seconds | Wall seconds |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | kit | 9661 | 16640 | 580 | 477 | 932 | 478 |
-| tt_n40C_1v40 | kit | 13459 | 22501 | 735 | 610 | 1101 | 561 |
-| tt_125C_1v80 | kit | 9619 | 16230 | 572 | 462 | 459 | 238 |
-| tt_025C_1v80 | extracted, eight cells | 8449 | 14491 | 552 | 459 | 456 | 235 |
-| typ_1p20V_25C | sg13g2, five cells | 5183 | 8285 | 280 | 209 | 414 | 213 |
-| typ_1p08V_m40C | sg13g2, five cells | 3952 | 7019 | 258 | 160 | 313 | 164 |
-| typ_1p20V_125C | sg13g2, five cells | 6010 | 9293 | 306 | 228 | 436 | 226 |
-| ss_n40C_1v20 | kit, four cells | 2253 | 3857 | 182 | 87 | 169 | 92 |
-| ff_125C_1v80 | kit, four cells | 4217 | 6522 | 196 | 134 | 266 | 138 |
+| tt_025C_1v80 | kit | 9661 | 16640 | 580 | 449 | 873 | 448 |
+| tt_n40C_1v40 | kit | 13459 | 22501 | 735 | 589 | 1052 | 536 |
+| tt_125C_1v80 | kit | 9619 | 16230 | 572 | 453 | 449 | 233 |
+| tt_025C_1v80 | extracted, eight cells | 8449 | 14491 | 552 | 428 | 427 | 221 |
+| typ_1p20V_25C | sg13g2, five cells | 5183 | 8285 | 280 | 191 | 379 | 195 |
+| typ_1p08V_m40C | sg13g2, five cells | 3952 | 7019 | 258 | 151 | 294 | 152 |
+| typ_1p20V_125C | sg13g2, five cells | 6010 | 9293 | 306 | 208 | 396 | 204 |
+| ss_n40C_1v20 | kit, four cells | 2253 | 3857 | 182 | 82 | 159 | 86 |
+| ff_125C_1v80 | kit, four cells | 4217 | 6522 | 196 | 129 | 251 | 130 |
 
 Simulated points are the table points of every state that ran, with the screening points, interval centres, edge middles, the step proofs and the left-out states' nine centres. The two input capacitance methods were at most 3.21%, 3.07% and 3.19% apart at the three sky130 corners (fa_1's CIN each time), 1.71% on the extracted netlists (a221oi_1's A2), 1.44%, 2.31% and 0.21% at the sg13g2 corners, and 1.60% and 0.62% at ss_n40C_1v20 and ff_125C_1v80 (ebufn_2's TE_B).
 
-signoff passed 785 of 820 arcs items on the kit netlists, 260 of 274 on the extracted ones, 297 of 318 on sg13g2 and 166 of 187 at the ss and ff corners. Those that failed are ebufn_2's and sg13g2_ebufn_2's Z delay and slew items at the bare index, open under their 'tool:' rows, and every other check passed or had nothing to judge; the verdict was SIGNOFF OPEN on all four. The kit median error was 9.69% at tt_025C_1v80 on the kit netlists, 6.53% on the eight extracted cells and 4.93% at typ_1p20V_25C on the sg13g2 sample; the kit ships neither ss_n40C_1v20 nor ff_125C_1v80. The six faults were caught in 108 s. The stand-in table check's worst point was 0.40 of the bound on the kit netlists (tt_n40C_1v40), 0.26 on the extracted ones, 0.32 on sg13g2 (typ_1p20V_25C) and 0.17 at the ss and ff corners. The leakage check passed 456, 152, 168 and 104 groups. The disable check's worst point was 0.20, 0.29 and 0.12 of the bound at the three sky130 corners, 0.29 on the extracted netlists, 0.28, 0.30 and 0.28 at the sg13g2 corners, and 0.42 and 0.17 at ss_n40C_1v20 and ff_125C_1v80. The timed-path check passed 56 paths, the worst +3.55% (tt_125C_1v80, select_positive). The `leak` study of sg13g2_nor4_2 at -40, 25, 85 and 125 C confirmed 84 crossovers, with KCL at 0.21 of its bound at worst and up to 49% of the supply nodes' current flowing through gates (A&B&C&!D at -40 C). The fit playback's worst point was 0.004 of its bound (inv_8's A at 105 C).
+signoff passed 785 of 820 arcs items on the kit netlists, 260 of 274 on the extracted ones, 297 of 318 on sg13g2 and 166 of 187 at the ss and ff corners. Those that failed are ebufn_2's and sg13g2_ebufn_2's Z delay and slew items at the bare index, open under their 'tool:' rows, and every other check passed or had nothing to judge; the verdict was SIGNOFF OPEN on all four. The kit median error was 9.69% at tt_025C_1v80 on the kit netlists, 6.53% on the eight extracted cells and 4.93% at typ_1p20V_25C on the sg13g2 sample; the kit ships neither ss_n40C_1v20 nor ff_125C_1v80. The six faults were caught in 101 s. The stand-in table check's worst point was 0.40 of the bound on the kit netlists (tt_n40C_1v40), 0.26 on the extracted ones, 0.32 on sg13g2 (typ_1p20V_25C) and 0.17 at the ss and ff corners. The leakage check passed 456, 152, 168 and 104 groups. The disable check's worst point was 0.20, 0.29 and 0.12 of the bound at the three sky130 corners, 0.29 on the extracted netlists, 0.28, 0.30 and 0.28 at the sg13g2 corners, and 0.42 and 0.17 at ss_n40C_1v20 and ff_125C_1v80. The timed-path check passed 56 paths, the worst +3.55% (tt_125C_1v80, select_positive). The `leak` study of sg13g2_nor4_2 at -40, 25, 85 and 125 C confirmed 84 crossovers, with KCL at 0.21 of its bound at worst and up to 49% of the supply nodes' current flowing through gates (A&B&C&!D at -40 C). The fit playback's worst point was 0.004 of its bound (inv_8's A at 105 C).
 
 The three-state cells' own kit medians, from `knit-corners histograms` on the same run's reference tables, were 11.9% for ebufn_2 on the kit netlists (540 entries, signed median -11.9%), 10.9% on the extracted ones (432 entries) and 5.7% for sg13g2_ebufn_2 (1584 entries, signed median -1.4%). On sky130 the kit's Z tables follow a run with the bare index as the external load, while ours are simulated at the index less Z's capacitance, so a kit median on a three-state cell measures that difference of convention as well as the model (design review R91).
 
-`knit_corners.citime` read the whole run from its control group: 31.9 minutes of wall time and 59.8 CPU-minutes, within the 50 wall-minutes and 80 CPU-minutes past which the CI sample shrinks. The clean-clone run of c1f3298, before the ss and ff sample entered CI, took 28.5 minutes and 53.8 CPU-minutes on the same cores, so the sample costs about 3.4 wall-minutes and 6.0 CPU-minutes. The same tree's earlier clean-clone runs took 54.5 to 69.9 minutes on hosts where other runs shared the cores (design review R92).
+`knit_corners.citime` read the whole run from its control group: 30.0 minutes of wall time and 56.7 CPU-minutes, within the 50 wall-minutes and 80 CPU-minutes past which the CI sample shrinks. The clean-clone run of c1f3298, before the ss and ff sample entered CI, took 28.5 minutes and 53.8 CPU-minutes on the same cores, and that of 9210689, the first with it, 31.9 and 59.8 while the ss and ff grid ran on the other cores, so the sample costs about 1.5 to 3.4 wall-minutes and 2.9 to 6.0 CPU-minutes. The same tree's earlier clean-clone runs took 54.5 to 69.9 minutes on hosts where other runs shared the cores (design review R92).
 
 The checks added between 30a9e75 and ed69895, timed on the clean clone of ed69895 on cores 0 and 1 with an empty ngspice cache, when the extracted library still held all eight cells:
 
