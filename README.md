@@ -130,9 +130,9 @@ reads the header of every Liberty file under `$PDK_ROOT/sky130A/libs.ref/*/lib/`
 
 `signoff/sky130hd_ssff.toml` names the two ss and ff corners of the grid's voltages that the kit does not ship, ss_n40C_1v20 (the slowest) and ff_125C_1v80 (the leakiest), with nor4b_2, ebufn_2, the buffer and the NAND (`cells_ssff_ci.txt`), built under `build/ssff/`. `make ssff-check`, part of `make check`, builds them and runs signoff, the stand-in table check, the leakage check and the disable check on them, as on `signoff/sky130hd.toml` (design review R69). `signoff/sky130hd_ssff_kit.toml` names the kit's ss_100C_1v60 and ff_n40C_1v95 with every cell of `cells.txt`, where the kit median must hold; `make ssff-kit` builds them and runs signoff and the same three checks, and `make grid` runs it after the ss and ff grid. Each includes its locked limits file.
 
-`make ssff-report` (not in CI) characterises `cells.txt` on the kit netlists at the kit's 14 shipped ss and ff corners of sky130_fd_sc_hd, and the extracted cells at ss_100C_1v60, ff_n40C_1v95 and ss_n40C_1v28, writes a configuration of each under `build/ssff_report/` with `knit-corners grid-config`, runs signoff's reference check on both, and writes `doc/ssff.md` with `doc/runs/ssff_report.py`: the kit median of each corner, recomputed from signoff's reference table and held to signoff's figure within 0.01 percentage points, with the median size and the signed median per cell and per table kind, and the leakage of each cell on both netlist kinds at ss_n40C_1v28.
+`make ssff-report` (not in CI) characterises `cells.txt` on the kit netlists at the kit's 14 shipped ss and ff corners of sky130_fd_sc_hd, and the extracted cells at ss_100C_1v60, ff_n40C_1v95 and ss_n40C_1v28, writes a configuration of each with `knit-corners grid-config` (`signoff/sky130hd_ssff_shipped.toml` and `signoff/sky130hd_ssff_shipped_extracted.toml`), runs signoff's reference check on both, and writes `doc/ssff.md` with `doc/runs/ssff_report.py`: the kit median of each corner, recomputed from signoff's reference table and held to signoff's figure within 0.01 percentage points, with the median size and the signed median per cell and per table kind, and the leakage of each cell on both netlist kinds at ss_n40C_1v28. A corner past its bound is then left out of its configuration, which `grid-config` writes again, and stands in `signoff/pending` with its figure.
 
-`make ssff-report` ran on 9fabbb4 on 2026-12-25 (its extracted `char` run at ss_100C_1v60 and both signoff runs; the 14 corners' `char` records came from runs on the sources of c1f3298 on six cores, 72 to 167 s a corner, most decks read from the cache of earlier sessions' runs). On the kit netlists every corner held its 25%: 10.57% to 10.88% at the six ff corners (ff_n40C_1v95 10.75%), and 18.35% to 22.88% at the eight ss corners (ss_100C_1v60 20.87%), the largest at ss_n40C_1v28, where fa_1 lay furthest at 35.3% and every cell's tables are faster than the kit's, falls most (cell_fall -27.9% and fall_transition -33.0% in the signed median). On the extracted netlists the kit median was 10.37% at ss_100C_1v60, 17.74% at ff_n40C_1v95 and 16.56% at ss_n40C_1v28, past the 10% that holds at tt_025C_1v80 (6.53%), so the three corners are left out of the report's extracted configuration and stand in `signoff/pending` with their figures (design review K4). At ss_n40C_1v28 the extracted cells' leakage states lay at 0.00015 to 0.50 of the kit netlists' (a221oi_1's all-low state 52.5 aW against 38.5 fW).
+`make ssff-report` ran on 9fabbb4 on 2026-12-25 (its extracted `char` run at ss_100C_1v60 and both signoff runs; the 14 corners' `char` records came from runs on the sources of d5622ec and c1f3298, which choose the same grid source at a shipped corner, on six cores, 72 to 167 s a corner, most decks read from the cache of earlier sessions' runs). On the kit netlists every corner held its 25%: 10.57% to 10.88% at the six ff corners (ff_n40C_1v95 10.75%), and 18.35% to 22.88% at the eight ss corners (ss_100C_1v60 20.87%), the largest at ss_n40C_1v28, where fa_1 lay furthest at 35.3% and every cell's tables are faster than the kit's, falls most (cell_fall -27.9% and fall_transition -33.0% in the signed median). On the extracted netlists the kit median was 10.37% at ss_100C_1v60, 17.74% at ff_n40C_1v95 and 16.56% at ss_n40C_1v28, past the 10% that holds at tt_025C_1v80 (6.53%), so the three corners are left out of the report's extracted configuration and stand in `signoff/pending` with their figures (design review K4). At ss_n40C_1v28 the extracted cells' leakage states lay at 0.00015 to 0.50 of the kit netlists' (a221oi_1's all-low state 52.5 aW against 38.5 fW).
 
 `make leak-ssff` runs the `leak` study of nor4b_2 at ss and ff, and `make inversion-ssff` the inversion study at ss and ff (`knit-corners inversion --process`), each at the same points as at tt. `doc/runs/leak_processes.py` and `doc/runs/inversion_processes.py` write their figures beside tt's into `doc/leak.md` and `doc/inversion.md`.
 
