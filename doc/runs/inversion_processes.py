@@ -11,8 +11,9 @@ import sys
 from pathlib import Path
 
 from knit_corners.studies.inversion import RESOLUTION_PERCENT, sign
+from process_sections import read_runs, write_section
 
-MARKER = "<!-- The section below is written by doc/runs/inversion_processes.py; do not edit it by hand. -->"
+MARKER = "<!-- doc/runs/inversion_processes.py writes the section below from the runs that it names, and writes it again on each run. -->"
 
 
 def read(folder):
@@ -59,15 +60,7 @@ def section(revision, date, runs):
 
 
 def main(revision, date, *pairs):
-    runs = {}
-    for pair in pairs:
-        process, _, folder = pair.partition("=")
-        runs[process] = read(folder)
-    path = Path("doc/inversion.md")
-    text = path.read_text()
-    kept = text.split(MARKER)[0].rstrip("\n") + "\n\n"
-    path.write_text(kept + section(revision, date, runs))
-    print(f"wrote {path}")
+    write_section("doc/inversion.md", MARKER, section(revision, date, read_runs(pairs, read)))
     return 0
 
 

@@ -10,7 +10,9 @@ import csv
 import sys
 from pathlib import Path
 
-MARKER = "<!-- The section below is written by doc/runs/leak_processes.py; do not edit it by hand. -->"
+from process_sections import read_runs, write_section
+
+MARKER = "<!-- doc/runs/leak_processes.py writes the section below from the runs that it names, and writes it again on each run. -->"
 CELL = "sky130_fd_sc_hd__nor4b_2"
 SHOWN = (-40.0, 25.0, 125.0)
 
@@ -57,15 +59,7 @@ def section(revision, date, runs):
 
 
 def main(revision, date, *pairs):
-    runs = {}
-    for pair in pairs:
-        process, _, folder = pair.partition("=")
-        runs[process] = read(folder)
-    path = Path("doc/leak.md")
-    text = path.read_text()
-    kept = text.split(MARKER)[0].rstrip("\n") + "\n\n"
-    path.write_text(kept + section(revision, date, runs))
-    print(f"wrote {path}")
+    write_section("doc/leak.md", MARKER, section(revision, date, read_runs(pairs, read)))
     return 0
 
 

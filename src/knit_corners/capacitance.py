@@ -334,6 +334,11 @@ def input_admittance_deck(setup, cell, probes, wanted, frequency=INPUT_AC_FREQUE
     return Deck(text, setup.models, label, expects, cell=cell.name), keys
 
 
+def bare_admittance_deck(setup, cell, probes, wanted, frequency, gmin):
+    """The same AC points of the cell without its devices' series resistance."""
+    return input_admittance_deck(setup, cell, probes, wanted, frequency, gmin, bare=True)[0]
+
+
 def admittance_values(setup, runner, deck, bare_deck):
     """The deck's values and False; where an operating point of it is reached only by ngspice's
     transient-op fallback, the values of bare_deck(), the same points without the devices' series
@@ -364,12 +369,11 @@ def run_curves(setup, runner, cells, probes, runs, halving=True):
                 if wanted:
                     chosen = [probe for probe in probes[cell.name] if probe["pin"] in wanted]
                     deck, keys = input_admittance_deck(setup, cell, chosen, wanted, frequency, gmin)
-                    bare_deck = partial(input_admittance_deck, setup, cell, chosen, wanted, frequency, gmin, bare=True)
+                    bare_deck = partial(bare_admittance_deck, setup, cell, chosen, wanted, frequency, gmin)
                     decks.append((deck, keys, cell, frequency, gmin, curves, bare_deck))
         if not decks:
             return
-        results = runner.executor.map(
-            lambda item: admittance_values(setup, runner, item[0], lambda: item[-1]()[0]), decks)
+        results = runner.executor.map(lambda item: admittance_values(setup, runner, item[0], item[-1]), decks)
         for (deck, keys, cell, frequency, gmin, curves, _), (values, bare) in zip(decks, results):
             by_pin = {pin: {} for pin, _ in keys.values()}
             for key, (pin, bias) in keys.items():

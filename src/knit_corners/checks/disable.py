@@ -229,13 +229,12 @@ def judge_corner(runner, corner, cells, libraries, netlist, log, rows=()):
         raise DisableCheckError(f"{corner}: {error}") from None
     kind = "extracted" if netlist else "kit"
     record, misses = {"tables": [], "independent": [], "left_out": [], "misses": []}, 0
-    judged_log = log
 
-    def log(line):
-        # each miss's own line, which make grid gives as the reason that it drops the corner
+    def judged(line):
+        # the judges' lines, each miss's also kept: make grid gives it as the reason that it drops the corner
         if line.startswith("MISS ") or "; MISS, " in line:
             record["misses"].append(line)
-        judged_log(line)
+        log(line)
     for cell in cells:
         facts = setup.facts(cell, netlist)
         arcs = [arc for arc in cell_arcs(facts) if arc.timing_type == "three_state_disable"]
@@ -263,7 +262,7 @@ def judge_corner(runner, corner, cells, libraries, netlist, log, rows=()):
         offset = {arc.pin: outputs[arc.pin]["capacitance"] for arc in arcs}
         direct = simulate(runner, setup, facts, arcs, tables, offset)
         for table in tables:
-            found, table_misses = judge_table(table, direct[(table.related, table.pin, table.name)], time_unit, log)
+            found, table_misses = judge_table(table, direct[(table.related, table.pin, table.name)], time_unit, judged)
             record["tables"].append(found)
             misses += table_misses
         # the largest slew, where the two edges lie farthest apart, at the first load
@@ -274,7 +273,7 @@ def judge_corner(runner, corner, cells, libraries, netlist, log, rows=()):
                                             time_unit)
             ours = {name: direct[(arc.related_pin, arc.pin, name)][(slew, load)] for name in EDGE_NAMES
                     if (slew, load) in direct[(arc.related_pin, arc.pin, name)]}
-            rows, independent_misses = judge_independent(corner, cell, slew, load, ours, independent, log)
+            rows, independent_misses = judge_independent(corner, cell, slew, load, ours, independent, judged)
             record["independent"] += rows
             misses += independent_misses
     if not record["tables"] and not record["left_out"]:

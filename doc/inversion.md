@@ -123,7 +123,7 @@ Of 52 arc edges, 42 keep one sign at every supply from 1.2 V to 1.8 V: 32 faster
 
 Arc edges faster when hot: 40 at 1.2 V, 41 at 1.4 V, 41 at 1.6 V, 33 at 1.8 V.
 
-<!-- The section below is written by doc/runs/inversion_processes.py; do not edit it by hand. -->
+<!-- doc/runs/inversion_processes.py writes the section below from the runs that it names, and writes it again on each run. -->
 
 ## ss and ff beside tt
 

@@ -38,7 +38,7 @@ The full list is the `_crossovers.csv` file that the run writes.
 
 The footed-domino leakage paper (Temperature and Process Variations Aware Dual Threshold Voltage Footed Domino Circuits Leakage Management, section 4.2 and Fig. 7) finds that a 65 nm OR4 domino gate leaks less in its CLIL sleep state below 53 C and in its CHIH state above. We quote it for comparison only. Its crossover comes from gate tunnelling current, which dominates its low-Vt devices at low temperature. The sky130 models give no gate current, and nor4b_2's low-temperature floor is GIDL instead, so its crossovers fall in other places and come from the rise of subthreshold current against a flat GIDL floor.
 
-<!-- The section below is written by doc/runs/leak_processes.py; do not edit it by hand. -->
+<!-- doc/runs/leak_processes.py writes the section below from the runs that it names, and writes it again on each run. -->
 
 ## ss and ff beside tt, 1.8 V
 
